@@ -1,0 +1,45 @@
+* Beta-multiplier bias
+
+.subckt bias vdd vss en ib_pump ib_v2i vmid
+
+* Invert enable
+xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ logic only, Wp 2 Wn
+xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ logic only
+
+* Core, 10 uA a branch
+xcore_n1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ gm/ID 12 at tt, L 2u for mirror match and low flicker
+xcore_n2 pb nb rs vss sky130_fd_pr__nfet_01v8 w=24 l=2 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ K = 4 times xcore_n1
+xcore_p1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ gm/ID 10 at tt, L 2u for mirror match
+xcore_p2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=2 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ matches xcore_p1
+xrs rs vss vss sky130_fd_pr__res_high_po w=1 l=22.5  $ 7.6 kOhm, trimmed for 20 uA outputs at tt
+
+* Hold the core off while disabled
+xoff_n nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, only has to beat leakage
+xoff_p pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switch, only has to beat leakage
+
+* Start-up branch
+xstart_pull st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ weak pull-up, 1.4 uA at tt
+xstart_sense st nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ holds st near 20 mV against the pull-up once nb is up
+xstart_kick pb st vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pulls pb down from the zero-current state
+xstart_off st enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ switch, keeps the kick off while disabled
+
+* Output mirrors, 20 uA each
+xout_pump ib_pump nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 2 times xcore_n1
+xout_v2i ib_v2i nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 2 times xcore_n1
+
+* Mid-rail divider
+* A bare divider drives vmid because its 6.5 kOhm source resistance already charges the filter
+* through the hold switches in about 0.2 us, and it costs less than a buffer amplifier.
+xdiv_sw dtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ wide for an on-resistance well below the top leg
+xdiv_top dtop vmid vss sky130_fd_pr__res_high_po w=1 l=40.84  $ 13.8 kOhm, trimmed with the switch for 0.47 vdd
+xdiv_bottom vmid vss vss sky130_fd_pr__res_high_po w=1 l=36.53  $ 12.3 kOhm, 6.5 kOhm at vmid with the top leg
+
+* Wire loads
+cw_enb enb vss 2f  $ estimated wire load
+cw_nb nb vss 5f  $ estimated wire load
+cw_pb pb vss 4f  $ estimated wire load
+cw_rs rs vss 1f  $ estimated wire load
+cw_st st vss 1f  $ estimated wire load
+cw_dtop dtop vss 2f  $ estimated wire load
+
+.ends bias

@@ -1,0 +1,68 @@
+* Slarix phase buffer
+
+.subckt phasebuf vdd vss inp inn out tap
+
+* input coupling
+* 72 fF, large against the inverter gate, so the gate sees nearly the whole ring swing
+xcoupla inp ga sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xcouplb inn gb sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* self-biased input inverters
+* L 0.15 for the pfet threshold, W 3u and 6u for about 5 mV of trip-point spread under the kit's mismatch
+xfirst_an ca ga vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
+xfirst_ap ca ga vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
+xfirst_bn cb gb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
+xfirst_bp cb gb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
+
+* feedback resistors
+* about 66 kohm at tt, a time constant of about 6 ns with the coupling capacitor
+xfeedback_a ca ga vss sky130_fd_pr__res_xhigh_po_0p35 l=9
+xfeedback_b cb gb vss sky130_fd_pr__res_xhigh_po_0p35 l=9
+
+* cross-coupled pair
+* minimum size, so it holds ca and cb complementary without overriding the input inverters
+xlatch_an cb ca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xlatch_ap cb ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+xlatch_bn ca cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xlatch_bp ca cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+
+* restoring inverters
+* fan-out of about three from the input inverters, Wp = 2 Wn as in the delay table
+xrestore_an c ca vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xrestore_ap c ca vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrestore_bn cd cb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xrestore_bp cd cb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+
+* spine driver
+* fan-out of about three per stage into 60 fF behind 200 ohm
+xdrive1_n d c vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
+xdrive1_p d c vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
+xdrive2_n out d vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+xdrive2_p out d vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+
+* divider tap
+* small first inverter so the tap loads c lightly, second sized for the divider's clock input
+xtap1_n e c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+xtap1_p e c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xtap2_n tap e vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xtap2_p tap e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+
+* dummy load
+* copies of the gates on c, so that ca and cb switch into equal loads
+xdummy1_n dd cd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
+xdummy1_p dd cd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
+xdummy2_n de cd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
+xdummy2_p de cd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+
+* estimated wire loads
+cw_ga ga vss 1f
+cw_gb gb vss 1f
+cw_ca ca vss 2f
+cw_cb cb vss 2f
+cw_c c vss 2f
+cw_cd cd vss 2f
+cw_d d vss 2f
+cw_e e vss 1f
+cw_dd dd vss 1f
+cw_de de vss 1f
+.ends phasebuf

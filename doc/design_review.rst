@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it by hand and reported the faults they could show. A second reading of the
+plan added cases S1 and S2. The table keeps each failing case, the fix that went into the plan or
+the design, and the test or run that covers it. A run named here says which corner and which
+netlist made its figure. Every figure so far comes from schematic netlists, because no block is
+drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_hot with N = 16, band 31 counts 63 at vmid, so the search flags a calibration
+       failure for a target the ring reaches. At ff_cold with N = 10 the word walks to 0 and
+       band 0 is never counted.
+     - breaks calibration
+     - A sixth window counts band 0. The end bands bracket the range with one count of margin
+       (band 31 at vmid at least 812.5 MHz, band 0 at vmid at most 492 MHz). cal_fail also follows
+       a failure to lock after closing.
+     - Ring bench figures ``f_band0_vmid_mhz`` and ``f_band31_vmid_mhz`` (not yet in the
+       sign-off configuration). Logic bench cases for band 0 and band 31 (the bench around the
+       model is not built yet; ``tb/ctrl_tb.sv`` runs them against a behavioural oscillator).
+   * - R2
+     - A ninth buffer and seven biased dummy stages took the analog power to 24 to 26 mW at tt.
+     - blocks power
+     - Buffer 0 drives the divider from a two-inverter tap, and the other seven buffers carry the
+       same unloaded tap.
+     - Transistor loop at tt prints each block group's supply power beside the budget.
+   * - R3
+     - Node 4 carried one buffer input more than the other nodes, about 5 ps of skew.
+     - blocks phase_spacing
+     - Every ring node carries exactly two buffer inputs.
+     - ``benches/phases.sp`` with mismatch off prints all eight spacings. Run once at each
+       corner on the ring, v2i and bias with vctrl set for 800 MHz: worst spacing error
+       0.63 ps at tt, 1.40 ps at ss_hot and 0.13 ps at ff_cold (schematic). The sixteen-sample
+       mismatch run of the specification's phase_spacing row is not made yet.
+   * - R4
+     - A count-based lock detector accepts a 3 % frequency error, so a loop stuck at a rail
+       claims lock.
+     - breaks calibration
+     - The PFD gives inwin. Lock needs 64 consecutive in-window cycles, and a loop not locked 512
+       cycles after closing on a second try sets cal_fail.
+     - Logic bench cases with Kvco = 0 and with C1 cut tenfold (bench around the model not built
+       yet).
+   * - R5
+     - The monitor counted the loop's own feedback, which follows the reference whatever the ring
+       does.
+     - blocks monitor rows
+     - The monitor counts the output through a fixed divide-by-8 prescaler against 512 N.
+     - Logic bench cases with the divider at N - 1 and N + 1/8 (bench around the model not built
+       yet).
+   * - R6
+     - One counter served search, lock detection and monitor, so a monitor start disturbed lock
+       detection.
+     - blocks monitor rows
+     - Lock detection uses inwin. The monitor runs only in lock and ends with monitor_error on a
+       loss of lock.
+     - Logic bench cases with the monitor in clean lock and with a loss of lock mid-run (bench
+       around the model not built yet).
+   * - R7
+     - The fixed tail minimum mirrored from the bias with a gain of about 100 copies its flicker
+       noise into the ring, 7 to 14 ps of jitter.
+     - blocks jitter
+     - The fixed minimum has its own mirror with an RC-filtered gate (pole at 100 kHz or below).
+       Mirrors use L of 1 um or more.
+     - ``.noise`` of the v2i and bias into the model's jitter breakdown (model not built yet).
+   * - R8
+     - The filter was not precharged before the first count, so the first decision could pick the
+       wrong band.
+     - breaks calibration
+     - Hold from reset, a switch shorts R while hold is on, and the sequencer waits 64 cycles.
+     - ``benches/bias_hold.sp`` from 0 V, row ``precharge_error`` of the sign-off
+       configuration: vctrl is 0.0099 mV from vmid at tt, 0.1145 mV at ss_hot and 0.0002 mV at
+       ff_cold when the first window starts (schematic).
+   * - R9
+     - The reset pulse of a PFD of kit flip-flops is 0.5 to 1.2 ns, not 150 to 300 ps.
+     - degrades margin
+     - The plan states the real pulse.
+     - ``benches/pfd.sp``, row ``pfd_reset_pulse`` (0.5 to 1.2 ns): 0.725 ns at tt, 1.012 ns at
+       ss_hot and 0.544 ns at ff_cold (schematic). The ff_cold pulse is 44 ps above the floor.
+   * - S1
+     - inwin samples only at a delayed reference edge. A divided clock that leads the reference is
+       reset by the reference edge before the sample, so a ring 2 % fast stays "locked".
+     - breaks lock detection
+     - A second flip-flop samples the PFD outputs at an equally delayed divided-clock edge, and
+       inwin is high only when both samples are low.
+     - ``benches/pfd.sp`` with phase errors of -5 to +5 ns, rows ``pfd_window_div_leading``,
+       ``pfd_window_div_lagging`` and ``pfd_window_aligned``. The window is 0.70 ns either side at
+       tt, 0.86 ns at ss_hot and 0.54 ns at ff_cold (schematic). The fault
+       ``tests/faults/pfd_window_one_sample.patch`` drops the divided-clock sample and must fail
+       the leading-side row.
+   * - S2
+     - The v2i's gate filter (time constant 1.6 us or more) is still settling when the first
+       window starts 1.28 us after the bias, so band 16 counts slow at ff_cold for a 500 MHz target.
+     - breaks calibration
+     - A switch shorts the gate filter's resistor while hold is asserted.
+     - Start-up of the v2i's tail current from 0 V at each corner.

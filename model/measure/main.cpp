@@ -1,0 +1,246 @@
+// Loop measurement tool
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <iostream>
+#include <optional>
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "measure/edges.hpp"
+#include "measure/offsets.hpp"
+#include "measure/power.hpp"
+#include "measure/spur.hpp"
+#include "measure/waveform.hpp"
+
+namespace {
+
+using namespace slarix::measure;
+
+constexpr const char* usage_text =
+    "usage: slarix-measure --vdd V --ref VEC [--div VEC] [--clock VEC]\n"
+    "                      [--supply NAME:VVEC:IVEC]... [--sense NAME:VVEC:IVEC]...\n"
+    "                      [--cycles K] [--spur-cycles M] [--hysteresis V]\n"
+    "                      [--layout pairs|single | --singlescale] FILE\n";
+
+struct UsageError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct Supply {
+  std::string name;
+  std::string voltage;
+  std::string current;
+  CurrentSense sense;
+};
+
+struct Options {
+  std::string file;
+  std::optional<double> vdd;
+  std::optional<double> hysteresis;
+  std::string reference;
+  std::string divided;
+  std::string clock;
+  std::vector<Supply> supplies;
+  std::size_t cycles = 20;
+  std::size_t spur_cycles = 20;
+  std::optional<Layout> layout;
+};
+
+double parse_double(const std::string& option, const std::string& text) {
+  char* end = nullptr;
+  const double value = std::strtod(text.c_str(), &end);
+  if (text.empty() || *end != '\0' || !std::isfinite(value)) {
+    throw UsageError(option + " needs a number, not '" + text + "'");
+  }
+  return value;
+}
+
+std::size_t parse_count(const std::string& option, const std::string& text) {
+  char* end = nullptr;
+  const long value = std::strtol(text.c_str(), &end, 10);
+  if (text.empty() || *end != '\0' || value < 1) {
+    throw UsageError(option + " needs a whole number of at least 1, not '" + text + "'");
+  }
+  return static_cast<std::size_t>(value);
+}
+
+Supply parse_supply(const std::string& option, const std::string& text, CurrentSense sense) {
+  const std::size_t first = text.find(':');
+  const std::size_t second = first == std::string::npos ? first : text.find(':', first + 1);
+  if (second == std::string::npos || text.find(':', second + 1) != std::string::npos) {
+    throw UsageError(option + " needs NAME:VVEC:IVEC, not '" + text + "'");
+  }
+  Supply supply{text.substr(0, first), text.substr(first + 1, second - first - 1),
+                text.substr(second + 1), sense};
+  if (supply.name.empty() || supply.voltage.empty() || supply.current.empty()) {
+    throw UsageError(option + " needs NAME:VVEC:IVEC, not '" + text + "'");
+  }
+  for (unsigned char c : supply.name) {
+    if (!std::isalnum(c) && c != '_') {
+      throw UsageError("supply name '" + supply.name + "' may hold only letters, digits and _");
+    }
+  }
+  return supply;
+}
+
+Options parse_options(int argc, char** argv) {
+  Options options;
+  std::vector<std::string> args(argv + 1, argv + argc);
+  for (std::size_t i = 0; i < args.size(); ++i) {
+    const std::string& arg = args[i];
+    auto value = [&]() -> const std::string& {
+      if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
+      return args[++i];
+    };
+
+    if (arg == "--vdd") {
+      options.vdd = parse_double(arg, value());
+    } else if (arg == "--hysteresis") {
+      options.hysteresis = parse_double(arg, value());
+    } else if (arg == "--ref") {
+      options.reference = value();
+    } else if (arg == "--div") {
+      options.divided = value();
+    } else if (arg == "--clock") {
+      options.clock = value();
+    } else if (arg == "--supply") {
+      options.supplies.push_back(parse_supply(arg, value(), CurrentSense::SupplySource));
+    } else if (arg == "--sense") {
+      options.supplies.push_back(parse_supply(arg, value(), CurrentSense::IntoBlock));
+    } else if (arg == "--cycles") {
+      options.cycles = parse_count(arg, value());
+    } else if (arg == "--spur-cycles") {
+      options.spur_cycles = parse_count(arg, value());
+    } else if (arg == "--singlescale") {
+      options.layout = Layout::SingleScale;
+    } else if (arg == "--layout") {
+      const std::string& name = value();
+      if (name == "pairs") {
+        options.layout = Layout::Pairs;
+      } else if (name == "single") {
+        options.layout = Layout::SingleScale;
+      } else {
+        throw UsageError("--layout is pairs or single, not '" + name + "'");
+      }
+    } else if (arg == "-h" || arg == "--help") {
+      std::cout << usage_text;
+      std::exit(0);
+    } else if (!arg.empty() && arg[0] == '-') {
+      throw UsageError("unknown option " + arg);
+    } else if (options.file.empty()) {
+      options.file = arg;
+    } else {
+      throw UsageError("more than one waveform file given");
+    }
+  }
+
+  // Check what was asked
+  if (options.file.empty()) throw UsageError("no waveform file given");
+  if (!options.vdd) throw UsageError("--vdd is required (edges are taken at vdd/2)");
+  if (options.reference.empty()) throw UsageError("--ref is required");
+  if (options.divided.empty() && options.clock.empty() && options.supplies.empty()) {
+    throw UsageError("nothing to measure: give --div, --clock, --supply or --sense");
+  }
+  std::set<std::string> names;
+  for (const Supply& supply : options.supplies) {
+    if (!names.insert(supply.name).second) {
+      throw UsageError("supply name '" + supply.name + "' is given twice");
+    }
+  }
+  return options;
+}
+
+void print_figure(const std::string& name, double value) {
+  if (!std::isfinite(value)) throw MeasureError(name + " is not finite");
+  std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+void progress(const std::string& message) { std::cerr << "slarix-measure: " << message << "\n"; }
+
+int run(const Options& options) {
+  EdgeThreshold threshold = half_supply(*options.vdd);
+  if (options.hysteresis) threshold.hysteresis = *options.hysteresis;
+
+  // Read the record
+  const WaveformFile file = WaveformFile::read(options.file, options.layout);
+  progress("read " + std::to_string(file.rows()) + " rows of " + std::to_string(file.vectors()) +
+           " vectors (" + (file.layout() == Layout::Pairs ? "paired" : "single-scale") +
+           " layout) from " + options.file);
+
+  const Trace& reference = file.trace(options.reference);
+  const std::vector<double> reference_edges = rising_edges(reference, threshold);
+  progress(std::to_string(reference_edges.size()) + " rising edges on " + reference.name);
+
+  std::vector<std::pair<std::string, double>> figures;
+
+  // Measure edge offsets
+  if (!options.divided.empty()) {
+    const Trace& divided = file.trace(options.divided);
+    const std::vector<double> divided_edges = rising_edges(divided, threshold);
+    progress(std::to_string(divided_edges.size()) + " rising edges on " + divided.name);
+    const double start = std::max(reference.start(), divided.start());
+    const double end = std::min(reference.end(), divided.end());
+    const OffsetFigures offsets =
+        edge_offsets(reference_edges, divided_edges, start, end, options.cycles);
+    figures.emplace_back("mean_offset_ps", offsets.mean_offset * 1e12);
+    figures.emplace_back("static_phase_error_ps", offsets.static_phase_error * 1e12);
+    figures.emplace_back("lock_error_ps", offsets.lock_error * 1e12);
+  }
+
+  // Measure the reference spur
+  if (!options.clock.empty()) {
+    const Trace& clock = file.trace(options.clock);
+    const std::vector<double> clock_edges = rising_edges(clock, threshold);
+    progress(std::to_string(clock_edges.size()) + " rising edges on " + clock.name);
+    const SpurFigures spur = reference_spur(reference_edges, clock_edges, options.spur_cycles);
+    figures.emplace_back("spur_dbc", spur.spur_dbc);
+    figures.emplace_back("spur_beta_rad", spur.beta);
+    figures.emplace_back("spur_ratio", spur.ratio);
+  }
+
+  // Measure supply power
+  if (!options.supplies.empty()) {
+    if (reference_edges.size() < options.cycles + 1) {
+      throw MeasureError("too few reference edges for the power window: " +
+                         std::to_string(reference_edges.size()) + ", " +
+                         std::to_string(options.cycles + 1) + " needed");
+    }
+    const double start = reference_edges[reference_edges.size() - options.cycles - 1];
+    const double end = reference_edges.back();
+    double total = 0.0;
+    for (const Supply& supply : options.supplies) {
+      const double power = mean_power(file.trace(supply.voltage), file.trace(supply.current),
+                                      supply.sense, start, end);
+      figures.emplace_back("power_" + supply.name + "_mw", power * 1e3);
+      total += power;
+    }
+    figures.emplace_back("power_mw", total * 1e3);
+  }
+
+  // Print only once every figure is good
+  for (const auto& figure : figures) {
+    if (!std::isfinite(figure.second)) throw MeasureError(figure.first + " is not finite");
+  }
+  for (const auto& figure : figures) print_figure(figure.first, figure.second);
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    return run(parse_options(argc, argv));
+  } catch (const UsageError& error) {
+    std::cerr << "slarix-measure: " << error.what() << "\n" << usage_text;
+    return 2;
+  } catch (const std::exception& error) {
+    std::cerr << "slarix-measure: error: " << error.what() << "\n";
+    return 1;
+  }
+}

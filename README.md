@@ -1,0 +1,85 @@
+# Slarix
+
+Slarix is an eight-phase clock-multiplier PLL for SKY130. One loop multiplies a 50 MHz reference by
+N = 10 to 16 and delivers eight phases, 45 degrees apart, at 500 to 800 MHz to the four receive lanes
+of a serial bridge chip. It runs from 1.8 V within 5 % either way, over -40 to 125 C. A 5-bit band
+search sets the ring's capacitor bank before the analog loop closes, and the control logic carries
+the search, a start-up sequencer, lock detection, a frequency monitor and a small register block.
+
+```
+ref_in -> refbuf -> pfd -> pump -> filter --vctrl--> v2i -> ring (4 differential cells, 5-bit bank) -> 8 phase buffers -> ph[7:0]
+                     ^ inwin          ^ hold                 ^ band[4:0]                              | tap of buffer 0
+                     |     bias ------+----------------------+                                        v
+                     +------------- divclk <-- divider (TSPC, 10..16, divide-by-8 monitor prescaler, counter clock select)
+   control logic (SystemVerilog): sequencer, band search, lock and loss of lock, monitor, registers
+```
+
+Every block is a hand-written SPICE subcircuit in `blocks/` on the PDK's nfet_01v8, pfet_01v8,
+res_high_po and cap_mim_m3_1 and its standard cells, and `blocks/slarix.spice` wires them. The logic
+is in `rtl/`. No block is drawn yet, so every figure below comes from schematic netlists.
+
+## Results
+
+Each figure names the run that made it. Runs marked signoff come from `signoff sim signoff/slarix.toml BENCH`
+or `signoff run`. The others were run with plain ngspice on the same decks and corner models.
+
+| Quantity | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| PFD reset pulse (0.5 to 1.2 ns) | 0.725 ns | 1.012 ns | 0.544 ns | `benches/pfd.sp`, schematic |
+| PFD lock window, either side | 0.70 ns | 0.86 ns | 0.54 ns | `benches/pfd.sp`, schematic |
+| vctrl from vmid when the first count starts (at most 10 mV) | 0.0099 mV | 0.1145 mV | 0.0002 mV | `benches/bias_hold.sp` through signoff, schematic |
+| Pump up and down current at vmid | 98.4 uA | 98.7 uA | 98.3 uA | `benches/pump.sp`, schematic |
+| Pump up/down mismatch, 0.40 to 1.30 V, 16 seeds | 1.09 % | 1.02 % | 1.02 % | `benches/pump.sp` DC part, schematic |
+| Band 0 and band 31 at vmid | 293 and 944 MHz | 239 and 850 MHz | 454 and 1300 MHz | `benches/ring.sp`, schematic (ff_cold band 0 from a shorter deck) |
+| Least band tuning (at least 2.5 steps) | 4.23 steps | 2.68 steps | not run | `benches/ring.sp`, schematic |
+| Kvco at the band nearest 800 MHz | 332 MHz/V | 220 MHz/V | not run | `benches/ring.sp`, schematic |
+| Worst adjacent phase-spacing error, mismatch off | 0.63 ps | 1.40 ps | 0.13 ps | `benches/phases.sp`, schematic |
+| Divider ratios 10 to 16 at 800 MHz | all right | all right | all right | `benches/divider.sp`, schematic |
+| Behavioural loop from reset: lock flag | 10.06 us | | | `benches/behav_loop.sp` (behavioural blocks, real logic) |
+
+The transistor loop has not yet given a settled figure (see below). The open rows of the
+specification and the project's own open items are in `signoff/pending`, which CI prints.
+
+## Set-up
+
+You need the tools listed under Tools. On a fresh machine two commands do all the set-up.
+
+| Command | What it does |
+|---|---|
+| `make loop` | Builds the measurements and the logic, runs the transistor loop at tt through `signoff sim`, and plots its lock transient to `doc/plots/transistor_lock_tt.png` |
+| `make test` | Builds everything from source, runs the unit tests, runs `signoff run signoff/slarix.toml` whole and prints `signoff/pending` |
+
+`.ci/run` installs the system packages and then calls `make test`. `make behav` runs the behavioural
+loop from reset around the logic and plots `doc/plots/behavioural_lock.png`, and `make tables`
+regenerates the gm/ID and delay tables in `sizing/tables/`.
+
+## Sign-off
+
+`signoff` is a tool that the project needs: it is installed on the machine, and the project never
+edits or wraps it. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failure stands in `signoff/pending` with its reason, so the design is not signed off.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | sign-off of every specification row |
+| ngspice 45 | every circuit simulation, with d_cosim for the logic |
+| Verilator | lint and the cosimulation model of the logic |
+| Icarus Verilog | the reset test and the logic testbench |
+| g++ and CMake | the measurements and their tests |
+| Python 3 | bench scripts, and matplotlib for the plots |
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `blocks/` | one hand-written SPICE subcircuit a block, and the top netlist `slarix.spice` |
+| `benches/` | ngspice testbenches, the loop bench script and the plot script |
+| `rtl/` | the control logic in SystemVerilog |
+| `tb/` | the logic testbenches and the cosimulation wrapper |
+| `model/` | the C++ loop measurements with their tests |
+| `sizing/` | the gm/ID and delay table generator and its tables |
+| `signoff/` | the sign-off configuration and the open items |
+| `doc/` | block guides, the design review, design failure notes and plots |
+| `tests/` | test cases and fault patches |
