@@ -25,15 +25,18 @@ drawn yet.
      - A sixth window counts band 0. The end bands bracket the range with one count of margin
        (band 31 at vmid at least 812.5 MHz, band 0 at vmid at most 492 MHz). cal_fail also follows
        a failure to lock after closing.
-     - Ring bench figures ``f_band0_vmid_mhz`` and ``f_band31_vmid_mhz`` (not yet in the
-       sign-off configuration). Logic bench cases for band 0 and band 31 (the bench around the
+     - ``benches/ring.sp`` figures ``f_band0_vmid_mhz`` and ``f_band31_vmid_mhz``, run outside
+       the sign-off configuration: band 0 at 292.9, 239.1 and 453.7 MHz and band 31 at 943.6,
+       850.0 and 1299.6 MHz at tt, ss_hot and ff_cold (schematic; the ff_cold band 0 figure comes
+       from a shorter deck with lumped spine loads). Logic bench cases for band 0 and band 31 (the bench around the
        model is not built yet; ``tb/ctrl_tb.sv`` runs them against a behavioural oscillator).
    * - R2
      - A ninth buffer and seven biased dummy stages took the analog power to 24 to 26 mW at tt.
      - blocks power
      - Buffer 0 drives the divider from a two-inverter tap, and the other seven buffers carry the
        same unloaded tap.
-     - Transistor loop at tt prints each block group's supply power beside the budget.
+     - The loop bench prints each block group's supply power beside the total. The whole
+       transistor loop runs only through ``make loop``, outside CI.
    * - R3
      - Node 4 carried one buffer input more than the other nodes, about 5 ps of skew.
      - blocks phase_spacing
@@ -102,4 +105,9 @@ drawn yet.
        window starts 1.28 us after the bias, so band 16 counts slow at ff_cold for a 500 MHz target.
      - breaks calibration
      - A switch shorts the gate filter's resistor while hold is asserted.
-     - Start-up of the v2i's tail current from 0 V at each corner.
+     - The switch is in ``blocks/v2i.spice``. The gate filter's pole measured 79.6 kHz at tt,
+       71.3 kHz at ss_hot and 89.0 kHz at ff_cold in an AC run of the converter with the bias
+       block (schematic, a scratch deck that is not kept). ``benches/tail_startup.sp``, row
+       ``tail_start_error`` (at most 0.5 %): the tail current averaged over the first window is
+       0.037 % from its settled value at tt, 0.041 % at ss_hot and 0.025 % at ff_cold
+       (schematic). The lock-time model that should use this start-up is not built yet.
