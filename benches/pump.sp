@@ -129,7 +129,7 @@ alterparam dn_high = 0
 
 * Charge per reference cycle, read over the tenth 20 ns cycle so that the steering node
 * has reached its periodic state. The both case is the detector's reset overlap in lock,
-* the lead case a 1 ns lead ending in that overlap.
+* and the q_lead case a 1 ns up pulse that ends in that overlap.
 let charges = vector(4) * 0
 let powers = vector(4) * 0
 let k = 0
