@@ -37,6 +37,7 @@ or `signoff run`. The others were run with plain ngspice on the same decks and c
 | Worst adjacent phase-spacing error, mismatch off | 0.63 ps | 1.40 ps | 0.13 ps | `benches/phases.sp`, schematic |
 | Divider ratios 10 to 16 at 800 MHz | all right | all right | all right | `benches/divider.sp`, schematic |
 | Behavioural loop from reset: lock flag | 10.06 us | | | `benches/behav_loop.sp` (behavioural blocks, real logic) |
+| Loop from reset with filter, bias, pump, refbufs and PFD as transistors: lock flag | 10.22 us (band 29) | | | `benches/swaps/cumulative_pfd.sp`, schematic with behavioural oscillator and divider, see `doc/loop_swaps.md` |
 
 The transistor loop has not yet given a settled figure (see below). The open rows of the
 specification and the project's own open items are in `signoff/pending`, which CI prints.
