@@ -107,8 +107,8 @@ def preamble(site, extra):
         f".include {extra}",
         f".include {ROOT / 'blocks/slarix.spice'}",
         f".include {ROOT / 'benches/spine.spice'}",
-        # ngspice's default trtol of 7 puts about 150 steps in each output cycle of the
-        # whole deck; 20 gives about 50 and moved a band's frequency by 0.4 %.
+        # A trtol of 20 cut a band deck from 63 to 26 steps a nanosecond and moved its
+        # frequency by 0.4 %; the whole loop still takes about 160 steps an output cycle.
         ".option method=trap klu trtol=20",
         *(f"vsup_{group} vdd_{group} 0 {{vdd}}" for group in SUPPLIES),
         "xspine0 ph0 spine", "xspine1 ph1 spine", "xspine2 ph2 spine", "xspine3 ph3 spine",
@@ -315,7 +315,9 @@ def loop(site, whole_deck_corners):
     command = [str(MEASURE), "--vdd", str(site["vdd"]), "--singlescale",
                "--ref", "v(refclk)", "--div", "v(xtop.divclk_b)", "--clock", "v(xspine0.s4)",
                "--cycles", "20", "--spur-cycles", "20"]
-    for group in SUPPLIES:
+    # Leave out the control drivers, which are static in lock and draw only leakage, so the
+    # measurement would refuse them as a supply that delivers no power
+    for group in SUPPLIES[1:]:
         command += ["--supply", f"{group}:v(vdd_{group}):vsup_{group}#branch"]
     command.append(str(data))
     done = subprocess.run(command, capture_output=True, text=True)

@@ -36,7 +36,9 @@ drawn yet.
      - Buffer 0 drives the divider from a two-inverter tap, and the other seven buffers carry the
        same unloaded tap.
      - The loop bench prints each block group's supply power beside the total. The whole
-       transistor loop runs only through ``make loop``, outside CI.
+       transistor loop at tt, run through ``make loop`` outside CI, gave 12.0 mW in lock (ring
+       and converter 5.54, phase buffers 5.16, pump 0.60, divider 0.52, bias 0.16, detector and
+       reference buffers 0.06 mW; schematic) against the 17.8 mW analog budget.
    * - R3
      - Node 4 carried one buffer input more than the other nodes, about 5 ps of skew.
      - blocks phase_spacing

@@ -39,8 +39,18 @@ or `signoff run`. The others were run with plain ngspice on the same decks and c
 | Behavioural loop from reset: lock flag | 10.06 us | | | `benches/behav_loop.sp` (behavioural blocks, real logic) |
 | Loop from reset with filter, bias, pump, refbufs and PFD as transistors: lock flag | 10.22 us (band 29) | | | `benches/swaps/cumulative_pfd.sp`, schematic with behavioural oscillator and divider, see `doc/loop_swaps.md` |
 
-The transistor loop has not yet given a settled figure (see below). The open rows of the
-specification and the project's own open items are in `signoff/pending`, which CI prints.
+The whole transistor loop at tt (`make loop`, every analog block as transistors and the logic in
+cosimulation, schematic) started at band 28 with the reference stepped 2 ns early as the pump came on.
+It closed from about 3.6 ns of edge offset and settled within about 0.5 us, as
+`doc/plots/transistor_lock_tt.png` shows. Over its last 20 reference cycles it gave a largest edge
+offset of 183 ps (lock row, at most 250 ps), a mean offset of -87 ps (static phase error, at most
+120 ps), a reference spur of -46.0 dBc on phase 0 at the spine load (at most -30 dBc) and 12.0 mW of
+analog supply power (at most 24 mW): 5.54 mW ring and converter, 5.16 mW phase buffers, 0.60 mW pump,
+0.52 mW divider, 0.16 mW bias and 0.06 mW detector and reference buffers. The run took 77 minutes on
+one thread, so CI does not run it, and these rows stand in `signoff/pending` until a faster run
+exists. The lock flag needs 64 in-window cycles and did not rise in the 35 cycles that the run covers.
+The open rows of the specification and the project's own open items are in `signoff/pending`, which
+CI prints.
 
 ## Set-up
 
