@@ -302,15 +302,15 @@ def loop(site, whole_deck_corners):
         steps = sum(1 for row in rows if float(row.split(None, 1)[0]) > stop - window)
     print(f"steps_per_output_cycle = {steps / (20 * RATIO):.1f}")
 
-    # Compare the last 40 cycles with the last 20 to show that the error has settled
+    # Compare the last 10 cycles with the last 20 to show whether the error has settled
     earlier = subprocess.run([str(MEASURE), "--vdd", str(site["vdd"]), "--singlescale", "--ref", "v(refclk)",
-                              "--div", "v(xtop.divclk_b)", "--cycles", "40", str(data)], capture_output=True, text=True)
+                              "--div", "v(xtop.divclk_b)", "--cycles", "10", str(data)], capture_output=True, text=True)
     if earlier.returncode != 0:
         raise BenchError(f"slarix-measure failed: {earlier.stderr.strip()}")
-    mean40 = re.search(r"(?m)^mean_offset_ps = (\S+)", earlier.stdout)
-    if not mean40:
+    mean10 = re.search(r"(?m)^mean_offset_ps = (\S+)", earlier.stdout)
+    if not mean10:
         raise BenchError("slarix-measure printed no mean_offset_ps")
-    print(f"mean_offset_40_ps = {float(mean40.group(1)):.2f}")
+    print(f"mean_offset_10_ps = {float(mean10.group(1)):.2f}")
 
     command = [str(MEASURE), "--vdd", str(site["vdd"]), "--singlescale",
                "--ref", "v(refclk)", "--div", "v(xtop.divclk_b)", "--clock", "v(xspine0.s4)",

@@ -48,7 +48,7 @@ offset of 183 ps (lock row, at most 250 ps), a mean offset of -87 ps (static pha
 analog supply power (at most 24 mW): 5.54 mW ring and converter, 5.16 mW phase buffers, 0.60 mW pump,
 0.52 mW divider, 0.16 mW bias and 0.06 mW detector and reference buffers. The run took 77 minutes on
 one thread, so CI does not run it, and these rows stand in `signoff/pending` until a faster run
-exists. The lock flag needs 64 in-window cycles and did not rise in the 35 cycles that the run covers.
+exists. The lock flag needs 64 in-window cycles and did not rise in the 35 cycles that the run covers. The mean offset over the last 10 cycles was -50 ps against -87 ps over the last 20, so the slow tail of the settling was still moving toward zero when the run stopped.
 The open rows of the specification and the project's own open items are in `signoff/pending`, which
 CI prints.
 
