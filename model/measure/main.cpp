@@ -9,12 +9,14 @@
 #include <set>
 #include <stdexcept>
 #include <string>
+#include <tuple>
 #include <utility>
 #include <vector>
 
 #include "measure/edges.hpp"
 #include "measure/offsets.hpp"
 #include "measure/power.hpp"
+#include "measure/segment.hpp"
 #include "measure/spur.hpp"
 #include "measure/waveform.hpp"
 
@@ -26,6 +28,9 @@ constexpr const char* usage_text =
     "usage: slarix-measure --vdd V --ref VEC [--div VEC] [--clock VEC]\n"
     "                      [--supply NAME:VVEC:IVEC]... [--sense NAME:VVEC:IVEC]...\n"
     "                      [--cycles K] [--spur-cycles M] [--hysteresis V]\n"
+    "                      [--power-window T0:T1]\n"
+    "                      [--settle-cycles K [--settle-tolerance-ps T]]\n"
+    "                      [--segment-from T --control VEC [--expect-ratio N] [--min-step-ps S]]\n"
     "                      [--layout pairs|single | --singlescale] FILE\n";
 
 struct UsageError : std::runtime_error {
@@ -49,6 +54,13 @@ struct Options {
   std::vector<Supply> supplies;
   std::size_t cycles = 20;
   std::size_t spur_cycles = 20;
+  std::optional<std::size_t> settle_cycles;
+  std::optional<double> settle_tolerance_ps;
+  std::optional<std::pair<double, double>> power_window;
+  std::optional<double> segment_from;
+  std::string control;
+  std::optional<std::size_t> expect_ratio;
+  std::optional<double> min_step_ps;
   std::optional<Layout> layout;
 };
 
@@ -68,6 +80,23 @@ std::size_t parse_count(const std::string& option, const std::string& text) {
     throw UsageError(option + " needs a whole number of at least 1, not '" + text + "'");
   }
   return static_cast<std::size_t>(value);
+}
+
+double parse_positive(const std::string& option, const std::string& text) {
+  const double value = parse_double(option, text);
+  if (value <= 0.0) throw UsageError(option + " needs a number greater than 0, not '" + text + "'");
+  return value;
+}
+
+std::pair<double, double> parse_window(const std::string& option, const std::string& text) {
+  const std::size_t colon = text.find(':');
+  if (colon == std::string::npos || text.find(':', colon + 1) != std::string::npos) {
+    throw UsageError(option + " needs T0:T1, not '" + text + "'");
+  }
+  const double start = parse_double(option, text.substr(0, colon));
+  const double end = parse_double(option, text.substr(colon + 1));
+  if (!(start < end)) throw UsageError(option + " needs T0 before T1, not '" + text + "'");
+  return {start, end};
 }
 
 Supply parse_supply(const std::string& option, const std::string& text, CurrentSense sense) {
@@ -117,6 +146,20 @@ Options parse_options(int argc, char** argv) {
       options.cycles = parse_count(arg, value());
     } else if (arg == "--spur-cycles") {
       options.spur_cycles = parse_count(arg, value());
+    } else if (arg == "--settle-cycles") {
+      options.settle_cycles = parse_count(arg, value());
+    } else if (arg == "--settle-tolerance-ps") {
+      options.settle_tolerance_ps = parse_positive(arg, value());
+    } else if (arg == "--power-window") {
+      options.power_window = parse_window(arg, value());
+    } else if (arg == "--segment-from") {
+      options.segment_from = parse_double(arg, value());
+    } else if (arg == "--control") {
+      options.control = value();
+    } else if (arg == "--expect-ratio") {
+      options.expect_ratio = parse_count(arg, value());
+    } else if (arg == "--min-step-ps") {
+      options.min_step_ps = parse_positive(arg, value());
     } else if (arg == "--singlescale") {
       options.layout = Layout::SingleScale;
     } else if (arg == "--layout") {
@@ -147,6 +190,21 @@ Options parse_options(int argc, char** argv) {
   if (options.divided.empty() && options.clock.empty() && options.supplies.empty()) {
     throw UsageError("nothing to measure: give --div, --clock, --supply or --sense");
   }
+  if (options.settle_cycles && options.divided.empty()) throw UsageError("--settle-cycles needs --div");
+  if (options.settle_tolerance_ps && !options.settle_cycles) {
+    throw UsageError("--settle-tolerance-ps needs --settle-cycles");
+  }
+  if (options.power_window && options.supplies.empty()) {
+    throw UsageError("--power-window needs --supply or --sense");
+  }
+  if (options.segment_from && (options.divided.empty() || options.clock.empty() || options.control.empty())) {
+    throw UsageError("--segment-from needs --div, --clock and --control");
+  }
+  if (!options.segment_from) {
+    if (!options.control.empty()) throw UsageError("--control needs --segment-from");
+    if (options.expect_ratio) throw UsageError("--expect-ratio needs --segment-from");
+    if (options.min_step_ps) throw UsageError("--min-step-ps needs --segment-from");
+  }
   std::set<std::string> names;
   for (const Supply& supply : options.supplies) {
     if (!names.insert(supply.name).second) {
@@ -163,6 +221,16 @@ void print_figure(const std::string& name, double value) {
 
 void progress(const std::string& message) { std::cerr << "slarix-measure: " << message << "\n"; }
 
+std::string describe_settling(const SettleFigures& settle, std::size_t cycles, double tolerance_ps) {
+  char text[256];
+  std::snprintf(text, sizeof text,
+                "mean offset %.1f ps over the %zu cycles before the last %zu, %.1f ps over the last %zu,"
+                " drift %.1f ps against %g ps",
+                settle.earlier_mean * 1e12, cycles, cycles, settle.later_mean * 1e12, cycles,
+                settle.drift * 1e12, tolerance_ps);
+  return text;
+}
+
 int run(const Options& options) {
   EdgeThreshold threshold = half_supply(*options.vdd);
   if (options.hysteresis) threshold.hysteresis = *options.hysteresis;
@@ -177,27 +245,51 @@ int run(const Options& options) {
   const std::vector<double> reference_edges = rising_edges(reference, threshold);
   progress(std::to_string(reference_edges.size()) + " rising edges on " + reference.name);
 
+  // Find the divided and clock edges
+  std::vector<double> divided_edges;
+  double record_start = reference.start();
+  double record_end = reference.end();
+  if (!options.divided.empty()) {
+    const Trace& divided = file.trace(options.divided);
+    divided_edges = rising_edges(divided, threshold);
+    progress(std::to_string(divided_edges.size()) + " rising edges on " + divided.name);
+    record_start = std::max(reference.start(), divided.start());
+    record_end = std::min(reference.end(), divided.end());
+  }
+  std::vector<double> clock_edges;
+  if (!options.clock.empty()) {
+    const Trace& clock = file.trace(options.clock);
+    clock_edges = rising_edges(clock, threshold);
+    progress(std::to_string(clock_edges.size()) + " rising edges on " + clock.name);
+  }
+
   std::vector<std::pair<std::string, double>> figures;
 
   // Measure edge offsets
   if (!options.divided.empty()) {
-    const Trace& divided = file.trace(options.divided);
-    const std::vector<double> divided_edges = rising_edges(divided, threshold);
-    progress(std::to_string(divided_edges.size()) + " rising edges on " + divided.name);
-    const double start = std::max(reference.start(), divided.start());
-    const double end = std::min(reference.end(), divided.end());
     const OffsetFigures offsets =
-        edge_offsets(reference_edges, divided_edges, start, end, options.cycles);
+        edge_offsets(reference_edges, divided_edges, record_start, record_end, options.cycles);
     figures.emplace_back("mean_offset_ps", offsets.mean_offset * 1e12);
     figures.emplace_back("static_phase_error_ps", offsets.static_phase_error * 1e12);
     figures.emplace_back("lock_error_ps", offsets.lock_error * 1e12);
+
+    // Judge settling
+    if (options.settle_cycles) {
+      const std::size_t cycles = *options.settle_cycles;
+      const double tolerance_ps = options.settle_tolerance_ps.value_or(10.0);
+      const SettleFigures settle =
+          settle_drift(reference_edges, divided_edges, record_start, record_end, cycles);
+      const std::string description = describe_settling(settle, cycles, tolerance_ps);
+      if (!settled(settle, tolerance_ps * 1e-12)) throw MeasureError("not settled: " + description);
+      progress("settled: " + description);
+      figures.emplace_back("settle_drift_ps", settle.drift * 1e12);
+    }
   }
 
   // Measure the reference spur
-  if (!options.clock.empty()) {
-    const Trace& clock = file.trace(options.clock);
-    const std::vector<double> clock_edges = rising_edges(clock, threshold);
-    progress(std::to_string(clock_edges.size()) + " rising edges on " + clock.name);
+  // A segment's clock serves only the ratio, because a loop that corrects a
+  // phase step has no steady spur and its record is shorter than a spur window.
+  if (!options.clock.empty() && !options.segment_from) {
     const SpurFigures spur = reference_spur(reference_edges, clock_edges, options.spur_cycles);
     figures.emplace_back("spur_dbc", spur.spur_dbc);
     figures.emplace_back("spur_beta_rad", spur.beta);
@@ -206,13 +298,22 @@ int run(const Options& options) {
 
   // Measure supply power
   if (!options.supplies.empty()) {
-    if (reference_edges.size() < options.cycles + 1) {
-      throw MeasureError("too few reference edges for the power window: " +
-                         std::to_string(reference_edges.size()) + ", " +
-                         std::to_string(options.cycles + 1) + " needed");
+    double start = 0.0;
+    double end = 0.0;
+    if (options.power_window) {
+      std::tie(start, end) = *options.power_window;
+    } else {
+      if (reference_edges.size() < options.cycles + 1) {
+        throw MeasureError("too few reference edges for the power window: " +
+                           std::to_string(reference_edges.size()) + ", " +
+                           std::to_string(options.cycles + 1) + " needed");
+      }
+      start = reference_edges[reference_edges.size() - options.cycles - 1];
+      end = reference_edges.back();
     }
-    const double start = reference_edges[reference_edges.size() - options.cycles - 1];
-    const double end = reference_edges.back();
+    char window[96];
+    std::snprintf(window, sizeof window, "power window %.3f ns to %.3f ns", start * 1e9, end * 1e9);
+    progress(window);
     double total = 0.0;
     for (const Supply& supply : options.supplies) {
       const double power = mean_power(file.trace(supply.voltage), file.trace(supply.current),
@@ -221,6 +322,27 @@ int run(const Options& options) {
       total += power;
     }
     figures.emplace_back("power_mw", total * 1e3);
+  }
+
+  // Judge the phase-step segment
+  if (options.segment_from) {
+    const SegmentFigures segment =
+        phase_step_segment(reference_edges, divided_edges, clock_edges, file.trace(options.control),
+                           record_start, record_end, *options.segment_from);
+    const SegmentRules rules{options.min_step_ps.value_or(100.0) * 1e-12, options.expect_ratio};
+    const std::vector<std::string> faults = segment_faults(segment, rules);
+    if (!faults.empty()) {
+      std::string message = "phase-step segment fails: " + faults.front();
+      for (std::size_t i = 1; i < faults.size(); ++i) message += "; " + faults[i];
+      throw MeasureError(message);
+    }
+    progress("segment of " + std::to_string(segment.cycles) + " reference edges shows a correction");
+    figures.emplace_back("segment_cycles", static_cast<double>(segment.cycles));
+    figures.emplace_back("segment_first_offset_ps", segment.first_offset * 1e12);
+    figures.emplace_back("segment_last_offset_ps", segment.last_offset * 1e12);
+    figures.emplace_back("segment_ratio_min", static_cast<double>(segment.ratio_min));
+    figures.emplace_back("segment_ratio_max", static_cast<double>(segment.ratio_max));
+    figures.emplace_back("segment_control_change_mv", segment.control_change * 1e3);
   }
 
   // Print only once every figure is good

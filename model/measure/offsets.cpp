@@ -3,6 +3,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstddef>
+#include <numeric>
 #include <string>
 
 #include "measure/waveform.hpp"
@@ -17,6 +19,27 @@ double median_period(const std::vector<double>& edges) {
   return periods[periods.size() / 2];
 }
 
+std::vector<double> usable_edges(const std::vector<double>& reference, double record_start,
+                                 double record_end) {
+  const double half = 0.5 * median_period(reference);
+  std::vector<double> usable;
+  for (double edge : reference) {
+    if (edge - half >= record_start && edge + half <= record_end) usable.push_back(edge);
+  }
+  return usable;
+}
+
+std::size_t nearest_edge(const std::vector<double>& edges, double time) {
+  if (edges.empty()) throw MeasureError("no edges to pair with");
+  const std::size_t after =
+      static_cast<std::size_t>(std::lower_bound(edges.begin(), edges.end(), time) - edges.begin());
+  if (after == edges.size()) return after - 1;
+  if (after == 0) return 0;
+  const double late = edges[after] - time;
+  const double early = edges[after - 1] - time;
+  return std::abs(late) <= std::abs(early) ? after : after - 1;
+}
+
 OffsetFigures edge_offsets(const std::vector<double>& reference, const std::vector<double>& divided,
                            double record_start, double record_end, std::size_t cycles) {
   if (cycles == 0) throw MeasureError("the offset window needs at least one reference cycle");
@@ -25,13 +48,8 @@ OffsetFigures edge_offsets(const std::vector<double>& reference, const std::vect
   }
   if (divided.empty()) throw MeasureError("no divided-clock edges");
 
-  const double half = 0.5 * median_period(reference);
-
   // Keep edges with room on both sides
-  std::vector<double> usable;
-  for (double edge : reference) {
-    if (edge - half >= record_start && edge + half <= record_end) usable.push_back(edge);
-  }
+  const std::vector<double> usable = usable_edges(reference, record_start, record_end);
   if (usable.size() < cycles) {
     throw MeasureError("too few reference edges: " + std::to_string(usable.size()) +
                        " with half a period of record around them, " + std::to_string(cycles) +
@@ -42,18 +60,7 @@ OffsetFigures edge_offsets(const std::vector<double>& reference, const std::vect
   OffsetFigures figures{0.0, 0.0, 0.0, {}};
   double sum = 0.0;
   for (std::size_t i = usable.size() - cycles; i < usable.size(); ++i) {
-    const double edge = usable[i];
-    const auto after = std::lower_bound(divided.begin(), divided.end(), edge);
-    double offset = 0.0;
-    if (after == divided.end()) {
-      offset = divided.back() - edge;
-    } else if (after == divided.begin()) {
-      offset = *after - edge;
-    } else {
-      const double late = *after - edge;
-      const double early = *(after - 1) - edge;
-      offset = std::abs(late) <= std::abs(early) ? late : early;
-    }
+    const double offset = divided[nearest_edge(divided, usable[i])] - usable[i];
     figures.offsets.push_back(offset);
     figures.lock_error = std::max(figures.lock_error, std::abs(offset));
     sum += offset;
@@ -63,5 +70,25 @@ OffsetFigures edge_offsets(const std::vector<double>& reference, const std::vect
   figures.static_phase_error = std::abs(figures.mean_offset);
   return figures;
 }
+
+SettleFigures settle_drift(const std::vector<double>& reference, const std::vector<double>& divided,
+                           double record_start, double record_end, std::size_t cycles) {
+  if (cycles == 0) throw MeasureError("the settling window needs at least one reference cycle");
+
+  // Pair both windows at once
+  const std::vector<double> offsets =
+      edge_offsets(reference, divided, record_start, record_end, 2 * cycles).offsets;
+  const auto boundary = offsets.begin() + static_cast<std::ptrdiff_t>(cycles);
+
+  // Compare the window means
+  const double count = static_cast<double>(cycles);
+  SettleFigures figures{0.0, 0.0, 0.0};
+  figures.earlier_mean = std::accumulate(offsets.begin(), boundary, 0.0) / count;
+  figures.later_mean = std::accumulate(boundary, offsets.end(), 0.0) / count;
+  figures.drift = figures.later_mean - figures.earlier_mean;
+  return figures;
+}
+
+bool settled(const SettleFigures& settle, double tolerance) { return std::abs(settle.drift) <= tolerance; }
 
 }  // namespace slarix::measure

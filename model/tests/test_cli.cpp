@@ -85,6 +85,8 @@ void expect_failure(test::Checks& check, const std::string& what, const std::str
   check.that(what + ", exit status " + std::to_string(status) + detail, result.status == status);
   check.that(what + ", says '" + message + "'", result.err.find(message) != std::string::npos);
   check.that(what + ", prints no figure", result.out.empty());
+  const bool usage = result.err.find("usage: slarix-measure") != std::string::npos;
+  check.that(what + (status == 2 ? ", shows the usage text" : ", shows no usage text"), usage == (status == 2));
 }
 
 // Phase 0 at 800 MHz with beta sin(2 pi 50 MHz t) on its rising edges
@@ -101,15 +103,19 @@ std::vector<double> phase_edges(std::size_t count) {
   return edges;
 }
 
-// Write a loop record with the given divided-clock delay
-void write_loop(const std::string& path, double delay, measure::Layout layout) {
-  const std::size_t cycles = 26;
+// Write a loop record whose divided clock is delays[k] late in reference cycle k
+void write_loop(const std::string& path, const std::vector<double>& delays, measure::Layout layout) {
+  const std::size_t cycles = delays.size();
   const std::vector<double> time = test::time_grid(cycles * reference_period, output_period / 100, 41);
 
   const std::vector<double> reference_rising = test::regular_edges(1e-9, reference_period, cycles);
   const std::vector<double> reference_falling = test::regular_edges(6e-9, reference_period, cycles);
-  const std::vector<double> divided_rising = test::regular_edges(1e-9 + delay, reference_period, cycles);
-  const std::vector<double> divided_falling = test::regular_edges(11e-9 + delay, reference_period, cycles);
+  std::vector<double> divided_rising;
+  std::vector<double> divided_falling;
+  for (std::size_t k = 0; k < cycles; ++k) {
+    divided_rising.push_back(reference_rising[k] + delays[k]);
+    divided_falling.push_back(reference_rising[k] + 10e-9 + delays[k]);
+  }
   const std::vector<double> phase_rising = phase_edges(16 * cycles);
   const std::vector<double> phase_falling = test::regular_edges(0.4e-9 + 0.5 * output_period, output_period, 16 * cycles);
 
@@ -125,6 +131,61 @@ void write_loop(const std::string& path, double delay, measure::Layout layout) {
   test::write_wrdata(path, time, columns, layout, true);
 }
 
+// Write a phase-step record. The reference comes 2 ns early from its edge 5
+// (113 ns) on, the divided clock's offset decays as first * 0.7^(k - 5),
+// the ring carries 16 edges in every divided period and the control ramps
+// by ramp V/s from 100 ns. The supply ripples at 50 MHz from 30 ns to
+// 150 ns and draws a steady 10 mA outside that span.
+void write_step(const std::string& path, double first, double ramp) {
+  const std::size_t cycles = 16;
+  const double record_end = 320e-9;
+  const std::vector<double> time = test::time_grid(record_end, output_period / 100, 43);
+
+  std::vector<double> reference_rising = test::regular_edges(15e-9, reference_period, cycles);
+  std::vector<double> divided_rising = reference_rising;
+  for (std::size_t k = 5; k < cycles; ++k) {
+    reference_rising[k] -= 2e-9;
+    divided_rising[k] = reference_rising[k] + first * std::pow(0.7, static_cast<double>(k - 5));
+  }
+  std::vector<double> reference_falling;
+  std::vector<double> divided_falling;
+  for (std::size_t k = 0; k < cycles; ++k) {
+    reference_falling.push_back(reference_rising[k] + 10e-9);
+    divided_falling.push_back(divided_rising[k] + 10e-9);
+  }
+
+  // Place 16 ring edges in every divided period, the first 100 ps ahead of the divided edge
+  std::vector<double> period_starts{divided_rising.front() - reference_period};
+  period_starts.insert(period_starts.end(), divided_rising.begin(), divided_rising.end());
+  period_starts.push_back(divided_rising.back() + reference_period);
+  std::vector<double> ring_rising;
+  std::vector<double> ring_falling;
+  for (std::size_t k = 0; k + 1 < period_starts.size(); ++k) {
+    const double length = period_starts[k + 1] - period_starts[k];
+    for (int j = 0; j < 16; ++j) {
+      const double edge = period_starts[k] - 100e-12 + length * j / 16.0;
+      if (edge < 1e-9 || edge > record_end - 1e-9) continue;
+      ring_rising.push_back(edge);
+      ring_falling.push_back(edge + length / 32.0);
+    }
+  }
+
+  std::vector<test::Column> columns{
+      {"v(ref)", test::clock_wave(time, reference_rising, reference_falling, 1.8, 100e-12)},
+      {"v(div)", test::clock_wave(time, divided_rising, divided_falling, 1.8, 100e-12)},
+      {"v(ph0)", test::clock_wave(time, ring_rising, ring_falling, 1.8, 60e-12)},
+      {"v(vctrl)", {}},
+      {"v(vdd)", {}},
+      {"i(vring)", {}}};
+  for (double t : time) {
+    const double ripple = std::sin(2 * pi * 50e6 * t);
+    columns[3].values.push_back(0.9 + (t > 100e-9 ? ramp * (t - 100e-9) : 0.0));
+    columns[4].values.push_back(1.8 + 0.1 * ripple);
+    columns[5].values.push_back(t < 30e-9 || t > 150e-9 ? -10e-3 : -(2e-3 + 1e-3 * ripple));
+  }
+  test::write_wrdata(path, time, columns, measure::Layout::SingleScale, true);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -138,8 +199,11 @@ int main(int argc, char** argv) {
   return test::run_suite(check, [&] {
     // Write the loop records
     std::printf("cli: writing synthetic loop records\n");
-    write_loop("loop_late.txt", 37e-12, measure::Layout::Pairs);
-    write_loop("loop_early.txt", -37e-12, measure::Layout::SingleScale);
+    write_loop("loop_late.txt", std::vector<double>(26, 37e-12), measure::Layout::Pairs);
+    write_loop("loop_early.txt", std::vector<double>(26, -37e-12), measure::Layout::SingleScale);
+    std::vector<double> decay;
+    for (std::size_t k = 0; k < 26; ++k) decay.push_back(300e-12 * std::exp(-static_cast<double>(k) / 8));
+    write_loop("loop_settling.txt", decay, measure::Layout::Pairs);
 
     // Measure every figure of a late divided clock
     const std::string all =
@@ -168,6 +232,72 @@ int main(int argc, char** argv) {
       check.near("early div, mean_offset_ps", figure(result, "mean_offset_ps"), -37.0, 0.5);
       check.near("early div, static_phase_error_ps", figure(result, "static_phase_error_ps"), 37.0, 0.5);
       check.near("early div, lock_error_ps", figure(result, "lock_error_ps"), 37.0, 1.0);
+    }
+
+    // Judge settling over two windows of 10 cycles
+    const std::string settle = " --vdd 1.8 --cycles 20 --settle-cycles 10 --ref 'v(ref)' --div 'v(div)'";
+    {
+      const Result result = run(settle + " loop_late.txt");
+      check.that("settled, exit status 0", result.status == 0);
+      check.that("settled, stdout holds only name = number lines", result.clean);
+      check.near("settled, settle_drift_ps", figure(result, "settle_drift_ps"), 0.0, 0.5);
+      check.near("settled, mean_offset_ps", figure(result, "mean_offset_ps"), 37.0, 0.5);
+    }
+    expect_failure(check, "settling", settle + " loop_settling.txt", 1, "not settled: mean offset");
+
+    // Widen the tolerance past the settling record's drift
+    {
+      // Usable edges are cycles 1 to 25, so the windows are cycles 6 to 15 and 16 to 25
+      double drift = 0.0;
+      for (std::size_t k = 6; k < 16; ++k) drift -= decay[k] * 1e12 / 10;
+      for (std::size_t k = 16; k < 26; ++k) drift += decay[k] * 1e12 / 10;
+      const Result result = run(settle + " --settle-tolerance-ps 100 loop_settling.txt");
+      check.that("settling within 100 ps, exit status 0", result.status == 0);
+      check.near("settling within 100 ps, settle_drift_ps", figure(result, "settle_drift_ps"), drift, 0.5);
+    }
+    expect_failure(check, "settling windows longer than the record",
+                   " --vdd 1.8 --settle-cycles 13 --ref 'v(ref)' --div 'v(div)' loop_late.txt", 1, "too few");
+
+    // Judge a phase-step segment
+    std::printf("cli: writing synthetic phase-step records\n");
+    const double slope = 0.2e-3 / 1e-9;
+    write_step("step_late.txt", 2000e-12, slope);
+    write_step("step_wrong_sign.txt", 2000e-12, -slope);
+    const std::string segment =
+        " --vdd 1.8 --cycles 10 --ref 'v(ref)' --div 'v(div)' --clock 'v(ph0)'"
+        " --control 'v(vctrl)' --segment-from 100e-9";
+    {
+      const Result result =
+          run(segment + " --expect-ratio 16 --supply ring:'v(vdd)':'i(vring)' --power-window 40e-9:140e-9 step_late.txt");
+      check.that("segment, exit status 0", result.status == 0);
+      check.that("segment, stdout holds only name = number lines", result.clean);
+      check.near("segment, segment_cycles", figure(result, "segment_cycles"), 10.0, 0.0);
+      check.near("segment, segment_first_offset_ps", figure(result, "segment_first_offset_ps"), 2000.0, 1.0);
+      check.near("segment, segment_last_offset_ps", figure(result, "segment_last_offset_ps"),
+                 2000.0 * std::pow(0.7, 9), 1.0);
+      check.near("segment, segment_ratio_min", figure(result, "segment_ratio_min"), 16.0, 0.0);
+      check.near("segment, segment_ratio_max", figure(result, "segment_ratio_max"), 16.0, 0.0);
+      // Edges 5 and 14 lie 180 ns apart on the 0.2 mV/ns ramp
+      check.near("segment, segment_control_change_mv", figure(result, "segment_control_change_mv"), 36.0, 0.01);
+      check.near("segment, power_ring_mw", figure(result, "power_ring_mw"), 3.65, 1e-3);
+      check.that("segment, no spur figure", result.figures.count("spur_dbc") == 0);
+      check.that("segment, figures follow the offsets and power",
+                 result.out.find("lock_error_ps") < result.out.find("power_mw") &&
+                     result.out.find("power_mw") < result.out.find("segment_cycles"));
+    }
+    expect_failure(check, "segment with the control falling", segment + " step_wrong_sign.txt", 1, "the wrong sign");
+
+    // Integrate power over a window apart from the last reference cycles
+    {
+      const std::string power = " --vdd 1.8 --cycles 5 --ref 'v(ref)' --supply ring:'v(vdd)':'i(vring)' --singlescale";
+      const Result window = run(power + " --power-window 40e-9:140e-9 step_late.txt");
+      check.that("power window, exit status 0", window.status == 0);
+      check.near("power window, mean of V*I, not mean V times mean I, mW", figure(window, "power_ring_mw"), 3.65, 1e-3);
+      const Result last = run(power + " step_late.txt");
+      check.that("last 5 cycles, exit status 0", last.status == 0);
+      check.near("last 5 cycles, steady 10 mA, mW", figure(last, "power_ring_mw"), 18.0, 1e-3);
+      expect_failure(check, "power window past the record", power + " --power-window 40e-9:1e-6 step_late.txt", 1,
+                     "outside the record");
     }
 
     // Read the committed ngspice files
@@ -225,5 +355,48 @@ int main(int argc, char** argv) {
     expect_failure(check, "supply named twice",
                    "--vdd 1.8 --ref 'v(ref)' --supply a:'v(vdd)':'i(vring)' --supply a:'v(vdd)':'i(vpump)' loop_late.txt",
                    2, "given twice");
+    const std::string offsets = "--vdd 1.8 --ref 'v(ref)' --div 'v(div)'";
+    expect_failure(check, "settle cycles not a number", offsets + " --settle-cycles ten loop_late.txt", 2,
+                   "--settle-cycles needs a whole number");
+    expect_failure(check, "settle cycles of 0", offsets + " --settle-cycles 0 loop_late.txt", 2,
+                   "--settle-cycles needs a whole number");
+    expect_failure(check, "settle cycles not whole", offsets + " --settle-cycles 2.5 loop_late.txt", 2,
+                   "--settle-cycles needs a whole number");
+    expect_failure(check, "settle cycles without a value", offsets + " loop_late.txt --settle-cycles", 2,
+                   "--settle-cycles needs a value");
+    expect_failure(check, "settle tolerance of 0", offsets + " --settle-cycles 10 --settle-tolerance-ps 0 loop_late.txt",
+                   2, "greater than 0");
+    expect_failure(check, "settle tolerance not a number",
+                   offsets + " --settle-cycles 10 --settle-tolerance-ps 10ps loop_late.txt", 2, "needs a number");
+    expect_failure(check, "settle tolerance without settle cycles",
+                   offsets + " --settle-tolerance-ps 10 loop_late.txt", 2, "needs --settle-cycles");
+    const std::string step = "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' --clock 'v(ph0)'";
+    expect_failure(check, "segment without control", step + " --segment-from 100e-9 step_late.txt", 2,
+                   "--segment-from needs --div, --clock and --control");
+    expect_failure(check, "segment without clock",
+                   "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' --control 'v(vctrl)' --segment-from 100e-9 step_late.txt", 2,
+                   "--segment-from needs --div, --clock and --control");
+    expect_failure(check, "segment start garbled", step + " --control 'v(vctrl)' --segment-from 100ns step_late.txt", 2,
+                   "--segment-from needs a number");
+    expect_failure(check, "control without segment", step + " --control 'v(vctrl)' step_late.txt", 2,
+                   "--control needs --segment-from");
+    expect_failure(check, "expected ratio of 0",
+                   step + " --control 'v(vctrl)' --segment-from 100e-9 --expect-ratio 0 step_late.txt", 2,
+                   "--expect-ratio needs a whole number");
+    expect_failure(check, "step of 0 ps",
+                   step + " --control 'v(vctrl)' --segment-from 100e-9 --min-step-ps 0 step_late.txt", 2,
+                   "greater than 0");
+    const std::string supply = "--vdd 1.8 --ref 'v(ref)' --supply ring:'v(vdd)':'i(vring)'";
+    expect_failure(check, "power window backwards", supply + " --power-window 140e-9:40e-9 step_late.txt", 2,
+                   "needs T0 before T1");
+    expect_failure(check, "power window empty", supply + " --power-window 40e-9:40e-9 step_late.txt", 2,
+                   "needs T0 before T1");
+    expect_failure(check, "power window garbled", supply + " --power-window 40e-9 step_late.txt", 2,
+                   "needs T0:T1");
+    expect_failure(check, "power window without a supply",
+                   "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' --power-window 40e-9:140e-9 step_late.txt", 2,
+                   "--power-window needs --supply or --sense");
+    expect_failure(check, "settle cycles without div", "--vdd 1.8 --ref 'v(ref)' --clock 'v(ph0)' --settle-cycles 10 loop_late.txt",
+                   2, "--settle-cycles needs --div");
   });
 }
