@@ -28,13 +28,25 @@ SUPPLIES = ["logic", "bias", "pfd", "pump", "osc", "buf", "div"]
 # on edge 77. From edge 77 on the reference comes 2 ns early, so the loop starts with the
 # reference leading, and the run checks that the pump followed that edge.
 PUMP_EDGE = 77
-SETTLED_CYCLES = 35
+WHOLE_DECK_CYCLES = 100
 
 # The band that the search leaves at each corner (highest not counting fast at vmid),
 # from benches/ring.sp. The bench checks that the band still sits within one step below
 # the fast count, and searches at a corner that is not listed.
-PRESET_BANDS = {"tt": 28, "ss_hot": 30}
+PRESET_BANDS = {"tt": 28, "ss_hot": 30, "ff_cold": 19}
 BAND_STEP_LIMIT = 0.08
+
+# Split run. The fit deck holds vctrl at vmid, 0.1 V above and 0.1 V below, and releases the
+# divider once the ring has started. Each window opens after the ring has followed the step.
+FIT_ENABLE = 25e-9
+FIT_WINDOWS = [(30e-9, 0.0), (87e-9, 0.1), (122e-9, -0.1)]
+FIT_STEPS = [75e-9, 110e-9]
+FIT_STOP = 145e-9
+FIT_PERIODS = 16
+SETTLE_RUN_CYCLES = 80
+SEGMENT_ENABLE = 20e-9
+SEGMENT_LOCKED_EDGES = 3
+SEGMENT_STEP_EDGES = 10
 
 
 class BenchError(Exception):
@@ -100,21 +112,30 @@ def figure(text, name):
     return float(match.group(1))
 
 
-def preamble(site, extra):
-    return "\n".join([
+def preamble(site, extra, top=ROOT / "blocks/slarix.spice", spines=True):
+    lines = [
         f".include {site['header']}",
         f".include {site['netlist']}",
         f".include {extra}",
-        f".include {ROOT / 'blocks/slarix.spice'}",
+        f".include {top}",
         f".include {ROOT / 'benches/spine.spice'}",
         # A trtol of 20 cut a band deck from 63 to 26 steps a nanosecond and moved its
-        # frequency by 0.4 %; the whole loop still takes about 160 steps an output cycle.
+        # frequency by 0.4 %. ngspice replaces it with 1 in a deck with XSPICE devices
+        # unless the control section sets xtrtol.
         ".option method=trap klu trtol=20",
         *(f"vsup_{group} vdd_{group} 0 {{vdd}}" for group in SUPPLIES),
-        "xspine0 ph0 spine", "xspine1 ph1 spine", "xspine2 ph2 spine", "xspine3 ph3 spine",
-        "xspine4 ph4 spine", "xspine5 ph5 spine", "xspine6 ph6 spine", "xspine7 ph7 spine",
-        "",
-    ])
+    ]
+    if spines:
+        lines += [f"xspine{k} ph{k} spine" for k in range(8)]
+    return "\n".join(lines + [""])
+
+
+def control_sources(band, **levels):
+    """Static control levels for a deck that runs without the logic."""
+    values = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
+    values |= {"sel0": 0, "sel1": 1, "sel2": 1, "cnt_sel": 0, "hold": 0, "pump_en": 0, "bias_en": 1, "osc_en": 1, "div_en": 0}
+    values |= levels
+    return "\n".join(f"vctl_{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in values.items() if level is not None)
 
 
 TOP = ("xtop vdd_logic vdd_bias vdd_pfd vdd_pump vdd_osc vdd_buf vdd_div 0 ref_in band0 band1 band2 band3 band4 sel0 sel1 sel2\n"
@@ -123,9 +144,7 @@ TOP = ("xtop vdd_logic vdd_bias vdd_pfd vdd_pump vdd_osc vdd_buf vdd_div 0 ref_i
 
 def band_frequency(site, extra, band):
     """Output frequency at one band with the control voltage held at vmid."""
-    levels = {f"band{bit}": (band >> bit) & 1 for bit in range(5)}
-    levels |= {"sel0": 0, "sel1": 1, "sel2": 1, "cnt_sel": 0, "hold": 1, "pump_en": 0, "bias_en": 1, "osc_en": 1, "div_en": 0}
-    sources = "\n".join(f"vctl_{name} {name} 0 {'{vdd}' if level else '0'}" for name, level in levels.items())
+    sources = control_sources(band, hold=1)
     deck = "\n".join([
         f"Slarix ring at band {band}",
         preamble(site, extra),
@@ -206,12 +225,26 @@ def host_writes(band):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(site, extra, band, stop):
-    kick = FIRST_EDGE + (PUMP_EDGE - 6) * REF_PERIOD + 5e-9
+def logic_lines():
+    """The control logic in cosimulation, with its bridges."""
     logic_in = "refclk cntclk inwin rst_n we a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0"
     logic_out = "band4 band3 band2 band1 band0 sel2 sel1 sel0 cnt_sel hold pump_en bias_en osc_en div_en lock lol cal_fail"
     digital_in = " ".join(f"{name}_d" for name in logic_in.split())
     digital_out = " ".join(f"{name}_d" for name in logic_out.split())
+    return "\n".join([
+        "* control logic in cosimulation",
+        f"aadc [{logic_in}]\n+ [{digital_in}] to_logic",
+        ".model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)",
+        f"actrl [{digital_in}]\n+ [{digital_out}] ctrl",
+        f'.model ctrl d_cosim(simulation="{COSIM.name}" delay=100p)',
+        f"adac [{digital_out}]\n+ [{logic_out}] to_volts",
+        ".model to_volts dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)",
+        "",
+    ])
+
+
+def loop_deck(site, extra, band, stop):
+    kick = FIRST_EDGE + (PUMP_EDGE - 6) * REF_PERIOD + 5e-9
     saved = ["refclk", "xtop.divclk_b", "xspine0.s4", "vctrl", "inwin", "pump_en", "div_en", "hold", "lock",
              *(f"vdd_{group}" for group in SUPPLIES), *(f"vsup_{group}#branch" for group in SUPPLIES)]
     return "\n".join([
@@ -222,19 +255,15 @@ def loop_deck(site, extra, band, stop):
         "rref_source ref_source ref_in 50",
         "* host",
         host_writes(band),
-        "* control logic in cosimulation",
-        f"aadc [{logic_in}]\n+ [{digital_in}] to_logic",
-        ".model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)",
-        f"actrl [{digital_in}]\n+ [{digital_out}] ctrl",
-        f'.model ctrl d_cosim(simulation="{COSIM.name}" delay=100p)',
-        f"adac [{digital_out}]\n+ [{logic_out}] to_volts",
-        ".model to_volts dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)",
+        logic_lines(),
         TOP,
         # Kick the ring when it is enabled, because ngspice's devices are silent and a
         # balanced ring would never start. It stands in for device noise only.
         f"ikick xtop.p4 xtop.p0 pwl(0 0 {kick:.6e} 0 {kick + 5e-11:.6e} 20u {kick + 1.5e-10:.6e} 20u {kick + 2e-10:.6e} 0)",
         ".control",
         "set num_threads=1",
+        # ngspice drops trtol to 1 for a deck with XSPICE devices unless xtrtol is set
+        "set xtrtol=20",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
@@ -251,11 +280,331 @@ def loop_deck(site, extra, band, stop):
     ])
 
 
+def pwl_text(points):
+    return " ".join(f"{time:.6e} {value}" for time, value in points)
+
+
+def fit_blocks(site, extra, band):
+    """Ring frequency at three control voltages and the divider's delay, on transistors."""
+    half = site["vdd"] / 2
+    offsets = [(0.0, 0.0)]
+    for step, (_, offset) in zip(FIT_STEPS, FIT_WINDOWS[1:]):
+        offsets += [(step, offsets[-1][1]), (step + 1e-9, offset)]
+    measures = [f"meas tran vmid_v find v(xtop.vmid) at={FIT_WINDOWS[0][0]:.4e}"]
+    for index, (start, _) in enumerate(FIT_WINDOWS):
+        measures += [f"meas tran fit{index}_first when v(xtop.tap0)={half} rise=1 from={start:.4e}",
+                     f"meas tran fit{index}_last when v(xtop.tap0)={half} rise={FIT_PERIODS + 1} from={start:.4e}",
+                     f"let fit{index}_mhz = {FIT_PERIODS}/(fit{index}_last - fit{index}_first)/1e6"]
+    deck = "\n".join([
+        f"Slarix ring and divider fit at band {band}",
+        preamble(site, extra),
+        control_sources(band, div_en=None),
+        f"vfit_enable div_en 0 pwl(0 0 {FIT_ENABLE:.4e} 0 {FIT_ENABLE + 1e-10:.4e} {{vdd}})",
+        "vref ref_in 0 0",
+        f"vfit_offset fit_offset 0 pwl({pwl_text(offsets)})",
+        "bfit vctrl 0 v = v(xtop.vmid) + v(fit_offset)",
+        TOP,
+        ".ic v(xtop.p0)={vdd} v(xtop.p4)={vdd*0.5}",
+        ".control",
+        "set num_threads=1",
+        # The same step control as the loop decks, so that the fit matches the segment
+        f"tran 1n {FIT_STOP:.4e}",
+        *measures,
+        # Find the divider's delay from the tap edge before each divided edge, and the number
+        # of tap edges from the enable to the first divided edge
+        f"meas tran enable_at when v(xtop.div_en_d)={half} rise=1",
+        f"meas tran divided_first when v(xtop.divclk)={half} rise=1 from={FIT_ENABLE:.4e} to={FIT_STEPS[0]:.4e}",
+        f"meas tran divided_second when v(xtop.divclk)={half} rise=2 from={FIT_ENABLE:.4e} to={FIT_STEPS[0]:.4e}",
+        "let ring_period = 1/(fit0_mhz*1e6)",
+        "let divider_first_delay_ps = (divided_first - fit0_first - ring_period*floor((divided_first - fit0_first)/ring_period))*1e12",
+        "let divider_delay_ps = (divided_second - fit0_first - ring_period*floor((divided_second - fit0_first)/ring_period))*1e12",
+        "let divider_first_count = floor((divided_first - divider_first_delay_ps*1e-12 - enable_at)/ring_period) + 1",
+        "let divider_ratio = (divided_second - divided_first)/ring_period",
+        *(f"print fit{index}_mhz" for index in range(len(FIT_WINDOWS))),
+        "print vmid_v divider_first_delay_ps divider_delay_ps divider_first_count divider_ratio",
+        ".endc",
+        ".end",
+        "",
+    ])
+    text = run_spice(deck, site["dir"], "fit")
+    fit = {name: figure(text, name) for name in
+           ("vmid_v", "divider_first_delay_ps", "divider_delay_ps", "divider_first_count", "divider_ratio")}
+    fit["volts"] = [fit["vmid_v"] + offset for _, offset in FIT_WINDOWS]
+    fit["mhz"] = [figure(text, f"fit{index}_mhz") for index in range(len(FIT_WINDOWS))]
+    if abs(fit["divider_ratio"] - RATIO) > 0.05:
+        raise BenchError(f"the divider gave {fit['divider_ratio']:.2f} ring periods between its first two edges, not {RATIO}")
+    if not 0 < fit["divider_delay_ps"] < 1e12 / (fit["mhz"][0] * 1e6):
+        raise BenchError(f"divider delay {fit['divider_delay_ps']:.0f} ps lies outside one ring period")
+
+    # Fit a parabola through the three points
+    low, middle, high = sorted(zip(fit["volts"], fit["mhz"]))
+    if not low[1] < middle[1] < high[1]:
+        raise BenchError(f"the ring frequency does not rise with vctrl: {fit['mhz']} MHz at {fit['volts']} V")
+    step = middle[0] - low[0]
+    fit["gain_mhz_per_v"] = (high[1] - low[1]) / (2 * step)
+    fit["curvature_mhz_per_v2"] = (high[1] + low[1] - 2 * middle[1]) / (2 * step * step)
+    fit["centre_v"] = middle[0]
+    fit["centre_mhz"] = middle[1]
+    return fit
+
+
+def fitted_mhz(fit, volts):
+    offset = volts - fit["centre_v"]
+    return fit["centre_mhz"] + fit["gain_mhz_per_v"] * offset + fit["curvature_mhz_per_v2"] * offset * offset
+
+
+def settle_top(site, fit):
+    """The top netlist with the oscillator, its buffers and the divider replaced by fitted models."""
+    text = (ROOT / "blocks/slarix.spice").read_text()
+    replaced = re.compile(r"(?i)^\s*x(v2i|ring|pb\d|div)\s")
+    lines = [line for line in text.splitlines() if not replaced.match(line)]
+    if len(lines) != len(text.splitlines()) - 11:
+        raise BenchError("the top netlist no longer has the converter, ring, eight buffers and divider where expected")
+    text = "\n".join(lines)
+    text = text.replace(".subckt slarix ", ".subckt slarix_settle ").replace(".ends slarix", ".ends slarix_settle")
+    centre, gain, curve = fit["centre_v"], fit["gain_mhz_per_v"], fit["curvature_mhz_per_v2"]
+    model = "\n".join([
+        "* fitted oscillator, tap 0 of the phase buffers",
+        f"bvco vco_ghz vss v = ({fit['centre_mhz']:.6f} + {gain:.6f}*(min(max(v(vctrl), 0.35), 1.35) - {centre:.6f})",
+        f"+ + {curve:.6f}*pwr(min(max(v(vctrl), 0.35), 1.35) - {centre:.6f}, 2))/1000",
+        "aenable [osc_en_d div_en_d] [osc_run div_run] settle_bridge",
+        "avco vco_ghz vco_free settle_vco",
+        "agate [vco_free osc_run] vco settle_gate",
+        "* fitted divider, held while div_en is low",
+        "ahold div_run div_held settle_inverter",
+        "apull one settle_pullup",
+        "adiv [one] vco div_held [divided] settle_divider",
+        "aout [vco divided divided] [tap0 divclk cntclk] settle_dac",
+        ".ends slarix_settle",
+    ])
+    text = text.replace(".ends slarix_settle", model)
+    path = site["dir"] / "slarix_settle.spice"
+    path.write_text(text + "\n")
+
+    # Count from the release as the transistor divider does, then every RATIO edges
+    first = int(round(fit["divider_first_count"]))
+    if not 1 <= first <= 2 * RATIO:
+        raise BenchError(f"the divider's first edge came {first} ring edges after its enable")
+    states = ["* divider states, written by the loop bench"]
+    for state in range(first + RATIO):
+        high = state >= first and state - first < RATIO // 2
+        following = state + 1 if state + 1 < first + RATIO else first
+        states.append(f"{state} {'1s' if high else '0s'} 1 -> {following}")
+    (site["dir"] / "divider_states.txt").write_text("\n".join(states) + "\n")
+    return path
+
+
+def settle_models(fit):
+    return "\n".join([
+        ".model settle_bridge adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)",
+        ".model settle_vco d_osc(cntl_array=[0 4] freq_array=[0 4e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)",
+        ".model settle_gate d_and(rise_delay=1p fall_delay=1p)",
+        ".model settle_inverter d_inverter(rise_delay=1p fall_delay=1p)",
+        ".model settle_pullup d_pullup",
+        f'.model settle_divider d_state(clk_delay={fit["divider_delay_ps"] * 1e-12:.4e} reset_delay=1p '
+        'state_file="divider_states.txt" reset_state=0)',
+        ".model settle_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p)",
+        "",
+    ])
+
+
+def settling_run(site, extra, band, fit):
+    """The loop from reset with the fitted oscillator and divider and every other block on transistors."""
+    half = site["vdd"] / 2
+    stop = FIRST_EDGE + PHASE_STEP + (PUMP_EDGE + SETTLE_RUN_CYCLES) * REF_PERIOD
+    top = settle_top(site, fit)
+    saved = ["refclk", "xtop.divclk_b", "xtop.tap0", "vctrl", "xtop.xfilter.zero", "ref_source", "inwin", "pump_en", "lock"]
+    # Reference edge 120 is well after closure, and the delay of the reference buffer is the same on every edge
+    probe = PUMP_EDGE + 20
+    deck = "\n".join([
+        "Slarix settling run with the fitted oscillator and divider",
+        preamble(site, extra, top=top, spines=False),
+        "* reference through 50 ohm with 100 ps edges",
+        reference_pwl(site["vdd"], stop),
+        "rref_source ref_source ref_in 50",
+        "* host",
+        host_writes(band),
+        logic_lines(),
+        settle_models(fit),
+        TOP.replace(" slarix\n", " slarix_settle\n"),
+        ".control",
+        "set num_threads=1",
+        # Keep the truncation tolerance of 1 that ngspice sets for XSPICE decks. At 20 the edge
+        # offsets wandered by 50 ps from cycle to cycle and never settled.
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"save {' '.join(f'v({name})' for name in saved)}",
+        f"tran 1n {stop:.4e}",
+        f"wrdata settle.dat {' '.join(f'v({name})' for name in saved)}",
+        f"meas tran pump_on when v(pump_en)={half} rise=1",
+        f"meas tran lock_at when v(lock)={half} rise=1",
+        f"meas tran end_vctrl avg v(vctrl) from={stop - REF_PERIOD:.4e} to={stop:.4e}",
+        f"meas tran end_zero avg v(xtop.xfilter.zero) from={stop - REF_PERIOD:.4e} to={stop:.4e}",
+        f"meas tran reference_delay trig v(ref_source) val={half} rise={probe} targ v(refclk) val={half} rise={probe}",
+        "print end_vctrl end_zero reference_delay",
+        ".endc",
+        ".end",
+        "",
+    ])
+    text = run_spice(deck, site["dir"], "settle", cosim=True, may_fail=("lock_at",))
+    pump_on = figure(text, "pump_on")
+    edge = FIRST_EDGE + PUMP_EDGE * REF_PERIOD + PHASE_STEP
+    if not edge < pump_on < edge + REF_PERIOD / 4:
+        raise BenchError(f"the pump came on at {pump_on * 1e9:.2f} ns, not just after reference edge {PUMP_EDGE} at {edge * 1e9:.2f} ns")
+    settled = {name: figure(text, name) for name in ("end_vctrl", "end_zero", "reference_delay")}
+    lock_at = re.search(r"(?im)^lock_at\s*=\s*([-+0-9.eE]+)", text)
+    if lock_at:
+        settled["lock_flag_us"] = float(lock_at.group(1)) * 1e6
+    if not 0 < settled["reference_delay"] < 2e-9:
+        raise BenchError(f"reference buffer delay of {settled['reference_delay'] * 1e12:.0f} ps")
+
+    # Judge settling and measure over the last 20 cycles
+    command = [str(MEASURE), "--vdd", str(site["vdd"]), "--ref", "v(refclk)", "--div", "v(xtop.divclk_b)",
+               "--clock", "v(xtop.tap0)", "--cycles", "20", "--spur-cycles", "20", "--settle-cycles", "10",
+               str(site["dir"] / "settle.dat")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"slarix-measure failed on the settling run: {done.stderr.strip()}")
+    settled["figures"] = done.stdout
+    settled["mean_offset"] = figure(done.stdout, "mean_offset_ps") * 1e-12
+    return settled
+
+
+def transistor_segment(site, extra, band, fit, settled):
+    """Every block on transistors, started in lock from the settled state, then a phase step."""
+    half = site["vdd"] / 2
+    ring_mhz = fitted_mhz(fit, settled["end_vctrl"])
+    ring_period = 1e-6 / ring_mhz
+    divided_period = RATIO * ring_period
+    # Stop after the second divided edge, then place the reference edges on the divided ones
+    # The ring's phase at the enable moves the first divided edge by up to one ring period
+    second = SEGMENT_ENABLE + (fit["divider_first_count"] + RATIO) * ring_period + fit["divider_delay_ps"] * 1e-12
+    pause = second + 2 * ring_period + 1e-9
+    edges = SEGMENT_LOCKED_EDGES + SEGMENT_STEP_EDGES
+    stop = second + divided_period + (edges - 1) * REF_PERIOD + REF_PERIOD / 2 + 5e-9
+    shift = settled["mean_offset"] + settled["reference_delay"]
+    assignments = [
+        f"meas tran segment_divided1 when v(xtop.divclk_b)={half} rise=1",
+        f"meas tran segment_divided2 when v(xtop.divclk_b)={half} rise=2",
+        f"let segment_first = 2*segment_divided2 - segment_divided1 - {shift:.6e} - {REF_EDGE / 2:.4e}",
+    ]
+    points = ["0 0"]
+    for index in range(edges):
+        late = PHASE_STEP if index >= SEGMENT_LOCKED_EDGES else 0.0
+        assignments += [f"let edge{index}a = segment_first + {index * REF_PERIOD + late:.6e}",
+                        f"let edge{index}b = edge{index}a + {REF_EDGE:.4e}",
+                        f"let edge{index}c = edge{index}a + {REF_PERIOD / 2:.4e}",
+                        f"let edge{index}d = edge{index}c + {REF_EDGE:.4e}"]
+        points += [f"$&edge{index}a 0", f"$&edge{index}b {site['vdd']}", f"$&edge{index}c {site['vdd']}", f"$&edge{index}d 0"]
+    assignments += ["let pump_at = segment_first + 3n", "let pump_up = pump_at + 1e-10"]
+    saved = ["refclk", "xtop.divclk_b", "xtop.tap0", "xspine0.s4", "vctrl", "xtop.xfilter.zero", "inwin",
+             *(f"vdd_{group}" for group in SUPPLIES), *(f"vsup_{group}#branch" for group in SUPPLIES)]
+    deck = "\n".join([
+        "Slarix transistor segment started in lock",
+        preamble(site, extra),
+        control_sources(band, div_en=None, pump_en=None),
+        f"vsegment_enable div_en 0 pwl(0 0 {SEGMENT_ENABLE:.4e} 0 {SEGMENT_ENABLE + 1e-10:.4e} {{vdd}})",
+        # The pump and the reference wait until the divided edges have been seen
+        "vsegment_pump pump_en 0 pwl(0 0 1 0)",
+        "vref_source ref_source 0 pwl(0 0 1 0)",
+        "rref_source ref_source ref_in 50",
+        TOP,
+        f".ic v(xtop.p0)={{vdd}} v(xtop.p4)={{vdd*0.5}} v(vctrl)={settled['end_vctrl']:.6f} "
+        f"v(xtop.xfilter.zero)={settled['end_zero']:.6f}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"save {' '.join(f'v({name})' if '#' not in name else name for name in saved)}",
+        f"stop when time > {pause:.4e}",
+        f"tran 1n {stop:.4e}",
+        *assignments,
+        f"alter @vref_source[pwl] = [ {' '.join(points)} ]",
+        f"alter @vsegment_pump[pwl] = [ 0 0 $&pump_at 0 $&pump_up {site['vdd']} ]",
+        "delete all",
+        "resume",
+        f"wrdata segment.dat {' '.join(f'v({name})' if '#' not in name else name for name in saved)}",
+        "print segment_divided1 segment_divided2 segment_first",
+        ".endc",
+        ".end",
+        "",
+    ])
+    text = run_spice(deck, site["dir"], "segment")
+    divided2 = figure(text, "segment_divided2")
+    first = figure(text, "segment_first")
+    if not pause - 4 * ring_period - 1e-9 < divided2 < pause:
+        raise BenchError(f"the second divided edge came at {divided2 * 1e9:.2f} ns, not within two ring periods "
+                         f"of the {(pause - 2 * ring_period - 1e-9) * 1e9:.2f} ns that the fit expects")
+    if first < pause + 1e-9:
+        raise BenchError(f"the first reference edge at {first * 1e9:.2f} ns would come before the pause at {pause * 1e9:.2f} ns")
+
+    # Check the count and the correction over the stepped edges, and read power in lock. The
+    # correction is read on C1, which holds the net charge, because vctrl carries each pulse.
+    step_at = first + SEGMENT_LOCKED_EDGES * REF_PERIOD + PHASE_STEP
+    window = f"{first + REF_PERIOD:.6e}:{first + (SEGMENT_LOCKED_EDGES - 1) * REF_PERIOD:.6e}"
+    command = [str(MEASURE), "--vdd", str(site["vdd"]), "--ref", "v(refclk)", "--div", "v(xtop.divclk_b)",
+               "--clock", "v(xtop.tap0)", "--control", "v(xtop.xfilter.zero)", "--segment-from", f"{step_at:.6e}",
+               "--expect-ratio", str(RATIO), "--power-window", window, "--cycles", str(SEGMENT_STEP_EDGES)]
+    for group in SUPPLIES[1:]:
+        command += ["--supply", f"{group}:v(vdd_{group}):vsup_{group}#branch"]
+    command.append(str(site["dir"] / "segment.dat"))
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"slarix-measure failed on the transistor segment: {done.stderr.strip()}")
+    return "".join(line + "\n" for line in done.stdout.splitlines() if line.startswith(("segment_", "power_")))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def split_run(site, extra, band):
+    started = cpu_seconds()
+    say(f"fitting the ring and divider at band {band} on transistors")
+    fit = fit_blocks(site, extra, band)
+    for index, (volts, mhz) in enumerate(zip(fit["volts"], fit["mhz"])):
+        print(f"fit{index}_vctrl_v = {volts:.4f}")
+        print(f"fit{index}_mhz = {mhz:.3f}")
+    print(f"fit_gain_mhz_per_v = {fit['gain_mhz_per_v']:.2f}")
+    print(f"divider_delay_ps = {fit['divider_delay_ps']:.1f}")
+    print(f"divider_first_count = {int(round(fit['divider_first_count']))}")
+    print(f"fit_cpu_s = {cpu_seconds() - started:.1f}")
+    check_preset(band, fit["mhz"][0])
+
+    mark = cpu_seconds()
+    say("running the settling run with the fitted oscillator and divider")
+    settled = settling_run(site, extra, band, fit)
+    print(settled["figures"], end="")
+    print(f"settled_vctrl_v = {settled['end_vctrl']:.4f}")
+    print(f"reference_delay_ps = {settled['reference_delay'] * 1e12:.1f}")
+    if "lock_flag_us" in settled:
+        print(f"lock_flag_us = {settled['lock_flag_us']:.3f}")
+    else:
+        say("the logic did not declare lock within the settling run")
+    print(f"settle_cpu_s = {cpu_seconds() - mark:.1f}")
+
+    mark = cpu_seconds()
+    say("running the transistor segment from the settled state")
+    print(transistor_segment(site, extra, band, fit, settled), end="")
+    print(f"segment_cpu_s = {cpu_seconds() - mark:.1f}")
+    print(f"loop_cpu_s = {cpu_seconds() - started:.1f}")
+
+
+def check_preset(band, frequency):
+    """The preset band must be the one that the search leaves: not fast, and within a step of it."""
+    limit = RATIO * REF_FREQUENCY * 65 / 64 / 1e6
+    if not limit / (1 + BAND_STEP_LIMIT) < frequency <= limit:
+        raise BenchError(f"preset band {band} runs at {frequency:.1f} MHz at vmid, outside the one band step below "
+                         f"{limit:.1f} MHz that the search would leave")
+    say(f"preset band {band} ({frequency:.1f} MHz at vmid)")
+    print(f"preset_band = {band}")
+    print(f"preset_band_mhz = {frequency:.2f}")
+
+
 def loop(site, whole_deck_corners):
-    if site["name"] not in whole_deck_corners:
-        raise BenchError(f"the whole transistor loop is not run at {site['name']} here: it needs about 90 minutes at tt "
-                         "(5 s of CPU for each nanosecond with the ring running), and the split run that takes its place "
-                         "(behavioural oscillator and dividers, then ten cycles on transistors) is not built yet")
     for path in (MEASURE, COSIM):
         if not path.exists():
             raise BenchError(f"{path} is missing: run 'make build' first")
@@ -265,19 +614,16 @@ def loop(site, whole_deck_corners):
     band = PRESET_BANDS.get(site["name"])
     if band is None:
         say(f"corner {site['name']}: no preset band listed, searching at vmid")
-        band, measured = preset_band(site, extra)
-        frequency = measured[band]
+        band, _ = preset_band(site, extra)
+    if site["name"] in whole_deck_corners:
+        whole_loop(site, extra, band)
     else:
-        frequency = band_frequency(site, extra, band)
-        limit = RATIO * REF_FREQUENCY * 65 / 64 / 1e6
-        if not limit / (1 + BAND_STEP_LIMIT) < frequency <= limit:
-            raise BenchError(f"preset band {band} runs at {frequency:.1f} MHz at vmid, outside the one band step below "
-                             f"{limit:.1f} MHz that the search would leave")
-    say(f"preset band {band} ({frequency:.1f} MHz at vmid)")
-    print(f"preset_band = {band}")
-    print(f"preset_band_mhz = {frequency:.2f}")
+        split_run(site, extra, band)
 
-    stop = FIRST_EDGE + PHASE_STEP + (PUMP_EDGE + SETTLED_CYCLES) * REF_PERIOD
+
+def whole_loop(site, extra, band):
+    check_preset(band, band_frequency(site, extra, band))
+    stop = FIRST_EDGE + PHASE_STEP + (PUMP_EDGE + WHOLE_DECK_CYCLES) * REF_PERIOD
     say(f"running the transistor loop to {stop * 1e6:.2f} us")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # The lock flag needs 64 in-window cycles, which a short settling run may not reach
@@ -302,19 +648,9 @@ def loop(site, whole_deck_corners):
         steps = sum(1 for row in rows if float(row.split(None, 1)[0]) > stop - window)
     print(f"steps_per_output_cycle = {steps / (20 * RATIO):.1f}")
 
-    # Compare the last 10 cycles with the last 20 to show whether the error has settled
-    earlier = subprocess.run([str(MEASURE), "--vdd", str(site["vdd"]), "--singlescale", "--ref", "v(refclk)",
-                              "--div", "v(xtop.divclk_b)", "--cycles", "10", str(data)], capture_output=True, text=True)
-    if earlier.returncode != 0:
-        raise BenchError(f"slarix-measure failed: {earlier.stderr.strip()}")
-    mean10 = re.search(r"(?m)^mean_offset_ps = (\S+)", earlier.stdout)
-    if not mean10:
-        raise BenchError("slarix-measure printed no mean_offset_ps")
-    print(f"mean_offset_10_ps = {float(mean10.group(1)):.2f}")
-
     command = [str(MEASURE), "--vdd", str(site["vdd"]), "--singlescale",
                "--ref", "v(refclk)", "--div", "v(xtop.divclk_b)", "--clock", "v(xspine0.s4)",
-               "--cycles", "20", "--spur-cycles", "20"]
+               "--cycles", "20", "--spur-cycles", "20", "--settle-cycles", "10"]
     # Leave out the control drivers, which are static in lock and draw only leakage, so the
     # measurement would refuse them as a supply that delivers no power
     for group in SUPPLIES[1:]:

@@ -113,3 +113,24 @@ drawn yet.
        ``tail_start_error`` (at most 0.5 %): the tail current averaged over the first window is
        0.037 % from its settled value at tt, 0.041 % at ss_hot and 0.025 % at ff_cold
        (schematic). The lock-time model that should use this start-up is not built yet.
+   * - F4
+     - The first whole transistor loop at tt gave a mean edge offset of -50 ps over its last 10
+       cycles against -87 ps over its last 20, so its figures depended on where the run stopped.
+     - figures depend on run length
+     - ``slarix-measure`` judges settling from the data: the mean offsets of the last two 10-cycle
+       windows must lie within 10 ps of each other, or the run fails and gives no figure. Both paths
+       of the loop bench use it.
+     - Tests ``measure_settle`` and ``measure_cli`` (a settled and a settling record, drifts of
+       9.9 and 10.1 ps in both directions, a record whose verdict changes with the window). The
+       settling run of the loop bench drifted 1.5 ps at tt and 1.0 ps at ss_hot. The whole deck at
+       tt, 100 cycles after closure, drifted 0.1 ps, and at ss_hot 11.8 ps, so that run does not
+       count as settled (schematic, see the loop guide).
+   * - F6
+     - The whole transistor loop took 77 minutes at tt, and the ring, phases and PFD benches
+       exceed their CPU budgets, so the rows cannot all run in CI.
+     - blocks every row in CI
+     - For the loop: ngspice had lowered trtol to 1 in every deck with the logic, which the whole
+       deck now overrides with ``xtrtol``, and the loop bench runs the split run (fit, settling run
+       with the fitted ring and divider, ten stepped cycles on transistors alone).
+     - The loop bench prints the CPU time of each of its runs. The split run took 11.6 minutes at
+       tt and 9.0 minutes at ss_hot against 15. The ring, phases and PFD benches are not cut yet.

@@ -39,16 +39,28 @@ or `signoff run`. The others were run with plain ngspice on the same decks and c
 | Behavioural loop from reset: lock flag | 10.06 us | | | `benches/behav_loop.sp` (behavioural blocks, real logic) |
 | Loop from reset with filter, bias, pump, refbufs and PFD as transistors: lock flag | 10.22 us (band 29) | | | `benches/swaps/cumulative_pfd.sp`, schematic with behavioural oscillator and divider, see `doc/loop_swaps.md` |
 
-The whole transistor loop at tt (`make loop`, every analog block as transistors and the logic in
-cosimulation, schematic) started at band 28 with the reference stepped 2 ns early as the pump came on.
-It closed from about 3.6 ns of edge offset and settled within about 0.5 us, as
-`doc/plots/transistor_lock_tt.png` shows. Over its last 20 reference cycles it gave a largest edge
-offset of 183 ps (lock row, at most 250 ps), a mean offset of -87 ps (static phase error, at most
-120 ps), a reference spur of -46.0 dBc on phase 0 at the spine load (at most -30 dBc) and 12.0 mW of
-analog supply power (at most 24 mW): 5.54 mW ring and converter, 5.16 mW phase buffers, 0.60 mW pump,
-0.52 mW divider, 0.16 mW bias and 0.06 mW detector and reference buffers. The run took 77 minutes on
-one thread, so CI does not run it, and these rows stand in `signoff/pending` until a faster run
-exists. The lock flag needs 64 in-window cycles and did not rise in the 35 cycles that the run covers. The mean offset over the last 10 cycles was -50 ps against -87 ps over the last 20, so the slow tail of the settling was still moving toward zero when the run stopped.
+The loop rows come from the split run of the loop bench (`doc/loop.md`), because the whole
+transistor deck needs about 30 minutes of CPU a corner against the bench's 15. The bench fits the
+ring and divider on the whole transistor netlist, runs the loop from reset with that fit in place of
+the ring, buffers and divider and every other block on transistors, and then runs ten reference
+cycles of a 2 ns phase step on transistors alone, started in lock. The settling run gives the lock,
+static phase error and spur rows, and the transistor segment gives the power row and the check of
+the count and of the correction's sign.
+
+| Loop figure | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Largest edge offset over the last 20 cycles (lock, at most 250 ps) | 3.6 ps | 2.0 ps | | settling run, schematic |
+| Mean edge offset (static phase error, at most 120 ps) | 1.7 ps | 0.3 ps | | settling run, schematic |
+| Reference spur on tap 0 (at most -30 dBc) | -60.1 dBc | -63.1 dBc | | settling run, schematic, fitted oscillator |
+| Lock flag from reset | 2.943 us | 2.943 us | | settling run, schematic |
+| Analog power in lock (at most 24 mW at tt) | 12.06 mW | 11.11 mW | | transistor segment, schematic |
+| Step on transistors: first and last offset, C1 change | 1928 / -374 ps, +10.3 mV | 1904 / -533 ps, +16.0 mV | | transistor segment, schematic |
+| CPU time of the split run | 11.6 min | 9.0 min | | loop bench |
+
+The whole transistor deck at tt (`make loop`, every analog block on transistors and the logic in
+cosimulation, schematic) ran 100 reference cycles after closure and gave a lock error of 27.2 ps, a
+static phase error of 3.5 ps, a spur of -69.8 dBc on phase 0 at the spine load and 12.07 mW, with the
+lock flag at 2.943 us, as `doc/plots/transistor_lock_tt.png` shows. It took 32 minutes of CPU.
 The open rows of the specification and the project's own open items are in `signoff/pending`, which
 CI prints.
 
@@ -58,7 +70,7 @@ You need the tools listed under Tools. On a fresh machine two commands do all th
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the measurements and the logic, runs the transistor loop at tt through `signoff sim`, and plots its lock transient to `doc/plots/transistor_lock_tt.png` |
+| `make loop` | Builds the measurements and the logic, runs the whole transistor loop at tt through `signoff sim` (about 35 minutes), and plots its lock transient to `doc/plots/transistor_lock_tt.png` |
 | `make test` | Builds everything from source, runs the unit tests, runs `signoff run signoff/slarix.toml` whole and prints `signoff/pending` |
 
 `.ci/run` installs the system packages and then calls `make test`. `make behav` runs the behavioural

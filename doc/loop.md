@@ -1,0 +1,102 @@
+# Loop bench
+
+The loop bench closes the loop at N = 16 (800 MHz) from the band that the search would leave, with
+the reference stepped 2 ns early on the edge where the pump comes on. It is the bench `loop` of the
+sign-off configuration and runs `benches/slarix_bench.py loop` at each corner, with every block taken
+through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The whole transistor deck costs far more than the
+bench's CPU budget of 15 minutes a corner, so the bench runs the split run of the specification. The
+whole deck stays a make target (`make loop`).
+
+## Split run
+
+The split run is three ngspice runs in one folder, one after the other. Each figure below names the
+run that made it.
+
+| Run | Netlist | What it gives |
+|---|---|---|
+| fit | the whole top netlist on transistors, pump off, vctrl driven at vmid, 0.1 V above and 0.1 V below | the ring frequency at the three voltages (16 periods of tap 0 each), the divider's ratio, its delay from the tap 0 edge to divclk, and the number of tap edges from the divider's enable to its first edge |
+| settling run | the top netlist with the converter, ring, phase buffers and divider replaced by the fitted oscillator and divider, every other block on transistors and the logic in cosimulation | the loop from reset to 80 reference cycles after the pump comes on, judged settled, with the lock error, the static phase error and the spur over its last 20 cycles, the lock flag and the settled vctrl |
+| transistor segment | the whole top netlist on transistors, started in lock from the settled state | four reference edges in lock, then ten edges 2 ns early: the count, the sign of the correction, and the power in lock |
+
+The fitted oscillator is an XSPICE d_osc driven by the parabola through the three fit points, and the
+fitted divider is a d_state machine that gives its first edge as many ring edges after its enable as
+the transistor divider did, then one every 16. Its output delay is the measured divider delay.
+
+The transistor segment runs without the logic, because every logic output is static in lock. The
+control lines are sources at the levels that the logic holds there (hold low, the pump and divider
+enabled, the band and ratio registers). vctrl and the C1 node start at the settled run's last values,
+and an initial condition on two ring nodes starts the ring. The divider is enabled at 20 ns. The run
+pauses after the second divided edge, places the reference edges on the divided edges with the
+settled offset and the reference buffer's delay, and enables the pump 3 ns after the first of them.
+The first edge only clears the detector. Edges 1 to 3 are in lock, and the power is read over the
+two cycles between them. Edges 4 to 13 come 2 ns early. `slarix-measure` then requires 16 tap edges in
+every divided period, one divided edge for every reference edge, a rise of the C1 voltage (the
+divided clock is late, so the ring must speed up) and a last offset smaller than the first. The C1
+node is used because it holds the net charge, while vctrl also carries each pump pulse.
+
+| Figure | Run |
+|---|---|
+| `lock_error_ps`, `static_phase_error_ps`, `mean_offset_ps`, `settle_drift_ps`, `spur_dbc` | settling run, last 20 cycles |
+| `lock_flag_us` | settling run |
+| `power_mw` and each `power_GROUP_mw` | transistor segment, two cycles in lock |
+| `segment_*` | transistor segment, ten stepped cycles |
+| `fit*`, `divider_*` | fit |
+
+Note that the spur of the split run is read on tap 0 of the fitted oscillator, so it holds only the
+phase modulation that the ripple on vctrl causes. Supply and substrate coupling into the transistor
+ring are not in it.
+
+## Step control
+
+The fit and the transistor segment use `trtol=20`, as the whole deck does. The settling run holds XSPICE
+devices, for which ngspice sets trtol to 1, and it keeps that value. With `xtrtol=20` in the settling
+run the edge offsets wandered by about 50 ps from cycle to cycle at tt and never met the settling rule,
+with `xtrtol=7` by about 30 ps, and with the default of 1 they settled to within 2 ps. The settling run
+takes about 4 minutes either way.
+
+## Results
+
+All figures are from schematic netlists, from the runs named in each column header. The CPU time is
+the user and system time of the ngspice processes.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fit: ring at vmid | 791.5 MHz (band 28) | 789.9 MHz (band 30) | |
+| fit: gain at vmid | 319 MHz/V | 208 MHz/V | |
+| fit: divider delay, first count | 349 ps, 18 | 496 ps, 18 | |
+| settling run: lock error (at most 250 ps) | 3.6 ps | 2.0 ps | |
+| settling run: static phase error (at most 120 ps) | 1.7 ps | 0.3 ps | |
+| settling run: spur (at most -30 dBc) | -60.1 dBc | -63.1 dBc | |
+| settling run: drift between the last two 10-cycle windows | 1.5 ps | 1.0 ps | |
+| settling run: lock flag from reset | 2.943 us | 2.943 us | |
+| settling run: settled vctrl | 0.872 V | 0.850 V | |
+| segment: first and last offset of the step | 1928 and -374 ps | 1904 and -533 ps | |
+| segment: C1 change over the step | +10.3 mV | +16.0 mV | |
+| segment: tap edges a divided period | 16 | 16 | |
+| segment: power in lock (at most 24 mW at tt) | 12.06 mW | 11.11 mW | |
+| CPU: fit, settling run, segment | 155, 231, 310 s | 95, 216, 229 s | |
+
+The power at tt splits into 5.58 mW for the ring and converter, 5.21 mW for the phase buffers,
+0.53 mW for the pump, 0.52 mW for the divider, 0.16 mW for the bias and 0.06 mW for the detector and
+reference buffers. The control drivers are left out, because they draw only leakage in lock.
+
+## Whole transistor deck
+
+`make loop` runs the whole deck at one corner (`CORNER=tt` by default) from reset, with the logic in
+cosimulation, to 100 reference cycles after the pump comes on, and judges it by the same settling
+rule. The runs below were made with the bench's whole-deck path outside CI, from schematic netlists.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| lock error | 27.2 ps | 43.0 ps |
+| static phase error | 3.5 ps | 19.4 ps |
+| spur on phase 0 at the spine load | -69.8 dBc | -54.8 dBc |
+| power | 12.07 mW | 11.05 mW |
+| lock flag from reset | 2.943 us | 2.963 us |
+| drift between the last two 10-cycle windows | -0.1 ps | 11.8 ps, not settled by the rule |
+| CPU | 32 minutes | 30 minutes |
+
+These decks run at trtol 20 with `xtrtol=20`, and their edge offsets wander by about 20 ps from cycle
+to cycle, which is the larger lock error and the failed settling rule at ss_hot. The whole deck at
+ff_cold ran at about 5.7 s of CPU a nanosecond once the ring started, against 0.9 s at tt, and was
+stopped at 1.6 us, so it has no figures.
