@@ -68,6 +68,7 @@ def corner():
         "dir": pathlib.Path(os.environ["SIGNOFF_DIR"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "name": os.environ["SIGNOFF_CORNER"],
+        "temp": float(os.environ.get("SIGNOFF_TEMP", "27")),
     }
 
 
@@ -128,6 +129,16 @@ def preamble(site, extra, top=ROOT / "blocks/slarix.spice", spines=True):
     if spines:
         lines += [f"xspine{k} ph{k} spine" for k in range(8)]
     return "\n".join(lines + [""])
+
+
+def transient(site, stop):
+    """The transient line of the decks that run the ring on transistors."""
+    # Below 0 C the kit's short nfet often fails Newton when a step of a few hundred ps spans a
+    # slow inverter edge in the phase buffers, and every failure costs 100 iterations. A 15 ps
+    # cap removes the failures and cut a 40 ns ff_cold run from 271 to 89 s.
+    if site["temp"] < 0:
+        return f"tran 1n {stop:.4e} 0 15p"
+    return f"tran 1n {stop:.4e}"
 
 
 def control_sources(band, **levels):
@@ -243,6 +254,18 @@ def logic_lines():
     ])
 
 
+def closed_loop_sources(site, band, stop):
+    """The stepped reference, the host's band write and the logic, for a loop run from reset."""
+    return "\n".join([
+        "* reference through 50 ohm with 100 ps edges",
+        reference_pwl(site["vdd"], stop),
+        "rref_source ref_source ref_in 50",
+        "* host",
+        host_writes(band),
+        logic_lines(),
+    ])
+
+
 def loop_deck(site, extra, band, stop):
     kick = FIRST_EDGE + (PUMP_EDGE - 6) * REF_PERIOD + 5e-9
     saved = ["refclk", "xtop.divclk_b", "xspine0.s4", "vctrl", "inwin", "pump_en", "div_en", "hold", "lock",
@@ -250,12 +273,7 @@ def loop_deck(site, extra, band, stop):
     return "\n".join([
         "Slarix transistor loop",
         preamble(site, extra),
-        "* reference through 50 ohm with 100 ps edges",
-        reference_pwl(site["vdd"], stop),
-        "rref_source ref_source ref_in 50",
-        "* host",
-        host_writes(band),
-        logic_lines(),
+        closed_loop_sources(site, band, stop),
         TOP,
         # Kick the ring when it is enabled, because ngspice's devices are silent and a
         # balanced ring would never start. It stands in for device noise only.
@@ -270,7 +288,7 @@ def loop_deck(site, extra, band, stop):
         f"save {' '.join(f'v({name})' if '#' not in name else name for name in saved)}",
         # Let the step follow the circuit, so the quiet precharge costs little; the run
         # reports how many steps each output cycle got in the settled window.
-        f"tran 1n {stop:.4e}",
+        transient(site, stop),
         f"wrdata loop.dat {' '.join(f'v({name})' if '#' not in name else name for name in saved)}",
         f"meas tran pump_on when v(pump_en)={site['vdd'] / 2} rise=1",
         f"meas tran lock_at when v(lock)={site['vdd'] / 2} rise=1",
@@ -308,7 +326,7 @@ def fit_blocks(site, extra, band):
         ".control",
         "set num_threads=1",
         # The same step control as the loop decks, so that the fit matches the segment
-        f"tran 1n {FIT_STOP:.4e}",
+        transient(site, FIT_STOP),
         *measures,
         # Find the divider's delay from the tap edge before each divided edge, and the number
         # of tap edges from the enable to the first divided edge
@@ -413,18 +431,13 @@ def settling_run(site, extra, band, fit):
     half = site["vdd"] / 2
     stop = FIRST_EDGE + PHASE_STEP + (PUMP_EDGE + SETTLE_RUN_CYCLES) * REF_PERIOD
     top = settle_top(site, fit)
-    saved = ["refclk", "xtop.divclk_b", "xtop.tap0", "vctrl", "xtop.xfilter.zero", "ref_source", "inwin", "pump_en", "lock"]
+    saved = ["refclk", "xtop.divclk_b", "xtop.tap0", "vctrl", "xtop.xfilter.zero", "ref_source", "inwin", "pump_en", "lock", "lol"]
     # Reference edge 120 is well after closure, and the delay of the reference buffer is the same on every edge
     probe = PUMP_EDGE + 20
     deck = "\n".join([
         "Slarix settling run with the fitted oscillator and divider",
         preamble(site, extra, top=top, spines=False),
-        "* reference through 50 ohm with 100 ps edges",
-        reference_pwl(site["vdd"], stop),
-        "rref_source ref_source ref_in 50",
-        "* host",
-        host_writes(band),
-        logic_lines(),
+        closed_loop_sources(site, band, stop),
         settle_models(fit),
         TOP.replace(" slarix\n", " slarix_settle\n"),
         ".control",
@@ -439,6 +452,7 @@ def settling_run(site, extra, band, fit):
         f"wrdata settle.dat {' '.join(f'v({name})' for name in saved)}",
         f"meas tran pump_on when v(pump_en)={half} rise=1",
         f"meas tran lock_at when v(lock)={half} rise=1",
+        f"meas tran lost_at when v(lol)={half} rise=1",
         f"meas tran end_vctrl avg v(vctrl) from={stop - REF_PERIOD:.4e} to={stop:.4e}",
         f"meas tran end_zero avg v(xtop.xfilter.zero) from={stop - REF_PERIOD:.4e} to={stop:.4e}",
         f"meas tran reference_delay trig v(ref_source) val={half} rise={probe} targ v(refclk) val={half} rise={probe}",
@@ -447,15 +461,20 @@ def settling_run(site, extra, band, fit):
         ".end",
         "",
     ])
-    text = run_spice(deck, site["dir"], "settle", cosim=True, may_fail=("lock_at",))
+    # The lock flag must rise and loss of lock must not, so both measures may find nothing
+    text = run_spice(deck, site["dir"], "settle", cosim=True, may_fail=("lock_at", "lost_at"))
     pump_on = figure(text, "pump_on")
     edge = FIRST_EDGE + PUMP_EDGE * REF_PERIOD + PHASE_STEP
     if not edge < pump_on < edge + REF_PERIOD / 4:
         raise BenchError(f"the pump came on at {pump_on * 1e9:.2f} ns, not just after reference edge {PUMP_EDGE} at {edge * 1e9:.2f} ns")
     settled = {name: figure(text, name) for name in ("end_vctrl", "end_zero", "reference_delay")}
     lock_at = re.search(r"(?im)^lock_at\s*=\s*([-+0-9.eE]+)", text)
-    if lock_at:
-        settled["lock_flag_us"] = float(lock_at.group(1)) * 1e6
+    if not lock_at:
+        raise BenchError(f"the logic did not declare lock within {SETTLE_RUN_CYCLES} cycles of closure")
+    settled["lock_flag_us"] = float(lock_at.group(1)) * 1e6
+    lost_at = re.search(r"(?im)^lost_at\s*=\s*([-+0-9.eE]+)", text)
+    if lost_at:
+        raise BenchError(f"the logic flagged loss of lock at {float(lost_at.group(1)) * 1e6:.3f} us")
     if not 0 < settled["reference_delay"] < 2e-9:
         raise BenchError(f"reference buffer delay of {settled['reference_delay'] * 1e12:.0f} ps")
 
@@ -519,7 +538,7 @@ def transistor_segment(site, extra, band, fit, settled):
         "set numdgt=12",
         f"save {' '.join(f'v({name})' if '#' not in name else name for name in saved)}",
         f"stop when time > {pause:.4e}",
-        f"tran 1n {stop:.4e}",
+        transient(site, stop),
         *assignments,
         f"alter @vref_source[pwl] = [ {' '.join(points)} ]",
         f"alter @vsegment_pump[pwl] = [ 0 0 $&pump_at 0 $&pump_up {site['vdd']} ]",
@@ -580,10 +599,7 @@ def split_run(site, extra, band):
     print(settled["figures"], end="")
     print(f"settled_vctrl_v = {settled['end_vctrl']:.4f}")
     print(f"reference_delay_ps = {settled['reference_delay'] * 1e12:.1f}")
-    if "lock_flag_us" in settled:
-        print(f"lock_flag_us = {settled['lock_flag_us']:.3f}")
-    else:
-        say("the logic did not declare lock within the settling run")
+    print(f"lock_flag_us = {settled['lock_flag_us']:.3f}")
     print(f"settle_cpu_s = {cpu_seconds() - mark:.1f}")
 
     mark = cpu_seconds()
