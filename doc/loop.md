@@ -48,7 +48,9 @@ ring are not in it.
 
 ## Step control
 
-The fit and the transistor segment use `trtol=20`, as the whole deck does. The settling run holds XSPICE
+The fit and the transistor segment use `trtol=20`, as the whole deck does, and below 0 C all three cap
+the step at 15 ps, because larger steps across the phase buffers' inverter edges fail Newton at -40 C
+(see the note on Newton failures at ff_cold). The settling run holds XSPICE
 devices, for which ngspice sets trtol to 1, and it keeps that value. With `xtrtol=20` in the settling
 run the edge offsets wandered by about 50 ps from cycle to cycle at tt and never met the settling rule,
 with `xtrtol=7` by about 30 ps, and with the default of 1 they settled to within 2 ps. The settling run
