@@ -35,10 +35,10 @@ drawn yet.
      - blocks power
      - Buffer 0 drives the divider from a two-inverter tap, and the other seven buffers carry the
        same unloaded tap.
-     - The loop bench prints each block group's supply power beside the total. The whole
-       transistor loop at tt, run through ``make loop`` outside CI, gave 12.0 mW in lock (ring
-       and converter 5.54, phase buffers 5.16, pump 0.60, divider 0.52, bias 0.16, detector and
-       reference buffers 0.06 mW; schematic) against the 17.8 mW analog budget.
+     - The loop bench prints each block group's supply power beside the total. Its transistor
+       segment at tt in CI gave 12.11 mW in lock (ring and converter 5.57, phase buffers 5.20, pump
+       0.60, divider 0.52, bias 0.16, detector and reference buffers 0.06 mW; schematic) against
+       the 17.8 mW analog budget.
    * - R3
      - Node 4 carried one buffer input more than the other nodes, about 5 ps of skew.
      - blocks phase_spacing
@@ -122,7 +122,8 @@ drawn yet.
        of the loop bench use it.
      - Tests ``measure_settle`` and ``measure_cli`` (a settled and a settling record, drifts of
        9.9 and 10.1 ps in both directions, a record whose verdict changes with the window). The
-       settling run of the loop bench drifted 1.5 ps at tt and 1.0 ps at ss_hot. The whole deck at
+       settling run of the loop bench drifted 0.6 ps at tt, 0.9 ps at ss_hot and 0.1 ps at ff_cold in
+       CI. The whole deck at
        tt, 100 cycles after closure, drifted 0.1 ps, and at ss_hot 11.8 ps, so that run does not
        count as settled (schematic, see the loop guide).
    * - F6
@@ -132,5 +133,6 @@ drawn yet.
      - For the loop: ngspice had lowered trtol to 1 in every deck with the logic, which the whole
        deck now overrides with ``xtrtol``, and the loop bench runs the split run (fit, settling run
        with the fitted ring and divider, ten stepped cycles on transistors alone).
-     - The loop bench prints the CPU time of each of its runs. The split run took 11.6 minutes at
-       tt and 9.0 minutes at ss_hot against 15. The ring, phases and PFD benches are not cut yet.
+     - The loop bench prints the CPU time of each of its runs. In CI the split run took 11.8
+       minutes at tt, 9.9 at ss_hot and 22.3 at ff_cold against 15, so ff_cold stays open. The
+       ring, phases and PFD benches are not cut yet.

@@ -47,20 +47,26 @@ cycles of a 2 ns phase step on transistors alone, started in lock. The settling 
 static phase error and spur rows, and the transistor segment gives the power row and the check of
 the count and of the correction's sign.
 
+Every figure in this table comes from the loop bench in a clean-clone run of `make test`
+(`signoff run`), on schematic netlists.
+
 | Loop figure | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Largest edge offset over the last 20 cycles (lock, at most 250 ps) | 3.6 ps | 2.0 ps | | settling run, schematic |
-| Mean edge offset (static phase error, at most 120 ps) | 1.7 ps | 0.3 ps | | settling run, schematic |
-| Reference spur on tap 0 (at most -30 dBc) | -60.1 dBc | -63.1 dBc | | settling run, schematic, fitted oscillator |
-| Lock flag from reset | 2.943 us | 2.943 us | | settling run, schematic |
-| Analog power in lock (at most 24 mW at tt) | 12.06 mW | 11.11 mW | | transistor segment, schematic |
-| Step on transistors: first and last offset, C1 change | 1928 / -374 ps, +10.3 mV | 1904 / -533 ps, +16.0 mV | | transistor segment, schematic |
-| CPU time of the split run | 11.6 min | 9.0 min | | loop bench |
+| Largest edge offset over the last 20 cycles (lock, at most 250 ps) | 2.1 ps | 2.4 ps | 1.4 ps | settling run |
+| Mean edge offset (static phase error, at most 120 ps) | 1.6 ps | -0.5 ps | 1.2 ps | settling run |
+| Reference spur on tap 0 (at most -30 dBc) | -54.5 dBc | -70.6 dBc | -75.9 dBc | settling run, fitted oscillator |
+| Lock flag from reset | 2.943 us | 2.943 us | 2.983 us | settling run |
+| Analog power in lock (at most 24 mW at tt) | 12.11 mW | 11.17 mW | 14.40 mW | transistor segment |
+| Step on transistors: first and last offset, C1 change | 1952 / -361 ps, +10.3 mV | 1941 / -491 ps, +16.7 mV | 1979 / -455 ps, +16.4 mV | transistor segment |
+| CPU time of the split run (budget 15 min) | 11.8 min | 9.9 min | 22.3 min | loop bench |
 
 The whole transistor deck at tt (`make loop`, every analog block on transistors and the logic in
 cosimulation, schematic) ran 100 reference cycles after closure and gave a lock error of 27.2 ps, a
 static phase error of 3.5 ps, a spur of -69.8 dBc on phase 0 at the spine load and 12.07 mW, with the
 lock flag at 2.943 us, as `doc/plots/transistor_lock_tt.png` shows. It took 32 minutes of CPU.
+A whole `make test` on a clean clone took about 35 minutes on 8 cores, of which the loop bench at
+ff_cold is the longest run.
+
 The open rows of the specification and the project's own open items are in `signoff/pending`, which
 CI prints.
 

@@ -58,29 +58,38 @@ takes about 4 minutes either way.
 
 ## Results
 
-All figures are from schematic netlists, from the runs named in each column header. The CPU time is
-the user and system time of the ngspice processes.
+All figures are from schematic netlists, from the loop bench in a clean-clone run of `make test`
+(`signoff run`). The CPU time is the user and system time of the ngspice processes.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| fit: ring at vmid | 791.5 MHz (band 28) | 789.9 MHz (band 30) | |
-| fit: gain at vmid | 319 MHz/V | 208 MHz/V | |
-| fit: divider delay, first count | 349 ps, 18 | 496 ps, 18 | |
-| settling run: lock error (at most 250 ps) | 3.6 ps | 2.0 ps | |
-| settling run: static phase error (at most 120 ps) | 1.7 ps | 0.3 ps | |
-| settling run: spur (at most -30 dBc) | -60.1 dBc | -63.1 dBc | |
-| settling run: drift between the last two 10-cycle windows | 1.5 ps | 1.0 ps | |
-| settling run: lock flag from reset | 2.943 us | 2.943 us | |
-| settling run: settled vctrl | 0.872 V | 0.850 V | |
-| segment: first and last offset of the step | 1928 and -374 ps | 1904 and -533 ps | |
-| segment: C1 change over the step | +10.3 mV | +16.0 mV | |
-| segment: tap edges a divided period | 16 | 16 | |
-| segment: power in lock (at most 24 mW at tt) | 12.06 mW | 11.11 mW | |
-| CPU: fit, settling run, segment | 155, 231, 310 s | 95, 216, 229 s | |
+| fit: preset band, ring at vmid | 28, 791.8 MHz | 30, 791.3 MHz | 19, 782.3 MHz |
+| fit: gain at vmid | 321 MHz/V | 200 MHz/V | 230 MHz/V |
+| fit: divider delay, first count | 354 ps, 18 | 454 ps, 18 | 262 ps, 18 |
+| settling run: lock error (at most 250 ps) | 2.1 ps | 2.4 ps | 1.4 ps |
+| settling run: mean offset (static phase error at most 120 ps) | 1.6 ps | -0.5 ps | 1.2 ps |
+| settling run: spur (at most -30 dBc) | -54.5 dBc | -70.6 dBc | -75.9 dBc |
+| settling run: drift between the last two 10-cycle windows | 0.6 ps | 0.9 ps | 0.1 ps |
+| settling run: lock flag from reset | 2.943 us | 2.943 us | 2.983 us |
+| settling run: settled vctrl | 0.871 V | 0.846 V | 0.956 V |
+| segment: first and last offset of the step | 1952 and -361 ps | 1941 and -491 ps | 1979 and -455 ps |
+| segment: C1 change over the step | +10.3 mV | +16.7 mV | +16.4 mV |
+| segment: tap edges a divided period | 16 | 16 | 16 |
+| segment: power in lock (at most 24 mW at tt) | 12.11 mW | 11.17 mW | 14.40 mW |
+| CPU: fit, settling run, segment | 172, 279, 256 s | 132, 273, 188 s | 354, 254, 734 s |
 
-The power at tt splits into 5.58 mW for the ring and converter, 5.21 mW for the phase buffers,
-0.53 mW for the pump, 0.52 mW for the divider, 0.16 mW for the bias and 0.06 mW for the detector and
+`doc/plots/settling_run_tt.png` shows the settling run at tt from that run, made with
+`benches/plot_lock.py` from its `settle.dat`.
+
+The power at tt splits into 5.57 mW for the ring and converter, 5.20 mW for the phase buffers,
+0.60 mW for the pump, 0.52 mW for the divider, 0.16 mW for the bias and 0.06 mW for the detector and
 reference buffers. The control drivers are left out, because they draw only leakage in lock.
+
+The split run at ff_cold takes 22 minutes of CPU against its budget of 15, even with the step cap,
+and stands in the pending list for that reason. The spur at tt read -54.5 dBc here and -60.1 dBc in
+a run of the same bench script outside sign-off, whose fit also differed by 0.03 % in frequency. The
+cause of the difference was not found, so read the spur as a level well inside the row rather than a
+figure to a tenth of a dB.
 
 ## Whole transistor deck
 
