@@ -60,8 +60,9 @@ Every figure in this table comes from the loop bench in a clean-clone run of `ma
 | Step on transistors: first and last offset, C1 change | 1952 / -361 ps, +10.3 mV | 1941 / -491 ps, +16.7 mV | 1979 / -455 ps, +16.4 mV | transistor segment |
 | CPU time of the split run (budget 15 min) | 11.8 min | 9.9 min | 22.3 min | loop bench |
 
-The whole transistor deck at tt (`make loop`, every analog block on transistors and the logic in
-cosimulation, schematic) ran 100 reference cycles after closure and gave a lock error of 27.2 ps, a
+The whole transistor deck at tt (the bench's whole-deck path that `make loop` runs, here run by the
+bench script outside sign-off on the netlists that sign-off expands, every analog block on
+transistors and the logic in cosimulation, schematic) ran 100 reference cycles after closure and gave a lock error of 27.2 ps, a
 static phase error of 3.5 ps, a spur of -69.8 dBc on phase 0 at the spine load and 12.07 mW, with the
 lock flag at 2.943 us, as `doc/plots/transistor_lock_tt.png` shows. It took 32 minutes of CPU.
 A whole `make test` on a clean clone took about 35 minutes on 8 cores, of which the loop bench at
