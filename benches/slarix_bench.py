@@ -381,6 +381,8 @@ def settle_top(site, fit):
     text = "\n".join(lines)
     text = text.replace(".subckt slarix ", ".subckt slarix_settle ").replace(".ends slarix", ".ends slarix_settle")
     centre, gain, curve = fit["centre_v"], fit["gain_mhz_per_v"], fit["curvature_mhz_per_v2"]
+    # Clamp vctrl near the control window, so the parabola stays positive while the filter
+    # starts from 0 V
     model = "\n".join([
         "* fitted oscillator, tap 0 of the phase buffers",
         f"bvco vco_ghz vss v = ({fit['centre_mhz']:.6f} + {gain:.6f}*(min(max(v(vctrl), 0.35), 1.35) - {centre:.6f})",

@@ -123,8 +123,9 @@ drawn yet.
      - Tests ``measure_settle`` and ``measure_cli`` (a settled and a settling record, drifts of
        9.9 and 10.1 ps in both directions, a record whose verdict changes with the window). The
        settling run of the loop bench drifted 0.6 ps at tt, 0.9 ps at ss_hot and 0.1 ps at ff_cold in
-       CI. The whole deck at
-       tt, 100 cycles after closure, drifted 0.1 ps, and at ss_hot 11.8 ps, so that run does not
+       CI. The whole deck,
+       100 cycles after closure at trtol 20, drifted 0.1 ps at tt and 11.8 ps at ss_hot in runs of
+       the bench script, and 14.4 ps at tt through ``signoff sim``, so two of those three runs do not
        count as settled (schematic, see the loop guide).
    * - F6
      - The whole transistor loop took 77 minutes at tt, and the ring, phases and PFD benches

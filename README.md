@@ -60,11 +60,14 @@ Every figure in this table comes from the loop bench in a clean-clone run of `ma
 | Step on transistors: first and last offset, C1 change | 1952 / -361 ps, +10.3 mV | 1941 / -491 ps, +16.7 mV | 1979 / -455 ps, +16.4 mV | transistor segment |
 | CPU time of the split run (budget 15 min) | 11.8 min | 9.9 min | 22.3 min | loop bench |
 
-The whole transistor deck at tt (the bench's whole-deck path that `make loop` runs, here run by the
-bench script outside sign-off on the netlists that sign-off expands, every analog block on
-transistors and the logic in cosimulation, schematic) ran 100 reference cycles after closure and gave a lock error of 27.2 ps, a
-static phase error of 3.5 ps, a spur of -69.8 dBc on phase 0 at the spine load and 12.07 mW, with the
-lock flag at 2.943 us, as `doc/plots/transistor_lock_tt.png` shows. It took 32 minutes of CPU.
+The whole transistor deck (`make whole-loop`, every analog block on transistors and the logic in
+cosimulation, schematic) runs 100 reference cycles after closure in about 32 minutes of CPU at tt.
+Through `signoff sim` at tt it gave a lock error of 28.7 ps, a mean offset of -1.2 ps, a spur of
+-55.2 dBc on phase 0 at the spine load and 12.14 mW, with the lock flag at 2.943 us, but its last two
+10-cycle windows differed by 14.4 ps, so the bench refused it as not settled. The deck runs at a
+truncation tolerance of 20, and its edge offsets wander by about 20 ps from cycle to cycle. A run of
+the same path by the bench script outside sign-off settled (0.1 ps) and is the one that
+`doc/plots/transistor_lock_tt.png` shows.
 A whole `make test` on a clean clone took about 35 minutes on 8 cores, of which the loop bench at
 ff_cold is the longest run.
 
@@ -77,10 +80,12 @@ You need the tools listed under Tools. On a fresh machine two commands do all th
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the measurements and the logic, runs the whole transistor loop at tt through `signoff sim` (about 35 minutes), and plots its lock transient to `doc/plots/transistor_lock_tt.png` |
+| `make loop` | Builds the measurements and the logic, runs the loop bench's split run at tt through `signoff sim` (about 12 minutes), and plots the settling run's lock transient to `doc/plots/settling_run_tt.png` |
 | `make test` | Builds everything from source, runs the unit tests, runs `signoff run signoff/slarix.toml` whole and prints `signoff/pending` |
 
-`.ci/run` installs the system packages and then calls `make test`. `make behav` runs the behavioural
+`.ci/run` installs the system packages and then calls `make test`. `make whole-loop` runs the whole
+transistor deck at tt (about 35 minutes) and plots it to `doc/plots/transistor_lock_tt.png`, and
+`CORNER=ss_hot` or `CORNER=ff_cold` picks another corner for either loop target. `make behav` runs the behavioural
 loop from reset around the logic and plots `doc/plots/behavioural_lock.png`, and `make tables`
 regenerates the gm/ID and delay tables in `sizing/tables/`.
 

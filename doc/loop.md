@@ -5,7 +5,7 @@ the reference stepped 2 ns early on the edge where the pump comes on. It is the 
 sign-off configuration and runs `benches/slarix_bench.py loop` at each corner, with every block taken
 through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The whole transistor deck costs far more than the
 bench's CPU budget of 15 minutes a corner, so the bench runs the split run of the specification. The
-whole deck stays a make target (`make loop`).
+whole deck stays a make target (`make whole-loop`).
 
 ## Split run
 
@@ -93,21 +93,26 @@ figure to a tenth of a dB.
 
 ## Whole transistor deck
 
-`make loop` runs the whole deck at one corner (`CORNER=tt` by default) from reset, with the logic in
-cosimulation, to 100 reference cycles after the pump comes on, and judges it by the same settling
-rule. The runs below were made with the bench's whole-deck path outside CI, from schematic netlists.
+`make whole-loop` runs the whole deck at one corner (`CORNER=tt` by default) from reset, with the
+logic in cosimulation, to 100 reference cycles after the pump comes on, and judges it by the same
+settling rule. `make loop` runs the split run at one corner and plots its settling run. The figures
+below are from schematic netlists. The first two columns were run by the bench script's whole-deck
+path outside sign-off, on the netlists that sign-off expands, and the third through
+`signoff sim signoff/slarix.toml loop -D whole_deck=tt`.
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| lock error | 27.2 ps | 43.0 ps |
-| static phase error | 3.5 ps | 19.4 ps |
-| spur on phase 0 at the spine load | -69.8 dBc | -54.8 dBc |
-| power | 12.07 mW | 11.05 mW |
-| lock flag from reset | 2.943 us | 2.963 us |
-| drift between the last two 10-cycle windows | -0.1 ps | 11.8 ps, not settled by the rule |
-| CPU | 32 minutes | 30 minutes |
+| Figure | tt, bench script | ss_hot, bench script | tt, signoff sim |
+|---|---|---|---|
+| lock error | 27.2 ps | 43.0 ps | 28.7 ps |
+| mean offset | -3.5 ps | -19.4 ps | -1.2 ps |
+| spur on phase 0 at the spine load | -69.8 dBc | -54.8 dBc | -55.2 dBc |
+| power | 12.07 mW | 11.05 mW | 12.14 mW |
+| lock flag from reset | 2.943 us | 2.963 us | 2.943 us |
+| drift between the last two 10-cycle windows | -0.1 ps | 11.8 ps | 14.4 ps |
+| settled by the rule | yes | no | no, the bench failed |
+| CPU | 32 minutes | 30 minutes | 32 minutes |
 
-These decks run at trtol 20 with `xtrtol=20`, and their edge offsets wander by about 20 ps from cycle
-to cycle, which is the larger lock error and the failed settling rule at ss_hot. The whole deck at
-ff_cold ran at about 5.7 s of CPU a nanosecond once the ring started, against 0.9 s at tt, and was
-stopped at 1.6 us, so it has no figures.
+The whole deck runs at trtol 20 with `xtrtol=20`, and its edge offsets wander by about 20 ps from
+cycle to cycle. That sets its lock error and decides whether it meets the settling rule, so two runs
+of the same deck at tt came out on either side of it. The whole deck at ff_cold ran at about 5.7 s of
+CPU a nanosecond once the ring started, before the step cap, against 0.9 s at tt, and was stopped at
+1.6 us, so it has no figures.
