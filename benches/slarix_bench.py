@@ -498,8 +498,8 @@ def transistor_segment(site, extra, band, fit, settled):
     ring_mhz = fitted_mhz(fit, settled["end_vctrl"])
     ring_period = 1e-6 / ring_mhz
     divided_period = RATIO * ring_period
-    # Stop after the second divided edge, then place the reference edges on the divided ones
-    # The ring's phase at the enable moves the first divided edge by up to one ring period
+    # Stop after the second divided edge, then place the reference edges on the divided ones.
+    # The ring's phase at the enable moves the first divided edge by up to one ring period.
     second = SEGMENT_ENABLE + (fit["divider_first_count"] + RATIO) * ring_period + fit["divider_delay_ps"] * 1e-12
     pause = second + 2 * ring_period + 1e-9
     edges = SEGMENT_LOCKED_EDGES + SEGMENT_STEP_EDGES
