@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import pathlib
 import re
 import resource
@@ -37,7 +36,6 @@ KICK_CHARGE = 4e-15
 KICK_EDGE = 2e-12
 KICK_FLAT = 4e-12
 KICK_START = 20e-9
-
 STEPS_PER_PERIOD = 120
 
 # Bias points of the cycle for the ring's device noise
@@ -738,19 +736,26 @@ def measure_noise(site, extra, folder):
     sources["edges_input_time"] = total
     report("edges_input_time", total, "s^2/Hz")
 
-    # Write the noise file
-    lines = [f"# Slarix noise sources at {site['name']}, from device noise and simulated sensitivities on the schematic",
-             f"# band {point['band']}, vctrl {vctrl:.4f} V, written by benches/slarix_noise.py",
-             f"corner = {site['name']}",
-             f"carrier_hz = {carrier:.6e}",
-             f"ring_isf_rms = {isf['rms']:.6f}",
-             f"ring_qmax_c = {isf['qmax_c']:.6e}",
-             f"tail_gain_hz_per_a = {tail_gain:.6e}",
-             "noise_offsets_hz = " + " ".join(f"{offset:.6e}" for offset in OFFSETS)]
-    lines += [f"noise_{key} = " + " ".join(f"{value:.6e}" for value in values) for key, values in sources.items()]
-    lines += [f"compare_{key} = " + " ".join(f"{value:.6e}" for value in values) for key, values in comparisons.items()]
+    # Write the noise file, and a copy with the gate filter shorted for its comparison
+    for key, values in [*sources.items(), *comparisons.items()]:
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise BenchError(f"source {key} has a density that is not a positive number")
+    head = [f"corner = {site['name']}",
+            f"carrier_hz = {carrier:.6e}",
+            f"ring_isf_rms = {isf['rms']:.6f}",
+            f"ring_qmax_c = {isf['qmax_c']:.6e}",
+            f"tail_gain_hz_per_a = {tail_gain:.6e}",
+            "noise_offsets_hz = " + " ".join(f"{offset:.6e}" for offset in OFFSETS)]
+    written = f"# band {point['band']}, vctrl {vctrl:.4f} V, written by benches/slarix_noise.py"
+    for name, title, chosen in (
+            ("noise.txt", "", sources),
+            ("noise_unfiltered_gate.txt", ", with the converter's gate filter shorted",
+             {**sources, "tail_tail_current": comparisons["tail_unfiltered_tail_current"]})):
+        lines = [f"# Slarix noise sources at {site['name']}{title}, from device noise and simulated sensitivities on the schematic",
+                 written, *head]
+        lines += [f"noise_{key} = " + " ".join(f"{value:.6e}" for value in values) for key, values in chosen.items()]
+        (folder / name).write_text("\n".join(lines) + "\n")
     path = folder / "noise.txt"
-    path.write_text("\n".join(lines) + "\n")
     for key, values in [*sources.items(), *comparisons.items()]:
         print(f"noise_{key}_100k = {at(1e5, values):.4e}")
         print(f"noise_{key}_1m = {at(1e6, values):.4e}")

@@ -54,3 +54,75 @@ KIND says where the source enters the loop and gives its unit:
 | `output_time` | s²/Hz | edge time at the phase-buffer output, not shaped by the loop |
 
 The model carries each source to the output phase through the loop's transfer function, integrates it from 10 kHz to 25 MHz and prints the jitter source by source and in total. The reference is taken as noiseless. The result is an estimate from device noise and simulated sensitivities, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+## Noise sources
+
+The noise bench `benches/slarix_noise.py` writes the noise file at one corner. The model bench calls its `measure_noise(site, extra, folder)`, and you can run it by hand on the header and netlist that signoff gives a command bench at that corner:
+
+```
+python3 benches/slarix_noise.py --corner-files HEADER NETLIST --corner tt --vdd 1.8 --temp 27 --out FOLDER
+```
+
+It needs `make build` first, because the ring's impulse sensitivity is read by `build/model/slarix-isf`. It prints each source's density at 100 kHz and 1 MHz as it goes, and fails on any failed simulation, missing figure or density that is not a positive number. Every figure is an estimate from device noise and simulated sensitivities on the schematic, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+### Operating point
+
+The sources are taken at 800 MHz (N = 16). The band is the one that the band search would leave, the highest band that does not count fast at vmid (a count of floor(64 f / 800 MHz) above 64). One transient of the bias, converter and ring with its bank, loaded by the eight phase buffers and their spines, runs the band above at vmid, then the band at vmid, 0.1 V below and 0.15 V above. The bench starts from the preset band of the loop bench and moves by one band until the rule holds. vctrl for 800 MHz is interpolated between the two levels that bracket it, and `tail_gain_hz_per_a` is the change of frequency over the change of the ring's supply current (the sum of its four tail currents) between them.
+
+### Sources
+
+| Source | Kind | How it is taken |
+|---|---|---|
+| `ring` | `output_phase` | Impulse sensitivity from 24 kicks of 4 fC into node p0 in one ring transient (below), and the current noise into p0 from `.noise` of cell 0 frozen at 16 bias points of the cycle, its outputs held and its tail's own contribution taken out |
+| `tail` | `tail_current` | `.noise` of the summed tail currents of the four cells, with the bias, the converter at the operating vctrl and the ring's tail master, the ring nodes held at their mean voltage |
+| `tail` in `noise_unfiltered_gate.txt` | `tail_current` | The same with the converter's gate filter shorted by its own hold switch, whose on-resistance stays in place with the gate capacitance. The bench writes it into a second noise file, equal to the first in every other line, so that you can run the model on both and see what the filter gives |
+| `pump` | `pump_current` | `.noise` of the pump's output current into vctrl held at the operating level, with both switches on, weighted by the detector's reset pulse over the reference period, plus both switches off for the rest |
+| `resistor` | `filter_voltage` | `.noise` of the filter's zero resistor as the block instantiates it (4kTR at the corner) |
+| `buffer` | `output_time` | `.noise` of phase buffer 0 at its switching bias on node c, over the slew of c in the kick run, plus the spine driver's two inverters at their trip point over their slew into the spine |
+| `edges` | `input_time` | `.noise` at the trip point, over the output slew, of the divider's clock buffer (its TSPC clock gates stood in by fifteen inverters of equal gate area), the divider's output inverters, and both detector input buffers |
+
+Edge noise is turned into time by dividing the noise voltage at the switching bias by the slew of a real edge. Noise above half the edge rate (the carrier for the buffer, the reference for the rest) folds into the band below it, so its integral is spread evenly over that band. Because a chain at its trip point has a higher small-signal gain than an edge sees, these figures are upper bounds.
+
+### Impulse sensitivity
+
+The kicks are current pulses of 2 ps rise, 4 ps top and 2 ps fall, one every 6 ring periods plus a 24th of a period, so their phases spread over the cycle. The transient runs with a step of at most a 120th of a period. `slarix-isf` finds the rising crossings of p0 - p4 and fits their times with one offset for every stretch between kicks and a fifth-order polynomial for the slow drift of the ring's period, leaving out the edges within 3.5 periods after each kick while the common mode settles. Each kick's edge shift is the step in the offsets across it. The phase of a kick is taken from the rising crossing before it, and its sensitivity is
+
+Gamma(theta) = -2 pi (shift / T) (qmax / q)
+
+with qmax the node capacitance (the kick charge over the voltage step it leaves, the median of the kicks) times the node's peak-to-peak swing. The tool refuses fewer than 20 kicks, a gap of more than an eighth of the cycle between kick phases, and a fit residual above a quarter of the rms shift.
+
+The ring's phase noise is taken in the form of Hajimiri and Lee with cyclostationary noise. With g(theta) = Gamma(theta) / qmax and S(theta, f) the current noise into p0 at the bias point at theta, one node gives
+
+S_phi(f) = [ <g sqrt(S(f))>^2 + <g^2 S(f0)> - <g sqrt(S(f0))>^2 ] / (2 pi f)^2
+
+where <> is the mean over the cycle and f0 the carrier. The first term carries flicker through the effective dc of the sensitivity, the others the white noise near the harmonics. The eight nodes are taken as equal and independent. The noise that reaches p0 from the pair device on p4 through the shared tail node is counted at p0, and the correlation that it brings between p0 and p4 is ignored. The cell tails' own noise is left to the `tail` source, so it is counted once.
+
+### Figures at tt
+
+Run on the schematic at tt (1.8 V, 27 C) by `benches/slarix_noise.py` through the corner files of a scratch command bench, band 28, vctrl 0.8605 V, carrier 800.2 MHz, 166 s of CPU. The ISF has an rms of 0.420 and a dc of 0.008, with qmax 126.5 fC (113.7 fF, swing 1.113 V) and a fit residual of 14 fs. The tail gain is 123.4 GHz/A and Kvco 335 MHz/V at the operating point.
+
+| Source | Kind | At 100 kHz | At 1 MHz |
+|---|---|---|---|
+| ring | rad²/Hz | 4.69e-8 | 1.35e-10 |
+| tail | A²/Hz | 2.19e-18 | 1.03e-19 |
+| tail, gate filter shorted | A²/Hz | 4.22e-18 | 1.32e-18 |
+| pump | A²/Hz | 8.81e-24 | 4.80e-24 |
+| resistor | V²/Hz | 1.99e-16 | 1.99e-16 |
+| buffer | s²/Hz | 2.14e-31 | 3.73e-32 |
+| edges | s²/Hz | 1.66e-29 | 2.77e-30 |
+
+With the gate filter in place, the bias core's diode (about half at 100 kHz) and the ring's tail master (three quarters at 1 MHz) give most of the tail noise. The master is mirrored into the four tails with a total gain of 16.
+
+The jitter below comes from `slarix-model jitter` (N = 16, band 28, vctrl 0.8605 V) on that noise file, with a parameter file made by hand for this run rather than by the model bench. Its ring table (bands 28 and 29 at 0.746, 0.846 and 0.996 V) and its pump currents (99.6 uA up and down at 0.86 V) come from scratch runs on the schematic at tt. Its filter is the design's 12 kOhm, 20 pF and 1.3 pF, and its other figures are those of the model's synthetic test file. The model gives a crossover of 3.60 MHz and a phase margin of 46.9 degrees there.
+
+| Source | Jitter, gate filter in place | Jitter, gate filter shorted |
+|---|---|---|
+| ring | 1.74 ps | 1.74 ps |
+| tail | 4.59 ps | 14.66 ps |
+| pump | 1.44 ps | 1.44 ps |
+| resistor | 0.71 ps | 0.71 ps |
+| buffer | 0.64 ps | 0.64 ps |
+| edges | 4.51 ps | 4.51 ps |
+| total | 6.89 ps | 15.54 ps |
+
+The total is within the specification's 12 ps at tt, but two sources are over their shares in the noise and jitter budget of the Slarix architecture: the tail at 4.6 ps against 3 ps, and the edges at 4.5 ps against 1 ps. The edge figure is an upper bound, because it takes each chain's small-signal gain at its trip point. The reference is taken as noiseless.
