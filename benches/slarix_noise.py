@@ -64,12 +64,12 @@ def band_sources(band_of_time):
     return "\n".join(lines)
 
 
-def ring_deck(site, title, band_of_time, control, body, hold=0):
+def ring_deck(site, title, band_of_time, control, body):
     """Bias, converter, ring with its bank and the eight loaded phase buffers."""
     # Drive the static controls through 100 ohm without the logic's kit buffers, which
     # would add a tenth of the devices to the longest run
     enables = []
-    for name, level in (("en", 1), ("bias_en", 1), ("hold", hold)):
+    for name, level in (("en", 1), ("bias_en", 1), ("hold", 0)):
         enables += [f"v{name} {name}_source 0 {'{vdd}' if level else '0'}",
                     f"r{name} {name}_source {name} 100"]
     return "\n".join([
@@ -148,11 +148,10 @@ def isf_run(site, folder, band, vctrl, period):
     current = KICK_CHARGE / (KICK_EDGE + KICK_FLAT)
     points = ["0 0"]
     for start in starts:
-        points += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {current:.6e}",
-                   f"{start + KICK_EDGE + KICK_FLAT:.6e} {current:.6e}", f"{start + 2 * KICK_EDGE + KICK_FLAT:.6e} 0"]
+        points += [f"{start:.9e} 0", f"{start + KICK_EDGE:.9e} {current:.6e}",
+                   f"{start + KICK_EDGE + KICK_FLAT:.9e} {current:.6e}", f"{start + 2 * KICK_EDGE + KICK_FLAT:.9e} 0"]
     rows = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
     stop = starts[-1] + (KICK_SPACING + 1) * period
-    half = site["vdd"] / 2
     quiet = starts[0] - 2 * period
     body = "\n".join([
         "ikick 0 p0 pwl(" + "\n+ ".join(rows) + ")",
@@ -187,7 +186,7 @@ def isf_run(site, folder, band, vctrl, period):
             **{name: figure(text, name) for name in ("node_mean_v", "itail_v", "out_slew", "front_slew", "carrier_hz")}}
 
 
-def isf_figures(site, folder, kicks):
+def isf_figures(folder, kicks):
     """Run slarix-isf on the kick transient."""
     command = [str(ISF), "--positive", "v(p0)", "--negative", "v(p4)", "--layout", "single",
                "--kicks", ",".join(f"{start:.9e}" for start in kicks["starts"]),
@@ -276,6 +275,8 @@ def bias_points(kicks, isf):
 
 
 def noise_sweep(output, source, top=1e9):
+    # The last argument keeps each device's contribution. The spectra land in the plot
+    # before the current one, whose number depends on the analyses run before it.
     return f"noise {output} {source} dec 10 10k {top:.3e} 1"
 
 
@@ -303,7 +304,7 @@ def ring_device_noise(site, folder, points, itail_v):
         lines += [f"alter vinp dc = {point['p7']:.6f}", f"alter vinn dc = {point['p3']:.6f}",
                   f"alter voutp dc = {point['p0']:.6f}", f"alter voutn dc = {point['p4']:.6f}",
                   noise_sweep("v(sense)", "vinp", 2e9),
-                  f"setplot noise{2 * index + 1}",
+                  "setplot previous",
                   f"let node_a2 = onoise_spectrum^2 - {tail}^2",
                   f"wrdata cell_noise{index:02d}.dat node_a2"]
     lines += [".endc", ".end", ""]
@@ -379,13 +380,13 @@ def tail_noise(site, folder, vctrl, node_mean):
         "let tails_a = i(vsense_vss) - i(vsense_itail)",
         "print tails_a",
         noise_sweep("v(sense_vss,sense_itail)", "vcontrol", 1e8),
-        "setplot noise1",
+        "setplot previous",
         "let tail_a2 = onoise_spectrum^2",
         "wrdata tail_filtered.dat tail_a2",
         # Short the gate filter with its own hold switch
         f"alter vhold dc = {site['vdd']}",
         noise_sweep("v(sense_vss,sense_itail)", "vcontrol", 1e8),
-        "setplot noise3",
+        "setplot previous",
         "let tail_a2 = onoise_spectrum^2",
         "wrdata tail_unfiltered.dat tail_a2",
         ".endc",
@@ -420,7 +421,7 @@ def pump_noise(site, folder, vctrl):
         "op",
         "print i(vsense)",
         noise_sweep("v(sense)", "vsup_pump", 1e8),
-        "setplot noise1",
+        "setplot previous",
         "let pump_a2 = onoise_spectrum^2",
         "wrdata pump_on.dat pump_a2",
         "alter vup dc = 0",
@@ -428,7 +429,7 @@ def pump_noise(site, folder, vctrl):
         "alter vdn dc = 0",
         f"alter vdnb dc = {site['vdd']}",
         noise_sweep("v(sense)", "vsup_pump", 1e8),
-        "setplot noise3",
+        "setplot previous",
         "let pump_a2 = onoise_spectrum^2",
         "wrdata pump_off.dat pump_a2",
         ".endc",
@@ -488,7 +489,7 @@ def filter_resistor_noise(site, folder):
         ".control",
         "set num_threads=1",
         noise_sweep("v(a)", "iin", 1e8),
-        "setplot noise1",
+        "setplot previous",
         "let resistor_v2 = onoise_spectrum^2",
         "let resistor_ohm = onoise_spectrum[0]/inoise_spectrum[0]",
         "print resistor_ohm",
@@ -528,7 +529,7 @@ def buffer_noise(site, folder, node_mean):
         "let front_v = v(xpb0.c)",
         "print front_v",
         noise_sweep("v(xpb0.c)", "vinp", 1e10),
-        "setplot noise1",
+        "setplot previous",
         "let out_v2 = onoise_spectrum^2",
         "wrdata buffer.dat out_v2",
         ".endc",
@@ -557,11 +558,17 @@ def chain_edge_noise(site, extra, folder, name, lines, output):
         ".control",
         "set num_threads=1",
         f"dc vin_source 0 {site['vdd']} 0.005",
+        f"meas dc coarse when v({output})={half} cross=1",
+        # Find the trip point again on a fine grid, because the chain's gain turns a
+        # millivolt of error into an output at one rail
+        "let fine_low = coarse - 0.01",
+        "let fine_high = coarse + 0.01",
+        "dc vin_source $&fine_low $&fine_high 0.00002",
         f"meas dc trip when v({output})={half} cross=1",
         "print trip",
         "alter vin_source dc = $&trip",
         noise_sweep(f"v({output})", "vin_source", 1e10),
-        "setplot noise1",
+        "setplot previous",
         "let out_v2 = onoise_spectrum^2",
         f"wrdata {name}.dat out_v2",
         "tran 2p 6n",
@@ -574,6 +581,7 @@ def chain_edge_noise(site, extra, folder, name, lines, output):
         "",
     ])
     text = run_spice(deck, folder, f"noise_{name}")
+    figure(text, "trip")
     return figure(text, "edge_slew"), read_pairs(folder / f"{name}.dat")
 
 
@@ -681,7 +689,7 @@ def measure_noise(site, extra, folder):
     carrier = kicks["carrier_hz"]
     if abs(carrier / TARGET - 1) > 0.01:
         raise BenchError(f"the ring ran at {carrier / 1e6:.1f} MHz in the kick run, not {TARGET / 1e6:.0f} MHz")
-    isf = isf_figures(site, folder, kicks)
+    isf = isf_figures(folder, kicks)
     say(f"ISF rms {isf['rms']:.3f}, dc {isf['dc']:.3f}, qmax {isf['qmax_c'] * 1e15:.1f} fC "
         f"(node {isf['node_c'] * 1e15:.1f} fF, swing {isf['swing_v']:.3f} V), fit residual {isf['fit_residual_s'] * 1e15:.0f} fs")
 
