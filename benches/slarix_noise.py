@@ -22,14 +22,14 @@ BOLTZMANN = 1.380649e-23
 OFFSETS = [10e3 * 10 ** (k / 10) for k in range(34)] + [25e6]
 
 # Operating-point run: band above, then the band at three control levels
-OP_WINDOWS = [("upper", 15e-9, 0.0), ("vmid", 40e-9, 0.0), ("low", 63e-9, -0.1), ("high", 86e-9, 0.15)]
-OP_PERIODS = 10
-OP_BAND_SWITCH = 32e-9
-OP_STEPS = [(55e-9, -0.1), (78e-9, 0.15)]
-OP_STOP = 101e-9
+OP_WINDOWS = [("upper", 14e-9), ("vmid", 33e-9), ("low", 51e-9), ("high", 69e-9)]
+OP_PERIODS = 8
+OP_BAND_SWITCH = 26e-9
+OP_STEPS = [(44e-9, -0.1), (62e-9, 0.15)]
+OP_STOP = 80e-9
 
 # Charge kicks into ring node p0
-KICKS = 24
+KICKS = 20
 KICK_SPACING = 6
 KICK_SETTLE = 3.5
 KICK_CHARGE = 4e-15
@@ -105,7 +105,7 @@ def operating_point(site, folder, band):
         offsets += [(time, offsets[-1][1]), (time + 1e-9, offset)]
     upper = min(band + 1, 31)
     measures = ["meas tran vmid_v find v(vmid) at=10n"]
-    for name, start, _ in OP_WINDOWS:
+    for name, start in OP_WINDOWS:
         measures += [f"meas tran {name}_first when v(p0)=v(p4) rise=1 from={start:.4e}",
                      f"meas tran {name}_last when v(p0)=v(p4) rise={OP_PERIODS + 1} from={start:.4e}",
                      f"meas tran {name}_ring_a avg i(vring) from={name}_first to={name}_last",
@@ -128,7 +128,7 @@ def operating_point(site, folder, band):
                      [(0.0, upper), (OP_BAND_SWITCH, band)], control, body)
     text = run_spice(deck, folder, f"noise_op_band{band:02d}")
     result = {"band": band, "vmid_v": figure(text, "vmid_v")}
-    for name, _, _ in OP_WINDOWS:
+    for name, _ in OP_WINDOWS:
         result[name] = {"hz": figure(text, f"{name}_hz"), "ring_a": -figure(text, f"{name}_ring_a"),
                         "vctrl_v": figure(text, f"{name}_vctrl_v")}
     if band == 31:
@@ -136,15 +136,29 @@ def operating_point(site, folder, band):
     return result
 
 
-def kick_times(period):
-    """Kick starts, one every KICK_SPACING periods plus 1/KICKS of a period, so the phases spread."""
-    step = (KICK_SPACING + 1 / KICKS) * period
-    return [KICK_START + index * step for index in range(KICKS)]
+def ring_period(site, folder, band, vctrl):
+    """Ring period at the operating point, from a short run up to where the kicks would start."""
+    body = "\n".join([
+        ".ic v(p0)={vdd} v(p4)={vdd*0.5}",
+        ".option method=trap klu",
+        ".control",
+        "set num_threads=1",
+        f"tran 25p {KICK_START:.4e} 0 25p",
+        f"meas tran period_first when v(p0)=v(p4) rise=1 from={KICK_START - 7e-9:.4e}",
+        f"meas tran period_last when v(p0)=v(p4) rise=5 from={KICK_START - 7e-9:.4e}",
+        "let period_s = (period_last - period_first)/4",
+        "print period_s",
+        ".endc",
+    ])
+    deck = ring_deck(site, f"Slarix ring period at band {band}", [(0.0, band)], f"vcontrol vctrl 0 {vctrl:.6f}", body)
+    return figure(run_spice(deck, folder, "noise_period"), "period_s")
 
 
 def isf_run(site, folder, band, vctrl, period):
     """Charge kicks into p0 in one ring transient, with the edge data for slarix-isf."""
-    starts = kick_times(period)
+    # Place the kicks from the measured period. One 0.7 % off would walk every kick back
+    # by its phase step, and the kicks would bunch at one phase.
+    starts = [KICK_START + index * (KICK_SPACING + 1 / KICKS) * period for index in range(KICKS)]
     current = KICK_CHARGE / (KICK_EDGE + KICK_FLAT)
     points = ["0 0"]
     for start in starts:
@@ -179,8 +193,7 @@ def isf_run(site, folder, band, vctrl, period):
         "print node_mean_v itail_v out_slew front_slew carrier_hz",
         ".endc",
     ])
-    control = f"vcontrol vctrl 0 {vctrl:.6f}"
-    deck = ring_deck(site, f"Slarix ring charge kicks at band {band}", [(0.0, band)], control, body)
+    deck = ring_deck(site, f"Slarix ring charge kicks at band {band}", [(0.0, band)], f"vcontrol vctrl 0 {vctrl:.6f}", body)
     text = run_spice(deck, folder, "noise_isf")
     return {"starts": starts, "data": folder / "isf.dat",
             **{name: figure(text, name) for name in ("node_mean_v", "itail_v", "out_slew", "front_slew", "carrier_hz")}}
@@ -684,8 +697,9 @@ def measure_noise(site, extra, folder):
         f"tail gain {tail_gain / 1e9:.3f} GHz/A")
 
     # Kick the ring and read its ISF
-    say(f"kicking the ring {KICKS} times")
-    kicks = isf_run(site, folder, point["band"], vctrl, 1 / TARGET)
+    period = ring_period(site, folder, point["band"], vctrl)
+    say(f"kicking the ring {KICKS} times at a period of {period * 1e12:.1f} ps")
+    kicks = isf_run(site, folder, point["band"], vctrl, period)
     carrier = kicks["carrier_hz"]
     if abs(carrier / TARGET - 1) > 0.01:
         raise BenchError(f"the ring ran at {carrier / 1e6:.1f} MHz in the kick run, not {TARGET / 1e6:.0f} MHz")

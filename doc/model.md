@@ -73,7 +73,7 @@ The sources are taken at 800 MHz (N = 16). The band is the one that the band sea
 
 | Source | Kind | How it is taken |
 |---|---|---|
-| `ring` | `output_phase` | Impulse sensitivity from 24 kicks of 4 fC into node p0 in one ring transient (below), and the current noise into p0 from `.noise` of cell 0 frozen at 16 bias points of the cycle, its outputs held and its tail's own contribution taken out |
+| `ring` | `output_phase` | Impulse sensitivity from 20 kicks of 4 fC into node p0 in one ring transient (below), and the current noise into p0 from `.noise` of cell 0 frozen at 16 bias points of the cycle, its outputs held and its tail's own contribution taken out |
 | `tail` | `tail_current` | `.noise` of the summed tail currents of the four cells, with the bias, the converter at the operating vctrl and the ring's tail master, the ring nodes held at their mean voltage |
 | `tail` in `noise_unfiltered_gate.txt` | `tail_current` | The same with the converter's gate filter shorted by its own hold switch, whose on-resistance stays in place with the gate capacitance. The bench writes it into a second noise file, equal to the first in every other line, so that you can run the model on both and see what the filter gives |
 | `pump` | `pump_current` | `.noise` of the pump's output current into vctrl held at the operating level, with both switches on, weighted by the detector's reset pulse over the reference period, plus both switches off for the rest |
@@ -85,7 +85,7 @@ Edge noise is turned into time by dividing the noise voltage at the switching bi
 
 ### Impulse sensitivity
 
-The kicks are current pulses of 2 ps rise, 4 ps top and 2 ps fall, one every 6 ring periods plus a 24th of a period, so their phases spread over the cycle. The transient runs with a step of at most a 120th of a period. `slarix-isf` finds the rising crossings of p0 - p4 and fits their times with one offset for every stretch between kicks and a fifth-order polynomial for the slow drift of the ring's period, leaving out the edges within 3.5 periods after each kick while the common mode settles. Each kick's edge shift is the step in the offsets across it. The phase of a kick is taken from the rising crossing before it, and its sensitivity is
+The kicks are current pulses of 2 ps rise, 4 ps top and 2 ps fall, one every 6 ring periods plus a 20th of a period, so their phases spread over the cycle. A short run up to the first kick measures the period, and the kicks are placed from it, because a period 0.7 % off the target would walk each kick back by its phase step and bunch the kicks at one phase. The transient runs with a step of at most a 120th of a period. `slarix-isf` finds the rising crossings of p0 - p4 and fits their times with one offset for every stretch between kicks and a fifth-order polynomial for the slow drift of the ring's period, leaving out the edges within 3.5 periods after each kick while the common mode settles. Each kick's edge shift is the step in the offsets across it. The phase of a kick is taken from the rising crossing before it, and its sensitivity is
 
 Gamma(theta) = -2 pi (shift / T) (qmax / q)
 
@@ -99,30 +99,30 @@ where <> is the mean over the cycle and f0 the carrier. The first term carries f
 
 ### Figures at tt
 
-Run on the schematic at tt (1.8 V, 27 C) by `benches/slarix_noise.py` through the corner files of a scratch command bench, band 28, vctrl 0.8605 V, carrier 800.2 MHz, 166 s of CPU. The ISF has an rms of 0.420 and a dc of 0.008, with qmax 126.5 fC (113.7 fF, swing 1.113 V) and a fit residual of 14 fs. The tail gain is 123.4 GHz/A and Kvco 335 MHz/V at the operating point.
+Run on the schematic at tt (1.8 V, 27 C) by `benches/slarix_noise.py` through the corner files of a scratch command bench: band 28, vctrl 0.8610 V, carrier 800.4 MHz, 195 s of CPU on one core. The ISF has an rms of 0.419 and a dc of -0.008, with qmax 126.4 fC (113.6 fF, swing 1.113 V) and a fit residual of 14 fs. The tail gain is 123.6 GHz/A and Kvco 334 MHz/V at the operating point.
 
 | Source | Kind | At 100 kHz | At 1 MHz |
 |---|---|---|---|
-| ring | rad²/Hz | 4.69e-8 | 1.35e-10 |
-| tail | A²/Hz | 2.19e-18 | 1.03e-19 |
-| tail, gate filter shorted | A²/Hz | 4.22e-18 | 1.32e-18 |
+| ring | rad²/Hz | 5.38e-8 | 1.44e-10 |
+| tail | A²/Hz | 2.18e-18 | 1.03e-19 |
+| tail, gate filter shorted | A²/Hz | 4.21e-18 | 1.32e-18 |
 | pump | A²/Hz | 8.81e-24 | 4.80e-24 |
 | resistor | V²/Hz | 1.99e-16 | 1.99e-16 |
 | buffer | s²/Hz | 2.14e-31 | 3.73e-32 |
-| edges | s²/Hz | 1.66e-29 | 2.77e-30 |
+| edges | s²/Hz | 1.65e-29 | 2.76e-30 |
 
-With the gate filter in place, the bias core's diode (about half at 100 kHz) and the ring's tail master (three quarters at 1 MHz) give most of the tail noise. The master is mirrored into the four tails with a total gain of 16.
+The device contributions of the same tail `.noise` show that, with the gate filter in place, the bias core's diode (about half at 100 kHz) and the ring's tail master (three quarters at 1 MHz) give most of the tail noise. The master is mirrored into the four tails with a total gain of 16.
 
-The jitter below comes from `slarix-model jitter` (N = 16, band 28, vctrl 0.8605 V) on that noise file, with a parameter file made by hand for this run rather than by the model bench. Its ring table (bands 28 and 29 at 0.746, 0.846 and 0.996 V) and its pump currents (99.6 uA up and down at 0.86 V) come from scratch runs on the schematic at tt. Its filter is the design's 12 kOhm, 20 pF and 1.3 pF, and its other figures are those of the model's synthetic test file. The model gives a crossover of 3.60 MHz and a phase margin of 46.9 degrees there.
+The jitter below comes from `slarix-model jitter` (N = 16, band 28, vctrl 0.8610 V) on that noise file, with a parameter file made by hand for this run rather than by the model bench. Its ring table (bands 28 and 29 at 0.746, 0.846 and 0.996 V) and its pump currents (99.6 uA up and down at 0.86 V) come from scratch runs on the schematic at tt. Its filter is the design's 12 kOhm, 20 pF and 1.3 pF, and its other figures are those of the model's synthetic test file. The model gives a crossover of 3.60 MHz and a phase margin of 46.9 degrees there. Note that this margin includes the sampling delay.
 
 | Source | Jitter, gate filter in place | Jitter, gate filter shorted |
 |---|---|---|
-| ring | 1.74 ps | 1.74 ps |
-| tail | 4.59 ps | 14.66 ps |
+| ring | 1.76 ps | 1.76 ps |
+| tail | 4.60 ps | 14.67 ps |
 | pump | 1.44 ps | 1.44 ps |
 | resistor | 0.71 ps | 0.71 ps |
 | buffer | 0.64 ps | 0.64 ps |
-| edges | 4.51 ps | 4.51 ps |
+| edges | 4.50 ps | 4.50 ps |
 | total | 6.89 ps | 15.54 ps |
 
 The total is within the specification's 12 ps at tt, but two sources are over their shares in the noise and jitter budget of the Slarix architecture: the tail at 4.6 ps against 3 ps, and the edges at 4.5 ps against 1 ps. The edge figure is an upper bound, because it takes each chain's small-signal gain at its trip point. The reference is taken as noiseless.
