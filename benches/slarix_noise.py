@@ -31,12 +31,13 @@ OP_STOP = 80e-9
 # Charge kicks into ring node p0
 KICKS = 20
 KICK_SPACING = 6
+KICK_PHASE_STEP = 0.08
 KICK_SETTLE = 3.5
 KICK_CHARGE = 4e-15
 KICK_EDGE = 2e-12
 KICK_FLAT = 4e-12
-KICK_START = 20e-9
-STEPS_PER_PERIOD = 120
+KICK_START = 16e-9
+STEPS_PER_PERIOD = 100
 
 # Bias points of the cycle for the ring's device noise
 BIAS_POINTS = 16
@@ -104,6 +105,7 @@ def operating_point(site, folder, band):
     for time, offset in OP_STEPS:
         offsets += [(time, offsets[-1][1]), (time + 1e-9, offset)]
     upper = min(band + 1, 31)
+    step = "15p" if site["temp"] < 0 else "25p"
     measures = ["meas tran vmid_v find v(vmid) at=10n"]
     for name, start in OP_WINDOWS:
         measures += [f"meas tran {name}_first when v(p0)=v(p4) rise=1 from={start:.4e}",
@@ -117,7 +119,9 @@ def operating_point(site, folder, band):
         ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        f"tran 25p {OP_STOP:.4e} 0 25p",
+        # Cap the step at 15 ps below 0 C, where the kit's short nfet fails Newton on longer
+        # steps across the buffers' edges. It cut the ff_cold run from 81000 to 30000 iterations.
+        f"tran {step} {OP_STOP:.4e} 0 {step}",
         *measures,
         "print vmid_v",
         ".endc",
@@ -143,7 +147,8 @@ def ring_period(site, folder, band, vctrl):
         ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        f"tran 25p {KICK_START:.4e} 0 25p",
+        # Step as the kick run does, because the step moves the simulated period by a few tenths of a percent
+        f"tran {1 / TARGET / STEPS_PER_PERIOD:.4e} {KICK_START:.4e} 0 {1 / TARGET / STEPS_PER_PERIOD:.4e}",
         f"meas tran period_first when v(p0)=v(p4) rise=1 from={KICK_START - 7e-9:.4e}",
         f"meas tran period_last when v(p0)=v(p4) rise=5 from={KICK_START - 7e-9:.4e}",
         "let period_s = (period_last - period_first)/4",
@@ -156,9 +161,10 @@ def ring_period(site, folder, band, vctrl):
 
 def isf_run(site, folder, band, vctrl, period):
     """Charge kicks into p0 in one ring transient, with the edge data for slarix-isf."""
-    # Place the kicks from the measured period. One 0.7 % off would walk every kick back
-    # by its phase step, and the kicks would bunch at one phase.
-    starts = [KICK_START + index * (KICK_SPACING + 1 / KICKS) * period for index in range(KICKS)]
+    # Place the kicks from the measured period, each a phase step later in the cycle than the
+    # last, so that they cover the cycle 1.6 times. The ring's slow drift then shifts the
+    # phases without leaving a gap.
+    starts = [KICK_START + index * (KICK_SPACING + KICK_PHASE_STEP) * period for index in range(KICKS)]
     current = KICK_CHARGE / (KICK_EDGE + KICK_FLAT)
     points = ["0 0"]
     for start in starts:
@@ -565,7 +571,10 @@ def chain_edge_noise(site, extra, folder, name, lines, output):
         f".include {site['netlist']}",
         f".include {extra}",
         "vsup vdd 0 {vdd}",
-        "vin_source in_source 0 dc 0 ac 1 pulse(0 {vdd} 1n 100p 100p 2n 4n)",
+        # Keep the level and the edges in two sources, so the operating point of the noise
+        # run takes the level and never the pulse's value at time 0
+        "vin_source level 0 dc 0 ac 1",
+        "vin_edges in_source level pulse(0 {vdd} 1n 100p 100p 2n 4n)",
         "rin in_source in 50",
         lines,
         ".control",
@@ -584,6 +593,7 @@ def chain_edge_noise(site, extra, folder, name, lines, output):
         "setplot previous",
         "let out_v2 = onoise_spectrum^2",
         f"wrdata {name}.dat out_v2",
+        "alter vin_source dc = 0",
         "tran 2p 6n",
         f"meas tran slew_low when v({output})={0.3 * site['vdd']:.4f} cross=1 from=1n",
         f"meas tran slew_high when v({output})={0.7 * site['vdd']:.4f} cross=1 from=1n",
