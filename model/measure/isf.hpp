@@ -21,8 +21,10 @@ struct IsfSettings {
   double settle_periods = 3.5;
   // Edges this many periods before the first kick set the baseline
   double lead_periods = 4.0;
-  // Order of the polynomial that takes up the slow drift of the edge times
-  int drift_order = 5;
+  // Order of the polynomial that takes up the slow drift of the edge times. The ring's
+  // period settles for hundreds of nanoseconds after its start, and orders below 8 left
+  // part of that in the shifts.
+  int drift_order = 9;
   std::size_t min_kicks = 20;
 };
 

@@ -85,7 +85,7 @@ Edge noise is turned into time by dividing the noise voltage at the switching bi
 
 ### Impulse sensitivity
 
-The kicks are current pulses of 2 ps rise, 4 ps top and 2 ps fall, one every 6.08 ring periods, so that their phases cover the cycle 1.6 times. A short run up to the first kick, with the same step, measures the period, and the kicks are placed from it, because a period 0.5 % off the target would walk the kicks by 0.6 of a period over the run and bunch them at a few phases. The transient runs with a step of at most a 100th of a period. `slarix-isf` finds the rising crossings of p0 - p4 and fits their times with one offset for every stretch between kicks and a fifth-order polynomial for the slow drift of the ring's period, leaving out the edges within 3.5 periods after each kick while the common mode settles. Each kick's edge shift is the step in the offsets across it. The phase of a kick is taken from the rising crossing before it, and its sensitivity is
+The kicks are current pulses of 2 ps rise, 4 ps top and 2 ps fall, one every 6.08 ring periods, so that their phases cover the cycle 1.6 times. A short run up to the first kick, with the same step, measures the period, and the kicks are placed from it, because a period 0.5 % off the target would walk the kicks by 0.6 of a period over the run and bunch them at a few phases. The transient runs with a step of at most a 100th of a period. `slarix-isf` finds the rising crossings of p0 - p4 and fits their times with one offset for every stretch between kicks and a ninth-order polynomial for the slow drift of the ring's period, leaving out the edges within 3.5 periods after each kick while the common mode settles. Each kick's edge shift is the step in the offsets across it. The phase of a kick is taken from the rising crossing before it, and its sensitivity is
 
 Gamma(theta) = -2 pi (shift / T) (qmax / q)
 
