@@ -99,13 +99,13 @@ where <> is the mean over the cycle and f0 the carrier. The first term carries f
 
 ### Figures at tt
 
-Run on the schematic at tt (1.8 V, 27 C) by `benches/slarix_noise.py` through the corner files of a scratch command bench: band 28, vctrl 0.8610 V, carrier 800.4 MHz, 195 s of CPU on one core. The ISF has an rms of 0.419 and a dc of -0.008, with qmax 126.4 fC (113.6 fF, swing 1.113 V) and a fit residual of 14 fs. The tail gain is 123.6 GHz/A and Kvco 334 MHz/V at the operating point.
+Run on the schematic at tt (1.8 V, 27 C) by `benches/slarix_noise.py` through the corner files of a scratch command bench: band 28, vctrl 0.8610 V, carrier 800.9 MHz, 142 s of CPU on one core. The ISF has an rms of 0.408 and a dc of -0.001, with qmax 126.2 fC (113.4 fF, swing 1.113 V) and a fit residual of 22 fs. The tail gain is 123.6 GHz/A and Kvco 334 MHz/V at the operating point.
 
 | Source | Kind | At 100 kHz | At 1 MHz |
 |---|---|---|---|
-| ring | rad²/Hz | 5.38e-8 | 1.44e-10 |
+| ring | rad²/Hz | 5.18e-8 | 1.38e-10 |
 | tail | A²/Hz | 2.18e-18 | 1.03e-19 |
-| tail, gate filter shorted | A²/Hz | 4.21e-18 | 1.32e-18 |
+| tail, gate filter shorted | A²/Hz | 4.20e-18 | 1.32e-18 |
 | pump | A²/Hz | 8.81e-24 | 4.80e-24 |
 | resistor | V²/Hz | 1.99e-16 | 1.99e-16 |
 | buffer | s²/Hz | 2.14e-31 | 3.73e-32 |
@@ -117,12 +117,12 @@ The jitter below comes from `slarix-model jitter` (N = 16, band 28, vctrl 0.8610
 
 | Source | Jitter, gate filter in place | Jitter, gate filter shorted |
 |---|---|---|
-| ring | 1.76 ps | 1.76 ps |
-| tail | 4.60 ps | 14.67 ps |
+| ring | 1.72 ps | 1.72 ps |
+| tail | 4.59 ps | 14.65 ps |
 | pump | 1.44 ps | 1.44 ps |
 | resistor | 0.71 ps | 0.71 ps |
 | buffer | 0.64 ps | 0.64 ps |
 | edges | 4.50 ps | 4.50 ps |
-| total | 6.89 ps | 15.54 ps |
+| total | 6.88 ps | 15.52 ps |
 
 The total is within the specification's 12 ps at tt, but two sources are over their shares in the noise and jitter budget of the Slarix architecture: the tail at 4.6 ps against 3 ps, and the edges at 4.5 ps against 1 ps. The edge figure is an upper bound, because it takes each chain's small-signal gain at its trip point. The reference is taken as noiseless.
