@@ -126,3 +126,15 @@ The jitter below comes from `slarix-model jitter` (N = 16, band 28, vctrl 0.8610
 | total | 6.88 ps | 15.52 ps |
 
 The total is within the specification's 12 ps at tt, but two sources are over their shares in the noise and jitter budget of the Slarix architecture: the tail at 4.6 ps against 3 ps, and the edges at 4.5 ps against 1 ps. The edge figure is an upper bound, because it takes each chain's small-signal gain at its trip point. The reference is taken as noiseless.
+
+### Other corners
+
+The same bench was run at ss_hot (1.71 V, 125 C, band 30, vctrl 0.8207 V, 133 s of CPU) and at ff_cold (1.89 V, -40 C, band 20, vctrl 0.8275 V, 159 s of CPU), and the model on each with a parameter file made by hand in the same way (ring bands 29 and 30 at ss_hot, 20 and 21 at ff_cold, the pump, the detector's reset pulse and the filter resistor from scratch runs at the corner, the filter capacitors at their design values). At ff_cold band 20 runs at 811.6 MHz at vmid, 0.1 % under the fast count, so the band that the bench takes there rests on the step of its run.
+
+| Corner | ISF rms | ISF dc | Tail gain | Ring | Tail | Pump | Resistor | Buffer | Edges | Total | Total, gate filter shorted |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.408 | -0.001 | 123.6 GHz/A | 1.72 ps | 4.59 ps | 1.44 ps | 0.71 ps | 0.64 ps | 4.50 ps | 6.88 ps | 15.52 ps |
+| ss_hot | 0.388 | 0.017 | 126.3 GHz/A | 1.81 ps | 3.45 ps | 1.55 ps | 0.62 ps | 1.15 ps | 7.10 ps | 8.35 ps | 14.02 ps |
+| ff_cold | 0.709 | -0.125 | 53.3 GHz/A | 4.58 ps | 4.42 ps | 0.85 ps | 0.43 ps | 0.32 ps | 2.01 ps | 6.76 ps | 15.58 ps |
+
+The model's crossover and phase margin were 3.60 MHz and 46.9 degrees at tt, 3.01 MHz and 49.3 degrees at ss_hot, and 1.92 MHz and 51.5 degrees at ff_cold. At ff_cold the ring's sensitivity has a dc of -0.125, so its flicker is carried up to the carrier and the ring reaches 4.6 ps against its 4 ps share.
