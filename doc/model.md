@@ -57,7 +57,7 @@ The model carries each source to the output phase through the loop's transfer fu
 
 ## Noise sources
 
-The noise bench `benches/slarix_noise.py` writes the noise file at one corner. The model bench calls its `measure_noise(site, extra, folder)`, and you can run it by hand on the header and netlist that signoff gives a command bench at that corner:
+The noise bench `benches/slarix_noise.py` writes the noise file at one corner. Its function `measure_noise(site, extra, folder)` takes the corner as `corner()` of the loop bench returns it and the kit cells that `kit_cells()` writes, and returns the file's path. You can also run it by hand on the header and netlist that signoff gives a command bench at that corner:
 
 ```
 python3 benches/slarix_noise.py --corner-files HEADER NETLIST --corner tt --vdd 1.8 --temp 27 --out FOLDER
@@ -82,6 +82,8 @@ The sources are taken at 800 MHz (N = 16). The band is the one that the band sea
 | `edges` | `input_time` | `.noise` at the trip point, over the output slew, of the divider's clock buffer (its TSPC clock gates stood in by fifteen inverters of equal gate area), the divider's output inverters, and both detector input buffers |
 
 Edge noise is turned into time by dividing the noise voltage at the switching bias by the slew of a real edge. Noise above half the edge rate (the carrier for the buffer, the reference for the rest) folds into the band below it, so its integral is spread evenly over that band. Because a chain at its trip point has a higher small-signal gain than an edge sees, these figures are upper bounds.
+
+The estimate leaves out the TSPC stage that clocks the divided edge and the detector's flip-flops from clock to output (neither has a dc operating point to take `.noise` at), the thermal noise of the bank switches and of the buffers' feedback resistors, and the reference, which is taken as noiseless.
 
 ### Impulse sensitivity
 
