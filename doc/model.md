@@ -83,7 +83,7 @@ The sources are taken at 800 MHz (N = 16). The band is the one that the band sea
 
 Edge noise is turned into time by dividing the noise voltage at the switching bias by the slew of a real edge. Noise above half the edge rate (the carrier for the buffer, the reference for the rest) folds into the band below it, so its integral is spread evenly over that band. Because a chain at its trip point has a higher small-signal gain than an edge sees, these figures are upper bounds.
 
-The estimate leaves out the TSPC stage that clocks the divided edge and the detector's flip-flops from clock to output (neither has a dc operating point to take `.noise` at), the thermal noise of the bank switches and of the buffers' feedback resistors, and the reference, which is taken as noiseless.
+The estimate leaves out the TSPC stage that clocks the divided edge and the detector's flip-flops from clock to output (neither has a dc operating point to take `.noise` at), the thermal noise of the bank switches on the ring nodes, and the reference, which is taken as noiseless.
 
 ### Impulse sensitivity
 
