@@ -263,7 +263,7 @@ def log_interpolate(frequencies, densities, frequency):
 
 
 def periodic_gamma(points, theta):
-    """ISF per coulomb at theta, linear between the kicks with the cycle closed."""
+    """ISF at theta, linear between the kicks with the cycle closed."""
     thetas = [points[-1][0] - 2 * math.pi] + [p[0] for p in points] + [points[0][0] + 2 * math.pi]
     gammas = [points[-1][1]] + [p[1] for p in points] + [points[0][1]]
     return interpolate(thetas, gammas, theta % (2 * math.pi))
