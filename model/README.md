@@ -132,3 +132,5 @@ slarix-isf --positive 'v(p0)' --negative 'v(p4)' --layout single --kicks 1.6e-08
 | `--layout pairs\|single` | wrdata layout when the file has no header line |
 
 It exits with 1 and a message when the file or a trace is missing or garbled, when the kicks are too few, too close or leave more than an eighth of the cycle without a kick, or when the fit's residual exceeds a quarter of the rms shift.
+
+Its tests kick a differential sine whose phase drifts slowly, with a known sensitivity of 0.3 + 0.5 cos(theta) + 0.2 sin(2 theta) and a node of 150 fF, and check the rms, the dc, every point, the node capacitance and qmax. The same sensitivity with its sign flipped must give a dc of -0.3. Twelve kicks, kicks three periods apart, traces on two time axes, kicks over half the cycle, a missing trace, a garbled file, a missing file and a garbled kick list must all fail.
