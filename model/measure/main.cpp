@@ -13,6 +13,7 @@
 #include <utility>
 #include <vector>
 
+#include "measure/agreement.hpp"
 #include "measure/edges.hpp"
 #include "measure/offsets.hpp"
 #include "measure/power.hpp"
@@ -30,7 +31,8 @@ constexpr const char* usage_text =
     "                      [--cycles K] [--spur-cycles M] [--hysteresis V]\n"
     "                      [--power-window T0:T1]\n"
     "                      [--settle-cycles K [--settle-tolerance-ps T]]\n"
-    "                      [--segment-from T --control VEC [--expect-ratio N] [--min-step-ps S]]\n"
+    "                      [--segment-from T --control VEC [--expect-ratio N] [--min-step-ps S]\n"
+    "                       [--response-out FILE] [--model-response FILE --step-ps S]]\n"
     "                      [--layout pairs|single | --singlescale] FILE\n";
 
 struct UsageError : std::runtime_error {
@@ -61,6 +63,9 @@ struct Options {
   std::string control;
   std::optional<std::size_t> expect_ratio;
   std::optional<double> min_step_ps;
+  std::string response_out;
+  std::string model_response;
+  std::optional<double> step_ps;
   std::optional<Layout> layout;
 };
 
@@ -160,6 +165,12 @@ Options parse_options(int argc, char** argv) {
       options.expect_ratio = parse_count(arg, value());
     } else if (arg == "--min-step-ps") {
       options.min_step_ps = parse_positive(arg, value());
+    } else if (arg == "--response-out") {
+      options.response_out = value();
+    } else if (arg == "--model-response") {
+      options.model_response = value();
+    } else if (arg == "--step-ps") {
+      options.step_ps = parse_double(arg, value());
     } else if (arg == "--singlescale") {
       options.layout = Layout::SingleScale;
     } else if (arg == "--layout") {
@@ -204,6 +215,11 @@ Options parse_options(int argc, char** argv) {
     if (!options.control.empty()) throw UsageError("--control needs --segment-from");
     if (options.expect_ratio) throw UsageError("--expect-ratio needs --segment-from");
     if (options.min_step_ps) throw UsageError("--min-step-ps needs --segment-from");
+    if (!options.response_out.empty()) throw UsageError("--response-out needs --segment-from");
+    if (!options.model_response.empty()) throw UsageError("--model-response needs --segment-from");
+  }
+  if (options.model_response.empty() != !options.step_ps) {
+    throw UsageError("--model-response and --step-ps go together");
   }
   std::set<std::string> names;
   for (const Supply& supply : options.supplies) {
@@ -217,6 +233,14 @@ Options parse_options(int argc, char** argv) {
 void print_figure(const std::string& name, double value) {
   if (!std::isfinite(value)) throw MeasureError(name + " is not finite");
   std::printf("%s = %.6g\n", name.c_str(), value);
+}
+
+void write_response(const std::string& path, const std::vector<double>& offsets) {
+  std::FILE* output = std::fopen(path.c_str(), "w");
+  if (!output) throw MeasureError("cannot write " + path);
+  std::fprintf(output, "# cycle  divided less reference edge, seconds\n");
+  for (std::size_t k = 0; k < offsets.size(); ++k) std::fprintf(output, "%zu %.6e\n", k, offsets[k]);
+  if (std::fclose(output) != 0) throw MeasureError("cannot write " + path);
 }
 
 void progress(const std::string& message) { std::cerr << "slarix-measure: " << message << "\n"; }
@@ -343,6 +367,22 @@ int run(const Options& options) {
     figures.emplace_back("segment_ratio_min", static_cast<double>(segment.ratio_min));
     figures.emplace_back("segment_ratio_max", static_cast<double>(segment.ratio_max));
     figures.emplace_back("segment_control_change_mv", segment.control_change * 1e3);
+
+    // Keep the response, and compare it with the model's
+    if (!options.response_out.empty()) write_response(options.response_out, segment.offsets);
+    if (!options.model_response.empty()) {
+      const std::vector<double> model = read_response(options.model_response);
+      if (model.size() < segment.offsets.size()) {
+        throw MeasureError("the model response holds " + std::to_string(model.size()) + " cycles, the segment " +
+                           std::to_string(segment.offsets.size()));
+      }
+      const std::vector<double> compared(model.begin(), model.begin() + static_cast<long>(segment.offsets.size()));
+      const AgreementFigures agreement = model_agreement(segment.offsets, compared, *options.step_ps * 1e-12);
+      progress("largest gap from the model at cycle " + std::to_string(agreement.worst_cycle) + " of " +
+               std::to_string(agreement.cycles));
+      figures.emplace_back("model_error_pct", agreement.error_fraction * 100.0);
+      figures.emplace_back("model_error_cycle", static_cast<double>(agreement.worst_cycle));
+    }
   }
 
   // Print only once every figure is good

@@ -56,7 +56,7 @@ SegmentFigures phase_step_segment(const std::vector<double>& reference, const st
   // Pair with the nearest divided edge
   std::vector<std::size_t> paired;
   for (double edge : edges) paired.push_back(nearest_edge(divided, edge));
-  SegmentFigures figures{edges.size(), 0.0, 0.0, 0, 0, 0.0, 0, 0};
+  SegmentFigures figures{edges.size(), 0.0, 0.0, 0, 0, 0.0, 0, 0, {}};
   for (std::size_t k = 1; k < paired.size(); ++k) {
     if (paired[k] == paired[k - 1]) ++figures.shared_edges;
   }
@@ -65,6 +65,7 @@ SegmentFigures phase_step_segment(const std::vector<double>& reference, const st
   // Read the offsets at both ends
   figures.first_offset = divided[paired.front()] - edges.front();
   figures.last_offset = divided[paired.back()] - edges.back();
+  for (std::size_t k = 0; k < edges.size(); ++k) figures.offsets.push_back(divided[paired[k]] - edges[k]);
 
   // Count clock edges between successive paired divided edges
   for (std::size_t k = 1; k < paired.size(); ++k) {

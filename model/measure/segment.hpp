@@ -19,6 +19,7 @@ struct SegmentFigures {
   double control_change;     // control at the last segment edge less that at the first, volts
   std::size_t shared_edges;  // segment edges paired with the divided edge of the edge before
   std::size_t divided_span;  // divided edges from the first paired one to the last
+  std::vector<double> offsets;  // divided less reference edge at every segment edge, seconds
 };
 
 struct SegmentRules {

@@ -287,6 +287,31 @@ int main(int argc, char** argv) {
     }
     expect_failure(check, "segment with the control falling", segment + " step_wrong_sign.txt", 1, "the wrong sign");
 
+    // Compare the segment with a model response and keep the transistor response
+    {
+      std::string text = "# model response\n";
+      for (int k = 0; k < 12; ++k) {
+        const double offset = 2000e-12 * std::pow(0.7, k) + (k == 2 ? 150e-12 : 0.0);
+        char line[64];
+        std::snprintf(line, sizeof line, "%d %.9e\n", k, offset);
+        text += line;
+      }
+      write_text("model_response.txt", text);
+      const Result result = run(segment + " --response-out segment_response.txt --model-response model_response.txt"
+                                          " --step-ps 2000 step_late.txt");
+      check.that("segment against the model, exit status 0", result.status == 0);
+      check.near("segment against the model, model_error_pct", figure(result, "model_error_pct"), 7.5, 1e-3);
+      check.near("segment against the model, model_error_cycle", figure(result, "model_error_cycle"), 2.0, 0.0);
+      const std::string kept = read_text("segment_response.txt");
+      check.that("segment response holds 10 cycles", kept.find("\n9 ") != std::string::npos &&
+                                                            kept.find("\n10 ") == std::string::npos);
+      write_text("model_short.txt", "0 2e-9\n1 1.4e-9\n2 1e-9\n");
+      expect_failure(check, "model response shorter than the segment",
+                     segment + " --model-response model_short.txt --step-ps 2000 step_late.txt", 1, "3 cycles");
+      expect_failure(check, "model response without its step", segment + " --model-response model_response.txt step_late.txt",
+                     2, "go together");
+    }
+
     // Integrate power over a window apart from the last reference cycles
     {
       const std::string power = " --vdd 1.8 --cycles 5 --ref 'v(ref)' --supply ring:'v(vdd)':'i(vring)' --singlescale";
