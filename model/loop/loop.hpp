@@ -93,6 +93,7 @@ class Loop {
   double ring_hz() const;
   double ring_cycles() const { return ring_state_.phase; }
   bool inwin() const { return inwin_; }
+  double ring_started() const { return tail_on_; }
   bool pump_up() const { return up_; }
   bool pump_down() const { return down_; }
   const std::vector<double>& reference_edges() const { return reference_edges_; }

@@ -190,7 +190,7 @@ int step_command(const Parameters& params, const Options& options) {
   if (!run.locked) throw ModelError(run.cal_fail ? "cal_fail rose before lock" : "no lock within the limit");
 
   progress("settling, then a reference step of " + std::to_string(*options.step_ps) + " ps");
-  const StepRun step = run_step(loop, *options.step_ps * 1e-12, options.cycles, 10, 1e-12, 100e-6);
+  const StepRun step = run_step(loop, *options.step_ps * 1e-12, options.cycles, 10, 1e-12, 100, 100e-6);
   print("lock_time_us", run.lock * 1e6);
   print("band", run.band);
   print("settled_offset_ps", step.settled_offset * 1e12);

@@ -46,8 +46,8 @@ LockRun run_to_lock(Loop& loop, double release, double limit) {
   return run;
 }
 
-StepRun run_step(Loop& loop, double step, int cycles, int window, double tolerance, double limit) {
-  if (cycles < 1 || window < 1) throw ModelError("the step needs at least one cycle and a window of one");
+StepRun run_step(Loop& loop, double step, int cycles, int window, double tolerance, int hold, double limit) {
+  if (cycles < 1 || window < 1 || hold < 1) throw ModelError("the step needs at least one cycle and a window of one");
   const double period = loop.reference_period();
   if (!(std::abs(step) < 0.5 * period)) throw ModelError("the step must be smaller than half a reference period");
 
@@ -58,6 +58,7 @@ StepRun run_step(Loop& loop, double step, int cycles, int window, double toleran
   const double end = loop.time() + limit;
   StepRun run;
   bool settled = false;
+  int held = 0;
   while (loop.time() < end) {
     loop.run_until(loop.time() + period);
     if (!loop.outputs().pump_en) throw ModelError("the loop opened while settling");
@@ -70,7 +71,8 @@ StepRun run_step(Loop& loop, double step, int cycles, int window, double toleran
     };
     const double later = mean(offsets.size() - window);
     const double earlier = mean(offsets.size() - 2 * window);
-    if (std::abs(later - earlier) <= tolerance) {
+    held = std::abs(later - earlier) <= tolerance ? held + 1 : 0;
+    if (held >= hold) {
       run.settled_offset = later;
       run.settle_drift = later - earlier;
       settled = true;

@@ -37,8 +37,10 @@ struct StepRun {
   std::vector<double> offsets;
 };
 
-// In lock: turn off auto-recalibration, wait until the mean offsets of two successive windows agree within
-// the tolerance, then move the reference edges `step` seconds early and record the following offsets
-StepRun run_step(Loop& loop, double step, int cycles, int window, double tolerance, double limit);
+// In lock: turn off auto-recalibration and wait until the mean offsets of the last two windows have agreed
+// within the tolerance at each of `hold` successive reference edges, then move the reference edges `step`
+// seconds early and record the following offsets. A single agreement can fall on a turning point of a
+// ringing loop, hence the hold.
+StepRun run_step(Loop& loop, double step, int cycles, int window, double tolerance, int hold, double limit);
 
 }  // namespace slarix::loop
