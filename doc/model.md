@@ -1,10 +1,70 @@
 # Loop model
 
-The loop model is an event-driven C++ simulator of Slarix built around the Verilated control logic from `rtl/`. It takes its block figures from a parameter file that the model bench writes at each corner from transistor block simulations, and its noise sources from a noise file that the same bench writes. This page gives the two file formats, which the bench, the model and the logic bench share.
+The loop model is an event-driven C++ simulator of Slarix built around the control logic of `rtl/`, which CMake Verilates (top `slarix_ctrl`) with the `verilator` found on PATH. The reference edges, the divided edges, the detector's transitions and the logic's output changes are events. Between events the pump current is constant, the filter is solved in closed form, and the converter pole and the ring phase are integrated with fourth-order Runge-Kutta steps of at most 25 ps. The model takes its block figures from a parameter file that the model bench writes at each corner from transistor block simulations, and its noise sources from a noise file that the same bench writes. The tool `slarix-model` runs lock from reset, the linear loop, a phase step and the jitter estimate. The code is in `model/loop/` and its tests are in `model/tests/` (files `test_model_*.cpp`).
+
+## Equations
+
+### Reference and detector
+
+Reference edges come every 1 / `ref_hz` (with an optional fractional offset), the first one half a period after time 0. A phase step moves every edge at or after its time earlier by the step, and a stop removes the edges until the restart, after which they continue from the restart time.
+
+The detector is tri-state. The first of the two edges turns on its output (up for the reference, dn for the divided clock). The second turns on its own output too, and both stay on for `pfd_reset_s`, after which both fall. Edges that arrive during that reset are lost, as in the flip-flops. While `div_en` is low the detector is held in reset, so the loop always closes from a clean state.
+
+The lock window is sampled as in the transistor detector. `pfd_window_s` after every reference edge and after every divided edge the model notes whether up or dn is still on, and `inwin` is high when neither of the two latest samples saw a pulse. A divided edge that is late by more than the window minus the reset pulse is therefore caught at the reference sample, and an early one at the divided sample.
+
+### Pump and filter
+
+The pump current is
+
+  I = b(t) (up Iup(vctrl) - dn Idn(vctrl))
+
+while `pump_en` is asserted and hold is not, where Iup and Idn come from `pump_up_a` and `pump_dn_a` and b(t) is the bias start-up below. The current is taken at the vctrl of the start of each step. It is set to zero when it would drive vctrl past 0 V or `vdd_v`.
+
+The filter has R in series with C1 from vctrl to ground and C2 from vctrl to ground. With vctrl = v and the node between R and C1 at v1, the total charge Q = C1 v1 + C2 v ramps as I t, and the voltage across R, u = v - v1, relaxes as
+
+  u(t) = u_inf + (u(0) - u_inf) exp(-t / tau),  tau = R C1 C2 / (C1 + C2),  u_inf = I R C1 / (C1 + C2)
+
+so that v = (Q + C1 u) / (C1 + C2) and v1 = (Q - C2 u) / (C1 + C2), exactly for any step length. While hold is asserted, vctrl is tied to `vmid_v` and R is shorted, so both nodes sit at vmid.
+
+### Converter, ring and start-up
+
+The converter output fc follows the ring table through one pole,
+
+  dfc/dt = 2 pi `ring_pole_hz` (F(band, vctrl) - fc)
+
+and the ring phase in cycles is
+
+  dtheta/dt = b(t) s(t) fc
+
+where F is the table value of the band in use, s(t) = 1 - exp(-(t - t_osc) / tau_tail) from the rise of `osc_en`, and b(t) = 1 - exp(-(t - t_bias) / tau_bias) from the rise of `bias_en`. Each time constant is the stated start-up time over ln 100, because `tail_start_s` and `bias_start_s` are times to within 1 %. The ring starts at phase 0 with fc at F when `osc_en` rises, and stops when it falls. vctrl inside a step comes from the filter's closed form, and a divider or prescaler count that falls inside a step is placed by cubic Hermite interpolation of the phase and the step is taken again to end on it.
+
+### Divider and prescaler
+
+While `div_en` is low the divider is held and no divided edge is given. When it rises, the first divided edge comes after `divider_first_count` - 16 + N ring edges, and then one every N ring edges, each `divider_delay_s` after the ring edge that ends its count. N = 10 + sel is read at each terminal count, so a ratio change takes effect at the divider's own count. The monitor prescaler gives an edge every 8 ring edges from the ring's start, with the same delay. `cntclk` is the divided clock, or the prescaler output while `cnt_sel` is set.
+
+### Logic
+
+The Verilated `slarix_ctrl` is clocked on every reference edge and its edge counter on every `cntclk` edge. Its inputs are `inwin` from the detector and the register port driven by the host. Its outputs reach the blocks 100 ps after the reference edge, as the cosimulation decks set it, so the detector sees the reference edge on which `div_en` rises as a held detector. The model resets the logic through a falling `rst_n` at time 0, because Verilator starts every flop at 0, and holds `rst_n` low until the host releases it.
+
+### Faults
+
+Faults change the analog side only and leave the logic as it is.
+
+| Fault | Field of `Faults` | Effect |
+|---|---|---|
+| Kvco scaled, 0 for a stuck converter | `kvco_scale` | F(band, v) becomes F(band, vmid) + k (F(band, v) - F(band, vmid)) |
+| C1 scaled, 0.1 for C1 cut tenfold | `c1_scale` | C1 times the factor |
+| Ring fast by a fraction | `ring_fast` | F times (1 + fraction) |
+| Divider at N - 1 | `divider_short` | every divided period is N - 1 ring edges |
+| Divider dropping one edge in eight | `divider_drop` | every eighth divided period is N + 1 ring edges, so the ring locks 1 / (8 N) fast |
+| First divided edge ahead of the reference at closing | `first_edge_early` | the first divided edge after `div_en` rises comes earlier by this many seconds |
+| Reference off frequency | `ref_offset` | reference frequency times (1 + offset) |
+
+The reference phase step and the reference stop and restart are calls on the running model, listed with the API below.
 
 ## Parameter file
 
-A parameter file holds one `key = value` line a figure. Values are in SI units and the key names the unit. Lines starting with `#` are comments. A list is written as numbers separated by spaces. The model refuses a file with an unknown key, a missing key, a value it can't read or a list of the wrong length.
+A parameter file holds one `key = value` line a figure. Values are in SI units and the key names the unit. Lines starting with `#` are comments. A list is written as numbers separated by spaces. The model refuses a file with an unknown key, a missing key, a key given twice, a value it can't read or a list of the wrong length.
 
 | Key | Meaning |
 |---|---|
@@ -14,19 +74,19 @@ A parameter file holds one `key = value` line a figure. Values are in SI units a
 | `vmid_v` | hold level of vctrl |
 | `vctrl_min_v`, `vctrl_max_v` | control window |
 | `ring_vctrl_v` | control voltages of the ring table, rising |
-| `ring_band_B_hz` | output frequency of band B at each voltage of `ring_vctrl_v` (one line a measured band) |
+| `ring_band_B_hz` | output frequency of band B at each voltage of `ring_vctrl_v` (one line a measured band, at least two bands) |
 | `ring_pole_hz` | pole of the converter and ring tail between vctrl and the ring current |
 | `pump_vctrl_v` | control voltages of the pump table, rising |
 | `pump_up_a`, `pump_dn_a` | up and down currents at each voltage of `pump_vctrl_v`, both positive |
 | `pfd_reset_s` | PFD reset pulse with no phase error |
 | `pfd_window_s` | the lock window: inwin is high when up and dn have both ended this long after the reference edge |
 | `divider_delay_s` | delay from the ring's tap edge to the divided edge at the PFD input |
-| `divider_first_count` | ring edges from div_en rising to the first divided edge |
+| `divider_first_count` | ring edges from div_en rising to the first divided edge, at N = 16 (the model uses this count - 16 + N at other ratios) |
 | `filter_r_ohm`, `filter_c1_f`, `filter_c2_f` | loop filter |
 | `bias_start_s` | bias_en rising to the bias currents within 1 % of their final value |
 | `tail_start_s` | osc_en rising to the ring tail current within 1 % of its final value |
 
-Bands that are not listed are interpolated with the ring period linear in the band word at each control voltage, because each bank unit adds the same capacitance to every node. Between voltages the model interpolates linearly, and outside the table it holds the end values.
+Bands that are not listed are interpolated with the ring period linear in the band word at each control voltage, because each bank unit adds the same capacitance to every node. A band outside the listed ones is extrapolated from the two nearest listed bands in the same way. Between voltages the model interpolates linearly, and outside the table it holds the end values. The pump table is read the same way.
 
 ## Noise file
 
@@ -48,9 +108,130 @@ KIND says where the source enters the loop and gives its unit:
 |---|---|---|
 | `output_phase` | rad²/Hz | free-running phase at the ring output, high-passed by the loop |
 | `tail_current` | A²/Hz | ring tail current, turned into frequency by `tail_gain_hz_per_a`, high-passed by the loop |
+| `node_current` | A²/Hz | device current noise on the ring nodes, summed over the nodes, turned into phase by `ring_isf_rms` and `ring_qmax_c`, high-passed by the loop |
 | `pump_current` | A²/Hz | pump output into the filter |
 | `filter_voltage` | V²/Hz | in series with the filter resistor |
 | `input_time` | s²/Hz | edge time at the PFD input, as on the reference |
 | `output_time` | s²/Hz | edge time at the phase-buffer output, not shaped by the loop |
 
-The model carries each source to the output phase through the loop's transfer function, integrates it from 10 kHz to 25 MHz and prints the jitter source by source and in total. The reference is taken as noiseless. The result is an estimate from device noise and simulated sensitivities, because ngspice has no periodic noise analysis and its devices are silent in transient.
+SOURCE is the name printed in the jitter breakdown (`jitter_SOURCE_ps`), and two lines may not share it. Densities are interpolated log-log between offsets, or linearly where one of the two is zero. The offsets must span 10 kHz to 25 MHz, and `carrier_hz` must lie within 1 % of the output frequency of the ratio asked for.
+
+## Linear analysis
+
+The linear loop is taken at the lock point of a ratio N. The band is the one that the search leaves, the highest band whose frequency at vmid does not exceed N `ref_hz`. vctrl is where that band's table gives exactly N `ref_hz`, and it must lie in the control window. Kvco is the table's slope there (the mean of the two segments at a table voltage), and Icp is the mean of the up and down currents at that vctrl. A lock point at band 31 or an unreachable frequency is an error, because the search would set `cal_fail`.
+
+The open-loop gain is
+
+  L(s) = (Icp / 2 pi) Z(s) (2 pi Kvco / s) / (1 + s / (2 pi fp)) (1 / N) exp(-s T / 2)
+
+with Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))), fp = `ring_pole_hz` and T = 1 / `ref_hz`. The factor exp(-s T / 2) stands for the sampling of the detector (the zero-order hold). The crossover is where |L| = 1, and the phase margin is 180 degrees plus the unwrapped phase of L there.
+
+Each source reaches the output phase through its own transfer, with H = 1 / (1 + L) and G(s) = (2 pi Kvco / s) / (1 + s / (2 pi fp)):
+
+| KIND | Transfer to output phase |
+|---|---|
+| `output_phase` | H |
+| `tail_current` | H `tail_gain_hz_per_a` / (j f) |
+| `node_current` | H `ring_isf_rms` / (`ring_qmax_c` 2 pi f) |
+| `pump_current` | H Z G |
+| `filter_voltage` | H G C1 / (s R C1 C2 + C1 + C2) |
+| `input_time` | 2 pi N `ref_hz` L H |
+| `output_time` | 2 pi N `ref_hz` |
+
+The jitter of a source is the square root of its output phase density integrated from 10 kHz to 25 MHz (trapezoids on a grid of 2000 points a decade), divided by 2 pi times the output frequency. The total adds the sources in quadrature. The reference is taken as noiseless. The result is an estimate from device noise and simulated sensitivities, because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+## Command-line tool
+
+`make build` places the tool at `build/model/slarix-model`. It prints its figures on stdout as `name = value` lines and its progress on stderr. A bad option exits with status 2 and the usage text. A file that can't be read or checked, a loop that doesn't lock, sets `cal_fail` or does not settle, and a lock point outside the control window exit with status 1 and a message, and print no figures.
+
+| Command | What it does |
+|---|---|
+| `slarix-model lock --params FILE [--ratio N \| --all-ratios] [--band B] [--limit-us T]` | Runs from reset to the lock flag at one ratio (16 by default) or at each of 10 to 16, and fails when lock does not come within T us (40 by default) of the reset release or `cal_fail` rises |
+| `slarix-model loop --params FILE [--ratio N]` | Prints the lock point and the crossover and margin of the linear loop there |
+| `slarix-model step --params FILE [--ratio N] [--band B] --step-ps S [--cycles K] [--out FILE]` | Runs to lock, lets the offset settle, moves the reference edges S ps early, and prints the offsets of the next K reference edges (10 by default). With `--out` it also writes them as `cycle offset_ps` rows |
+| `slarix-model jitter --params FILE --noise FILE [--ratio N]` | Prints the loop figures and the jitter of each source and in total |
+
+A run from reset follows the logic testbench. `rst_n` is low across the first four reference edges and is released at the falling reference edge after them. At a ratio other than 16 the host writes RATIO three cycles later, and with `--band B` it then writes BAND with override (0x80 + B), as the loop bench does for its preset band. Lock time is counted from the reset release.
+
+Before the step, the tool writes CTRL = 0x01, so that auto-recalibration is off and the misses of the step cannot restart the sequence. The offset counts as settled when the mean offsets of two successive 10-cycle windows have stayed within 1 ps of each other for 100 reference cycles. The step is applied half a reference period after a reference edge.
+
+| Figure | Command | Meaning |
+|---|---|---|
+| `lock_time_us` | lock, step | reset release to the lock flag, the worst ratio with `--all-ratios` |
+| `lock_time_us_nN`, `band_nN`, `closed_us_nN`, `lock_vctrl_v_nN` | lock with `--all-ratios` | each ratio's lock time, band, loop closure and vctrl at lock |
+| `band`, `closed_us`, `lock_vctrl_v` | lock | band left by the search, reset release to `pump_en`, vctrl at lock |
+| `ratio`, `band`, `vctrl_v` | loop, jitter | the lock point |
+| `kvco_mhz_per_v`, `icp_up_ua`, `icp_dn_ua`, `icp_ua` | loop, jitter | the gains used |
+| `crossover_mhz`, `phase_margin_deg` | loop, jitter | linear loop, sampling delay included |
+| `settled_offset_ps`, `step_ps`, `step_at_us` | step | offset before the step, the step, and its time |
+| `step_offset_ps_K` | step | offset of the K-th reference edge after the step |
+| `jitter_SOURCE_ps`, `jitter_ps` | jitter | rms jitter from 10 kHz to 25 MHz by source and in total |
+
+An edge offset is the divided edge less the reference edge at the PFD inputs, positive when the divided clock is late, as `slarix-measure` gives it. A reference step 2000 ps early therefore starts near +2000 ps. Each reference edge is paired with the nearest divided edge since the divider last started.
+
+## C++ API
+
+The model is the library `slarix_loop`, with `loop/loop.hpp` for the simulator, `loop/runs.hpp` for the scripted runs above and `loop/linear.hpp` for the linear analysis. Errors are thrown as `slarix::loop::ModelError`.
+
+| Call | Use |
+|---|---|
+| `read_parameters(path)`, `read_noise(path)` | Read and check a file |
+| `Loop(params, faults)` | Build the loop at time 0 with `rst_n` low |
+| `release_reset(t)`, `assert_reset(t)` | Drive `rst_n` at a time |
+| `write_register(t, address, value)` | Write on the first reference edge at or after t, one bus action an edge |
+| `select_register(t, address)` | Present an address from that edge on, so that `outputs().rdata` holds the register after it |
+| `step_reference(t, advance)` | Move every reference edge at or after t earlier by `advance` seconds |
+| `stop_reference(t, restart)` | Give no reference edge from t until `restart` |
+| `run_until(t)` | Run to a time |
+| `run_until_change(limit, mask)` | Run until an output in the mask (`out_lock`, `out_band` and so on) changes on a reference edge, and return true, or to the limit and return false |
+| `outputs()` | Logic outputs after the latest reference edge |
+| `time()`, `vctrl()`, `c1_voltage()`, `ring_hz()`, `ring_cycles()`, `inwin()` | State of the blocks |
+| `reference_edges()`, `divided_edges()`, `edge_offsets()` | Edge times at the PFD inputs, and the offsets since the divider last started |
+| `start_from_reset`, `run_to_lock`, `run_step` | The runs of the tool |
+| `find_lock_point`, `linear_loop`, `integrate_jitter` | The linear analysis |
+
+A logic testbench can, for example, check the monitor in lock like this:
+
+```
+slarix::loop::Loop model(params, faults);
+const double release = slarix::loop::start_from_reset(model, {16, std::nullopt});
+slarix::loop::run_to_lock(model, release, 40e-6);
+model.write_register(model.time(), slarix::loop::reg_ctrl, 0x0d);
+model.run_until(model.time() + 4200 * model.reference_period());
+model.select_register(model.time(), slarix::loop::reg_status);
+model.run_until(model.time() + 2 * model.reference_period());
+const int status = model.outputs().rdata;
+```
+
+## Tests
+
+`make unit` runs the model's tests through ctest beside the measurement tests. Each prints one line a check as it runs.
+
+| Test | What it checks |
+|---|---|
+| `model_filter` | A 10 fC packet against Q / C2 and the exponential sharing through R, a constant current against its ramp and I R C1 / (C1 + C2), and split steps against one step |
+| `model_ring` | Period-linear band interpolation, a free-running ring's phase against f t over 1 us, the first divided edge and the divided period, the tail start-up against its closed form, and the ring-fast, N - 1 and dropped-edge faults |
+| `model_step` | A 1 ns step of a loop with fn = 100 kHz and zeta = 0.7 (C2, the converter pole and the sampling delay made small) against the second-order error response, within 1 % of the step over 400 cycles, and the mirrored step |
+| `model_linear` | Crossover and margin against the closed form without and with the sampling delay, the margin against arg L with C2 and the pole, and the lock point of the synthetic set |
+| `model_params` | The synthetic files, and 24 broken files (garbled line, missing key, wrong list length, unknown key, key given twice and others) that must fail |
+| `model_lock` | Lock from reset on the synthetic set at N = 10 and 16, the band against the search rule, cal_fail with a stuck converter and with a ring 20 % slow, the monitor in clean lock and with a divider that drops one edge in eight, and a reference that stops and comes back |
+| `model_jitter` | A flat output edge density against its closed form, quadrature sums, the shaping of input and ring noise, the pump's low-offset gain (2 pi N / Icp)², and offsets or a carrier that must fail |
+| `model_cli` | Every command on the synthetic set, and wrong use and broken files that must fail with status 1 or 2 |
+
+The synthetic set is `tests/cases/model/synthetic.params` and `synthetic.noise`, written by `tests/cases/model/make_synthetic.py`. Its figures are made up for the tests and come from no simulation.
+
+## Results on the synthetic set
+
+These figures come from the model, from `slarix-model` runs on the synthetic parameter set, not from a schematic or a layout.
+
+| Figure | Value |
+|---|---|
+| Lock time at N = 16, band 30 | 10.13 us (loop closed at 8.77 us) |
+| Lock time at N = 10, band 1 | 10.19 us |
+| Worst lock time over N = 10 to 16 | 10.21 us (N = 14) |
+| Crossover and margin at N = 16 | 2.55 MHz and 59.5 degrees (Kvco 318.6 MHz/V, Icp 69.5 uA) |
+| Step of 2000 ps at N = 16, first and tenth offset | 1975 ps and -259 ps (settled offset -12.5 ps) |
+
+## What the model leaves out
+
+The model holds no device noise in time, so its edge offsets are noiseless, and its jitter is the linear estimate above. The detector has no dead zone, no delay mismatch between its inputs and no charge injection or clock feedthrough, and the pump switches instantly, so the static phase error comes from the up and down currents through the reset pulse alone. The pump current is taken at the vctrl of the start of each step of at most 25 ps. The hold switches are ideal. Supply and substrate coupling, reference spurs from anything but the pulses, the ring's phase spacing and duty cycle, and the change of the ring's frequency with temperature after calibration are not modelled. The divider's own start-up depends on the phase of `div_en` against the ring (N + 1 or N + 2 edges in the transistor divider), and the model uses the one count of the parameter file. The prescaler's start phase and delay are taken from the divider, because the parameter file has no figures of its own for them.
