@@ -265,6 +265,8 @@ void Loop::apply(const Outputs& next) {
     first_divided_ = true;
     divider_periods_ = 0;
     divider_target_ = std::floor(ring_state_.phase + 1e-9) + params_.divider_first_count - 16 + divider_period();
+    first_advance_ = faults_.first_edge_early * ring_hz();
+    divider_target_ -= first_advance_;
     divider_started_ = now_;
   }
   if (!next.div_en) {
@@ -439,10 +441,9 @@ int Loop::divider_period() {
 void Loop::on_crossing() {
   const double phase = ring_state_.phase;
   if (divider_running_ && phase >= divider_target_ - 1e-6) {
-    double edge = now_ + params_.divider_delay;
-    if (first_divided_) edge -= faults_.first_edge_early;
+    push(now_ + params_.divider_delay, Kind::Divided, divider_generation_);
+    if (first_divided_) divider_target_ += first_advance_;
     first_divided_ = false;
-    push(std::max(edge, now_), Kind::Divided, divider_generation_);
     ++divider_periods_;
     divider_target_ += divider_period();
   }

@@ -19,7 +19,7 @@ struct Faults {
   double ring_fast = 0.0;         // fraction by which the ring runs fast
   bool divider_short = false;     // loop divider at N - 1
   bool divider_drop = false;      // loop divider swallows one ring edge in every eighth period
-  double first_edge_early = 0.0;  // seconds by which the first divided edge after div_en comes early
+  double first_edge_early = 0.0;  // seconds, at the ring's frequency, by which the first divided edge after div_en comes early
   double ref_offset = 0.0;        // fractional frequency offset of the reference
 };
 
@@ -208,6 +208,7 @@ class Loop {
   // Divider and prescaler
   bool divider_running_ = false;
   bool first_divided_ = false;
+  double first_advance_ = 0.0;
   double divider_target_ = 0.0;
   double prescaler_target_ = 8.0;
   int divider_periods_ = 0;

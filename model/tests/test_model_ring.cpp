@@ -73,6 +73,20 @@ int main(int argc, char** argv) {
       params.tail_start = 0.0;
     }
 
+    // The first divided edge 4 ns early, and the edges after it on their own count
+    {
+      loop::Faults faults;
+      faults.first_edge_early = 4e-9;
+      loop::Loop model(params, faults);
+      start_ring(model);
+      const double f = ring.frequency(16, params.vmid);
+      model.run_until(model.time() + 200e-9);
+      const auto& edges = model.divided_edges();
+      check.near("first divided edge 4 ns early", edges.front() - model.ring_started(),
+                 params.divider_first_count / f + params.divider_delay - 4e-9, 1e-15);
+      check.near("second divided edge on its own count", edges[1] - edges[0], 16.0 / f + 4e-9, 1e-15);
+    }
+
     // Faults: a ring 1 % fast, the divider at N - 1, one edge in eight swallowed
     {
       loop::Faults faults;
