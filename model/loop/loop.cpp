@@ -21,6 +21,13 @@ constexpr double logic_delay = 100e-12;
 // A start-up settles to within 1 % of its final value in the stated time
 double start_constant(double settle) { return settle / std::log(100.0); }
 
+// First-order start-up, 0 before it begins
+double settle(double since, double duration) {
+  if (!(since >= 0.0)) return 0.0;
+  if (duration <= 0.0) return 1.0;
+  return 1.0 - std::exp(-since / start_constant(duration));
+}
+
 }  // namespace
 
 struct Loop::Logic {
@@ -325,13 +332,10 @@ double Loop::static_frequency(int band, double vctrl) const {
   return tuned * (1.0 + faults_.ring_fast);
 }
 
+double Loop::bias_factor(double time) const { return settle(time - bias_on_, params_.bias_start); }
+
 double Loop::start_factor(double time) const {
-  const auto settle = [](double since, double duration) {
-    if (!(since >= 0.0)) return 0.0;
-    if (duration <= 0.0) return 1.0;
-    return 1.0 - std::exp(-since / start_constant(duration));
-  };
-  return settle(time - bias_on_, params_.bias_start) * settle(time - tail_on_, params_.tail_start);
+  return bias_factor(time) * settle(time - tail_on_, params_.tail_start);
 }
 
 double Loop::ring_hz() const { return ring_on_ ? ring_state_.frequency * start_factor(now_) : 0.0; }
@@ -342,11 +346,8 @@ FilterValues Loop::filter_values() const {
 
 double Loop::pump_current() const {
   if (!applied_.pump_en || applied_.hold || !(up_ || down_)) return 0.0;
-  const double bias_since = now_ - bias_on_;
-  double scale = 0.0;
-  if (bias_since >= 0.0) scale = params_.bias_start > 0.0 ? 1.0 - std::exp(-bias_since / start_constant(params_.bias_start)) : 1.0;
   const double v = filter_.vctrl;
-  double current = scale * ((up_ ? pump_.up(v) : 0.0) - (down_ ? pump_.down(v) : 0.0));
+  double current = bias_factor(now_) * ((up_ ? pump_.up(v) : 0.0) - (down_ ? pump_.down(v) : 0.0));
 
   // The pump cannot drive vctrl past the rails
   if ((v >= params_.vdd && current > 0.0) || (v <= 0.0 && current < 0.0)) current = 0.0;

@@ -151,6 +151,7 @@ class Loop {
 
   // Continuous state
   double pump_current() const;
+  double bias_factor(double time) const;
   double start_factor(double time) const;
   RingState ring_step(const RingState& start, const FilterState& filter, double current, double t0, double h) const;
   double crossing(const RingState& start, const RingState& end, double t0, double h, double target) const;
