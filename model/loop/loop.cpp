@@ -56,7 +56,7 @@ Loop::Loop(const Parameters& params, const Faults& faults)
   top.eval();
   top.rst_n = 0;
   top.eval();
-  clock_logic(false);
+  read_outputs();
   apply(logic_);
 
   schedule_reference();
@@ -222,8 +222,12 @@ void Loop::clock_logic(bool reference) {
   }
   top.eval();
   top.we = 0;
+  read_outputs();
+}
 
-  // Read the outputs and note which changed
+// Read the outputs and note which changed
+void Loop::read_outputs() {
+  const Vslarix_ctrl& top = logic_model_->top;
   Outputs next;
   next.band = top.band;
   next.sel = top.sel;

@@ -143,6 +143,7 @@ class Loop {
 
   // Block actions
   void clock_logic(bool reference);
+  void read_outputs();
   void apply(const Outputs& next);
   void on_reference_edge();
   void on_divided_edge();
