@@ -2,6 +2,8 @@
 
 This folder holds the C++ code that turns the transistor loop's waveforms into the loop's figures. The tool `slarix-measure` reads a waveform file written by ngspice `wrdata` and prints the lock error, static phase error, reference spur and supply power as `name = number` lines. It also judges a short segment in which the loop corrects a phase step. The library behind it (`slarix_measure`) is in `measure/`, and its tests are in `tests/`.
 
+The event-driven loop model around the Verilated control logic is in `loop/`, with its tool `slarix-model` and its tests (`tests/test_model_*.cpp`). Its equations, file formats, tool and API are in the Loop model guide among the project's documents.
+
 ## Building and testing
 
 You build with CMake and test with ctest. Run these from the top of the repository:
