@@ -23,6 +23,12 @@ double start_from_reset(Loop& loop, const StartSettings& settings) {
   return release;
 }
 
+int read_register(Loop& loop, unsigned address) {
+  loop.select_register(loop.time(), address);
+  loop.run_until(loop.time() + 2.0 * loop.reference_period());
+  return loop.outputs().rdata;
+}
+
 LockRun run_to_lock(Loop& loop, double release, double limit) {
   LockRun run;
   run.release = release;

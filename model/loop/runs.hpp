@@ -17,6 +17,9 @@ struct StartSettings {
 // Release rst_n after four reference edges, then write RATIO (for N other than 16) and BAND as the testbenches do
 double start_from_reset(Loop& loop, const StartSettings& settings);
 
+// Present an address, run two reference cycles and return the register as rdata gives it
+int read_register(Loop& loop, unsigned address);
+
 struct LockRun {
   bool locked = false;
   bool cal_fail = false;

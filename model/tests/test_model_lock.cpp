@@ -67,15 +67,9 @@ int main(int argc, char** argv) {
       const double period = model.reference_period();
       model.write_register(model.time(), loop::reg_ctrl, 0x0d);
       model.run_until(model.time() + 4200 * period);
-      model.select_register(model.time(), loop::reg_status);
-      model.run_until(model.time() + 2 * period);
-      const int status = model.outputs().rdata;
-      model.select_register(model.time(), loop::reg_monitor_low);
-      model.run_until(model.time() + 2 * period);
-      const int low = model.outputs().rdata;
-      model.select_register(model.time(), loop::reg_monitor_high);
-      model.run_until(model.time() + 2 * period);
-      const int error = static_cast<std::int16_t>((model.outputs().rdata << 8) | low);
+      const int status = loop::read_register(model, loop::reg_status);
+      const int low = loop::read_register(model, loop::reg_monitor_low);
+      const int error = static_cast<std::int16_t>((loop::read_register(model, loop::reg_monitor_high) << 8) | low);
       std::printf("model_lock: monitor %s, status 0x%02x, error %d counts\n", drop ? "with one edge in eight dropped" : "in clean lock",
                   status, error);
       if (drop) {

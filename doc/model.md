@@ -187,6 +187,7 @@ The model is the library `slarix_loop`, with `loop/loop.hpp` for the simulator, 
 | `outputs()` | Logic outputs after the latest reference edge |
 | `time()`, `vctrl()`, `c1_voltage()`, `ring_hz()`, `ring_cycles()`, `inwin()` | State of the blocks |
 | `reference_edges()`, `divided_edges()`, `edge_offsets()` | Edge times at the PFD inputs, and the offsets since the divider last started |
+| `read_register(loop, address)` | Present an address, run two reference cycles and return `rdata` |
 | `start_from_reset`, `run_to_lock`, `run_step` | The runs of the tool |
 | `find_lock_point`, `linear_loop`, `integrate_jitter` | The linear analysis |
 
@@ -198,9 +199,7 @@ const double release = slarix::loop::start_from_reset(model, {16, std::nullopt})
 slarix::loop::run_to_lock(model, release, 40e-6);
 model.write_register(model.time(), slarix::loop::reg_ctrl, 0x0d);
 model.run_until(model.time() + 4200 * model.reference_period());
-model.select_register(model.time(), slarix::loop::reg_status);
-model.run_until(model.time() + 2 * model.reference_period());
-const int status = model.outputs().rdata;
+const int status = slarix::loop::read_register(model, slarix::loop::reg_status);
 ```
 
 ## Tests
