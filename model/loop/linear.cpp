@@ -46,15 +46,22 @@ LockPoint find_lock_point(const Parameters& params, int ratio) {
     ((ring.frequency(band, middle) < target) == rising ? low : high) = middle;
   }
 
+  return operating_point(params, ratio, band, 0.5 * (low + high));
+}
+
+LockPoint operating_point(const Parameters& params, int ratio, int band, double vctrl) {
+  if (ratio < 10 || ratio > 16) throw ModelError("the ratio must lie from 10 to 16");
+  if (band < 0 || band >= band_count) throw ModelError("the band must lie from 0 to 31");
+  const RingTable ring(params);
+  const PumpTable pump(params);
   LockPoint point;
   point.ratio = ratio;
   point.band = band;
-  point.vctrl = 0.5 * (low + high);
-  point.output_hz = target;
-  point.kvco_hz_per_v = ring.slope(band, point.vctrl);
-  const PumpTable pump(params);
-  point.pump_up_a = pump.up(point.vctrl);
-  point.pump_dn_a = pump.down(point.vctrl);
+  point.vctrl = vctrl;
+  point.output_hz = ring.frequency(band, vctrl);
+  point.kvco_hz_per_v = ring.slope(band, vctrl);
+  point.pump_up_a = pump.up(vctrl);
+  point.pump_dn_a = pump.down(vctrl);
   return point;
 }
 

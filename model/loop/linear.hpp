@@ -22,6 +22,9 @@ struct LockPoint {
 
 LockPoint find_lock_point(const Parameters& params, int ratio);
 
+// The same figures at a band and vctrl that you choose
+LockPoint operating_point(const Parameters& params, int ratio, int band, double vctrl);
+
 // Continuous-time loop with the sampling delay taken as exp(-s T / 2)
 struct LinearLoop {
   double r = 0.0;

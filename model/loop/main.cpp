@@ -19,9 +19,9 @@ using namespace slarix::loop;
 
 constexpr const char* usage_text =
     "usage: slarix-model lock --params FILE [--ratio N | --all-ratios] [--band B] [--limit-us T]\n"
-    "       slarix-model loop --params FILE [--ratio N]\n"
+    "       slarix-model loop --params FILE [--ratio N] [--band B --vctrl V]\n"
     "       slarix-model step --params FILE [--ratio N] [--band B] --step-ps S [--cycles K] [--out FILE]\n"
-    "       slarix-model jitter --params FILE --noise FILE [--ratio N]\n";
+    "       slarix-model jitter --params FILE --noise FILE [--ratio N] [--band B --vctrl V]\n";
 
 struct UsageError : std::runtime_error {
   using std::runtime_error::runtime_error;
@@ -35,6 +35,7 @@ struct Options {
   std::optional<int> ratio;
   bool all_ratios = false;
   std::optional<int> band;
+  std::optional<double> vctrl;
   std::optional<double> step_ps;
   int cycles = 10;
   double limit_us = 40.0;
@@ -82,6 +83,8 @@ Options parse_options(int argc, char** argv) {
       options.all_ratios = true;
     } else if (option == "--band") {
       options.band = parse_whole(option, value(), 0, 31);
+    } else if (option == "--vctrl") {
+      options.vctrl = parse_number(option, value());
     } else if (option == "--step-ps") {
       options.step_ps = parse_number(option, value());
     } else if (option == "--cycles") {
@@ -98,7 +101,9 @@ Options parse_options(int argc, char** argv) {
   if (options.params.empty()) throw UsageError("--params is required");
   if (options.all_ratios && options.ratio) throw UsageError("give --ratio or --all-ratios, not both");
   if (options.all_ratios && options.command != "lock") throw UsageError("--all-ratios belongs to lock");
-  if (options.band && options.command != "lock" && options.command != "step") throw UsageError("--band belongs to lock and step");
+  const bool linear = options.command == "loop" || options.command == "jitter";
+  if (linear && options.band.has_value() != options.vctrl.has_value()) throw UsageError("give --band and --vctrl together");
+  if (options.vctrl && !linear) throw UsageError("--vctrl belongs to loop and jitter");
   if (options.command == "jitter" && options.noise.empty()) throw UsageError("jitter needs --noise");
   if (options.command != "jitter" && !options.noise.empty()) throw UsageError("--noise belongs to jitter");
   if (options.command == "step" && !options.step_ps) throw UsageError("step needs --step-ps");
@@ -167,6 +172,7 @@ void print_loop(const LockPoint& point, const LinearLoop& loop) {
   print("ratio", point.ratio);
   print("band", point.band);
   print("vctrl_v", point.vctrl);
+  print("output_mhz", point.output_hz / 1e6);
   print("kvco_mhz_per_v", point.kvco_hz_per_v / 1e6);
   print("icp_up_ua", point.pump_up_a * 1e6);
   print("icp_dn_ua", point.pump_dn_a * 1e6);
@@ -175,8 +181,15 @@ void print_loop(const LockPoint& point, const LinearLoop& loop) {
   print("phase_margin_deg", loop.phase_margin_deg());
 }
 
+// The lock point, or the band and vctrl given
+LockPoint chosen_point(const Parameters& params, const Options& options) {
+  const int ratio = options.ratio.value_or(16);
+  if (options.band) return operating_point(params, ratio, *options.band, *options.vctrl);
+  return find_lock_point(params, ratio);
+}
+
 int loop_command(const Parameters& params, const Options& options) {
-  const LockPoint point = find_lock_point(params, options.ratio.value_or(16));
+  const LockPoint point = chosen_point(params, options);
   print_loop(point, linear_loop(params, point));
   return 0;
 }
@@ -210,7 +223,7 @@ int step_command(const Parameters& params, const Options& options) {
 
 int jitter_command(const Parameters& params, const Options& options) {
   const NoiseFile noise = read_noise(options.noise);
-  const LockPoint point = find_lock_point(params, options.ratio.value_or(16));
+  const LockPoint point = chosen_point(params, options);
   const LinearLoop loop = linear_loop(params, point);
   progress("jitter from 10 kHz to 25 MHz, an estimate from device noise and simulated sensitivities, reference noiseless");
   const JitterFigures jitter = integrate_jitter(loop, noise, 10e3, 25e6);

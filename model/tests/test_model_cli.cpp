@@ -86,6 +86,15 @@ int main(int argc, char** argv) {
       check.that(std::string("loop prints ") + key, loop.figures.count(key) == 1);
     }
 
+    // The same point given by band and vctrl
+    std::ostringstream point;
+    point.precision(9);
+    point << " --band " << loop.figures["band"] << " --vctrl " << loop.figures["vctrl_v"];
+    Result chosen = run("loop --params " + params + " --ratio 16" + point.str());
+    check.that("loop at a chosen band and vctrl exits 0", chosen.status == 0 && chosen.clean);
+    check.near("same crossover at the chosen point", chosen.figures["crossover_mhz"], loop.figures["crossover_mhz"], 1e-3);
+    check.near("output at the chosen point", chosen.figures["output_mhz"], 800.0, 0.01);
+
     // Step response, printed and written
     Result step = run("step --params " + params + " --ratio 16 --step-ps 2000 --cycles 10 --out step.txt");
     check.that("step exits 0", step.status == 0 && step.clean);
@@ -123,6 +132,8 @@ int main(int argc, char** argv) {
         {"step without --step-ps", "step --params " + params, 2},
         {"jitter without --noise", "jitter --params " + params, 2},
         {"unknown option", "loop --params " + params + " --fast", 2},
+        {"vctrl without band", "loop --params " + params + " --vctrl 0.8", 2},
+        {"band out of range", "loop --params " + params + " --band 32 --vctrl 0.8", 2},
         {"missing file", "loop --params no_such.params", 1},
         {"garbled parameter file", "loop --params garbled.params", 1},
         {"missing key", "lock --params missing.params", 1},

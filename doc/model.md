@@ -147,9 +147,9 @@ The jitter of a source is the square root of its output phase density integrated
 | Command | What it does |
 |---|---|
 | `slarix-model lock --params FILE [--ratio N \| --all-ratios] [--band B] [--limit-us T]` | Runs from reset to the lock flag at one ratio (16 by default) or at each of 10 to 16, and fails when lock does not come within T us (40 by default) of the reset release or `cal_fail` rises |
-| `slarix-model loop --params FILE [--ratio N]` | Prints the lock point and the crossover and margin of the linear loop there |
+| `slarix-model loop --params FILE [--ratio N] [--band B --vctrl V]` | Prints the lock point (or the band and vctrl given) and the crossover and margin of the linear loop there |
 | `slarix-model step --params FILE [--ratio N] [--band B] --step-ps S [--cycles K] [--out FILE]` | Runs to lock, lets the offset settle, moves the reference edges S ps early, and prints the offsets of the next K reference edges (10 by default). With `--out` it also writes them as `cycle offset_ps` rows |
-| `slarix-model jitter --params FILE --noise FILE [--ratio N]` | Prints the loop figures and the jitter of each source and in total |
+| `slarix-model jitter --params FILE --noise FILE [--ratio N] [--band B --vctrl V]` | Prints the loop figures and the jitter of each source and in total |
 
 A run from reset follows the logic testbench. `rst_n` is low across the first four reference edges and is released at the falling reference edge after them. At a ratio other than 16 the host writes RATIO three cycles later, and with `--band B` it then writes BAND with override (0x80 + B), as the loop bench does for its preset band. Lock time is counted from the reset release.
 
@@ -160,7 +160,7 @@ Before the step, the tool writes CTRL = 0x01, so that auto-recalibration is off 
 | `lock_time_us` | lock, step | reset release to the lock flag, the worst ratio with `--all-ratios` |
 | `lock_time_us_nN`, `band_nN`, `closed_us_nN`, `lock_vctrl_v_nN` | lock with `--all-ratios` | each ratio's lock time, band, loop closure and vctrl at lock |
 | `band`, `closed_us`, `lock_vctrl_v` | lock | band left by the search, reset release to `pump_en`, vctrl at lock |
-| `ratio`, `band`, `vctrl_v` | loop, jitter | the lock point |
+| `ratio`, `band`, `vctrl_v`, `output_mhz` | loop, jitter | the operating point and the table's frequency there |
 | `kvco_mhz_per_v`, `icp_up_ua`, `icp_dn_ua`, `icp_ua` | loop, jitter | the gains used |
 | `crossover_mhz`, `phase_margin_deg` | loop, jitter | linear loop, sampling delay included |
 | `settled_offset_ps`, `step_ps`, `step_at_us` | step | offset before the step, the step, and its time |
@@ -189,7 +189,7 @@ The model is the library `slarix_loop`, with `loop/loop.hpp` for the simulator, 
 | `reference_edges()`, `divided_edges()`, `edge_offsets()` | Edge times at the PFD inputs, and the offsets since the divider last started |
 | `read_register(loop, address)` | Present an address, run two reference cycles and return `rdata` |
 | `start_from_reset`, `run_to_lock`, `run_step` | The runs of the tool |
-| `find_lock_point`, `linear_loop`, `integrate_jitter` | The linear analysis |
+| `find_lock_point`, `operating_point`, `linear_loop`, `integrate_jitter` | The linear analysis, at the lock point or at a band and vctrl that you choose |
 
 A logic testbench can, for example, check the monitor in lock like this:
 
