@@ -229,7 +229,7 @@ These figures come from the model, from `slarix-model` runs on the synthetic par
 | Lock time at N = 10, band 1 | 10.19 us |
 | Worst lock time over N = 10 to 16 | 10.21 us (N = 14) |
 | Crossover and margin at N = 16 | 2.55 MHz and 59.5 degrees (Kvco 318.6 MHz/V, Icp 69.5 uA) |
-| Step of 2000 ps at N = 16, first and tenth offset | 1975 ps and -259 ps (settled offset -12.5 ps) |
+| Step of 2000 ps at N = 16, first and tenth offset | 1976 ps and -244 ps (settled offset -11.5 ps) |
 
 ## What the model leaves out
 
