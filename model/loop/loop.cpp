@@ -38,12 +38,14 @@ struct Loop::Logic {
 Loop::Loop(const Parameters& params, const Faults& faults)
     : params_(params), faults_(faults), ring_(params), pump_(params), logic_model_(std::make_unique<Logic>()) {
   if (!(faults_.kvco_scale >= 0.0) || !(faults_.c1_scale > 0.0) || !(faults_.ring_fast > -1.0) ||
-      !(faults_.ref_offset > -1.0) || !(faults_.first_edge_early >= 0.0)) {
+      !(faults_.ref_offset > -1.0) || !(faults_.first_edge_early >= 0.0) || !(std::abs(faults_.divider_error) < 0.1)) {
     throw ModelError("fault settings out of range");
   }
   ref_period_ = 1.0 / (params_.ref_hz * (1.0 + faults_.ref_offset));
   ref_origin_ = 0.5 * ref_period_;
-  step_limit_ = std::min(25e-12, 0.2 / (2.0 * pi * params_.ring_pole_hz));
+  const FilterValues filter = filter_values();
+  const double filter_constant = filter.r * filter.c1 * filter.c2 / (filter.c1 + filter.c2);
+  step_limit_ = std::min({100e-12, 0.2 / (2.0 * pi * params_.ring_pole_hz), 0.2 * filter_constant});
   if (params_.tail_start > 0.0) step_limit_ = std::min(step_limit_, 0.2 * start_constant(params_.tail_start));
   if (params_.bias_start > 0.0) step_limit_ = std::min(step_limit_, 0.2 * start_constant(params_.bias_start));
   filter_ = {params_.vmid, params_.vmid};
@@ -275,6 +277,7 @@ void Loop::apply(const Outputs& next) {
     divider_running_ = true;
     first_divided_ = true;
     divider_periods_ = 0;
+    divider_excess_ = 0.0;
     divider_target_ = std::floor(ring_state_.phase + 1e-9) + params_.divider_first_count - 16 + divider_period();
     first_advance_ = faults_.first_edge_early * ring_hz();
     divider_target_ -= first_advance_;
@@ -439,7 +442,12 @@ int Loop::divider_period() {
   const int ratio = 10 + applied_.sel;
   if (faults_.divider_short) return ratio - 1;
   if (faults_.divider_drop && divider_periods_ % 8 == 7) return ratio + 1;
-  return ratio;
+
+  // Add a ring edge each time the accumulated error passes a whole edge
+  divider_excess_ += ratio * faults_.divider_error;
+  const double extra = std::floor(divider_excess_);
+  divider_excess_ -= extra;
+  return ratio + static_cast<int>(extra);
 }
 
 // The ring reached a divider or prescaler terminal count

@@ -19,6 +19,7 @@ struct Faults {
   double ring_fast = 0.0;         // fraction by which the ring runs fast
   bool divider_short = false;     // loop divider at N - 1
   bool divider_drop = false;      // loop divider swallows one ring edge in every eighth period
+  double divider_error = 0.0;     // fractional ratio error, spread as whole ring edges over the periods
   double first_edge_early = 0.0;  // seconds, at the ring's frequency, by which the first divided edge after div_en comes early
   double ref_offset = 0.0;        // fractional frequency offset of the reference
 };
@@ -214,6 +215,7 @@ class Loop {
   double divider_target_ = 0.0;
   double prescaler_target_ = 8.0;
   int divider_periods_ = 0;
+  double divider_excess_ = 0.0;
   std::uint64_t divider_generation_ = 0;
   std::uint64_t ring_generation_ = 0;
   double divider_started_ = std::numeric_limits<double>::infinity();

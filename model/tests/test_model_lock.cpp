@@ -1,6 +1,5 @@
 // Lock from reset on the synthetic set
 #include <cmath>
-#include <cstdint>
 
 #include "loop/linear.hpp"
 #include "loop/loop.hpp"
@@ -55,28 +54,6 @@ int main(int argc, char** argv) {
       const double release = loop::start_from_reset(model, {16, std::nullopt});
       const loop::LockRun run = loop::run_to_lock(model, release, 40e-6);
       check.that("ring 20 % slow ends at band 31 with cal_fail", run.cal_fail && run.band == 31);
-    }
-
-    // The monitor in clean lock, and with a divider that swallows one ring edge in eight periods
-    for (const bool drop : {false, true}) {
-      loop::Faults faults;
-      faults.divider_drop = drop;
-      loop::Loop model(params, faults);
-      const double release = loop::start_from_reset(model, {16, std::nullopt});
-      loop::run_to_lock(model, release, 40e-6);
-      const double period = model.reference_period();
-      model.write_register(model.time(), loop::reg_ctrl, 0x0d);
-      model.run_until(model.time() + 4200 * period);
-      const int status = loop::read_register(model, loop::reg_status);
-      const int low = loop::read_register(model, loop::reg_monitor_low);
-      const int error = static_cast<std::int16_t>((loop::read_register(model, loop::reg_monitor_high) << 8) | low);
-      std::printf("model_lock: monitor %s, status 0x%02x, error %d counts\n", drop ? "with one edge in eight dropped" : "in clean lock",
-                  status, error);
-      if (drop) {
-        check.that("monitor flags a divider dropping one edge in eight", (status & 0x30) == 0x30 && std::abs(error - 64) <= 1);
-      } else {
-        check.that("monitor in clean lock is done without an error", (status & 0x31) == 0x11 && std::abs(error) <= 1);
-      }
     }
 
     // The reference stops for 2 us: lock is lost, lol stays, and the loop locks again

@@ -29,7 +29,7 @@ loop::Parameters second_order(double natural_hz, double damping) {
   const std::vector<double> row = {800e6 - kvco * 0.846, 800e6 + kvco * (1.8 - 0.846)};
   params.ring_band_hz[0] = row;
   params.ring_band_hz[31] = row;
-  params.ring_pole_hz = 5e9;
+  params.ring_pole_hz = 1e9;
   params.pump_vctrl = {0.0};
   params.pump_up = {icp};
   params.pump_dn = {icp};

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is an event-driven C++ simulator of Slarix built around the control logic of `rtl/`, which CMake Verilates (top `slarix_ctrl`) with the `verilator` found on PATH. The reference edges, the divided edges, the detector's transitions and the logic's output changes are events. Between events the pump current is constant, the filter is solved in closed form, and the converter pole and the ring phase are integrated with fourth-order Runge-Kutta steps of at most 25 ps. The model takes its block figures from a parameter file that the model bench writes at each corner from transistor block simulations, and its noise sources from a noise file that the same bench writes. The tool `slarix-model` runs lock from reset, the linear loop, a phase step and the jitter estimate. The code is in `model/loop/` and its tests are in `model/tests/` (files `test_model_*.cpp`).
+The loop model is an event-driven C++ simulator of Slarix built around the control logic of `rtl/`, which CMake Verilates (top `slarix_ctrl`) with the `verilator` found on PATH. The reference edges, the divided edges, the detector's transitions and the logic's output changes are events. Between events the pump current is constant, the filter is solved in closed form, and the converter pole and the ring phase are integrated with fourth-order Runge-Kutta steps of at most 100 ps and at most a fifth of the converter pole's, the filter's and the start-ups' time constants. The model takes its block figures from a parameter file that the model bench writes at each corner from transistor block simulations, and its noise sources from a noise file that the same bench writes. The tool `slarix-model` runs lock from reset, the linear loop, a phase step and the jitter estimate. The code is in `model/loop/` and its tests are in `model/tests/` (files `test_model_*.cpp`).
 
 ## Equations
 
@@ -57,6 +57,7 @@ Faults change the analog side only and leave the logic as it is.
 | Ring fast by a fraction | `ring_fast` | F times (1 + fraction) |
 | Divider at N - 1 | `divider_short` | every divided period is N - 1 ring edges |
 | Divider dropping one edge in eight | `divider_drop` | every eighth divided period is N + 1 ring edges, so the ring locks 1 / (8 N) fast |
+| Divider ratio off by a fraction | `divider_error` | a ring edge is added to a period whenever the accumulated error N e passes a whole edge, so the ring locks a fraction e off (negative e takes edges away) |
 | First divided edge ahead of the reference at closing | `first_edge_early` | the first divided edge after `div_en` rises comes this many seconds early (counted at the ring frequency of the moment), and the edges after it keep their own count |
 | Reference off frequency | `ref_offset` | reference frequency times (1 + offset) |
 
@@ -213,7 +214,8 @@ const int status = slarix::loop::read_register(model, slarix::loop::reg_status);
 | `model_step` | A 1 ns step of a loop with fn = 100 kHz and zeta = 0.7 (C2, the converter pole and the sampling delay made small) against the second-order error response, within 1 % of the step over 400 cycles, and the mirrored step |
 | `model_linear` | Crossover and margin against the closed form without and with the sampling delay, the margin against arg L with C2 and the pole, and the lock point of the synthetic set |
 | `model_params` | The synthetic files, and 24 broken files (garbled line, missing key, wrong list length, unknown key, key given twice and others) that must fail |
-| `model_lock` | Lock from reset on the synthetic set at N = 10 and 16, the band against the search rule, cal_fail with a stuck converter and with a ring 20 % slow, the monitor in clean lock and with a divider that drops one edge in eight, and a reference that stops and comes back |
+| `model_lock` | Lock from reset on the synthetic set at N = 10 and 16, the band against the search rule, cal_fail with a stuck converter and with a ring 20 % slow, and a reference that stops and comes back |
+| `model_monitor` | The monitor at N = 16 with divider errors of 0, +-0.3 % and +-0.5 % and with one edge dropped in eight periods, flagged only at 0.5 % and above, with the count error within 1.5 counts of 512 N e |
 | `model_jitter` | A flat output edge density against its closed form, quadrature sums, the shaping of input and ring noise, the pump's low-offset gain (2 pi N / Icp)², and offsets or a carrier that must fail |
 | `model_cli` | Every command on the synthetic set, and wrong use and broken files that must fail with status 1 or 2 |
 
@@ -233,4 +235,4 @@ These figures come from the model, from `slarix-model` runs on the synthetic par
 
 ## What the model leaves out
 
-The model holds no device noise in time, so its edge offsets are noiseless, and its jitter is the linear estimate above. The detector has no dead zone, no delay mismatch between its inputs and no charge injection or clock feedthrough, and the pump switches instantly, so the static phase error comes from the up and down currents through the reset pulse alone. The pump current is taken at the vctrl of the start of each step of at most 25 ps. The hold switches are ideal. Supply and substrate coupling, reference spurs from anything but the pulses, the ring's phase spacing and duty cycle, and the change of the ring's frequency with temperature after calibration are not modelled. The divider's own start-up depends on the phase of `div_en` against the ring (N + 1 or N + 2 edges in the transistor divider), and the model uses the one count of the parameter file. The prescaler's start phase and delay are taken from the divider, because the parameter file has no figures of its own for them.
+The model holds no device noise in time, so its edge offsets are noiseless, and its jitter is the linear estimate above. The detector has no dead zone, no delay mismatch between its inputs and no charge injection or clock feedthrough, and the pump switches instantly, so the static phase error comes from the up and down currents through the reset pulse alone. The pump current is taken at the vctrl of the start of each step. The hold switches are ideal. Supply and substrate coupling, reference spurs from anything but the pulses, the ring's phase spacing and duty cycle, and the change of the ring's frequency with temperature after calibration are not modelled. The divider's own start-up depends on the phase of `div_en` against the ring (N + 1 or N + 2 edges in the transistor divider), and the model uses the one count of the parameter file. The prescaler's start phase and delay are taken from the divider, because the parameter file has no figures of its own for them.
