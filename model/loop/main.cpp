@@ -20,7 +20,7 @@ using namespace slarix::loop;
 constexpr const char* usage_text =
     "usage: slarix-model lock --params FILE [--ratio N | --all-ratios] [--band B] [--limit-us T]\n"
     "       slarix-model loop --params FILE [--ratio N] [--band B --vctrl V]\n"
-    "       slarix-model step --params FILE [--ratio N] [--band B] --step-ps S [--cycles K] [--out FILE]\n"
+    "       slarix-model step --params FILE [--ratio N] [--band B] [--limit-us T] --step-ps S [--cycles K] [--out FILE]\n"
     "       slarix-model jitter --params FILE --noise FILE [--ratio N] [--band B --vctrl V]\n";
 
 struct UsageError : std::runtime_error {
@@ -38,7 +38,7 @@ struct Options {
   std::optional<double> vctrl;
   std::optional<double> step_ps;
   int cycles = 10;
-  double limit_us = 40.0;
+  std::optional<double> limit_us;
 };
 
 double parse_number(const std::string& option, const std::string& text) {
@@ -91,7 +91,7 @@ Options parse_options(int argc, char** argv) {
       options.cycles = parse_whole(option, value(), 1, 10000);
     } else if (option == "--limit-us") {
       options.limit_us = parse_number(option, value());
-      if (!(options.limit_us > 0.0)) throw UsageError("--limit-us must be positive");
+      if (!(*options.limit_us > 0.0)) throw UsageError("--limit-us must be positive");
     } else {
       throw UsageError("unknown option '" + option + "'");
     }
@@ -107,6 +107,7 @@ Options parse_options(int argc, char** argv) {
   if (options.command == "jitter" && options.noise.empty()) throw UsageError("jitter needs --noise");
   if (options.command != "jitter" && !options.noise.empty()) throw UsageError("--noise belongs to jitter");
   if (options.command == "step" && !options.step_ps) throw UsageError("step needs --step-ps");
+  if (linear && options.limit_us) throw UsageError("--limit-us belongs to lock and step");
   if (options.command != "step" && (options.step_ps || !options.out.empty())) {
     throw UsageError("--step-ps and --out belong to step");
   }
@@ -135,11 +136,11 @@ int lock_command(const Parameters& params, const Options& options) {
     progress("lock from reset at N = " + std::to_string(ratio));
     Loop loop(params);
     const double release = start_from_reset(loop, {ratio, options.band});
-    const LockRun run = run_to_lock(loop, release, options.limit_us * 1e-6);
+    const LockRun run = run_to_lock(loop, release, options.limit_us.value_or(40.0) * 1e-6);
     if (run.cal_fail) {
       failures += " N = " + std::to_string(ratio) + " set cal_fail at band " + std::to_string(run.band) + ";";
     } else if (!run.locked) {
-      failures += " N = " + std::to_string(ratio) + " did not lock within " + std::to_string(options.limit_us) + " us;";
+      failures += " N = " + std::to_string(ratio) + " did not lock within " + std::to_string(options.limit_us.value_or(40.0)) + " us;";
     }
     runs[ratio] = run;
   }
@@ -199,7 +200,7 @@ int step_command(const Parameters& params, const Options& options) {
   Loop loop(params);
   progress("lock from reset at N = " + std::to_string(ratio));
   const double release = start_from_reset(loop, {ratio, options.band});
-  const LockRun run = run_to_lock(loop, release, options.limit_us * 1e-6);
+  const LockRun run = run_to_lock(loop, release, options.limit_us.value_or(40.0) * 1e-6);
   if (!run.locked) throw ModelError(run.cal_fail ? "cal_fail rose before lock" : "no lock within the limit");
 
   progress("settling, then a reference step of " + std::to_string(*options.step_ps) + " ps");

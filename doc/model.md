@@ -149,7 +149,7 @@ The jitter of a source is the square root of its output phase density integrated
 |---|---|
 | `slarix-model lock --params FILE [--ratio N \| --all-ratios] [--band B] [--limit-us T]` | Runs from reset to the lock flag at one ratio (16 by default) or at each of 10 to 16, and fails when lock does not come within T us (40 by default) of the reset release or `cal_fail` rises |
 | `slarix-model loop --params FILE [--ratio N] [--band B --vctrl V]` | Prints the lock point (or the band and vctrl given) and the crossover and margin of the linear loop there |
-| `slarix-model step --params FILE [--ratio N] [--band B] --step-ps S [--cycles K] [--out FILE]` | Runs to lock, lets the offset settle, moves the reference edges S ps early, and prints the offsets of the next K reference edges (10 by default). With `--out` it also writes them as `cycle offset_ps` rows |
+| `slarix-model step --params FILE [--ratio N] [--band B] [--limit-us T] --step-ps S [--cycles K] [--out FILE]` | Runs to lock (within T us, 40 by default), lets the offset settle, moves the reference edges S ps early, and prints the offsets of the next K reference edges (10 by default). With `--out` it also writes them as `cycle offset_ps` rows |
 | `slarix-model jitter --params FILE --noise FILE [--ratio N] [--band B --vctrl V]` | Prints the loop figures and the jitter of each source and in total |
 
 A run from reset follows the logic testbench. `rst_n` is low across the first four reference edges and is released at the falling reference edge after them. At a ratio other than 16 the host writes RATIO three cycles later, and with `--band B` it then writes BAND with override (0x80 + B), as the loop bench does for its preset band. Lock time is counted from the reset release.
