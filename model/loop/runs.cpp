@@ -2,7 +2,6 @@
 #include "loop/runs.hpp"
 
 #include <cmath>
-#include <numeric>
 
 namespace slarix::loop {
 
