@@ -3,56 +3,62 @@
 * Differential delay cell
 .subckt ring_cell vdd vss inp inn outp outn bias
 
-* input pair, gm/ID 6 at tt, minimum L for speed
-Xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
-Xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
+* input pair, minimum L for speed
+Xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+Xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 
-* tail source, four times the master, gm/ID 6 at tt, L 0.5u for flicker and match
-Xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
+* Make the tail wide and 1 um long, so it leaves saturation only near the bottom of
+* each swing and its drain voltage moves the current little.
+Xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad={128*0.29} as={128*0.29} pd={2*(128+0.29)} ps={2*(128+0.29)}
 
-* diode loads, gm/ID 3.5 at tt, minimum L because 2L doubles the node load
-Xdiode_p outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
-Xdiode_n outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+* diode loads, minimum L because 2L doubles the node load
+Xdiode_p outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad={28*0.29} as={28*0.29} pd={2*(28+0.29)} ps={2*(28+0.29)}
+Xdiode_n outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad={28*0.29} as={28*0.29} pd={2*(28+0.29)} ps={2*(28+0.29)}
 
 * Size the cross-coupled loads at three quarters of the diode. At half, the cells
 * stayed in a small-swing mode at ff_cold whose frequency hardly followed the tail.
-Xcross_p outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
-Xcross_n outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
+Xcross_p outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad={21*0.29} as={21*0.29} pd={2*(21+0.29)} ps={2*(21+0.29)}
+Xcross_n outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad={21*0.29} as={21*0.29} pd={2*(21+0.29)} ps={2*(21+0.29)}
 
-* estimated wire load
-cw_tail tail vss 1f
+* floorplan wire load
+cw_tail tail vss 2.2f  $ 25 um met1 at 0.089 fF/um
 .ends ring_cell
 
 * Switched-capacitor bank of one ring node
 .subckt ring_bank node vss off0 off1 off2 off3 off4
 
-* binary units, 7.6 fF each at tt
-Xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=1
-Xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=2
-Xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=4
-Xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=8
-Xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8 m=16
+* binary units of 2.45 um square, 13.5 fF each at tt
+Xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=1
+Xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=2
+Xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=4
+Xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=8
+Xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=16
 
-* Scale the switches with their units at 0.6 um a unit. That keeps the on-state
-* time constant at 12 to 24 ps over the corners while an open unit adds about 1 fF.
-Xswitch0 plate0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=1 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}
-Xswitch1 plate1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=2 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}
-Xswitch2 plate2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=4 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}
-Xswitch3 plate3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=8 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}
-Xswitch4 plate4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 m=16 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}
+* Use minimum-width switches, 0.42 um a unit. An open unit then adds the least
+* junction to the node, and the on-state time constant stays below 40 ps.
+Xswitch0 plate0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+Xswitch1 plate1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+Xswitch2 plate2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+Xswitch3 plate3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+Xswitch4 plate4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
-* estimated wire loads
-cw_plate0 plate0 vss 0.5f
-cw_plate1 plate1 vss 1f
-cw_plate2 plate2 vss 2f
-cw_plate3 plate3 vss 2f
-cw_plate4 plate4 vss 2f
+* floorplan wire loads, met3 plates to their switches
+cw_plate0 plate0 vss 0.43f  $ 5 um met3 at 0.086 fF/um
+cw_plate1 plate1 vss 0.86f  $ 10 um met3 at 0.086 fF/um
+cw_plate2 plate2 vss 1.7f  $ 20 um met3 at 0.086 fF/um
+cw_plate3 plate3 vss 2.6f  $ 30 um met3 at 0.086 fF/um
+cw_plate4 plate4 vss 3.4f  $ 40 um met3 at 0.086 fF/um
 .ends ring_bank
 
 .subckt ring vdd vss itail band0 band1 band2 band3 band4 p0 p1 p2 p3 p4 p5 p6 p7
 
-* tail master, a quarter of each tail, gm/ID 6 at tt
-Xmaster itail itail vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+* Tail master, a quarter of each tail at the same L. The master's drain is held near
+* the cells' tail-node level by a narrow NFET with its gate at vdd, so master and
+* tails run at about the same drain voltage and the ratio stays near four over the
+* control window. The master is 31 um, not 32, because the tails spend part of each
+* cycle below saturation, and the narrower master brings the average back to four.
+Xmaster mdrain itail vss vss sky130_fd_pr__nfet_01v8 w=31 l=1 ad={31*0.29} as={31*0.29} pd={2*(31+0.29)} ps={2*(31+0.29)}
+Xcascode itail vdd mdrain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
 * four cells, cell 0 takes the crossed pair
 Xcell0 vdd vss p7 p3 p0 p4 itail ring_cell
@@ -83,19 +89,22 @@ Xbank5 p5 vss off0 off1 off2 off3 off4 ring_bank
 Xbank6 p6 vss off0 off1 off2 off3 off4 ring_bank
 Xbank7 p7 vss off0 off1 off2 off3 off4 ring_bank
 
-* estimated wire loads
-cw_itail itail vss 2f
-cw_off0 off0 vss 5f
-cw_off1 off1 vss 5f
-cw_off2 off2 vss 5f
-cw_off3 off3 vss 5f
-cw_off4 off4 vss 5f
-cw_p0 p0 vss 3f
-cw_p1 p1 vss 3f
-cw_p2 p2 vss 3f
-cw_p3 p3 vss 3f
-cw_p4 p4 vss 3f
-cw_p5 p5 vss 3f
-cw_p6 p6 vss 3f
-cw_p7 p7 vss 3f
+* Floorplan wire loads. Every node has the same route (doc/ring.md), with figures
+* for 0.3 um lines from the PDK's sky130_fd_sc_hd__nom.tlef: met1 0.089, met2 0.081
+* and met3 0.086 fF/um.
+cw_itail itail vss 9.7f  $ 120 um met2 at 0.081 fF/um
+cw_mdrain mdrain vss 0.4f  $ 5 um met1 at 0.089 fF/um
+cw_off0 off0 vss 22f  $ 250 um met1 at 0.089 fF/um
+cw_off1 off1 vss 22f  $ 250 um met1 at 0.089 fF/um
+cw_off2 off2 vss 22f  $ 250 um met1 at 0.089 fF/um
+cw_off3 off3 vss 22f  $ 250 um met1 at 0.089 fF/um
+cw_off4 off4 vss 22f  $ 250 um met1 at 0.089 fF/um
+cw_p0 p0 vss 12.2f  $ 150 um met2 at 0.081 fF/um
+cw_p1 p1 vss 12.2f  $ 150 um met2 at 0.081 fF/um
+cw_p2 p2 vss 12.2f  $ 150 um met2 at 0.081 fF/um
+cw_p3 p3 vss 12.2f  $ 150 um met2 at 0.081 fF/um
+cw_p4 p4 vss 12.2f  $ 150 um met2 at 0.081 fF/um
+cw_p5 p5 vss 12.2f  $ 150 um met2 at 0.081 fF/um
+cw_p6 p6 vss 12.2f  $ 150 um met2 at 0.081 fF/um
+cw_p7 p7 vss 12.2f  $ 150 um met2 at 0.081 fF/um
 .ends ring

@@ -23,8 +23,8 @@ Xfilter_c2 vdd gate_fixed vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=20 ad={30*0.29}
 Xbypass_n ibias hold gate_fixed vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 Xbypass_p ibias hold_n gate_fixed vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
-* fixed minimum, 8 times the bias, L 1u for mirror match
-Xfixed isum gate_fixed vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=1 m=16 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
+* fixed minimum, 10.5 times the bias, L 1u for mirror match
+Xfixed isum gate_fixed vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=1 m=21 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
 
 * Keep the converter narrow, so its source stays below the tuned diode's drain at
 * vctrl = 1.3 V. The 7 kohm res_high_po sets the gain, the enable NFET drops under 10 mV.
@@ -32,9 +32,10 @@ Xconv tune vctrl degen vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad={3*0.29} as={3*0.2
 Xdegen degen degen_en vss sky130_fd_pr__res_high_po w=1 l=21
 Xconv_en degen_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
-* tuned part, 4 times the converter, L 0.5u to keep the diode drop low
-Xtune_diode tune tune vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 m=4 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
-Xtune_out isum tune vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 m=16 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
+* Mirror the tuned part five to one at L 1u for match and flicker. The diode is
+* twice as wide as at L 0.5u, so its drop and the converter's headroom stay the same.
+Xtune_diode tune tune vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=1 m=8 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
+Xtune_out isum tune vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=1 m=40 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
 
 * output enable, the series PFET drops under 0.25 V at the largest tail current
 Xout_en itail en_n isum vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
