@@ -1,0 +1,216 @@
+// Ring sweep figures
+#include "measure/ring.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <regex>
+#include <sstream>
+
+#include "measure/edges.hpp"
+
+namespace slarix::measure {
+
+std::vector<double> differential_edges(const Trace& plus, const Trace& minus, double hysteresis) {
+  if (plus.time.size() != minus.time.size() || plus.time != minus.time) {
+    throw MeasureError("traces " + plus.name + " and " + minus.name + " do not share one time base");
+  }
+  if (plus.value.size() != plus.time.size() || minus.value.size() != minus.time.size()) {
+    throw MeasureError("trace values and times differ in length");
+  }
+  Trace difference{plus.name + "-" + minus.name, plus.time, plus.value};
+  for (std::size_t i = 0; i < difference.value.size(); ++i) difference.value[i] -= minus.value[i];
+  return rising_edges(difference, EdgeThreshold{0.0, hysteresis});
+}
+
+double differential_frequency(const Trace& plus, const Trace& minus, double hysteresis,
+                              std::size_t skip, std::size_t min_periods) {
+  const std::vector<double> edges = differential_edges(plus, minus, hysteresis);
+  if (edges.size() < skip + min_periods + 1) {
+    throw MeasureError(plus.name + " - " + minus.name + " has " + std::to_string(edges.size()) +
+                       " rising crossings, fewer than the " + std::to_string(skip + min_periods + 1) +
+                       " needed");
+  }
+  const double first = edges[skip];
+  const double last = edges.back();
+  const double periods = static_cast<double>(edges.size() - skip - 1);
+  if (!(last > first)) throw MeasureError("crossing times do not increase");
+  return periods / (last - first);
+}
+
+namespace {
+
+void require_bands(const std::vector<BandTuning>& bands, std::size_t least) {
+  if (bands.size() < least) {
+    throw MeasureError("needs at least " + std::to_string(least) + " bands, got " + std::to_string(bands.size()));
+  }
+  for (std::size_t k = 0; k < bands.size(); ++k) {
+    const BandTuning& band = bands[k];
+    const bool finite = std::isfinite(band.low) && std::isfinite(band.mid) && std::isfinite(band.high);
+    if (!finite || !(band.low > 0.0) || !(band.low <= band.mid && band.mid <= band.high)) {
+      throw MeasureError("band " + std::to_string(k) + " does not rise with vctrl or holds a non-positive frequency");
+    }
+  }
+}
+
+}  // namespace
+
+double lowest_frequency(const std::vector<BandTuning>& bands) {
+  require_bands(bands, 1);
+  double lowest = bands.front().low;
+  for (const BandTuning& band : bands) lowest = std::min(lowest, band.low);
+  return lowest;
+}
+
+double highest_frequency(const std::vector<BandTuning>& bands) {
+  require_bands(bands, 1);
+  double highest = bands.front().high;
+  for (const BandTuning& band : bands) highest = std::max(highest, band.high);
+  return highest;
+}
+
+double widest_gap(const std::vector<BandTuning>& bands, double from, double to) {
+  require_bands(bands, 1);
+  if (!(from < to)) throw MeasureError("the gap window must run upwards");
+
+  // Walk up from the window's bottom through the reach of every band
+  std::vector<BandTuning> sorted = bands;
+  std::sort(sorted.begin(), sorted.end(), [](const BandTuning& a, const BandTuning& b) { return a.low < b.low; });
+  double covered = from;
+  double gap = 0.0;
+  for (const BandTuning& band : sorted) {
+    if (covered >= to) break;
+    if (band.low > covered) {
+      gap = std::max(gap, std::min(band.low, to) - covered);
+    }
+    covered = std::max(covered, band.high);
+  }
+  if (covered < to) gap = std::max(gap, to - covered);
+  return gap;
+}
+
+TuningFigures band_tuning(const std::vector<BandTuning>& bands) {
+  require_bands(bands, 2);
+  const std::size_t count = bands.size();
+  TuningFigures figures{INFINITY, 0, INFINITY, INFINITY};
+  for (std::size_t k = 0; k < count; ++k) {
+    const double above = k + 1 < count ? bands[k + 1].mid - bands[k].mid : bands[k].mid - bands[k - 1].mid;
+    const double below = k > 0 ? bands[k].mid - bands[k - 1].mid : bands[k + 1].mid - bands[k].mid;
+    if (!(above > 0.0) || !(below > 0.0)) {
+      throw MeasureError("band " + std::to_string(k) + " is not faster than the band below it at vmid");
+    }
+    const double range = (bands[k].high - bands[k].low) / above;
+    if (range < figures.least_range) {
+      figures.least_range = range;
+      figures.least_band = k;
+    }
+    figures.least_above = std::min(figures.least_above, (bands[k].high - bands[k].mid) / above);
+    figures.least_below = std::min(figures.least_below, (bands[k].mid - bands[k].low) / below);
+  }
+  return figures;
+}
+
+std::size_t search_band(const std::vector<BandTuning>& bands, double target) {
+  require_bands(bands, 1);
+  if (!(target > 0.0)) throw MeasureError("the search target must be positive");
+  std::size_t chosen = bands.size();
+  for (std::size_t k = 0; k < bands.size(); ++k) {
+    const double count = std::floor(64.0 * bands[k].mid / target);
+    if (count <= 64.0) chosen = k;
+  }
+  if (chosen == bands.size()) throw MeasureError("every band counts fast at vmid");
+  return chosen;
+}
+
+GainPoint gain_at(const BandTuning& band, double vlow, double vmid, double vhigh, double target) {
+  if (!(vlow < vmid && vmid < vhigh)) throw MeasureError("the three control voltages must rise");
+  if (!(band.low <= target && target <= band.high)) {
+    throw MeasureError("the band does not reach the target inside the control window");
+  }
+
+  // Newton form of the parabola
+  const double slope_low = (band.mid - band.low) / (vmid - vlow);
+  const double slope_high = (band.high - band.mid) / (vhigh - vmid);
+  const double curve = (slope_high - slope_low) / (vhigh - vlow);
+  auto frequency = [&](double v) { return band.low + slope_low * (v - vlow) + curve * (v - vlow) * (v - vmid); };
+  auto slope = [&](double v) { return slope_low + curve * ((v - vlow) + (v - vmid)); };
+
+  // Bisect, since the parabola need not be monotonic outside the points
+  double lower = vlow;
+  double upper = vhigh;
+  if (!(frequency(lower) <= target && frequency(upper) >= target)) {
+    throw MeasureError("the fitted band does not rise through the target");
+  }
+  for (int i = 0; i < 200 && upper - lower > 1e-12; ++i) {
+    const double middle = 0.5 * (lower + upper);
+    if (frequency(middle) < target) {
+      lower = middle;
+    } else {
+      upper = middle;
+    }
+  }
+  const double vctrl = 0.5 * (lower + upper);
+  return {vctrl, slope(vctrl)};
+}
+
+double average_between(const Trace& trace, double t0, double t1) {
+  if (!(t0 < t1)) throw MeasureError("the averaging window must run forwards");
+  if (trace.time.size() < 2 || t0 < trace.start() || t1 > trace.end()) {
+    throw MeasureError("trace " + trace.name + " does not span the averaging window");
+  }
+  auto value_at = [&](double t) {
+    const auto upper = std::lower_bound(trace.time.begin(), trace.time.end(), t);
+    const std::size_t i = static_cast<std::size_t>(upper - trace.time.begin());
+    if (i == 0) return trace.value.front();
+    const double fraction = (t - trace.time[i - 1]) / (trace.time[i] - trace.time[i - 1]);
+    return trace.value[i - 1] + fraction * (trace.value[i] - trace.value[i - 1]);
+  };
+  double area = 0.0;
+  double previous_time = t0;
+  double previous_value = value_at(t0);
+  for (std::size_t i = 0; i < trace.time.size(); ++i) {
+    if (trace.time[i] <= t0) continue;
+    if (trace.time[i] >= t1) break;
+    area += 0.5 * (previous_value + trace.value[i]) * (trace.time[i] - previous_time);
+    previous_time = trace.time[i];
+    previous_value = trace.value[i];
+  }
+  area += 0.5 * (previous_value + value_at(t1)) * (t1 - previous_time);
+  return area / (t1 - t0);
+}
+
+double tail_ratio(double ring_supply_current, double master_current, std::size_t cells) {
+  if (cells == 0) throw MeasureError("the ring needs at least one cell");
+  if (!(ring_supply_current < 0.0)) throw MeasureError("the ring supply does not source current");
+  if (!(master_current > 0.0)) throw MeasureError("the master carries no drain current");
+  return -ring_supply_current / static_cast<double>(cells) / master_current;
+}
+
+double spice_cpu_seconds(const std::string& log_text) {
+  static const std::regex line(
+      R"(^\s*(Netlist loading time|Subckt and Param expansion time|Netlist parsing time|Total analysis time \(seconds\))\s*=\s*(\S+)\s*$)");
+  double parts[4] = {-1.0, -1.0, -1.0, -1.0};
+  std::istringstream lines(log_text);
+  std::string text;
+  while (std::getline(lines, text)) {
+    std::smatch match;
+    if (!std::regex_match(text, match, line)) continue;
+    char* end = nullptr;
+    const double value = std::strtod(match[2].str().c_str(), &end);
+    if (*end != '\0' || !std::isfinite(value) || value < 0.0) {
+      throw MeasureError("ngspice time '" + match[2].str() + "' is not a number");
+    }
+    const std::string label = match[1];
+    const int slot = label == "Netlist loading time" ? 0
+                     : label == "Subckt and Param expansion time" ? 1
+                     : label == "Netlist parsing time" ? 2
+                     : 3;
+    parts[slot] = value;
+  }
+  if (parts[3] < 0.0) throw MeasureError("the ngspice log holds no total analysis time");
+  if (parts[0] < 0.0 || parts[1] < 0.0 || parts[2] < 0.0) {
+    throw MeasureError("the ngspice log lacks one of its netlist loading, expansion and parsing times");
+  }
+  return parts[0] + parts[1] + parts[2] + parts[3];
+}
+
+}  // namespace slarix::measure

@@ -1,0 +1,167 @@
+// Ring sweep tests
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "check.hpp"
+#include "measure/ring.hpp"
+#include "wrdata_writer.hpp"
+
+using namespace slarix;
+using measure::BandTuning;
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+
+// Complementary sine nodes about 1.2 V, p0 rising through p4 at first_edge + k / frequency
+std::pair<measure::Trace, measure::Trace> ring_pair(double frequency, double first_edge, double end) {
+  const std::vector<double> time = test::time_grid(end, 1.0 / frequency / 60.0, 21);
+  measure::Trace plus{"v(p0)", time, {}};
+  measure::Trace minus{"v(p4)", time, {}};
+  for (double t : time) {
+    const double swing = 0.5 * std::sin(2.0 * pi * frequency * (t - first_edge));
+    plus.value.push_back(1.2 + swing);
+    minus.value.push_back(1.2 - swing);
+  }
+  return {plus, minus};
+}
+
+// Bands 0 to 31 with mids 10 MHz apart from 480 MHz, each reaching 8 below and 20 above
+std::vector<BandTuning> even_bands() {
+  std::vector<BandTuning> bands;
+  for (int k = 0; k < 32; ++k) {
+    const double mid = 480.0 + 10.0 * k;
+    bands.push_back({mid - 8.0, mid, mid + 20.0});
+  }
+  return bands;
+}
+
+}  // namespace
+
+int main() {
+  test::Checks check("ring");
+  return test::run_suite(check, [&] {
+    // Take the frequency of a known differential pair
+    {
+      const auto [plus, minus] = ring_pair(812.5e6, 0.3e-9, 14e-9);
+      const double hertz = measure::differential_frequency(plus, minus, 0.1, 1, 6);
+      check.near("812.5 MHz pair, MHz", hertz / 1e6, 812.5, 0.01);
+      const std::vector<double> edges = measure::differential_edges(plus, minus, 0.1);
+      check.near("first rising crossing of p0 - p4, ns", edges.empty() ? -1.0 : edges[0] * 1e9, 0.3, 1e-3);
+
+      // Swap the nodes: the rising crossing moves by half a period
+      const std::vector<double> swapped = measure::differential_edges(minus, plus, 0.1);
+      check.near("first rising crossing of p4 - p0, ns", swapped.empty() ? -1.0 : swapped[0] * 1e9,
+                 0.3 + 0.5 / 0.8125, 1e-3);
+    }
+
+    // Refuse a pair with too few periods, a flat pair and two time bases
+    {
+      const auto [plus, minus] = ring_pair(500e6, 0.3e-9, 8e-9);
+      check.fails("three periods against six needed", [&] { measure::differential_frequency(plus, minus, 0.1, 1, 6); });
+      measure::Trace flat_plus{"v(p0)", plus.time, std::vector<double>(plus.time.size(), 1.5)};
+      measure::Trace flat_minus{"v(p4)", plus.time, std::vector<double>(plus.time.size(), 1.0)};
+      check.fails("a stopped ring", [&] { measure::differential_frequency(flat_plus, flat_minus, 0.1, 1, 6); });
+      measure::Trace shifted = minus;
+      shifted.time.back() += 1e-12;
+      check.fails("different time bases", [&] { measure::differential_edges(plus, shifted, 0.1); });
+    }
+
+    // Range ends and gaps
+    {
+      std::vector<BandTuning> bands = even_bands();
+      check.near("lowest frequency, MHz", measure::lowest_frequency(bands), 472.0, 1e-9);
+      check.near("highest frequency, MHz", measure::highest_frequency(bands), 810.0, 1e-9);
+      check.near("no gap, MHz", measure::widest_gap(bands, 500.0, 800.0), 0.0, 1e-9);
+
+      // Two gaps of unequal width, in both orders
+      std::vector<BandTuning> first = {{480, 500, 560}, {570, 600, 650}, {680, 700, 820}};
+      std::vector<BandTuning> second = {{480, 500, 560}, {590, 600, 650}, {660, 700, 820}};
+      check.near("gaps of 10 and 30 MHz, MHz", measure::widest_gap(first, 500.0, 800.0), 30.0, 1e-9);
+      check.near("gaps of 30 and 10 MHz, MHz", measure::widest_gap(second, 500.0, 800.0), 30.0, 1e-9);
+      std::vector<BandTuning> short_top = {{480, 500, 760}};
+      std::vector<BandTuning> high_bottom = {{520, 600, 820}};
+      check.near("top not reached, MHz", measure::widest_gap(short_top, 500.0, 800.0), 40.0, 1e-9);
+      check.near("bottom not reached, MHz", measure::widest_gap(high_bottom, 500.0, 800.0), 20.0, 1e-9);
+      check.fails("no bands", [&] { measure::widest_gap({}, 500.0, 800.0); });
+    }
+
+    // Tuning in steps, the worst band first and last
+    {
+      std::vector<BandTuning> bands = even_bands();
+      measure::TuningFigures figures = measure::band_tuning(bands);
+      check.near("even bands tune 2.8 steps", figures.least_range, 2.8, 1e-9);
+      check.near("reach above, steps", figures.least_above, 2.0, 1e-9);
+      check.near("reach below, steps", figures.least_below, 0.8, 1e-9);
+
+      bands[3] = {bands[3].mid - 6.0, bands[3].mid, bands[3].mid + 15.0};
+      bands[30] = {bands[30].mid - 5.0, bands[30].mid, bands[30].mid + 14.0};
+      figures = measure::band_tuning(bands);
+      check.near("worst band high in the list, steps", figures.least_range, 1.9, 1e-9);
+      check.that("worst band is 30", figures.least_band == 30);
+
+      bands[3] = {bands[3].mid - 5.0, bands[3].mid, bands[3].mid + 13.0};
+      figures = measure::band_tuning(bands);
+      check.near("worst band low in the list, steps", figures.least_range, 1.8, 1e-9);
+      check.that("worst band is 3", figures.least_band == 3);
+      check.near("least reach below, steps", figures.least_below, 0.5, 1e-9);
+
+      // Band 31 measures its step below, a wider one above for the others
+      std::vector<BandTuning> top = {{700, 710, 730}, {720, 730, 790}};
+      figures = measure::band_tuning(top);
+      check.near("two bands, least range in steps of 20 MHz", figures.least_range, 1.5, 1e-9);
+
+      std::vector<BandTuning> falling = even_bands();
+      std::swap(falling[10], falling[11]);
+      check.fails("a band slower than the one below", [&] { measure::band_tuning(falling); });
+      std::vector<BandTuning> backwards = even_bands();
+      backwards[5] = {backwards[5].high, backwards[5].mid, backwards[5].low};
+      check.fails("a band that falls with vctrl", [&] { measure::band_tuning(backwards); });
+    }
+
+    // The band that the search leaves
+    {
+      std::vector<BandTuning> bands = {{700, 790, 900}, {720, 805, 920}, {730, 812.4, 930}, {740, 812.5, 940}};
+      check.that("812.4 MHz counts 64, 812.5 MHz counts 65", measure::search_band(bands, 800.0) == 2);
+      std::vector<BandTuning> slow = {{500, 600, 700}, {600, 700, 790}};
+      check.that("no band fast, top band", measure::search_band(slow, 800.0) == 1);
+      std::vector<BandTuning> fast = {{800, 820, 900}};
+      check.fails("every band fast", [&] { measure::search_band(fast, 800.0); });
+    }
+
+    // Gain at the target from the parabola
+    {
+      auto f = [](double v) { return 700.0 + 200.0 * (v - 0.4) + 50.0 * (v - 0.4) * (v - 0.4); };
+      const BandTuning band{f(0.4), f(0.85), f(1.3)};
+      const measure::GainPoint gain = measure::gain_at(band, 0.4, 0.85, 1.3, 800.0);
+      const double v = 0.4 + (-200.0 + std::sqrt(200.0 * 200.0 + 4.0 * 50.0 * 100.0)) / (2.0 * 50.0);
+      check.near("vctrl at 800 MHz, V", gain.vctrl, v, 1e-9);
+      check.near("slope at 800 MHz, MHz/V", gain.mhz_per_v, 200.0 + 100.0 * (v - 0.4), 1e-6);
+      check.fails("target above the band", [&] { measure::gain_at(band, 0.4, 0.85, 1.3, 950.0); });
+      check.fails("target below the band", [&] { measure::gain_at(band, 0.4, 0.85, 1.3, 650.0); });
+    }
+
+    // Averages and the tail ratio
+    {
+      measure::Trace ramp{"ramp", {0.0, 1.0, 2.0, 4.0}, {0.0, 1.0, 2.0, 4.0}};
+      check.near("ramp average from 0.5 to 3", measure::average_between(ramp, 0.5, 3.0), 1.75, 1e-12);
+      check.fails("window past the trace", [&] { measure::average_between(ramp, 1.0, 5.0); });
+      check.near("ring of four at 3.2 mA over 200 uA", measure::tail_ratio(-3.2e-3, 200e-6, 4), 4.0, 1e-12);
+      check.fails("ring supply sinking current", [&] { measure::tail_ratio(3.2e-3, 200e-6, 4); });
+      check.fails("master without current", [&] { measure::tail_ratio(-3.2e-3, 0.0, 4); });
+    }
+
+    // CPU time from the ngspice log
+    {
+      const std::string log =
+          "Netlist loading time= 0.5\nSubckt and Param expansion time= 1.5\nNetlist parsing time= 0.25\n"
+          "Total analysis time (seconds) = 100\nTotal analysis time (seconds) = 240.75\n";
+      check.near("cpu seconds", measure::spice_cpu_seconds(log), 243.0, 1e-9);
+      check.fails("no analysis time", [&] { measure::spice_cpu_seconds("Netlist loading time= 0.5\n"); });
+      check.fails("garbled analysis time",
+                  [&] { measure::spice_cpu_seconds("Total analysis time (seconds) = lots\n"); });
+    }
+  });
+}
