@@ -1,6 +1,6 @@
 Slarix ring bench
 
-* supplies, ring and converter on their own for their power
+* supplies, ring and converter on their own
 vsup vdd 0 {vdd}
 vring vdd_ring 0 {vdd}
 vconv vdd_conv 0 {vdd}
@@ -18,7 +18,7 @@ vband3 band3_source 0 dc 0
 vband4 band4_source 0 dc 0
 ven en_source 0 dc {vdd}
 vbias_en bias_en_source 0 dc {vdd}
-vhold hold_source 0 dc 0
+vhold hold_source 0 dc {vdd}
 rband0 band0_source band0_in 100
 rband1 band1_source band1_in 100
 rband2 band2_source band2_in 100
@@ -39,7 +39,8 @@ xhold_buffer hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 * control voltage from a source
 vcontrol vctrl 0 dc 0.8
 
-* converter and ring
+* Hold the converter, which shorts its gate-filter resistor. The fixed tail current then
+* settles in nanoseconds, where the 80 kHz filter would take microseconds.
 xconverter vdd_conv 0 vctrl ibias hold en itail v2i
 xring vdd_ring 0 itail band0 band1 band2 band3 band4 p0 p1 p2 p3 p4 p5 p6 p7 ring
 
@@ -77,37 +78,50 @@ xspine7 out7 spine
 xclkn clkb tap0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 xclkp clkb tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
+* temperature, read by the control section for the step cap
+btemperature temperature 0 v=temper
+rtemperature temperature 0 1meg
+
 * Start the ring off its balanced point. The operating point holds these two
 * nodes apart and the transient releases them.
 .ic v(p0)=1.6 v(p4)=1.0
 
-.option method=trap
+.option method=trap klu trtol=20
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* read the supply and set the control points
+* read the supply and temperature
 op
 let supply_op = v(vdd)
+let temperature_op = v(temperature)
 set supply_value = $&supply_op
+set temperature_value = $&temperature_op
 setplot const
 let supply = $supply_value
+let celsius = $temperature_value
 let vmid = 0.47*supply
-let vlow = 0.40
-let vhigh = 1.30
-let nbands = 32
-let f_low = vector(32)*0
-let f_mid = vector(32)*0
-let f_high = vector(32)*0
-let index = vector(32)
-let failed = 0
-echo "ring bench at vdd = $&supply V, vmid = $&vmid V"
+echo "ring bench at vdd = $&supply V, $&celsius C, vmid = $&vmid V"
 
-* Sweep the bands from the fastest down. Each point runs about 21 periods of a
-* bound taken from the band above, measures rises 8 to 18, and runs once more at
-* twice the length if the ring is slower than the bound.
+* keep only the vectors that the figures use
+save v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
+
+* Below 0 C cap the step at 15 ps, because the PDK's short nfet fails Newton on
+* longer steps across the phase buffers' slow edges.
+let step_cap = 1
+if celsius < 0
+  let step_cap = 15e-12
+end
+
+* Sweep the bands from the fastest down and, in each band, vctrl from 1.30 V down
+* to 0.40 V. A point runs 10 periods of a bound taken from the point before it,
+* stretched by 1.3 after the 1.30 V point and by 1.15 after vmid, and is repeated at twice the length, up to twice, until the waveform holds eight
+* rising crossings. slarix-ring takes the frequencies from the written waveforms.
 let band = 31
-let period_bound = 1/300e6
+let period_bound = 1/1.8e9
+let failed = 0
 while band >= 0
   let bit0 = band - 2*floor(band/2)
   let bit1 = floor(band/2) - 2*floor(band/4)
@@ -125,239 +139,72 @@ while band >= 0
   alter vband3 dc = $&level3
   alter vband4 dc = $&level4
 
-  let point = 0
-  while point < 3
+  let point = 2
+  while point >= 0
     setplot const
-    if point eq 0
-      let control = vlow
-      let bound = period_bound*1.15
-    end
+    let control = 0.40
     if point eq 1
       let control = vmid
-      let bound = period_low*1.05
     end
     if point eq 2
-      let control = vhigh
-      let bound = period_low*1.05
+      let control = 1.30
     end
     alter vcontrol dc = $&control
 
-    * simulate, and again at twice the length if the ring is slower than the bound
     let attempt = 0
-    let found = 0
-    set found_value = 0
-    set frequency_value = 0
-    while attempt < 2
+    set eighth_value = -1
+    while attempt < 3
       setplot const
-      let stop_time = 21*bound*(1 + attempt)
-      let step_time = bound/50
-      tran $&step_time $&stop_time 0 $&step_time
-      let t_start = -1
-      let t_end = -1
-      meas tran t_start when v(p0)=v(p4) rise=8
-      meas tran t_end when v(p0)=v(p4) rise=18
-      if t_end > t_start
-        if t_start > 0
-          let frequency = 10/(t_end - t_start)
-          set frequency_value = $&frequency
-          set found_value = 1
-        end
+      let stop_time = 10*period_bound*2^attempt
+      let step_time = period_bound/50
+      if step_time > step_cap
+        let step_time = step_cap
       end
-      setplot const
-      let found = $found_value
-      let frequency = $frequency_value
-      if found eq 1
-        let attempt = 2
+      tran $&step_time $&stop_time 0 $&step_time
+      let t_eighth = -1
+      let t_second = -1
+      meas tran t_second when v(p0)=v(p4) rise=2
+      meas tran t_eighth when v(p0)=v(p4) rise=8
+      if t_eighth > 0
+        let band_file = band
+        let point_file = point
+        set data_name = ring_{$&band_file}_{$&point_file}.dat
+        wrdata $data_name v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
+        let bound_next = (t_eighth - t_second)/6
+        set bound_value = $&bound_next
+        set eighth_value = $&t_eighth
+        let attempt = 3
       else
+        setplot const
         let attempt = attempt + 1
       end
+      destroy all
     end
     setplot const
-    if found eq 0
-      echo "no oscillation measured in band $&band at vctrl = $&control V"
-      let failed = 1
-      let frequency = 0
+    if $eighth_value < 0
+      echo "no oscillation found in band $&band at vctrl = $&control V"
+      let failed = failed + 1
+    else
+      let period_bound = $bound_value
+      if point eq 2
+        let period_bound = 1.3*$bound_value
+      end
+      if point eq 1
+        let period_bound = 1.15*$bound_value
+      end
     end
-    if point eq 0
-      let period_low = 1/frequency
-      let period_bound = 1/frequency
-      let f_low = f_low + (index eq band)*frequency/1e6
-    end
-    if point eq 1
-      let f_mid = f_mid + (index eq band)*frequency/1e6
-    end
-    if point eq 2
-      let f_high = f_high + (index eq band)*frequency/1e6
-    end
-    let point = point + 1
+    let point = point - 1
   end
-  let shown_low = f_low[band]
-  let shown_mid = f_mid[band]
-  let shown_high = f_high[band]
-  echo "band $&band at 0.40, vmid and 1.30 V: $&shown_low $&shown_mid $&shown_high MHz"
+  echo "band $&band done"
   let band = band - 1
 end
 
-* widest stretch of 500 to 800 MHz that no band reaches
 setplot const
-let gap = 0
-let edge = 500
-while edge < 800
-  let reach = maximum((f_low le edge)*f_high)
-  if reach > edge
-    let edge = reach
-  else
-    let next = minimum(f_low + (f_low le edge)*1e9)
-    if next > 800
-      let next = 800
-    end
-    if next - edge > gap
-      let gap = next - edge
-    end
-    let edge = next
-  end
-end
-
-* tuning of each band in steps to its upper neighbour, band 31 to its lower
-let tuning = 1e9
-let above = 1e9
-let below = 1e9
-let band = 0
-while band < 32
-  if band < 31
-    let step_up = f_mid[band + 1] - f_mid[band]
-  else
-    let step_up = f_mid[31] - f_mid[30]
-  end
-  if band > 0
-    let step_down = f_mid[band] - f_mid[band - 1]
-  else
-    let step_down = f_mid[1] - f_mid[0]
-  end
-  let range = (f_high[band] - f_low[band])/step_up
-  if range < tuning
-    let tuning = range
-  end
-  let reach_up = (f_high[band] - f_mid[band])/step_up
-  if reach_up < above
-    let above = reach_up
-  end
-  let reach_down = (f_mid[band] - f_low[band])/step_down
-  if reach_down < below
-    let below = reach_down
-  end
-  let band = band + 1
-end
-
-* band nearest 800 MHz at vmid
-let nearest = minimum(abs(f_mid - 800))
-let preset = 0
-let band = 0
-while band < 32
-  if abs(f_mid[band] - 800) eq nearest
-    let preset = band
-  end
-  let band = band + 1
-end
-let bit0 = preset - 2*floor(preset/2)
-let bit1 = floor(preset/2) - 2*floor(preset/4)
-let bit2 = floor(preset/4) - 2*floor(preset/8)
-let bit3 = floor(preset/8) - 2*floor(preset/16)
-let bit4 = floor(preset/16)
-let level0 = bit0*supply
-let level1 = bit1*supply
-let level2 = bit2*supply
-let level3 = bit3*supply
-let level4 = bit4*supply
-alter vband0 dc = $&level0
-alter vband1 dc = $&level1
-alter vband2 dc = $&level2
-alter vband3 dc = $&level3
-alter vband4 dc = $&level4
-echo "measuring the gain of band $&preset"
-
-* frequency 0.1 V either side of vmid, and the power at vmid
-let bound = 1.05e-6/f_low[preset]
-let stop_time = 21*bound
-let step_time = bound/50
-let f_minus = 0
-let f_plus = 0
-let point = 0
-while point < 3
-  setplot const
-  let control = vmid + 0.1*(point - 1)
-  alter vcontrol dc = $&control
-  tran $&step_time $&stop_time 0 $&step_time
-  let t_start = -1
-  let t_end = -1
-  meas tran t_start when v(p0)=v(p4) rise=8
-  meas tran t_end when v(p0)=v(p4) rise=18
-  set frequency_value = 0
-  set ring_value = 0
-  set conv_value = 0
-  if t_start > 0
-    if t_end > t_start
-      let frequency = 10/(t_end - t_start)
-      set frequency_value = $&frequency
-      meas tran ring_supply avg i(vring) from=$&t_start to=$&t_end
-      meas tran conv_supply avg i(vconv) from=$&t_start to=$&t_end
-      let ring_mw = -ring_supply*$supply_value*1e3
-      let conv_mw = -conv_supply*$supply_value*1e3
-      set ring_value = $&ring_mw
-      set conv_value = $&conv_mw
-    end
-  end
-  setplot const
-  let frequency = $frequency_value
-  let ring_mw = $ring_value
-  let conv_mw = $conv_value
-  if point eq 0
-    let f_minus = frequency/1e6
-  end
-  if point eq 1
-    let ring_power = ring_mw
-    let conv_power = conv_mw
-  end
-  if point eq 2
-    let f_plus = frequency/1e6
-  end
-  let point = point + 1
-end
-if f_minus eq 0
-  let failed = 1
-end
-if f_plus eq 0
-  let failed = 1
-end
-let kvco = (f_plus - f_minus)/0.2
-
-* figures
-let f_low_mhz = minimum(f_low)
-let f_high_mhz = maximum(f_high)
-let f_band0_vmid_mhz = f_mid[0]
-let f_band31_vmid_mhz = f_mid[31]
-let preset_low = f_low[preset]
-let preset_mid = f_mid[preset]
-let preset_high = f_high[preset]
-if failed eq 0
-  echo "f_low_mhz = $&f_low_mhz"
-  echo "f_high_mhz = $&f_high_mhz"
-  echo "gap_mhz = $&gap"
-  echo "tuning_steps = $&tuning"
-  echo "reach_above_steps = $&above"
-  echo "reach_below_steps = $&below"
-  echo "f_band0_vmid_mhz = $&f_band0_vmid_mhz"
-  echo "f_band31_vmid_mhz = $&f_band31_vmid_mhz"
-  echo "preset_band = $&preset"
-  echo "preset_f_low_mhz = $&preset_low"
-  echo "preset_f_vmid_mhz = $&preset_mid"
-  echo "preset_f_high_mhz = $&preset_high"
-  echo "kvco_mhz_per_v = $&kvco"
-  echo "ring_power_mw = $&ring_power"
-  echo "converter_power_mw = $&conv_power"
-else
-  echo "ring bench failed, no figures printed"
-end
+echo "ring bench points without oscillation: $&failed"
+rusage netloadtime
+rusage netpreptime
+rusage netparsetime
+rusage time
 quit
 .endc
 
