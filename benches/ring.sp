@@ -116,9 +116,12 @@ if celsius < 0
 end
 
 * Sweep the bands from the fastest down and, in each band, vctrl from 1.30 V down
-* to 0.40 V. A point runs 10 periods of a bound taken from the point before it,
-* stretched by 1.3 after the 1.30 V point and by 1.15 after vmid, and is repeated at twice the length, up to twice, until the waveform holds eight
-* rising crossings. slarix-ring takes the frequencies from the written waveforms.
+* to 0.40 V. A point runs 8.5 periods of a bound taken from the point before it,
+* stretched by 1.3 after the 1.30 V point and by 1.15 after vmid, and is repeated
+* at twice the length, up to twice, until the waveform holds seven rising
+* crossings. Every point starts from its own operating point, because the
+* converter's mirror takes tens of nanoseconds to follow a step of vctrl.
+* slarix-ring takes the frequencies from the written waveforms.
 let band = 31
 let period_bound = 1/1.8e9
 let failed = 0
@@ -152,27 +155,27 @@ while band >= 0
     alter vcontrol dc = $&control
 
     let attempt = 0
-    set eighth_value = -1
+    set seventh_value = -1
     while attempt < 3
       setplot const
-      let stop_time = 10*period_bound*2^attempt
+      let stop_time = 8.5*period_bound*2^attempt
       let step_time = period_bound/50
       if step_time > step_cap
         let step_time = step_cap
       end
       tran $&step_time $&stop_time 0 $&step_time
-      let t_eighth = -1
+      let t_seventh = -1
       let t_second = -1
       meas tran t_second when v(p0)=v(p4) rise=2
-      meas tran t_eighth when v(p0)=v(p4) rise=8
-      if t_eighth > 0
+      meas tran t_seventh when v(p0)=v(p4) rise=7
+      if t_seventh > 0
         let band_file = band
         let point_file = point
         set data_name = ring_{$&band_file}_{$&point_file}.dat
         wrdata $data_name v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
-        let bound_next = (t_eighth - t_second)/6
+        let bound_next = (t_seventh - t_second)/5
         set bound_value = $&bound_next
-        set eighth_value = $&t_eighth
+        set seventh_value = $&t_seventh
         let attempt = 3
       else
         setplot const
@@ -181,7 +184,7 @@ while band >= 0
       destroy all
     end
     setplot const
-    if $eighth_value < 0
+    if $seventh_value < 0
       echo "no oscillation found in band $&band at vctrl = $&control V"
       let failed = failed + 1
     else

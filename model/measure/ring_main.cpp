@@ -30,9 +30,9 @@ constexpr double target_mhz = 800.0;
 constexpr double gap_from_mhz = 500.0;
 constexpr double gap_to_mhz = 800.0;
 
-// Skip the first crossing, which the start from .ic distorts, and keep six periods
+// Skip the first crossing, which the start from .ic distorts, and keep five periods
 constexpr std::size_t skipped_edges = 1;
-constexpr std::size_t least_periods = 6;
+constexpr std::size_t least_periods = 5;
 constexpr double hysteresis = 0.1;
 
 constexpr const char* master_current = "@m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]";
