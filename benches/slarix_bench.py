@@ -31,9 +31,9 @@ PUMP_EDGE = 77
 WHOLE_DECK_CYCLES = 100
 
 # The band that the search leaves at each corner (highest not counting fast at vmid),
-# from benches/ring.sp. The bench checks that the band still sits within one step below
-# the fast count, and searches at a corner that is not listed.
-PRESET_BANDS = {"tt": 28, "ss_hot": 30, "ff_cold": 19}
+# from the ring bench's preset_band through signoff sim. The bench checks that the band
+# still sits within one step below the fast count, and searches at a corner that is not listed.
+PRESET_BANDS = {"tt": 26, "ss_hot": 27, "ff_cold": 17}
 BAND_STEP_LIMIT = 0.08
 
 # Split run. The fit deck holds vctrl at vmid, 0.1 V above and 0.1 V below, and releases the
