@@ -89,9 +89,9 @@ Xbank5 p5 vss off0 off1 off2 off3 off4 ring_bank
 Xbank6 p6 vss off0 off1 off2 off3 off4 ring_bank
 Xbank7 p7 vss off0 off1 off2 off3 off4 ring_bank
 
-* Floorplan wire loads. Every node has the same route (doc/ring.md), with figures
-* for 0.3 um lines from the PDK's sky130_fd_sc_hd__nom.tlef: met1 0.089, met2 0.081
-* and met3 0.086 fF/um.
+* Floorplan wire loads. Every node has the same route (ring guide, section Floorplan
+* and wire loads). Line capacitance for 0.3 um lines is from the PDK's
+* sky130_fd_sc_hd__nom.tlef: met1 0.089, met2 0.081 and met3 0.086 fF/um.
 cw_itail itail vss 9.7f  $ 120 um met2 at 0.081 fF/um
 cw_mdrain mdrain vss 0.4f  $ 5 um met1 at 0.089 fF/um
 cw_off0 off0 vss 22f  $ 250 um met1 at 0.089 fF/um

@@ -31,9 +31,9 @@ or `signoff run`. The others were run with plain ngspice on the same decks and c
 | Tail current over the first count window, from its settled value (at most 0.5 %) | 0.037 % | 0.041 % | 0.025 % | `benches/tail_startup.sp` through signoff, schematic |
 | Pump up and down current at vmid | 98.4 uA | 98.7 uA | 98.3 uA | `benches/pump.sp`, schematic |
 | Pump up/down mismatch, 0.40 to 1.30 V, 16 seeds | 1.09 % | 1.02 % | 1.02 % | `benches/pump.sp` DC part, schematic |
-| Band 0 and band 31 at vmid | 293 and 944 MHz | 239 and 850 MHz | 454 and 1300 MHz | `benches/ring.sp`, schematic (ff_cold band 0 from a shorter deck) |
-| Least band tuning (at least 2.5 steps) | 4.23 steps | 2.68 steps | not run | `benches/ring.sp`, schematic |
-| Kvco at the band nearest 800 MHz | 332 MHz/V | 220 MHz/V | not run | `benches/ring.sp`, schematic |
+| Band 0 and band 31 at vmid | 278 and 1039 MHz | 239 and 963 MHz | 447 and 1377 MHz | ring bench through `signoff sim`, schematic with floorplan wire loads |
+| Least band tuning (at least 2.5 steps) | 5.16 steps | 4.15 steps | 4.44 steps | ring bench through `signoff sim`, schematic with floorplan wire loads |
+| Kvco at 800 MHz at the preset band (26, 27, 17) | 374 MHz/V | 264 MHz/V | 253 MHz/V | two ring transients 0.05 V either side of the lock point, plain ngspice, schematic (`doc/ring.md`) |
 | Worst adjacent phase-spacing error, mismatch off | 0.63 ps | 1.40 ps | 0.13 ps | `benches/phases.sp`, schematic |
 | Divider ratios 10 to 16 at 800 MHz | all right | all right | all right | `benches/divider.sp`, schematic |
 | Behavioural loop from reset: lock flag | 10.06 us | | | `benches/behav_loop.sp` (behavioural blocks, real logic) |

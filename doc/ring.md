@@ -1,6 +1,6 @@
 # Ring oscillator and V-to-I converter
 
-The oscillator is a ring of four differential cells with one crossed pair, so its eight nodes step by 45 degrees and node k is the complement of node k + 4. Each cell has an NMOS input pair over an NMOS tail, and PMOS loads made of a diode beside a cross-coupled pair. The tails mirror a diode-connected master NFET at `itail`, four to one, and the V-to-I converter sources the master's current. The frequency is tuned by that current, and a 5-bit switched-capacitor bank on every node sets the band.
+The oscillator is a ring of four differential cells with one crossed pair, so its eight nodes step by 45 degrees and node k is the complement of node k + 4. Each cell has an NMOS input pair over an NMOS tail, and PMOS loads made of a diode beside a cross-coupled pair. The tails mirror an NFET master at `itail`, four to one, and the V-to-I converter sources the master's current. The frequency is tuned by that current, and a 5-bit switched-capacitor bank on every node sets the band.
 
 ## Ports
 
@@ -17,48 +17,120 @@ The oscillator is a ring of four differential cells with one crossed pair, so it
 | v2i | en | input | low turns the tail current off |
 | v2i | itail | output | master current for the ring |
 
+## Cells and tail master
+
+| Device | Size | Note |
+|---|---|---|
+| input pair | 16 um, L = 0.15 um | |
+| tail | 128 um, L = 1 um | |
+| diode load | 28 um, L = 0.15 um | |
+| cross-coupled load | 21 um, L = 0.15 um | three quarters of the diode |
+| master | 31 um, L = 1 um | gate at `itail` |
+| master cascode | 2 um, L = 0.15 um | gate at vdd, drain at `itail` |
+
+Each tail's drain (the cell's tail node) moves between about 0.15 and 0.55 V over a cycle, so a diode-connected master at about 0.9 V would not copy the tails' operating point. The master's drain is instead held near the tail-node level by the cascode, whose gate sits at vdd, and the tails and master share L = 1 um. Because the tails still dip below saturation at the bottom of each swing, the master is 31 um rather than an exact quarter of 128 um, which brings the average ratio back to about four. The bench prints the ratio and the average tail node at vmid and at 1.30 V.
+
 ## Band bank
 
-Every node carries MIM units of 7.6 fF at tt in groups of 1, 2, 4, 8 and 16, each group switched to ground by its own NFET. The ring inverts the band bits, so a set bit opens its switches and removes its units. Band 31 has every unit removed and runs fastest. The bank spans about four to one at tt, much more than the 500 to 800 MHz range, because the fast corner runs the ring about 1.6 times faster than the slow corner for the same current.
+Every node carries MIM units of 2.45 um square (13.5 fF at tt) in groups of 1, 2, 4, 8 and 16, each group switched to ground by its own minimum-width NFET (0.42 um a unit). The ring inverts the band bits, so a set bit opens its switches and removes its units. Band 31 has every unit removed and runs fastest.
+
+## Floorplan and wire loads
+
+The ring is placed as a folded square, so that every hop between cells has the same length and the crossed pair needs no long return:
+
+```
+  buffers 1, 5 | banks p1, p5 | cell 1 ---> cell 2 | banks p2, p6 | buffers 2, 6
+                                  ^            |
+                                  |            v
+  buffers 0, 4 | banks p0, p4 | cell 0 <--- cell 3 | banks p3, p7 | buffers 3, 7
+                                     (crossed)
+```
+
+Cell k drives nodes k and k + 4, and buffers k and k + 4 take exactly those two nodes, so each node's bank and both of its buffer inputs sit beside the cell that drives it. Each bank is a 4 by 8 array of unit sites at a 3.3 um pitch (31 units and one dummy), about 13 by 26 um. The route of every node is the same:
+
+| Segment | Length |
+|---|---|
+| drains of the driving cell and the cross-coupled gate in it | 20 um |
+| hop to the input pair of the next cell | 35 um |
+| feed to the bank and strap over its units | 45 um |
+| on to the coupling capacitors of the two phase buffers | 50 um |
+| total, 0.3 um met2 | 150 um |
+
+The capacitance per um comes from the PDK's technology LEF (`libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as area capacitance times width plus two edges:
+
+| Layer, 0.3 um wide | Area (fF/um2) | Edge (fF/um) | Line (fF/um) |
+|---|---|---|---|
+| met1 | 0.0258 | 0.0406 | 0.089 |
+| met2 | 0.0169 | 0.0378 | 0.081 |
+| met3 | 0.0124 | 0.0410 | 0.086 |
+
+Each ring node therefore carries 12.2 fF of wire. The tail nodes, the master's gate line, the band lines and the bank plates get their own lengths, written beside each load in `blocks/ring.spice`.
+
+These estimates leave out what extraction adds beyond them: coupling between neighbouring lines (which the complementary nodes double), via and contact capacitance, and the exact diffusion areas. The ring is sized so that band 31 at vmid keeps at least 15 % over the 812.5 MHz that the band search needs at ss_hot, that is at least 956 MHz with the floorplan loads (812.5 / 0.85). Once the ring is drawn, the analog configuration's row `ring_top_band` holds the extracted ring to 812.5 MHz.
 
 ## Converter
 
-The tail current has two parts. A fixed minimum mirrors the bias's 20 uA eight to one through an RC-filtered gate (about 225 kohm of res_high_po and 9 pF of PMOS gate), so bias noise reaches the tails only below the filter's pole. An AC run of the converter with the bias block put that pole at 79.6 kHz at tt, 71.3 kHz at ss_hot and 89.0 kHz at ff_cold. While `hold` is high, a switch shorts the filter's resistor so that the gate can settle before the band search. That settling has not been simulated yet. The tuned part comes from an NMOS over a res_high_po degeneration resistor with vctrl on its gate, mirrored four to one. It starts near vctrl = 0.6 V and grows almost linearly up to 1.3 V, so the oscillator gain rises across the control window.
+The tail current has two parts. A fixed minimum mirrors the bias's 20 uA 10.5 to one (21 to 2 units at L = 1 um) through an RC-filtered gate (about 225 kohm of res_high_po and 9 pF of PMOS gate), so bias noise reaches the tails only below the filter's pole. While `hold` is high, a switch shorts the filter's resistor so that the gate can settle before the band search. The tuned part comes from an NMOS over a res_high_po degeneration resistor with vctrl on its gate, mirrored five to one. It starts near vctrl = 0.6 V and grows almost linearly up to 1.3 V, so the oscillator gain rises across the control window.
+
+The tuned mirror stays at L = 0.5 um, against the 1 um of the other mirrors. Its gate lies in the loop's path, and an AC run of the converter into the ring's master at tt put the pole of the tuned path at 18.2 MHz at vmid and 7.9 MHz at vctrl = 0.70 V with L = 1 um, against 44.5 and 25.4 MHz with L = 0.5 um. At the loop's 2.5 MHz crossover that is about 8 and 18 degrees of lag against 3 and 6. Its mismatch only scales the converter's gain, which the loop absorbs.
 
 ## Ring bench
 
-`benches/ring.sp` loads the ring with the eight phase buffers and their spine loads, feeds it from the converter and the bias block, and drives the band word, the enables and hold through logic buffers. For each band, from 31 down to 0, it runs transients at vctrl = 0.40 V, vmid (0.47 vdd) and 1.30 V and takes the frequency from rises 8 to 18 of the differential node pair p0 and p4. Each run lasts about 21 periods of a bound taken from the band above and is repeated once at twice the length if the ring turns out slower. It then measures the band nearest 800 MHz at vmid and 0.1 V either side for the gain, and the supply power of the ring and the converter at vmid.
+`benches/ring.sp` loads the ring with the eight phase buffers and their spine loads, feeds it from the converter and the bias block, and drives the band word, the enables and hold through logic buffers. Hold is high, so the converter's gate filter is shorted and the fixed current settles in nanoseconds. For each band, from 31 down to 0, it runs transients at vctrl = 1.30 V, vmid (0.47 vdd) and 0.40 V, each from its own operating point with nodes p0 and p4 started apart, and writes p0, p4, the ring's supply current, cell 0's tail node and the master's drain current to `ring_BAND_POINT.dat` (point 0 at 0.40 V, 1 at vmid, 2 at 1.30 V). Below 0 C the time step is capped at 15 ps, because the PDK's short nfet fails Newton on longer steps across the phase buffers' slow edges.
+
+`slarix-ring` (built by `make build` into `build/model/`) then reads every file and prints the figures. It takes the frequency from the rising crossings of p0 - p4 after the first, over at least five periods, and fails when a file is missing or garbled or a point holds fewer crossings.
 
 | Figure | Meaning |
 |---|---|
 | f_low_mhz, f_high_mhz | lowest and highest frequency any band reaches in the window |
 | gap_mhz | widest part of 500 to 800 MHz that no band reaches |
 | tuning_steps | least tuning range of any band, in steps to its upper neighbour at vmid (band 31 to band 30) |
+| tuning_least_band | the band with that least range |
 | reach_above_steps, reach_below_steps | least reach of any band above and below its vmid frequency, in steps to the neighbour on that side |
-| f_band0_vmid_mhz, f_band31_vmid_mhz | the end bands at vmid |
-| preset_band | band whose vmid frequency is nearest 800 MHz |
-| preset_f_low_mhz, preset_f_vmid_mhz, preset_f_high_mhz | that band at 0.40 V, vmid and 1.30 V |
-| kvco_mhz_per_v | that band's gain from vmid - 0.1 V to vmid + 0.1 V |
-| ring_power_mw, converter_power_mw | supply power of the ring and of the converter, that band at vmid |
+| band0_vmid_mhz, band31_vmid_mhz | the end bands at vmid |
+| preset_band | band that the search leaves for 800 MHz: the highest whose count at vmid, floor(64 f / 800 MHz), is not above 64 |
+| preset_vctrl_v, kvco_mhz_per_v | vctrl at which that band reaches 800 MHz, and its gain there, from a parabola through its three points |
+| tail_ratio_vmid, tail_ratio_1v30 | one cell's tail current (ring supply current over four) against the master's, band 31 |
+| tail_node_vmid_v, tail_node_1v30_v | cell 0's tail node, averaged over whole periods, band 31 |
+| master_current_vmid_ua, master_current_1v30_ua | the master's drain current |
+| cpu_s | ngspice's netlist and analysis time of the run |
+
+Run it through sign-off with `signoff sim signoff/slarix.toml ring --corner tt` (or without `--corner` for the three corners). The rows range_low, range_high, range_gaps and band_tuning of the specification and the project's rows ring_band0_vmid and ring_band31_vmid are taken from it.
 
 ## Results
 
-These figures come from the schematic (no layout exists yet), from `benches/ring.sp` with the bias block, run in ngspice outside signoff with the corner's model header. The ff_cold run was stopped after band 17 because it ran too long on the shared machine, so its summary figures are missing. Band 0 at ff_cold comes from a shorter deck with the same ring, converter and phase buffers, an ideal 20 uA sink at `ibias` and lumped 200 ohm and 60 fF spine loads.
+These figures come from the schematic with the floorplan wire loads (no layout exists yet), from `signoff sim signoff/slarix.toml ring`, which ran the three corners.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| f_low_mhz | 259.1 | 220.7 | not run |
-| f_high_mhz | 1104.9 | 955.9 | 1502.2 (band 31) |
-| gap_mhz | 0 | 0 | not run |
-| tuning_steps | 4.23 | 2.68 | 4.03 (bands 17 to 31) |
-| reach_above_steps | 2.80 | 1.82 | 3.12 (bands 17 to 31) |
-| reach_below_steps | 1.50 | 0.91 | 0.94 (bands 18 to 31) |
-| f_band0_vmid_mhz | 292.9 | 239.1 | 453.7 (shorter deck) |
-| f_band31_vmid_mhz | 943.6 | 850.0 | 1299.6 |
-| preset_band | 28 | 30 | not run |
-| preset_f_low_mhz, vmid, high | 723.2, 794.2, 934.6 | 747.0, 794.6, 895.6 | not run |
-| kvco_mhz_per_v | 332 | 220 | not run |
-| ring_power_mw | 5.03 | 4.56 | not run |
-| converter_power_mw | 0.41 | 0.39 | not run |
+| f_low_mhz (at most 500) | 243.6 | 218.2 | 395.5 |
+| f_high_mhz (at least 800) | 1254.4 | 1135.1 | 1639.6 |
+| gap_mhz (0) | 0 | 0 | 0 |
+| tuning_steps (at least 2.5), band | 5.16, 27 | 4.15, 27 | 4.44, 23 |
+| reach_above_steps (at least 1.2) | 3.42 | 2.97 | 2.67 |
+| reach_below_steps (at least 0.7) | 1.83 | 1.23 | 1.82 |
+| band0_vmid_mhz (at most 492) | 278.4 | 239.3 | 446.9 |
+| band31_vmid_mhz (at least 812.5) | 1039.1 | 963.3 | 1376.6 |
+| preset_band | 26 | 27 | 17 |
+| preset_vctrl_v | 0.899 | 0.949 | 0.933 |
+| kvco_mhz_per_v, three-point fit | 275 | 241 | 209 |
+| tail_ratio_vmid, tail_ratio_1v30 | 3.954, 3.817 | 3.935, 3.939 | 3.977, 3.916 |
+| tail_node_vmid_v, tail_node_1v30_v | 0.405, 0.321 | 0.361, 0.253 | 0.434, 0.389 |
+| master_current_vmid_ua, master_current_1v30_ua | 256.2, 399.7 | 256.0, 378.0 | 272.9, 435.6 |
+| cpu_s (budget 480) | 460 | 428 | 927 |
 
-The ss_hot run used a time step of one sixtieth of the period bound, and the bench now uses one fiftieth. The gain at the preset band is well above the 200 MHz/V of the loop design at tt, because the tuned part of the current has to give 2.5 steps of tuning at ss_hot, where the top bands are 7 % apart.
+Band 31 at vmid at ss_hot is 963.3 MHz, 15.7 % above 812.5 MHz, so extraction can slow the top band by that much beyond the floorplan loads before the band search loses its margin.
+
+The gain from the three-point fit is low by 5 to 20 % near the lock point, because the tuning curve bends near 0.6 V where the converter's tuned part starts. For the loop, use the local gain at the preset band. Two transients 0.05 V either side of the lock point, with the same ring, converter, bias and loaded buffers in plain ngspice outside sign-off (schematic), gave:
+
+| Corner | Preset band | vctrl at 800 MHz | Kvco |
+|---|---|---|---|
+| tt | 26 | 0.88 V | 374 MHz/V |
+| ss_hot | 27 | 0.91 V | 264 MHz/V |
+| ff_cold | 17 | 0.93 V | 253 MHz/V |
+
+The ring's supply current at vmid is four times the tail, about 4.05 mA at tt (7.3 mW), from tail_ratio_vmid and master_current_vmid_ua.
+
+The tails carry 3.82 to 3.98 times the master over the control window at the three corners. The lowest ratio is at tt and 1.30 V, where the tail node averages 0.32 V and the tails spend the largest part of each cycle below saturation.
+
+The bench takes 7 to 8 minutes of CPU at tt and ss_hot, and 15.5 minutes at ff_cold. At -40 C every point costs about three times a tt point, because the 15 ps step cap binds below about 1.3 GHz and the PDK's short nfet needs more Newton iterations there. A cap of 25 ps ran a band at ff_cold at about twice the CPU of 15 ps, and gear integration or a reltol of 3e-3 saved under 10 %. cpu_s is ngspice's own netlist and analysis time, which it counts as elapsed time, so it reads high when the run shares its core.
