@@ -99,12 +99,12 @@ Run it through sign-off with `signoff sim signoff/slarix.toml ring --corner tt` 
 
 ## Results
 
-These figures come from the schematic with the floorplan wire loads (no layout exists yet), from `signoff sim signoff/slarix.toml ring`, which ran the three corners.
+These figures come from the schematic with the floorplan wire loads (no layout exists yet), from one run of `signoff sim signoff/slarix.toml ring`, which ran the three corners and met every row of the bench at each.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | f_low_mhz (at most 500) | 243.6 | 218.2 | 395.5 |
-| f_high_mhz (at least 800) | 1254.4 | 1135.1 | 1639.6 |
+| f_high_mhz (at least 800) | 1250.5 | 1131.8 | 1638.5 |
 | gap_mhz (0) | 0 | 0 | 0 |
 | tuning_steps (at least 2.5), band | 5.16, 27 | 4.15, 27 | 4.44, 23 |
 | reach_above_steps (at least 1.2) | 3.42 | 2.97 | 2.67 |
@@ -114,14 +114,14 @@ These figures come from the schematic with the floorplan wire loads (no layout e
 | preset_band | 26 | 27 | 17 |
 | preset_vctrl_v | 0.899 | 0.949 | 0.933 |
 | kvco_mhz_per_v, three-point fit | 275 | 241 | 209 |
-| tail_ratio_vmid, tail_ratio_1v30 | 3.954, 3.817 | 3.935, 3.939 | 3.977, 3.916 |
-| tail_node_vmid_v, tail_node_1v30_v | 0.405, 0.321 | 0.361, 0.253 | 0.434, 0.389 |
-| master_current_vmid_ua, master_current_1v30_ua | 256.2, 399.7 | 256.0, 378.0 | 272.9, 435.6 |
-| cpu_s (budget 480) | 460 | 428 | 927 |
+| tail_ratio_vmid, tail_ratio_1v30 | 3.954, 3.808 | 3.935, 3.931 | 3.977, 3.927 |
+| tail_node_vmid_v, tail_node_1v30_v | 0.405, 0.323 | 0.361, 0.254 | 0.434, 0.388 |
+| master_current_vmid_ua, master_current_1v30_ua | 256.2, 398.2 | 256.0, 377.1 | 272.9, 437.3 |
+| cpu_s (budget 480) | 439 | 368 | 707 |
 
 Band 31 at vmid at ss_hot is 963.3 MHz, 15.7 % above 812.5 MHz, so extraction can slow the top band by that much beyond the floorplan loads before the band search loses its margin.
 
-The gain from the three-point fit is low by 5 to 20 % near the lock point, because the tuning curve bends near 0.6 V where the converter's tuned part starts. For the loop, use the local gain at the preset band. Two transients 0.05 V either side of the lock point, with the same ring, converter, bias and loaded buffers in plain ngspice outside sign-off (schematic), gave:
+The gain from the three-point fit is low by 9 to 26 % near the lock point, because the tuning curve bends near 0.6 V where the converter's tuned part starts. For the loop, use the local gain at the preset band. Two transients 0.05 V either side of the lock point, with the same ring, converter, bias and spine-loaded buffers in plain ngspice outside sign-off (schematic), gave:
 
 | Corner | Preset band | vctrl at 800 MHz | Kvco |
 |---|---|---|---|
@@ -131,6 +131,6 @@ The gain from the three-point fit is low by 5 to 20 % near the lock point, becau
 
 The ring's supply current at vmid is four times the tail, about 4.05 mA at tt (7.3 mW), from tail_ratio_vmid and master_current_vmid_ua.
 
-The tails carry 3.82 to 3.98 times the master over the control window at the three corners. The lowest ratio is at tt and 1.30 V, where the tail node averages 0.32 V and the tails spend the largest part of each cycle below saturation.
+The tails carry 3.81 to 3.98 times the master over the control window at the three corners. The lowest ratio is at tt and 1.30 V, where the tail node averages 0.32 V and the tails spend the largest part of each cycle below saturation.
 
-The bench takes 7 to 8 minutes of CPU at tt and ss_hot, and 15.5 minutes at ff_cold. At -40 C every point costs about three times a tt point, because the 15 ps step cap binds below about 1.3 GHz and the PDK's short nfet needs more Newton iterations there. A cap of 25 ps ran a band at ff_cold at about twice the CPU of 15 ps, and gear integration or a reltol of 3e-3 saved under 10 %. cpu_s is ngspice's own netlist and analysis time, which it counts as elapsed time, so it reads high when the run shares its core.
+The bench takes 6 to 7.5 minutes of CPU at tt and ss_hot, and 11.8 minutes at ff_cold, over the budget of 8 minutes a corner. At -40 C every point costs about three times a tt point, because the 15 ps step cap binds below about 1.3 GHz and the PDK's short nfet needs more Newton iterations there, most of all while the ring starts. cpu_s is ngspice's own netlist and analysis time, which it counts as elapsed time, so it reads high when the run shares its core.
