@@ -28,11 +28,18 @@ xv2i vdd_osc 0 vctrl ib_v2i hold osc_en itail v2i
 * Pump bias diode as the other consumer
 xload_pump ib_pump ib_pump vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Ring's tail master as the load, with a sense source for the current
-* The ring itself is left out, because its master diode alone sets the converter's load and an
-* oscillating ring would cost far more steps than this start-up needs.
+* Ring's tail master as the load, with a sense source for the current. The ring's
+* cells are left out, because an oscillating ring would cost far more steps than this
+* start-up needs, but the four tails stay on the master's gate for their capacitance,
+* with their drains at the supply.
 vsense itail master 0
-xmaster master master 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+xmaster master_drain master 0 0 sky130_fd_pr__nfet_01v8 w=31 l=1 ad={31*0.29} as={31*0.29} pd={2*(31+0.29)} ps={2*(31+0.29)}
+xcascode master vdd_osc master_drain 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xtail0 vdd_osc master 0 0 sky130_fd_pr__nfet_01v8 w=128 l=1 ad={128*0.29} as={128*0.29} pd={2*(128+0.29)} ps={2*(128+0.29)}
+xtail1 vdd_osc master 0 0 sky130_fd_pr__nfet_01v8 w=128 l=1 ad={128*0.29} as={128*0.29} pd={2*(128+0.29)} ps={2*(128+0.29)}
+xtail2 vdd_osc master 0 0 sky130_fd_pr__nfet_01v8 w=128 l=1 ad={128*0.29} as={128*0.29} pd={2*(128+0.29)} ps={2*(128+0.29)}
+xtail3 vdd_osc master 0 0 sky130_fd_pr__nfet_01v8 w=128 l=1 ad={128*0.29} as={128*0.29} pd={2*(128+0.29)} ps={2*(128+0.29)}
+cw_master master 0 9.7f
 
 * Use Gear integration, as the bias bench does, against trap's slowly decaying terminal currents
 .option method=gear

@@ -28,7 +28,7 @@ or `signoff run`. The others were run with plain ngspice on the same decks and c
 | PFD reset pulse (0.5 to 1.2 ns) | 0.725 ns | 1.012 ns | 0.544 ns | `benches/pfd.sp`, schematic |
 | PFD lock window, either side | 0.70 ns | 0.86 ns | 0.54 ns | `benches/pfd.sp`, schematic |
 | vctrl from vmid when the first count starts (at most 10 mV) | 0.0099 mV | 0.1145 mV | 0.0002 mV | `benches/bias_hold.sp` through signoff, schematic |
-| Tail current over the first count window, from its settled value (at most 0.5 %) | 0.037 % | 0.041 % | 0.025 % | `benches/tail_startup.sp` through signoff, schematic |
+| Tail current over the first count window, from its settled value (at most 0.5 %) | 0.052 % | 0.066 % | 0.035 % | `benches/tail_startup.sp` through signoff, schematic |
 | Pump up and down current at vmid | 98.4 uA | 98.7 uA | 98.3 uA | `benches/pump.sp`, schematic |
 | Pump up/down mismatch, 0.40 to 1.30 V, 16 seeds | 1.09 % | 1.02 % | 1.02 % | `benches/pump.sp` DC part, schematic |
 | Band 0 and band 31 at vmid | 278 and 1039 MHz | 239 and 963 MHz | 447 and 1377 MHz | ring bench through `signoff sim`, schematic with floorplan wire loads |
