@@ -34,8 +34,9 @@ Xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=4
 Xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=8
 Xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=16
 
-* Use minimum-width switches, 0.42 um a unit. An open unit then adds the least
-* junction to the node, and the on-state time constant stays below 40 ps.
+* Use minimum-width switches, 0.42 um a unit, so an open unit adds the least junction
+* to the node. Scaled from the 12 to 24 ps that 0.6 um switches gave with 7.6 fF
+* units, the on-state time constant is about 30 to 60 ps over the corners.
 Xswitch0 plate0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 Xswitch1 plate1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 Xswitch2 plate2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
