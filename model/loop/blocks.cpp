@@ -25,6 +25,7 @@ RingTable::RingTable(const Parameters& params) : voltages_(params.ring_vctrl) {
       frequencies_[band] = exact->second;
       continue;
     }
+    if (listed.size() < 2) continue;
     auto above = listed.upper_bound(band);
     auto below = above;
     if (above == listed.begin()) {
@@ -50,12 +51,18 @@ RingTable::RingTable(const Parameters& params) : voltages_(params.ring_vctrl) {
   }
 }
 
-double RingTable::frequency(int band, double vctrl) const {
-  return interpolate(voltages_, frequencies_.at(static_cast<std::size_t>(band)), vctrl);
+const std::vector<double>& RingTable::row(int band) const {
+  const auto& found = frequencies_.at(static_cast<std::size_t>(band));
+  if (found.empty()) {
+    throw ModelError("ring table: band " + std::to_string(band) + " is not listed, and one listed band gives no others");
+  }
+  return found;
 }
 
+double RingTable::frequency(int band, double vctrl) const { return interpolate(voltages_, row(band), vctrl); }
+
 double RingTable::slope(int band, double vctrl) const {
-  const auto& row = frequencies_.at(static_cast<std::size_t>(band));
+  const auto& row = this->row(band);
   const auto segment = [&](std::size_t i) { return (row[i + 1] - row[i]) / (voltages_[i + 1] - voltages_[i]); };
   const std::size_t last = voltages_.size() - 1;
   if (vctrl < voltages_.front() || vctrl > voltages_.back()) return 0.0;

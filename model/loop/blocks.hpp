@@ -22,6 +22,8 @@ class RingTable {
   double slope(int band, double vctrl) const;
 
  private:
+  const std::vector<double>& row(int band) const;
+
   std::vector<double> voltages_;
   std::array<std::vector<double>, band_count> frequencies_;
 };

@@ -234,8 +234,8 @@ Parameters parse_parameters(const std::string& text, const std::string& origin) 
     }
     params.ring_band_hz[band] = row;
   }
-  if (params.ring_band_hz.size() < 2) {
-    throw ModelError(origin + ": the ring table needs at least two ring_band_B_hz lines");
+  if (params.ring_band_hz.empty()) {
+    throw ModelError(origin + ": the ring table needs a ring_band_B_hz line");
   }
   params.ring_pole_hz = reader.positive("ring_pole_hz");
 

@@ -1,4 +1,5 @@
 // Parameter and noise files
+#include "loop/blocks.hpp"
 #include "loop/params.hpp"
 #include "model_support.hpp"
 
@@ -50,6 +51,19 @@ int main(int argc, char** argv) {
     refuse("not a number at all", test::with_line(good, "vdd_v", "vdd_v = nan"));
     refuse("empty file", "# nothing here\n");
     test::expect_error(check, "missing file", [&] { loop::read_parameters(cases + "/no_such.params"); });
+
+    // Serve one listed band alone, as the loop bench's fit gives, and refuse the others
+    std::string one_band = good;
+    for (const char* key : {"ring_band_0_hz", "ring_band_8_hz", "ring_band_16_hz", "ring_band_31_hz"}) {
+      one_band = test::with_line(one_band, key, "");
+    }
+    refuse("no ring band at all", test::with_line(one_band, "ring_band_24_hz", ""));
+    const loop::Parameters single = loop::parse_parameters(one_band, "one band");
+    check.that("one band read", single.ring_band_hz.size() == 1 && single.ring_band_hz.count(24) == 1);
+    const loop::RingTable table(single);
+    check.near("listed band served as written", table.frequency(24, single.ring_vctrl.front()),
+               single.ring_band_hz.at(24).front(), 1e-3);
+    test::expect_error(check, "unlisted band refused with one band listed", [&] { table.frequency(25, 0.8); });
 
     // Refuse every broken noise file
     const auto refuse_noise = [&](const std::string& what, const std::string& text) {

@@ -75,7 +75,7 @@ A parameter file holds one `key = value` line a figure. Values are in SI units a
 | `vmid_v` | hold level of vctrl |
 | `vctrl_min_v`, `vctrl_max_v` | control window |
 | `ring_vctrl_v` | control voltages of the ring table, rising |
-| `ring_band_B_hz` | output frequency of band B at each voltage of `ring_vctrl_v` (one line a measured band, at least two bands) |
+| `ring_band_B_hz` | output frequency of band B at each voltage of `ring_vctrl_v` (one line a measured band) |
 | `ring_pole_hz` | pole of the converter and ring tail between vctrl and the ring current |
 | `pump_vctrl_v` | control voltages of the pump table, rising |
 | `pump_up_a`, `pump_dn_a` | up and down currents at each voltage of `pump_vctrl_v`, both positive |
@@ -87,7 +87,7 @@ A parameter file holds one `key = value` line a figure. Values are in SI units a
 | `bias_start_s` | bias_en rising to the bias currents within 1 % of their final value |
 | `tail_start_s` | osc_en rising to the ring tail current within 1 % of its final value |
 
-Bands that are not listed are interpolated with the ring period linear in the band word at each control voltage, because each bank unit adds the same capacitance to every node. A band outside the listed ones is extrapolated from the two nearest listed bands in the same way. Between voltages the model interpolates linearly, and outside the table it holds the end values. The pump table is read the same way.
+Bands that are not listed are interpolated with the ring period linear in the band word at each control voltage, because each bank unit adds the same capacitance to every node. A band outside the listed ones is extrapolated from the two nearest listed bands in the same way. A file with one band, as the loop bench writes from its fit, serves that band alone, and a run that needs another band fails. Between voltages the model interpolates linearly, and outside the table it holds the end values. The pump table is read the same way.
 
 ## Noise file
 
