@@ -283,42 +283,28 @@ where <> is the mean over the cycle and f0 the carrier. The first term carries f
 
 ### Figures at tt
 
-Run on the schematic at tt (1.8 V, 27 C) by `benches/slarix_noise.py` through the corner files of a scratch command bench: band 28, vctrl 0.8610 V, carrier 800.9 MHz, 142 s of CPU on one core. The ISF has an rms of 0.408 and a dc of -0.001, with qmax 126.2 fC (113.4 fF, swing 1.113 V) and a fit residual of 22 fs. The tail gain is 123.6 GHz/A and Kvco 334 MHz/V at the operating point.
+Run on the schematic at tt (1.8 V, 27 C) by `benches/slarix_noise.py` through the corner files of a scratch command bench, with the ring of the tail master at W = 31 um and L = 1 um: band 26, vctrl 0.8811 V, carrier 801.9 MHz, 137 s of CPU on one core. The ISF has an rms of 0.348 and a dc of -0.001, with qmax 170.3 fC (159.4 fF, swing 1.069 V) and a fit residual of 10 fs. The tail gain is 89.0 GHz/A and Kvco 359 MHz/V at the operating point.
 
 | Source | Kind | At 100 kHz | At 1 MHz |
 |---|---|---|---|
-| ring | rad²/Hz | 5.18e-8 | 1.38e-10 |
-| tail | A²/Hz | 2.18e-18 | 1.03e-19 |
-| tail, gate filter shorted | A²/Hz | 4.20e-18 | 1.32e-18 |
-| pump | A²/Hz | 8.81e-24 | 4.80e-24 |
+| ring | rad²/Hz | 2.95e-8 | 8.28e-11 |
+| tail | A²/Hz | 5.40e-18 | 1.36e-19 |
+| tail, gate filter shorted | A²/Hz | 1.18e-17 | 3.90e-18 |
+| pump | A²/Hz | 8.82e-24 | 4.80e-24 |
 | resistor | V²/Hz | 1.99e-16 | 1.99e-16 |
-| buffer | s²/Hz | 2.14e-31 | 3.73e-32 |
+| buffer | s²/Hz | 2.14e-31 | 3.74e-32 |
 | edges | s²/Hz | 1.65e-29 | 2.76e-30 |
 
-The device contributions of the same tail `.noise` show that, with the gate filter in place, the bias core's diode (about half at 100 kHz) and the ring's tail master (three quarters at 1 MHz) give most of the tail noise. The master is mirrored into the four tails with a total gain of 16.
+The device contributions of the same tail `.noise` show that, with the gate filter in place, the bias core's diode gives 70 % of the tail noise at 100 kHz, and the ring's tail master half of it at 1 MHz, where the loop passes the ring's noise. The master is mirrored into the four tails with a total gain of 16.
 
-The jitter below comes from `slarix-model jitter` (N = 16, band 28, vctrl 0.8610 V) on that noise file, with a parameter file made by hand for this run rather than by the model bench. Its ring table (bands 28 and 29 at 0.746, 0.846 and 0.996 V) and its pump currents (99.6 uA up and down at 0.86 V) come from scratch runs on the schematic at tt. Its filter is the design's 12 kOhm, 20 pF and 1.3 pF, and its other figures are those of the model's synthetic test file. The model gives a crossover of 3.60 MHz and a phase margin of 46.9 degrees there. Note that this margin includes the sampling delay.
+The jitter below comes from `slarix-model jitter` (N = 16) on the noise files, with parameter files made by hand for these runs rather than by the model bench. Their ring tables (the chosen band and the one above, at vmid, 0.1 V below and 0.15 V above), pump currents, reset pulse and filter resistor come from scratch runs on the schematic at the corner, the filter capacitors are the design's 20 pF and 1.3 pF, and their other figures are those of the model's synthetic test file.
 
-| Source | Jitter, gate filter in place | Jitter, gate filter shorted |
-|---|---|---|
-| ring | 1.72 ps | 1.72 ps |
-| tail | 4.59 ps | 14.65 ps |
-| pump | 1.44 ps | 1.44 ps |
-| resistor | 0.71 ps | 0.71 ps |
-| buffer | 0.64 ps | 0.64 ps |
-| edges | 4.50 ps | 4.50 ps |
-| total | 6.88 ps | 15.52 ps |
+| Corner | Band | ISF rms | ISF dc | Tail gain | Crossover | Margin | Ring | Tail | Pump | Resistor | Buffer | Edges | Total | Total, gate filter shorted |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 26 | 0.348 | -0.001 | 89.0 GHz/A | 3.84 MHz | 45.5° | 1.33 ps | 3.94 ps | 1.51 ps | 0.74 ps | 0.64 ps | 4.60 ps | 6.45 ps | 17.86 ps |
+| ss_hot | 27 | 0.340 | 0.027 | 80.1 GHz/A | 3.09 MHz | 48.8° | 1.44 ps | 2.84 ps | 1.58 ps | 0.64 ps | 1.14 ps | 7.16 ps | 8.10 ps | 15.03 ps |
+| ff_cold | 17 | 0.582 | -0.097 | 42.2 GHz/A | 2.33 MHz | 51.8° | 3.49 ps | 3.25 ps | 0.94 ps | 0.49 ps | 0.32 ps | 2.09 ps | 5.32 ps | 15.15 ps |
 
-The total is within the specification's 12 ps at tt, but two sources are over their shares in the noise and jitter budget of the Slarix architecture: the tail at 4.6 ps against 3 ps, and the edges at 4.5 ps against 1 ps. The edge figure is an upper bound, because it takes each chain's small-signal gain at its trip point, and its lower bound is far smaller. The reference is taken as noiseless.
+The ss_hot and ff_cold runs took 136 s and 148 s of CPU, and their carriers were 804.5 MHz and 801.6 MHz. The phase margins include the sampling delay. Every total is within the specification's 12 ps, and every total with the gate filter shorted is above it. The tail is over its 3 ps share of the noise and jitter budget of the Slarix architecture at tt and ff_cold, and the edges are over their 1 ps share at every corner. The edge figures are upper bounds, because they take each chain's small-signal gain at its trip point, and the lower bound is far smaller. At ff_cold the ring's sensitivity has a dc of -0.097, so its flicker is carried up to the carrier. The reference is taken as noiseless.
 
-### Other corners
-
-The same bench was run at ss_hot (1.71 V, 125 C, band 30, vctrl 0.8207 V, 133 s of CPU) and at ff_cold (1.89 V, -40 C, band 20, vctrl 0.8275 V, 159 s of CPU), and the model on each with a parameter file made by hand in the same way (ring bands 29 and 30 at ss_hot, 20 and 21 at ff_cold, the pump, the detector's reset pulse and the filter resistor from scratch runs at the corner, the filter capacitors at their design values). At ff_cold band 20 runs at 811.6 MHz at vmid, 0.1 % under the fast count, so the band that the bench takes there rests on the step of its run.
-
-| Corner | ISF rms | ISF dc | Tail gain | Ring | Tail | Pump | Resistor | Buffer | Edges | Total | Total, gate filter shorted |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.408 | -0.001 | 123.6 GHz/A | 1.72 ps | 4.59 ps | 1.44 ps | 0.71 ps | 0.64 ps | 4.50 ps | 6.88 ps | 15.52 ps |
-| ss_hot | 0.388 | 0.017 | 126.3 GHz/A | 1.81 ps | 3.45 ps | 1.55 ps | 0.62 ps | 1.15 ps | 7.10 ps | 8.35 ps | 14.02 ps |
-| ff_cold | 0.709 | -0.125 | 53.3 GHz/A | 4.58 ps | 4.42 ps | 0.85 ps | 0.43 ps | 0.32 ps | 2.01 ps | 6.76 ps | 15.58 ps |
-
-The model's crossover and phase margin were 3.60 MHz and 46.9 degrees at tt, 3.01 MHz and 49.3 degrees at ss_hot, and 1.92 MHz and 51.5 degrees at ff_cold. At ff_cold the ring's sensitivity has a dc of -0.125, so its flicker is carried up to the carrier and the ring reaches 4.6 ps against its 4 ps share.
+The same bench on the ring before its tail master went to L = 1 um (W = 8 um, L = 0.5 um) gave 6.88 ps at tt with the tail at 4.59 ps, 8.35 ps at ss_hot and 6.76 ps at ff_cold.
