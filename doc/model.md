@@ -263,7 +263,7 @@ The sources are taken at 800 MHz (N = 16). The band is the one that the band sea
 | `buffer` | `output_time` | `.noise` of phase buffer 0 at its switching bias on node c, over the slew of c in the kick run, plus the spine driver's two inverters at their trip point over their slew into the spine |
 | `edges` | `input_time` | `.noise` at the trip point, over the output slew, of the divider's clock buffer (its TSPC clock gates stood in by fifteen inverters of equal gate area), the divider's output inverters, and both detector input buffers |
 
-Edge noise is turned into time by dividing the noise voltage at the switching bias by the slew of a real edge. Noise above half the edge rate (the carrier for the buffer, the reference for the rest) folds into the band below it, so its integral is spread evenly over that band. Because a chain at its trip point has a higher small-signal gain than an edge sees, these figures are upper bounds. At tt the chains' small-signal gains at dc were 137 to 329 while their output slews were only 0.5 to 2.7 times the 18 V/ns of their input edge. Referred to the input through the small-signal gain and divided by the input slew instead, the same noise is 1e-5 to 3e-4 times lower in power, which bounds the edge sources from below (about 0.03 ps of jitter at tt for the edges, weighting each chain by its share, against 4.5 ps from the upper bound).
+Edge noise is turned into time by dividing the noise voltage at the switching bias by the slew of a real edge. Noise above half the edge rate (the carrier for the buffer, the reference for the rest) folds into the band below it, so its integral is spread evenly over that band. Because a chain at its trip point has a higher small-signal gain than an edge sees, these figures are upper bounds. At tt the chains' small-signal gains at dc were 137 to 329 while their output slews were only 0.5 to 2.7 times the 18 V/ns of their input edge. Referred to the input through the small-signal gain and divided by the input slew instead, the same noise is 1e-5 to 3e-4 times lower in power, which bounds the edge sources from below (about 0.03 ps of jitter at tt for the edges, weighting each chain by its share, against 4.6 ps from the upper bound).
 
 The estimate leaves out the TSPC stage that clocks the divided edge and the detector's flip-flops from clock to output (neither has a dc operating point to take `.noise` at), the thermal noise of the bank switches on the ring nodes, and the reference, which is taken as noiseless.
 
