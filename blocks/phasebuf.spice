@@ -1,6 +1,6 @@
 * Slarix phase buffer
 
-.subckt phasebuf vdd vss inp inn out tap
+.subckt phasebuf vdd vss inp inn out tap en
 
 * input coupling
 * 72 fF, large against the inverter gate, so the gate sees nearly the whole ring swing
@@ -16,8 +16,24 @@ xfirst_bp cb gb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad={6*0.29} as={
 
 * feedback resistors
 * about 66 kohm at tt, a time constant of about 6 ns with the coupling capacitor
-xfeedback_a ca ga vss sky130_fd_pr__res_xhigh_po_0p35 l=9
-xfeedback_b cb gb vss sky130_fd_pr__res_xhigh_po_0p35 l=9
+xfeedback_a fa ga vss sky130_fd_pr__res_xhigh_po_0p35 l=9
+xfeedback_b fb gb vss sky130_fd_pr__res_xhigh_po_0p35 l=9
+
+* enable inverter
+xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+
+* Open the feedback and drive ga low and gb high while en is low. Both input
+* inverters then sit at a rail with no current, and ca high with cb low is the
+* state that the latch holds and that puts out and tap low. The feedback switches
+* are transmission gates, because a lone NFET would pass the high half of the
+* swing less than the low half and shift the bias off the trip point.
+xopen_an ca en fa vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xopen_ap ca en_n fa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xopen_bn cb en fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xopen_bp cb en_n fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xpark_a ga en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+xpark_b gb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
 * cross-coupled pair
 * minimum size, so it holds ca and cb complementary without overriding the input inverters
@@ -65,4 +81,7 @@ cw_d d vss 2f
 cw_e e vss 1f
 cw_dd dd vss 1f
 cw_de de vss 1f
+cw_en_n en_n vss 1f
+cw_fa fa vss 1f
+cw_fb fb vss 1f
 .ends phasebuf

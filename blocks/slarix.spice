@@ -39,14 +39,14 @@ xv2i vdd_osc vss vctrl ib_v2i hold_d osc_en_d itail v2i
 xring vdd_osc vss itail band0_d band1_d band2_d band3_d band4_d p0 p1 p2 p3 p4 p5 p6 p7 ring
 
 * phase buffers, buffer 0 tap to the divider
-xpb0 vdd_buf vss p0 p4 ph0 tap0 phasebuf
-xpb1 vdd_buf vss p1 p5 ph1 tap1 phasebuf
-xpb2 vdd_buf vss p2 p6 ph2 tap2 phasebuf
-xpb3 vdd_buf vss p3 p7 ph3 tap3 phasebuf
-xpb4 vdd_buf vss p4 p0 ph4 tap4 phasebuf
-xpb5 vdd_buf vss p5 p1 ph5 tap5 phasebuf
-xpb6 vdd_buf vss p6 p2 ph6 tap6 phasebuf
-xpb7 vdd_buf vss p7 p3 ph7 tap7 phasebuf
+xpb0 vdd_buf vss p0 p4 ph0 tap0 osc_en_d phasebuf
+xpb1 vdd_buf vss p1 p5 ph1 tap1 osc_en_d phasebuf
+xpb2 vdd_buf vss p2 p6 ph2 tap2 osc_en_d phasebuf
+xpb3 vdd_buf vss p3 p7 ph3 tap3 osc_en_d phasebuf
+xpb4 vdd_buf vss p4 p0 ph4 tap4 osc_en_d phasebuf
+xpb5 vdd_buf vss p5 p1 ph5 tap5 osc_en_d phasebuf
+xpb6 vdd_buf vss p6 p2 ph6 tap6 osc_en_d phasebuf
+xpb7 vdd_buf vss p7 p3 ph7 tap7 osc_en_d phasebuf
 
 * feedback divider
 xdiv vdd_div vss tap0 sel0_d sel1_d sel2_d div_en_d cnt_sel_d divclk cntclk divider
