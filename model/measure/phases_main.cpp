@@ -1,0 +1,170 @@
+// Phase spacing tool
+#include <array>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+#include <optional>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "measure/edges.hpp"
+#include "measure/spacing.hpp"
+#include "measure/waveform.hpp"
+
+namespace {
+
+using namespace slarix::measure;
+
+constexpr const char* usage_text =
+    "usage: slarix-phases --vdd V [--phases PREFIX] [--ring PREFIX] [--frequency HZ]\n"
+    "                     [--tolerance-pct P] [--log NGSPICE_LOG] FILE\n";
+
+struct UsageError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct Options {
+  std::string file;
+  std::optional<double> vdd;
+  std::string phases = "phase";
+  std::string ring;
+  double frequency = 800e6;
+  double tolerance_pct = 0.5;
+  std::string log;
+};
+
+double parse_positive(const std::string& option, const std::string& text) {
+  char* end = nullptr;
+  const double value = std::strtod(text.c_str(), &end);
+  if (text.empty() || *end != '\0' || !std::isfinite(value) || value <= 0.0) {
+    throw UsageError(option + " needs a number greater than 0, not '" + text + "'");
+  }
+  return value;
+}
+
+Options parse_options(int argc, char** argv) {
+  Options options;
+  std::vector<std::string> args(argv + 1, argv + argc);
+  for (std::size_t i = 0; i < args.size(); ++i) {
+    const std::string& arg = args[i];
+    auto value = [&]() -> const std::string& {
+      if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
+      return args[++i];
+    };
+
+    if (arg == "--vdd") {
+      options.vdd = parse_positive(arg, value());
+    } else if (arg == "--phases") {
+      options.phases = value();
+    } else if (arg == "--ring") {
+      options.ring = value();
+    } else if (arg == "--frequency") {
+      options.frequency = parse_positive(arg, value());
+    } else if (arg == "--tolerance-pct") {
+      options.tolerance_pct = parse_positive(arg, value());
+    } else if (arg == "--log") {
+      options.log = value();
+    } else if (arg == "-h" || arg == "--help") {
+      std::cout << usage_text;
+      std::exit(0);
+    } else if (!arg.empty() && arg[0] == '-') {
+      throw UsageError("unknown option " + arg);
+    } else if (options.file.empty()) {
+      options.file = arg;
+    } else {
+      throw UsageError("more than one waveform file given");
+    }
+  }
+  if (options.file.empty()) throw UsageError("no waveform file given");
+  if (!options.vdd) throw UsageError("--vdd is required (output edges are taken at vdd/2)");
+  if (options.phases.empty() || options.phases == options.ring) {
+    throw UsageError("--phases and --ring need two different prefixes");
+  }
+  return options;
+}
+
+void progress(const std::string& message) { std::cerr << "slarix-phases: " << message << "\n"; }
+
+std::array<std::vector<double>, phase_count> phase_edges(const WaveformFile& file,
+                                                         const std::string& prefix,
+                                                         const EdgeThreshold& threshold) {
+  std::array<std::vector<double>, phase_count> edges;
+  for (std::size_t k = 0; k < phase_count; ++k) {
+    edges[k] = rising_edges(file.trace(prefix + std::to_string(k)), threshold);
+  }
+  return edges;
+}
+
+int run(const Options& options) {
+  const WaveformFile file = WaveformFile::read(options.file, Layout::SingleScale);
+  if (!file.has_header()) throw MeasureError(options.file + " has no header line naming its vectors");
+  progress("read " + std::to_string(file.rows()) + " rows of " + std::to_string(file.vectors()) +
+           " vectors from " + options.file);
+
+  std::vector<std::pair<std::string, double>> figures;
+  const double nominal_period = 1.0 / options.frequency;
+
+  // Measure the outputs
+  const SpacingFigures outputs =
+      phase_spacing(phase_edges(file, options.phases, half_supply(*options.vdd)), nominal_period);
+  const double frequency = 1.0 / outputs.period;
+  const double offset_pct = (frequency - options.frequency) / options.frequency * 100.0;
+  progress(std::to_string(outputs.cycles) + " cycles of " + options.phases + "0 at " +
+           std::to_string(frequency * 1e-6) + " MHz");
+  if (std::abs(offset_pct) > options.tolerance_pct) {
+    throw MeasureError("the outputs run at " + std::to_string(frequency * 1e-6) + " MHz, " +
+                       std::to_string(offset_pct) + " % from the nominal frequency, beyond " +
+                       std::to_string(options.tolerance_pct) + " %");
+  }
+  figures.emplace_back("frequency_mhz", frequency * 1e-6);
+  figures.emplace_back("frequency_offset_pct", offset_pct);
+  figures.emplace_back("spacing_cycles", static_cast<double>(outputs.cycles));
+  for (std::size_t k = 0; k < phase_count; ++k) {
+    figures.emplace_back("spacing" + std::to_string(k) + "_error_ps", outputs.error[k] * 1e12);
+  }
+  figures.emplace_back("spacing_error_ps", outputs.worst_error * 1e12);
+  figures.emplace_back("worst_spacing", static_cast<double>(outputs.worst_index));
+
+  // Measure the ring's differential nodes
+  if (!options.ring.empty()) {
+    const EdgeThreshold crossing{0.0, 0.1 * *options.vdd};
+    const SpacingFigures ring =
+        phase_spacing(phase_edges(file, options.ring, crossing), nominal_period);
+    figures.emplace_back("ring_spacing_error_ps", ring.worst_error * 1e12);
+    figures.emplace_back("ring_worst_spacing", static_cast<double>(ring.worst_index));
+  }
+
+  // Read the CPU time
+  if (!options.log.empty()) {
+    std::ifstream stream(options.log);
+    if (!stream) throw MeasureError("cannot open ngspice log " + options.log);
+    std::stringstream text;
+    text << stream.rdbuf();
+    figures.emplace_back("cpu_s", ngspice_cpu_seconds(text.str()));
+  }
+
+  for (const auto& figure : figures) {
+    if (!std::isfinite(figure.second)) throw MeasureError(figure.first + " is not finite");
+  }
+  for (const auto& figure : figures) std::printf("%s = %.6g\n", figure.first.c_str(), figure.second);
+  return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  try {
+    return run(parse_options(argc, argv));
+  } catch (const UsageError& error) {
+    std::cerr << "slarix-phases: " << error.what() << "\n" << usage_text;
+    return 2;
+  } catch (const std::exception& error) {
+    std::cerr << "slarix-phases: error: " << error.what() << "\n";
+    return 1;
+  }
+}
