@@ -124,18 +124,25 @@ print stopped_current_ua stopped_out_max_v stopped_tap_max_v
 print idle_current_ua idle_out_max_v
 
 * Cap the time step below 0 C, where the kit's short nfet fails Newton on a long
-* step across a slow buffer edge.
+* step across a slow buffer edge. At ff_cold a 10 ps cap took 19 s for 16 ns, a
+* 15 ps cap 34 s and a 5 ps cap 31 s.
 let step_cap = 20e-12
 if temperature < 0
-  let step_cap = 15e-12
+  let step_cap = 10e-12
 end
 set step_value = $&step_cap
 let target = 800e6
 let fast_limit = 65/64*target
 echo "phases: vdd $&supply V, vmid $&vmid V, $&temperature C, step cap $&step_cap s"
 
-* Take each trial's frequency from the last 8 ns of a 16 ns run, after most of
-* the buffers' input coupling has settled.
+* Run one transient throughout and change the band and vctrl at pauses, so the
+* buffers' input coupling settles once. Each decision is measured over 3.5 ns
+* or 2.5 periods from 1.5 ns after the change, each tuning step over 5 ns from
+* 3 ns after it.
+let settle = 1.5e-9
+let window = 3.5e-9
+let window_start = 5e-9
+let window_end = 10e-9
 
 * Run the band search's rule at vmid: decisions at 16 with steps 8, 4, 2 and 1,
 * then a fifth that lowers the word by one if fast. Fast means that 64 cycles of
@@ -144,41 +151,27 @@ let band = 16
 let step = 8
 let decision = 1
 let control = vmid
-let frequency = 0
+alter vband4 dc = $&supply
+alter vcontrol dc = $&control
+set stop_value = $&window_end
+stop when time > $stop_value
+tran 100p 400n 0 $step_value
 while decision <= 6
-  let bit0 = band - 2*floor(band/2)
-  let bit1 = floor(band/2) - 2*floor(band/4)
-  let bit2 = floor(band/4) - 2*floor(band/8)
-  let bit3 = floor(band/8) - 2*floor(band/16)
-  let bit4 = floor(band/16)
-  let level0 = bit0*supply
-  let level1 = bit1*supply
-  let level2 = bit2*supply
-  let level3 = bit3*supply
-  let level4 = bit4*supply
-  alter vband0 dc = $&level0
-  alter vband1 dc = $&level1
-  alter vband2 dc = $&level2
-  alter vband3 dc = $&level3
-  alter vband4 dc = $&level4
-  alter vcontrol dc = $&control
-  tran 100p 16n 0 $step_value
   let t_start = -1
   let t_next = -1
   let t_end = -1
-  meas tran t_start when v(p0)=v(p4) rise=1 td=8n
-  meas tran t_next when v(p0)=v(p4) rise=2 td=8n
+  meas tran t_start when v(p0)=v(p4) rise=1 td=$&window_start
+  meas tran t_next when v(p0)=v(p4) rise=2 td=$&window_start
   meas tran t_end when v(p0)=v(p4) rise=last
-  set frequency_value = 0
+  let frequency = 0
   if t_start > 0
     if t_next > t_start
-      let periods = floor((t_end - t_start)/(t_next - t_start) + 0.5)
-      let frequency = periods/(t_end - t_start)
-      set frequency_value = $&frequency
+      if t_end > t_start
+        let periods = floor((t_end - t_start)/(t_next - t_start) + 0.5)
+        let frequency = periods/(t_end - t_start)
+      end
     end
   end
-  setplot const
-  let frequency = $frequency_value
   if frequency = 0
     echo "phases: the ring did not run at band $&band, no figures printed"
     quit 1
@@ -188,6 +181,7 @@ while decision <= 6
     let fast = 1
   end
   echo "phases: decision $&decision at band $&band, ring at $&frequency Hz, fast $&fast"
+  let last_band = band
   if decision < 5
     if fast = 1
       let band = band - step
@@ -205,6 +199,32 @@ while decision <= 6
     end
   end
   let decision = decision + 1
+  if decision <= 6
+    let bit0 = band - 2*floor(band/2)
+    let bit1 = floor(band/2) - 2*floor(band/4)
+    let bit2 = floor(band/4) - 2*floor(band/8)
+    let bit3 = floor(band/8) - 2*floor(band/16)
+    let bit4 = floor(band/16)
+    let level0 = bit0*supply
+    let level1 = bit1*supply
+    let level2 = bit2*supply
+    let level3 = bit3*supply
+    let level4 = bit4*supply
+    alter vband0 dc = $&level0
+    alter vband1 dc = $&level1
+    alter vband2 dc = $&level2
+    alter vband3 dc = $&level3
+    alter vband4 dc = $&level4
+    let window_start = t_end + settle
+    let window_end = window_start + window
+    if 2.5/frequency > window
+      let window_end = window_start + 2.5/frequency
+    end
+    delete all
+    set stop_value = $&window_end
+    stop when time > $stop_value
+    resume
+  end
 end
 echo "phases: band $&band"
 if band = 0
@@ -212,14 +232,16 @@ if band = 0
   quit 1
 end
 
-* Tune vctrl from vmid by secant steps to within 0.15 % of 800 MHz. The first
+* Tune vctrl from vmid by secant steps to within 0.25 % of 800 MHz. The first
 * slope is a guess near the measured Kvco.
+let settle = 3e-9
+let window = 5e-9
 let last_control = control
 let last_frequency = frequency
 let gain = 3e8
 let tries = 0
 let error = abs(frequency - target)/target
-while error > 0.0015
+while error > 0.0025
   if tries >= 6
     echo "phases: vctrl search did not converge, no figures printed"
     quit 1
@@ -234,23 +256,27 @@ while error > 0.0015
     quit 1
   end
   alter vcontrol dc = $&control
-  tran 100p 16n 0 $step_value
+  let window_start = t_end + settle
+  let window_end = window_start + window
+  delete all
+  set stop_value = $&window_end
+  stop when time > $stop_value
+  resume
   let t_start = -1
   let t_next = -1
   let t_end = -1
-  meas tran t_start when v(p0)=v(p4) rise=1 td=8n
-  meas tran t_next when v(p0)=v(p4) rise=2 td=8n
+  meas tran t_start when v(p0)=v(p4) rise=1 td=$&window_start
+  meas tran t_next when v(p0)=v(p4) rise=2 td=$&window_start
   meas tran t_end when v(p0)=v(p4) rise=last
-  set frequency_value = 0
+  let frequency = 0
   if t_start > 0
     if t_next > t_start
-      let periods = floor((t_end - t_start)/(t_next - t_start) + 0.5)
-      let frequency = periods/(t_end - t_start)
-      set frequency_value = $&frequency
+      if t_end > t_start
+        let periods = floor((t_end - t_start)/(t_next - t_start) + 0.5)
+        let frequency = periods/(t_end - t_start)
+      end
     end
   end
-  setplot const
-  let frequency = $frequency_value
   echo "phases: vctrl $&control V, ring at $&frequency Hz"
   if frequency = 0
     echo "phases: the ring stopped at vctrl $&control V, no figures printed"
@@ -271,11 +297,17 @@ let band_word = band
 let vctrl_v = control
 print band_word vctrl_v
 
-* Run long enough for the input coupling to settle, and keep the last 12.5 ns
-tran 100p 42n 29n $step_value
-meas tran buffer_current avg i(vbuf) from=29n to=42n
+* Let the last step settle, then keep 13 ns for the measurement
+let measure_start = t_end + 5e-9
+let measure_end = measure_start + 13e-9
+delete all
+set stop_value = $&measure_end
+stop when time > $stop_value
+resume
+meas tran buffer_current avg i(vbuf) from=$&measure_start to=$&measure_end
 let running_current_ua = -buffer_current*1e6
-print running_current_ua
+let measure_from = measure_start
+print running_current_ua measure_from
 let phase0 = v(out0)
 let phase1 = v(out1)
 let phase2 = v(out2)

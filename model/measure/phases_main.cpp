@@ -6,6 +6,7 @@
 #include <fstream>
 #include <iostream>
 #include <optional>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -22,7 +23,7 @@ using namespace slarix::measure;
 
 constexpr const char* usage_text =
     "usage: slarix-phases --vdd V [--phases PREFIX] [--ring PREFIX] [--frequency HZ]\n"
-    "                     [--tolerance-pct P] [--log NGSPICE_LOG] FILE\n";
+    "                     [--tolerance-pct P] [--log NGSPICE_LOG [--from-log]] FILE\n";
 
 struct UsageError : std::runtime_error {
   using std::runtime_error::runtime_error;
@@ -36,6 +37,7 @@ struct Options {
   double frequency = 800e6;
   double tolerance_pct = 0.5;
   std::string log;
+  bool from_log = false;
 };
 
 double parse_positive(const std::string& option, const std::string& text) {
@@ -69,6 +71,8 @@ Options parse_options(int argc, char** argv) {
       options.tolerance_pct = parse_positive(arg, value());
     } else if (arg == "--log") {
       options.log = value();
+    } else if (arg == "--from-log") {
+      options.from_log = true;
     } else if (arg == "-h" || arg == "--help") {
       std::cout << usage_text;
       std::exit(0);
@@ -82,6 +86,7 @@ Options parse_options(int argc, char** argv) {
   }
   if (options.file.empty()) throw UsageError("no waveform file given");
   if (!options.vdd) throw UsageError("--vdd is required (output edges are taken at vdd/2)");
+  if (options.from_log && options.log.empty()) throw UsageError("--from-log needs --log");
   if (options.phases.empty() || options.phases == options.ring) {
     throw UsageError("--phases and --ring need two different prefixes");
   }
@@ -92,12 +97,42 @@ void progress(const std::string& message) { std::cerr << "slarix-phases: " << me
 
 std::array<std::vector<double>, phase_count> phase_edges(const WaveformFile& file,
                                                          const std::string& prefix,
-                                                         const EdgeThreshold& threshold) {
+                                                         const EdgeThreshold& threshold, double from) {
   std::array<std::vector<double>, phase_count> edges;
   for (std::size_t k = 0; k < phase_count; ++k) {
-    edges[k] = rising_edges(file.trace(prefix + std::to_string(k)), threshold);
+    for (double time : rising_edges(file.trace(prefix + std::to_string(k)), threshold)) {
+      if (time >= from) edges[k].push_back(time);
+    }
   }
   return edges;
+}
+
+std::string read_log(const std::string& path) {
+  std::ifstream stream(path);
+  if (!stream) throw MeasureError("cannot open ngspice log " + path);
+  std::stringstream text;
+  text << stream.rdbuf();
+  return text.str();
+}
+
+// The last "measure_from = T" line of the log
+double measurement_start(const std::string& log_text) {
+  static const std::regex line(R"(^\s*measure_from\s*=\s*(\S+)\s*$)");
+  std::optional<double> start;
+  std::istringstream lines(log_text);
+  std::string text;
+  while (std::getline(lines, text)) {
+    std::smatch match;
+    if (!std::regex_match(text, match, line)) continue;
+    char* end = nullptr;
+    const double value = std::strtod(match[1].str().c_str(), &end);
+    if (*end != '\0' || !std::isfinite(value) || value < 0.0) {
+      throw MeasureError("measure_from '" + match[1].str() + "' is not a time");
+    }
+    start = value;
+  }
+  if (!start) throw MeasureError("the ngspice log holds no measure_from line");
+  return *start;
 }
 
 int run(const Options& options) {
@@ -108,10 +143,13 @@ int run(const Options& options) {
 
   std::vector<std::pair<std::string, double>> figures;
   const double nominal_period = 1.0 / options.frequency;
+  const std::string log_text = options.log.empty() ? std::string() : read_log(options.log);
+  const double from = options.from_log ? measurement_start(log_text) : 0.0;
+  if (options.from_log) progress("measuring from " + std::to_string(from * 1e9) + " ns");
 
   // Measure the outputs
   const SpacingFigures outputs =
-      phase_spacing(phase_edges(file, options.phases, half_supply(*options.vdd)), nominal_period);
+      phase_spacing(phase_edges(file, options.phases, half_supply(*options.vdd), from), nominal_period);
   const double frequency = 1.0 / outputs.period;
   const double offset_pct = (frequency - options.frequency) / options.frequency * 100.0;
   progress(std::to_string(outputs.cycles) + " cycles of " + options.phases + "0 at " +
@@ -134,19 +172,13 @@ int run(const Options& options) {
   if (!options.ring.empty()) {
     const EdgeThreshold crossing{0.0, 0.1 * *options.vdd};
     const SpacingFigures ring =
-        phase_spacing(phase_edges(file, options.ring, crossing), nominal_period);
+        phase_spacing(phase_edges(file, options.ring, crossing, from), nominal_period);
     figures.emplace_back("ring_spacing_error_ps", ring.worst_error * 1e12);
     figures.emplace_back("ring_worst_spacing", static_cast<double>(ring.worst_index));
   }
 
   // Read the CPU time
-  if (!options.log.empty()) {
-    std::ifstream stream(options.log);
-    if (!stream) throw MeasureError("cannot open ngspice log " + options.log);
-    std::stringstream text;
-    text << stream.rdbuf();
-    figures.emplace_back("cpu_s", ngspice_cpu_seconds(text.str()));
-  }
+  if (!options.log.empty()) figures.emplace_back("cpu_s", ngspice_cpu_seconds(log_text));
 
   for (const auto& figure : figures) {
     if (!std::isfinite(figure.second)) throw MeasureError(figure.first + " is not finite");
