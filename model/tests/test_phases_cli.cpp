@@ -155,6 +155,49 @@ int main(int argc, char** argv) {
       check.near("CPU seconds", figure(result, "cpu_s"), 64.25, 1e-9);
     }
 
+    // Measure only from the time that the log names, past a first part with other spacings
+    {
+      std::array<double, 8> early = offsets;
+      early[4] = 20e-12;
+      write_phases("early.dat", period, early, ring_offsets, 4, plain_names());
+      write_phases("late.dat", period, offsets, ring_offsets, 12, plain_names());
+      std::string text = read_text("early.dat");
+      const std::string late = read_text("late.dat");
+      const std::string late_rows = late.substr(late.find('\n') + 1);
+      std::istringstream rows(late_rows);
+      std::string row;
+      const double shift = 1e-9 + period * 5.5;
+      while (std::getline(rows, row)) {
+        std::istringstream fields(row);
+        double time = 0.0;
+        fields >> time;
+        if (time < 1e-9 + 2 * period) continue;
+        char stamp[40];
+        std::snprintf(stamp, sizeof stamp, "% .8e", time + shift);
+        text += stamp + row.substr(row.find(' ', 2));
+        text += "\n";
+      }
+      write_text("joined.dat", text);
+      char start[64];
+      std::snprintf(start, sizeof start, "measure_from = %.6e\n", shift + 1e-9 + 2.5 * period);
+      write_text("from.log", good_log + start);
+      write_text("from_bad.log", good_log + "measure_from = soon\n");
+
+      const Result late_only = run("--vdd 1.8 --log from.log --from-log joined.dat");
+      const double scale = 1.25e-9 / period;
+      check.that("from the log's time, exit status 0 (" + late_only.err + ")", late_only.status == 0);
+      check.near("from the log's time, spacing 4 error, ps", figure(late_only, "spacing4_error_ps"), -1.0 * scale, 0.05);
+      check.near("from the log's time, worst, ps", figure(late_only, "spacing_error_ps"), 3.0 * scale, 0.05);
+      const Result whole = run("--vdd 1.8 --log from.log joined.dat");
+      check.that("whole record, the early part shows (" + whole.err + ")",
+                 whole.status != 0 || figure(whole, "spacing_error_ps") > 4.0 * scale);
+      expect_failure(check, "log without measure_from", "--vdd 1.8 --log good.log --from-log joined.dat", 1,
+                     "no measure_from line");
+      expect_failure(check, "garbled measure_from", "--vdd 1.8 --log from_bad.log --from-log joined.dat", 1,
+                     "is not a time");
+      expect_failure(check, "--from-log without a log", "--vdd 1.8 --from-log joined.dat", 2, "needs --log");
+    }
+
     // Refuse a record off frequency
     write_phases("slow.dat", 1.0 / 790e6, offsets, ring_offsets, 10, plain_names());
     expect_failure(check, "1.25 % slow", "--vdd 1.8 slow.dat", 1, "from the nominal frequency");
