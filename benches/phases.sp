@@ -136,9 +136,9 @@ let fast_limit = 65/64*target
 echo "phases: vdd $&supply V, vmid $&vmid V, $&temperature C, step cap $&step_cap s"
 
 * Run one transient throughout and change the band and vctrl at pauses, so the
-* buffers' input coupling settles once. Each decision is measured over 3.5 ns
-* or 2.5 periods from 1.5 ns after the change, each tuning step over 5 ns from
-* 3 ns after it.
+* buffers' input coupling settles once. The first decision is measured from 5 to
+* 10 ns while the ring starts, each later one over 3.5 ns or 2.5 periods from
+* 1.5 ns after the change, and each tuning step over 5 ns from 3 ns after it.
 let settle = 1.5e-9
 let window = 3.5e-9
 let window_start = 5e-9
