@@ -293,17 +293,70 @@ while error > 0.0025
   let error = abs(frequency - target)/target
   let tries = tries + 1
 end
+* Let the last step settle and keep 13 ns for the measurement. The first window
+* can sit up to 0.5 % from the trial that tuned it, because the buffers' bias
+* still drifts, so a window more than 0.2 % off gets one more secant step.
+let final_tries = 0
+let final_error = 1
+while final_error > 0.002
+  if final_tries >= 3
+    echo "phases: the measuring window stayed more than 0.2 % from 800 MHz, no figures printed"
+    quit 1
+  end
+  if final_tries > 0
+    let control = last_control + (target - last_frequency)/gain
+    if control < 0.40
+      echo "phases: vctrl would leave the control window at $&control V, no figures printed"
+      quit 1
+    end
+    if control > 1.30
+      echo "phases: vctrl would leave the control window at $&control V, no figures printed"
+      quit 1
+    end
+    alter vcontrol dc = $&control
+  end
+  let measure_start = t_end + 5e-9
+  let measure_end = measure_start + 13e-9
+  delete all
+  set stop_value = $&measure_end
+  stop when time > $stop_value
+  resume
+  let t_start = -1
+  let t_next = -1
+  let t_end = -1
+  meas tran t_start when v(p0)=v(p4) rise=1 td=$&measure_start
+  meas tran t_next when v(p0)=v(p4) rise=2 td=$&measure_start
+  meas tran t_end when v(p0)=v(p4) rise=last
+  let frequency = 0
+  if t_start > 0
+    if t_next > t_start
+      if t_end > t_start
+        let periods = floor((t_end - t_start)/(t_next - t_start) + 0.5)
+        let frequency = periods/(t_end - t_start)
+      end
+    end
+  end
+  echo "phases: measuring window at vctrl $&control V, ring at $&frequency Hz"
+  if frequency = 0
+    echo "phases: the ring stopped at vctrl $&control V, no figures printed"
+    quit 1
+  end
+  if final_tries > 0
+    if abs(control - last_control) > 1e-4
+      let slope = (frequency - last_frequency)/(control - last_control)
+      if slope > 1e7
+        let gain = slope
+      end
+    end
+  end
+  let last_control = control
+  let last_frequency = frequency
+  let final_error = abs(frequency - target)/target
+  let final_tries = final_tries + 1
+end
 let band_word = band
 let vctrl_v = control
 print band_word vctrl_v
-
-* Let the last step settle, then keep 13 ns for the measurement
-let measure_start = t_end + 5e-9
-let measure_end = measure_start + 13e-9
-delete all
-set stop_value = $&measure_end
-stop when time > $stop_value
-resume
 meas tran buffer_current avg i(vbuf) from=$&measure_start to=$&measure_end
 let running_current_ua = -buffer_current*1e6
 let measure_from = measure_start
