@@ -36,23 +36,24 @@ xpark_a ga en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29
 xpark_b gb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
 * cross-coupled pair
-* minimum size, so it holds ca and cb complementary without overriding the input inverters
-xlatch_an cb ca vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-xlatch_ap cb ca vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
-xlatch_bn ca cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-xlatch_bp ca cb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
+* A third of the input inverters, so the two sides switch nearly together and their
+* offsets partly average. Twice this strength made the spread worse.
+xlatch_an cb ca vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xlatch_ap cb ca vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+xlatch_bn ca cb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+xlatch_bp ca cb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
 * restoring inverters
-* fan-out of about three from the input inverters, Wp = 2 Wn as in the delay table
-xrestore_an c ca vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xrestore_ap c ca vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-xrestore_bn cd cb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xrestore_bp cd cb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+* twice the first size for matching, Wp = 2 Wn as in the delay table
+xrestore_an c ca vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrestore_ap c ca vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+xrestore_bn cd cb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrestore_bp cd cb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 
 * spine driver
-* fan-out of about three per stage into 60 fF behind 200 ohm
-xdrive1_n d c vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
-xdrive1_p d c vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
+* first stage widened for matching, second sized for 60 fF behind 200 ohm
+xdrive1_n d c vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
+xdrive1_p d c vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
 xdrive2_n out d vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 xdrive2_p out d vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 
@@ -65,8 +66,8 @@ xtap2_p tap e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*
 
 * dummy load
 * copies of the gates on c, so that ca and cb switch into equal loads
-xdummy1_n dd cd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
-xdummy1_p dd cd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
+xdummy1_n dd cd vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad={6*0.29} as={6*0.29} pd={2*(6+0.29)} ps={2*(6+0.29)}
+xdummy1_p dd cd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
 xdummy2_n de cd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
 xdummy2_p de cd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
