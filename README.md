@@ -34,7 +34,9 @@ or `signoff run`. The others were run with plain ngspice on the same decks and c
 | Band 0 and band 31 at vmid | 293 and 944 MHz | 239 and 850 MHz | 454 and 1300 MHz | `benches/ring.sp`, schematic (ff_cold band 0 from a shorter deck) |
 | Least band tuning (at least 2.5 steps) | 4.23 steps | 2.68 steps | not run | `benches/ring.sp`, schematic |
 | Kvco at the band nearest 800 MHz | 332 MHz/V | 220 MHz/V | not run | `benches/ring.sp`, schematic |
-| Worst adjacent phase-spacing error, mismatch off | 0.63 ps | 1.40 ps | 0.13 ps | `benches/phases.sp`, schematic |
+| Worst adjacent phase-spacing error, mismatch off | 0.59 ps | 0.90 ps | 0.36 ps | `benches/phases.sp` through signoff, schematic |
+| Worst adjacent phase-spacing error over 16 fixed-seed samples (at most 6 ps) | 9.15 ps | 8.63 ps | 9.72 ps | `benches/phases.sp` through signoff, schematic (ss_hot and ff_cold from the bench's previous version, as the phase buffer guide says) |
+| Phase buffers' current with en low, ring stopped (eight buffers) | 0.045 uA | 0.74 uA | 0.011 uA | `benches/phases.sp` through signoff, schematic |
 | Divider ratios 10 to 16 at 800 MHz | all right | all right | all right | `benches/divider.sp`, schematic |
 | Behavioural loop from reset: lock flag | 10.06 us | | | `benches/behav_loop.sp` (behavioural blocks, real logic) |
 | Loop from reset with filter, bias, pump, refbufs and PFD as transistors: lock flag | 10.22 us (band 29) | | | `benches/swaps/cumulative_pfd.sp`, schematic with behavioural oscillator and divider, see `doc/loop_swaps.md` |

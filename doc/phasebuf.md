@@ -4,7 +4,7 @@ Each of the eight phase buffers turns one differential pair of ring nodes into a
 
 ## Design
 
-The ring nodes are coupled through 72 fF MIM capacitors (cap_mim_m3_1, 6 um by 6 um) onto the gates of two input inverters. A feedback resistor of about 66 kohm (res_xhigh_po, 0.35 um by 9 um) from each inverter's output to its input biases it at its own trip point, so the buffer does not depend on the ring's common mode or swing. A pair of minimum-size cross-coupled inverters between the two input inverters' outputs keeps them complementary. The true side then drives a restoring inverter, whose output (node c) feeds the two-stage spine driver and the tap. The other side drives a copy of the restoring inverter and a dummy load equal to the gates on c, so both input inverters see the same load.
+The ring nodes are coupled through 72 fF MIM capacitors (cap_mim_m3_1, 6 um by 6 um) onto the gates of two input inverters. A feedback resistor of about 66 kohm (res_xhigh_po, 0.35 um by 9 um) from each inverter's output to its input biases it at its own trip point, so the buffer does not depend on the ring's common mode or swing. A cross-coupled pair (1 um and 2 um) between the two input inverters' outputs keeps them complementary. The true side then drives a restoring inverter (4 um and 8 um), whose output (node c) feeds the two-stage spine driver (6 um and 12 um, then 8 um and 16 um) and the tap. The other side drives a copy of the restoring inverter and a dummy load equal to the gates on c, so both input inverters see the same load.
 
 The tap is two inverters on node c. Buffer 0's tap drives the divider's clock input. The other seven taps are unloaded and are there so that every buffer, and so every ring node, is loaded alike.
 
@@ -19,42 +19,92 @@ Every PFET has L 0.15 um. At L 0.3 um and above the kit's pfet_01v8 threshold is
 | inn | input | ring node k + 4 |
 | out | output | phase k, drives a spine of 200 ohm and 60 fF |
 | tap | output | phase k for the divider's clock input (buffer 0) or unloaded |
+| en | input | high to run, low to park out and tap low with no bias current |
+
+## Enable
+
+The top level drives en of all eight buffers from osc_en_d, the same signal that enables the ring's converter. While en is low, a transmission gate in series with each feedback resistor opens, ga is pulled to vss and gb to vdd. Both input inverters then sit at a rail and draw no current, and the cross-coupled pair holds ca high and cb low, which puts out and tap low. When en rises, the gates return to their trip points through the feedback resistors within about five of their 6 ns time constants, well inside the four reference cycles that the band search waits before its first count.
+
+The phases bench measures the eight buffers' supply current and highest output levels at the operating point, with the ring's converter disabled (mismatch off, `signoff sim signoff/slarix.toml phases --samples 0`, schematic):
+
+| Corner | Buffers disabled: current, highest out, highest tap | Buffers enabled, ring stopped: current | Running at 800 MHz: current |
+|---|---|---|---|
+| tt | 0.045 uA, 0.16 uV, 0.35 uV | 5366 uA | 4051 uA |
+| ss_hot | 0.74 uA, 3.6 uV, 9.6 uV | 4598 uA | 3828 uA |
+| ff_cold | 0.011 uA, 0.02 uV, 0.05 uV | 6799 uA | 4464 uA |
+
+The bench prints these as stopped_current_ua, stopped_out_max_v, stopped_tap_max_v, idle_current_ua and running_current_ua. Without the enable a stopped ring would leave every buffer drawing its idle current, more than it draws while running.
+
+## Phases bench
+
+`benches/phases.sp` runs the bias, the V-to-I converter and the ring with vctrl from a source, and the eight buffers into spine loads (`benches/spine.spice`), with buffer 0's tap on a stand-in for the divider's clock input. Hold is asserted, which shorts the converter's gate-filter resistor as during the band search. You run it through sign-off:
+
+```
+signoff sim signoff/slarix.toml phases --corner tt --samples 0
+signoff sim signoff/slarix.toml phases
+```
+
+The first command runs one corner with mismatch off. The second runs the row's 16 fixed-seed samples at tt, ss_hot and ff_cold, and takes about 25 minutes on two cores.
+
+The bench picks the band by the logic's rule at vmid, which it reads from the bias. The first decision is made at word 16 and the word moves by 8, 4, 2 and 1 after decisions one to four. The fifth decision lowers the word by one if fast. Fast means that 64 divided cycles at N = 16 count more than 64 reference periods, so the ring runs at 812.5 MHz or more. From vmid the bench then tunes vctrl by secant steps until a step measures within 0.25 % of 800 MHz. It stops with no figures when vctrl would leave 0.40 to 1.30 V or six steps do not converge.
+
+The whole search is one transient, paused after each measuring window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. After the last step the bench waits 5 ns and keeps 13 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, and prints measure_from, the start of that window. Below 0 C the time step is capped at 10 ps, because the kit's short nfet fails Newton on longer steps across a slow buffer edge.
+
+`build/model/slarix-phases` (source in `model/measure`) then reads the window. For every whole cycle of phase 0 it takes one rising vdd/2 crossing of each other output, in the order 1 to 7, and refuses the run if an edge is missing, doubled or out of order. Each mean spacing is taken as a share of the measured period and scaled to the 1250 ps period of 800 MHz, and its error is the difference from 156.25 ps. The tool refuses outputs that run more than 0.5 % from 800 MHz. It prints:
+
+| Figure | Meaning |
+|---|---|
+| spacing_error_ps | largest error of the eight adjacent spacings (the phase_spacing row) |
+| spacing0_error_ps to spacing7_error_ps | signed error of the spacing from phase k to phase k + 1 |
+| worst_spacing | k of the largest error |
+| ring_spacing_error_ps | the same at the ring's differential nodes |
+| frequency_mhz, frequency_offset_pct | output frequency over the window |
+| cpu_s | ngspice's own CPU count for the run, netlist loading included |
+
+The deck also prints band_word and vctrl_v.
 
 ## Results
 
-The phases bench (`benches/phases.sp`) runs the ring, the V-to-I converter and the bias with vctrl from a source, and the eight buffers into spine loads, with buffer 0's tap on a stand-in for the divider's clock input. It finds the band by bisection at vmid and then sets vctrl by secant steps until a 24 ns trial puts the ring within 0.2 % of 800 MHz. It then runs 46 ns and measures ten cycles from the 24th rising edge of out0. It prints each adjacent spacing from the rising vdd/2 crossings of out k to out k + 1, the largest spacing error against a period over eight, the same error at the ring nodes (ring_spacing_error_ps), the worst duty cycle and the supply power of one buffer. A run takes 80 to 190 s on one thread.
+With mismatch off (`signoff sim signoff/slarix.toml phases --samples 0`, schematic):
 
-| Corner | Band, vctrl | Frequency | Spacing error | At the ring nodes | Duty cycle | Power per buffer |
+| Corner | Band, vctrl | Frequency | Spacing error | At the ring nodes | CPU |
+|---|---|---|---|---|---|
+| tt | 28, 0.830 V | 799.9 MHz | 0.59 ps | 0.41 ps | 38 s |
+| ss_hot | 30, 0.796 V | 801.5 MHz | 0.90 ps | 0.53 ps | 41 s |
+| ff_cold | 19, 0.930 V | 799.2 MHz | 0.36 ps | 0.15 ps | 68 s |
+
+Spacings 3 and 7 (into phases 4 and 0) are the long ones at tt and ss_hot, and at the ring nodes spacing 3 is the worst at every corner, so the error comes from the ring's node pair 0 and 4, where the crossed pair closes the ring. The band and vctrl are those that the loop uses (band 28 near 0.86 V at tt, band 30 near 0.82 V at ss_hot).
+
+With the row's 16 fixed-seed samples (`signoff sim signoff/slarix.toml phases`, schematic). The tt row comes from the present bench (`--corner tt`). The ss_hot and ff_cold rows come from the same buffer in the bench's previous version, which did not yet measure the final window's frequency before keeping it, and every one of their samples ran within 0.39 % of 800 MHz:
+
+| Corner | Worst spacing error | Median | Samples above 6 ps | At the ring nodes | Bands, vctrl | CPU a sample |
 |---|---|---|---|---|---|---|
-| tt | 29, 0.73 V | 801.5 MHz | 0.63 ps | 0.57 ps | 47.8 % | 0.65 mW |
-| ss_hot | 31, 0.49 V | 803.5 MHz | 1.40 ps | 0.83 ps | 47.1 % | 0.59 mW |
-| ff_cold | 19, 0.95 V | 800.1 MHz | 0.13 ps | 0.17 ps | 48.4 % | 0.76 mW |
+| tt | 9.15 ps | 6.35 ps | 9 of 16 | 0.85 to 6.20 ps | 27 and 28, 0.801 to 0.908 V | 29 to 48 s |
+| ss_hot | 8.63 ps | 6.55 ps | 8 of 16 | 0.92 to 5.30 ps | 29 and 30, 0.757 to 0.949 V | 24 to 47 s |
+| ff_cold | 9.72 ps | 6.63 ps | 9 of 16 | 2.36 to 8.41 ps | 19 and 20, 0.846 to 0.957 V | 43 to 98 s |
 
-These runs have mismatch off. At every corner spacings 3 and 7 (into phases 4 and 0) are the long ones, and the ring nodes show most of the same error, so it comes from the ring's node pair 0 and 4 rather than from the buffers. The frequency is measured over the last cycles and can sit up to 0.5 % from the trial's reading.
-
-With eight pulse sources of 150 ps edges through 1 kohm in place of the ring, the buffers alone give these figures (mismatch off, 40 periods run, ten measured):
-
-| Corner | 450 MHz duty, power | 800 MHz duty, power | 950 MHz duty, power |
-|---|---|---|---|
-| tt | 50.5 %, 0.38 mW | 50.8 %, 0.63 mW | 50.9 %, 0.74 mW |
-| ss_hot | 50.2 %, 0.35 mW | 50.3 %, 0.58 mW | 50.4 %, 0.68 mW |
-| ff_cold | 50.5 %, 0.46 mW | 50.7 %, 0.72 mW | 50.8 %, 0.84 mW |
-
-The spacing error was below 0.02 ps in each of these nine runs. Each input draws the charge of about 20 fF over a rising edge of 0.8 V (19.6 fF at tt, 18.6 fF at ss_hot, 21.2 fF at ff_cold), so a ring node carries about 40 fF of buffer inputs.
+The specification's phase-spacing row (at most 6 ps in every sample) is not met. Every sample found a band and a vctrl inside 0.40 to 1.30 V, and every output toggled. With the first buffer sizes one tt sample had an output stuck high, as the failure note "Phase buffer output stuck high at a mismatch sample" describes. One ff_cold sample took 98 s of CPU against the bench's budget of 90 s, and the CPU count of one run varied by up to a quarter from one repeat to the next on the shared machine.
 
 ## Mismatch
 
-The spread between buffers comes mostly from the trip points of the input inverters. The feedback only partly cancels a trip-point offset, because it holds the gate's mean at the output's mean rather than at the trip point, and the kit's threshold mismatch grows steeply for small devices.
+The kit draws each device's threshold (and each MIM capacitor's and resistor's value) from AGAUSS divided by the square root of l w mult, and mult appears nowhere else in its models. `benches/phase_groups.py` therefore gives every device outside one group mult = 1e12, which keeps its random draw but removes its mismatch, and runs the final window of the phases bench at a fixed band and vctrl. The bias and converter feed every cell alike and keep no mismatch. Each group's spread is taken about the run without mismatch, and its share is its variance over the sum of the groups' variances. You run it as
 
-| Run (tt, mismatch on) | Samples | Spread per spacing | Worst spacing error of a sample |
-|---|---|---|---|
-| pulse sources, seeds 1 to 16 | 16 x 8 spacings | 2.45 ps rms | 1.9 to 6.6 ps, three samples above 6 ps |
-| ring, converter and bias, seeds 1 to 4 | 4 x 8 spacings | | 5.3, 5.1, 2.8 and 3.5 ps (ring nodes 2.2, 3.2, 4.1 and 1.9 ps) |
+```
+python3 benches/phase_groups.py --band 28 --vctrl 0.86737 --seeds 8
+```
 
-Runs with pulse sources and mismatch left on in one group of devices at a time (seeds 1 to 6) gave 2.4 ps rms for the input inverters, 0.9 ps for the spine driver, 0.6 ps for the restoring inverters, 0.45 ps for the coupling capacitors and feedback resistors and 0.4 ps for the cross-coupled pair. A stronger cross-coupled pair (1 um and 2 um) and larger input inverters (4 um and 8 um with 98 fF coupling) gave 2.3 ps and 1.7 ps rms over six seeds, no clear gain over 1.75 ps for the chosen sizes over the same seeds. The specification's phase-spacing row (6 ps over 16 samples) is therefore at risk. The buffers alone exceed it in three of 16 samples, and the four samples with the ring stayed below it. The 16-sample run with the ring at each corner has not been made. Halving the input inverters' share needs about four times their area, and so about four times the load on the ring, or an offset-cancelling loop with gain.
+These figures come from the first buffer sizes (cross-coupled pair 0.42 um and 0.84 um, restoring inverters 2 um and 4 um, first driver 3 um and 6 um) at tt, band 28 and vctrl 0.867 V, seeds 1 to 8 (schematic). The seeds draw other samples than the sign-off run's, because the netlist's order differs.
 
-The bench leaves the mismatch switch and the seed to the caller and changes only sources between its trial runs (`alter`), so each run keeps one mismatch sample throughout.
+| Group | Devices | Spread per spacing | Worst sample | Share |
+|---|---|---|---|---|
+| ring pair | input pairs of the four cells | 0.39 ps rms | 1.37 ps | 1.4 % |
+| ring loads | diode and cross-coupled PMOS loads | 0.52 ps rms | 1.52 ps | 2.5 % |
+| ring tails | cell tails and their master | 0.35 ps rms | 1.20 ps | 1.1 % |
+| ring bank | bank capacitors, switches and band inverters | 0.12 ps rms | 0.99 ps | 0.1 % |
+| buffer input | coupling capacitors, input inverters, feedback resistors, cross-coupled pair, enable switches | 3.00 ps rms | 7.31 ps | 82.1 % |
+| buffer drivers | restoring inverters, spine driver, tap, dummy load | 1.18 ps rms | 3.08 ps | 12.7 % |
+| all of these | | 3.20 ps rms | 9.48 ps | |
 
-## Idle state
+With the present sizes, at vctrl 0.830 V and the same seeds, all groups together gave 3.50 ps rms (worst 10.03 ps), the input stage 3.23 ps rms and the drivers 0.76 ps rms (six seeds). Within the input stage of the first sizes, seeds 1 to 4 gave 2.43 ps rms for the input inverters alone and 1.17 ps rms for the cross-coupled pair alone. The ring groups stay small at the outputs even where they move the ring's own differential crossings by 2 to 4 ps (ring loads, seeds 4 to 8),.
 
-When the ring stops, each input inverter settles at its trip point and draws its short-circuit current. The operating point with both inputs at vdd - 0.4 V gives 0.62 mA per buffer at tt (0.57 mA at ss_hot, 1.10 mA at ff_cold), and out sits at 1.70 V at tt and 0.92 V at ff_cold, so the divider sees no valid clock until the ring runs.
+The input stage sets the spread because each input inverter compares its coupled ring node with its own trip point, whose threshold spread reaches the output edge divided only by the slope at the gate. The changes tried on it and their figures are in the failure note "Phase spacing set by the buffers' input stage". Halving the input stage's share needs about four times the input inverters' area and load on every ring node.
