@@ -45,14 +45,14 @@ xconverter vdd_conv 0 vctrl ibias hold en itail v2i
 xring vdd_ring 0 itail band0 band1 band2 band3 band4 p0 p1 p2 p3 p4 p5 p6 p7 ring
 
 * phase buffers, buffer k takes nodes k and k+4
-xpb0 vdd_buf 0 p0 p4 out0 tap0 phasebuf
-xpb1 vdd_buf 0 p1 p5 out1 tap1 phasebuf
-xpb2 vdd_buf 0 p2 p6 out2 tap2 phasebuf
-xpb3 vdd_buf 0 p3 p7 out3 tap3 phasebuf
-xpb4 vdd_buf 0 p4 p0 out4 tap4 phasebuf
-xpb5 vdd_buf 0 p5 p1 out5 tap5 phasebuf
-xpb6 vdd_buf 0 p6 p2 out6 tap6 phasebuf
-xpb7 vdd_buf 0 p7 p3 out7 tap7 phasebuf
+xpb0 vdd_buf 0 p0 p4 out0 tap0 en phasebuf
+xpb1 vdd_buf 0 p1 p5 out1 tap1 en phasebuf
+xpb2 vdd_buf 0 p2 p6 out2 tap2 en phasebuf
+xpb3 vdd_buf 0 p3 p7 out3 tap3 en phasebuf
+xpb4 vdd_buf 0 p4 p0 out4 tap4 en phasebuf
+xpb5 vdd_buf 0 p5 p1 out5 tap5 en phasebuf
+xpb6 vdd_buf 0 p6 p2 out6 tap6 en phasebuf
+xpb7 vdd_buf 0 p7 p3 out7 tap7 en phasebuf
 
 * spine load of 200 ohm and 60 fF in four sections
 .subckt spine near

@@ -34,7 +34,9 @@ or `signoff run`. The others were run with plain ngspice on the same decks and c
 | Band 0 and band 31 at vmid | 278 and 1039 MHz | 239 and 963 MHz | 447 and 1377 MHz | ring bench through `signoff sim`, schematic with floorplan wire loads |
 | Least band tuning (at least 2.5 steps) | 5.16 steps | 4.15 steps | 4.44 steps | ring bench through `signoff sim`, schematic with floorplan wire loads |
 | Kvco at 800 MHz at the preset band (26, 27, 17) | 374 MHz/V | 264 MHz/V | 253 MHz/V | two ring transients 0.05 V either side of the lock point, plain ngspice, schematic (`doc/ring.md`) |
-| Worst adjacent phase-spacing error, mismatch off | 0.63 ps | 1.40 ps | 0.13 ps | `benches/phases.sp`, schematic |
+| Worst adjacent phase-spacing error, mismatch off | 0.59 ps | 0.90 ps | 0.36 ps | `benches/phases.sp` through signoff, schematic, ring before its re-size |
+| Worst adjacent phase-spacing error over 16 fixed-seed samples (at most 6 ps) | 9.15 ps | 8.63 ps | 9.72 ps | `benches/phases.sp` through signoff, schematic, ring before its re-size (ss_hot and ff_cold from the bench's previous version, as the phase buffer guide says) |
+| Phase buffers' current with en low, ring stopped (eight buffers) | 0.045 uA | 0.74 uA | 0.011 uA | `benches/phases.sp` through signoff, schematic, ring before its re-size |
 | Divider ratios 10 to 16 at 800 MHz | all right | all right | all right | `benches/divider.sp`, schematic |
 | Behavioural loop from reset: lock flag | 10.06 us | | | `benches/behav_loop.sp` (behavioural blocks, real logic) |
 | Loop from reset with filter, bias, pump, refbufs and PFD as transistors: lock flag | 10.22 us (band 29) | | | `benches/swaps/cumulative_pfd.sp`, schematic with behavioural oscillator and divider, see `doc/loop_swaps.md` |
