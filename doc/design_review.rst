@@ -25,11 +25,12 @@ drawn yet.
      - A sixth window counts band 0. The end bands bracket the range with one count of margin
        (band 31 at vmid at least 812.5 MHz, band 0 at vmid at most 492 MHz). cal_fail also follows
        a failure to lock after closing.
-     - ``benches/ring.sp`` figures ``f_band0_vmid_mhz`` and ``f_band31_vmid_mhz``, run outside
-       the sign-off configuration: band 0 at 292.9, 239.1 and 453.7 MHz and band 31 at 943.6,
-       850.0 and 1299.6 MHz at tt, ss_hot and ff_cold (schematic; the ff_cold band 0 figure comes
-       from a shorter deck with lumped spine loads). Logic bench cases for band 0 and band 31 (the bench around the
-       model is not built yet; ``tb/ctrl_tb.sv`` runs them against a behavioural oscillator).
+     - The ring bench in the sign-off configuration prints ``band0_vmid_mhz`` and
+       ``band31_vmid_mhz``, held by the project rows ``ring_band0_vmid`` (at most 492 MHz) and
+       ``ring_band31_vmid`` (at least 812.5 MHz). Through ``signoff sim`` band 0 ran at 278.4,
+       239.3 and 446.9 MHz and band 31 at 1039.1, 963.3 and 1376.6 MHz at tt, ss_hot and ff_cold
+       (schematic with floorplan wire loads). The logic bench around the model runs the three
+       end-band cases (``doc/logic_bench.md``).
    * - R2
      - A ninth buffer and seven biased dummy stages took the analog power to 24 to 26 mW at tt.
      - blocks power
@@ -137,3 +138,53 @@ drawn yet.
      - The loop bench prints the CPU time of each of its runs. In CI the split run took 11.8
        minutes at tt, 9.9 at ss_hot and 22.3 at ff_cold against 15, so ff_cold stays open. The
        ring, phases and PFD benches are not cut yet.
+   * - F2
+     - Band 31 at vmid ran at 850 MHz at ss_hot with 3 fF of wire on each ring node, 4.6 % over
+       the 812.5 MHz that the search needs, before any extraction. An extracted ring at 0.8 of
+       its schematic would fail range_high and R1 after the layout.
+     - breaks calibration after layout
+     - Each ring node carries the 12.2 fF of a floorplan sketch (150 um of met2 at 0.081 fF/um
+       from the PDK's technology LEF), and the ring was re-sized to keep 15 % over 812.5 MHz for
+       what extraction adds beyond that (16 um pair, 128 um tails at L = 1 um, 28 and 21 um
+       loads, 2.45 um MIM units, 0.42 um switches a unit).
+     - Ring bench through ``signoff sim``: band 31 at vmid 963.3 MHz at ss_hot, row
+       ``ring_band31_vmid`` (schematic with floorplan loads). After the layout, the analog row
+       ``ring_top_band``.
+   * - F3
+     - Four tt seeds reached 5.3 ps against the 6 ps phase_spacing row, and the bench took 1.5
+       to 2.5 CPU-hours a corner, so the row could not run in CI.
+     - blocks phase_spacing
+     - Mismatch was switched on one device group at a time (the kit scales each device's
+       mismatch by 1/sqrt(l w mult), so a huge ``mult`` outside the group turns it off). At tt
+       over 8 seeds the buffer input stage gave 82 % of the variance, the buffer drivers 13 %,
+       the ring loads 2.5 %, pair 1.4 %, tails 1.1 % and bank 0.1 %. Wider latch, restoring
+       inverters and first driver were tried without a clear gain. The bench now takes 24 to 98
+       CPU-seconds a sample.
+     - ``benches/phase_groups.py`` (the per-group run) and the phases bench with 16 samples at
+       three corners in CI. Before the ring's re-size its worst sample was 9.15, 8.63 and 9.72 ps
+       at tt, ss_hot and ff_cold (schematic), so the row stays open in ``signoff/pending``.
+   * - F8
+     - The phases bench bisected the band in four decisions and tuned vctrl on a band it never
+       tested, so it ran band 29 at 0.73 V at tt and band 31 at 0.49 V at ss_hot.
+     - judges the wrong operating point
+     - The bench picks the band by the logic's rule, starts its vctrl search at vmid, fails
+       outside 0.40 to 1.30 V, and ``slarix-phases`` refuses a run more than 0.5 % off 800 MHz.
+     - Phases bench with mismatch off: band 28 at 0.830 V at tt and band 30 at 0.796 V at ss_hot
+       on the ring before its re-size (schematic). Every one of the 48 mismatch samples chose a
+       band inside the window.
+   * - F9
+     - The tails carried 3.52 (tt) and 3.37 (ss_hot) times the master at vmid and 3.21 at tt and
+       1.30 V, because the master's drain sat at 0.93 V and the tail nodes between 0.13 and 0.52 V.
+     - compresses Kvco where ss_hot needs it
+     - Tails and master at L = 1 um, the master's drain held near the tail-node level by a
+       cascode gated from vdd, and a 31 um master for the tails' time out of saturation.
+     - Ring bench ``tail_ratio_vmid`` and ``tail_ratio_1v30`` through ``signoff sim``: 3.954 and
+       3.808 at tt, 3.935 and 3.931 at ss_hot, 3.977 and 3.927 at ff_cold (schematic).
+   * - F10
+     - The self-biased phase buffers had no enable, so with the ring stopped they drew 4.9 to
+       6.8 mA and drove about 1.7 V into the lanes.
+     - wrong levels into the lanes
+     - An enable from ``osc_en``, the same in all eight, opens the self-bias feedback and parks
+       both inputs so that out and tap go low.
+     - Phases bench ``stopped_current_ua``: 0.045 uA at tt, 0.74 uA at ss_hot and 0.011 uA at
+       ff_cold for the eight buffers, outputs below 10 uV (schematic, ring before its re-size).
