@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+# Model bench arithmetic tests
+
+import math
+import pathlib
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import slarix_bench as bench  # noqa: E402
+
+
+def sampled(function, stop, step):
+    times = [k * step for k in range(int(round(stop / step)) + 1)]
+    return times, [function(time) for time in times]
+
+
+class Crossings(unittest.TestCase):
+    def test_rising_and_falling_edges_of_a_sine(self):
+        times, values = sampled(lambda t: math.sin(2 * math.pi * 100e6 * t), 50e-9, 10e-12)
+        rising = bench.crossings(times, values)
+        falling = bench.crossings(times, values, rising=False)
+        self.assertAlmostEqual(rising[0], 10e-9, delta=1e-12)
+        self.assertAlmostEqual(falling[0], 5e-9, delta=1e-12)
+
+    def test_level(self):
+        times, values = sampled(lambda t: t / 10e-9, 10e-9, 0.1e-9)
+        self.assertAlmostEqual(bench.crossings(times, values, 0.25)[0], 2.5e-9, delta=1e-15)
+
+
+class RingSegments(unittest.TestCase):
+    def staircase(self, first, second, switch, stop):
+        def phase(t):
+            return first * t if t < switch else first * switch + second * (t - switch)
+        return sampled(lambda t: math.sin(2 * math.pi * phase(t)), stop, 5e-12)
+
+    def test_each_segment_in_both_orders(self):
+        for first, second in ((500e6, 800e6), (800e6, 500e6)):
+            times, values = self.staircase(first, second, 20e-9, 32e-9)
+            found = bench.segment_frequencies(times, values, [0.0, 20e-9], 32e-9)
+            self.assertAlmostEqual(found[0] / first, 1, delta=1e-3)
+            self.assertAlmostEqual(found[1] / second, 1, delta=1e-3)
+
+    def test_short_segment_fails(self):
+        times, values = self.staircase(500e6, 800e6, 20e-9, 23e-9)
+        with self.assertRaises(bench.BenchError):
+            bench.segment_frequencies(times, values, [0.0, 20e-9], 23e-9)
+
+
+class Settling(unittest.TestCase):
+    def test_exponential(self):
+        tau = 20e-9
+        times, values = sampled(lambda t: 0.0 if t < 100e-9 else 20e-6 * (1 - math.exp(-(t - 100e-9) / tau)), 1e-6, 0.5e-9)
+        found, final = bench.settling_time(times, values, 100e-9, 1e-6)
+        self.assertAlmostEqual(found, tau * math.log(100), delta=1e-9)
+        self.assertAlmostEqual(final, 20e-6, delta=1e-9)
+
+    def test_unsettled_fails(self):
+        times, values = sampled(lambda t: 1 + t / 1e-6, 1e-6, 1e-9)
+        with self.assertRaises(bench.BenchError):
+            bench.settling_time(times, values, 0.0, 1e-6)
+
+    def test_run_too_short_fails(self):
+        times, values = sampled(lambda t: 1.0, 1e-6, 1e-9)
+        with self.assertRaises(bench.BenchError):
+            bench.settling_time(times, values, 0.0, 2e-6)
+
+
+class Filter(unittest.TestCase):
+    def test_known_values(self):
+        r, c1, c2, frequency = 12e3, 20e-12, 1.3e-12, 1e6
+        s = 2j * math.pi * frequency
+        admittance = s * c2 + 1 / (r + 1 / (s * c1))
+        zero_ratio = 1 / (1 + s * r * c1)
+        found = bench.filter_values(admittance, zero_ratio, frequency)
+        for got, want in zip(found, (r, c1, c2)):
+            self.assertAlmostEqual(got / want, 1, delta=1e-9)
+
+    def test_no_phase_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.filter_values(complex(0, 1e-4), complex(0.5, 0), 1e6)
+
+
+class Detector(unittest.TestCase):
+    def test_window_edge(self):
+        self.assertAlmostEqual(bench.window_edge([0.4, 0.5, 0.6, 0.7], [True, True, False, False]), 0.55)
+
+    def test_window_edge_needs_both_sides(self):
+        for inside in ([True] * 3, [False] * 3, [True, False, True]):
+            with self.assertRaises(bench.BenchError):
+                bench.window_edge([0.4, 0.5, 0.6], inside)
+
+    def test_narrower_side_in_both_orders(self):
+        self.assertAlmostEqual(bench.lock_window(0.7e-9, 0.6e-9, 0.8e-9), 1.4e-9)
+        self.assertAlmostEqual(bench.lock_window(0.6e-9, 0.7e-9, 0.8e-9), 1.4e-9)
+
+    def test_slowest_in_both_orders(self):
+        self.assertEqual(bench.slowest([100e-9, 80e-9]), 100e-9)
+        self.assertEqual(bench.slowest([80e-9, 100e-9]), 100e-9)
+        with self.assertRaises(bench.BenchError):
+            bench.slowest([])
+
+
+class Bands(unittest.TestCase):
+    def test_interpolation_keeps_the_period_linear(self):
+        found = bench.interpolated_bands({0: 300e6, 16: 500e6, 31: 900e6})
+        self.assertAlmostEqual(1 / found[8], (1 / 300e6 + 1 / 500e6) / 2, delta=1e-15)
+        self.assertEqual(found[16], 500e6)
+
+    def test_interpolation_needs_the_end_bands(self):
+        with self.assertRaises(bench.BenchError):
+            bench.interpolated_bands({0: 300e6, 16: 500e6})
+
+    def test_pick_is_the_highest_band_not_counting_fast(self):
+        target = 800e6
+        bands = {27: 760e6, 28: 810e6, 29: 813e6, 30: 850e6}
+        self.assertEqual(bench.picked_band(bands, target), 28)
+        self.assertEqual(bench.picked_band(dict(reversed(list(bands.items()))), target), 28)
+
+    def test_slope(self):
+        self.assertAlmostEqual(bench.slope_at([0.4, 0.8, 1.3], [700e6, 780e6, 930e6], 0.9), 300e6)
+        with self.assertRaises(bench.BenchError):
+            bench.slope_at([0.4, 0.8], [700e6, 780e6], 1.0)
+
+
+class Pole(unittest.TestCase):
+    def test_single_pole(self):
+        pole = 80e6
+        frequencies = [1e5 * 10 ** (k / 20) for k in range(101)]
+        magnitudes = [abs(1 / (1 + 1j * f / pole)) for f in frequencies]
+        self.assertAlmostEqual(bench.pole_from_response(frequencies, magnitudes) / pole, 1, delta=0.01)
+
+    def test_flat_response_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.pole_from_response([1e5, 1e6, 1e7], [1.0, 1.0, 0.99])
+
+
+class Waveforms(unittest.TestCase):
+    def test_read_and_refuse(self):
+        with tempfile.TemporaryDirectory() as folder:
+            good = pathlib.Path(folder) / "good.dat"
+            good.write_text("time v(a)\n0 1\n1e-9 2\n")
+            self.assertEqual(bench.read_wrdata(good)["v(a)"], [1.0, 2.0])
+            short = pathlib.Path(folder) / "short.dat"
+            short.write_text("time v(a)\n0 1\n1e-9\n")
+            garbled = pathlib.Path(folder) / "garbled.dat"
+            garbled.write_text("time v(a)\n0 1\n1e-9 x\n")
+            for path in (short, garbled, pathlib.Path(folder) / "missing.dat"):
+                with self.assertRaises(bench.BenchError):
+                    bench.read_wrdata(path)
+
+
+class ParameterFile(unittest.TestCase):
+    def test_every_key_of_the_format(self):
+        site = {"name": "tt", "vdd": 1.8}
+        ring = {"volts": [0.4, 0.85, 1.3], "table": {0: [3e8, 3.1e8, 3.2e8], 31: [9e8, 9.4e8, 9.8e8]}}
+        pump = {"volts": [0.4, 1.3], "up": [1e-4, 1e-4], "dn": [1e-4, 1e-4]}
+        detector = {"reset": 0.7e-9, "window": 1.4e-9}
+        divider = {bench.DIVIDER_USED: (18, 0.4e-9)}
+        startup = {"bias": 1e-7, "tail": 8e-8}
+        text = bench.parameter_text(site, ring, pump, detector, divider, startup, (12e3, 20e-12, 1.3e-12), 8e7)
+        keys = {line.split("=")[0].strip() for line in text.splitlines() if line and not line.startswith("#")}
+        wanted = {"corner", "vdd_v", "ref_hz", "vmid_v", "vctrl_min_v", "vctrl_max_v", "ring_vctrl_v", "ring_band_0_hz",
+                  "ring_band_31_hz", "ring_pole_hz", "pump_vctrl_v", "pump_up_a", "pump_dn_a", "pfd_reset_s", "pfd_window_s",
+                  "divider_delay_s", "divider_first_count", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "bias_start_s",
+                  "tail_start_s"}
+        self.assertEqual(keys, wanted)
+        self.assertIn("divider_first_count = 18\n", text)
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
