@@ -702,28 +702,26 @@ END_BANDS = (0, 31)
 # measures every band between steps. A band step settles within one ring period, while a
 # step of vctrl makes the phase buffers' self-bias drift back over about 6 ns and moves the
 # ring's load, so vctrl stays fixed within a run.
-RING_START_EDGES = 6
+RING_START_EDGES = 5
 RING_SKIP_EDGES = 1
 RING_MEASURE_PERIODS = 2
-RING_DWELL_PERIODS = 4.6
-RING_SWITCH_DELAY = 0.3e-9
+RING_DWELL_PERIODS = 4.3
+RING_SWITCH_DELAY = 0.2e-9
 RING_PROBE_GUESS_HZ = {31: 700e6, 16: 400e6, 0: 230e6}
 VMID_INDEX = 2
 
 PUMP_STEP = 0.05
 
-# The detector run changes the phase error on every 8 ns cycle, lagging first, then leading
-DETECTOR_PERIOD = 8e-9
+# The detector run changes the phase error on every 6 ns cycle, lagging first, then leading
+DETECTOR_PERIOD = 6e-9
 DETECTOR_WARMUP = 3
 DETECTOR_OFFSETS = [round(0.35 + 0.1 * k, 2) for k in range(10)]
 DETECTOR_EDGE = 100e-12
 
 DIVIDER_CLOCK = RATIO * REF_FREQUENCY
 DIVIDER_ENABLE = 5e-9
-# The enable in the clock's low half gives the later first edge, N + 2 clock edges after it,
-# and the model takes that one
-DIVIDER_PHASES = {"high_half": 0.25, "low_half": 0.75}
-DIVIDER_USED = "low_half"
+# An enable in the clock's low half gives the later first edge, N + 2 clock edges after it
+DIVIDER_PHASE = 0.75
 
 # The logic enables the ring 64 reference cycles after the bias
 START_OSC = 64 * REF_PERIOD
@@ -1188,21 +1186,13 @@ def measure_detector(site, extra):
 
 def measure_divider(site, extra):
     """The divider's delay from its clock edge to the divided edge at the detector input, and the
-    clock edges from its enable to the first divided edge, with the enable in each half of the
-    clock. One run enables it twice, because its operating point needs gmin stepping."""
+    clock edges from its enable to the first divided edge, with the enable in the low half of the clock."""
     vdd = site["vdd"]
     half = vdd / 2
     period = 1 / DIVIDER_CLOCK
     clock_start = 2e-9
-    span = (RATIO + 6) * period
-    enables, points = [], [(0.0, 0)]
-    for index, share in enumerate(DIVIDER_PHASES.values()):
-        start = DIVIDER_ENABLE + index * span
-        enable = clock_start + math.ceil((start - clock_start) / period) * period + share * period - 100e-12
-        enables.append(enable)
-        off = enable + span - 3 * period
-        points += [(enable, 0), (enable + 100e-12, vdd), (off, vdd), (off + 100e-12, 0)]
-    stop = enables[-1] + span - 2 * period
+    enable = clock_start + math.ceil((DIVIDER_ENABLE - clock_start) / period) * period + DIVIDER_PHASE * period - 100e-12
+    stop = enable + (RATIO + 4) * period
     deck = "\n".join([
         block_preamble(site, extra, "Slarix divider delay and first count at N = 16", "div", "pfd"),
         "* clock through 100 ohm and two kit inverters, as buffer 0's tap",
@@ -1211,7 +1201,7 @@ def measure_divider(site, extra):
         "xclock1 clock_in 0 0 vdd_logic vdd_logic clock_mid sky130_fd_sc_hd__inv_1",
         "xclock2 clock_mid 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__inv_2",
         drivers(vdd, sel0=0, sel1=1, sel2=1, cnt_sel=0),
-        f"ven_source en_source 0 pwl({pwl_text(points)})",
+        f"ven_source en_source 0 pwl(0 0 {enable:.4e} 0 {enable + 100e-12:.4e} {vdd})",
         "xdrive_en en_source 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2",
         "xdiv vdd_div 0 clk sel0 sel1 sel2 en cnt_sel divclk cntclk divider",
         "* the detector's buffer and the two cells that its divided-clock input drives",
@@ -1232,22 +1222,20 @@ def measure_divider(site, extra):
 
     data = read_wrdata(site["dir"] / "divider.dat")
     times = data["time"]
-    enable_edges = crossings(times, data["v(en)"], half)
-    clock_edges = crossings(times, data["v(clk)"], half)
-    divided_edges = crossings(times, data["v(divclk_b)"], half)
-    if len(enable_edges) != len(DIVIDER_PHASES):
-        raise BenchError(f"{len(enable_edges)} enable edges where {len(DIVIDER_PHASES)} were sent")
-    found = {}
-    for name, enable in zip(DIVIDER_PHASES, enable_edges):
-        divided = first_after(divided_edges, enable, "divided edge")
-        launch = [edge for edge in clock_edges if enable < edge < divided]
-        if not launch:
-            raise BenchError("the divided edge came before any clock edge")
-        delay = divided - launch[-1]
-        if not 0 < delay < period:
-            raise BenchError(f"divider delay of {delay * 1e12:.0f} ps lies outside one clock period")
-        found[name] = (len(launch), delay)
-    return found
+    enable_at = first_after(crossings(times, data["v(en)"], half), 0.0, "enable edge")
+    divided = first_after(crossings(times, data["v(divclk_b)"], half), enable_at, "divided edge")
+    return divider_timing(crossings(times, data["v(clk)"], half), enable_at, divided, period)
+
+
+def divider_timing(clock_edges, enable_at, divided, period):
+    """Clock edges from the enable up to the one that launched the divided edge, and the delay from it."""
+    launch = [edge for edge in clock_edges if enable_at < edge < divided]
+    if not launch:
+        raise BenchError("the divided edge came before any clock edge")
+    delay = divided - launch[-1]
+    if not 0 < delay < period:
+        raise BenchError(f"divider delay of {delay * 1e12:.0f} ps lies outside one clock period")
+    return len(launch), delay
 
 
 def measure_startup(site, extra):
@@ -1319,8 +1307,8 @@ def parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole
         f"pump_dn_a = {number_list(pump['dn'])}",
         f"pfd_reset_s = {detector['reset']:.6g}",
         f"pfd_window_s = {detector['window']:.6g}",
-        f"divider_delay_s = {divider[DIVIDER_USED][1]:.6g}",
-        f"divider_first_count = {divider[DIVIDER_USED][0]}",
+        f"divider_delay_s = {divider[1]:.6g}",
+        f"divider_first_count = {divider[0]}",
         f"filter_r_ohm = {filter_rc[0]:.6g}",
         f"filter_c1_f = {filter_rc[1]:.6g}",
         f"filter_c2_f = {filter_rc[2]:.6g}",
@@ -1376,7 +1364,7 @@ def measure_blocks(site, extra):
         top = picks[RATIO]
     middle = pump["volts"].index(min(pump["volts"], key=lambda level: abs(level - vmid)))
     figures |= {
-        "ring_band_n16": top,
+        "kvco_band": top,
         "ring_n16_vmid_mhz": table[top][VMID_INDEX] / 1e6,
         "kvco_n16_mhz_per_v": slope_at(volts, table[top], vmid + 0.05) / 1e6,
         "ring_band0_vmid_mhz": table[0][VMID_INDEX] / 1e6,
@@ -1391,10 +1379,8 @@ def measure_blocks(site, extra):
         "pfd_window_lagging_ns": detector["lagging"] * 1e9,
         "pfd_window_leading_ns": detector["leading"] * 1e9,
         "pfd_window_ns": detector["window"] * 1e9,
-        "divider_delay_ps": divider[DIVIDER_USED][1] * 1e12,
-        "divider_first_count": divider[DIVIDER_USED][0],
-        "divider_first_count_high_half": divider["high_half"][0],
-        "divider_delay_high_half_ps": divider["high_half"][1] * 1e12,
+        "divider_delay_ps": divider[1] * 1e12,
+        "divider_first_count": divider[0],
         "filter_r_kohm": filter_rc[0] / 1e3,
         "filter_c1_pf": filter_rc[1] * 1e12,
         "filter_c2_pf": filter_rc[2] * 1e12,
@@ -1403,8 +1389,6 @@ def measure_blocks(site, extra):
         "tail_current_ua": startup["tail_current"] * 1e6,
         "blocks_cpu_s": bench_cpu_seconds() - started,
     }
-    for ratio in MODEL_RATIOS:
-        figures[f"ring_band_n{ratio}"] = picked_band(measured, ratio * REF_FREQUENCY)
     return parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole), figures
 
 

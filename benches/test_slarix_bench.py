@@ -95,6 +95,15 @@ class Detector(unittest.TestCase):
         self.assertAlmostEqual(bench.lock_window(0.7e-9, 0.6e-9, 0.8e-9), 1.4e-9)
         self.assertAlmostEqual(bench.lock_window(0.6e-9, 0.7e-9, 0.8e-9), 1.4e-9)
 
+    def test_divider_count_and_delay(self):
+        period = 1.25e-9
+        clock = [k * period for k in range(30)]
+        count, delay = bench.divider_timing(clock, 0.6e-9, 17 * period + 0.4e-9, period)
+        self.assertEqual(count, 17)
+        self.assertAlmostEqual(delay, 0.4e-9, delta=1e-15)
+        with self.assertRaises(bench.BenchError):
+            bench.divider_timing(clock, 20 * period, 20.5 * period, period)
+
     def test_slowest_in_both_orders(self):
         self.assertEqual(bench.slowest([100e-9, 80e-9]), 100e-9)
         self.assertEqual(bench.slowest([80e-9, 100e-9]), 100e-9)
@@ -157,7 +166,7 @@ class ParameterFile(unittest.TestCase):
         ring = {"volts": [0.4, 0.85, 1.3], "table": {0: [3e8, 3.1e8, 3.2e8], 31: [9e8, 9.4e8, 9.8e8]}}
         pump = {"volts": [0.4, 1.3], "up": [1e-4, 1e-4], "dn": [1e-4, 1e-4]}
         detector = {"reset": 0.7e-9, "window": 1.4e-9}
-        divider = {bench.DIVIDER_USED: (18, 0.4e-9)}
+        divider = (18, 0.4e-9)
         startup = {"bias": 1e-7, "tail": 8e-8}
         text = bench.parameter_text(site, ring, pump, detector, divider, startup, (12e3, 20e-12, 1.3e-12), 8e7)
         keys = {line.split("=")[0].strip() for line in text.splitlines() if line and not line.startswith("#")}
