@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Slarix loop bench
+# Slarix loop and model benches
 
 import argparse
 import datetime
@@ -1440,10 +1440,8 @@ def model(site, stage):
         print(f"{name if name in ('crossover_mhz', 'phase_margin_deg') else 'loop_' + name} = {value:.6g}")
 
     # Jitter from the noise sources, an estimate from device noise and simulated sensitivities
-    mark = bench_cpu_seconds()
     say("measuring the noise sources")
     noise = measure_noise_file(site, extra)
-    print(f"noise_cpu_s = {bench_cpu_seconds() - mark:.1f}")
     _, text = run_model(["jitter", "--params", str(parameters), "--noise", str(noise), "--ratio", str(RATIO)], ["jitter_ps"])
     for line in text.splitlines():
         if line.startswith("jitter_"):
@@ -1452,7 +1450,7 @@ def model(site, stage):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Slarix loop bench, run by signoff")
+    parser = argparse.ArgumentParser(description="Slarix loop and model benches, run by signoff")
     parser.add_argument("bench", choices=["loop", "model"])
     parser.add_argument("--whole-deck", default="", help="corners, with commas between them, at which to run the whole transistor deck")
     parser.add_argument("--stage", choices=["all", "params"], default="all", help="model bench: stop after the parameter file")
