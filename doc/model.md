@@ -61,15 +61,15 @@ The model bench (`benches/slarix_bench.py model`, bench `model` of the sign-off 
 
 | Figure | Deck | How it is measured |
 |---|---|---|
-| `ring_band_B_hz` | ring | bias, converter, ring with its bank and the eight phase buffers into their spine loads, hold asserted so that the converter's gate filter is shorted. One transient at each control voltage steps the band word down through the measured bands. Each band is read from its rising p0 and p4 crossings after the first one past the step, and the first band after three start-up periods |
+| `ring_band_B_hz` | ring | bias, converter, ring with its bank and the eight phase buffers into their spine loads, hold asserted so that the converter's gate filter is shorted. One transient at each control voltage steps the band word down through the measured bands. Each band is read over two periods of the rising crossings of p0 and p4, after one settling period past the step, and the first band only after six crossings from the start |
 | `ring_vctrl_v` | ring | 0.40 V, vmid less 0.1 V, vmid, vmid plus 0.1 V and 1.30 V |
 | measured bands | ring | bands 31, 16 and 0 at vmid first, which give every band by the rule of the parameter file. Then the bands that the search picks for N = 10 to 16, the two neighbours of the pick at N = 16, and bands 0 and 31 at every voltage |
 | `ring_pole_hz` | converter | AC from vctrl to the gate of the ring's tail master, with the converter driving the ring held at its operating point, -3 dB point |
 | `pump_up_a`, `pump_dn_a` | static | DC sweep of vctrl from 0.40 to 1.30 V in 50 mV steps through the pump's own bias block, with up or dn held on through the detector's output inverters |
 | `filter_*` | static | AC at 1 MHz of the filter netlist with hold released. R, C1 and C2 follow from the admittance at vctrl and the ratio of the zero node to vctrl, so they include the switches' junctions |
 | `pfd_reset_s` | detector | both outputs high with no phase error, with both clocks through the two matched reference buffers and two inv_2 inputs on every output |
-| `pfd_window_s` | detector | the phase error changes on every 8 ns cycle, from 0.35 to 1.25 ns in 0.1 ns steps, lagging and then leading. inwin is read just before the next reference edge. The window is the narrower side's edge plus the reset pulse |
-| `divider_delay_s`, `divider_first_count` | divider | N = 16 at 800 MHz from a clock through two kit inverters, with divclk into the detector's buffer and input cells. The divider is enabled in the high half and then in the low half of the clock. The file takes the low half, whose first edge comes one clock later |
+| `pfd_window_s` | detector | the phase error changes on every 6 ns cycle, from 0.35 to 1.25 ns in 0.1 ns steps, lagging and then leading. inwin is read just before the next reference edge. The window is the narrower side's edge plus the reset pulse |
+| `divider_delay_s`, `divider_first_count` | divider | N = 16 at 800 MHz from a clock through two kit inverters, with divclk into the detector's buffer and the two cells behind its divided-clock input. The divider is enabled in the low half of the clock, which gives its later first edge (N + 2 clock edges) |
 | `bias_start_s`, `tail_start_s` | startup | bias, filter, pump and converter into the ring's tail master, hold asserted, bias_en at 10 ns and osc_en 64 reference cycles later, Gear integration. Each time runs from the enable to the last time that the current is more than 1 % from its mean over the last 200 ns before the next enable or the end |
 
 After the file the bench runs `slarix-model lock --all-ratios` and `slarix-model loop --ratio 16`, calls `measure_noise` of `benches/slarix_noise.py` for the noise file, and runs `slarix-model jitter`. The bench fails when the noise script is missing. It prints the block figures, `lock_time_us`, `crossover_mhz`, `phase_margin_deg`, `jitter_ps` with its sources, and `model_cpu_s`, the CPU time of the simulators and the script together.
