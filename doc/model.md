@@ -98,6 +98,8 @@ The figures below come from the model bench through `signoff sim signoff/slarix.
 | Jitter | not run | not run | not run |
 | CPU of the block measurements | 179 s | 120 s | 305 s |
 
+Band 28 at tt reads 791.3 MHz at vmid here and 791.8 MHz in the loop bench's fit on the whole top netlist. A trial run at tt with a lower first guess of each band's frequency, which changes the time spent on each band, moved the table by up to 0.7 % (Kvco from 332 to 330 MHz/V), so read the ring table to about half a percent.
+
 The ring table took 114, 69 and 222 s of that CPU. At ff_cold every step of the ring's runs is capped at 15 ps below 0 C, so the block measurements there exceed their share of about 4 of the bench's 8 minutes. A run of the same bench by `make model-params` took 267 s at ff_cold, which shows how far CPU time moves with the machine's load.
 
 The crossover and margin miss the loop's design targets of 1.8 to 3.3 MHz and 50 degrees at tt and ss_hot, because Icp, R and C1 have not been re-sized for the measured Kvco. Note that band 20 at ff_cold runs at vmid within 0.4 % of the 812.5 MHz at which N = 16 counts fast, and the model's own search, which counts edges with their phase, leaves band 19 there.
