@@ -54,7 +54,7 @@ whole-loop: build plot-deps
 	  --title "Transistor loop at $(CORNER), N = 16, from the preset band (lock flag dashed)"
 
 # Loop model parameters at the three corners, the logic bench's corner cases. Each run stops after
-# the parameter file, so signoff sim reports the model rows as unmeasured and exits non-zero; the
+# the parameter file, so signoff sim reports the model rows as unmeasured and exits non-zero. The
 # target checks the bench's own log and the file instead.
 MODEL_RUN = $(BUILD)/signoff/slarix.sim.model/spec/model
 MODEL_CORNERS = tt ss_hot ff_cold
