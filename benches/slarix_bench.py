@@ -494,7 +494,7 @@ def settling_run(site, extra, band, fit):
     return settled
 
 
-def transistor_segment(site, extra, band, fit, settled):
+def transistor_segment(site, extra, band, fit, settled, response):
     """Every block on transistors, started in lock from the settled state, then a phase step."""
     half = site["vdd"] / 2
     ring_mhz = fitted_mhz(fit, settled["end_vctrl"])
@@ -569,14 +569,16 @@ def transistor_segment(site, extra, band, fit, settled):
     window = f"{first + REF_PERIOD:.6e}:{first + (SEGMENT_LOCKED_EDGES - 1) * REF_PERIOD:.6e}"
     command = [str(MEASURE), "--vdd", str(site["vdd"]), "--ref", "v(refclk)", "--div", "v(xtop.divclk_b)",
                "--clock", "v(xtop.tap0)", "--control", "v(xtop.xfilter.zero)", "--segment-from", f"{step_at:.6e}",
-               "--expect-ratio", str(RATIO), "--power-window", window, "--cycles", str(SEGMENT_STEP_EDGES)]
+               "--expect-ratio", str(RATIO), "--power-window", window, "--cycles", str(SEGMENT_STEP_EDGES),
+               "--response-out", str(site["dir"] / "segment_response.txt"),
+               "--model-response", str(response), "--step-ps", f"{-PHASE_STEP * 1e12:.0f}"]
     for group in SUPPLIES[1:]:
         command += ["--supply", f"{group}:v(vdd_{group}):vsup_{group}#branch"]
     command.append(str(site["dir"] / "segment.dat"))
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"slarix-measure failed on the transistor segment: {done.stderr.strip()}")
-    return "".join(line + "\n" for line in done.stdout.splitlines() if line.startswith(("segment_", "power_")))
+    return "".join(line + "\n" for line in done.stdout.splitlines() if line.startswith(("segment_", "power_", "model_error")))
 
 
 def cpu_seconds():
@@ -613,10 +615,44 @@ def split_run(site, extra, band):
     print(f"settle_cpu_s = {cpu_seconds() - mark:.1f}")
 
     mark = cpu_seconds()
+    say("running the loop model on the same phase step")
+    response = model_response(site, extra, band, fit)
+    print(f"model_step_cpu_s = {cpu_seconds() - mark:.1f}")
+
+    mark = cpu_seconds()
     say("running the transistor segment from the settled state")
-    print(transistor_segment(site, extra, band, fit, settled), end="")
+    print(transistor_segment(site, extra, band, fit, settled, response), end="")
     print(f"segment_cpu_s = {cpu_seconds() - mark:.1f}")
     print(f"loop_cpu_s = {cpu_seconds() - started:.1f}")
+
+
+def model_response(site, extra, band, fit):
+    """The model's offsets after the segment's phase step, from the corner's block figures."""
+    # Take the ring from this bench's own fit at the preset band, and the other blocks from the
+    # model bench's measurements, so the model and the segment see the same ring
+    order = sorted(range(len(fit["volts"])), key=lambda index: fit["volts"][index])
+    ring = {"volts": [fit["volts"][index] for index in order],
+            "table": {band: [fit["mhz"][index] * 1e6 for index in order]}}
+    pump, filter_rc = measure_static(site, extra)
+    pole = measure_pole(site, extra)
+    detector = measure_detector(site, extra)
+    divider = measure_divider(site, extra)
+    startup = measure_startup(site, extra)
+    parameters = site["dir"] / "loop_params.txt"
+    parameters.write_text(parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole))
+
+    # Run the same clean step in lock, and keep its offsets in seconds
+    cycles = SEGMENT_STEP_EDGES + 2
+    _, text = run_model(["step", "--params", str(parameters), "--ratio", str(RATIO), "--band", str(band),
+                         "--step-ps", f"{-PHASE_STEP * 1e12:.0f}", "--cycles", str(cycles)], ["settled_offset_ps"])
+    lines = ["# cycle  divided less reference edge, seconds, from slarix-model step"]
+    for cycle in range(cycles):
+        lines.append(f"{cycle} {figure(text, f'step_offset_ps_{cycle}') * 1e-12:.6e}")
+    path = site["dir"] / "model_response.txt"
+    path.write_text("\n".join(lines) + "\n")
+    print(f"model_settled_offset_ps = {figure(text, 'settled_offset_ps'):.2f}")
+    print(f"model_first_offset_ps = {figure(text, 'step_offset_ps_0'):.1f}")
+    return path
 
 
 def check_preset(band, frequency):
