@@ -1,6 +1,6 @@
 * Phase-frequency detector
 
-.subckt pfd vdd vss ref div up upb dn dnb inwin
+.subckt pfd vdd vss ref div en up upb dn dnb inwin
 
 * state flip-flops
 xref_state ref vdd resetb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
@@ -8,8 +8,10 @@ xdiv_state div vdd resetb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
 
 * reset request and delay
 * The delay holds the reset long enough that both flip-flops clear at every corner and the
-* shorter of the two pump pulses still reaches full current.
-xreset_nand qup qdn vss vss vdd vdd reset_request sky130_fd_sc_hd__nand2_1
+* shorter of the two pump pulses still reaches full current. A low en also requests the reset,
+* so the detector stays clear while the divider is held and starts from a clean state
+* however far the ring has drifted over the closing cycle.
+xreset_gate qup qdn en vss vss vdd vdd reset_request sky130_fd_sc_hd__a21boi_1
 xreset_delay1 reset_request vss vss vdd vdd reset_mid sky130_fd_sc_hd__clkdlybuf4s50_1
 xreset_delay2 reset_mid vss vss vdd vdd resetb sky130_fd_sc_hd__clkdlybuf4s15_1
 

@@ -30,7 +30,7 @@ xrefbuf vdd_pfd vss ref_in refclk refbuf
 xdivbuf vdd_pfd vss divclk divclk_b refbuf
 
 * detector, pump and filter
-xpfd vdd_pfd vss refclk divclk_b up upb dn dnb inwin pfd
+xpfd vdd_pfd vss refclk divclk_b div_en_d up upb dn dnb inwin pfd
 xpump vdd_pump vss up upb dn dnb vctrl ib_pump pump_en_d pump
 xfilter vdd_pump vss vctrl vmid hold_d filter
 

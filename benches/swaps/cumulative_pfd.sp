@@ -87,12 +87,13 @@ acnt_or [cnt_div_d cnt_mon_d] cntclk_d either
 .model either d_or(rise_delay=10p fall_delay=10p)
 
 * Reference and divided clock through the reference buffers
-adac_div [divclk_d] [divclk] to_volts
+adac_div [divclk_d div_en_d] [divclk div_en] to_volts
 xref_buffer vdd 0 ref ref_buffered refbuf
 xdiv_buffer vdd 0 divclk div_buffered refbuf
 
-* Detector
-xpfd vdd 0 ref_buffered div_buffered up upb dn dnb inwin pfd
+* Detector, held while the divider is
+xdrive_div_en div_en 0 0 vdd vdd div_en_b sky130_fd_sc_hd__buf_2
+xpfd vdd 0 ref_buffered div_buffered div_en_b up upb dn dnb inwin pfd
 
 * Charge pump
 xpump vdd 0 up upb dn dnb vctrl ib_pump pump_en_b pump
