@@ -63,6 +63,7 @@ echo "mirror_load_power_mw = $&mirror_load_power_mw"
 echo "bias_off_ua = $&bias_off_ua"
 echo "bias_start_ns = $&bias_start_ns"
 echo "vctrl_400mv_ns = $&vctrl_400mv_ns"
+shell sh $ROOT/benches/cpu_seconds.sh bias_hold_cpu_s
 .endc
 
 .end

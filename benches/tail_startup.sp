@@ -47,5 +47,6 @@ let tail_final_ua = tail_final * 1e6
 let tail_start_error_pct = abs(tail_window / tail_final - 1) * 100
 echo "tail_final_ua = $&tail_final_ua"
 echo "tail_start_error_pct = $&tail_start_error_pct"
+shell sh $ROOT/benches/cpu_seconds.sh tail_startup_cpu_s
 .endc
 .end
