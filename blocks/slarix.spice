@@ -29,6 +29,14 @@ xbias vdd_bias vss bias_en_d ib_pump ib_v2i vmid bias
 xrefbuf vdd_pfd vss ref_in refclk refbuf
 xdivbuf vdd_pfd vss divclk divclk_b refbuf
 
+* reference clock loads
+* The logic's clock input hangs on refclk. A copy of it on divclk_b keeps the two buffer
+* delays equal, so the detector sees no skew of its own making.
+xlogic_clock refclk vss vss vdd_logic vdd_logic logic_clock sky130_fd_sc_hd__clkbuf_16
+xmatch_clock divclk_b vss vss vdd_pfd vdd_pfd match_clock sky130_fd_sc_hd__clkbuf_16
+cw_refclk refclk vss 10f
+cw_divclk_b divclk_b vss 10f
+
 * detector, pump and filter
 xpfd vdd_pfd vss refclk divclk_b div_en_d up upb dn dnb inwin pfd
 xpump vdd_pump vss up upb dn dnb vctrl ib_pump pump_en_d pump
