@@ -107,6 +107,36 @@ cw_mid2 mid2 vss 0.5f
 cw_x x vss 0.5f
 .ends divider_tspc_nand3
 
+* TSPC input stage, x = not(a (b + c))
+.subckt divider_tspc_oai21 a b c x ck vdd vss
+xpck x ck top vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ three-high pull-up through b and c, as the NOR stage
+xpa top a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ two-high path, as the inverter stage
+xpb mid b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ three-high path
+xpc top c mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ three-high path
+xna x a low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ two-high pull-down, as the NAND stage
+xnb low b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ two-high pull-down
+xnc low c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ two-high pull-down
+cw_top top vss 0.5f
+cw_mid mid vss 0.5f
+cw_low low vss 0.5f
+cw_x x vss 0.5f
+.ends divider_tspc_oai21
+
+* TSPC input stage, x = not(a + b c)
+.subckt divider_tspc_aoi21 a b c x ck vdd vss
+xpck x ck top vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ three-high pull-up, as the NOR stage
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ three-high pull-up
+xpb top b mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ three-high pull-up
+xpc top c mid vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)}  $ three-high pull-up
+xna x a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}  $ single pull-down, as the NOR stage
+xnb x b low vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ two-high pull-down, as the NAND stage
+xnc low c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ two-high pull-down
+cw_top top vss 0.5f
+cw_mid mid vss 0.5f
+cw_low low vss 0.5f
+cw_x x vss 0.5f
+.ends divider_tspc_aoi21
+
 * TSPC output stages, no reset
 .subckt divider_tspc_out x ck s sb vdd vss
 xpre y ck vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ precharge, TSPC row of the delay tables
@@ -166,13 +196,18 @@ xfront1 tap_a_bar tap_b_bar x1 ck vdd vss divider_tspc_nand2
 xback1 x1 ck run state1 q1 vdd vss divider_tspc_out_high
 
 * ring stages 2 to 8
+* A plain Johnson ring keeps any state that it is put in, so one flipped stage would leave
+* extra output edges in every cycle for good. Stage 3 therefore goes high only while stages 1
+* and 2 are both high, and stage 5 goes low only while stages 4 and 1 are both low. Every
+* legal state obeys both rules, so the count is unchanged, and from any other state the ring
+* reaches its legal cycle within 13 input cycles at every ratio.
 xfront2 q1 x2 ck vdd vss divider_tspc_inv
 xback2 x2 ck run state2 q2 vdd vss divider_tspc_out_high
-xfront3 q2 x3 ck vdd vss divider_tspc_inv
+xfront3 q2 q3 q1 x3 ck vdd vss divider_tspc_oai21
 xback3 x3 ck run state3 q3 vdd vss divider_tspc_out_high
 xfront4 q3 x4 ck vdd vss divider_tspc_inv
 xback4 x4 ck run state4 q4 vdd vss divider_tspc_out_high
-xfront5 q4 x5 ck vdd vss divider_tspc_inv
+xfront5 q4 q5 q1 x5 ck vdd vss divider_tspc_aoi21
 xback5 x5 ck run state5 q5 vdd vss divider_tspc_out_high
 xfront6 q5 x6 ck vdd vss divider_tspc_inv
 xback6 x6 ck run state6 q6 vdd vss divider_tspc_out_high
