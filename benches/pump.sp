@@ -38,6 +38,20 @@ xdn_out dn_mid 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
 * control voltage held by a source, its current is the pump's output
 vcontrol vctrl 0 dc {control}
 
+* The detector at zero phase error, for its reset pulse at this corner. Its clocks run only
+* in the first transient, and the overlap cases take its pulse as their up and dn width.
+.param detector_clocks=0
+vdetector_clock detector_source 0 pulse(0 {detector_clocks*vdd} 7n {edge} {edge} {period/2-edge} {period})
+rdetector_ref detector_source detector_ref_in 100
+rdetector_div detector_source detector_div_in 100
+xdetector_ref_buffer detector_ref_in 0 0 vdd vdd detector_ref sky130_fd_sc_hd__clkbuf_2
+xdetector_div_buffer detector_div_in 0 0 vdd vdd detector_div sky130_fd_sc_hd__clkbuf_2
+xdetector vdd 0 detector_ref detector_div vdd detector_up detector_upb detector_dn detector_dnb detector_inwin pfd
+xdetector_load1 detector_up 0 0 vdd vdd detector_load1 sky130_fd_sc_hd__inv_2
+xdetector_load2 detector_upb 0 0 vdd vdd detector_load2 sky130_fd_sc_hd__inv_2
+xdetector_load3 detector_dn 0 0 vdd vdd detector_load3 sky130_fd_sc_hd__inv_2
+xdetector_load4 detector_dnb 0 0 vdd vdd detector_load4 sky130_fd_sc_hd__inv_2
+
 xdut vdd_pump 0 up upb dn dnb vctrl ibias en pump
 
 * estimated wire loads
@@ -53,6 +67,7 @@ cw_en en 0 3f
 cw_ibias ibias 0 5f
 
 .csparam vsupply={vdd}
+.csparam vhalf={vdd/2}
 
 .control
 set num_threads=1
@@ -62,6 +77,7 @@ let dn_current = vector(91)
 let off_up = -1
 let off_dn = -1
 let enable_charge = 0
+let overlap = 0
 
 * Sweep the static currents with alter, not alterparam, so that one mismatch sample
 * serves both sweeps. The drive sources are active low.
@@ -127,13 +143,46 @@ end
 alterparam enable = 1
 alterparam dn_high = 0
 
+* detector reset pulse, from the second reference edge
+echo "measuring the detector's reset pulse"
+alterparam detector_clocks = 1
+reset
+tran 10p 40n 0 10p
+let up_rise = -1
+let up_fall = -1
+let dn_rise = -1
+let dn_fall = -1
+meas tran up_rise when v(detector_up)=$&vhalf rise=1 td=20n
+meas tran up_fall when v(detector_up)=$&vhalf fall=1 td=20n
+meas tran dn_rise when v(detector_dn)=$&vhalf rise=1 td=20n
+meas tran dn_fall when v(detector_dn)=$&vhalf fall=1 td=20n
+if (up_rise lt 0) | (up_fall lt up_rise) | (dn_rise lt 0) | (dn_fall lt dn_rise)
+  echo "measure failed on the detector"
+  let const.failures = const.failures + 1
+  let const.overlap = 0.8n
+else
+  let last_rise = up_rise * (up_rise ge dn_rise) + dn_rise * (up_rise lt dn_rise)
+  let first_fall = up_fall * (up_fall le dn_fall) + dn_fall * (up_fall gt dn_fall)
+  let const.overlap = first_fall - last_rise
+end
+setplot const
+let overlap_ns = overlap * 1e9
+let lead_width = overlap + 1n
+echo "overlap_ns = $&overlap_ns"
+alterparam detector_clocks = 0
+
 * Charge per reference cycle, read over the tenth 20 ns cycle so that the steering node
-* has reached its periodic state. The both case is the detector's reset overlap in lock,
-* and the q_lead case a 1 ns up pulse that ends in that overlap.
-let charges = vector(4) * 0
-let powers = vector(4) * 0
+* has reached its periodic state. The both cases are the detector's reset overlap in lock,
+* and the lead cases a 1 ns up pulse that ends in that overlap, at 0.85 V and at the top of
+* the control window, where the steering amplifiers have the least headroom.
+let charges = vector(6) * 0
+let powers = vector(6) * 0
 let k = 0
-foreach case up dn both lead
+foreach case up dn both lead both_high lead_high
+  alterparam control = 0.85
+  if k ge 4
+    alterparam control = 1.3
+  end
   if k = 0
     alterparam up_width = 1n
     alterparam up_delay = 5n
@@ -146,16 +195,16 @@ foreach case up dn both lead
     alterparam dn_width = 1n
     alterparam dn_delay = 5n
   end
-  if k = 2
-    alterparam up_width = 0.8n
+  if (k = 2) | (k = 4)
+    alterparam up_width = $&overlap
     alterparam up_delay = 5n
-    alterparam dn_width = 0.8n
+    alterparam dn_width = $&overlap
     alterparam dn_delay = 5n
   end
-  if k = 3
-    alterparam up_width = 1.8n
+  if (k = 3) | (k = 5)
+    alterparam up_width = $&lead_width
     alterparam up_delay = 5n
-    alterparam dn_width = 0.8n
+    alterparam dn_width = $&overlap
     alterparam dn_delay = 6n
   end
   echo "running the $case pulse case"
@@ -179,15 +228,20 @@ let q_up_fc = charges[0]
 let q_dn_fc = charges[1]
 let q_both_fc = charges[2]
 let q_lead_fc = charges[3]
+let q_both_1p3_fc = charges[4]
+let q_lead_1p3_fc = charges[5]
 let pump_power_mw = powers[2]
 echo "q_up_fc = $&q_up_fc"
 echo "q_dn_fc = $&q_dn_fc"
 echo "q_both_fc = $&q_both_fc"
 echo "q_lead_fc = $&q_lead_fc"
+echo "q_both_1p3_fc = $&q_both_1p3_fc"
+echo "q_lead_1p3_fc = $&q_lead_1p3_fc"
 echo "pump_power_mw = $&pump_power_mw"
 
 * first up pulse after enable, 15 ns after en rises
 echo "running the enable case"
+alterparam control = 0.85
 alterparam enable = 0
 alterparam up_width = 1n
 alterparam up_delay = 5n
@@ -207,6 +261,7 @@ setplot const
 let enable_error_pct = 100 * (enable_charge - q_up_fc) / q_up_fc
 echo "enable_error_pct = $&enable_error_pct"
 
+shell sh $ROOT/benches/cpu_seconds.sh pump_cpu_s
 echo "measure_failures = $&failures"
 if failures > 0
   quit 1
