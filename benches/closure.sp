@@ -13,7 +13,9 @@ Slarix loop closure bench
 vsup vdd 0 {vdd}
 
 * 800 MHz clock through 100 ohm and two kit inverters, as the tap of phase buffer 0
-vclock clock_source 0 pulse(0 {vdd} 1n {clock_edge} {clock_edge} {0.5/fin-clock_edge} {1/fin})
+* It starts a few cycles before the release, because the divider needs a running clock only
+* when en rises, and a clock over the whole hold cost a sixth of the run.
+vclock clock_source 0 pulse(0 {vdd} {first_edge+period-6n} {clock_edge} {clock_edge} {0.5/fin-clock_edge} {1/fin})
 rclock clock_source clock_in 100
 xclock1 clock_in 0 0 vdd vdd clock_mid sky130_fd_sc_hd__inv_1
 xclock2 clock_mid 0 0 vdd vdd tap sky130_fd_sc_hd__inv_2
