@@ -25,8 +25,9 @@ or `signoff run`. The others were run with plain ngspice on the same decks and c
 
 | Quantity | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| PFD reset pulse (0.5 to 1.2 ns) | 0.725 ns | 1.012 ns | 0.544 ns | `benches/pfd.sp`, schematic |
-| PFD lock window, either side | 0.70 ns | 0.86 ns | 0.54 ns | `benches/pfd.sp`, schematic |
+| PFD reset pulse (0.5 to 1.2 ns) | 0.744 ns | 1.037 ns | 0.557 ns | `benches/pfd.sp` through signoff, schematic |
+| PFD lock window, either side | 0.70 ns | 0.80 ns | 0.54 ns | `benches/pfd.sp` through signoff, schematic |
+| First net dn time after the divider restarts, less the lead of the first divided edge (at most 100 ps) | 4.1 ps | 0.1 ps | 12.1 ps | `benches/closure.sp` through signoff, schematic |
 | vctrl from vmid when the first count starts (at most 10 mV) | 0.0099 mV | 0.1145 mV | 0.0002 mV | `benches/bias_hold.sp` through signoff, schematic |
 | Tail current over the first count window, from its settled value (at most 0.5 %) | 0.037 % | 0.041 % | 0.025 % | `benches/tail_startup.sp` through signoff, schematic |
 | Pump up and down current at vmid | 98.4 uA | 98.7 uA | 98.3 uA | `benches/pump.sp`, schematic |

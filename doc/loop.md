@@ -78,6 +78,8 @@ All figures are from schematic netlists, from the loop bench in a clean-clone ru
 | segment: power in lock (at most 24 mW at tt) | 12.11 mW | 11.17 mW | 14.40 mW |
 | CPU: fit, settling run, segment | 172, 279, 256 s | 132, 273, 188 s | 354, 254, 734 s |
 
+The detector is now held in reset while div_en is low, and refclk and divclk_b carry the logic's clock input and its copy. A later run of `signoff sim signoff/slarix.toml loop --corner tt` with those changes, on schematic netlists, gave a lock error of 4.0 ps, a mean offset of 2.1 ps, a spur of -70.5 dBc, 2.2 ps of drift between the last two windows, the lock flag at 2.943 us and 12.12 mW. Its segment gave a first and last offset of 1912 and -345 ps, a C1 rise of 10.4 mV and 16 tap edges in every divided period. Neither run needed a change in the bench script. The settling run's detector is cleared in the closing cycle as the product's is, and in the segment the first two divided edges still set dn until the first reference edge clears the detector, 3 ns before the pump comes on. That run shared its core with other simulations, so its CPU time (1300 s) says nothing about the budget.
+
 `doc/plots/settling_run_tt.png` shows the settling run at tt from that run, made with
 `benches/plot_lock.py` from its `settle.dat`.
 

@@ -1,6 +1,8 @@
 # Phase-frequency detector
 
-The detector is the usual tri-state circuit built from kit cells. Two sky130_fd_sc_hd__dfrtp_1 flip-flops with D tied high are clocked by ref and div. A nand2_1 on their outputs requests the reset, and a delay of one clkdlybuf4s50_1 and one clkdlybuf4s15_1 carries it to both RESET_B pins. The delay widens the reset pulse, so at zero phase error up and dn are both high for 0.54 to 1.01 ns over the three corners and the pump switches open fully on every cycle. This keeps the transfer free of a dead zone.
+The detector is the usual tri-state circuit built from kit cells. Two sky130_fd_sc_hd__dfrtp_1 flip-flops with D tied high are clocked by ref and div. An a21boi_1 on their outputs requests the reset, and a delay of one clkdlybuf4s50_1 and one clkdlybuf4s15_1 carries it to both RESET_B pins. The delay widens the reset pulse, so at zero phase error up and dn are both high for 0.56 to 1.04 ns over the three corners and the pump switches open fully on every cycle. This keeps the transfer free of a dead zone.
+
+The same gate also requests the reset while en is low. In the top netlist en is div_en_d, so the detector is held clear for as long as the logic holds the divider.
 
 Each flip-flop output drives its complementary pair through kit inverters. The inverted output (upb, dnb) comes from one inv_2 and the true output (up, dn) from an inv_1 followed by an inv_2.
 
@@ -11,6 +13,7 @@ Each flip-flop output drives its complementary pair through kit inverters. The i
 | vdd, vss | supply | 1.8 V supply and ground |
 | ref | input | Reference clock from its refbuf, rising edge active |
 | div | input | Divided clock from its refbuf, rising edge active |
+| en | input | Low holds both flip-flops in reset, wired to div_en_d |
 | up, upb | output | Pump up command and its complement, full swing |
 | dn, dnb | output | Pump down command and its complement, full swing |
 | inwin | output | High while the last reference and divided-clock edges lay within the lock window |
@@ -23,33 +26,57 @@ The reference sample catches a divided clock that lags. Up then stays high from 
 
 Note that the divided-clock sample changes state a little over 2 ns after the divided-clock edge. Away from lock that edge can fall anywhere in the reference cycle, so the control logic must pass inwin through a synchroniser before it uses it.
 
+## Hold at loop closure
+
+The logic drops div_en for one reference cycle when it closes the loop, and raises it again on the next reference edge. The detector is cleared when div_en_d falls and released after that reference edge, because div_en_d follows the edge by the logic's clock-to-output delay. The first divided edge after the restart then pairs with the next reference edge, whether it comes before or after it, so the first pulse has the sign and width of the real phase error. Without the hold, the reference edges of the closing cycle set up while the divider is stopped, and a first divided edge that leads the reference leaves the detector a cycle behind (see the failure note "Detector a cycle behind at loop closure").
+
+While en is low up and dn stay low, so the reference sample of the lock window reads 0 and inwin can read high. The logic counts inwin only while it tracks, so this does no harm.
+
 ## Results
 
-The figures below come from the schematic (no layout exists) in the testbench `benches/pfd.sp`, with the phase error stepped in separate runs. A positive error means that div lags ref. Both clocks pass through 100 ohm and a clkbuf_2, and each pump output is loaded by two inv_2 inputs as a stand-in for the pump switches. The window edges come from five bisection runs a side between 0.3 and 2 ns, so each is known to within 27 ps.
+The figures below come from the schematic (no layout exists) in the testbench `benches/pfd.sp`, run through `signoff sim signoff/slarix.toml pfd` at each corner. A positive error means that div lags ref. Both clocks pass through 100 ohm and a clkbuf_2, en comes from a buf_2, and each pump output is loaded by two inv_2 inputs as a stand-in for the pump switches. The window edges come from five bisection runs between 0.3 and 2 ns, so each is known to within 27 ps.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Reset pulse at zero error (ns) | 0.725 | 1.012 | 0.544 |
-| Window, div leading (ns) | 0.70 | 0.86 | 0.54 |
-| Window, div lagging (ns) | 0.70 | 0.86 | 0.54 |
+| Reset pulse at zero error (ns) | 0.744 | 1.037 | 0.557 |
+| Window, div leading (ns) | 0.70 | 0.80 | 0.54 |
+| Window, div lagging (ns) | 0.70 | 0.80 | 0.54 |
 | Gain of up minus dn against error | 1.001 | 1.001 | 1.001 |
-| Largest departure from a straight line, -5 to +5 ns (ps) | 3.4 | 4.0 | 3.2 |
-| Skew of up against upb and dn against dnb (ps) | 66 | 79 | 62 |
-| Supply power at zero error (uW) | 61.8 | 56.2 | 68.2 |
+| Largest departure from a straight line, -5 to +5 ns (ps) | 2.6 | 3.7 | 3.8 |
+| Skew of up against upb and dn against dnb (ps) | 67 | 80 | 62 |
+| Supply power at zero error (uW) | 62.1 | 56.5 | 68.4 |
 | Net up duty, div at 45 MHz | 0.389 | 0.389 | 0.389 |
 | Net up duty, div at 55 MHz | -0.405 | -0.404 | -0.406 |
+| CPU time of the bench (s) | 83 | 71 | 80 |
 
-inwin read just before the next reference edge was as follows at every corner run.
+inwin read just before the next reference edge was as follows at every corner.
 
 | Phase error (ns) | -5 | -2 | -1 | -0.3 | 0 | +0.3 | +1 | +2 | +5 |
 |---|---|---|---|---|---|---|---|---|---|
 | inwin | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
 
-The up and dn widths grow with the error from the reset pulse upward, also at 0.3 ns, so the transfer has no dead zone. The power budget of the architecture is 0.2 mW at tt. The reset pulse must lie between 0.5 and 1.2 ns at every corner, and ff_cold leaves only 44 ps above the lower bound.
+The up and dn widths grow with the error from the reset pulse upward, also at 0.3 ns, so the transfer has no dead zone. The power budget of the architecture is 0.2 mW at tt. The reset pulse must lie between 0.5 and 1.2 ns at every corner, and ff_cold leaves 57 ps above the lower bound. The a21boi_1 reset gate made the pulse 15 to 25 ps longer than the nand2_1 that it replaced, and the window at ss_hot moved down by one bisection step from 0.86 ns.
+
+The CPU times are the bench's own figure (pfd_cpu_s), each from a run alone on one core of this machine. The old bench, with a transient for every phase error and every bisection step, took 7.6 minutes at tt.
+
+## Closure
+
+`benches/closure.sp` runs the detector with the reference buffer, the divided-clock buffer, their clock loads and the TSPC divider at N = 16, wired as in the top netlist. The divider is clocked at 800 MHz from a pulse source with 60 ps edges through 100 ohm and two kit inverters, and the reference at 50 MHz through 100 ohm. A kit dfrtp_1 on the logic's clock buffer stands for the logic's div_en flip-flop and releases the divider through the buf_2 driver on reference edge 1. The 800 MHz clock starts 6 ns before reference edge 1. The reference edges from edge 2 on come 5.5 ns late, which puts the first divided edge ahead of the reference as a ring that drifted fast over the closing cycle would. The bench integrates up and dn from the release to 5 ns after the first reference edge, and over the following reference cycle. Each figure below is from `signoff sim signoff/slarix.toml closure` on the schematic, run alone on one core.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Lead of the first divided edge (ns) | 3.617 | 3.474 | 3.728 |
+| First pulses: dn, up (ns) | 4.336, 0.723 | 4.523, 1.049 | 4.319, 0.579 |
+| Net dn time less the lead (ps, row at most 100) | 4.1 | 0.1 | 12.1 |
+| Longest up time in a reference cycle (ns, row at most 1.2) | 0.723 | 1.051 | 0.579 |
+| Input cycles from div_en_d to the first divided edge | 17.2 | 17.1 | 17.1 |
+| CPU time of the bench (s) | 56 | 52 | 110 |
+
+So the first pulse after the release is a dn pulse of the lead plus the reset pulse, and up never stays on for longer than the reset pulse. With the hold removed by `tests/faults/pfd_closure_live.patch`, the same bench at tt gave 27.2 ns of up in the first window and 17.1 ns in the next reference cycle, so both closure rows fail.
 
 ## Testbench
 
-`benches/pfd.sp` is a plain ngspice deck. It expects the corner's models, the kit standard cells and `blocks/pfd.spice` to be supplied with it, and it holds no paths of its own. It prints these figures as `name = number` lines.
+`benches/pfd.sp` is a plain ngspice deck. It expects the corner's models, the kit standard cells and `blocks/pfd.spice` to be supplied with it, and it holds no paths of its own. The nine phase errors run as nine reference cycles of one transient, each window run probes the lead side in its first cycle and the lag side in its second, and en holds the detector clear until 1 ns so that every run starts from a clear state. The step is capped at 20 ps wherever an edge time is read. It prints these figures as `name = number` lines.
 
 | Figure | Meaning |
 |---|---|
@@ -58,12 +85,15 @@ The up and dn widths grow with the error from the reset pulse upward, also at 0.
 | reset_pulse_ns | time that up and dn are both high at zero error |
 | drive_skew_ps | largest mid-swing offset between a pump output and its complement |
 | pulse_swing_pct | lower peak of the up and dn pulses at zero error, in percent of vdd |
-| power_uw | supply power of the detector at zero error |
+| power_uw | supply power of the detector over the zero-error cycle |
 | linearity_error_ps, gain | departure from a straight line of unit slope, and the slope from -2 to +2 ns |
 | window_lead_ns, window_lag_ns | lock window edges from the bisection |
 | net_duty_slow_div, net_duty_fast_div | mean of up minus dn over vdd with div at 45 and 55 MHz |
+| pfd_cpu_s | CPU time of the run |
 | measure_failures | count of measurements that failed, which must be 0 |
 
 TAG is lead5, lead2, lead1, lead0p3, zero, lag0p3, lag1, lag2 or lag5, where lead means that div comes early. A failed measurement leaves its figures unprinted, raises measure_failures and makes ngspice exit with status 1.
 
-The patch `tests/faults/pfd_window_one_sample.patch` is a deliberate test bug that drops the divided-clock sample from the window. One run of the bench at tt with the patch applied and div leading by 5 ns read inwin at 1.8 V, so inwin_lead5 turns to 1 where the design reads 0. The other corners were not run with the patch.
+`benches/closure.sp` prints lead_ns, first_dn_ns, first_up_ns, first_net_ns, first_pulse_dn (1 when the first net pulse is dn), first_net_error_ps, second_dn_ns, second_up_ns, longest_up_ns, divider_start_cycles and closure_cpu_s. It fails when the first divided edge does not lead by at least 0.5 ns, because the case is then not set up.
+
+The patch `tests/faults/pfd_window_one_sample.patch` is a deliberate test bug that drops the divided-clock sample from the window. One run of the bench at tt with the patch applied and div leading by 5 ns read inwin at 1.8 V, so inwin_lead5 turns to 1 where the design reads 0. The other corners were not run with the patch. The patch `tests/faults/pfd_closure_live.patch` ties the reset gate's en input high, and the closure rows fail with it as shown above. It was run by hand at tt only, and CI runs it at every corner.
