@@ -34,6 +34,12 @@ While en is low, every ring stage, the output flip-flop and a started flag are h
 
 The ring alone would put an output edge at edge 1 as well. The started flag keeps the output flip-flop low until ring stage 8 has gone high once, after edge 8, so the first divclk edge is the one at edge N + 1. Seen from en, divclk rises N + 1 rising clk edges later when en arrives in the high half of clk, and N + 2 edges later when it arrives in the low half. The bench covers only the first case. The en input must rise while clk runs. A clock that starts later, stopped high, would release the hold with the output stages evaluating.
 
+## Illegal ring states
+
+A plain Johnson ring keeps whatever state it is put in. Besides its legal cycle, the ring of this divider has loops of two input cycles at N = 10 and 14, of four at N = 12, and at every ratio loops of N cycles that carry two or three output edges. Reset clears the ring, but a supply or clock disturbance while it runs could leave it in one of those loops for good.
+
+Two stages therefore filter the ring. Stage 3 goes high only while stages 1 and 2 are both high (its input is q2 (q3 + q1)), and stage 5 goes low only while stages 4 and 1 are both low (its input is q4 + q5 q1). Every legal state obeys both rules, so the count, the start from reset and the select window are unchanged. A cycle-level model of the ring (a short script run once, not kept in the project) reaches the legal cycle within 13 input cycles from every one of its 256 states at every ratio. The two stages use TSPC input stages of OAI21 and AOI21 form with the pull-up of the NOR stage and the pull-down of the NAND stage, and every other stage keeps its inverter input.
+
 ## Changing the ratio
 
 The select passes through three static latches. They are open all through reset and for the third input cycle of every output cycle (ring stage 3 high and stage 4 low). In that cycle taps 5 to 8 are low for every ratio, and the ones front of the new cycle has not yet reached tap 5. A new tap choice therefore cannot corrupt the ring, and it sets the length of the output cycle that started at the last divclk edge. A select that changes at any other time waits for the next such window. Each output period is therefore the old or the new ratio, never a third value.
@@ -59,5 +65,13 @@ The figures come from `benches/divider.sp` on the schematic. The bench drives cl
 The power is the divider's own supply, averaged over the select 0 segment at 800 MHz, and includes the monitor prescaler and the multiplexer.
 
 The sweep steps through 1000, 1250, 1500, 1750 and 2000 MHz and stops at 2 GHz, so a corner that passed every step reports 2000 as a lower bound. At ss_hot the 1750 MHz step gave three wrong periods. The bench takes about 12 minutes at tt, 11 at ss_hot and 18 at ff_cold on one thread.
+
+`benches/divider_illegal.sp` starts three dividers at N = 10, 12 and 14 in the two-cycle and four-cycle loops, running, with their select latched by initial conditions, and reads the last three output periods of a 75 ns run at 800 MHz. The figures are from the schematic through `signoff sim` with the bench added to a scratch copy of the configuration. The ff_cold run shared its core with another simulation, which inflates its CPU time.
+
+| Figure | plain ring, tt | filtered ring, tt | filtered ring, ss_hot | filtered ring, ff_cold |
+|---|---|---|---|---|
+| Last three periods at N = 10, 12, 14 (input cycles) | 2, 4, 2 | 10, 12, 14 | 10, 12, 14 | 10, 12, 14 |
+| End of the last wrong period at N = 10, 12 and 14 (ns) | never settled | none, 10.2, 9.0 | none, 10.4, 9.1 | 5.1, 10.1, 8.9 |
+| CPU time (s) | 135 | 152 | 134 | 243 |
 
 The crossings were run once with short decks outside the project, with a fixed select and en from a plain source, not with this bench. At ss, -40 C and 1.71 V, and at ff, 125 C and 1.71 V, select 0 gave 10 at 300 and 800 MHz and the monitor gave 8. Select 3 gave 13 at 2 GHz at ff and 125 C. At ss and -40 C it gave 13 at 1.5 GHz and 16 at 2 GHz, so the fast limit of that crossing lies between the two.
