@@ -74,4 +74,6 @@ The sweep steps through 1000, 1250, 1500, 1750 and 2000 MHz and stops at 2 GHz, 
 | End of the last wrong period at N = 10, 12 and 14 (ns) | never settled | none, 10.2, 9.0 | none, 10.4, 9.1 | 5.1, 10.1, 8.9 |
 | CPU time (s) | 135 | 152 | 134 | 243 |
 
+The table of results above was made before the ring's filter. A run of `benches/divider.sp` at tt with the filtered ring, through `signoff sim` with the bench added to a scratch copy of the configuration, gave every ratio from 10 to 16 right at 800 MHz and at 300 MHz, a latency of 13.77 ns (11 edges), 369 ps from clock to divclk, a duty of 46.0 to 50.6 %, cnt_ratio 10, mon_ratio 8 and 0.545 mW. The coarse sweep found no wrong ratio up to 2 GHz, so f_max_mhz read 2000 as a lower bound. The other corners were not run with the filtered ring.
+
 The crossings were run once with short decks outside the project, with a fixed select and en from a plain source, not with this bench. At ss, -40 C and 1.71 V, and at ff, 125 C and 1.71 V, select 0 gave 10 at 300 and 800 MHz and the monitor gave 8. Select 3 gave 13 at 2 GHz at ff and 125 C. At ss and -40 C it gave 13 at 1.5 GHz and 16 at 2 GHz, so the fast limit of that crossing lies between the two.
