@@ -1174,7 +1174,7 @@ def measure_detector(site, extra):
         "rdiv_source div_source div_in 50",
         "xrefbuf vdd_pfd 0 ref_in refclk refbuf",
         "xdivbuf vdd_pfd 0 div_in divclk_b refbuf",
-        "xpfd vdd_pfd 0 refclk divclk_b up upb dn dnb inwin pfd",
+        "xpfd vdd_pfd 0 refclk divclk_b vdd_pfd up upb dn dnb inwin pfd",
         "* the logic's synchroniser on inwin",
         "xinwin_sample refclk inwin 0 0 vdd_logic vdd_logic inwin_sampled sky130_fd_sc_hd__dfxtp_1",
         # Two inv_2 inputs on every output stand in for the pump's drive stages, as in the

@@ -474,7 +474,7 @@ def pfd_reset_pulse(site, extra, folder):
         "rdiv div_source div_in 50",
         "xrefbuf vdd 0 ref_in refclk refbuf",
         "xdivbuf vdd 0 div_in divclk refbuf",
-        "xpfd vdd 0 refclk divclk up upb dn dnb inwin pfd",
+        "xpfd vdd 0 refclk divclk vdd up upb dn dnb inwin pfd",
         ".control",
         "set num_threads=1",
         "tran 5p 40n",
@@ -645,7 +645,7 @@ def divider_chains(site, extra):
                                      *(f"xgate{k} out gate{k} vdd 0 divider_inv wn=1 wp=2" for k in range(15))]), "out"),
         "divider_output": ("xout1 in mid vdd 0 divider_inv wn=0.5 wp=1\nxout2 mid out vdd 0 divider_inv wn=1 wp=2\n"
                            "xload vdd 0 out loaded refbuf\ncw_out out 0 3f", "out"),
-        "pfd_input_buffer": ("xbuffer vdd 0 in out refbuf\nxpfd vdd 0 0 out up upb dn dnb inwin pfd", "out"),
+        "pfd_input_buffer": ("xbuffer vdd 0 in out refbuf\nxpfd vdd 0 0 out vdd up upb dn dnb inwin pfd", "out"),
     }
 
 
