@@ -8,8 +8,8 @@ xinv_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=
 
 * Zero resistor and capacitors
 xr vctrl zero vss sky130_fd_pr__res_high_po w=1 l=35.77  $ 12 kOhm at tt with both heads
-xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85  $ 20 pF at tt
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35  $ 1.3 pF at tt
+xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=122.3 l=122.3  $ 30 pF at tt, zero near 440 kHz
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8  $ 0.8 pF at tt, third pole near 17 MHz
 
 * Tie vctrl to vmid while held
 xhold_n vctrl hold vmid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ carries the mid-rail level, where the PFET is nearly off
