@@ -44,6 +44,8 @@ loop: build plot-deps
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/settle.dat doc/plots/settling_run_$(CORNER).png \
 	  --ref "v(refclk)" --div "v(xtop.divclk_b)" --vdd $(VDD_$(CORNER)) \
 	  --title "Settling run at $(CORNER): fitted ring and divider, other blocks on transistors (lock flag dashed)"
+	$(PYTHON) benches/plot_step.py $(LOOP_RUN)/segment_response.txt $(LOOP_RUN)/model_response.txt \
+	  doc/plots/step_agreement_$(CORNER).png --title "2 ns step in lock at $(CORNER), transistor segment and loop model"
 
 # The whole transistor deck at one corner, about 35 minutes at tt
 whole-loop: build plot-deps
