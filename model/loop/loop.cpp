@@ -21,6 +21,13 @@ constexpr double logic_delay = 100e-12;
 // A start-up settles to within 1 % of its final value in the stated time
 double start_constant(double settle) { return settle / std::log(100.0); }
 
+void check_faults(const Faults& faults) {
+  if (!(faults.kvco_scale >= 0.0) || !(faults.c1_scale > 0.0) || !(faults.ring_fast > -1.0) ||
+      !(faults.ref_offset > -1.0) || !(faults.first_edge_early >= 0.0) || !(std::abs(faults.ratio_error) < 0.5)) {
+    throw ModelError("fault settings out of range");
+  }
+}
+
 }  // namespace
 
 struct Loop::Logic {
@@ -30,10 +37,7 @@ struct Loop::Logic {
 
 Loop::Loop(const Parameters& params, const Faults& faults)
     : params_(params), faults_(faults), ring_(params), pump_(params), logic_model_(std::make_unique<Logic>()) {
-  if (!(faults_.kvco_scale >= 0.0) || !(faults_.c1_scale > 0.0) || !(faults_.ring_fast > -1.0) ||
-      !(faults_.ref_offset > -1.0) || !(faults_.first_edge_early >= 0.0)) {
-    throw ModelError("fault settings out of range");
-  }
+  check_faults(faults_);
   ref_period_ = 1.0 / (params_.ref_hz * (1.0 + faults_.ref_offset));
   ref_origin_ = 0.5 * ref_period_;
   step_limit_ = std::min(25e-12, 0.2 / (2.0 * pi * params_.ring_pole_hz));
@@ -56,6 +60,13 @@ Loop::Loop(const Parameters& params, const Faults& faults)
 }
 
 Loop::~Loop() = default;
+
+// The reference schedule is fixed at construction, so its offset cannot change here
+void Loop::set_faults(const Faults& faults) {
+  check_faults(faults);
+  if (faults.ref_offset != faults_.ref_offset) throw ModelError("the reference offset cannot change in a run");
+  faults_ = faults;
+}
 
 void Loop::push(double time, Kind kind, std::uint64_t generation, const Outputs& outputs, bool level) {
   queue_.push({time, order_++, kind, generation, outputs, level});
@@ -430,11 +441,12 @@ void Loop::advance(double until) {
   }
 }
 
-int Loop::divider_period() {
+double Loop::divider_period() {
   const int ratio = 10 + applied_.sel;
-  if (faults_.divider_short) return ratio - 1;
-  if (faults_.divider_drop && divider_periods_ % 8 == 7) return ratio + 1;
-  return ratio;
+  const double error = ratio * faults_.ratio_error;
+  if (faults_.divider_short) return ratio - 1 + error;
+  if (faults_.divider_drop && divider_periods_ % 8 == 7) return ratio + 1 + error;
+  return ratio + error;
 }
 
 // The ring reached a divider or prescaler terminal count

@@ -21,6 +21,7 @@ struct Faults {
   bool divider_drop = false;      // loop divider swallows one ring edge in every eighth period
   double first_edge_early = 0.0;  // seconds, at the ring's frequency, by which the first divided edge after div_en comes early
   double ref_offset = 0.0;        // fractional frequency offset of the reference
+  double ratio_error = 0.0;       // fraction by which the divided period is long, so the locked output is that much fast
 };
 
 // Logic outputs, as read after a reference edge
@@ -84,6 +85,9 @@ class Loop {
   // Run to a time, or until an output in the mask changes (true) or the limit is reached (false)
   void run_until(double time);
   bool run_until_change(double limit, unsigned mask = out_all);
+
+  // Change the analog faults from the present time on, with the reference offset kept
+  void set_faults(const Faults& faults);
 
   double time() const { return now_; }
   const Outputs& outputs() const { return logic_; }
@@ -155,7 +159,7 @@ class Loop {
   RingState ring_step(const RingState& start, const FilterState& filter, double current, double t0, double h) const;
   double crossing(const RingState& start, const RingState& end, double t0, double h, double target) const;
   double next_target() const;
-  int divider_period();
+  double divider_period();
   FilterValues filter_values() const;
 
   Parameters params_;

@@ -116,5 +116,27 @@ int main(int argc, char** argv) {
       }
       check.that("two periods of 17 in sixteen", long_periods == 2);
     }
+
+    // A divided period 0.5 % long, and a ring made 2 % fast in a run
+    {
+      loop::Faults faults;
+      faults.ratio_error = 0.005;
+      loop::Loop model(params, faults);
+      start_ring(model);
+      const double f = ring.frequency(16, params.vmid);
+      model.run_until(model.time() + 1e-6);
+      const auto& edges = model.divided_edges();
+      check.near("divided period of 16.08 ring periods", edges[10] - edges[9], 16.08 / f, 1e-15);
+
+      faults.ring_fast = 0.02;
+      model.set_faults(faults);
+      model.run_until(model.time() + 100e-9);
+      check.near("ring 2 % fast after the change", model.ring_hz(), 1.02 * f, 1e-3);
+      faults.ref_offset = 0.01;
+      test::expect_error(check, "reference offset changed in a run", [&] { model.set_faults(faults); });
+      faults.ref_offset = 0.0;
+      faults.ratio_error = 0.6;
+      test::expect_error(check, "ratio error of 60 %", [&] { model.set_faults(faults); });
+    }
   });
 }

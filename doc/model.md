@@ -59,6 +59,7 @@ Faults change the analog side only and leave the logic as it is.
 | Divider dropping one edge in eight | `divider_drop` | every eighth divided period is N + 1 ring edges, so the ring locks 1 / (8 N) fast |
 | First divided edge ahead of the reference at closing | `first_edge_early` | the first divided edge after `div_en` rises comes this many seconds early (counted at the ring frequency of the moment), and the edges after it keep their own count |
 | Reference off frequency | `ref_offset` | reference frequency times (1 + offset) |
+| Divided period long by a fraction | `ratio_error` | every divided period is N (1 + fraction) ring edges, so the ring locks that fraction fast and the monitor sees a frequency error |
 
 The reference phase step and the reference stop and restart are calls on the running model, listed with the API below.
 
@@ -180,6 +181,7 @@ The model is the library `slarix_loop`, with `loop/loop.hpp` for the simulator, 
 | `release_reset(t)`, `assert_reset(t)` | Drive `rst_n` at a time |
 | `write_register(t, address, value)` | Write on the first reference edge at or after t, one bus action an edge |
 | `select_register(t, address)` | Present an address from that edge on, so that `outputs().rdata` holds the register after it |
+| `set_faults(faults)` | Change the faults from the present time on (the reference offset must stay as built) |
 | `step_reference(t, advance)` | Move every reference edge at or after t earlier by `advance` seconds |
 | `stop_reference(t, restart)` | Give no reference edge from t until `restart` |
 | `run_until(t)` | Run to a time |
@@ -210,7 +212,7 @@ const int status = model.outputs().rdata;
 | Test | What it checks |
 |---|---|
 | `model_filter` | A 10 fC packet against Q / C2 and the exponential sharing through R, a constant current against its ramp and I R C1 / (C1 + C2), and split steps against one step |
-| `model_ring` | Period-linear band interpolation, a free-running ring's phase against f t over 1 us, the first divided edge and the divided period, the tail start-up against its closed form, and the early first edge, ring-fast, N - 1 and dropped-edge faults |
+| `model_ring` | Period-linear band interpolation, a free-running ring's phase against f t over 1 us, the first divided edge and the divided period, the tail start-up against its closed form, the early first edge, ring-fast, N - 1, dropped-edge and ratio-error faults, and a fault changed in a run |
 | `model_step` | A 1 ns step of a loop with fn = 100 kHz and zeta = 0.7 (C2, the converter pole and the sampling delay made small) against the second-order error response, within 1 % of the step over 400 cycles, and the mirrored step |
 | `model_linear` | Crossover and margin against the closed form without and with the sampling delay, the margin against arg L with C2 and the pole, and the lock point of the synthetic set |
 | `model_params` | The synthetic files, and 24 broken files (garbled line, missing key, wrong list length, unknown key, key given twice and others) that must fail |
