@@ -23,9 +23,16 @@ double start_constant(double settle) { return settle / std::log(100.0); }
 
 void check_faults(const Faults& faults) {
   if (!(faults.kvco_scale >= 0.0) || !(faults.c1_scale > 0.0) || !(faults.ring_fast > -1.0) ||
-      !(faults.ref_offset > -1.0) || !(faults.first_edge_early >= 0.0) || !(std::abs(faults.ratio_error) < 0.5)) {
+      !(faults.ref_offset > -1.0) || !(faults.first_edge_early >= 0.0) || !(std::abs(faults.divider_error) < 0.1)) {
     throw ModelError("fault settings out of range");
   }
+}
+
+// First-order start-up, 0 before it begins
+double settle(double since, double duration) {
+  if (!(since >= 0.0)) return 0.0;
+  if (duration <= 0.0) return 1.0;
+  return 1.0 - std::exp(-since / start_constant(duration));
 }
 
 }  // namespace
@@ -40,7 +47,9 @@ Loop::Loop(const Parameters& params, const Faults& faults)
   check_faults(faults_);
   ref_period_ = 1.0 / (params_.ref_hz * (1.0 + faults_.ref_offset));
   ref_origin_ = 0.5 * ref_period_;
-  step_limit_ = std::min(25e-12, 0.2 / (2.0 * pi * params_.ring_pole_hz));
+  const FilterValues filter = filter_values();
+  const double filter_constant = filter.r * filter.c1 * filter.c2 / (filter.c1 + filter.c2);
+  step_limit_ = std::min({100e-12, 0.2 / (2.0 * pi * params_.ring_pole_hz), 0.2 * filter_constant});
   if (params_.tail_start > 0.0) step_limit_ = std::min(step_limit_, 0.2 * start_constant(params_.tail_start));
   if (params_.bias_start > 0.0) step_limit_ = std::min(step_limit_, 0.2 * start_constant(params_.bias_start));
   filter_ = {params_.vmid, params_.vmid};
@@ -53,7 +62,7 @@ Loop::Loop(const Parameters& params, const Faults& faults)
   top.eval();
   top.rst_n = 0;
   top.eval();
-  clock_logic(false);
+  read_outputs();
   apply(logic_);
 
   schedule_reference();
@@ -226,8 +235,12 @@ void Loop::clock_logic(bool reference) {
   }
   top.eval();
   top.we = 0;
+  read_outputs();
+}
 
-  // Read the outputs and note which changed
+// Read the outputs and note which changed
+void Loop::read_outputs() {
+  const Vslarix_ctrl& top = logic_model_->top;
   Outputs next;
   next.band = top.band;
   next.sel = top.sel;
@@ -275,6 +288,7 @@ void Loop::apply(const Outputs& next) {
     divider_running_ = true;
     first_divided_ = true;
     divider_periods_ = 0;
+    divider_excess_ = 0.0;
     divider_target_ = std::floor(ring_state_.phase + 1e-9) + params_.divider_first_count - 16 + divider_period();
     first_advance_ = faults_.first_edge_early * ring_hz();
     divider_target_ -= first_advance_;
@@ -336,13 +350,10 @@ double Loop::static_frequency(int band, double vctrl) const {
   return tuned * (1.0 + faults_.ring_fast);
 }
 
+double Loop::bias_factor(double time) const { return settle(time - bias_on_, params_.bias_start); }
+
 double Loop::start_factor(double time) const {
-  const auto settle = [](double since, double duration) {
-    if (!(since >= 0.0)) return 0.0;
-    if (duration <= 0.0) return 1.0;
-    return 1.0 - std::exp(-since / start_constant(duration));
-  };
-  return settle(time - bias_on_, params_.bias_start) * settle(time - tail_on_, params_.tail_start);
+  return bias_factor(time) * settle(time - tail_on_, params_.tail_start);
 }
 
 double Loop::ring_hz() const { return ring_on_ ? ring_state_.frequency * start_factor(now_) : 0.0; }
@@ -353,11 +364,8 @@ FilterValues Loop::filter_values() const {
 
 double Loop::pump_current() const {
   if (!applied_.pump_en || applied_.hold || !(up_ || down_)) return 0.0;
-  const double bias_since = now_ - bias_on_;
-  double scale = 0.0;
-  if (bias_since >= 0.0) scale = params_.bias_start > 0.0 ? 1.0 - std::exp(-bias_since / start_constant(params_.bias_start)) : 1.0;
   const double v = filter_.vctrl;
-  double current = scale * ((up_ ? pump_.up(v) : 0.0) - (down_ ? pump_.down(v) : 0.0));
+  double current = bias_factor(now_) * ((up_ ? pump_.up(v) : 0.0) - (down_ ? pump_.down(v) : 0.0));
 
   // The pump cannot drive vctrl past the rails
   if ((v >= params_.vdd && current > 0.0) || (v <= 0.0 && current < 0.0)) current = 0.0;
@@ -441,12 +449,16 @@ void Loop::advance(double until) {
   }
 }
 
-double Loop::divider_period() {
+int Loop::divider_period() {
   const int ratio = 10 + applied_.sel;
-  const double error = ratio * faults_.ratio_error;
-  if (faults_.divider_short) return ratio - 1 + error;
-  if (faults_.divider_drop && divider_periods_ % 8 == 7) return ratio + 1 + error;
-  return ratio + error;
+  if (faults_.divider_short) return ratio - 1;
+  if (faults_.divider_drop && divider_periods_ % 8 == 7) return ratio + 1;
+
+  // Add a ring edge each time the accumulated error passes a whole edge
+  divider_excess_ += ratio * faults_.divider_error;
+  const double extra = std::floor(divider_excess_);
+  divider_excess_ -= extra;
+  return ratio + static_cast<int>(extra);
 }
 
 // The ring reached a divider or prescaler terminal count

@@ -19,9 +19,9 @@ struct Faults {
   double ring_fast = 0.0;         // fraction by which the ring runs fast
   bool divider_short = false;     // loop divider at N - 1
   bool divider_drop = false;      // loop divider swallows one ring edge in every eighth period
+  double divider_error = 0.0;     // fractional ratio error, spread as whole ring edges over the periods
   double first_edge_early = 0.0;  // seconds, at the ring's frequency, by which the first divided edge after div_en comes early
   double ref_offset = 0.0;        // fractional frequency offset of the reference
-  double ratio_error = 0.0;       // fraction by which the divided period is long, so the locked output is that much fast
 };
 
 // Logic outputs, as read after a reference edge
@@ -147,6 +147,7 @@ class Loop {
 
   // Block actions
   void clock_logic(bool reference);
+  void read_outputs();
   void apply(const Outputs& next);
   void on_reference_edge();
   void on_divided_edge();
@@ -155,11 +156,12 @@ class Loop {
 
   // Continuous state
   double pump_current() const;
+  double bias_factor(double time) const;
   double start_factor(double time) const;
   RingState ring_step(const RingState& start, const FilterState& filter, double current, double t0, double h) const;
   double crossing(const RingState& start, const RingState& end, double t0, double h, double target) const;
   double next_target() const;
-  double divider_period();
+  int divider_period();
   FilterValues filter_values() const;
 
   Parameters params_;
@@ -216,6 +218,7 @@ class Loop {
   double divider_target_ = 0.0;
   double prescaler_target_ = 8.0;
   int divider_periods_ = 0;
+  double divider_excess_ = 0.0;
   std::uint64_t divider_generation_ = 0;
   std::uint64_t ring_generation_ = 0;
   double divider_started_ = std::numeric_limits<double>::infinity();

@@ -2,7 +2,6 @@
 #include "loop/runs.hpp"
 
 #include <cmath>
-#include <numeric>
 
 namespace slarix::loop {
 
@@ -21,6 +20,12 @@ double start_from_reset(Loop& loop, const StartSettings& settings) {
   }
   if (settings.band) loop.write_register(write, reg_band, 0x80u | static_cast<unsigned>(*settings.band));
   return release;
+}
+
+int read_register(Loop& loop, unsigned address) {
+  loop.select_register(loop.time(), address);
+  loop.run_until(loop.time() + 2.0 * loop.reference_period());
+  return loop.outputs().rdata;
 }
 
 LockRun run_to_lock(Loop& loop, double release, double limit) {

@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is an event-driven C++ simulator of Slarix built around the control logic of `rtl/`, which CMake Verilates (top `slarix_ctrl`) with the `verilator` found on PATH. The reference edges, the divided edges, the detector's transitions and the logic's output changes are events. Between events the pump current is constant, the filter is solved in closed form, and the converter pole and the ring phase are integrated with fourth-order Runge-Kutta steps of at most 25 ps. The model takes its block figures from a parameter file that the model bench writes at each corner from transistor block simulations, and its noise sources from a noise file that the same bench writes. The tool `slarix-model` runs lock from reset, the linear loop, a phase step and the jitter estimate. The code is in `model/loop/` and its tests are in `model/tests/` (files `test_model_*.cpp`).
+The loop model is an event-driven C++ simulator of Slarix built around the control logic of `rtl/`, which CMake Verilates (top `slarix_ctrl`) with the `verilator` found on PATH. The reference edges, the divided edges, the detector's transitions and the logic's output changes are events. Between events the pump current is constant, the filter is solved in closed form, and the converter pole and the ring phase are integrated with fourth-order Runge-Kutta steps of at most 100 ps and at most a fifth of the converter pole's, the filter's and the start-ups' time constants. The model takes its block figures from a parameter file that the model bench writes at each corner from transistor block simulations, and its noise sources from a noise file that the same bench writes. The tool `slarix-model` runs lock from reset, the linear loop, a phase step and the jitter estimate. The code is in `model/loop/` and its tests are in `model/tests/` (files `test_model_*.cpp`).
 
 ## Equations
 
@@ -57,9 +57,9 @@ Faults change the analog side only and leave the logic as it is.
 | Ring fast by a fraction | `ring_fast` | F times (1 + fraction) |
 | Divider at N - 1 | `divider_short` | every divided period is N - 1 ring edges |
 | Divider dropping one edge in eight | `divider_drop` | every eighth divided period is N + 1 ring edges, so the ring locks 1 / (8 N) fast |
+| Divider ratio off by a fraction | `divider_error` | a ring edge is added to a period whenever the accumulated error N e passes a whole edge, so the ring locks a fraction e off (negative e takes edges away) |
 | First divided edge ahead of the reference at closing | `first_edge_early` | the first divided edge after `div_en` rises comes this many seconds early (counted at the ring frequency of the moment), and the edges after it keep their own count |
 | Reference off frequency | `ref_offset` | reference frequency times (1 + offset) |
-| Divided period long by a fraction | `ratio_error` | every divided period is N (1 + fraction) ring edges, so the ring locks that fraction fast and the monitor sees a frequency error |
 
 The reference phase step and the reference stop and restart are calls on the running model, listed with the API below.
 
@@ -148,9 +148,9 @@ The jitter of a source is the square root of its output phase density integrated
 | Command | What it does |
 |---|---|
 | `slarix-model lock --params FILE [--ratio N \| --all-ratios] [--band B] [--limit-us T]` | Runs from reset to the lock flag at one ratio (16 by default) or at each of 10 to 16, and fails when lock does not come within T us (40 by default) of the reset release or `cal_fail` rises |
-| `slarix-model loop --params FILE [--ratio N]` | Prints the lock point and the crossover and margin of the linear loop there |
-| `slarix-model step --params FILE [--ratio N] [--band B] --step-ps S [--cycles K] [--out FILE]` | Runs to lock, lets the offset settle, moves the reference edges S ps early, and prints the offsets of the next K reference edges (10 by default). With `--out` it also writes them as `cycle offset_ps` rows |
-| `slarix-model jitter --params FILE --noise FILE [--ratio N]` | Prints the loop figures and the jitter of each source and in total |
+| `slarix-model loop --params FILE [--ratio N] [--band B --vctrl V]` | Prints the lock point (or the band and vctrl given) and the crossover and margin of the linear loop there |
+| `slarix-model step --params FILE [--ratio N] [--band B] [--limit-us T] --step-ps S [--cycles K] [--out FILE]` | Runs to lock (within T us, 40 by default), lets the offset settle, moves the reference edges S ps early, and prints the offsets of the next K reference edges (10 by default). With `--out` it also writes them as `cycle offset_ps` rows |
+| `slarix-model jitter --params FILE --noise FILE [--ratio N] [--band B --vctrl V]` | Prints the loop figures and the jitter of each source and in total |
 
 A run from reset follows the logic testbench. `rst_n` is low across the first four reference edges and is released at the falling reference edge after them. At a ratio other than 16 the host writes RATIO three cycles later, and with `--band B` it then writes BAND with override (0x80 + B), as the loop bench does for its preset band. Lock time is counted from the reset release.
 
@@ -161,7 +161,7 @@ Before the step, the tool writes CTRL = 0x01, so that auto-recalibration is off 
 | `lock_time_us` | lock, step | reset release to the lock flag, the worst ratio with `--all-ratios` |
 | `lock_time_us_nN`, `band_nN`, `closed_us_nN`, `lock_vctrl_v_nN` | lock with `--all-ratios` | each ratio's lock time, band, loop closure and vctrl at lock |
 | `band`, `closed_us`, `lock_vctrl_v` | lock | band left by the search, reset release to `pump_en`, vctrl at lock |
-| `ratio`, `band`, `vctrl_v` | loop, jitter | the lock point |
+| `ratio`, `band`, `vctrl_v`, `output_mhz` | loop, jitter | the operating point and the table's frequency there |
 | `kvco_mhz_per_v`, `icp_up_ua`, `icp_dn_ua`, `icp_ua` | loop, jitter | the gains used |
 | `crossover_mhz`, `phase_margin_deg` | loop, jitter | linear loop, sampling delay included |
 | `settled_offset_ps`, `step_ps`, `step_at_us` | step | offset before the step, the step, and its time |
@@ -189,8 +189,9 @@ The model is the library `slarix_loop`, with `loop/loop.hpp` for the simulator, 
 | `outputs()` | Logic outputs after the latest reference edge |
 | `time()`, `vctrl()`, `c1_voltage()`, `ring_hz()`, `ring_cycles()`, `inwin()` | State of the blocks |
 | `reference_edges()`, `divided_edges()`, `edge_offsets()` | Edge times at the PFD inputs, and the offsets since the divider last started |
+| `read_register(loop, address)` | Present an address, run two reference cycles and return `rdata` |
 | `start_from_reset`, `run_to_lock`, `run_step` | The runs of the tool |
-| `find_lock_point`, `linear_loop`, `integrate_jitter` | The linear analysis |
+| `find_lock_point`, `operating_point`, `linear_loop`, `integrate_jitter` | The linear analysis, at the lock point or at a band and vctrl that you choose |
 
 A logic testbench can, for example, check the monitor in lock like this:
 
@@ -200,9 +201,7 @@ const double release = slarix::loop::start_from_reset(model, {16, std::nullopt})
 slarix::loop::run_to_lock(model, release, 40e-6);
 model.write_register(model.time(), slarix::loop::reg_ctrl, 0x0d);
 model.run_until(model.time() + 4200 * model.reference_period());
-model.select_register(model.time(), slarix::loop::reg_status);
-model.run_until(model.time() + 2 * model.reference_period());
-const int status = model.outputs().rdata;
+const int status = slarix::loop::read_register(model, slarix::loop::reg_status);
 ```
 
 ## Tests
@@ -212,11 +211,12 @@ const int status = model.outputs().rdata;
 | Test | What it checks |
 |---|---|
 | `model_filter` | A 10 fC packet against Q / C2 and the exponential sharing through R, a constant current against its ramp and I R C1 / (C1 + C2), and split steps against one step |
-| `model_ring` | Period-linear band interpolation, a free-running ring's phase against f t over 1 us, the first divided edge and the divided period, the tail start-up against its closed form, the early first edge, ring-fast, N - 1, dropped-edge and ratio-error faults, and a fault changed in a run |
+| `model_ring` | Period-linear band interpolation, a free-running ring's phase against f t over 1 us, the first divided edge and the divided period, the tail start-up against its closed form, the early first edge, ring-fast, N - 1 and dropped-edge faults, and a fault changed in a run |
 | `model_step` | A 1 ns step of a loop with fn = 100 kHz and zeta = 0.7 (C2, the converter pole and the sampling delay made small) against the second-order error response, within 1 % of the step over 400 cycles, and the mirrored step |
 | `model_linear` | Crossover and margin against the closed form without and with the sampling delay, the margin against arg L with C2 and the pole, and the lock point of the synthetic set |
 | `model_params` | The synthetic files, and 24 broken files (garbled line, missing key, wrong list length, unknown key, key given twice and others) that must fail |
-| `model_lock` | Lock from reset on the synthetic set at N = 10 and 16, the band against the search rule, cal_fail with a stuck converter and with a ring 20 % slow, the monitor in clean lock and with a divider that drops one edge in eight, and a reference that stops and comes back |
+| `model_lock` | Lock from reset on the synthetic set at N = 10 and 16, the band against the search rule, cal_fail with a stuck converter and with a ring 20 % slow, and a reference that stops and comes back |
+| `model_monitor` | The monitor at N = 16 with divider errors of 0, +-0.3 % and +-0.5 % and with one edge dropped in eight periods, flagged only at 0.5 % and above, with the count error within 1.5 counts of 512 N e |
 | `model_jitter` | A flat output edge density against its closed form, quadrature sums, the shaping of input and ring noise, the pump's low-offset gain (2 pi N / Icp)², and offsets or a carrier that must fail |
 | `model_cli` | Every command on the synthetic set, and wrong use and broken files that must fail with status 1 or 2 |
 
@@ -232,8 +232,8 @@ These figures come from the model, from `slarix-model` runs on the synthetic par
 | Lock time at N = 10, band 1 | 10.19 us |
 | Worst lock time over N = 10 to 16 | 10.21 us (N = 14) |
 | Crossover and margin at N = 16 | 2.55 MHz and 59.5 degrees (Kvco 318.6 MHz/V, Icp 69.5 uA) |
-| Step of 2000 ps at N = 16, first and tenth offset | 1975 ps and -259 ps (settled offset -12.5 ps) |
+| Step of 2000 ps at N = 16, first and tenth offset | 1976 ps and -244 ps (settled offset -11.5 ps) |
 
 ## What the model leaves out
 
-The model holds no device noise in time, so its edge offsets are noiseless, and its jitter is the linear estimate above. The detector has no dead zone, no delay mismatch between its inputs and no charge injection or clock feedthrough, and the pump switches instantly, so the static phase error comes from the up and down currents through the reset pulse alone. The pump current is taken at the vctrl of the start of each step of at most 25 ps. The hold switches are ideal. Supply and substrate coupling, reference spurs from anything but the pulses, the ring's phase spacing and duty cycle, and the change of the ring's frequency with temperature after calibration are not modelled. The divider's own start-up depends on the phase of `div_en` against the ring (N + 1 or N + 2 edges in the transistor divider), and the model uses the one count of the parameter file. The prescaler's start phase and delay are taken from the divider, because the parameter file has no figures of its own for them.
+The model holds no device noise in time, so its edge offsets are noiseless, and its jitter is the linear estimate above. The detector has no dead zone, no delay mismatch between its inputs and no charge injection or clock feedthrough, and the pump switches instantly, so the static phase error comes from the up and down currents through the reset pulse alone. The pump current is taken at the vctrl of the start of each step. The hold switches are ideal. Supply and substrate coupling, reference spurs from anything but the pulses, the ring's phase spacing and duty cycle, and the change of the ring's frequency with temperature after calibration are not modelled. The divider's own start-up depends on the phase of `div_en` against the ring (N + 1 or N + 2 edges in the transistor divider), and the model uses the one count of the parameter file. The prescaler's start phase and delay are taken from the divider, because the parameter file has no figures of its own for them.
