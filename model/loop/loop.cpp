@@ -23,7 +23,8 @@ double start_constant(double settle) { return settle / std::log(100.0); }
 
 void check_faults(const Faults& faults) {
   if (!(faults.kvco_scale >= 0.0) || !(faults.c1_scale > 0.0) || !(faults.ring_fast > -1.0) ||
-      !(faults.ref_offset > -1.0) || !(faults.first_edge_early >= 0.0) || !(std::abs(faults.divider_error) < 0.1)) {
+      !(faults.ref_offset > -1.0) || !(faults.first_edge_early >= 0.0) || !(std::abs(faults.divider_error) < 0.1) ||
+      !(std::abs(faults.ratio_offset) < 0.1)) {
     throw ModelError("fault settings out of range");
   }
 }
@@ -449,16 +450,17 @@ void Loop::advance(double until) {
   }
 }
 
-int Loop::divider_period() {
+double Loop::divider_period() {
   const int ratio = 10 + applied_.sel;
-  if (faults_.divider_short) return ratio - 1;
-  if (faults_.divider_drop && divider_periods_ % 8 == 7) return ratio + 1;
+  const double offset = ratio * faults_.ratio_offset;
+  if (faults_.divider_short) return ratio - 1 + offset;
+  if (faults_.divider_drop && divider_periods_ % 8 == 7) return ratio + 1 + offset;
 
   // Add a ring edge each time the accumulated error passes a whole edge
   divider_excess_ += ratio * faults_.divider_error;
   const double extra = std::floor(divider_excess_);
   divider_excess_ -= extra;
-  return ratio + static_cast<int>(extra);
+  return ratio + static_cast<int>(extra) + offset;
 }
 
 // The ring reached a divider or prescaler terminal count

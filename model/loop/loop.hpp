@@ -20,6 +20,7 @@ struct Faults {
   bool divider_short = false;     // loop divider at N - 1
   bool divider_drop = false;      // loop divider swallows one ring edge in every eighth period
   double divider_error = 0.0;     // fractional ratio error, spread as whole ring edges over the periods
+  double ratio_offset = 0.0;      // fractional ratio error taken evenly in every period, as by an ideal fractional divider
   double first_edge_early = 0.0;  // seconds, at the ring's frequency, by which the first divided edge after div_en comes early
   double ref_offset = 0.0;        // fractional frequency offset of the reference
 };
@@ -161,7 +162,7 @@ class Loop {
   RingState ring_step(const RingState& start, const FilterState& filter, double current, double t0, double h) const;
   double crossing(const RingState& start, const RingState& end, double t0, double h, double target) const;
   double next_target() const;
-  int divider_period();
+  double divider_period();
   FilterValues filter_values() const;
 
   Parameters params_;

@@ -117,6 +117,19 @@ int main(int argc, char** argv) {
       check.that("two periods of 17 in sixteen", long_periods == 2);
     }
 
+    // A ratio 0.5 % long in every period
+    {
+      loop::Faults faults;
+      faults.ratio_offset = 0.005;
+      loop::Loop model(params, faults);
+      start_ring(model);
+      const double f = ring.frequency(16, params.vmid);
+      model.run_until(model.time() + 1e-6);
+      const auto& edges = model.divided_edges();
+      check.near("divided period of 16.08 ring periods", edges[10] - edges[9], 16.08 / f, 1e-15);
+      check.near("next divided period the same", edges[11] - edges[10], 16.08 / f, 1e-15);
+    }
+
     // A ring made 2 % fast in a run
     {
       loop::Faults faults;

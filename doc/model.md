@@ -58,6 +58,7 @@ Faults change the analog side only and leave the logic as it is.
 | Divider at N - 1 | `divider_short` | every divided period is N - 1 ring edges |
 | Divider dropping one edge in eight | `divider_drop` | every eighth divided period is N + 1 ring edges, so the ring locks 1 / (8 N) fast |
 | Divider ratio off by a fraction | `divider_error` | a ring edge is added to a period whenever the accumulated error N e passes a whole edge, so the ring locks a fraction e off (negative e takes edges away) |
+| Divider ratio off by a fraction in every period | `ratio_offset` | every divided period is N (1 + e) ring periods, as from an ideal fractional divider, so the ring locks a fraction e off with no phase kicks |
 | First divided edge ahead of the reference at closing | `first_edge_early` | the first divided edge after `div_en` rises comes this many seconds early (counted at the ring frequency of the moment), and the edges after it keep their own count |
 | Reference off frequency | `ref_offset` | reference frequency times (1 + offset) |
 
@@ -211,7 +212,7 @@ const int status = slarix::loop::read_register(model, slarix::loop::reg_status);
 | Test | What it checks |
 |---|---|
 | `model_filter` | A 10 fC packet against Q / C2 and the exponential sharing through R, a constant current against its ramp and I R C1 / (C1 + C2), and split steps against one step |
-| `model_ring` | Period-linear band interpolation, a free-running ring's phase against f t over 1 us, the first divided edge and the divided period, the tail start-up against its closed form, the early first edge, ring-fast, N - 1 and dropped-edge faults, and a fault changed in a run |
+| `model_ring` | Period-linear band interpolation, a free-running ring's phase against f t over 1 us, the first divided edge and the divided period, the tail start-up against its closed form, the early first edge, ring-fast, N - 1, dropped-edge and ratio-offset faults, and a fault changed in a run |
 | `model_step` | A 1 ns step of a loop with fn = 100 kHz and zeta = 0.7 (C2, the converter pole and the sampling delay made small) against the second-order error response, within 1 % of the step over 400 cycles, and the mirrored step |
 | `model_linear` | Crossover and margin against the closed form without and with the sampling delay, the margin against arg L with C2 and the pole, and the lock point of the synthetic set |
 | `model_params` | The synthetic files, and 24 broken files (garbled line, missing key, wrong list length, unknown key, key given twice and others) that must fail |
