@@ -29,9 +29,7 @@ struct Corner {
 };
 
 // Status register bits
-constexpr int status_lock = 0x01;
 constexpr int status_lol = 0x02;
-constexpr int status_cal_fail = 0x08;
 constexpr int status_monitor_done = 0x10;
 constexpr int status_monitor_error = 0x20;
 
@@ -62,7 +60,7 @@ std::string format(const char* pattern, ...) {
 class Bench {
  public:
   void begin(const std::string& name) {
-    ++cases_;
+    ++cases;
     name_ = name;
     failed_checks_.clear();
     progress("case %s", name.c_str());
@@ -71,7 +69,7 @@ class Bench {
   bool check(bool condition, const std::string& what) {
     progress("  %s  %s", condition ? "pass" : "FAIL", what.c_str());
     if (!condition) {
-      ++failures_;
+      ++failures;
       failed_checks_.push_back(what);
     }
     return condition;
@@ -81,7 +79,7 @@ class Bench {
     if (failed_checks_.empty()) return;
     std::string text = name_ + ":";
     for (const std::string& what : failed_checks_) text += " [" + what + "]";
-    misses_.push_back(text);
+    misses.push_back(text);
   }
 
   // Run a case body, counting a model error as a failed check
@@ -95,12 +93,12 @@ class Bench {
     end();
   }
 
-  int cases_ = 0;
-  int failures_ = 0;
+  int cases = 0;
+  int failures = 0;
   int cal_fail_flagged = 0;
   int monitor_missed = 0;
   int monitor_false = 0;
-  std::vector<std::string> misses_;
+  std::vector<std::string> misses;
 
  private:
   std::string name_;
@@ -114,12 +112,6 @@ void cycles(Loop& model, double count) { model.run_until(model.time() + count * 
 void write(Loop& model, unsigned address, unsigned value) {
   model.write_register(model.time(), address, value);
   cycles(model, 1);
-}
-
-int read(Loop& model, unsigned address) {
-  model.select_register(model.time(), address);
-  cycles(model, 2);
-  return model.outputs().rdata;
 }
 
 // Lock, loss of lock, cal_fail and closings seen over a stretch of a run
@@ -173,7 +165,7 @@ bool band_in_rule(const Loop& model, const Parameters& params, int band, double 
 
 // Ring frequency that the locked divider asks for
 double target_hz(const Loop& model, int ratio, const Faults& faults = {}) {
-  return ratio * (1.0 + faults.ratio_error) / model.reference_period();
+  return ratio * (1.0 + faults.ratio_offset) / model.reference_period();
 }
 
 struct Settling {
@@ -318,8 +310,8 @@ MonitorRun run_monitor(Loop& model, const std::function<void(Loop&)>& during = {
   const int status = model.outputs().rdata;
   run.done = status & status_monitor_done;
   run.flagged = status & status_monitor_error;
-  const int low = read(model, reg_monitor_low);
-  const int high = read(model, reg_monitor_high);
+  const int low = read_register(model, reg_monitor_low);
+  const int high = read_register(model, reg_monitor_high);
   run.error = static_cast<std::int16_t>((high << 8) | low);
   return run;
 }
@@ -436,6 +428,32 @@ void rail_case(Bench& bench, const Corner& corner, double error) {
   check_relock(bench, model, corner, again, target_hz(model, 16));
 }
 
+// A ring 2 % fast with the converter stuck, so vctrl runs into the rail to no effect
+void stuck_fast_case(Bench& bench, const Corner& corner) {
+  const Parameters& params = corner.params;
+  Loop model(params);
+  const Watch seen = lock_from_reset(model, 16);
+  if (!bench.check(seen.locked, "lock claimed before the fault")) return;
+  cycles(model, 100);
+  const double period = model.reference_period();
+  const double target = target_hz(model, 16);
+  Faults faults;
+  faults.kvco_scale = 0.0;
+  faults.ring_fast = 1.02 * target / model.static_frequency(model.outputs().band, params.vmid) - 1.0;
+  model.set_faults(faults);
+  const double change = model.time();
+  Watch after;
+  watch(model, change + 16.5 * period, after, stop_lol);
+  const double late = after.lol ? (after.lol_time - change) / period : -1.0;
+  bench.check(after.lol && late <= 16.5, format("lol %.0f cycles after the change, at most 16", late));
+  progress("  ring at %.2f MHz, vctrl %.3f V at the loss", model.ring_hz() * 1e-6, model.vctrl());
+  Watch again;
+  watch(model, model.time() + 2 * period, again);
+  bench.check(model.outputs().hold && !model.outputs().pump_en, "sequence restarts on the loss");
+  check_cal_fail(bench, model, again, model.time() + 80e-6);
+  bench.check(again.closings == 2, format("cal_fail after %d closings, want 2", again.closings));
+}
+
 // First divided edge ahead of the reference at closing
 void early_edge_case(Bench& bench, const Corner& corner, double lead) {
   const Parameters& params = corner.params;
@@ -491,8 +509,8 @@ void ratio_write_case(Bench& bench, const Corner& corner) {
   Watch again;
   watch(model, model.time() + 40e-6, again, stop_lock | stop_cal_fail);
   check_locked(bench, model, corner, again, target_hz(model, 10));
-  bench.check(read(model, reg_ratio) == 0, "RATIO reads back 0");
-  bench.check(!(read(model, reg_status) & status_lol), "no lol from the restart");
+  bench.check(read_register(model, reg_ratio) == 0, "RATIO reads back 0");
+  bench.check(!(read_register(model, reg_status) & status_lol), "no lol from the restart");
 }
 
 void reset_in_search_case(Bench& bench, const Corner& corner) {
@@ -521,11 +539,11 @@ void start_bit_case(Bench& bench, const Corner& corner) {
   write(model, reg_ctrl, ctrl_start);
   cycles(model, 3);
   bench.check(model.outputs().hold && !model.outputs().lock && !model.outputs().pump_en, "start bit restarts the sequence");
-  bench.check(read(model, reg_ctrl) == ctrl_run, "CTRL reads back with start clear");
+  bench.check(read_register(model, reg_ctrl) == ctrl_run, "CTRL reads back with start clear");
   Watch again;
   watch(model, model.time() + 40e-6, again, stop_lock | stop_cal_fail);
   check_locked(bench, model, corner, again, target_hz(model, 14));
-  bench.check(!(read(model, reg_status) & status_lol), "no lol from the restart");
+  bench.check(!(read_register(model, reg_status) & status_lol), "no lol from the restart");
 }
 
 // Band that the search leaves at N = 16
@@ -548,7 +566,7 @@ void override_case(Bench& bench, const Corner& corner) {
   Watch seen;
   watch(model, release + 40e-6, seen, stop_lock | stop_cal_fail);
   check_locked(bench, model, corner, seen, target_hz(model, 16));
-  bench.check(read(model, reg_band) == (0x80 | band), "BAND reads override and band");
+  bench.check(read_register(model, reg_band) == (0x80 | band), "BAND reads override and band");
 }
 
 // A written band that the loop cannot tune to the target
@@ -590,20 +608,28 @@ void reference_stop_case(Bench& bench, const Corner& corner) {
 
 // Monitor
 
+// A fault of 0.5 % or more may keep the loop from locking, and the monitor must then flag it outside lock
 void monitor_case(Bench& bench, const Corner& corner, int ratio, const Faults& faults, double error) {
   Loop model(corner.params, faults);
+  const bool want_flag = std::abs(error) >= 0.005;
   const Watch seen = lock_from_reset(model, ratio);
-  if (!bench.check(seen.locked && !seen.cal_fail, "lock claimed before the monitor")) return;
+  const bool locked = seen.locked && !seen.cal_fail;
+  if (want_flag && !locked) {
+    progress("  no lock claimed, so the monitor starts outside lock");
+  } else if (!bench.check(locked, "lock claimed before the monitor")) {
+    return;
+  }
   cycles(model, 200);
   const MonitorRun run = run_monitor(model);
   const double expected = 512.0 * ratio * error;
-  const bool want_flag = std::abs(error) >= 0.005;
   progress("  error %d counts (expected %.1f), flag %d", run.error, expected, run.flagged);
   bench.check(run.done, "monitor done");
   bench.check(run.flagged == want_flag, want_flag ? "error flagged" : "no flag");
-  bench.check(std::abs(run.error - expected) < 1.5, "count error within one count of 512 N times the error");
-  bench.check(!run.seen.lol && run.seen.closings == 0 && model.outputs().lock && !model.outputs().cnt_sel,
-              "lock held through the run with the counter back on divclk");
+  if (locked) {
+    bench.check(std::abs(run.error - expected) < 1.5, "count error within one count of 512 N times the error");
+    bench.check(!run.seen.lol && run.seen.closings == 0 && model.outputs().lock && !model.outputs().cnt_sel,
+                "lock held through the run with the counter back on divclk");
+  }
   if (want_flag && !run.flagged) ++bench.monitor_missed;
   if (std::abs(error) <= 0.003 && run.flagged) ++bench.monitor_false;
 }
@@ -645,6 +671,7 @@ void corner_cases(Bench& bench, const Corner& corner) {
   run("C1 cut tenfold", [&] { ringing_case(bench, corner); });
   run("ring 2 % fast at the low rail", [&] { rail_case(bench, corner, 0.02); });
   run("ring 2 % slow at the high rail", [&] { rail_case(bench, corner, -0.02); });
+  run("ring 2 % fast with the converter stuck", [&] { stuck_fast_case(bench, corner); });
   run("first divided edge 2 ns ahead at closing", [&] { early_edge_case(bench, corner, 2e-9); });
 
   run("RATIO written in lock", [&] { ratio_write_case(bench, corner); });
@@ -657,7 +684,7 @@ void corner_cases(Bench& bench, const Corner& corner) {
   for (const int ratio : {16, 10}) {
     for (const double error : {0.005, -0.005, 0.003, -0.003}) {
       Faults faults;
-      faults.ratio_error = error;
+      faults.ratio_offset = error;
       run(format("monitor N %d, output %+.1f %%", ratio, error * 100), [&] { monitor_case(bench, corner, ratio, faults, error); });
     }
   }
@@ -716,12 +743,12 @@ int main(int argc, char** argv) {
   Bench bench;
   for (const Corner& corner : corners) corner_cases(bench, corner);
 
-  progress("slarix-logic-bench: %d cases, %d failed checks, %zu listed misses", bench.cases_, bench.failures_,
-           bench.misses_.size());
-  for (const std::string& miss : bench.misses_) progress("miss %s", miss.c_str());
+  progress("slarix-logic-bench: %d cases, %d failed checks, %zu listed misses", bench.cases, bench.failures,
+           bench.misses.size());
+  for (const std::string& miss : bench.misses) progress("miss %s", miss.c_str());
 
-  std::printf("cases = %d\n", bench.cases_);
-  std::printf("failures = %d\n", bench.failures_);
+  std::printf("cases = %d\n", bench.cases);
+  std::printf("failures = %d\n", bench.failures);
   std::printf("cal_fail_flagged = %d\n", bench.cal_fail_flagged);
   std::printf("monitor_missed = %d\n", bench.monitor_missed);
   std::printf("monitor_false = %d\n", bench.monitor_false);
