@@ -15,7 +15,7 @@ expect() {
   "$@" >"$work/out" 2>"$work/err"
   status=$?
   if [ "$status" -eq "$want" ] && ! grep -q ' = ' "$work/out"; then
-    echo "logic_bench_files: ok   $what (status $status: $(head -n 1 "$work/err"))"
+    echo "logic_bench_files: ok   $what (status $status: $(tail -n 1 "$work/err"))"
   else
     echo "logic_bench_files: FAIL $what (status $status, want $want and no figures)"
     failed=1
