@@ -155,7 +155,6 @@ void watch(Loop& model, double until, Watch& seen, unsigned stop = stop_none) {
   }
 }
 
-
 // The search leaves a band that counts slow below one that counts fast, each count within one edge
 bool band_in_rule(const Loop& model, const Parameters& params, int band, double target) {
   const bool below = model.static_frequency(band, params.vmid) <= target * 65.0 / 64.0;
