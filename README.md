@@ -89,7 +89,7 @@ transistor deck at tt (about 35 minutes) and plots it to `doc/plots/transistor_l
 loop from reset around the logic and plots `doc/plots/behavioural_lock.png`, and `make tables`
 regenerates the gm/ID and delay tables in `sizing/tables/`.
 `signoff sim signoff/slarix.toml logic` runs the logic testbench closed around the loop model at the
-three corner parameter sets (its user guide is `doc/logic_bench.md`).
+three corner parameter sets, as its user guide, Logic testbench around the loop model, describes.
 
 ## Sign-off
 
