@@ -28,8 +28,11 @@ drawn yet.
      - ``benches/ring.sp`` figures ``f_band0_vmid_mhz`` and ``f_band31_vmid_mhz``, run outside
        the sign-off configuration: band 0 at 292.9, 239.1 and 453.7 MHz and band 31 at 943.6,
        850.0 and 1299.6 MHz at tt, ss_hot and ff_cold (schematic; the ff_cold band 0 figure comes
-       from a shorter deck with lumped spine loads). Logic bench cases for band 0 and band 31 (the bench around the
-       model is not built yet; ``tb/ctrl_tb.sv`` runs them against a behavioural oscillator).
+       from a shorter deck with lumped spine loads). The logic testbench around the loop model,
+       at the tt, ss_hot and ff_cold parameter sets (model): band 0 1 % below target locks (band 1
+       at tt, band 0 at ss_hot and ff_cold), and band 0 20 % above and band 31 20 % below target
+       end in cal_fail with no lock claimed. ``tb/ctrl_tb.sv`` runs the same cases against a
+       behavioural oscillator.
    * - R2
      - A ninth buffer and seven biased dummy stages took the analog power to 24 to 26 mW at tt.
      - blocks power
@@ -53,23 +56,30 @@ drawn yet.
      - breaks calibration
      - The PFD gives inwin. Lock needs 64 consecutive in-window cycles, and a loop not locked 512
        cycles after closing on a second try sets cal_fail.
-     - Logic bench cases with Kvco = 0 and with C1 cut tenfold (bench around the model not built
-       yet).
+     - The logic testbench around the loop model at the three corner sets (model): with Kvco = 0
+       cal_fail follows two closings, 37.9 to 38.2 us after the reset release, with no lock
+       claimed. With C1 cut tenfold the model's loop locks within 10.6 us and holds for 2000
+       cycles, so that case checks the held lock.
    * - R5
      - The monitor counted the loop's own feedback, which follows the reference whatever the ring
        does.
      - blocks monitor rows
      - The monitor counts the output through a fixed divide-by-8 prescaler against 512 N.
-     - Logic bench cases with the divider at N - 1 and N + 1/8 (bench around the model not built
-       yet).
+     - The logic testbench around the loop model at the three corner sets (model): the divider
+       at N - 1 reads -512 counts and is flagged. The divider dropping one edge in eight reads 64 counts
+       and is flagged at ss_hot, and never locks at tt and ff_cold, where the monitor flags its
+       start outside lock. Output errors of +-0.5 % are flagged and +-0.3 % are not, at N = 10 and
+       16.
    * - R6
      - One counter served search, lock detection and monitor, so a monitor start disturbed lock
        detection.
      - blocks monitor rows
      - Lock detection uses inwin. The monitor runs only in lock and ends with monitor_error on a
        loss of lock.
-     - Logic bench cases with the monitor in clean lock and with a loss of lock mid-run (bench
-       around the model not built yet).
+     - The logic testbench around the loop model at the three corner sets (model): the monitor in
+       clean lock with auto_recal on reads 0 counts with no flag and no restart. A loss of lock
+       1000 cycles into the window ends the run with monitor_error and the counter back on divclk,
+       and after the relock a second run is clean.
    * - R7
      - The fixed tail minimum mirrored from the bias with a gain of about 100 copies its flicker
        noise into the ring, 7 to 14 ps of jitter.
@@ -101,7 +111,8 @@ drawn yet.
        ``pfd_window_div_lagging`` and ``pfd_window_aligned``. The window is 0.70 ns either side at
        tt, 0.86 ns at ss_hot and 0.54 ns at ff_cold (schematic). The fault
        ``tests/faults/pfd_window_one_sample.patch`` drops the divided-clock sample and must fail
-       the leading-side row.
+       the leading-side row. The logic testbench around the loop model loses lock 7 to
+       10 cycles after the ring turns 2 % fast with vctrl at the rail, at each corner set (model).
    * - S2
      - The v2i's gate filter (time constant 1.6 us or more) is still settling when the first
        window starts 1.28 us after the bias, so band 16 counts slow at ff_cold for a 500 MHz target.
