@@ -85,7 +85,7 @@ The output errors of the monitor cases use `ratio_offset`, which lengthens every
 
 ## Results
 
-These results come from the model, not from a schematic or a layout run of the loop. The corner sets are the ones that `make model-params` wrote from the schematic block benches of the model bench. The run printed `cases` = 108, `failures` = 0, `cal_fail_flagged` = 23, `monitor_missed` = 0, `monitor_false` = 0 and `cpu_s` = 23.8. Lock times are counted from the reset release, and the band is the one that the search left.
+These results come from the model, not from a schematic or a layout run of the loop, in a run of `signoff sim signoff/slarix.toml logic` on the corner sets in `tests/cases/logic/`, which `make model-params` wrote from the schematic block benches of the model bench. The run printed `cases` = 108, `failures` = 0, `cal_fail_flagged` = 23, `monitor_missed` = 0, `monitor_false` = 0 and `cpu_s` = 26.6, and every one of the five rows was met. Lock times are counted from the reset release, and the band is the one that the search left.
 
 | Case | tt | ss_hot | ff_cold |
 |---|---|---|---|
