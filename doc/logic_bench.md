@@ -134,4 +134,4 @@ This run has no listed miss. A case that fails is printed as `miss CASE: [check]
 
 ## Sensitivity
 
-A scratch copy of the logic with the monitor threshold at N counts (0.2 %) in place of 2N, built outside the project, was run on the synthetic set with the three corner names. It gave `monitor_false` = 12 (the four 0.3 % cases at each corner set) and `failures` = 12, with every other figure unchanged. A second scratch copy with the sequencer's retry removed, run on the corner sets, gave `failures` = 9: the Kvco 0 case, the stuck converter case and the out-of-reach override ended in `cal_fail` after one closing at each corner set. Neither copy is kept, and the logic in `rtl/` is unchanged.
+A scratch copy of the logic with the monitor threshold at N counts (0.2 %) in place of 2N, built outside the project, was run on three copies of the model tests' synthetic set, each with its `corner` key set to one of the three names. It gave `monitor_false` = 12 (the four 0.3 % cases at each corner set) and `failures` = 12, with every other figure unchanged. A second scratch copy with the sequencer's retry removed, run on the corner sets, gave `failures` = 9: the Kvco 0 case, the stuck converter case and the out-of-reach override ended in `cal_fail` after one closing at each corner set. Neither copy is kept, and the logic in `rtl/` is unchanged.
