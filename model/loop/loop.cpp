@@ -21,6 +21,14 @@ constexpr double logic_delay = 100e-12;
 // A start-up settles to within 1 % of its final value in the stated time
 double start_constant(double settle) { return settle / std::log(100.0); }
 
+void check_faults(const Faults& faults) {
+  if (!(faults.kvco_scale >= 0.0) || !(faults.c1_scale > 0.0) || !(faults.ring_fast > -1.0) ||
+      !(faults.ref_offset > -1.0) || !(faults.first_edge_early >= 0.0) || !(std::abs(faults.divider_error) < 0.1) ||
+      !(std::abs(faults.ratio_offset) < 0.1)) {
+    throw ModelError("fault settings out of range");
+  }
+}
+
 // First-order start-up, 0 before it begins
 double settle(double since, double duration) {
   if (!(since >= 0.0)) return 0.0;
@@ -37,10 +45,7 @@ struct Loop::Logic {
 
 Loop::Loop(const Parameters& params, const Faults& faults)
     : params_(params), faults_(faults), ring_(params), pump_(params), logic_model_(std::make_unique<Logic>()) {
-  if (!(faults_.kvco_scale >= 0.0) || !(faults_.c1_scale > 0.0) || !(faults_.ring_fast > -1.0) ||
-      !(faults_.ref_offset > -1.0) || !(faults_.first_edge_early >= 0.0) || !(std::abs(faults_.divider_error) < 0.1)) {
-    throw ModelError("fault settings out of range");
-  }
+  check_faults(faults_);
   ref_period_ = 1.0 / (params_.ref_hz * (1.0 + faults_.ref_offset));
   ref_origin_ = 0.5 * ref_period_;
   const FilterValues filter = filter_values();
@@ -65,6 +70,13 @@ Loop::Loop(const Parameters& params, const Faults& faults)
 }
 
 Loop::~Loop() = default;
+
+// The reference schedule is fixed at construction, so its offset cannot change here
+void Loop::set_faults(const Faults& faults) {
+  check_faults(faults);
+  if (faults.ref_offset != faults_.ref_offset) throw ModelError("the reference offset cannot change in a run");
+  faults_ = faults;
+}
 
 void Loop::push(double time, Kind kind, std::uint64_t generation, const Outputs& outputs, bool level) {
   queue_.push({time, order_++, kind, generation, outputs, level});
@@ -438,16 +450,17 @@ void Loop::advance(double until) {
   }
 }
 
-int Loop::divider_period() {
+double Loop::divider_period() {
   const int ratio = 10 + applied_.sel;
-  if (faults_.divider_short) return ratio - 1;
-  if (faults_.divider_drop && divider_periods_ % 8 == 7) return ratio + 1;
+  const double offset = ratio * faults_.ratio_offset;
+  if (faults_.divider_short) return ratio - 1 + offset;
+  if (faults_.divider_drop && divider_periods_ % 8 == 7) return ratio + 1 + offset;
 
   // Add a ring edge each time the accumulated error passes a whole edge
   divider_excess_ += ratio * faults_.divider_error;
   const double extra = std::floor(divider_excess_);
   divider_excess_ -= extra;
-  return ratio + static_cast<int>(extra);
+  return ratio + static_cast<int>(extra) + offset;
 }
 
 // The ring reached a divider or prescaler terminal count
