@@ -145,9 +145,13 @@ drawn yet.
      - For the loop: ngspice had lowered trtol to 1 in every deck with the logic, which the whole
        deck now overrides with ``xtrtol``, and the loop bench runs the split run (fit, settling run
        with the fitted ring and divider, ten stepped cycles on transistors alone).
-     - The loop bench prints the CPU time of each of its runs. In CI the split run took 11.8
-       minutes at tt, 9.9 at ss_hot and 22.3 at ff_cold against 15, so ff_cold stays open. The
-       ring, phases and PFD benches are not cut yet.
+     - Every bench prints its own CPU time. Through ``signoff sim`` on the present blocks: the ring
+       bench 439, 368 and 707 s at tt, ss_hot and ff_cold against 480 s; the phases bench 24 to 98 s
+       a sample against 90 s; the PFD bench 83, 71 and 80 s and the closure bench 56, 52 and 110 s
+       against 120 s; the model bench 381 and 376 s at tt and ss_hot and 591 s at ff_cold against
+       480 s; the loop bench's split run 1186 s at tt on a shared core against 900 s. The ff_cold
+       runs of the ring, model and loop benches and the loop at tt stay open in
+       ``signoff/pending``, with the CI run's time in the README.
    * - F2
      - Band 31 at vmid ran at 850 MHz at ss_hot with 3 fF of wire on each ring node, 4.6 % over
        the 812.5 MHz that the search needs, before any extraction. An extracted ring at 0.8 of
@@ -198,3 +202,79 @@ drawn yet.
        both inputs so that out and tap go low.
      - Phases bench ``stopped_current_ua``: 0.045 uA at tt, 0.74 uA at ss_hot and 0.011 uA at
        ff_cold for the eight buffers, outputs below 10 uV (schematic, ring before its re-size).
+   * - F1
+     - The ring's gain at the lock point measured 332 MHz/V at tt against the 200 MHz/V that the
+       filter was sized for, and the model bench gave crossovers of 3.57, 3.00 and 2.63 MHz and
+       phase margins of 45.7, 46.3 and 50.2 degrees at tt, ss_hot and ff_cold (sampling delay
+       included). With the re-sized ring the first figures rose to 3.89 MHz and 41.3 degrees at tt.
+     - degrades stability
+     - Icp is 75 uA (15 pump units), C1 30 pF and C2 0.8 pF, with R kept at 12 kOhm, from a sweep of
+       the model's linear analysis over the model bench's parameter files. The crossover sits near
+       3.2 MHz at tt, above the 2.5 MHz design point, because ff_cold carries about 0.62 of tt's
+       loop gain.
+     - The model bench prints ``crossover_mhz`` and ``phase_margin_deg`` at every corner in CI,
+       and ``make crossings`` at the crossings. The README gives the CI figures.
+   * - F5
+     - The PFD stayed live while the divider was held, so with the first divided edge 3.6 ns ahead
+       of the reference it gave 27.2 ns of up after the restart and 17.1 ns in the next cycle at tt.
+     - breaks closure with drift
+     - The PFD's reset gate (a21boi_1) also resets both flip-flops while ``en`` (div_en) is low.
+     - ``benches/closure.sp`` (reference buffers, PFD and TSPC divider on transistors), rows
+       ``closure_first_pulse`` and ``closure_no_long_up`` at three corners: net dn time less the
+       lead 4.1, 0.1 and 12.1 ps and longest up 0.723, 1.051 and 0.579 ns at tt, ss_hot and
+       ff_cold (schematic). The fault ``tests/faults/pfd_closure_live.patch`` leaves the PFD live
+       and must fail both rows. The logic testbench's case of a first divided edge 2 ns ahead locks
+       with no cycle slip (model).
+   * - F7
+     - The loop bench stepped the reference on the edge where the pump came on, so the model and
+       the transistors would start from states about 1.6 ns apart.
+     - misjudges model agreement
+     - The loop bench runs ``slarix-model step`` at the preset band with the corner's block figures
+       and the ring of its own fit, on a clean 2 ns step in lock after the model's offset has
+       settled, and ``slarix-measure`` compares it with the transistor segment's 10 stepped cycles.
+     - Row ``model_agreement`` in the loop bench. At tt through ``signoff sim`` the largest gap was
+       3.8 % of the step, at cycle 4 (first offsets 1933 ps on transistors and 1994 ps in the model,
+       schematic and model). Tests ``measure_agreement`` and ``measure_cli``.
+
+Items seen and not shown
+------------------------
+
+The first-loop review listed items for the designers to check. Each is fixed with the run that
+shows it, or stands in ``signoff/pending`` with what was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Item
+     - Result
+   * - The loop bench's preset-band guard (8 %) is wider than a top band step and never checks
+       that band + 1 counts fast.
+     - Not changed. Pending as ``preset_band_guard``.
+   * - The pump's steering cascode may leave saturation at ss_hot and 1.30 V.
+     - ``benches/pump_op.sp`` shows it saturated by 13 mV there. The pump bench finds +5.0 fC a
+       cycle of overlap charge at 1.30 V against -0.6 fC at 0.85 V, cause not found. Pending as
+       ``pump_overlap_top``.
+   * - The loop is judged only at the preset band near vmid.
+     - The logic testbench locks the model at every ratio and corner set, but the transistor loop
+       still runs only at the preset band. Pending as ``loop_band_above``.
+   * - The logic's reference-clock load is not on refbuf.
+     - A clkbuf_16 input and 10 fF stand for it on refclk, with a copy on divclk_b. The refbuf bench
+       at tt shows 25.2 ps of skew without the copy and 0 ps with it (schematic). The load is an
+       estimate until the flow names the clock root, pending as ``logic_clock_load``.
+   * - The effect of trtol = 20 on edge timing is not characterised.
+     - Not characterised. A band deck moved 0.4 % in frequency and the whole deck's offsets wander
+       by about 20 ps a cycle. Pending as ``trtol_edge_timing``.
+   * - The v2i's tuned mirror is at L = 0.5 um against the 1 um rule of R7.
+     - Kept at 0.5 um. At 1 um its pole fell from 44.5 to 18.2 MHz at vmid in an AC run at tt, about
+       8 to 18 degrees of lag at the crossover against 3 to 6. Pending as
+       ``v2i_tuned_mirror_length``.
+   * - The divider's Johnson ring has illegal states that nothing clears.
+     - Fixed: OAI21 and AOI21 input stages on stages 3 and 5. ``benches/divider_illegal.sp`` started
+       from the illegal states gives periods of 10, 12 and 14 at all three corners, the last wrong
+       period ending by 10.4 ns (schematic).
+   * - The pump bench overlaps up and down by 0.8 ns against the PFD's 0.544 ns at ff_cold.
+     - Fixed: the bench measures the PFD's reset pulse at the corner and uses it as the overlap.
+       Run at ss_hot only (1.048 ns), because the bench takes about 10 CPU-minutes a corner.
+   * - The ring's drift with temperature after calibration has no figure.
+     - No figure yet. Pending as ``ring_temperature_drift``.
