@@ -83,14 +83,14 @@ You need the tools listed under Tools. On a fresh machine two commands do all th
 
 | Command | What it does |
 |---|---|
-| `make loop` | Builds the measurements and the logic, runs the loop bench's split run at tt through `signoff sim` (about 12 minutes), and plots the settling run's lock transient to `doc/plots/settling_run_tt.png` |
+| `make loop` | Builds the measurements, the model and the logic, runs the loop bench's split run at tt through `signoff sim` (about 20 minutes of CPU), and plots the settling run's lock transient to `doc/plots/settling_run_tt.png` and the phase-step responses of the transistors and the model to `doc/plots/step_agreement_tt.png` |
 | `make test` | Builds everything from source, runs the unit tests, runs `signoff run signoff/slarix.toml` whole and prints `signoff/pending` |
 
 `.ci/run` installs the system packages and then calls `make test`. `make whole-loop` runs the whole
 transistor deck at tt (about 35 minutes) and plots it to `doc/plots/transistor_lock_tt.png`, and
 `CORNER=ss_hot` or `CORNER=ff_cold` picks another corner for either loop target. `make behav` runs the behavioural
 loop from reset around the logic and plots `doc/plots/behavioural_lock.png`, and `make tables`
-regenerates the gm/ID and delay tables in `sizing/tables/`.
+regenerates the gm/ID and delay tables in `sizing/tables/`. `make model-params` regenerates the logic testbench's corner parameter sets in `tests/cases/logic/` from the model bench, and `make crossings` runs the short benches at the four crossing corners (`doc/crossings.md`).
 `signoff sim signoff/slarix.toml logic` runs the logic testbench closed around the loop model at the
 three corner parameter sets, as its user guide, Logic testbench around the loop model, describes.
 
@@ -106,10 +106,10 @@ means that every failure stands in `signoff/pending` with its reason, so the des
 |---|---|
 | signoff | sign-off of every specification row |
 | ngspice 45 | every circuit simulation, with d_cosim for the logic |
-| Verilator | lint and the cosimulation model of the logic |
-| Icarus Verilog | the reset test and the logic testbench |
+| Verilator | lint, the cosimulation model of the logic, and the logic inside the loop model |
+| Icarus Verilog | the reset test and the Icarus testbench of the logic (`tb/ctrl_tb.sv`) |
 | g++ and CMake | the measurements and their tests |
-| Python 3 | bench scripts, and matplotlib for the plots |
+| Python 3 | the bench scripts, and matplotlib for the plots |
 
 ## Repository
 
@@ -118,8 +118,8 @@ means that every failure stands in `signoff/pending` with its reason, so the des
 | `blocks/` | one hand-written SPICE subcircuit a block, and the top netlist `slarix.spice` |
 | `benches/` | ngspice testbenches, the loop bench script and the plot script |
 | `rtl/` | the control logic in SystemVerilog |
-| `tb/` | the logic testbenches and the cosimulation wrapper |
-| `model/` | the C++ loop measurements with their tests |
+| `tb/` | the logic testbenches, among them the one closed around the loop model, and the cosimulation wrapper |
+| `model/` | the C++ loop model around the Verilated logic, the measurements, and their tests |
 | `sizing/` | the gm/ID and delay table generator and its tables |
 | `signoff/` | the sign-off configuration and the open items |
 | `doc/` | block guides, the design review, design failure notes and plots |
