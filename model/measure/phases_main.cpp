@@ -14,6 +14,7 @@
 #include <vector>
 
 #include "measure/edges.hpp"
+#include "measure/ngspice_log.hpp"
 #include "measure/spacing.hpp"
 #include "measure/waveform.hpp"
 

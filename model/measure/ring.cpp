@@ -3,8 +3,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <regex>
-#include <sstream>
 
 #include "measure/edges.hpp"
 
@@ -185,32 +183,5 @@ double tail_ratio(double ring_supply_current, double master_current, std::size_t
   return -ring_supply_current / static_cast<double>(cells) / master_current;
 }
 
-double spice_cpu_seconds(const std::string& log_text) {
-  static const std::regex line(
-      R"(^\s*(Netlist loading time|Subckt and Param expansion time|Netlist parsing time|Total analysis time \(seconds\))\s*=\s*(\S+)\s*$)");
-  double parts[4] = {-1.0, -1.0, -1.0, -1.0};
-  std::istringstream lines(log_text);
-  std::string text;
-  while (std::getline(lines, text)) {
-    std::smatch match;
-    if (!std::regex_match(text, match, line)) continue;
-    char* end = nullptr;
-    const double value = std::strtod(match[2].str().c_str(), &end);
-    if (*end != '\0' || !std::isfinite(value) || value < 0.0) {
-      throw MeasureError("ngspice time '" + match[2].str() + "' is not a number");
-    }
-    const std::string label = match[1];
-    const int slot = label == "Netlist loading time" ? 0
-                     : label == "Subckt and Param expansion time" ? 1
-                     : label == "Netlist parsing time" ? 2
-                     : 3;
-    parts[slot] = value;
-  }
-  if (parts[3] < 0.0) throw MeasureError("the ngspice log holds no total analysis time");
-  if (parts[0] < 0.0 || parts[1] < 0.0 || parts[2] < 0.0) {
-    throw MeasureError("the ngspice log lacks one of its netlist loading, expansion and parsing times");
-  }
-  return parts[0] + parts[1] + parts[2] + parts[3];
-}
 
 }  // namespace slarix::measure

@@ -60,8 +60,4 @@ double average_between(const Trace& trace, double t0, double t1);
 // (negative while the supply sources it) and the master's drain current
 double tail_ratio(double ring_supply_current, double master_current, std::size_t cells);
 
-// CPU seconds from the ngspice log: netlist loading, expansion and parsing once,
-// and the last total analysis time
-double spice_cpu_seconds(const std::string& log_text);
-
 }  // namespace slarix::measure

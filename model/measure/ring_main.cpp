@@ -11,6 +11,7 @@
 #include <utility>
 #include <vector>
 
+#include "measure/ngspice_log.hpp"
 #include "measure/ring.hpp"
 #include "measure/waveform.hpp"
 
@@ -154,7 +155,7 @@ int run(const Options& options) {
     if (!stream) throw MeasureError("cannot open the ngspice log " + options.log);
     std::stringstream text;
     text << stream.rdbuf();
-    print("cpu_s", spice_cpu_seconds(text.str()));
+    print("cpu_s", ngspice_cpu_seconds(text.str()));
   }
   return 0;
 }

@@ -27,7 +27,4 @@ struct SpacingFigures {
 SpacingFigures phase_spacing(const std::array<std::vector<double>, phase_count>& edges,
                              double nominal_period);
 
-// ngspice's own CPU count of a run, from the lines of its rusage command
-double ngspice_cpu_seconds(const std::string& log_text);
-
 }  // namespace slarix::measure

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "check.hpp"
+#include "measure/ngspice_log.hpp"
 #include "measure/ring.hpp"
 #include "wrdata_writer.hpp"
 
@@ -158,10 +159,10 @@ int main() {
       const std::string log =
           "Netlist loading time= 0.5\nSubckt and Param expansion time= 1.5\nNetlist parsing time= 0.25\n"
           "Total analysis time (seconds) = 100\nTotal analysis time (seconds) = 240.75\n";
-      check.near("cpu seconds", measure::spice_cpu_seconds(log), 243.0, 1e-9);
-      check.fails("no analysis time", [&] { measure::spice_cpu_seconds("Netlist loading time= 0.5\n"); });
+      check.near("cpu seconds", measure::ngspice_cpu_seconds(log), 243.0, 1e-9);
+      check.fails("no analysis time", [&] { measure::ngspice_cpu_seconds("Netlist loading time= 0.5\n"); });
       check.fails("garbled analysis time",
-                  [&] { measure::spice_cpu_seconds("Total analysis time (seconds) = lots\n"); });
+                  [&] { measure::ngspice_cpu_seconds("Total analysis time (seconds) = lots\n"); });
     }
   });
 }

@@ -4,6 +4,7 @@
 #include <vector>
 
 #include "check.hpp"
+#include "measure/ngspice_log.hpp"
 #include "measure/spacing.hpp"
 
 using namespace slarix;
