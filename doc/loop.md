@@ -46,6 +46,12 @@ Note that the spur of the split run is read on tap 0 of the fitted oscillator, s
 phase modulation that the ripple on vctrl causes. Supply and substrate coupling into the transistor
 ring are not in it.
 
+## Model agreement
+
+Between the settling run and the transistor segment the bench writes a parameter file for the loop model (`doc/model.md`). The ring comes from the fit at the preset band, and the pump, filter, converter pole, detector, divider and start-up from the model bench's block measurements at the corner. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's ten stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
+
+At tt through `signoff sim` the gap was 3.8 % of the step, at the fourth cycle after it, with first offsets of 1933 ps on transistors and 1994 ps in the model (schematic and model). `doc/plots/step_agreement_tt.png` shows both responses. The model's block measurements took 70 s of CPU there.
+
 ## Step control
 
 The fit and the transistor segment use `trtol=20`, as the whole deck does, and below 0 C all three cap
