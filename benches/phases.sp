@@ -233,8 +233,9 @@ if band = 0
 end
 
 * Tune vctrl from vmid by secant steps to within 0.25 % of 800 MHz. The first
-* slope is a guess near the measured Kvco.
-let settle = 3e-9
+* slope is a guess near the measured Kvco. Each step waits 10 ns, because the
+* converter's pole sits near 33 MHz at ss_hot, and 3 ns left the secant circling.
+let settle = 10e-9
 let window = 5e-9
 let last_control = control
 let last_frequency = frequency
@@ -242,7 +243,7 @@ let gain = 3e8
 let tries = 0
 let error = abs(frequency - target)/target
 while error > 0.0025
-  if tries >= 6
+  if tries >= 8
     echo "phases: vctrl search did not converge, no figures printed"
     quit 1
   end

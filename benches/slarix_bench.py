@@ -45,7 +45,10 @@ FIT_WINDOWS = [(30e-9, 0.0), (87e-9, 0.1), (122e-9, -0.1)]
 FIT_STEPS = [75e-9, 110e-9]
 FIT_STOP = 145e-9
 FIT_PERIODS = 16
-SETTLE_RUN_CYCLES = 80
+# The filter's zero near 440 kHz leaves a tail of about 0.4 us after the pull-in, so a preset band
+# 3 % below 800 MHz (ss_hot) enters the lock window about 20 cycles after closure, and the lock flag
+# needs 64 more. 80 cycles missed the flag at ss_hot and ff_cold in CI.
+SETTLE_RUN_CYCLES = 130
 SEGMENT_ENABLE = 20e-9
 SEGMENT_LOCKED_EDGES = 3
 SEGMENT_STEP_EDGES = 10
