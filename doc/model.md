@@ -244,33 +244,24 @@ After the file the bench runs `slarix-model lock --all-ratios` and `slarix-model
 
 ## Model bench results
 
-The figures below come from the model bench through `signoff sim signoff/slarix.toml model --corner C`, on schematic block netlists. The block figures are simulations. The lock time, crossover and phase margin come from the model on those schematic block fits, run with a `slarix-model` built from the model's own source outside this tree. Each run then failed at the noise step, because `benches/slarix_noise.py` is not in this tree, so signoff recorded no value for the model rows and no jitter was computed. The parameter files are the ones that `make model-params` wrote into `tests/cases/logic/`, and the runs gave the same files.
+The figures below come from the model bench in the first clean-clone CI run of `make test` (`signoff run`) on 2026-12-20, on schematic block netlists, with the re-sized ring, the pump at 75 uA and the filter at 12 kOhm, 30 pF and 0.8 pF. The block figures are simulations. The lock time, crossover and margin come from the model on those block fits, and the jitter is an estimate from device noise and simulated sensitivities with the reference taken as noiseless.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Band picked for 800 MHz from the table, at vmid | 28, 791.3 MHz | 30, 790.0 MHz | 20, 809.5 MHz |
-| Kvco of that band from vmid to vmid plus 0.1 V | 332 MHz/V | 226 MHz/V | 282 MHz/V |
-| Band 0 and band 31 at vmid | 292.3 and 940.5 MHz | 238.9 and 843.8 MHz | 453.2 and 1300.5 MHz |
-| Converter pole | 81.3 MHz | 58.6 MHz | 114.8 MHz |
-| Pump up and down current at vmid | 99.6 and 99.6 uA | 104.9 and 104.9 uA | 99.9 and 99.9 uA |
-| PFD reset pulse | 0.737 ns | 1.019 ns | 0.557 ns |
-| Lock window edge, lagging and leading | 0.695 and 0.705 ns | 0.894 and 0.906 ns | 0.595 and 0.505 ns |
-| Divider delay to the detector input, first count | 413 ps, 18 | 541 ps, 18 | 326 ps, 18 |
-| Filter R, C1, C2 (AC at 1 MHz) | 12.00 kOhm, 20.02 pF, 1.32 pF | 14.32 kOhm, 22.36 pF, 1.48 pF | 10.06 kOhm, 17.78 pF, 1.17 pF |
-| bias_en to bias currents within 1 % | 105 ns | 121 ns | 92 ns |
-| osc_en to tail current within 1 % | 78 ns | 90 ns | 67 ns |
-| Lock from reset, worst of N = 10 to 16 (model, at most 16 us) | 10.27 us | 10.35 us | 10.67 us |
-| Crossover at N = 16 (model) | 3.57 MHz | 3.00 MHz | 2.63 MHz |
-| Phase margin at N = 16, sampling delay included (model) | 45.7 degrees | 46.3 degrees | 50.2 degrees |
-| Kvco at the model's lock point | 332 MHz/V | 226 MHz/V | 270 MHz/V |
-| Jitter | not run | not run | not run |
-| CPU of the block measurements | 179 s | 120 s | 305 s |
+| Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 368 MHz/V | 241 MHz/V | 254 MHz/V |
+| Pump up current at vmid | 74.7 uA | 78.7 uA | 74.9 uA |
+| Converter pole | 44.5 MHz | 33.3 MHz | 57.9 MHz |
+| Lock from reset, worst of N = 10 to 16 (at most 16 us) | 10.41 us | 10.59 us | 10.57 us |
+| Crossover at N = 16 | 3.16 MHz | 3.00 MHz | 1.93 MHz |
+| Phase margin at N = 16, sampling delay included | 55.8 degrees | 54.2 degrees | 59.2 degrees |
+| Jitter (at most 12 ps) | 6.60 ps | 8.00 ps | 5.77 ps |
+| CPU of the whole bench (budget 480 s) | 383 s | 335 s | 1040 s |
 
-Band 28 at tt reads 791.3 MHz at vmid here and 791.8 MHz in the loop bench's fit on the whole top netlist. A trial run at tt with a lower first guess of each band's frequency, which changes the time spent on each band, moved the table by up to 0.7 % (Kvco from 332 to 330 MHz/V), so read the ring table to about half a percent.
+The ff_cold bench is over its budget, because every ring step is capped at 15 ps below 0 C and its noise part took 361 s. That stands in `signoff/pending`.
 
-The ring table took 114, 69 and 222 s of that CPU. At ff_cold every step of the ring's runs is capped at 15 ps below 0 C, so the block measurements there exceed their share of about 4 of the bench's 8 minutes. A run of the same bench by `make model-params` took 267 s at ff_cold, which shows how far CPU time moves with the machine's load.
+An earlier run of the same bench on the first ring, with the pump at 100 uA and the filter at 20 pF and 1.3 pF, gave crossovers of 3.57, 3.00 and 2.63 MHz and margins of 45.7, 46.3 and 50.2 degrees at tt, ss_hot and ff_cold, which led to the loop's re-size (`doc/failures/model-loop-bandwidth.md`).
 
-The crossover and margin miss the loop's design targets of 1.8 to 3.3 MHz and 50 degrees at tt and ss_hot, because Icp, R and C1 have not been re-sized for the measured Kvco. Note that band 20 at ff_cold runs at vmid within 0.4 % of the 812.5 MHz at which N = 16 counts fast, and the model's own search, which counts edges with their phase, leaves band 19 there.
+A trial at tt with a lower first guess of each band's frequency, which changes the time spent on each band, moved the ring table by up to 0.7 % (Kvco from 332 to 330 MHz/V on the first ring), so read the ring table to about half a percent.
 
 ## Results on the synthetic set
 
