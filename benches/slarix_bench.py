@@ -38,10 +38,10 @@ WHOLE_DECK_CYCLES = 100
 PRESET_BANDS = {"tt": 26, "ss_hot": 27, "ff_cold": 17}
 BAND_STEP_LIMIT = 0.08
 
-# Split run. The fit deck holds vctrl at vmid, 0.1 V above and 0.1 V below, and releases the
+# Split run. The fit deck holds vctrl at vmid, 0.15 V above and 0.15 V below, and releases the
 # divider once the ring has started. Each window opens after the ring has followed the step.
 FIT_ENABLE = 25e-9
-FIT_WINDOWS = [(30e-9, 0.0), (87e-9, 0.1), (122e-9, -0.1)]
+FIT_WINDOWS = [(30e-9, 0.0), (87e-9, 0.15), (122e-9, -0.15)]
 FIT_STEPS = [75e-9, 110e-9]
 FIT_STOP = 145e-9
 FIT_PERIODS = 16
