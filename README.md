@@ -20,62 +20,80 @@ is in `rtl/`. No block is drawn yet, so every figure below comes from schematic 
 
 ## Results
 
-Each figure names the run that made it. Runs marked signoff come from `signoff sim signoff/slarix.toml BENCH`
-or `signoff run`. The others were run with plain ngspice on the same decks and corner models.
+Every figure below comes from schematic netlists, because no block is drawn yet. The rows of the
+specification come from the clean-clone CI runs of `make test` (`signoff run`) on 2026-12-20. Each row
+names its bench, and the bench says whether the figure is a transistor simulation (schematic) or the
+loop model fitted to transistor block simulations at that corner (model). The first CI run gave
+every row but the loop's. The loop rows come from the third run, after the settling run was
+lengthened and the ring fit widened (the second run was stopped when its ss_hot loop failed).
 
-| Quantity | tt | ss_hot | ff_cold | Run |
+| Row (limit) | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|
-| PFD reset pulse (0.5 to 1.2 ns) | 0.744 ns | 1.037 ns | 0.557 ns | `benches/pfd.sp` through signoff, schematic |
-| PFD lock window, either side | 0.70 ns | 0.80 ns | 0.54 ns | `benches/pfd.sp` through signoff, schematic |
-| First net dn time after the divider restarts, less the lead of the first divided edge (at most 100 ps) | 4.1 ps | 0.1 ps | 12.1 ps | `benches/closure.sp` through signoff, schematic |
-| vctrl from vmid when the first count starts (at most 10 mV) | 0.0099 mV | 0.1145 mV | 0.0002 mV | `benches/bias_hold.sp` through signoff, schematic |
-| Tail current over the first count window, from its settled value (at most 0.5 %) | 0.052 % | 0.066 % | 0.035 % | `benches/tail_startup.sp` through signoff, schematic |
-| Pump up and down current at vmid | 98.4 uA | 98.7 uA | 98.3 uA | `benches/pump.sp`, schematic |
-| Pump up/down mismatch, 0.40 to 1.30 V, 16 seeds | 1.09 % | 1.02 % | 1.02 % | `benches/pump.sp` DC part, schematic |
-| Band 0 and band 31 at vmid | 278 and 1039 MHz | 239 and 963 MHz | 447 and 1377 MHz | ring bench through `signoff sim`, schematic with floorplan wire loads |
-| Least band tuning (at least 2.5 steps) | 5.16 steps | 4.15 steps | 4.44 steps | ring bench through `signoff sim`, schematic with floorplan wire loads |
-| Kvco at 800 MHz at the preset band (26, 27, 17) | 374 MHz/V | 264 MHz/V | 253 MHz/V | two ring transients 0.05 V either side of the lock point, plain ngspice, schematic (`doc/ring.md`) |
-| Worst adjacent phase-spacing error, mismatch off | 0.59 ps | 0.90 ps | 0.36 ps | `benches/phases.sp` through signoff, schematic, ring before its re-size |
-| Worst adjacent phase-spacing error over 16 fixed-seed samples (at most 6 ps) | 9.15 ps | 8.63 ps | 9.72 ps | `benches/phases.sp` through signoff, schematic, ring before its re-size (ss_hot and ff_cold from the bench's previous version, as the phase buffer guide says) |
-| Phase buffers' current with en low, ring stopped (eight buffers) | 0.045 uA | 0.74 uA | 0.011 uA | `benches/phases.sp` through signoff, schematic, ring before its re-size |
-| Divider ratios 10 to 16 at 800 MHz | all right | all right | all right | `benches/divider.sp`, schematic |
-| Behavioural loop from reset: lock flag | 10.06 us | | | `benches/behav_loop.sp` (behavioural blocks, real logic) |
-| Loop from reset with filter, bias, pump, refbufs and PFD as transistors: lock flag | 10.22 us (band 29) | | | `benches/swaps/cumulative_pfd.sp`, schematic with behavioural oscillator and divider, see `doc/loop_swaps.md` |
+| range_low, lowest output inside the control window (at most 500 MHz) | 252.1 MHz | 223.0 MHz | 418.6 MHz | ring, schematic |
+| range_high, highest output (at least 800 MHz) | 1257.5 MHz | 1136.8 MHz | 1646.6 MHz | ring, schematic |
+| range_gaps (0 MHz) | 0 | 0 | 0 | ring, schematic |
+| band_tuning, least tuning in band steps (at least 2.5) | 5.21 | 4.13 | 4.64 | ring, schematic |
+| ring_band0_vmid, project row (at most 492 MHz) | 285.4 MHz | 243.5 MHz | 460.2 MHz | ring, schematic |
+| ring_band31_vmid, project row (at least 812.5 MHz) | 1045.6 MHz | 968.0 MHz | 1372.0 MHz | ring, schematic |
+| phase_spacing, worst of 16 samples (at most 6 ps) | 10.69 ps, open | 10.31 ps, open | 12.96 ps, open | phases, schematic, third CI run |
+| lock_time, worst of N = 10 to 16 from reset (at most 16 us) | 10.41 us | 10.59 us | 10.57 us | model |
+| jitter, 10 kHz to 25 MHz at 800 MHz (at most 12 ps) | 6.60 ps | 8.00 ps | 5.77 ps | model, an estimate from device noise and simulated sensitivities with the reference noiseless |
+| lock_tt and lock, largest edge offset over the last 20 cycles (at most 250 ps) | 2.55 ps | 8.30 ps | not finished when this was written | loop, settling run (fitted ring and divider, other blocks on transistors) |
+| static_phase_error (at most 120 ps) | 2.22 ps | 3.42 ps | not finished when this was written | loop, settling run |
+| spur (at most -30 dBc) | -67.2 dBc | -59.0 dBc | not finished when this was written | loop, settling run |
+| power at tt (at most 24 mW) | 16.62 mW | 15.84 mW | not finished when this was written | loop, transistor segment (every block on transistors) |
+| model_agreement, largest gap on a 2 ns step in lock (at most 20 %) | 5.1 % | 34.6 %, open | not finished when this was written | loop, transistor segment against the model |
+| logic_bench, failed checks (0) | 0 | | | logic, model |
+| logic_cases (at least 12) | 108 | | | logic, model |
+| calibration_failure, cases flagged (at least 1) | 21 | | | logic, model |
+| monitor_misses, monitor_false_flags (0) | 0, 0 | | | logic, model |
+| reset_unknowns (0), reset_coverage | 0 of 5859 bits | | | reset, Icarus |
+| pfd_reset_pulse (0.5 to 1.2 ns) | 0.744 ns | 1.037 ns | 0.557 ns | pfd, schematic |
+| pfd_window rows (lead and lag of 5 ns out, aligned in) | met | met | met | pfd, schematic |
+| closure_first_pulse, project row (at most 100 ps) | 4.1 ps | 0.1 ps | 12.1 ps | closure, schematic |
+| closure_no_long_up, project row (at most 1.2 ns) | 0.723 ns | 1.051 ns | 0.579 ns | closure, schematic |
+| precharge_error, project row (at most 10 mV) | 0.135 mV | 0.740 mV | 0.007 mV | bias_hold, schematic |
+| tail_start_error, project row (at most 0.5 %) | 0.020 % | 0.079 % | 0.032 % | tail_startup, schematic |
+| flow_setup, flow_hold, flow_violations | open: the OpenROAD flow script is not written | | | |
 
-The loop rows come from the split run of the loop bench (`doc/loop.md`), because the whole
-transistor deck needs about 30 minutes of CPU a corner against the bench's 15. The bench fits the
-ring and divider on the whole transistor netlist, runs the loop from reset with that fit in place of
-the ring, buffers and divider and every other block on transistors, and then runs ten reference
-cycles of a 2 ns phase step on transistors alone, started in lock. The settling run gives the lock,
-static phase error and spur rows, and the transistor segment gives the power row and the check of
-the count and of the correction's sign.
+The model bench also prints the loop's figures at N = 16 and 800 MHz, from the gains that it
+measures through the real bias. The design targets are a crossover of 1.8 to 3.3 MHz and at least
+50 degrees of phase margin, sampling delay included.
 
-Every figure in this table comes from the loop bench in a clean-clone run of `make test`
-(`signoff run`), on schematic netlists.
+| Model bench figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 368 MHz/V | 241 MHz/V | 254 MHz/V |
+| Icp at vmid | 74.7 uA | 78.7 uA | 74.9 uA |
+| Converter pole | 44.5 MHz | 33.3 MHz | 57.9 MHz |
+| Crossover | 3.16 MHz | 3.00 MHz | 1.93 MHz |
+| Phase margin | 55.8 degrees | 54.2 degrees | 59.2 degrees |
+| Jitter by source: tail (v2i, bias and ring tails), edges (divider and PFD path, an upper bound), ring, pump, resistor, buffers | 4.56, 4.20, 1.40, 1.50, 0.84, 0.49 ps | 3.06, 6.92, 1.41, 1.77, 0.83, 1.01 ps | 3.77, 1.98, 3.72, 0.96, 0.58, 0.24 ps |
 
-| Loop figure | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|
-| Largest edge offset over the last 20 cycles (lock, at most 250 ps) | 2.1 ps | 2.4 ps | 1.4 ps | settling run |
-| Mean edge offset (static phase error, at most 120 ps) | 1.6 ps | -0.5 ps | 1.2 ps | settling run |
-| Reference spur on tap 0 (at most -30 dBc) | -54.5 dBc | -70.6 dBc | -75.9 dBc | settling run, fitted oscillator |
-| Lock flag from reset | 2.943 us | 2.943 us | 2.983 us | settling run |
-| Analog power in lock (at most 24 mW at tt) | 12.11 mW | 11.17 mW | 14.40 mW | transistor segment |
-| Step on transistors: first and last offset, C1 change | 1952 / -361 ps, +10.3 mV | 1941 / -491 ps, +16.7 mV | 1979 / -455 ps, +16.4 mV | transistor segment |
-| CPU time of the split run (budget 15 min) | 11.8 min | 9.9 min | 22.3 min | loop bench |
+| Bench CPU time (budget) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring (480 s a corner) | 449 s | 402 s | 1600 s |
+| phases (90 s a sample) | 21 to 41 s | 21 to 71 s | 42 to 78 s |
+| model (480 s a corner) | 383 s | 335 s | 1040 s |
+| loop split run (900 s a corner) | 1013 s | 849 s | not finished when this was written |
+| pfd (120 s a corner) | 86 s | 84 s | 82 s |
+| closure (120 s a corner) | 44 s | 46 s | 84 s |
+| bias_hold, tail_startup (120 s a corner) | under 2 s | under 2 s | under 2 s |
+| logic (180 s, once) | 25.5 s | | |
 
-The whole transistor deck (`make whole-loop`, every analog block on transistors and the logic in
-cosimulation, schematic) runs 100 reference cycles after closure in about 32 minutes of CPU at tt.
-Through `signoff sim` at tt it gave a lock error of 28.7 ps, a mean offset of -1.2 ps, a spur of
--55.2 dBc on phase 0 at the spine load and 12.14 mW, with the lock flag at 2.943 us, but its last two
-10-cycle windows differed by 14.4 ps, so the bench refused it as not settled. The deck runs at a
-truncation tolerance of 20, and its edge offsets wander by about 20 ps from cycle to cycle. A run of
-the same path by the bench script outside sign-off settled (0.1 ps) and is the one that
-`doc/plots/transistor_lock_tt.png` shows.
-A whole `make test` on a clean clone took about 35 minutes on 8 cores, of which the loop bench at
-ff_cold is the longest run.
+These CPU times come from the first CI run, except the loop's and the phases bench's, which come from the third. The ring's is ngspice's own figure,
+which counts elapsed time, so its ff_cold figure is inflated by the loaded machine. The ring, model
+and loop benches at ff_cold are over their budgets and stand in `signoff/pending`. A whole `signoff run`
+took 29.5 minutes in the first CI run on 8 cores (1600 s for the rows, 171 s for the faults), of which the loop bench at ff_cold is the longest run.
 
 The open rows of the specification and the project's own open items are in `signoff/pending`, which
-CI prints.
+CI prints. `doc/crossings.md` gives the crossings, two of which break the design.
+
+The whole transistor deck (`make whole-loop`, every analog block on transistors and the logic in
+cosimulation) was last run on the first ring, before the re-size of the ring and the loop. It ran
+100 reference cycles after closure in about 32 minutes of CPU at tt, and through `signoff sim` gave
+a lock error of 28.7 ps with 12.14 mW but drifted 14.4 ps between its last two 10-cycle windows, so
+the bench refused it as not settled. `doc/plots/transistor_lock_tt.png` shows a run of the same path
+by the bench script that settled. `doc/loop.md` gives the details.
 
 ## Set-up
 
