@@ -146,10 +146,10 @@ drawn yet.
        deck now overrides with ``xtrtol``, and the loop bench runs the split run (fit, settling run
        with the fitted ring and divider, ten stepped cycles on transistors alone).
      - Every bench prints its own CPU time. Through ``signoff sim`` on the present blocks: the ring
-       bench 439, 368 and 707 s at tt, ss_hot and ff_cold against 480 s; the phases bench 24 to 98 s
-       a sample against 90 s; the PFD bench 83, 71 and 80 s and the closure bench 56, 52 and 110 s
+       bench 439, 368 and 707 s at tt, ss_hot and ff_cold against 480 s; the phases bench 21 to 78 s
+       a sample in CI against 90 s; the PFD bench 83, 71 and 80 s and the closure bench 56, 52 and 110 s
        against 120 s; the model bench 381 and 376 s at tt and ss_hot and 591 s at ff_cold against
-       480 s; the loop bench's split run 1186 s at tt on a shared core against 900 s. The ff_cold
+       480 s; the loop bench's split run 1013 s at tt and 849 s at ss_hot in CI against 900 s. The ff_cold
        runs of the ring, model and loop benches and the loop at tt stay open in
        ``signoff/pending``, with the CI run's time in the README.
    * - F2
@@ -175,8 +175,9 @@ drawn yet.
        inverters and first driver were tried without a clear gain. The bench now takes 24 to 98
        CPU-seconds a sample.
      - ``benches/phase_groups.py`` (the per-group run) and the phases bench with 16 samples at
-       three corners in CI. Before the ring's re-size its worst sample was 9.15, 8.63 and 9.72 ps
-       at tt, ss_hot and ff_cold (schematic), so the row stays open in ``signoff/pending``.
+       three corners in CI. In the third CI run, after the ring's re-size, the worst sample was
+       10.69, 10.31 and 12.96 ps at tt, ss_hot and ff_cold (9.15, 8.63 and 9.72 ps before it,
+       schematic), so the row stays open in ``signoff/pending``.
    * - F8
      - The phases bench bisected the band in four decisions and tuned vctrl on a band it never
        tested, so it ran band 29 at 0.73 V at tt and band 31 at 0.49 V at ss_hot.
