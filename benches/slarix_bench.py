@@ -38,12 +38,16 @@ WHOLE_DECK_CYCLES = 100
 PRESET_BANDS = {"tt": 26, "ss_hot": 27, "ff_cold": 17}
 BAND_STEP_LIMIT = 0.08
 
-# Split run. The fit deck holds vctrl at vmid, 0.15 V above and 0.15 V below, and releases the
-# divider once the ring has started. Each window opens after the ring has followed the step.
+# Split run. The fit deck holds vctrl at vmid, 0.15 V above, 0.15 V below and 0.35 V above, and
+# releases the divider once the ring has started. Each window opens after the ring has followed
+# the step. The settling run's parabola takes the first three points; the model's ring table
+# takes all four, because after the phase step vctrl rises about 0.13 V above its settled level
+# (0.12 V above vmid at ss_hot), past vmid + 0.15 V where a three-point table ends.
 FIT_ENABLE = 25e-9
-FIT_WINDOWS = [(30e-9, 0.0), (87e-9, 0.15), (122e-9, -0.15)]
-FIT_STEPS = [75e-9, 110e-9]
-FIT_STOP = 145e-9
+FIT_WINDOWS = [(30e-9, 0.0), (87e-9, 0.15), (122e-9, -0.15), (157e-9, 0.35)]
+FIT_STEPS = [75e-9, 110e-9, 145e-9]
+FIT_STOP = 180e-9
+FIT_PARABOLA = 3
 FIT_PERIODS = 16
 # The filter's zero near 440 kHz leaves a tail of about 0.4 us after the pull-in, so a preset band
 # 3 % below 800 MHz (ss_hot) enters the lock window about 20 cycles after closure, and the lock flag
@@ -359,10 +363,11 @@ def fit_blocks(site, extra, band):
     if not 0 < fit["divider_delay_ps"] < 1e12 / (fit["mhz"][0] * 1e6):
         raise BenchError(f"divider delay {fit['divider_delay_ps']:.0f} ps lies outside one ring period")
 
-    # Fit a parabola through the three points
-    low, middle, high = sorted(zip(fit["volts"], fit["mhz"]))
-    if not low[1] < middle[1] < high[1]:
+    points = sorted(zip(fit["volts"], fit["mhz"]))
+    if any(after[1] <= before[1] for before, after in zip(points, points[1:])):
         raise BenchError(f"the ring frequency does not rise with vctrl: {fit['mhz']} MHz at {fit['volts']} V")
+    # Fit a parabola through vmid and 0.15 V either side
+    low, middle, high = sorted(zip(fit["volts"][:FIT_PARABOLA], fit["mhz"][:FIT_PARABOLA]))
     step = middle[0] - low[0]
     fit["gain_mhz_per_v"] = (high[1] - low[1]) / (2 * step)
     fit["curvature_mhz_per_v2"] = (high[1] + low[1] - 2 * middle[1]) / (2 * step * step)
@@ -581,7 +586,17 @@ def transistor_segment(site, extra, band, fit, settled, response):
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"slarix-measure failed on the transistor segment: {done.stderr.strip()}")
-    return "".join(line + "\n" for line in done.stdout.splitlines() if line.startswith(("segment_", "power_", "model_error")))
+    # The model holds its ring table's end values, so the comparison holds only while vctrl
+    # stays within the fitted points
+    data = read_wrdata(site["dir"] / "segment.dat")
+    stepped = [volts for time, volts in zip(data["time"], data["v(vctrl)"]) if time >= step_at]
+    if not stepped:
+        raise BenchError("the transistor segment holds no vctrl after the phase step")
+    if not (min(fit["volts"]) <= min(stepped) and max(stepped) <= max(fit["volts"])):
+        raise BenchError(f"vctrl ran from {min(stepped):.3f} to {max(stepped):.3f} V after the step, outside the "
+                         f"{min(fit['volts']):.3f} to {max(fit['volts']):.3f} V that the model's ring table spans")
+    span = f"segment_vctrl_min_v = {min(stepped):.4f}\nsegment_vctrl_max_v = {max(stepped):.4f}\n"
+    return span + "".join(line + "\n" for line in done.stdout.splitlines() if line.startswith(("segment_", "power_", "model_error")))
 
 
 def cpu_seconds():
