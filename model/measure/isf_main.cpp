@@ -1,14 +1,11 @@
 // Impulse sensitivity tool
-#include <cmath>
 #include <cstdio>
-#include <cstdlib>
-#include <iostream>
 #include <optional>
-#include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "measure/isf.hpp"
+#include "measure/options.hpp"
 #include "measure/waveform.hpp"
 
 namespace {
@@ -20,26 +17,13 @@ constexpr const char* usage_text =
     "                  [--settle-periods P] [--lead-periods P] [--drift-order M]\n"
     "                  [--layout pairs|single] FILE\n";
 
-struct UsageError : std::runtime_error {
-  using std::runtime_error::runtime_error;
-};
-
-double parse_double(const std::string& option, const std::string& text) {
-  char* end = nullptr;
-  const double value = std::strtod(text.c_str(), &end);
-  if (text.empty() || *end != '\0' || !std::isfinite(value)) {
-    throw UsageError(option + " needs a number, not '" + text + "'");
-  }
-  return value;
-}
-
 std::vector<double> parse_list(const std::string& option, const std::string& text) {
   std::vector<double> values;
   std::size_t from = 0;
   while (from <= text.size()) {
     const std::size_t comma = text.find(',', from);
     const std::size_t to = comma == std::string::npos ? text.size() : comma;
-    values.push_back(parse_double(option, text.substr(from, to - from)));
+    values.push_back(parse_number(option, text.substr(from, to - from)));
     if (comma == std::string::npos) break;
     from = comma + 1;
   }
@@ -47,53 +31,34 @@ std::vector<double> parse_list(const std::string& option, const std::string& tex
 }
 
 int run(int argc, char** argv) {
-  std::vector<std::string> args(argv + 1, argv + argc);
   std::string file;
   std::string positive;
   std::string negative;
   std::optional<Layout> layout;
   Kicks kicks;
   IsfSettings settings;
-  for (std::size_t i = 0; i < args.size(); ++i) {
-    const std::string& arg = args[i];
-    auto value = [&]() -> const std::string& {
-      if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
-      return args[++i];
-    };
-    if (arg == "--positive") {
-      positive = value();
-    } else if (arg == "--negative") {
-      negative = value();
-    } else if (arg == "--kicks") {
-      kicks.starts = parse_list(arg, value());
-    } else if (arg == "--kick-width") {
-      kicks.width = parse_double(arg, value());
-    } else if (arg == "--kick-charge") {
-      kicks.charge = parse_double(arg, value());
-    } else if (arg == "--settle-periods") {
-      settings.settle_periods = parse_double(arg, value());
-    } else if (arg == "--lead-periods") {
-      settings.lead_periods = parse_double(arg, value());
-    } else if (arg == "--drift-order") {
-      settings.drift_order = static_cast<int>(parse_double(arg, value()));
-    } else if (arg == "--layout") {
-      const std::string& name = value();
-      if (name == "pairs") {
-        layout = Layout::Pairs;
-      } else if (name == "single") {
-        layout = Layout::SingleScale;
-      } else {
-        throw UsageError("--layout is pairs or single, not '" + name + "'");
-      }
-    } else if (arg == "-h" || arg == "--help") {
-      std::cout << usage_text;
-      return 0;
-    } else if (!arg.empty() && arg[0] == '-') {
-      throw UsageError("unknown option " + arg);
-    } else if (file.empty()) {
-      file = arg;
+  CommandLine line(argc, argv, usage_text);
+  while (line.next()) {
+    if (line.is("--positive")) {
+      positive = line.value();
+    } else if (line.is("--negative")) {
+      negative = line.value();
+    } else if (line.is("--kicks")) {
+      kicks.starts = parse_list(line.word(), line.value());
+    } else if (line.is("--kick-width")) {
+      kicks.width = line.number();
+    } else if (line.is("--kick-charge")) {
+      kicks.charge = line.number();
+    } else if (line.is("--settle-periods")) {
+      settings.settle_periods = line.number();
+    } else if (line.is("--lead-periods")) {
+      settings.lead_periods = line.number();
+    } else if (line.is("--drift-order")) {
+      settings.drift_order = static_cast<int>(line.number());
+    } else if (line.is("--layout")) {
+      layout = line.layout();
     } else {
-      throw UsageError("more than one waveform file given");
+      line.operand(file, "more than one waveform file given");
     }
   }
   if (file.empty()) throw UsageError("no waveform file given");
@@ -123,13 +88,5 @@ int run(int argc, char** argv) {
 }  // namespace
 
 int main(int argc, char** argv) {
-  try {
-    return run(argc, argv);
-  } catch (const UsageError& error) {
-    std::cerr << "slarix-isf: " << error.what() << "\n" << usage_text;
-    return 2;
-  } catch (const std::exception& error) {
-    std::cerr << "slarix-isf: error: " << error.what() << "\n";
-    return 1;
-  }
+  return run_tool("slarix-isf", usage_text, [&] { return run(argc, argv); });
 }

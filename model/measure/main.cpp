@@ -3,11 +3,9 @@
 #include <cctype>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <iostream>
 #include <optional>
 #include <set>
-#include <stdexcept>
 #include <string>
 #include <tuple>
 #include <utility>
@@ -16,6 +14,7 @@
 #include "measure/agreement.hpp"
 #include "measure/edges.hpp"
 #include "measure/offsets.hpp"
+#include "measure/options.hpp"
 #include "measure/power.hpp"
 #include "measure/segment.hpp"
 #include "measure/spur.hpp"
@@ -34,10 +33,6 @@ constexpr const char* usage_text =
     "                      [--segment-from T --control VEC [--expect-ratio N] [--min-step-ps S]\n"
     "                       [--response-out FILE] [--model-response FILE --step-ps S]]\n"
     "                      [--layout pairs|single | --singlescale] FILE\n";
-
-struct UsageError : std::runtime_error {
-  using std::runtime_error::runtime_error;
-};
 
 struct Supply {
   std::string name;
@@ -69,37 +64,13 @@ struct Options {
   std::optional<Layout> layout;
 };
 
-double parse_double(const std::string& option, const std::string& text) {
-  char* end = nullptr;
-  const double value = std::strtod(text.c_str(), &end);
-  if (text.empty() || *end != '\0' || !std::isfinite(value)) {
-    throw UsageError(option + " needs a number, not '" + text + "'");
-  }
-  return value;
-}
-
-std::size_t parse_count(const std::string& option, const std::string& text) {
-  char* end = nullptr;
-  const long value = std::strtol(text.c_str(), &end, 10);
-  if (text.empty() || *end != '\0' || value < 1) {
-    throw UsageError(option + " needs a whole number of at least 1, not '" + text + "'");
-  }
-  return static_cast<std::size_t>(value);
-}
-
-double parse_positive(const std::string& option, const std::string& text) {
-  const double value = parse_double(option, text);
-  if (value <= 0.0) throw UsageError(option + " needs a number greater than 0, not '" + text + "'");
-  return value;
-}
-
 std::pair<double, double> parse_window(const std::string& option, const std::string& text) {
   const std::size_t colon = text.find(':');
   if (colon == std::string::npos || text.find(':', colon + 1) != std::string::npos) {
     throw UsageError(option + " needs T0:T1, not '" + text + "'");
   }
-  const double start = parse_double(option, text.substr(0, colon));
-  const double end = parse_double(option, text.substr(colon + 1));
+  const double start = parse_number(option, text.substr(0, colon));
+  const double end = parse_number(option, text.substr(colon + 1));
   if (!(start < end)) throw UsageError(option + " needs T0 before T1, not '" + text + "'");
   return {start, end};
 }
@@ -125,72 +96,52 @@ Supply parse_supply(const std::string& option, const std::string& text, CurrentS
 
 Options parse_options(int argc, char** argv) {
   Options options;
-  std::vector<std::string> args(argv + 1, argv + argc);
-  for (std::size_t i = 0; i < args.size(); ++i) {
-    const std::string& arg = args[i];
-    auto value = [&]() -> const std::string& {
-      if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
-      return args[++i];
-    };
-
-    if (arg == "--vdd") {
-      options.vdd = parse_double(arg, value());
-    } else if (arg == "--hysteresis") {
-      options.hysteresis = parse_double(arg, value());
-    } else if (arg == "--ref") {
-      options.reference = value();
-    } else if (arg == "--div") {
-      options.divided = value();
-    } else if (arg == "--clock") {
-      options.clock = value();
-    } else if (arg == "--supply") {
-      options.supplies.push_back(parse_supply(arg, value(), CurrentSense::SupplySource));
-    } else if (arg == "--sense") {
-      options.supplies.push_back(parse_supply(arg, value(), CurrentSense::IntoBlock));
-    } else if (arg == "--cycles") {
-      options.cycles = parse_count(arg, value());
-    } else if (arg == "--spur-cycles") {
-      options.spur_cycles = parse_count(arg, value());
-    } else if (arg == "--settle-cycles") {
-      options.settle_cycles = parse_count(arg, value());
-    } else if (arg == "--settle-tolerance-ps") {
-      options.settle_tolerance_ps = parse_positive(arg, value());
-    } else if (arg == "--power-window") {
-      options.power_window = parse_window(arg, value());
-    } else if (arg == "--segment-from") {
-      options.segment_from = parse_double(arg, value());
-    } else if (arg == "--control") {
-      options.control = value();
-    } else if (arg == "--expect-ratio") {
-      options.expect_ratio = parse_count(arg, value());
-    } else if (arg == "--min-step-ps") {
-      options.min_step_ps = parse_positive(arg, value());
-    } else if (arg == "--response-out") {
-      options.response_out = value();
-    } else if (arg == "--model-response") {
-      options.model_response = value();
-    } else if (arg == "--step-ps") {
-      options.step_ps = parse_double(arg, value());
-    } else if (arg == "--singlescale") {
+  CommandLine line(argc, argv, usage_text);
+  while (line.next()) {
+    if (line.is("--vdd")) {
+      options.vdd = line.number();
+    } else if (line.is("--hysteresis")) {
+      options.hysteresis = line.number();
+    } else if (line.is("--ref")) {
+      options.reference = line.value();
+    } else if (line.is("--div")) {
+      options.divided = line.value();
+    } else if (line.is("--clock")) {
+      options.clock = line.value();
+    } else if (line.is("--supply")) {
+      options.supplies.push_back(parse_supply(line.word(), line.value(), CurrentSense::SupplySource));
+    } else if (line.is("--sense")) {
+      options.supplies.push_back(parse_supply(line.word(), line.value(), CurrentSense::IntoBlock));
+    } else if (line.is("--cycles")) {
+      options.cycles = line.count();
+    } else if (line.is("--spur-cycles")) {
+      options.spur_cycles = line.count();
+    } else if (line.is("--settle-cycles")) {
+      options.settle_cycles = line.count();
+    } else if (line.is("--settle-tolerance-ps")) {
+      options.settle_tolerance_ps = line.positive();
+    } else if (line.is("--power-window")) {
+      options.power_window = parse_window(line.word(), line.value());
+    } else if (line.is("--segment-from")) {
+      options.segment_from = line.number();
+    } else if (line.is("--control")) {
+      options.control = line.value();
+    } else if (line.is("--expect-ratio")) {
+      options.expect_ratio = line.count();
+    } else if (line.is("--min-step-ps")) {
+      options.min_step_ps = line.positive();
+    } else if (line.is("--response-out")) {
+      options.response_out = line.value();
+    } else if (line.is("--model-response")) {
+      options.model_response = line.value();
+    } else if (line.is("--step-ps")) {
+      options.step_ps = line.number();
+    } else if (line.is("--singlescale")) {
       options.layout = Layout::SingleScale;
-    } else if (arg == "--layout") {
-      const std::string& name = value();
-      if (name == "pairs") {
-        options.layout = Layout::Pairs;
-      } else if (name == "single") {
-        options.layout = Layout::SingleScale;
-      } else {
-        throw UsageError("--layout is pairs or single, not '" + name + "'");
-      }
-    } else if (arg == "-h" || arg == "--help") {
-      std::cout << usage_text;
-      std::exit(0);
-    } else if (!arg.empty() && arg[0] == '-') {
-      throw UsageError("unknown option " + arg);
-    } else if (options.file.empty()) {
-      options.file = arg;
+    } else if (line.is("--layout")) {
+      options.layout = line.layout();
     } else {
-      throw UsageError("more than one waveform file given");
+      line.operand(options.file, "more than one waveform file given");
     }
   }
 
@@ -396,13 +347,5 @@ int run(const Options& options) {
 }  // namespace
 
 int main(int argc, char** argv) {
-  try {
-    return run(parse_options(argc, argv));
-  } catch (const UsageError& error) {
-    std::cerr << "slarix-measure: " << error.what() << "\n" << usage_text;
-    return 2;
-  } catch (const std::exception& error) {
-    std::cerr << "slarix-measure: error: " << error.what() << "\n";
-    return 1;
-  }
+  return run_tool("slarix-measure", usage_text, [&] { return run(parse_options(argc, argv)); });
 }

@@ -8,13 +8,13 @@
 #include <optional>
 #include <regex>
 #include <sstream>
-#include <stdexcept>
 #include <string>
 #include <utility>
 #include <vector>
 
 #include "measure/edges.hpp"
 #include "measure/ngspice_log.hpp"
+#include "measure/options.hpp"
 #include "measure/spacing.hpp"
 #include "measure/waveform.hpp"
 
@@ -25,10 +25,6 @@ using namespace slarix::measure;
 constexpr const char* usage_text =
     "usage: slarix-phases --vdd V [--phases PREFIX] [--ring PREFIX] [--frequency HZ]\n"
     "                     [--tolerance-pct P] [--log NGSPICE_LOG [--from-log]] FILE\n";
-
-struct UsageError : std::runtime_error {
-  using std::runtime_error::runtime_error;
-};
 
 struct Options {
   std::string file;
@@ -41,48 +37,26 @@ struct Options {
   bool from_log = false;
 };
 
-double parse_positive(const std::string& option, const std::string& text) {
-  char* end = nullptr;
-  const double value = std::strtod(text.c_str(), &end);
-  if (text.empty() || *end != '\0' || !std::isfinite(value) || value <= 0.0) {
-    throw UsageError(option + " needs a number greater than 0, not '" + text + "'");
-  }
-  return value;
-}
-
 Options parse_options(int argc, char** argv) {
   Options options;
-  std::vector<std::string> args(argv + 1, argv + argc);
-  for (std::size_t i = 0; i < args.size(); ++i) {
-    const std::string& arg = args[i];
-    auto value = [&]() -> const std::string& {
-      if (i + 1 >= args.size()) throw UsageError(arg + " needs a value");
-      return args[++i];
-    };
-
-    if (arg == "--vdd") {
-      options.vdd = parse_positive(arg, value());
-    } else if (arg == "--phases") {
-      options.phases = value();
-    } else if (arg == "--ring") {
-      options.ring = value();
-    } else if (arg == "--frequency") {
-      options.frequency = parse_positive(arg, value());
-    } else if (arg == "--tolerance-pct") {
-      options.tolerance_pct = parse_positive(arg, value());
-    } else if (arg == "--log") {
-      options.log = value();
-    } else if (arg == "--from-log") {
+  CommandLine line(argc, argv, usage_text);
+  while (line.next()) {
+    if (line.is("--vdd")) {
+      options.vdd = line.positive();
+    } else if (line.is("--phases")) {
+      options.phases = line.value();
+    } else if (line.is("--ring")) {
+      options.ring = line.value();
+    } else if (line.is("--frequency")) {
+      options.frequency = line.positive();
+    } else if (line.is("--tolerance-pct")) {
+      options.tolerance_pct = line.positive();
+    } else if (line.is("--log")) {
+      options.log = line.value();
+    } else if (line.is("--from-log")) {
       options.from_log = true;
-    } else if (arg == "-h" || arg == "--help") {
-      std::cout << usage_text;
-      std::exit(0);
-    } else if (!arg.empty() && arg[0] == '-') {
-      throw UsageError("unknown option " + arg);
-    } else if (options.file.empty()) {
-      options.file = arg;
     } else {
-      throw UsageError("more than one waveform file given");
+      line.operand(options.file, "more than one waveform file given");
     }
   }
   if (options.file.empty()) throw UsageError("no waveform file given");
@@ -191,13 +165,5 @@ int run(const Options& options) {
 }  // namespace
 
 int main(int argc, char** argv) {
-  try {
-    return run(parse_options(argc, argv));
-  } catch (const UsageError& error) {
-    std::cerr << "slarix-phases: " << error.what() << "\n" << usage_text;
-    return 2;
-  } catch (const std::exception& error) {
-    std::cerr << "slarix-phases: error: " << error.what() << "\n";
-    return 1;
-  }
+  return run_tool("slarix-phases", usage_text, [&] { return run(parse_options(argc, argv)); });
 }

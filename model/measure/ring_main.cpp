@@ -1,17 +1,14 @@
 // Ring sweep tool
-#include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <fstream>
-#include <iostream>
 #include <optional>
 #include <sstream>
-#include <stdexcept>
 #include <string>
 #include <utility>
 #include <vector>
 
 #include "measure/ngspice_log.hpp"
+#include "measure/options.hpp"
 #include "measure/ring.hpp"
 #include "measure/waveform.hpp"
 
@@ -40,10 +37,6 @@ constexpr const char* master_current = "@m.xring.xmaster.msky130_fd_pr__nfet_01v
 constexpr const char* ring_current = "i(vring)";
 constexpr const char* tail_node = "v(xring.xcell0.tail)";
 
-struct UsageError : std::runtime_error {
-  using std::runtime_error::runtime_error;
-};
-
 struct Options {
   std::optional<double> vdd;
   std::string log;
@@ -52,28 +45,14 @@ struct Options {
 
 Options parse(int argc, char** argv) {
   Options options;
-  for (int i = 1; i < argc; ++i) {
-    const std::string argument = argv[i];
-    auto value = [&]() -> std::string {
-      if (i + 1 >= argc) throw UsageError(argument + " needs a value");
-      return argv[++i];
-    };
-    if (argument == "--vdd") {
-      const std::string text = value();
-      char* end = nullptr;
-      const double vdd = std::strtod(text.c_str(), &end);
-      if (text.empty() || *end != '\0' || !(vdd > 0.0) || !std::isfinite(vdd)) {
-        throw UsageError("--vdd needs a positive number, not '" + text + "'");
-      }
-      options.vdd = vdd;
-    } else if (argument == "--log") {
-      options.log = value();
-    } else if (!argument.empty() && argument[0] == '-') {
-      throw UsageError("unknown option " + argument);
-    } else if (options.folder.empty()) {
-      options.folder = argument;
+  CommandLine line(argc, argv, usage_text);
+  while (line.next()) {
+    if (line.is("--vdd")) {
+      options.vdd = line.positive();
+    } else if (line.is("--log")) {
+      options.log = line.value();
     } else {
-      throw UsageError("one folder only");
+      line.operand(options.folder, "one folder only");
     }
   }
   if (!options.vdd) throw UsageError("--vdd is required");
@@ -163,13 +142,5 @@ int run(const Options& options) {
 }  // namespace
 
 int main(int argc, char** argv) {
-  try {
-    return run(parse(argc, argv));
-  } catch (const UsageError& error) {
-    std::cerr << "slarix-ring: " << error.what() << "\n" << usage_text;
-    return 2;
-  } catch (const std::exception& error) {
-    std::cerr << "slarix-ring: FAILED: " << error.what() << "\n";
-    return 1;
-  }
+  return run_tool("slarix-ring", usage_text, [&] { return run(parse(argc, argv)); }, "FAILED");
 }

@@ -1,17 +1,11 @@
 // Command-line tool tests
-#include <sys/wait.h>
-
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
-#include <fstream>
-#include <map>
-#include <regex>
-#include <sstream>
 #include <string>
 #include <vector>
 
 #include "check.hpp"
+#include "tool_run.hpp"
 #include "wrdata_writer.hpp"
 
 using namespace slarix;
@@ -22,72 +16,6 @@ constexpr double pi = 3.14159265358979323846;
 constexpr double reference_period = 20e-9;
 constexpr double output_period = reference_period / 16;
 constexpr double beta = 0.0632;
-
-std::string tool;
-
-struct Result {
-  int status = -1;
-  std::string out;
-  std::string err;
-  std::map<std::string, double> figures;
-  bool clean = true;
-};
-
-std::string read_text(const std::string& path) {
-  std::ifstream stream(path);
-  std::stringstream text;
-  text << stream.rdbuf();
-  return text.str();
-}
-
-void write_text(const std::string& path, const std::string& text) {
-  std::ofstream stream(path);
-  stream << text;
-}
-
-// Run the tool and parse its name = number lines
-Result run(const std::string& arguments) {
-  const std::string command = "'" + tool + "' " + arguments + " >cli_out.txt 2>cli_err.txt";
-  std::printf("cli: running slarix-measure %s\n", arguments.c_str());
-  std::fflush(stdout);
-  const int raw = std::system(command.c_str());
-  Result result;
-  result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-  result.out = read_text("cli_out.txt");
-  result.err = read_text("cli_err.txt");
-
-  const std::regex figure(R"(^([a-z0-9_]+) = (-?[0-9][0-9.]*(e[-+][0-9]+)?)$)");
-  std::istringstream lines(result.out);
-  std::string line;
-  while (std::getline(lines, line)) {
-    std::smatch match;
-    if (std::regex_match(line, match, figure)) {
-      result.figures[match[1]] = std::stod(match[2]);
-    } else {
-      result.clean = false;
-    }
-  }
-  return result;
-}
-
-double figure(const Result& result, const std::string& name) {
-  const auto found = result.figures.find(name);
-  return found == result.figures.end() ? NAN : found->second;
-}
-
-void expect_failure(test::Checks& check, const std::string& what, const std::string& arguments,
-                    int status, const std::string& message) {
-  const Result result = run(arguments);
-  std::string last_line = result.err;
-  while (!last_line.empty() && last_line.back() == '\n') last_line.pop_back();
-  last_line = last_line.substr(last_line.rfind('\n') + 1);
-  const std::string detail = " (stderr: " + last_line + ")";
-  check.that(what + ", exit status " + std::to_string(status) + detail, result.status == status);
-  check.that(what + ", says '" + message + "'", result.err.find(message) != std::string::npos);
-  check.that(what + ", prints no figure", result.out.empty());
-  const bool usage = result.err.find("usage: slarix-measure") != std::string::npos;
-  check.that(what + (status == 2 ? ", shows the usage text" : ", shows no usage text"), usage == (status == 2));
-}
 
 // Phase 0 at 800 MHz with beta sin(2 pi 50 MHz t) on its rising edges
 std::vector<double> phase_edges(std::size_t count) {
@@ -189,14 +117,9 @@ void write_step(const std::string& path, double first, double ramp) {
 }  // namespace
 
 int main(int argc, char** argv) {
-  test::Checks check("cli");
-  if (argc != 3) {
-    std::printf("cli: FAIL needs the tool and the folder of committed waveform cases\n");
-    return 1;
-  }
-  tool = argv[1];
-  const std::string cases = argv[2];
-  return test::run_suite(check, [&] {
+  return test::run_tool_suite("cli", "SLARIX_MEASURE CASES", argc, argv, [&](test::Checks& check, const test::Tool& tool) {
+    const std::string cases = argv[2];
+
     // Write the loop records
     std::printf("cli: writing synthetic loop records\n");
     write_loop("loop_late.txt", std::vector<double>(26, 37e-12), measure::Layout::Pairs);
@@ -211,39 +134,39 @@ int main(int argc, char** argv) {
         " --supply ring:'v(vdd)':'i(vring)' --supply pump:'v(vdd)':'i(vpump)'"
         " --sense bias:'v(vdd)':'i(vsense)'";
     {
-      const Result result = run(all + " loop_late.txt");
+      const test::ToolRun result = tool.run(all + " loop_late.txt");
       check.that("late div, exit status 0", result.status == 0);
       check.that("late div, stdout holds only name = number lines", result.clean);
-      check.near("late div, mean_offset_ps", figure(result, "mean_offset_ps"), 37.0, 0.5);
-      check.near("late div, static_phase_error_ps", figure(result, "static_phase_error_ps"), 37.0, 0.5);
-      check.near("late div, lock_error_ps", figure(result, "lock_error_ps"), 37.0, 1.0);
-      check.near("spur_dbc", figure(result, "spur_dbc"), 20 * std::log10(beta / 2), 0.5);
-      check.near("spur_ratio", figure(result, "spur_ratio"), 16.0, 0.0);
-      check.near("power_ring_mw", figure(result, "power_ring_mw"), 3.6, 1e-6);
-      check.near("power_pump_mw", figure(result, "power_pump_mw"), 0.9, 1e-6);
-      check.near("power_bias_mw", figure(result, "power_bias_mw"), 1.8, 1e-6);
-      check.near("power_mw", figure(result, "power_mw"), 6.3, 1e-6);
+      check.near("late div, mean_offset_ps", result.figure("mean_offset_ps"), 37.0, 0.5);
+      check.near("late div, static_phase_error_ps", result.figure("static_phase_error_ps"), 37.0, 0.5);
+      check.near("late div, lock_error_ps", result.figure("lock_error_ps"), 37.0, 1.0);
+      check.near("spur_dbc", result.figure("spur_dbc"), 20 * std::log10(beta / 2), 0.5);
+      check.near("spur_ratio", result.figure("spur_ratio"), 16.0, 0.0);
+      check.near("power_ring_mw", result.figure("power_ring_mw"), 3.6, 1e-6);
+      check.near("power_pump_mw", result.figure("power_pump_mw"), 0.9, 1e-6);
+      check.near("power_bias_mw", result.figure("power_bias_mw"), 1.8, 1e-6);
+      check.near("power_mw", result.figure("power_mw"), 6.3, 1e-6);
     }
 
     // Measure an early divided clock in the single-scale layout
     {
-      const Result result = run(all + " --singlescale loop_early.txt");
+      const test::ToolRun result = tool.run(all + " --singlescale loop_early.txt");
       check.that("early div, exit status 0", result.status == 0);
-      check.near("early div, mean_offset_ps", figure(result, "mean_offset_ps"), -37.0, 0.5);
-      check.near("early div, static_phase_error_ps", figure(result, "static_phase_error_ps"), 37.0, 0.5);
-      check.near("early div, lock_error_ps", figure(result, "lock_error_ps"), 37.0, 1.0);
+      check.near("early div, mean_offset_ps", result.figure("mean_offset_ps"), -37.0, 0.5);
+      check.near("early div, static_phase_error_ps", result.figure("static_phase_error_ps"), 37.0, 0.5);
+      check.near("early div, lock_error_ps", result.figure("lock_error_ps"), 37.0, 1.0);
     }
 
     // Judge settling over two windows of 10 cycles
     const std::string settle = " --vdd 1.8 --cycles 20 --settle-cycles 10 --ref 'v(ref)' --div 'v(div)'";
     {
-      const Result result = run(settle + " loop_late.txt");
+      const test::ToolRun result = tool.run(settle + " loop_late.txt");
       check.that("settled, exit status 0", result.status == 0);
       check.that("settled, stdout holds only name = number lines", result.clean);
-      check.near("settled, settle_drift_ps", figure(result, "settle_drift_ps"), 0.0, 0.5);
-      check.near("settled, mean_offset_ps", figure(result, "mean_offset_ps"), 37.0, 0.5);
+      check.near("settled, settle_drift_ps", result.figure("settle_drift_ps"), 0.0, 0.5);
+      check.near("settled, mean_offset_ps", result.figure("mean_offset_ps"), 37.0, 0.5);
     }
-    expect_failure(check, "settling", settle + " loop_settling.txt", 1, "not settled: mean offset");
+    tool.expect_failure(check, "settling", settle + " loop_settling.txt", 1, "not settled: mean offset");
 
     // Widen the tolerance past the settling record's drift
     {
@@ -251,12 +174,12 @@ int main(int argc, char** argv) {
       double drift = 0.0;
       for (std::size_t k = 6; k < 16; ++k) drift -= decay[k] * 1e12 / 10;
       for (std::size_t k = 16; k < 26; ++k) drift += decay[k] * 1e12 / 10;
-      const Result result = run(settle + " --settle-tolerance-ps 100 loop_settling.txt");
+      const test::ToolRun result = tool.run(settle + " --settle-tolerance-ps 100 loop_settling.txt");
       check.that("settling within 100 ps, exit status 0", result.status == 0);
-      check.near("settling within 100 ps, settle_drift_ps", figure(result, "settle_drift_ps"), drift, 0.5);
+      check.near("settling within 100 ps, settle_drift_ps", result.figure("settle_drift_ps"), drift, 0.5);
     }
-    expect_failure(check, "settling windows longer than the record",
-                   " --vdd 1.8 --settle-cycles 13 --ref 'v(ref)' --div 'v(div)' loop_late.txt", 1, "too few");
+    tool.expect_failure(check, "settling windows longer than the record",
+                        " --vdd 1.8 --settle-cycles 13 --ref 'v(ref)' --div 'v(div)' loop_late.txt", 1, "too few");
 
     // Judge a phase-step segment
     std::printf("cli: writing synthetic phase-step records\n");
@@ -267,25 +190,25 @@ int main(int argc, char** argv) {
         " --vdd 1.8 --cycles 10 --ref 'v(ref)' --div 'v(div)' --clock 'v(ph0)'"
         " --control 'v(vctrl)' --segment-from 100e-9";
     {
-      const Result result =
-          run(segment + " --expect-ratio 16 --supply ring:'v(vdd)':'i(vring)' --power-window 40e-9:140e-9 step_late.txt");
+      const test::ToolRun result =
+          tool.run(segment + " --expect-ratio 16 --supply ring:'v(vdd)':'i(vring)' --power-window 40e-9:140e-9 step_late.txt");
       check.that("segment, exit status 0", result.status == 0);
       check.that("segment, stdout holds only name = number lines", result.clean);
-      check.near("segment, segment_cycles", figure(result, "segment_cycles"), 10.0, 0.0);
-      check.near("segment, segment_first_offset_ps", figure(result, "segment_first_offset_ps"), 2000.0, 1.0);
-      check.near("segment, segment_last_offset_ps", figure(result, "segment_last_offset_ps"),
+      check.near("segment, segment_cycles", result.figure("segment_cycles"), 10.0, 0.0);
+      check.near("segment, segment_first_offset_ps", result.figure("segment_first_offset_ps"), 2000.0, 1.0);
+      check.near("segment, segment_last_offset_ps", result.figure("segment_last_offset_ps"),
                  2000.0 * std::pow(0.7, 9), 1.0);
-      check.near("segment, segment_ratio_min", figure(result, "segment_ratio_min"), 16.0, 0.0);
-      check.near("segment, segment_ratio_max", figure(result, "segment_ratio_max"), 16.0, 0.0);
+      check.near("segment, segment_ratio_min", result.figure("segment_ratio_min"), 16.0, 0.0);
+      check.near("segment, segment_ratio_max", result.figure("segment_ratio_max"), 16.0, 0.0);
       // Edges 5 and 14 lie 180 ns apart on the 0.2 mV/ns ramp
-      check.near("segment, segment_control_change_mv", figure(result, "segment_control_change_mv"), 36.0, 0.01);
-      check.near("segment, power_ring_mw", figure(result, "power_ring_mw"), 3.65, 1e-3);
+      check.near("segment, segment_control_change_mv", result.figure("segment_control_change_mv"), 36.0, 0.01);
+      check.near("segment, power_ring_mw", result.figure("power_ring_mw"), 3.65, 1e-3);
       check.that("segment, no spur figure", result.figures.count("spur_dbc") == 0);
       check.that("segment, figures follow the offsets and power",
                  result.out.find("lock_error_ps") < result.out.find("power_mw") &&
                      result.out.find("power_mw") < result.out.find("segment_cycles"));
     }
-    expect_failure(check, "segment with the control falling", segment + " step_wrong_sign.txt", 1, "the wrong sign");
+    tool.expect_failure(check, "segment with the control falling", segment + " step_wrong_sign.txt", 1, "the wrong sign");
 
     // Compare the segment with a model response and keep the transistor response
     {
@@ -296,132 +219,141 @@ int main(int argc, char** argv) {
         std::snprintf(line, sizeof line, "%d %.9e\n", k, offset);
         text += line;
       }
-      write_text("model_response.txt", text);
-      const Result result = run(segment + " --response-out segment_response.txt --model-response model_response.txt"
-                                          " --step-ps 2000 step_late.txt");
+      test::write_text("model_response.txt", text);
+      const test::ToolRun result = tool.run(segment + " --response-out segment_response.txt --model-response model_response.txt"
+                                                       " --step-ps 2000 step_late.txt");
       check.that("segment against the model, exit status 0", result.status == 0);
-      check.near("segment against the model, model_error_pct", figure(result, "model_error_pct"), 7.5, 1e-3);
-      check.near("segment against the model, model_error_cycle", figure(result, "model_error_cycle"), 2.0, 0.0);
-      const std::string kept = read_text("segment_response.txt");
+      check.near("segment against the model, model_error_pct", result.figure("model_error_pct"), 7.5, 1e-3);
+      check.near("segment against the model, model_error_cycle", result.figure("model_error_cycle"), 2.0, 0.0);
+      const std::string kept = test::read_text("segment_response.txt");
       check.that("segment response holds 10 cycles", kept.find("\n9 ") != std::string::npos &&
                                                             kept.find("\n10 ") == std::string::npos);
-      write_text("model_short.txt", "0 2e-9\n1 1.4e-9\n2 1e-9\n");
-      expect_failure(check, "model response shorter than the segment",
-                     segment + " --model-response model_short.txt --step-ps 2000 step_late.txt", 1, "3 cycles");
-      expect_failure(check, "model response without its step", segment + " --model-response model_response.txt step_late.txt",
-                     2, "go together");
+      test::write_text("model_short.txt", "0 2e-9\n1 1.4e-9\n2 1e-9\n");
+      tool.expect_failure(check, "model response shorter than the segment",
+                          segment + " --model-response model_short.txt --step-ps 2000 step_late.txt", 1, "3 cycles");
+      tool.expect_failure(check, "model response without its step", segment + " --model-response model_response.txt step_late.txt",
+                          2, "go together");
     }
 
     // Integrate power over a window apart from the last reference cycles
     {
       const std::string power = " --vdd 1.8 --cycles 5 --ref 'v(ref)' --supply ring:'v(vdd)':'i(vring)' --singlescale";
-      const Result window = run(power + " --power-window 40e-9:140e-9 step_late.txt");
+      const test::ToolRun window = tool.run(power + " --power-window 40e-9:140e-9 step_late.txt");
       check.that("power window, exit status 0", window.status == 0);
-      check.near("power window, mean of V*I, not mean V times mean I, mW", figure(window, "power_ring_mw"), 3.65, 1e-3);
-      const Result last = run(power + " step_late.txt");
+      check.near("power window, mean of V*I, not mean V times mean I, mW", window.figure("power_ring_mw"), 3.65, 1e-3);
+      const test::ToolRun last = tool.run(power + " step_late.txt");
       check.that("last 5 cycles, exit status 0", last.status == 0);
-      check.near("last 5 cycles, steady 10 mA, mW", figure(last, "power_ring_mw"), 18.0, 1e-3);
-      expect_failure(check, "power window past the record", power + " --power-window 40e-9:1e-6 step_late.txt", 1,
-                     "outside the record");
+      check.near("last 5 cycles, steady 10 mA, mW", last.figure("power_ring_mw"), 18.0, 1e-3);
+      tool.expect_failure(check, "power window past the record", power + " --power-window 40e-9:1e-6 step_late.txt", 1,
+                          "outside the record");
     }
 
     // Read the committed ngspice files
     for (const std::string name : {"ref_div_pairs", "ref_div_single"}) {
-      const Result result = run("--vdd 1.8 --cycles 4 --ref 'v(ref)' --div 'v(div)' --supply load:'v(vdd)':'i(vsupply)' '" +
-                                cases + "/" + name + ".txt'");
+      const test::ToolRun result = tool.run("--vdd 1.8 --cycles 4 --ref 'v(ref)' --div 'v(div)' --supply load:'v(vdd)':'i(vsupply)' '" +
+                                             cases + "/" + name + ".txt'");
       check.that(name + ", exit status 0", result.status == 0);
-      check.near(name + ", mean_offset_ps", figure(result, "mean_offset_ps"), 37.0, 0.01);
-      check.near(name + ", lock_error_ps", figure(result, "lock_error_ps"), 37.0, 0.01);
-      check.near(name + ", power_mw", figure(result, "power_mw"), 3.6, 1e-6);
+      check.near(name + ", mean_offset_ps", result.figure("mean_offset_ps"), 37.0, 0.01);
+      check.near(name + ", lock_error_ps", result.figure("lock_error_ps"), 37.0, 0.01);
+      check.near(name + ", power_mw", result.figure("power_mw"), 3.6, 1e-6);
     }
     {
-      const Result result = run("--vdd 1.8 --cycles 4 --ref 1 --div 2 '" + cases + "/ref_div_plain.txt'");
+      const test::ToolRun result = tool.run("--vdd 1.8 --cycles 4 --ref 1 --div 2 '" + cases + "/ref_div_plain.txt'");
       check.that("ref_div_plain by vector number, exit status 0", result.status == 0);
-      check.near("ref_div_plain, mean_offset_ps", figure(result, "mean_offset_ps"), 37.0, 0.01);
+      check.near("ref_div_plain, mean_offset_ps", result.figure("mean_offset_ps"), 37.0, 0.01);
     }
 
     // Fail on bad input
-    expect_failure(check, "missing file", "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' no_such_file.txt", 1,
-                   "cannot open");
-    expect_failure(check, "missing vector", "--vdd 1.8 --ref 'v(ref)' --div 'v(nothing)' loop_late.txt", 1,
-                   "no vector 'v(nothing)'");
-    expect_failure(check, "window longer than the record",
-                   "--vdd 1.8 --cycles 40 --ref 'v(ref)' --div 'v(div)' loop_late.txt", 1, "too few");
-    expect_failure(check, "spur window longer than the record",
-                   "--vdd 1.8 --spur-cycles 40 --ref 'v(ref)' --clock 'v(ph0)' loop_late.txt", 1, "too few");
+    tool.expect_failure(check, "missing file", "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' no_such_file.txt", 1,
+                        "cannot open");
+    tool.expect_failure(check, "missing vector", "--vdd 1.8 --ref 'v(ref)' --div 'v(nothing)' loop_late.txt", 1,
+                        "no vector 'v(nothing)'");
+    tool.expect_failure(check, "window longer than the record",
+                        "--vdd 1.8 --cycles 40 --ref 'v(ref)' --div 'v(div)' loop_late.txt", 1, "too few");
+    tool.expect_failure(check, "spur window longer than the record",
+                        "--vdd 1.8 --spur-cycles 40 --ref 'v(ref)' --clock 'v(ph0)' loop_late.txt", 1, "too few");
 
-    const std::string good = read_text("loop_late.txt");
+    const std::string good = test::read_text("loop_late.txt");
     std::string garbled = good;
     garbled.replace(good.find('\n', good.size() / 2) + 2, 3, "x.y");
-    write_text("garbled.txt", garbled);
-    expect_failure(check, "garbled row", "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' garbled.txt", 1,
-                   "is not a number");
+    test::write_text("garbled.txt", garbled);
+    tool.expect_failure(check, "garbled row", "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' garbled.txt", 1,
+                        "is not a number");
 
-    write_text("truncated.txt", good.substr(0, good.size() / 2 + 37));
-    expect_failure(check, "truncated file", "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' truncated.txt", 1,
-                   "truncated");
+    test::write_text("truncated.txt", good.substr(0, good.size() / 2 + 37));
+    tool.expect_failure(check, "truncated file", "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' truncated.txt", 1,
+                        "truncated");
 
-    write_text("backward.txt", " time v(ref)\n 0.0 0.0\n 2e-9 1.8\n 1e-9 0.0\n");
-    expect_failure(check, "time going back", "--vdd 1.8 --ref 'v(ref)' --div 'v(ref)' backward.txt", 1,
-                   "does not increase");
+    test::write_text("backward.txt", " time v(ref)\n 0.0 0.0\n 2e-9 1.8\n 1e-9 0.0\n");
+    tool.expect_failure(check, "time going back", "--vdd 1.8 --ref 'v(ref)' --div 'v(ref)' backward.txt", 1,
+                        "does not increase");
 
-    write_text("nan.txt", " time v(ref)\n 0.0 0.0\n 1e-9 nan\n 2e-9 0.0\n");
-    expect_failure(check, "NaN value", "--vdd 1.8 --ref 'v(ref)' --div 'v(ref)' nan.txt", 1, "not finite");
+    test::write_text("nan.txt", " time v(ref)\n 0.0 0.0\n 1e-9 nan\n 2e-9 0.0\n");
+    tool.expect_failure(check, "NaN value", "--vdd 1.8 --ref 'v(ref)' --div 'v(ref)' nan.txt", 1, "not finite");
 
-    expect_failure(check, "reversed supply current", "--vdd 1.8 --ref 'v(ref)' --supply bias:'v(vdd)':'i(vsense)' loop_late.txt",
-                   1, "delivers no power");
+    tool.expect_failure(check, "reversed supply current", "--vdd 1.8 --ref 'v(ref)' --supply bias:'v(vdd)':'i(vsense)' loop_late.txt",
+                        1, "delivers no power");
 
     // Fail on bad usage
-    expect_failure(check, "no --vdd", "--ref 'v(ref)' --div 'v(div)' loop_late.txt", 2, "--vdd is required");
-    expect_failure(check, "nothing to measure", "--vdd 1.8 --ref 'v(ref)' loop_late.txt", 2, "nothing to measure");
-    expect_failure(check, "unknown option", "--vdd 1.8 --ref 'v(ref)' --dvi 'v(div)' loop_late.txt", 2,
-                   "unknown option");
-    expect_failure(check, "bad supply", "--vdd 1.8 --ref 'v(ref)' --supply ring loop_late.txt", 2, "NAME:VVEC:IVEC");
-    expect_failure(check, "supply named twice",
-                   "--vdd 1.8 --ref 'v(ref)' --supply a:'v(vdd)':'i(vring)' --supply a:'v(vdd)':'i(vpump)' loop_late.txt",
-                   2, "given twice");
+    tool.expect_failure(check, "no --vdd", "--ref 'v(ref)' --div 'v(div)' loop_late.txt", 2, "--vdd is required");
+    tool.expect_failure(check, "nothing to measure", "--vdd 1.8 --ref 'v(ref)' loop_late.txt", 2, "nothing to measure");
+    tool.expect_failure(check, "unknown option", "--vdd 1.8 --ref 'v(ref)' --dvi 'v(div)' loop_late.txt", 2,
+                        "unknown option");
+    tool.expect_failure(check, "bad supply", "--vdd 1.8 --ref 'v(ref)' --supply ring loop_late.txt", 2, "NAME:VVEC:IVEC");
+    tool.expect_failure(check, "supply named twice",
+                        "--vdd 1.8 --ref 'v(ref)' --supply a:'v(vdd)':'i(vring)' --supply a:'v(vdd)':'i(vpump)' loop_late.txt",
+                        2, "given twice");
     const std::string offsets = "--vdd 1.8 --ref 'v(ref)' --div 'v(div)'";
-    expect_failure(check, "settle cycles not a number", offsets + " --settle-cycles ten loop_late.txt", 2,
-                   "--settle-cycles needs a whole number");
-    expect_failure(check, "settle cycles of 0", offsets + " --settle-cycles 0 loop_late.txt", 2,
-                   "--settle-cycles needs a whole number");
-    expect_failure(check, "settle cycles not whole", offsets + " --settle-cycles 2.5 loop_late.txt", 2,
-                   "--settle-cycles needs a whole number");
-    expect_failure(check, "settle cycles without a value", offsets + " loop_late.txt --settle-cycles", 2,
-                   "--settle-cycles needs a value");
-    expect_failure(check, "settle tolerance of 0", offsets + " --settle-cycles 10 --settle-tolerance-ps 0 loop_late.txt",
-                   2, "greater than 0");
-    expect_failure(check, "settle tolerance not a number",
-                   offsets + " --settle-cycles 10 --settle-tolerance-ps 10ps loop_late.txt", 2, "needs a number");
-    expect_failure(check, "settle tolerance without settle cycles",
-                   offsets + " --settle-tolerance-ps 10 loop_late.txt", 2, "needs --settle-cycles");
+    tool.expect_failure(check, "settle cycles not a number", offsets + " --settle-cycles ten loop_late.txt", 2,
+                        "--settle-cycles needs a whole number");
+    tool.expect_failure(check, "settle cycles of 0", offsets + " --settle-cycles 0 loop_late.txt", 2,
+                        "--settle-cycles needs a whole number");
+    tool.expect_failure(check, "settle cycles not whole", offsets + " --settle-cycles 2.5 loop_late.txt", 2,
+                        "--settle-cycles needs a whole number");
+    tool.expect_failure(check, "settle cycles without a value", offsets + " loop_late.txt --settle-cycles", 2,
+                        "--settle-cycles needs a value");
+    tool.expect_failure(check, "settle tolerance of 0", offsets + " --settle-cycles 10 --settle-tolerance-ps 0 loop_late.txt",
+                        2, "greater than 0");
+    tool.expect_failure(check, "settle tolerance not a number",
+                        offsets + " --settle-cycles 10 --settle-tolerance-ps 10ps loop_late.txt", 2, "needs a number");
+    tool.expect_failure(check, "settle tolerance without settle cycles",
+                        offsets + " --settle-tolerance-ps 10 loop_late.txt", 2, "needs --settle-cycles");
     const std::string step = "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' --clock 'v(ph0)'";
-    expect_failure(check, "segment without control", step + " --segment-from 100e-9 step_late.txt", 2,
-                   "--segment-from needs --div, --clock and --control");
-    expect_failure(check, "segment without clock",
-                   "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' --control 'v(vctrl)' --segment-from 100e-9 step_late.txt", 2,
-                   "--segment-from needs --div, --clock and --control");
-    expect_failure(check, "segment start garbled", step + " --control 'v(vctrl)' --segment-from 100ns step_late.txt", 2,
-                   "--segment-from needs a number");
-    expect_failure(check, "control without segment", step + " --control 'v(vctrl)' step_late.txt", 2,
-                   "--control needs --segment-from");
-    expect_failure(check, "expected ratio of 0",
-                   step + " --control 'v(vctrl)' --segment-from 100e-9 --expect-ratio 0 step_late.txt", 2,
-                   "--expect-ratio needs a whole number");
-    expect_failure(check, "step of 0 ps",
-                   step + " --control 'v(vctrl)' --segment-from 100e-9 --min-step-ps 0 step_late.txt", 2,
-                   "greater than 0");
+    tool.expect_failure(check, "segment without control", step + " --segment-from 100e-9 step_late.txt", 2,
+                        "--segment-from needs --div, --clock and --control");
+    tool.expect_failure(check, "segment without clock",
+                        "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' --control 'v(vctrl)' --segment-from 100e-9 step_late.txt", 2,
+                        "--segment-from needs --div, --clock and --control");
+    tool.expect_failure(check, "segment start garbled", step + " --control 'v(vctrl)' --segment-from 100ns step_late.txt", 2,
+                        "--segment-from needs a number");
+    tool.expect_failure(check, "control without segment", step + " --control 'v(vctrl)' step_late.txt", 2,
+                        "--control needs --segment-from");
+    tool.expect_failure(check, "expected ratio of 0",
+                        step + " --control 'v(vctrl)' --segment-from 100e-9 --expect-ratio 0 step_late.txt", 2,
+                        "--expect-ratio needs a whole number");
+    tool.expect_failure(check, "step of 0 ps",
+                        step + " --control 'v(vctrl)' --segment-from 100e-9 --min-step-ps 0 step_late.txt", 2,
+                        "greater than 0");
     const std::string supply = "--vdd 1.8 --ref 'v(ref)' --supply ring:'v(vdd)':'i(vring)'";
-    expect_failure(check, "power window backwards", supply + " --power-window 140e-9:40e-9 step_late.txt", 2,
-                   "needs T0 before T1");
-    expect_failure(check, "power window empty", supply + " --power-window 40e-9:40e-9 step_late.txt", 2,
-                   "needs T0 before T1");
-    expect_failure(check, "power window garbled", supply + " --power-window 40e-9 step_late.txt", 2,
-                   "needs T0:T1");
-    expect_failure(check, "power window without a supply",
-                   "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' --power-window 40e-9:140e-9 step_late.txt", 2,
-                   "--power-window needs --supply or --sense");
-    expect_failure(check, "settle cycles without div", "--vdd 1.8 --ref 'v(ref)' --clock 'v(ph0)' --settle-cycles 10 loop_late.txt",
-                   2, "--settle-cycles needs --div");
+    tool.expect_failure(check, "power window backwards", supply + " --power-window 140e-9:40e-9 step_late.txt", 2,
+                        "needs T0 before T1");
+    tool.expect_failure(check, "power window empty", supply + " --power-window 40e-9:40e-9 step_late.txt", 2,
+                        "needs T0 before T1");
+    tool.expect_failure(check, "power window garbled", supply + " --power-window 40e-9 step_late.txt", 2,
+                        "needs T0:T1");
+    tool.expect_failure(check, "power window without a supply",
+                        "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' --power-window 40e-9:140e-9 step_late.txt", 2,
+                        "--power-window needs --supply or --sense");
+    tool.expect_failure(check, "settle cycles without div", "--vdd 1.8 --ref 'v(ref)' --clock 'v(ph0)' --settle-cycles 10 loop_late.txt",
+                        2, "--settle-cycles needs --div");
+    tool.expect_failure(check, "two files", "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' loop_late.txt step_late.txt", 2,
+                        "more than one waveform file given");
+    tool.expect_failure(check, "unknown layout", "--vdd 1.8 --ref 'v(ref)' --div 'v(div)' --layout rows loop_late.txt", 2,
+                        "--layout is pairs or single, not 'rows'");
+    {
+      const test::ToolRun help = tool.run("--help");
+      check.that("--help, exit status 0", help.status == 0);
+      check.that("--help, prints the usage text", help.out.find("usage: slarix-measure") == 0 && help.err.empty());
+    }
   });
 }

@@ -1,17 +1,14 @@
 // Impulse sensitivity tests
-#include <sys/wait.h>
-
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
-#include <fstream>
 #include <sstream>
 #include <string>
 #include <vector>
 
 #include "check.hpp"
 #include "measure/isf.hpp"
+#include "tool_run.hpp"
 #include "wrdata_writer.hpp"
 
 using namespace slarix;
@@ -97,21 +94,10 @@ std::string join(const std::vector<double>& values) {
   return text.str();
 }
 
-int run_tool(const std::string& tool, const std::string& arguments) {
-  const std::string command = "'" + tool + "' " + arguments + " >isf_out.txt 2>isf_err.txt";
-  std::printf("isf: running slarix-isf %s\n", arguments.substr(0, 60).c_str());
-  std::fflush(stdout);
-  const int raw = std::system(command.c_str());
-  return WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-}
-
 }  // namespace
 
 int main(int argc, char** argv) {
-  test::Checks check("isf");
-  return test::run_suite(check, [&] {
-    if (argc < 2) throw std::runtime_error("usage: test_isf SLARIX_ISF");
-    const std::string tool = argv[1];
+  return test::run_tool_suite("isf", "SLARIX_ISF", argc, argv, [&](test::Checks& check, const test::Tool& tool) {
     const measure::IsfSettings settings;
 
     // Recover a known sensitivity
@@ -172,33 +158,31 @@ int main(int argc, char** argv) {
       check.fails("kicks over half the cycle", [&] { measure::cycle_statistics(points, pi / 4, dc, rms); });
     }
 
-    // Run the tool on a file, then on a missing trace, a garbled file and no file
+    // Run the tool on a file, then on a missing trace, a garbled file, no file and wrong options
     {
       const Ring ring = make_ring(24, 1.0, 6);
       test::write_wrdata("ring.dat", ring.time, {{"v(p0)", ring.positive}, {"v(p4)", ring.negative}},
                          measure::Layout::SingleScale, true);
+      const std::string nodes = "--positive 'v(p0)' --negative 'v(p4)'";
       const std::string common = " --kicks " + join(ring.starts) + " --kick-width 8e-12 --kick-charge 3e-15 ";
-      check.that("tool reads a good file", run_tool(tool, "--positive 'v(p0)' --negative 'v(p4)'" + common + "ring.dat") == 0);
-      std::ifstream output("isf_out.txt");
-      std::string line;
-      double rms = -1.0;
-      while (std::getline(output, line)) {
-        if (line.rfind("isf_rms = ", 0) == 0) rms = std::atof(line.c_str() + 10);
-      }
-      check.near("tool isf rms", rms, std::sqrt(0.09 + 0.125 + 0.02), 0.03);
+      const test::ToolRun good = tool.run(nodes + common + "ring.dat");
+      check.that("tool reads a good file", good.status == 0);
+      check.near("tool isf rms", good.figure("isf_rms"), std::sqrt(0.09 + 0.125 + 0.02), 0.03);
 
-      check.that("tool refuses a missing trace",
-                 run_tool(tool, "--positive 'v(p1)' --negative 'v(p4)'" + common + "ring.dat") == 1);
-      std::ofstream garbled("garbled.dat");
-      garbled << " time v(p0) v(p4)\n 0 1.0 1.0\n 1e-12 1.0 x\n";
-      garbled.close();
-      check.that("tool refuses a garbled file",
-                 run_tool(tool, "--positive 'v(p0)' --negative 'v(p4)'" + common + "garbled.dat") != 0);
-      check.that("tool refuses a missing file",
-                 run_tool(tool, "--positive 'v(p0)' --negative 'v(p4)'" + common + "none.dat") != 0);
-      check.that("tool refuses a garbled kick list",
-                 run_tool(tool, "--positive 'v(p0)' --negative 'v(p4)' --kicks 1e-9,x --kick-width 8e-12 "
-                                "--kick-charge 3e-15 ring.dat") == 2);
+      tool.expect_failure(check, "missing trace", "--positive 'v(p1)' --negative 'v(p4)'" + common + "ring.dat", 1,
+                          "no vector 'v(p1)'");
+      test::write_text("garbled.dat", " time v(p0) v(p4)\n 0 1.0 1.0\n 1e-12 1.0 x\n");
+      tool.expect_failure(check, "garbled file", nodes + common + "garbled.dat", 1, "is not a number");
+      tool.expect_failure(check, "missing file", nodes + common + "none.dat", 1, "cannot open");
+      tool.expect_failure(check, "garbled kick list",
+                          nodes + " --kicks 1e-9,x --kick-width 8e-12 --kick-charge 3e-15 ring.dat", 2,
+                          "--kicks needs a number, not 'x'");
+      tool.expect_failure(check, "no kicks", nodes + " --kick-width 8e-12 --kick-charge 3e-15 ring.dat", 2,
+                          "--kicks is required");
+      tool.expect_failure(check, "kick width without a value", nodes + common + "ring.dat --kick-width", 2,
+                          "--kick-width needs a value");
+      tool.expect_failure(check, "unknown layout", nodes + common + "--layout rows ring.dat", 2,
+                          "--layout is pairs or single, not 'rows'");
     }
   });
 }

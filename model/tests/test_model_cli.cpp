@@ -1,73 +1,24 @@
 // slarix-model command-line tests
-#include <sys/wait.h>
-
-#include <cstdio>
-#include <cstdlib>
 #include <fstream>
-#include <map>
-#include <regex>
 #include <sstream>
 #include <string>
 
 #include "model_support.hpp"
+#include "tool_run.hpp"
 
 using namespace slarix;
 
-namespace {
-
-std::string tool;
-std::string cases;
-
-struct Result {
-  int status = -1;
-  std::string err;
-  std::map<std::string, double> figures;
-  bool clean = true;
-};
-
-// Run the tool and parse its name = number lines
-Result run(const std::string& arguments) {
-  std::printf("model_cli: running slarix-model %s\n", arguments.c_str());
-  std::fflush(stdout);
-  const int raw = std::system(("'" + tool + "' " + arguments + " >cli_out.txt 2>cli_err.txt").c_str());
-  Result result;
-  result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-  result.err = test::read_file("cli_err.txt");
-  const std::regex figure(R"(^([a-z0-9_]+) = (-?[0-9][0-9.]*(e[-+][0-9]+)?)$)");
-  std::istringstream lines(test::read_file("cli_out.txt"));
-  std::string line;
-  while (std::getline(lines, line)) {
-    std::smatch match;
-    if (std::regex_match(line, match, figure)) {
-      result.figures[match[1]] = std::stod(match[2]);
-    } else {
-      result.clean = false;
-    }
-  }
-  return result;
-}
-
-void write_text(const std::string& path, const std::string& text) {
-  std::ofstream stream(path);
-  stream << text;
-}
-
-}  // namespace
-
 int main(int argc, char** argv) {
-  test::Checks check("model_cli");
-  return test::run_suite(check, [&] {
-    if (argc != 3) throw std::runtime_error("usage: test_model_cli TOOL CASES");
-    tool = argv[1];
-    cases = argv[2];
+  return test::run_tool_suite("model_cli", "SLARIX_MODEL CASES", argc, argv, [&](test::Checks& check, const test::Tool& tool) {
+    const std::string cases = argv[2];
     const std::string params = cases + "/synthetic.params";
     const std::string noise = cases + "/synthetic.noise";
 
     // Lock at one ratio and at all of them
-    Result lock = run("lock --params " + params + " --ratio 16");
+    test::ToolRun lock = tool.run("lock --params " + params + " --ratio 16");
     check.that("lock exits 0 with clean output", lock.status == 0 && lock.clean);
     check.that("lock prints lock_time_us and band", lock.figures.count("lock_time_us") && lock.figures.count("band"));
-    Result all = run("lock --params " + params + " --all-ratios");
+    test::ToolRun all = tool.run("lock --params " + params + " --all-ratios");
     check.that("all ratios exit 0", all.status == 0 && all.clean);
     double worst = 0.0;
     for (int ratio = 10; ratio <= 16; ++ratio) {
@@ -76,11 +27,11 @@ int main(int argc, char** argv) {
       if (all.figures.count(key)) worst = std::max(worst, all.figures[key]);
     }
     check.near("lock_time_us is the worst ratio", all.figures["lock_time_us"], worst, 1e-9);
-    Result short_limit = run("lock --params " + params + " --limit-us 5");
+    test::ToolRun short_limit = tool.run("lock --params " + params + " --limit-us 5");
     check.that("lock beyond the limit fails", short_limit.status == 1 && short_limit.err.find("did not lock") != std::string::npos);
 
     // Loop gain at the lock point
-    Result loop = run("loop --params " + params + " --ratio 16");
+    test::ToolRun loop = tool.run("loop --params " + params + " --ratio 16");
     check.that("loop exits 0", loop.status == 0 && loop.clean);
     for (const char* key : {"crossover_mhz", "phase_margin_deg", "kvco_mhz_per_v", "icp_ua", "band", "vctrl_v"}) {
       check.that(std::string("loop prints ") + key, loop.figures.count(key) == 1);
@@ -90,13 +41,13 @@ int main(int argc, char** argv) {
     std::ostringstream point;
     point.precision(9);
     point << " --band " << loop.figures["band"] << " --vctrl " << loop.figures["vctrl_v"];
-    Result chosen = run("loop --params " + params + " --ratio 16" + point.str());
+    test::ToolRun chosen = tool.run("loop --params " + params + " --ratio 16" + point.str());
     check.that("loop at a chosen band and vctrl exits 0", chosen.status == 0 && chosen.clean);
     check.near("same crossover at the chosen point", chosen.figures["crossover_mhz"], loop.figures["crossover_mhz"], 1e-3);
     check.near("output at the chosen point", chosen.figures["output_mhz"], 800.0, 0.01);
 
     // Step response, printed and written
-    Result step = run("step --params " + params + " --ratio 16 --step-ps 2000 --cycles 10 --out step.txt");
+    test::ToolRun step = tool.run("step --params " + params + " --ratio 16 --step-ps 2000 --cycles 10 --out step.txt");
     check.that("step exits 0", step.status == 0 && step.clean);
     check.that("ten step offsets", step.figures.count("step_offset_ps_9") == 1 && step.figures.count("step_offset_ps_10") == 0);
     check.near("first offset near the step", step.figures["step_offset_ps_0"] - step.figures["settled_offset_ps"], 2000.0, 50.0);
@@ -110,15 +61,15 @@ int main(int argc, char** argv) {
     check.that("step file holds ten rows", rows == 10);
 
     // Jitter by source
-    Result jitter = run("jitter --params " + params + " --noise " + noise + " --ratio 16");
+    test::ToolRun jitter = tool.run("jitter --params " + params + " --noise " + noise + " --ratio 16");
     check.that("jitter exits 0", jitter.status == 0 && jitter.clean);
     check.that("jitter_ps and jitter_ring_ps", jitter.figures.count("jitter_ps") && jitter.figures.count("jitter_ring_ps"));
 
     // Wrong use and broken files
     const std::string good = test::read_file(params);
-    write_text("garbled.params", good + "filter_r_ohm 12e3\n");
-    write_text("missing.params", test::with_line(good, "filter_c2_f", ""));
-    write_text("short.params", test::with_line(good, "pump_up_a", "pump_up_a = 70e-6 70e-6"));
+    test::write_text("garbled.params", good + "filter_r_ohm 12e3\n");
+    test::write_text("missing.params", test::with_line(good, "filter_c2_f", ""));
+    test::write_text("short.params", test::with_line(good, "pump_up_a", "pump_up_a = 70e-6 70e-6"));
     const struct {
       const char* what;
       std::string arguments;
@@ -141,7 +92,7 @@ int main(int argc, char** argv) {
         {"noise file as parameters", "loop --params " + noise, 1},
     };
     for (const auto& item : bad) {
-      const Result result = run(item.arguments);
+      const test::ToolRun result = tool.run(item.arguments);
       check.that(std::string(item.what) + " exits " + std::to_string(item.status) + " with a message",
                  result.status == item.status && !result.err.empty() && result.figures.empty());
     }

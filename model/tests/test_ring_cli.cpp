@@ -1,18 +1,13 @@
 // Ring sweep tool tests
-#include <sys/wait.h>
-
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <fstream>
-#include <map>
-#include <regex>
-#include <sstream>
 #include <string>
 #include <vector>
 
 #include "check.hpp"
+#include "tool_run.hpp"
 #include "wrdata_writer.hpp"
 
 using namespace slarix;
@@ -20,30 +15,6 @@ using namespace slarix;
 namespace {
 
 constexpr double pi = 3.14159265358979323846;
-std::string tool;
-
-struct Result {
-  int status = -1;
-  std::map<std::string, double> figures;
-};
-
-// Run the tool and parse its name = number lines
-Result run(const std::string& arguments) {
-  std::printf("ring_cli: running slarix-ring %s\n", arguments.c_str());
-  std::fflush(stdout);
-  const int raw = std::system(("'" + tool + "' " + arguments + " >out.txt 2>err.txt").c_str());
-  Result result;
-  result.status = WIFEXITED(raw) ? WEXITSTATUS(raw) : -1;
-  std::ifstream stream("out.txt");
-  const std::regex figure(R"(^([a-z0-9_]+) = (-?[0-9][0-9.]*(e[-+][0-9]+)?)$)");
-  std::string line;
-  while (std::getline(stream, line)) {
-    std::smatch match;
-    if (std::regex_match(line, match, figure)) result.figures[match[1]] = std::stod(match[2]);
-  }
-  return result;
-}
-
 double mid_mhz(int band) { return 460.0 + 12.0 * band; }
 
 // One point as the ring bench writes it: the two nodes, the ring supply current,
@@ -75,13 +46,7 @@ void write_point(const std::string& folder, int band, int point) {
 }  // namespace
 
 int main(int argc, char** argv) {
-  test::Checks check("ring_cli");
-  if (argc != 2) {
-    std::fprintf(stderr, "usage: test_ring_cli SLARIX_RING\n");
-    return 2;
-  }
-  tool = argv[1];
-  return test::run_suite(check, [&] {
+  return test::run_tool_suite("ring_cli", "SLARIX_RING", argc, argv, [&](test::Checks& check, const test::Tool& tool) {
     // Write a whole sweep with known bands
     const std::string folder = "sweep";
     std::filesystem::remove_all(folder);
@@ -96,7 +61,7 @@ int main(int argc, char** argv) {
     }
 
     // Read it back
-    Result result = run("--vdd 1.8 --log run.log " + folder);
+    test::ToolRun result = tool.run("--vdd 1.8 --log run.log " + folder);
     check.that("exit status 0", result.status == 0);
     check.near("f_low_mhz", result.figures["f_low_mhz"], 0.94 * 460.0, 0.05);
     check.near("f_high_mhz", result.figures["f_high_mhz"], 1.12 * 832.0, 0.1);
@@ -110,18 +75,23 @@ int main(int argc, char** argv) {
     check.near("cpu_s", result.figures["cpu_s"], 306.0, 1e-9);
     check.that("kvco_mhz_per_v printed", result.figures.count("kvco_mhz_per_v") == 1);
 
-    // Refuse a missing option, log, point and a garbled point
-    check.that("no --vdd fails", run(folder).status != 0);
-    check.that("missing log fails", run("--vdd 1.8 --log missing.log " + folder).status != 0);
+    // Refuse wrong options, a missing log, point and a garbled point
+    tool.expect_failure(check, "no --vdd", folder, 2, "--vdd is required");
+    tool.expect_failure(check, "supply not a number", "--vdd 1.8V " + folder, 2, "--vdd needs a number greater than 0");
+    tool.expect_failure(check, "supply without a value", folder + " --vdd", 2, "--vdd needs a value");
+    tool.expect_failure(check, "no folder", "--vdd 1.8", 2, "the sweep folder is required");
+    tool.expect_failure(check, "two folders", "--vdd 1.8 " + folder + " " + folder, 2, "one folder only");
+    tool.expect_failure(check, "unknown option", "--vdd 1.8 --band 3 " + folder, 2, "unknown option --band");
+    check.that("missing log fails", tool.run("--vdd 1.8 --log missing.log " + folder).status != 0);
     std::filesystem::rename(folder + "/ring_5_1.dat", "aside.dat");
-    Result missing = run("--vdd 1.8 --log run.log " + folder);
+    test::ToolRun missing = tool.run("--vdd 1.8 --log run.log " + folder);
     check.that("missing point fails", missing.status != 0 && missing.figures.count("f_low_mhz") == 0);
     std::filesystem::rename("aside.dat", folder + "/ring_5_1.dat");
     {
       std::ofstream garble(folder + "/ring_12_2.dat", std::ios::app);
       garble << " 1.0e-08 x 1.2 -3.2e-03 0.35 2e-04\n";
     }
-    Result garbled = run("--vdd 1.8 --log run.log " + folder);
+    test::ToolRun garbled = tool.run("--vdd 1.8 --log run.log " + folder);
     check.that("garbled point fails", garbled.status != 0 && garbled.figures.count("f_low_mhz") == 0);
   });
 }
