@@ -14,11 +14,11 @@ run that made it.
 
 | Run | Netlist | What it gives |
 |---|---|---|
-| fit | the whole top netlist on transistors, pump off, vctrl driven at vmid, 0.15 V above and 0.15 V below | the ring frequency at the three voltages (16 periods of tap 0 each), the divider's ratio, its delay from the tap 0 edge to divclk, and the number of tap edges from the divider's enable to its first edge |
+| fit | the whole top netlist on transistors, pump off, vctrl driven at vmid, 0.15 V above, 0.15 V below and 0.35 V above | the ring frequency at the four voltages (16 periods of tap 0 each), the divider's ratio, its delay from the tap 0 edge to divclk, and the number of tap edges from the divider's enable to its first edge |
 | settling run | the top netlist with the converter, ring, phase buffers and divider replaced by the fitted oscillator and divider, every other block on transistors and the logic in cosimulation | the loop from reset to 130 reference cycles after the pump comes on, judged settled, with the lock error, the static phase error and the spur over its last 20 cycles, the lock flag and the settled vctrl |
 | transistor segment | the whole top netlist on transistors, started in lock from the settled state | four reference edges in lock, then ten edges 2 ns early: the count, the sign of the correction, and the power in lock |
 
-The fitted oscillator is an XSPICE d_osc driven by the parabola through the three fit points, and the
+The fitted oscillator is an XSPICE d_osc driven by the parabola through the first three fit points, and the
 fitted divider is a d_state machine that gives its first edge as many ring edges after its enable as
 the transistor divider did, then one every 16. Its output delay is the measured divider delay.
 
@@ -48,7 +48,9 @@ ring are not in it.
 
 ## Model agreement
 
-Between the settling run and the transistor segment the bench writes a parameter file for the loop model (`doc/model.md`). The ring comes from the fit at the preset band, and the pump, filter, converter pole, detector, divider and start-up from the model bench's block measurements at the corner. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's ten stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
+Between the settling run and the transistor segment the bench writes a parameter file for the loop model (`doc/model.md`). The ring comes from the fit's four points at the preset band, and the pump, filter, converter pole, detector, divider and start-up from the model bench's block measurements at the corner. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's ten stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
+
+The model holds its ring table's end values, so the bench fails when the segment's vctrl leaves the fitted span after the step, and prints that span as `segment_vctrl_min_v` and `segment_vctrl_max_v`. The fourth point, 0.35 V above vmid, is there because vctrl rises about 0.13 V above its settled level after the step, and at ss_hot the loop settles 0.11 V above vmid (see the note on the model gap at ss_hot).
 
 At tt through `signoff sim` the gap was 3.8 % of the step, at the fourth cycle after it, with first offsets of 1933 ps on transistors and 1994 ps in the model (schematic and model). `doc/plots/step_agreement_tt.png` shows both responses. The model's block measurements took 70 s of CPU there.
 
