@@ -53,6 +53,15 @@ FIT_PERIODS = 16
 # 3 % below 800 MHz (ss_hot) enters the lock window about 20 cycles after closure, and the lock flag
 # needs 64 more. 80 cycles missed the flag at ss_hot and ff_cold in CI.
 SETTLE_RUN_CYCLES = 130
+# The settling run precharges at a trtol of 20 and drops to ngspice's 1 for XSPICE decks a cycle
+# before the logic starts the ring on edge 71, so the ring starts, the divider restarts and the loop
+# closes and settles at the tight step control (doc/failures/loop-settling-wander.md). The loose
+# precharge took a sixth of the run's Newton iterations off and moved no offset by 0.01 ps at tt
+# (doc/failures/loop-settling-speed.md).
+SETTLE_PRECHARGE_TRTOL = 20
+SETTLE_SWITCH = FIRST_EDGE + (PUMP_EDGE - 7) * REF_PERIOD - REF_PERIOD / 4
+SETTLE_EDGES = "vco_edges.txt"
+SETTLE_MEASURE_CYCLES = 20
 SEGMENT_ENABLE = 20e-9
 SEGMENT_LOCKED_EDGES = 3
 SEGMENT_STEP_EDGES = 10
@@ -404,6 +413,10 @@ def settle_top(site, fit):
         "ahold div_run div_held settle_inverter",
         "apull one settle_pullup",
         "adiv [one] vco div_held [divided] settle_divider",
+        # The spur is read from the oscillator's event node, not from tap0, whose 50 ps ramps the
+        # steps often span. The analog copy stays because its breakpoints put a time point on each
+        # edge, without which the fitted oscillator's edges moved by about 1 ps from cycle to cycle
+        # (doc/failures/loop-settling-speed.md).
         "aout [vco divided divided] [tap0 divclk cntclk] settle_dac",
         ".ends slarix_settle",
     ])
@@ -443,9 +456,7 @@ def settling_run(site, extra, band, fit):
     half = site["vdd"] / 2
     stop = FIRST_EDGE + PHASE_STEP + (PUMP_EDGE + SETTLE_RUN_CYCLES) * REF_PERIOD
     top = settle_top(site, fit)
-    saved = ["refclk", "xtop.divclk_b", "xtop.tap0", "vctrl", "xtop.xfilter.zero", "ref_source", "inwin", "pump_en", "lock", "lol"]
-    # Reference edge 120 is well after closure, and the delay of the reference buffer is the same on every edge
-    probe = PUMP_EDGE + 20
+    saved = ["refclk", "xtop.divclk_b", "vctrl", "xtop.xfilter.zero", "ref_source", "inwin", "pump_en", "lock", "lol"]
     deck = "\n".join([
         "Slarix settling run with the fitted oscillator and divider",
         preamble(site, extra, top=top, spines=False),
@@ -454,21 +465,28 @@ def settling_run(site, extra, band, fit):
         TOP.replace(" slarix\n", " slarix_settle\n"),
         ".control",
         "set num_threads=1",
-        # Keep the truncation tolerance of 1 that ngspice sets for XSPICE decks. At 20 the edge
-        # offsets wandered by 50 ps from cycle to cycle and never settled.
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
         f"save {' '.join(f'v({name})' for name in saved)}",
+        # Precharge at a loose step control, then keep the truncation tolerance of 1 that ngspice
+        # sets for XSPICE decks. At 20 the edge offsets wandered by 50 ps from cycle to cycle and
+        # never settled (doc/failures/loop-settling-wander.md), and at 2 the mean offset moved by
+        # 1.4 ps (doc/failures/loop-settling-speed.md).
+        f"set xtrtol={SETTLE_PRECHARGE_TRTOL}",
+        f"stop when time > {SETTLE_SWITCH:.4e}",
         f"tran 1n {stop:.4e}",
+        "unset xtrtol",
+        "delete all",
+        "resume",
+        f"eprint xtop.vco > {SETTLE_EDGES}",
         f"wrdata settle.dat {' '.join(f'v({name})' for name in saved)}",
         f"meas tran pump_on when v(pump_en)={half} rise=1",
         f"meas tran lock_at when v(lock)={half} rise=1",
         f"meas tran lost_at when v(lol)={half} rise=1",
         f"meas tran end_vctrl avg v(vctrl) from={stop - REF_PERIOD:.4e} to={stop:.4e}",
         f"meas tran end_zero avg v(xtop.xfilter.zero) from={stop - REF_PERIOD:.4e} to={stop:.4e}",
-        f"meas tran reference_delay trig v(ref_source) val={half} rise={probe} targ v(refclk) val={half} rise={probe}",
-        "print end_vctrl end_zero reference_delay",
+        "print end_vctrl end_zero",
         ".endc",
         ".end",
         "",
@@ -479,7 +497,12 @@ def settling_run(site, extra, band, fit):
     edge = FIRST_EDGE + PUMP_EDGE * REF_PERIOD + PHASE_STEP
     if not edge < pump_on < edge + REF_PERIOD / 4:
         raise BenchError(f"the pump came on at {pump_on * 1e9:.2f} ns, not just after reference edge {PUMP_EDGE} at {edge * 1e9:.2f} ns")
-    settled = {name: figure(text, name) for name in ("end_vctrl", "end_zero", "reference_delay")}
+    settled = {name: figure(text, name) for name in ("end_vctrl", "end_zero")}
+    # The delay of the reference buffer is the same on every edge, but one crossing read between
+    # time points of 10 to 30 ps moves by about 1 ps with the steps, so take the mean over the
+    # cycles of the offsets below
+    data = read_wrdata(site["dir"] / "settle.dat")
+    settled["reference_delay"] = buffer_delay(data["time"], data["v(ref_source)"], data["v(refclk)"], half, SETTLE_MEASURE_CYCLES)
     lock_at = re.search(r"(?im)^lock_at\s*=\s*([-+0-9.eE]+)", text)
     if not lock_at:
         raise BenchError(f"the logic did not declare lock within {SETTLE_RUN_CYCLES} cycles of closure")
@@ -492,8 +515,8 @@ def settling_run(site, extra, band, fit):
 
     # Judge settling and measure over the last 20 cycles
     command = [str(MEASURE), "--vdd", str(site["vdd"]), "--ref", "v(refclk)", "--div", "v(xtop.divclk_b)",
-               "--clock", "v(xtop.tap0)", "--cycles", "20", "--spur-cycles", "20", "--settle-cycles", "10",
-               str(site["dir"] / "settle.dat")]
+               "--clock-events", str(site["dir"] / SETTLE_EDGES), "--cycles", str(SETTLE_MEASURE_CYCLES),
+               "--spur-cycles", str(SETTLE_MEASURE_CYCLES), "--settle-cycles", "10", str(site["dir"] / "settle.dat")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"slarix-measure failed on the settling run: {done.stderr.strip()}")
@@ -816,6 +839,20 @@ def crossings(times, values, level=0.0, rising=True):
         if (before < 0 <= after) if rising else (before > 0 >= after):
             found.append(times[k - 1] + (times[k] - times[k - 1]) * before / (before - after))
     return found
+
+
+def buffer_delay(times, source, buffered, level, edges):
+    """Mean delay from each of the last EDGES rising crossings of source to the next rising crossing of buffered."""
+    before = crossings(times, source, level)
+    after = crossings(times, buffered, level)
+    delays = []
+    for edge, following in zip(before, before[1:] + [math.inf]):
+        response = next((moment for moment in after if moment > edge), None)
+        if response is not None and response < following:
+            delays.append(response - edge)
+    if len(delays) < edges:
+        raise BenchError(f"only {len(delays)} buffered reference edges, where {edges} were needed")
+    return sum(delays[-edges:]) / edges
 
 
 def segment_frequencies(times, difference, starts, stop):

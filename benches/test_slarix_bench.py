@@ -29,6 +29,27 @@ class Crossings(unittest.TestCase):
         self.assertAlmostEqual(bench.crossings(times, values, 0.25)[0], 2.5e-9, delta=1e-15)
 
 
+class BufferDelay(unittest.TestCase):
+    def clock(self, delay, stop):
+        return sampled(lambda t: 1.8 if (t - delay) % 20e-9 < 10e-9 and t >= delay else 0.0, stop, 7e-12)
+
+    def test_mean_of_the_last_edges(self):
+        times, source = self.clock(1e-9, 205e-9)
+        _, buffered = self.clock(1.14e-9, 205e-9)
+        self.assertAlmostEqual(bench.buffer_delay(times, source, buffered, 0.9, 5), 140e-12, delta=8e-12)
+
+    def test_edge_the_record_ends_before(self):
+        times, source = self.clock(1e-9, 201.05e-9)
+        _, buffered = self.clock(1.14e-9, 201.05e-9)
+        self.assertAlmostEqual(bench.buffer_delay(times, source, buffered, 0.9, 5), 140e-12, delta=8e-12)
+
+    def test_too_few_edges_fail(self):
+        times, source = self.clock(1e-9, 50e-9)
+        _, buffered = self.clock(1.14e-9, 50e-9)
+        with self.assertRaises(bench.BenchError):
+            bench.buffer_delay(times, source, buffered, 0.9, 5)
+
+
 class RingSegments(unittest.TestCase):
     def staircase(self, first, second, switch, stop):
         def phase(t):

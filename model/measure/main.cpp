@@ -26,7 +26,7 @@ namespace {
 using namespace slarix::measure;
 
 constexpr const char* usage_text =
-    "usage: slarix-measure --vdd V --ref VEC [--div VEC] [--clock VEC]\n"
+    "usage: slarix-measure --vdd V --ref VEC [--div VEC] [--clock VEC | --clock-events FILE]\n"
     "                      [--supply NAME:VVEC:IVEC]... [--sense NAME:VVEC:IVEC]...\n"
     "                      [--cycles K] [--spur-cycles M] [--hysteresis V]\n"
     "                      [--power-window T0:T1]\n"
@@ -53,6 +53,7 @@ struct Options {
   std::string reference;
   std::string divided;
   std::string clock;
+  std::string clock_events;
   std::vector<Supply> supplies;
   std::size_t cycles = 20;
   std::size_t spur_cycles = 20;
@@ -143,6 +144,8 @@ Options parse_options(int argc, char** argv) {
       options.divided = value();
     } else if (arg == "--clock") {
       options.clock = value();
+    } else if (arg == "--clock-events") {
+      options.clock_events = value();
     } else if (arg == "--supply") {
       options.supplies.push_back(parse_supply(arg, value(), CurrentSense::SupplySource));
     } else if (arg == "--sense") {
@@ -198,8 +201,12 @@ Options parse_options(int argc, char** argv) {
   if (options.file.empty()) throw UsageError("no waveform file given");
   if (!options.vdd) throw UsageError("--vdd is required (edges are taken at vdd/2)");
   if (options.reference.empty()) throw UsageError("--ref is required");
-  if (options.divided.empty() && options.clock.empty() && options.supplies.empty()) {
-    throw UsageError("nothing to measure: give --div, --clock, --supply or --sense");
+  if (!options.clock.empty() && !options.clock_events.empty()) {
+    throw UsageError("give --clock or --clock-events, not both");
+  }
+  const bool clock = !options.clock.empty() || !options.clock_events.empty();
+  if (options.divided.empty() && !clock && options.supplies.empty()) {
+    throw UsageError("nothing to measure: give --div, --clock, --clock-events, --supply or --sense");
   }
   if (options.settle_cycles && options.divided.empty()) throw UsageError("--settle-cycles needs --div");
   if (options.settle_tolerance_ps && !options.settle_cycles) {
@@ -208,7 +215,7 @@ Options parse_options(int argc, char** argv) {
   if (options.power_window && options.supplies.empty()) {
     throw UsageError("--power-window needs --supply or --sense");
   }
-  if (options.segment_from && (options.divided.empty() || options.clock.empty() || options.control.empty())) {
+  if (options.segment_from && (options.divided.empty() || !clock || options.control.empty())) {
     throw UsageError("--segment-from needs --div, --clock and --control");
   }
   if (!options.segment_from) {
@@ -285,6 +292,10 @@ int run(const Options& options) {
     const Trace& clock = file.trace(options.clock);
     clock_edges = rising_edges(clock, threshold);
     progress(std::to_string(clock_edges.size()) + " rising edges on " + clock.name);
+  } else if (!options.clock_events.empty()) {
+    // A digital node's own changes, so no analog copy of it has to be simulated or interpolated
+    clock_edges = event_rising_edges(options.clock_events);
+    progress(std::to_string(clock_edges.size()) + " rising edges in " + options.clock_events);
   }
 
   std::vector<std::pair<std::string, double>> figures;
@@ -313,7 +324,7 @@ int run(const Options& options) {
   // Measure the reference spur
   // A segment's clock serves only the ratio, because a loop that corrects a
   // phase step has no steady spur and its record is shorter than a spur window.
-  if (!options.clock.empty() && !options.segment_from) {
+  if ((!options.clock.empty() || !options.clock_events.empty()) && !options.segment_from) {
     const SpurFigures spur = reference_spur(reference_edges, clock_edges, options.spur_cycles);
     figures.emplace_back("spur_dbc", spur.spur_dbc);
     figures.emplace_back("spur_beta_rad", spur.beta);

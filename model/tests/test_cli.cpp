@@ -131,6 +131,20 @@ void write_loop(const std::string& path, const std::vector<double>& delays, meas
   test::write_wrdata(path, time, columns, layout, true);
 }
 
+// Write the phase's changes as ngspice's eprint lists a digital node, the crossings of v(ph0)
+// with its 60 ps edges less the 30 ps to half swing
+void write_phase_events(const std::string& path, std::size_t cycles) {
+  const std::vector<double> rising = phase_edges(16 * cycles);
+  const std::vector<double> falling = test::regular_edges(0.4e-9 + 0.5 * output_period, output_period, 16 * cycles);
+  std::string text = "\n**** Results Data ****\n\nTime or Step\nxtop.vco\n\n\n0.000000000000e+00    0s\n";
+  for (std::size_t i = 0; i < rising.size(); ++i) {
+    char line[96];
+    std::snprintf(line, sizeof line, "%.12e    1s\n%.12e    0s\n", rising[i] - 30e-12, falling[i] - 30e-12);
+    text += line;
+  }
+  write_text(path, text + "\n\n\n**** Messages ****\n");
+}
+
 // Write a phase-step record. The reference comes 2 ns early from its edge 5
 // (113 ns) on, the divided clock's offset decays as first * 0.7^(k - 5),
 // the ring carries 16 edges in every divided period and the control ramps
@@ -224,6 +238,22 @@ int main(int argc, char** argv) {
       check.near("power_bias_mw", figure(result, "power_bias_mw"), 1.8, 1e-6);
       check.near("power_mw", figure(result, "power_mw"), 6.3, 1e-6);
     }
+
+    // Read the same clock from its digital node's events
+    write_phase_events("phase_events.txt", 26);
+    {
+      const Result result = run(" --vdd 1.8 --ref 'v(ref)' --div 'v(div)' --clock-events phase_events.txt loop_late.txt");
+      check.that("clock events, exit status 0", result.status == 0);
+      check.that("clock events, stdout holds only name = number lines", result.clean);
+      check.near("clock events, mean_offset_ps", figure(result, "mean_offset_ps"), 37.0, 0.5);
+      check.near("clock events, spur_dbc", figure(result, "spur_dbc"), 20 * std::log10(beta / 2), 0.5);
+      check.near("clock events, spur_ratio", figure(result, "spur_ratio"), 16.0, 0.0);
+    }
+    expect_failure(check, "clock and clock events",
+                   "--vdd 1.8 --ref 'v(ref)' --clock 'v(ph0)' --clock-events phase_events.txt loop_late.txt", 2,
+                   "not both");
+    expect_failure(check, "missing clock events",
+                   "--vdd 1.8 --ref 'v(ref)' --clock-events no_such_events.txt loop_late.txt", 1, "cannot read");
 
     // Measure an early divided clock in the single-scale layout
     {

@@ -1,5 +1,7 @@
 // Edge detection tests
 #include <cstdio>
+#include <fstream>
+#include <string>
 #include <vector>
 
 #include "check.hpp"
@@ -66,6 +68,24 @@ int main() {
       measure::Trace ramp{"ramp", {0.0, 1e-9}, {0.0, 1.71}};
       const std::vector<double> edges = measure::rising_edges(ramp, measure::half_supply(1.71));
       check.near("edge of a 1.71 V ramp, ns", edges.empty() ? -1.0 : edges[0] * 1e9, 0.5, 1e-9);
+    }
+
+    // Read a digital node's rising edges from an eprint listing
+    {
+      std::ofstream("events.txt") << "\n**** Results Data ****\n\nTime or Step\nxtop.vco\n\n\n"
+                                     "0.000000000000e+00    1s\n6.250000000000e-10    0s\n"
+                                     "1.250000000000e-09    1s\n1.875000000000e-09    0u\n"
+                                     "2.000000000000e-09    0s\n2.500000000000e-09    1r\n"
+                                     "2.600000000000e-09    1s\n\n\n**** Messages ****\n";
+      const std::vector<double> edges = measure::event_rising_edges("events.txt");
+      check.that("two rising events after the first line", edges.size() == 2);
+      check.near("first rising event, ns", edges.empty() ? -1.0 : edges[0] * 1e9, 1.25, 1e-9);
+      check.near("second rising event, ns", edges.size() < 2 ? -1.0 : edges[1] * 1e9, 2.5, 1e-9);
+      std::ofstream("backwards.txt") << "1e-9 0s\n2e-9 1s\n1.5e-9 0s\n";
+      check.fails("event times that go backwards", [] { measure::event_rising_edges("backwards.txt"); });
+      std::ofstream("empty_events.txt") << "\n**** Results Data ****\n";
+      check.fails("a listing without events", [] { measure::event_rising_edges("empty_events.txt"); });
+      check.fails("a missing listing", [] { measure::event_rising_edges("no_such_events.txt"); });
     }
 
     check.fails("zero supply", [] { measure::half_supply(0.0); });

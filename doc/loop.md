@@ -42,9 +42,12 @@ node is used because it holds the net charge, while vctrl also carries each pump
 | `segment_*` | transistor segment, ten stepped cycles |
 | `fit*`, `divider_*` | fit |
 
-Note that the spur of the split run is read on tap 0 of the fitted oscillator, so it holds only the
-phase modulation that the ripple on vctrl causes. Supply and substrate coupling into the transistor
-ring are not in it.
+Note that the spur of the split run is read from the edges of the fitted oscillator, so it holds only
+the phase modulation that the ripple on vctrl causes. Supply and substrate coupling into the transistor
+ring are not in it. The bench lists the oscillator's event node with `eprint` and passes the list to
+`slarix-measure --clock-events`, because the crossings of its analog copy on tap0, a 50 ps ramp that the
+steps often span, were up to 5 ps late (see the note on the settling run's speed). The reference
+buffer's delay, which places the segment's reference edges, is the mean over the same last 20 cycles.
 
 ## Model agreement
 
@@ -57,10 +60,14 @@ At tt through `signoff sim` the gap was 3.8 % of the step, at the fourth cycle a
 The fit and the transistor segment use `trtol=20`, as the whole deck does, and below 0 C all three cap
 the step at 15 ps, because larger steps across the phase buffers' inverter edges fail Newton at -40 C
 (see the note on Newton failures at ff_cold). The settling run holds XSPICE
-devices, for which ngspice sets trtol to 1, and it keeps that value. With `xtrtol=20` in the settling
+devices, for which ngspice sets trtol to 1, and it keeps that value once the ring starts. With `xtrtol=20` in the settling
 run the edge offsets wandered by about 50 ps from cycle to cycle at tt and never met the settling rule,
-with `xtrtol=7` by about 30 ps, and with the default of 1 they settled to within 2 ps. The settling run
-takes about 4 minutes either way.
+with `xtrtol=7` by about 30 ps, and with the default of 1 they settled to within 2 ps. At `xtrtol=4`
+after the precharge the mean offset read 12.0 ps against 2.2 ps. The settling run precharges at
+`xtrtol=20`, with the loop open and the ring off, and drops to 1 at a stop a cycle before the ring
+starts, which took a sixth of its Newton iterations off and moved no offset of the last 20 cycles. The
+rest of its time is the detector, pump and buffers at that tolerance (see the note on the settling
+run's speed).
 
 ## Results
 

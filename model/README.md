@@ -46,6 +46,7 @@ slarix-measure --vdd 1.8 --singlescale --ref 'v(refclk)' --div 'v(xtop.divclk_b)
 | `--ref VEC` | Reference clock at the PFD's ref input. Required |
 | `--div VEC` | Divided clock at the PFD's div input. Turns on the edge offsets |
 | `--clock VEC` | Phase 0 at its spine load. Turns on the spur, except with `--segment-from`, where it gives the ring edges for the segment ratio |
+| `--clock-events FILE` | Instead of `--clock`: the clock's rising edges from an ngspice `eprint` listing of a digital node (a time and a state such as `0s` or `1s` on each line; other lines are skipped). The settling run passes its fitted oscillator's node this way, so no analog copy is interpolated |
 | `--supply NAME:V:I` | A supply source and its branch current as ngspice gives it (negative while it delivers power). Repeatable |
 | `--sense NAME:V:I` | A 0 V sense source with its positive node toward the supply, so that its current is positive into the block. Repeatable |
 | `--cycles K` | Reference cycles for the offsets and power, 20 by default |
@@ -108,7 +109,7 @@ Power is the mean of V times I, integrated by the trapezoidal rule from the refe
 
 ## Errors
 
-Nothing is printed on stdout unless every figure asked for was measured. The tool exits with status 1 and a message on stderr for a file that cannot be opened, holds no rows, has a row with the wrong number of fields, a field that is not a number, a NaN or infinite value, a time column that does not strictly increase or a last line without a line end. It does the same for a vector that is not in the file, too few edges for a window (2K usable reference edges for the settling windows), a run that has not settled, a clock not locked to the reference, a supply that delivers no power and a power window that runs outside the record. A segment that breaks any of its rules gives status 1 too, and the message lists each rule broken with its figures (for example `control changes by -36.000 mV after a first offset of 2000.0 ps, the wrong sign`). A wrong or missing option gives status 2 and the usage text. This includes `--segment-from` without `--div`, `--clock` or `--control`, and a power window whose T0 is not before T1.
+Nothing is printed on stdout unless every figure asked for was measured. The tool exits with status 1 and a message on stderr for a file that cannot be opened, holds no rows, has a row with the wrong number of fields, a field that is not a number, a NaN or infinite value, a time column that does not strictly increase or a last line without a line end. It does the same for a vector that is not in the file, too few edges for a window (2K usable reference edges for the settling windows), a run that has not settled, a clock not locked to the reference, a supply that delivers no power and a power window that runs outside the record. A segment that breaks any of its rules gives status 1 too, and the message lists each rule broken with its figures (for example `control changes by -36.000 mV after a first offset of 2000.0 ps, the wrong sign`). A wrong or missing option gives status 2 and the usage text. This includes `--segment-from` without `--div`, `--clock` (or `--clock-events`) or `--control`, `--clock` and `--clock-events` together, and a power window whose T0 is not before T1.
 
 ## Tests
 
