@@ -24,6 +24,6 @@ The first run was made on the blocks of the commit that added the target, with t
 
 Two crossings break the design, and both stand in `signoff/pending` until they are mended:
 - At ff_hot_low the ring's lowest band runs at 520 MHz at vmid, so the band search cannot reach a 500 MHz target at N = 10. The bank needs more range at the bottom (more capacitance per unit, or a sixth bit) before the ring is drawn.
-- At ss_cold the ring does not oscillate, or runs far below its range, in every bench that used it. The ring bench at ss_cold did not finish within its 30 minutes, so its band figures are missing. The cause is not found. The tail master's cascode and the cell's headroom at -40 C on the slow process are the first things to check.
+- At ss_cold the ring ran at every point, but far below its range: band 31 gave 586 MHz at vmid and 791 MHz at 1.30 V on short decks. Each bench's window assumed the CI corners' speed, so the phases bench saw one edge at band 16 (206 MHz), the model's probe saw one edge after those it skips, and the ring bench ran past its 30 minutes. The bias gives 30 % less current there, because the crossing has both cold and high resistors, and the ring is 27 % slower at the same current, because the standard pfet loads reach a 0.92 V threshold at ss and -40 C. Low-threshold loads met every ring row at ss_cold on a copy of the ring, but they are not in the ring yet (see the note on the ring's speed at ss_cold).
 
 At the two crossings where the model ran, the phase margin was 52.1 and 51.9 degrees against the 45 degrees that the crossings need. The crossover was 3.22 and 3.66 MHz, so ff_passives_high (fast transistors with high resistance) sits above the 1.8 to 3.3 MHz that the three corners hold. The ring runs at the two cold crossings did not finish within sign-off's 30 minutes on the shared machine, so their range rows are missing.
