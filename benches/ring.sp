@@ -110,11 +110,18 @@ echo "ring bench at vdd = $&supply V, $&celsius C, vmid = $&vmid V"
 * keep only the vectors that the figures use
 save v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
 
-* Below 0 C cap the step at 15 ps, because the PDK's short nfet fails Newton on
-* longer steps across the phase buffers' slow edges.
+* A point's step is its period bound over step_periods, at most step_cap. Below 0 C
+* the kit's short nfet fails Newton on steps over about 10 ps across the phase
+* buffers' edges, and each failure costs 100 iterations: band 5 at ff_cold had 215
+* failures and 41000 iterations with a 15 ps cap, 4 and 22600 with 10 ps. With the
+* bound over 130 and 10 ps the ff_cold run took 1120 s (1739 s in CI with the bound
+* over 50 and 15 ps) and read every frequency within 0.031 % of a run with 5 ps
+* steps, where the old step read band 31 up to 0.36 % low.
 let step_cap = 1
+let step_periods = 50
 if celsius < 0
-  let step_cap = 15e-12
+  let step_cap = 10e-12
+  let step_periods = 130
 end
 
 * Sweep the bands from the fastest down and, in each band, vctrl from 1.30 V down
@@ -161,7 +168,7 @@ while band >= 0
     while attempt < 3
       setplot const
       let stop_time = 8.5*period_bound*2^attempt
-      let step_time = period_bound/50
+      let step_time = period_bound/step_periods
       if step_time > step_cap
         let step_time = step_cap
       end

@@ -142,11 +142,12 @@ def preamble(site, extra, top=ROOT / "blocks/slarix.spice", spines=True):
 
 def transient(site, stop):
     """The transient line of the decks that run the ring on transistors."""
-    # Below 0 C the kit's short nfet often fails Newton when a step of a few hundred ps spans a
-    # slow inverter edge in the phase buffers, and every failure costs 100 iterations. A 15 ps
-    # cap removes the failures and cut a 40 ns ff_cold run from 271 to 89 s.
+    # Below 0 C the kit's short nfet fails Newton when a step over about 10 ps spans a slow
+    # inverter edge in the phase buffers, and every failure costs 100 iterations. In 52 ns of
+    # the ff_cold fit deck a 15 ps cap had 322 failures, 54500 iterations and 406 s of CPU, a
+    # 10 ps cap 10, 26000 and 195 s, with the ring at 797.39 and 797.55 MHz (797.74 at 5 ps).
     if site["temp"] < 0:
-        return f"tran 1n {stop:.4e} 0 15p"
+        return f"tran 1n {stop:.4e} 0 10p"
     return f"tran 1n {stop:.4e}"
 
 

@@ -55,7 +55,7 @@ At tt through `signoff sim` the gap was 3.8 % of the step, at the fourth cycle a
 ## Step control
 
 The fit and the transistor segment use `trtol=20`, as the whole deck does, and below 0 C all three cap
-the step at 15 ps, because larger steps across the phase buffers' inverter edges fail Newton at -40 C
+the step at 10 ps, because larger steps across the phase buffers' inverter edges fail Newton at -40 C
 (see the note on Newton failures at ff_cold). The settling run holds XSPICE
 devices, for which ngspice sets trtol to 1, and it keeps that value. With `xtrtol=20` in the settling
 run the edge offsets wandered by about 50 ps from cycle to cycle at tt and never met the settling rule,

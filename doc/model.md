@@ -257,7 +257,7 @@ The figures below come from the model bench in the first clean-clone CI run of `
 | Jitter (at most 12 ps) | 6.60 ps | 8.00 ps | 5.77 ps |
 | CPU of the whole bench (budget 480 s) | 383 s | 335 s | 1040 s |
 
-The ff_cold bench is over its budget, because every ring step is capped at 15 ps below 0 C and its noise part took 361 s. That stands in `signoff/pending`.
+The ff_cold bench is over its budget, because every ring step was capped at 15 ps below 0 C and its noise part took 361 s. The ring runs now cap at 10 ps, which halved the loop fit's CPU at ff_cold (`doc/failures/loop-cold-newton.md`); the bench has not been rerun since. That stands in `signoff/pending`.
 
 An earlier run of the same bench on the first ring, with the pump at 100 uA and the filter at 20 pF and 1.3 pF, gave crossovers of 3.57, 3.00 and 2.63 MHz and margins of 45.7, 46.3 and 50.2 degrees at tt, ss_hot and ff_cold, which led to the loop's re-size (`doc/failures/model-loop-bandwidth.md`).
 

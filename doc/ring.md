@@ -76,7 +76,7 @@ The tuned mirror stays at L = 0.5 um, against the 1 um of the other mirrors. Its
 
 ## Ring bench
 
-`benches/ring.sp` loads the ring with the eight phase buffers and their spine loads, feeds it from the converter and the bias block, and drives the band word, the enables and hold through logic buffers. Hold is high, so the converter's gate filter is shorted and the fixed current settles in nanoseconds. For each band, from 31 down to 0, it runs transients at vctrl = 1.30 V, vmid (0.47 vdd) and 0.40 V, each from its own operating point with nodes p0 and p4 started apart, and writes p0, p4, the ring's supply current, cell 0's tail node and the master's drain current to `ring_BAND_POINT.dat` (point 0 at 0.40 V, 1 at vmid, 2 at 1.30 V). Below 0 C the time step is capped at 15 ps, because the PDK's short nfet fails Newton on longer steps across the phase buffers' slow edges. The deck loosens abstol to 100 pA and vntol to 10 uV, which moved frequencies by under 0.01 % and saved a quarter of the CPU at ff_cold.
+`benches/ring.sp` loads the ring with the eight phase buffers and their spine loads, feeds it from the converter and the bias block, and drives the band word, the enables and hold through logic buffers. Hold is high, so the converter's gate filter is shorted and the fixed current settles in nanoseconds. For each band, from 31 down to 0, it runs transients at vctrl = 1.30 V, vmid (0.47 vdd) and 0.40 V, each from its own operating point with nodes p0 and p4 started apart, and writes p0, p4, the ring's supply current, cell 0's tail node and the master's drain current to `ring_BAND_POINT.dat` (point 0 at 0.40 V, 1 at vmid, 2 at 1.30 V). Below 0 C each point's time step is its period bound over 130, at most 10 ps: the PDK's short nfet fails Newton on longer steps across the phase buffers' slow edges, and the fast bands need the shorter step to stay within 0.04 % of a run with 5 ps steps (`doc/failures/ring-bench-cold-runtime.md`). The deck loosens abstol to 100 pA and vntol to 10 uV, which moved frequencies by under 0.01 % and saved a quarter of the CPU at ff_cold.
 
 `slarix-ring` (built by `make build` into `build/model/`) then reads every file and prints the figures. It takes the frequency from the rising crossings of p0 - p4 after the first, over at least five periods, and fails when a file is missing or garbled or a point holds fewer crossings.
 
@@ -133,4 +133,4 @@ The ring's supply current at vmid is four times the tail, about 4.05 mA at tt (7
 
 The tails carry 3.81 to 3.98 times the master over the control window at the three corners. The lowest ratio is at tt and 1.30 V, where the tail node averages 0.32 V and the tails spend the largest part of each cycle below saturation.
 
-The bench takes 6 to 7.5 minutes of CPU at tt and ss_hot, and 11.8 minutes at ff_cold, over the budget of 8 minutes a corner. At -40 C every point costs about three times a tt point, because the 15 ps step cap binds below about 1.3 GHz and the PDK's short nfet needs more Newton iterations there, most of all while the ring starts. cpu_s is ngspice's own netlist and analysis time, which it counts as elapsed time, so it reads high when the run shares its core.
+The bench takes 6 to 7.5 minutes of CPU at tt and ss_hot, and about 19 minutes (1120 s) at ff_cold, over the budget of 8 minutes a corner. At -40 C every point costs about twice a tt point (532 s at tt in the same session), because the steps are at most 10 ps there, to avoid Newton failures in the PDK's short nfet, and the fast bands take 130 steps to a period bound. cpu_s is ngspice's own netlist and analysis time, which it counts as elapsed time, so it reads high when the run shares its core.
