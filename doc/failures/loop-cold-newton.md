@@ -6,7 +6,7 @@ The failures come from the phase buffers. Their restore, drive and tap inverters
 
 Below 0 C the decks that run the ring on transistors then capped the time step at 15 ps. The 40 ns fit deck took 2678 points with none rejected, 14396 iterations and 89 s against 271 s. The ring frequency moved from 789.8 to 785.1 MHz. Runs with caps of 5 and 10 ps gave 785.4 to 785.6 MHz, so the capped run is the closer one and the uncapped run was 0.6 % off. At tt the uncapped run reads 792.5 MHz against 797.3 MHz with a 10 ps cap, so the trtol of 20 costs about 0.6 % of frequency at either corner. The loop does not depend on it, because the fit and the segment share one step control.
 
-With the phase buffers as they stand now, 15 ps is no longer below the failures. In 52 ns of the ff_cold fit deck (band 17, the CI run's deck) a 15 ps cap took 4498 points, 322 of them rejected, 54533 iterations and 406 s of CPU; a 10 ps cap 5244 points, 10 rejected, 25994 iterations and 195 s; a 5 ps cap 10411 points, none rejected, 38741 iterations and 337 s. The fit's ring read 797.39, 797.55 and 797.74 MHz. The three points of ring bench band 5 gave the same picture: 215 rejected points and 40995 iterations at 15 ps, 140 and 34987 at 12 ps, 4 and 22615 at 10 ps, none and 36641 at 5 ps. The failures start between 10 and 12 ps, and a failure, 100 iterations and the short steps after it, costs as much as about 25 good points. In the CI run's ring waveforms at 15 ps the step cuts fall evenly over the ring's phase, about 8 a period, as many as there are phase buffers.
+With the phase buffers as they stand now, 15 ps is no longer below the failures. In 52 ns of the ff_cold fit deck (band 17, the CI run's deck) a 15 ps cap took 4498 points, 322 of them rejected, 54533 iterations and 406 s of CPU; a 10 ps cap 5244 points, 10 rejected, 25994 iterations and 195 s; a 5 ps cap 10411 points, none rejected, 38741 iterations and 337 s. The fit's ring read 797.39, 797.55 and 797.74 MHz. The first 110 ns of the CI run's transistor segment, with the reference and the pump starting after 80 ns, took 9539 points, 695 rejected, 117367 iterations and 719 s at 15 ps, and 11214 points, 64 rejected, 59678 iterations and 415 s at 10 ps; the second divided edge moved 16 ps earlier and vctrl at 109 ns by 0.14 mV. The three points of ring bench band 5 gave the same picture: 215 rejected points and 40995 iterations at 15 ps, 140 and 34987 at 12 ps, 4 and 22615 at 10 ps, none and 36641 at 5 ps. The failures start between 10 and 12 ps, and a failure, 100 iterations and the short steps after it, costs as much as about 25 good points. In the CI run's ring waveforms at 15 ps the step cuts fall evenly over the ring's phase, about 8 a period, as many as there are phase buffers.
 
 Settings that did not move the threshold, on band 5 at 15 ps: gmin at 1e-10 (the same 215 rejections and iterations) and Gear with maxord 2 (450 rejections, 39379 iterations, frequencies 0.07 to 0.15 % low). The failed points do not converge late: with itl4 at 200 the vmid point of band 5 failed at the same 69 points and took 20173 iterations against 13273. A smaller trtol with a longer cap, to let the truncation error shorten the step at the edges alone, did worse than the 10 ps cap on that point (7239 iterations, 528.109 MHz): trtol 7 and 20 ps took 14078 iterations, trtol 2 and 20 ps 8981 iterations with 559 rejected points and 527.934 MHz. On band 31 with 6 to 8 ps steps, bypass=1 saved a quarter of the CPU at the same iterations but read 0.2 % high; vntol at 100 uV saved 2.6 % of the iterations, reltol at 2e-3 1.3 % and abstol at 1 nA nothing. The operating point of each ring bench point takes about 400 iterations (plain Newton fails and dynamic gmin stepping finishes it), about 7 % of a point.
 
