@@ -114,9 +114,10 @@ save v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__n
 * the kit's short nfet fails Newton on steps over about 10 ps across the phase
 * buffers' edges, and each failure costs 100 iterations: band 5 at ff_cold had 215
 * failures and 41000 iterations with a 15 ps cap, 4 and 22600 with 10 ps. With the
-* bound over 130 and 10 ps the ff_cold run took 1120 s (1739 s in CI with the bound
-* over 50 and 15 ps) and read every frequency within 0.031 % of a run with 5 ps
-* steps, where the old step read band 31 up to 0.36 % low.
+* bound over 130 and 10 ps the ff_cold run took 1116 s and 614000 iterations against
+* 1900 s and 1164000 for the bound over 50 and 15 ps, run side by side, and read every
+* frequency within 0.031 % of a run with 5 ps steps, where the old step read band 31
+* up to 0.36 % low.
 let step_cap = 1
 let step_periods = 50
 if celsius < 0
