@@ -105,7 +105,7 @@ def operating_point(site, folder, band):
     for time, offset in OP_STEPS:
         offsets += [(time, offsets[-1][1]), (time + 1e-9, offset)]
     upper = min(band + 1, 31)
-    step = "15p" if site["temp"] < 0 else "25p"
+    step = "10p" if site["temp"] < 0 else "25p"
     measures = ["meas tran vmid_v find v(vmid) at=10n"]
     for name, start in OP_WINDOWS:
         measures += [f"meas tran {name}_first when v(p0)=v(p4) rise=1 from={start:.4e}",
@@ -119,8 +119,9 @@ def operating_point(site, folder, band):
         ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        # Cap the step at 15 ps below 0 C, where the kit's short nfet fails Newton on longer
-        # steps across the buffers' edges. It cut the ff_cold run from 81000 to 30000 iterations.
+        # Cap the step at 10 ps below 0 C, where the kit's short nfet fails Newton on longer
+        # steps across the buffers' edges. At ff_cold band 17 a 15 ps cap had 1764 rejected
+        # points, 85962 iterations and 127 s, a 10 ps cap 239, 39171 and 58 s.
         f"tran {step} {OP_STOP:.4e} 0 {step}",
         *measures,
         "print vmid_v",
