@@ -18,7 +18,7 @@ In the precharge nothing needs a fine step: the loop is open and the ring is gat
 - No analog copy of the oscillator on tap0, its edges read from the event node with `eprint`, and a 200 ps step cap so that the d_osc never steps over two of its own edges. It took 17 % of the points in the locked part off but only 5 % of the iterations, because the steps between the tap0 edges were cheap. Without a time point on each edge the divided edges then moved by about 1 ps from cycle to cycle (offsets from -0.9 to 3.5 ps against 1.95 to 2.55 ps), so lock_error_ps rose from 2.55 to 3.46 ps. The copy stays. A 300 ps ramp on tap0 instead of 50 ps gave the same time points to the last digit, so the ramp ends cost nothing.
 - `.option bypass=1` cut the load time per iteration by about 40 % with the same iterations, but the divided edges then moved by up to 3 ps each way from cycle to cycle, lock_error_ps read 4.84 ps and the settled vctrl moved by 0.56 mV. Not used. `option bypass=1` before the run and `option bypass=0` at the stop gave the same time points and figures as bypass throughout, so ngspice keeps the option across a resume, unlike trtol, whose XSPICE override it sets again from `xtrtol`.
 - A looser step control after the precharge. At `xtrtol=2` the run took 193076 iterations against 235390 at 1, and the offsets of the last 20 cycles stayed as steady, but the mean offset read 3.63 ps against 2.22 ps and the settled vctrl 0.12 mV higher. At `xtrtol=4` (163535 iterations) the mean offset read 12.0 ps. So the static phase error follows the step control by about 1.4 ps for each unit of trtol near 1, and the figure at 1 likely holds an error of that size too.
-- The rest is the transistor detector, pump and buffers at the trtol of 1 that loop-settling-wander.md found necessary, for 130 cycles after closure. With the precharge change the run takes 83 % of the iterations it took (235390 against 283673), so the 2x that was asked for is not reached without moving the settled figures.
+- The rest is the transistor detector, pump and buffers at the trtol of 1 that loop-settling-wander.md found necessary, for 130 cycles after closure. With the precharge change the run takes 83 % of the iterations it took (235390 against 283673), so the run cannot be made twice as fast this way without moving the settled figures.
 
 At ff_cold (-40 C) the precharge to 1.40 us took 73288 iterations at a trtol of 1 and 45835 at 20. The loose steps there fail Newton now and then (400 rejected points, about 10 iterations a point), as in loop-cold-newton.md, but the precharge still costs 40 % less.
 
