@@ -2,6 +2,7 @@
 # Slarix loop and model benches
 
 import argparse
+import concurrent.futures
 import datetime
 import math
 import os
@@ -38,17 +39,20 @@ WHOLE_DECK_CYCLES = 100
 PRESET_BANDS = {"tt": 26, "ss_hot": 27, "ff_cold": 17}
 BAND_STEP_LIMIT = 0.08
 
-# Split run. The fit deck holds vctrl at vmid, 0.15 V above, 0.15 V below and 0.35 V above, and
-# releases the divider once the ring has started. Each window opens after the ring has followed
-# the step. The settling run's parabola takes the first three points; the model's ring table
-# takes all four, because after the phase step vctrl rises about 0.13 V above its settled level
-# (0.12 V above vmid at ss_hot), past vmid + 0.15 V where a three-point table ends.
-FIT_ENABLE = 25e-9
-FIT_WINDOWS = [(30e-9, 0.0), (87e-9, 0.15), (122e-9, -0.15), (157e-9, 0.35)]
-FIT_STEPS = [75e-9, 110e-9, 145e-9]
-FIT_STOP = 180e-9
+# Split run. The fit runs one deck at each control level, side by side: vmid, 0.15 V above, 0.15 V
+# below and 0.35 V above. Each deck holds vctrl from its operating point, so the converter needs no
+# time to follow a step, and only the vmid deck releases the divider, once the ring has started. The
+# settling run's parabola takes the first three points; the model's ring table takes all four,
+# because after the phase step vctrl rises about 0.13 V above its settled level (0.12 V above vmid
+# at ss_hot), past vmid + 0.15 V where a three-point table ends.
+FIT_OFFSETS = [0.0, 0.15, -0.15, 0.35]
 FIT_PARABOLA = 3
 FIT_PERIODS = 16
+FIT_ENABLE = 25e-9
+FIT_VMID_START = 30e-9
+FIT_VMID_STOP = 80e-9
+FIT_START = 12e-9
+FIT_STOP = 38e-9
 # The filter's zero near 440 kHz leaves a tail of about 0.4 us after the pull-in, so a preset band
 # 3 % below 800 MHz (ss_hot) enters the lock window about 20 cycles after closure, and the lock flag
 # needs 64 more. 80 cycles missed the flag at ss_hot and ff_cold in CI.
@@ -321,53 +325,61 @@ def pwl_text(points):
     return " ".join(f"{time:.6e} {value}" for time, value in points)
 
 
-def fit_blocks(site, extra, band):
-    """Ring frequency at three control voltages and the divider's delay, on transistors."""
+def fit_deck(site, extra, band, index):
+    """One control level of the fit: the ring frequency there, and at vmid the divider's timing."""
     half = site["vdd"] / 2
-    offsets = [(0.0, 0.0)]
-    for step, (_, offset) in zip(FIT_STEPS, FIT_WINDOWS[1:]):
-        offsets += [(step, offsets[-1][1]), (step + 1e-9, offset)]
-    measures = [f"meas tran vmid_v find v(xtop.vmid) at={FIT_WINDOWS[0][0]:.4e}"]
-    for index, (start, _) in enumerate(FIT_WINDOWS):
-        measures += [f"meas tran fit{index}_first when v(xtop.tap0)={half} rise=1 from={start:.4e}",
-                     f"meas tran fit{index}_last when v(xtop.tap0)={half} rise={FIT_PERIODS + 1} from={start:.4e}",
-                     f"let fit{index}_mhz = {FIT_PERIODS}/(fit{index}_last - fit{index}_first)/1e6"]
+    offset = FIT_OFFSETS[index]
+    start, stop = (FIT_VMID_START, FIT_VMID_STOP) if index == 0 else (FIT_START, FIT_STOP)
+    measures = [f"meas tran fit_first when v(xtop.tap0)={half} rise=1 from={start:.4e}",
+                f"meas tran fit_last when v(xtop.tap0)={half} rise={FIT_PERIODS + 1} from={start:.4e}",
+                f"let fit_mhz = {FIT_PERIODS}/(fit_last - fit_first)/1e6",
+                f"meas tran vmid_v find v(xtop.vmid) at={start:.4e}",
+                "print fit_mhz vmid_v"]
+    enable = "vfit_enable div_en 0 0"
+    if index == 0:
+        enable = f"vfit_enable div_en 0 pwl(0 0 {FIT_ENABLE:.4e} 0 {FIT_ENABLE + 1e-10:.4e} {{vdd}})"
+        # Find the divider's delay from the tap edge before each divided edge, and the number
+        # of tap edges from the enable to the first divided edge
+        measures += [
+            f"meas tran enable_at when v(xtop.div_en_d)={half} rise=1",
+            f"meas tran divided_first when v(xtop.divclk)={half} rise=1 from={FIT_ENABLE:.4e}",
+            f"meas tran divided_second when v(xtop.divclk)={half} rise=2 from={FIT_ENABLE:.4e}",
+            "let ring_period = 1/(fit_mhz*1e6)",
+            "let divider_first_delay_ps = (divided_first - fit_first - ring_period*floor((divided_first - fit_first)/ring_period))*1e12",
+            "let divider_delay_ps = (divided_second - fit_first - ring_period*floor((divided_second - fit_first)/ring_period))*1e12",
+            "let divider_first_count = floor((divided_first - divider_first_delay_ps*1e-12 - enable_at)/ring_period) + 1",
+            "let divider_ratio = (divided_second - divided_first)/ring_period",
+            "print divider_first_delay_ps divider_delay_ps divider_first_count divider_ratio",
+        ]
     deck = "\n".join([
-        f"Slarix ring and divider fit at band {band}",
+        f"Slarix ring fit at band {band}, vctrl at vmid {offset:+.2f} V",
         preamble(site, extra),
         control_sources(band, div_en=None),
-        f"vfit_enable div_en 0 pwl(0 0 {FIT_ENABLE:.4e} 0 {FIT_ENABLE + 1e-10:.4e} {{vdd}})",
+        enable,
         "vref ref_in 0 0",
-        f"vfit_offset fit_offset 0 pwl({pwl_text(offsets)})",
-        "bfit vctrl 0 v = v(xtop.vmid) + v(fit_offset)",
+        f"bfit vctrl 0 v = v(xtop.vmid) + {offset}",
         TOP,
         ".ic v(xtop.p0)={vdd} v(xtop.p4)={vdd*0.5}",
         ".control",
         "set num_threads=1",
         # The same step control as the loop decks, so that the fit matches the segment
-        transient(site, FIT_STOP),
+        transient(site, stop),
         *measures,
-        # Find the divider's delay from the tap edge before each divided edge, and the number
-        # of tap edges from the enable to the first divided edge
-        f"meas tran enable_at when v(xtop.div_en_d)={half} rise=1",
-        f"meas tran divided_first when v(xtop.divclk)={half} rise=1 from={FIT_ENABLE:.4e} to={FIT_STEPS[0]:.4e}",
-        f"meas tran divided_second when v(xtop.divclk)={half} rise=2 from={FIT_ENABLE:.4e} to={FIT_STEPS[0]:.4e}",
-        "let ring_period = 1/(fit0_mhz*1e6)",
-        "let divider_first_delay_ps = (divided_first - fit0_first - ring_period*floor((divided_first - fit0_first)/ring_period))*1e12",
-        "let divider_delay_ps = (divided_second - fit0_first - ring_period*floor((divided_second - fit0_first)/ring_period))*1e12",
-        "let divider_first_count = floor((divided_first - divider_first_delay_ps*1e-12 - enable_at)/ring_period) + 1",
-        "let divider_ratio = (divided_second - divided_first)/ring_period",
-        *(f"print fit{index}_mhz" for index in range(len(FIT_WINDOWS))),
-        "print vmid_v divider_first_delay_ps divider_delay_ps divider_first_count divider_ratio",
         ".endc",
         ".end",
         "",
     ])
-    text = run_spice(deck, site["dir"], "fit")
-    fit = {name: figure(text, name) for name in
+    return run_spice(deck, site["dir"], f"fit{index}")
+
+
+def fit_blocks(site, extra, band):
+    """Ring frequency at four control voltages and the divider's delay, on transistors."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(FIT_OFFSETS)) as pool:
+        texts = list(pool.map(lambda index: fit_deck(site, extra, band, index), range(len(FIT_OFFSETS))))
+    fit = {name: figure(texts[0], name) for name in
            ("vmid_v", "divider_first_delay_ps", "divider_delay_ps", "divider_first_count", "divider_ratio")}
-    fit["volts"] = [fit["vmid_v"] + offset for _, offset in FIT_WINDOWS]
-    fit["mhz"] = [figure(text, f"fit{index}_mhz") for index in range(len(FIT_WINDOWS))]
+    fit["volts"] = [figure(text, "vmid_v") + offset for text, offset in zip(texts, FIT_OFFSETS)]
+    fit["mhz"] = [figure(text, "fit_mhz") for text in texts]
     if abs(fit["divider_ratio"] - RATIO) > 0.05:
         raise BenchError(f"the divider gave {fit['divider_ratio']:.2f} ring periods between its first two edges, not {RATIO}")
     if not 0 < fit["divider_delay_ps"] < 1e12 / (fit["mhz"][0] * 1e6):

@@ -9,14 +9,22 @@ whole deck stays a make target (`make whole-loop`).
 
 ## Split run
 
-The split run is three ngspice runs in one folder, one after the other. Each figure below names the
+The split run is a fit, a settling run and a transistor segment in one folder, one after the other.
+The fit is four ngspice runs side by side, one at each control level. Each figure below names the
 run that made it.
 
 | Run | Netlist | What it gives |
 |---|---|---|
-| fit | the whole top netlist on transistors, pump off, vctrl driven at vmid, 0.15 V above, 0.15 V below and 0.35 V above | the ring frequency at the four voltages (16 periods of tap 0 each), the divider's ratio, its delay from the tap 0 edge to divclk, and the number of tap edges from the divider's enable to its first edge |
+| fit | the whole top netlist on transistors, pump off, vctrl driven from the operating point at vmid, 0.15 V above, 0.15 V below or 0.35 V above, one run each | the ring frequency at the four voltages (16 periods of tap 0 each, from 30 ns at vmid and from 12 ns at the others), and at vmid the divider's ratio, its delay from the tap 0 edge to divclk, and the number of tap edges from the divider's enable to its first edge |
 | settling run | the top netlist with the converter, ring, phase buffers and divider replaced by the fitted oscillator and divider, every other block on transistors and the logic in cosimulation | the loop from reset to 130 reference cycles after the pump comes on, judged settled, with the lock error, the static phase error and the spur over its last 20 cycles, the lock flag and the settled vctrl |
 | transistor segment | the whole top netlist on transistors, started in lock from the settled state | four reference edges in lock, then ten edges 2 ns early: the count, the sign of the correction, and the power in lock |
+
+Each fit run starts its converter and bias from the operating point at its own control level, so no window waits for the
+converter's tuned mirror to follow a step of vctrl, and the four runs go side by side. At ff_cold through `signoff sim` the fit
+took 4.0 minutes from start to end and 692 s of CPU, where the second CI run's single deck, which stepped vctrl through the
+four levels, took 11 minutes and 646 s. A window that opened 12 ns after a step read the -0.15 V point 0.28 % high at tt,
+because the converter had not yet followed the 0.3 V step down. Points read at 12 ns and at 40 ns into a run at one level agree
+to within the 0.2 % that the step pattern of a trtol of 20 moves them (see Step control).
 
 The fitted oscillator is an XSPICE d_osc driven by the parabola through the first three fit points, and the
 fitted divider is a d_state machine that gives its first edge as many ring edges after its enable as
