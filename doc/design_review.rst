@@ -145,13 +145,14 @@ drawn yet.
      - For the loop: ngspice had lowered trtol to 1 in every deck with the logic, which the whole
        deck now overrides with ``xtrtol``, and the loop bench runs the split run (fit, settling run
        with the fitted ring and divider, ten stepped cycles on transistors alone).
-     - Every bench prints its own CPU time. Through ``signoff sim`` on the present blocks: the ring
-       bench 439, 368 and 707 s at tt, ss_hot and ff_cold against 480 s; the phases bench 21 to 78 s
-       a sample in CI against 90 s; the PFD bench 83, 71 and 80 s and the closure bench 56, 52 and 110 s
-       against 120 s; the model bench 381 and 376 s at tt and ss_hot and 591 s at ff_cold against
-       480 s; the loop bench's split run 1013 s at tt and 849 s at ss_hot in CI against 900 s. The ff_cold
-       runs of the ring, model and loop benches and the loop at tt stay open in
-       ``signoff/pending``, with the CI run's time in the README.
+     - Every bench prints its own CPU time. In the clean-clone CI run of 2026-12-21: the ring bench
+       545, 439 and 1262 s at tt, ss_hot and ff_cold against 480 s; the phases bench 17 to 115 s a
+       sample against 90 s; the PFD bench 74, 70 and 117 s and the closure bench 68, 66 and 107 s
+       against 120 s; the model bench 457, 397 and 840 s against 480 s; the loop bench's split run
+       1173, 971 and 2025 s against 900 s. Below 0 C the decks that run the ring cap the step at
+       10 ps, where 15 ps failed Newton about eight times a ring period, and the loop fit runs its
+       four control levels side by side. The whole ``make test`` took 42.0 minutes. The runs over
+       budget stay open in ``signoff/pending``, with the CI run's times in the README.
    * - F2
      - Band 31 at vmid ran at 850 MHz at ss_hot with 3 fF of wire on each ring node, 4.6 % over
        the 812.5 MHz that the search needs, before any extraction. An extracted ring at 0.8 of
@@ -233,9 +234,12 @@ drawn yet.
      - The loop bench runs ``slarix-model step`` at the preset band with the corner's block figures
        and the ring of its own fit, on a clean 2 ns step in lock after the model's offset has
        settled, and ``slarix-measure`` compares it with the transistor segment's 10 stepped cycles.
-     - Row ``model_agreement`` in the loop bench. At tt through ``signoff sim`` the largest gap was
-       3.8 % of the step, at cycle 4 (first offsets 1933 ps on transistors and 1994 ps in the model,
-       schematic and model). Tests ``measure_agreement`` and ``measure_cli``.
+     - Row ``model_agreement`` in the loop bench, at every corner in CI. In the clean-clone CI run of
+       2026-12-21 the largest gap was 4.1, 9.0 and 3.7 % of the step at tt, ss_hot and ff_cold
+       (schematic segment against the model). An earlier run gave 34.6 % at ss_hot, where vctrl rose
+       past the end of the model's three-point ring table after the step, so the fit has a fourth
+       point 0.35 V above vmid and the bench fails when vctrl leaves the fitted span. Tests
+       ``measure_agreement`` and ``measure_cli``.
 
 Items seen and not shown
 ------------------------

@@ -21,28 +21,28 @@ is in `rtl/`. No block is drawn yet, so every figure below comes from schematic 
 ## Results
 
 Every figure below comes from schematic netlists, because no block is drawn yet. The rows of the
-specification come from the clean-clone CI runs of `make test` (`signoff run`) on 2026-12-20. Each row
-names its bench, and the bench says whether the figure is a transistor simulation (schematic) or the
-loop model fitted to transistor block simulations at that corner (model). The first CI run gave
-every row but the loop's. The loop rows come from the third run, after the settling run was
-lengthened and the ring fit widened (the second run was stopped when its ss_hot loop failed).
+specification come from the clean-clone CI run of `make test` (`signoff run`) on 2026-12-21, on
+the commit that runs the ring fit's four control levels side by side. Each row names its bench,
+and the bench says whether the figure is a transistor simulation (schematic) or the loop model
+fitted to transistor block simulations at that corner (model). The verdict was SIGNOFF OPEN: 29 of
+33 rows were met, and phase_spacing and the three flow rows stand in `signoff/pending`.
 
 | Row (limit) | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|
-| range_low, lowest output inside the control window (at most 500 MHz) | 252.1 MHz | 223.0 MHz | 418.6 MHz | ring, schematic |
-| range_high, highest output (at least 800 MHz) | 1257.5 MHz | 1136.8 MHz | 1646.6 MHz | ring, schematic |
+| range_low, lowest output inside the control window (at most 500 MHz) | 252.1 MHz | 223.0 MHz | 418.7 MHz | ring, schematic |
+| range_high, highest output (at least 800 MHz) | 1257.5 MHz | 1136.8 MHz | 1652.0 MHz | ring, schematic |
 | range_gaps (0 MHz) | 0 | 0 | 0 | ring, schematic |
 | band_tuning, least tuning in band steps (at least 2.5) | 5.21 | 4.13 | 4.64 | ring, schematic |
-| ring_band0_vmid, project row (at most 492 MHz) | 285.4 MHz | 243.5 MHz | 460.2 MHz | ring, schematic |
-| ring_band31_vmid, project row (at least 812.5 MHz) | 1045.6 MHz | 968.0 MHz | 1372.0 MHz | ring, schematic |
-| phase_spacing, worst of 16 samples (at most 6 ps) | 10.69 ps, open | 10.31 ps, open | 12.96 ps, open | phases, schematic, third CI run |
-| lock_time, worst of N = 10 to 16 from reset (at most 16 us) | 10.41 us | 10.59 us | 10.57 us | model |
+| ring_band0_vmid, project row (at most 492 MHz) | 285.4 MHz | 243.5 MHz | 460.3 MHz | ring, schematic |
+| ring_band31_vmid, project row (at least 812.5 MHz) | 1045.6 MHz | 968.0 MHz | 1375.2 MHz | ring, schematic |
+| phase_spacing, worst of 16 samples (at most 6 ps) | 10.69 ps, open | 10.31 ps, open | 12.96 ps, open | phases, schematic |
+| lock_time, worst of N = 10 to 16 from reset (at most 16 us) | 10.41 us | 10.59 us | 10.55 us | model |
 | jitter, 10 kHz to 25 MHz at 800 MHz (at most 12 ps) | 6.60 ps | 8.00 ps | 5.77 ps | model, an estimate from device noise and simulated sensitivities with the reference noiseless |
-| lock_tt and lock, largest edge offset over the last 20 cycles (at most 250 ps) | 2.55 ps | 8.30 ps | not finished when this was written | loop, settling run (fitted ring and divider, other blocks on transistors) |
-| static_phase_error (at most 120 ps) | 2.22 ps | 3.42 ps | not finished when this was written | loop, settling run |
-| spur (at most -30 dBc) | -67.2 dBc | -59.0 dBc | not finished when this was written | loop, settling run |
-| power at tt (at most 24 mW) | 16.62 mW | 15.84 mW | not finished when this was written | loop, transistor segment (every block on transistors) |
-| model_agreement, largest gap on a 2 ns step in lock (at most 20 %) | 5.1 % | 34.6 %, open | not finished when this was written | loop, transistor segment against the model |
+| lock_tt and lock, largest edge offset over the last 20 cycles (at most 250 ps) | 2.13 ps | 8.40 ps | 6.04 ps | loop, settling run (fitted ring and divider, other blocks on transistors) |
+| static_phase_error (at most 120 ps) | 2.00 ps | 3.03 ps | 6.00 ps | loop, settling run |
+| spur (at most -30 dBc) | -62.0 dBc | -61.9 dBc | -69.6 dBc | loop, settling run |
+| power at tt (at most 24 mW) | 16.62 mW | 15.86 mW | 19.05 mW | loop, transistor segment (every block on transistors) |
+| model_agreement, largest gap on a 2 ns step in lock (at most 20 %) | 4.1 % | 9.0 % | 3.7 % | loop, transistor segment against the model |
 | logic_bench, failed checks (0) | 0 | | | logic, model |
 | logic_cases (at least 12) | 108 | | | logic, model |
 | calibration_failure, cases flagged (at least 1) | 21 | | | logic, model |
@@ -67,23 +67,29 @@ measures through the real bias. The design targets are a crossover of 1.8 to 3.3
 | Converter pole | 44.5 MHz | 33.3 MHz | 57.9 MHz |
 | Crossover | 3.16 MHz | 3.00 MHz | 1.93 MHz |
 | Phase margin | 55.8 degrees | 54.2 degrees | 59.2 degrees |
-| Jitter by source: tail (v2i, bias and ring tails), edges (divider and PFD path, an upper bound), ring, pump, resistor, buffers | 4.56, 4.20, 1.40, 1.50, 0.84, 0.49 ps | 3.06, 6.92, 1.41, 1.77, 0.83, 1.01 ps | 3.77, 1.98, 3.72, 0.96, 0.58, 0.24 ps |
+| Jitter by source: tail (v2i, bias and ring tails), edges (divider and PFD path, an upper bound), ring, pump, resistor, buffers | 4.56, 4.20, 1.40, 1.50, 0.84, 0.49 ps | 3.06, 6.92, 1.41, 1.77, 0.83, 1.01 ps | 3.78, 1.98, 3.70, 0.96, 0.58, 0.24 ps |
 
 | Bench CPU time (budget) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring (480 s a corner) | 449 s | 402 s | 1600 s |
-| phases (90 s a sample) | 21 to 41 s | 21 to 71 s | 42 to 78 s |
-| model (480 s a corner) | 383 s | 335 s | 1040 s |
-| loop split run (900 s a corner) | 1013 s | 849 s | not finished when this was written |
-| pfd (120 s a corner) | 86 s | 84 s | 82 s |
-| closure (120 s a corner) | 44 s | 46 s | 84 s |
+| ring (480 s a corner) | 545 s | 439 s | 1262 s |
+| phases (90 s a sample) | 27 to 49 s | 17 to 41 s | 41 to 115 s |
+| model (480 s a corner) | 457 s | 397 s | 840 s |
+| loop split run (900 s a corner) | 1173 s | 971 s | 2025 s |
+| pfd (120 s a corner) | 74 s | 70 s | 117 s |
+| closure (120 s a corner) | 68 s | 66 s | 107 s |
 | bias_hold, tail_startup (120 s a corner) | under 2 s | under 2 s | under 2 s |
-| logic (180 s, once) | 25.5 s | | |
+| logic (180 s, once) | 22.2 s | | |
 
-These CPU times come from the first CI run, except the loop's and the phases bench's, which come from the third. The ring's is ngspice's own figure,
-which counts elapsed time, so its ff_cold figure is inflated by the loaded machine. The ring, model
-and loop benches at ff_cold are over their budgets and stand in `signoff/pending`. A whole `signoff run`
-took 29.5 minutes in the first CI run on 8 cores (1600 s for the rows, 171 s for the faults), of which the loop bench at ff_cold is the longest run.
+These CPU times come from the same CI run. The ring's is ngspice's own figure. The ring bench at
+tt and ff_cold, the model bench at ff_cold, the loop bench at every corner and one ff_cold sample of
+the phases bench are over their budgets, and they stand in `signoff/pending`. On the loaded machine
+the CPU time of a bench moved by up to half between two CI runs of the same decks (at ff_cold the
+phases bench's longest sample took 73 s and 115 s, the pfd bench 123 s and 117 s). Below 0 C every deck that runs the ring on
+transistors caps its step at 10 ps, because the kit's short nfet fails Newton on longer steps
+across the phase buffers' edges (see the note on Newton failures at ff_cold). The whole `make test`
+took 42.0 minutes on 8 cores (2282 s for the rows, 175 s for the faults), against the 30 minutes
+that CI aims at. The loop bench at ff_cold is the longest run. It took 29.4 minutes, and `signoff`
+started it 8.6 minutes into the rows, once every run of the ring and phases benches had started.
 
 The open rows of the specification and the project's own open items are in `signoff/pending`, which
 CI prints. `doc/crossings.md` gives the crossings, two of which break the design.

@@ -63,7 +63,7 @@ Between the settling run and the transistor segment the bench writes a parameter
 
 The model holds its ring table's end values, so the bench fails when the segment's vctrl leaves the fitted span after the step, and prints that span as `segment_vctrl_min_v` and `segment_vctrl_max_v`. The fourth point, 0.35 V above vmid, is there because vctrl rises about 0.13 V above its settled level after the step, and at ss_hot the loop settles 0.11 V above vmid (see the note on the model gap at ss_hot).
 
-At tt through `signoff sim` the gap was 3.8 % of the step, at the fourth cycle after it, with first offsets of 1933 ps on transistors and 1994 ps in the model (schematic and model). `doc/plots/step_agreement_tt.png` shows both responses. The model's block measurements took 70 s of CPU there.
+In the CI run of 2026-12-21 the gap was 4.1, 9.0 and 3.7 % of the step at tt, ss_hot and ff_cold, with first offsets at tt of 1943 ps on transistors and 1994 ps in the model (schematic segment and model). `doc/plots/step_agreement_tt.png` shows both responses at tt from that run, and the model step with its block measurements took 47 s of CPU there.
 
 ## Step control
 
@@ -81,40 +81,41 @@ run's speed).
 
 ## Results
 
-All figures are from schematic netlists, from the loop bench in a clean-clone run of `make test`
-(`signoff run`). The CPU time is the user and system time of the ngspice processes.
+All figures are from schematic netlists, from the loop bench in the clean-clone CI run of `make test`
+(`signoff run`) on 2026-12-21. The model's figure compares the transistor segment with the loop
+model. The CPU time is the user and system time of the ngspice processes and the bench script.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| fit: preset band, ring at vmid | 28, 791.8 MHz | 30, 791.3 MHz | 19, 782.3 MHz |
-| fit: gain at vmid | 321 MHz/V | 200 MHz/V | 230 MHz/V |
-| fit: divider delay, first count | 354 ps, 18 | 454 ps, 18 | 262 ps, 18 |
-| settling run: lock error (at most 250 ps) | 2.1 ps | 2.4 ps | 1.4 ps |
-| settling run: mean offset (static phase error at most 120 ps) | 1.6 ps | -0.5 ps | 1.2 ps |
-| settling run: spur (at most -30 dBc) | -54.5 dBc | -70.6 dBc | -75.9 dBc |
-| settling run: drift between the last two 10-cycle windows | 0.6 ps | 0.9 ps | 0.1 ps |
-| settling run: lock flag from reset | 2.943 us | 2.943 us | 2.983 us |
-| settling run: settled vctrl | 0.871 V | 0.846 V | 0.956 V |
-| segment: first and last offset of the step | 1952 and -361 ps | 1941 and -491 ps | 1979 and -455 ps |
-| segment: C1 change over the step | +10.3 mV | +16.7 mV | +16.4 mV |
+| fit: preset band, ring at vmid | 26, 793.9 MHz | 27, 772.0 MHz | 17, 797.6 MHz |
+| fit: ring at vmid -0.15, +0.15 and +0.35 V | 742.7, 847.4, 916.5 MHz | 739.3, 811.6, 866.7 MHz | 756.0, 834.3, 884.5 MHz |
+| fit: gain at vmid | 349 MHz/V | 241 MHz/V | 261 MHz/V |
+| fit: divider delay, first count | 347 ps, 18 | 433 ps, 17 | 262 ps, 18 |
+| settling run: lock error (at most 250 ps) | 2.1 ps | 8.4 ps | 6.0 ps |
+| settling run: mean offset (static phase error at most 120 ps) | 2.0 ps | 3.0 ps | 6.0 ps |
+| settling run: spur (at most -30 dBc) | -62.0 dBc | -61.9 dBc | -69.6 dBc |
+| settling run: drift between the last two 10-cycle windows | 0.2 ps | -3.2 ps | 0.0 ps |
+| settling run: lock flag from reset | 2.963 us | 3.263 us | 3.343 us |
+| settling run: settled vctrl | 0.863 V | 0.912 V | 0.898 V |
+| segment: first and last offset of the step | 1943 and -272 ps | 1893 and -377 ps | 1998 and -216 ps |
+| segment: vctrl after the step | 0.848 to 0.976 V | 0.885 to 1.033 V | 0.894 to 1.022 V |
+| segment: C1 change over the step | +8.1 mV | +8.8 mV | +17.0 mV |
 | segment: tap edges a divided period | 16 | 16 | 16 |
-| segment: power in lock (at most 24 mW at tt) | 12.11 mW | 11.17 mW | 14.40 mW |
-| CPU: fit, settling run, segment | 172, 279, 256 s | 132, 273, 188 s | 354, 254, 734 s |
-
-The detector is now held in reset while div_en is low, and refclk and divclk_b carry the logic's clock input and its copy. A later run of `signoff sim signoff/slarix.toml loop --corner tt` with those changes, on schematic netlists, gave a lock error of 4.0 ps, a mean offset of 2.1 ps, a spur of -70.5 dBc, 2.2 ps of drift between the last two windows, the lock flag at 2.943 us and 12.12 mW. Its segment gave a first and last offset of 1912 and -345 ps, a C1 rise of 10.4 mV and 16 tap edges in every divided period. Neither run needed a change in the bench script. The settling run's detector is cleared in the closing cycle as the product's is, and in the segment the first two divided edges still set dn until the first reference edge clears the detector, 3 ns before the pump comes on. That run shared its core with other simulations, so its CPU time (1300 s) says nothing about the budget.
+| segment: power in lock (at most 24 mW at tt) | 16.62 mW | 15.86 mW | 19.05 mW |
+| model agreement (at most 20 %) | 4.1 % | 9.0 % | 3.7 % |
+| CPU: fit, settling run, model step, segment | 329, 443, 47, 354 s | 219, 443, 44, 264 s | 642, 436, 84, 863 s |
 
 `doc/plots/settling_run_tt.png` shows the settling run at tt from that run, made with
 `benches/plot_lock.py` from its `settle.dat`.
 
-The power at tt splits into 5.57 mW for the ring and converter, 5.20 mW for the phase buffers,
-0.60 mW for the pump, 0.52 mW for the divider, 0.16 mW for the bias and 0.06 mW for the detector and
+The power at tt splits into 7.99 mW for the ring and converter, 7.36 mW for the phase buffers,
+0.53 mW for the divider, 0.51 mW for the pump, 0.16 mW for the bias and 0.07 mW for the detector and
 reference buffers. The control drivers are left out, because they draw only leakage in lock.
 
-The split run at ff_cold takes 22 minutes of CPU against its budget of 15, even with the step cap,
-and stands in the pending list for that reason. The spur at tt read -54.5 dBc here and -60.1 dBc in
-a run of the same bench script outside sign-off, whose fit also differed by 0.03 % in frequency. The
-cause of the difference was not found, so read the spur as a level well inside the row rather than a
-figure to a tenth of a dB.
+The split run takes more than its budget of 15 minutes of CPU at every corner, most of all at ff_cold,
+where every step of the fit and the segment is capped at 10 ps, and it stands in the pending list for
+that reason. The spur moved from -67.2 to -62.0 dBc at tt when the bench began to read it from the
+oscillator's events rather than from tap0's crossings (see the note on the settling run's speed).
 
 ## Whole transistor deck
 

@@ -244,20 +244,20 @@ After the file the bench runs `slarix-model lock --all-ratios` and `slarix-model
 
 ## Model bench results
 
-The figures below come from the model bench in the first clean-clone CI run of `make test` (`signoff run`) on 2026-12-20, on schematic block netlists, with the re-sized ring, the pump at 75 uA and the filter at 12 kOhm, 30 pF and 0.8 pF. The block figures are simulations. The lock time, crossover and margin come from the model on those block fits, and the jitter is an estimate from device noise and simulated sensitivities with the reference taken as noiseless.
+The figures below come from the model bench in the clean-clone CI run of `make test` (`signoff run`) on 2026-12-21, on schematic block netlists, with the re-sized ring, the pump at 75 uA and the filter at 12 kOhm, 30 pF and 0.8 pF. The block figures are simulations. The lock time, crossover and margin come from the model on those block fits, and the jitter is an estimate from device noise and simulated sensitivities with the reference taken as noiseless.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 368 MHz/V | 241 MHz/V | 254 MHz/V |
 | Pump up current at vmid | 74.7 uA | 78.7 uA | 74.9 uA |
 | Converter pole | 44.5 MHz | 33.3 MHz | 57.9 MHz |
-| Lock from reset, worst of N = 10 to 16 (at most 16 us) | 10.41 us | 10.59 us | 10.57 us |
+| Lock from reset, worst of N = 10 to 16 (at most 16 us) | 10.41 us | 10.59 us | 10.55 us |
 | Crossover at N = 16 | 3.16 MHz | 3.00 MHz | 1.93 MHz |
 | Phase margin at N = 16, sampling delay included | 55.8 degrees | 54.2 degrees | 59.2 degrees |
 | Jitter (at most 12 ps) | 6.60 ps | 8.00 ps | 5.77 ps |
-| CPU of the whole bench (budget 480 s) | 383 s | 335 s | 1040 s |
+| CPU of the whole bench (budget 480 s) | 457 s | 397 s | 840 s |
 
-The ff_cold bench is over its budget, because every ring step was capped at 15 ps below 0 C and its noise part took 361 s. The ring runs now cap at 10 ps, which halved the loop fit's CPU at ff_cold (`doc/failures/loop-cold-newton.md`); the bench has not been rerun since. That stands in `signoff/pending`.
+The ff_cold bench is over its budget. Every ring step there is capped at 10 ps below 0 C, where 15 ps failed Newton about eight times a ring period (`doc/failures/loop-cold-newton.md`), and its ring runs took 417 s and its noise part 339 s. The first CI run of 2026-12-20, with the 15 ps cap, took 1040 s there. That stands in `signoff/pending`.
 
 An earlier run of the same bench on the first ring, with the pump at 100 uA and the filter at 20 pF and 1.3 pF, gave crossovers of 3.57, 3.00 and 2.63 MHz and margins of 45.7, 46.3 and 50.2 degrees at tt, ss_hot and ff_cold, which led to the loop's re-size (`doc/failures/model-loop-bandwidth.md`).
 

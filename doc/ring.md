@@ -99,27 +99,27 @@ Run it through sign-off with `signoff sim signoff/slarix.toml ring --corner tt` 
 
 ## Results
 
-These figures come from the schematic with the floorplan wire loads (no layout exists yet), from one run of `signoff sim signoff/slarix.toml ring`, which ran the three corners and met every row of the bench at each.
+These figures come from the schematic with the floorplan wire loads (no layout exists yet), from the ring bench in the clean-clone CI run of `make test` (`signoff run`) on 2026-12-21, which met every row of the bench at each corner.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| f_low_mhz (at most 500) | 243.6 | 218.2 | 395.5 |
-| f_high_mhz (at least 800) | 1250.5 | 1131.8 | 1638.5 |
+| f_low_mhz (at most 500) | 252.1 | 223.0 | 418.7 |
+| f_high_mhz (at least 800) | 1257.5 | 1136.8 | 1652.0 |
 | gap_mhz (0) | 0 | 0 | 0 |
-| tuning_steps (at least 2.5), band | 5.16, 27 | 4.15, 27 | 4.44, 23 |
-| reach_above_steps (at least 1.2) | 3.42 | 2.97 | 2.67 |
-| reach_below_steps (at least 0.7) | 1.83 | 1.23 | 1.82 |
-| band0_vmid_mhz (at most 492) | 278.4 | 239.3 | 446.9 |
-| band31_vmid_mhz (at least 812.5) | 1039.1 | 963.3 | 1376.6 |
+| tuning_steps (at least 2.5), band | 5.21, 23 | 4.13, 23 | 4.64, 15 |
+| reach_above_steps (at least 1.2) | 3.44 | 2.96 | 2.79 |
+| reach_below_steps (at least 0.7) | 1.85 | 1.22 | 1.94 |
+| band0_vmid_mhz (at most 492) | 285.4 | 243.5 | 460.3 |
+| band31_vmid_mhz (at least 812.5) | 1045.6 | 968.0 | 1375.2 |
 | preset_band | 26 | 27 | 17 |
-| preset_vctrl_v | 0.899 | 0.949 | 0.933 |
-| kvco_mhz_per_v, three-point fit | 275 | 241 | 209 |
-| tail_ratio_vmid, tail_ratio_1v30 | 3.954, 3.808 | 3.935, 3.931 | 3.977, 3.927 |
-| tail_node_vmid_v, tail_node_1v30_v | 0.405, 0.323 | 0.361, 0.254 | 0.434, 0.388 |
-| master_current_vmid_ua, master_current_1v30_ua | 256.2, 398.2 | 256.0, 377.1 | 272.9, 437.3 |
-| cpu_s (budget 480) | 439 | 368 | 707 |
+| preset_vctrl_v | 0.869 | 0.923 | 0.903 |
+| kvco_mhz_per_v, three-point fit | 265 | 233 | 207 |
+| tail_ratio_vmid, tail_ratio_1v30 | 3.966, 3.820 | 3.947, 3.941 | 3.989, 3.937 |
+| tail_node_vmid_v, tail_node_1v30_v | 0.408, 0.323 | 0.362, 0.254 | 0.444, 0.391 |
+| master_current_vmid_ua, master_current_1v30_ua | 256.3, 398.4 | 256.1, 377.1 | 273.2, 437.9 |
+| cpu_s (budget 480) | 548 | 441 | 1264 |
 
-Band 31 at vmid at ss_hot is 963.3 MHz, 15.7 % above 812.5 MHz, so extraction can slow the top band by that much beyond the floorplan loads before the band search loses its margin.
+Band 31 at vmid at ss_hot is 968.0 MHz, 19.1 % above 812.5 MHz, so extraction can slow the top band by that much beyond the floorplan loads before the band search loses its margin.
 
 The gain from the three-point fit is low by 9 to 26 % near the lock point, because the tuning curve bends near 0.6 V where the converter's tuned part starts. For the loop, use the local gain at the preset band. Two transients 0.05 V either side of the lock point, with the same ring, converter, bias and spine-loaded buffers in plain ngspice outside sign-off (schematic), gave:
 
@@ -129,8 +129,8 @@ The gain from the three-point fit is low by 9 to 26 % near the lock point, becau
 | ss_hot | 27 | 0.91 V | 264 MHz/V |
 | ff_cold | 17 | 0.93 V | 253 MHz/V |
 
-The ring's supply current at vmid is four times the tail, about 4.05 mA at tt (7.3 mW), from tail_ratio_vmid and master_current_vmid_ua.
+The ring's supply current at vmid is four times the tail, about 4.07 mA at tt (7.3 mW), from tail_ratio_vmid and master_current_vmid_ua.
 
-The tails carry 3.81 to 3.98 times the master over the control window at the three corners. The lowest ratio is at tt and 1.30 V, where the tail node averages 0.32 V and the tails spend the largest part of each cycle below saturation.
+The tails carry 3.82 to 3.99 times the master over the control window at the three corners. The lowest ratio is at tt and 1.30 V, where the tail node averages 0.32 V and the tails spend the largest part of each cycle below saturation.
 
-The bench takes 6 to 7.5 minutes of CPU at tt and ss_hot, and about 19 minutes (1120 s) at ff_cold, over the budget of 8 minutes a corner. At -40 C every point costs about twice a tt point (532 s at tt in the same session), because the steps are at most 10 ps there, to avoid Newton failures in the PDK's short nfet, and the fast bands take 130 steps to a period bound. cpu_s is ngspice's own netlist and analysis time, which it counts as elapsed time, so it reads high when the run shares its core.
+The bench takes 7 to 9 minutes of CPU at tt and ss_hot, and about 21 minutes at ff_cold, over the budget of 8 minutes a corner. At -40 C every point costs about twice a tt point, because the steps are at most 10 ps there, to avoid Newton failures in the PDK's short nfet, and the fast bands take 130 steps to a period bound. cpu_s is ngspice's own netlist and analysis time, which it counts as elapsed time, so it reads high when the run shares its core.
