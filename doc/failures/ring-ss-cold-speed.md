@@ -63,3 +63,19 @@ Narrower loads are faster at ss_cold, but their swing grows faster with current 
 - The node levels rise (low level about 0.2 V higher). The phase buffers take the nodes through coupling capacitors, so their input bias should not move, but the phases bench has not been run.
 - The 812.5 MHz at ss_cold has 1.6 % margin before extraction, against 20 % at ss_hot.
 - The benches' messages hid the cause. The phases bench says that the ring did not run when its first window holds fewer than two edges. The model's probe assumes 700 MHz at band 31. A message that names the edges found in the window would have pointed at the speed at once.
+
+## The candidate through the CI-corner benches
+
+The ring bench through `signoff sim` on the copy with the lvt loads (2026-12-21, schematic, the ring deck of that copy with the 15 ps step cap at ff_cold) met every ring row at the three CI corners, and the phases bench at tt did not improve:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| range_low (at most 500 MHz) | 294.9 | 253.8 | 372.9 |
+| range_high (at least 800 MHz) | 1348.0 | 1065.0 | 1785.2 |
+| band_tuning (at least 2.5), band | 5.04, 30 | 2.86, 27 | 7.36, 30 |
+| band0_vmid (at most 492 MHz) | 338.9 | 274.7 | 448.4 |
+| band31_vmid (at least 812.5 MHz) | 1163.7 | 973.4 | 1428.1 |
+| preset band | 24 | 27 | 19 |
+| three-point Kvco | 275 MHz/V | 120 MHz/V | 447 MHz/V |
+
+The three-point gain spreads from 120 MHz/V at ss_hot to 447 MHz/V at ff_cold, where the present loads give 233 and 207 MHz/V (CI run of 2026-12-21). With one pump current and filter that spread would move the crossover by far more than the 1.8 to 3.3 MHz that the three corners hold, so the candidate needs either a converter whose gain falls with the loads' speed or a pump current that follows it. The phases bench at tt with 16 mismatch samples gave a worst spacing error of 12.83 ps, 10 samples over 6 ps, against 10.69 ps with the present loads.
