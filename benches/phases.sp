@@ -123,13 +123,11 @@ let idle_out_max_v = $idle_out_value
 print stopped_current_ua stopped_out_max_v stopped_tap_max_v
 print idle_current_ua idle_out_max_v
 
-* Cap the time step below 0 C, where the kit's short nfet fails Newton on a long
-* step across a slow buffer edge. At ff_cold a 10 ps cap took 19 s for 16 ns, a
-* 15 ps cap 34 s and a 5 ps cap 31 s.
+* A 20 ps cap at every temperature. While the phase buffers' nfets were L 0.15 the
+* cap was 10 ps below 0 C, where they failed Newton on longer steps across a slow
+* buffer edge (at ff_cold a 10 ps cap took 19 s for 16 ns, a 15 ps cap 34 s and a
+* 5 ps cap 31 s); at L 0.18 they converge on 20 ps steps there.
 let step_cap = 20e-12
-if temperature < 0
-  let step_cap = 10e-12
-end
 set step_value = $&step_cap
 let target = 800e6
 let fast_limit = 65/64*target

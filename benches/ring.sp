@@ -111,17 +111,17 @@ echo "ring bench at vdd = $&supply V, $&celsius C, vmid = $&vmid V"
 save v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
 
 * A point's step is its period bound over step_periods, at most step_cap. Below 0 C
-* the kit's short nfet fails Newton on steps over about 10 ps across the phase
-* buffers' edges, and each failure costs 100 iterations: band 5 at ff_cold had 215
-* failures and 41000 iterations with a 15 ps cap, 4 and 22600 with 10 ps. With the
-* bound over 130 and 10 ps the ff_cold run took 1116 s and 614000 iterations against
-* 1900 s and 1164000 for the bound over 50 and 15 ps, run side by side, and read every
-* frequency within 0.031 % of a run with 5 ps steps, where the old step read band 31
-* up to 0.36 % low.
+* the bound is over 130: with the bound over 50 and a 15 ps cap the ff_cold run read
+* band 31 up to 0.36 % low against a run with 5 ps steps, and with the bound over 130
+* it read every frequency within 0.031 %. The cap was 10 ps while the phase buffers'
+* L 0.15 nfets failed Newton on longer steps at -40 C. With their nfets at L 0.18 a
+* 20 ps cap read every figure within 0.03 % of the 10 ps cap at ff_cold and took 735 s
+* of CPU against 832 s; the bound over 50 with 20 ps took 632 s and read band 31
+* 0.3 % low (signoff sim, schematic, 2026-12-21).
 let step_cap = 1
 let step_periods = 50
 if celsius < 0
-  let step_cap = 10e-12
+  let step_cap = 20e-12
   let step_periods = 130
 end
 

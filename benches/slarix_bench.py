@@ -155,12 +155,14 @@ def preamble(site, extra, top=ROOT / "blocks/slarix.spice", spines=True):
 
 def transient(site, stop):
     """The transient line of the decks that run the ring on transistors."""
-    # Below 0 C the kit's short nfet fails Newton when a step over about 10 ps spans a slow
-    # inverter edge in the phase buffers, and every failure costs 100 iterations. In 52 ns of
-    # the ff_cold fit deck a 15 ps cap had 322 failures, 54500 iterations and 406 s of CPU, a
-    # 10 ps cap 10, 26000 and 195 s, with the ring at 797.39 and 797.55 MHz (797.74 at 5 ps).
+    # Below 0 C a step over about 20 ps that spans a slow edge still fails Newton now and
+    # then, and each failure costs 100 iterations. In the 80 ns ff_cold fit deck at vmid
+    # (phase buffers' nfets at L 0.18) no cap gave 1168 rejected points, 62100 iterations
+    # and 272 s of CPU, a 20 ps cap 1, 24500 and 140 s, a 15 ps cap none, 27100 and 156 s,
+    # with the ring at 788.09, 787.86 and 788.19 MHz. With the buffers' nfets at L 0.15 the
+    # cap had to be 10 ps (214 s there).
     if site["temp"] < 0:
-        return f"tran 1n {stop:.4e} 0 10p"
+        return f"tran 1n {stop:.4e} 0 20p"
     return f"tran 1n {stop:.4e}"
 
 
@@ -659,19 +661,20 @@ def split_run(site, extra, band):
     print(f"fit_cpu_s = {cpu_seconds() - started:.1f}")
     check_preset(band, fit["mhz"][0])
 
+    # The model's step needs only the fit, so its block runs go side by side with the
+    # settling run, and their CPU is printed together
     mark = cpu_seconds()
-    say("running the settling run with the fitted oscillator and divider")
-    settled = settling_run(site, extra, band, fit)
+    say("running the settling run with the fitted oscillator and divider, and the loop model on the same phase step")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, site, extra, band, fit)
+        stepped = pool.submit(model_response, site, extra, band, fit)
+        settled, (response, step_figures) = settling.result(), stepped.result()
     print(settled["figures"], end="")
     print(f"settled_vctrl_v = {settled['end_vctrl']:.4f}")
     print(f"reference_delay_ps = {settled['reference_delay'] * 1e12:.1f}")
     print(f"lock_flag_us = {settled['lock_flag_us']:.3f}")
-    print(f"settle_cpu_s = {cpu_seconds() - mark:.1f}")
-
-    mark = cpu_seconds()
-    say("running the loop model on the same phase step")
-    response = model_response(site, extra, band, fit)
-    print(f"model_step_cpu_s = {cpu_seconds() - mark:.1f}")
+    print(step_figures, end="")
+    print(f"settle_and_model_step_cpu_s = {cpu_seconds() - mark:.1f}")
 
     mark = cpu_seconds()
     say("running the transistor segment from the settled state")
@@ -687,11 +690,10 @@ def model_response(site, extra, band, fit):
     order = sorted(range(len(fit["volts"])), key=lambda index: fit["volts"][index])
     ring = {"volts": [fit["volts"][index] for index in order],
             "table": {band: [fit["mhz"][index] * 1e6 for index in order]}}
-    pump, filter_rc = measure_static(site, extra)
-    pole = measure_pole(site, extra)
-    detector = measure_detector(site, extra)
-    divider = measure_divider(site, extra)
-    startup = measure_startup(site, extra)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
+        runs = [pool.submit(measure, site, extra) for measure in
+                (measure_static, measure_pole, measure_detector, measure_divider, measure_startup)]
+        (pump, filter_rc), pole, detector, divider, startup = (run.result() for run in runs)
     parameters = site["dir"] / "loop_params.txt"
     parameters.write_text(parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole))
 
@@ -704,9 +706,8 @@ def model_response(site, extra, band, fit):
         lines.append(f"{cycle} {figure(text, f'step_offset_ps_{cycle}') * 1e-12:.6e}")
     path = site["dir"] / "model_response.txt"
     path.write_text("\n".join(lines) + "\n")
-    print(f"model_settled_offset_ps = {figure(text, 'settled_offset_ps'):.2f}")
-    print(f"model_first_offset_ps = {figure(text, 'step_offset_ps_0'):.1f}")
-    return path
+    return path, (f"model_settled_offset_ps = {figure(text, 'settled_offset_ps'):.2f}\n"
+                  f"model_first_offset_ps = {figure(text, 'step_offset_ps_0'):.1f}\n")
 
 
 def check_preset(band, frequency):

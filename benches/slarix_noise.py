@@ -105,7 +105,8 @@ def operating_point(site, folder, band):
     for time, offset in OP_STEPS:
         offsets += [(time, offsets[-1][1]), (time + 1e-9, offset)]
     upper = min(band + 1, 31)
-    step = "10p" if site["temp"] < 0 else "25p"
+    # 20 ps below 0 C, where the phase buffers fail Newton now and then on longer steps
+    step = "20p" if site["temp"] < 0 else "25p"
     measures = ["meas tran vmid_v find v(vmid) at=10n"]
     for name, start in OP_WINDOWS:
         measures += [f"meas tran {name}_first when v(p0)=v(p4) rise=1 from={start:.4e}",
