@@ -36,7 +36,7 @@ WHOLE_DECK_CYCLES = 100
 # The band that the search leaves at each corner (highest not counting fast at vmid),
 # from the ring bench's preset_band through signoff sim. The bench checks that the band
 # still sits within one step below the fast count, and searches at a corner that is not listed.
-PRESET_BANDS = {"tt": 26, "ss_hot": 27, "ff_cold": 17}
+PRESET_BANDS = {"tt": 26, "ss_hot": 28, "ff_cold": 17}
 BAND_STEP_LIMIT = 0.08
 
 # Split run. The fit runs one deck at each control level, side by side: vmid, 0.15 V above, 0.15 V

@@ -21,12 +21,15 @@ BOLTZMANN = 1.380649e-23
 # Offsets of every line in the noise file, ten a decade from 10 kHz to 25 MHz
 OFFSETS = [10e3 * 10 ** (k / 10) for k in range(34)] + [25e6]
 
-# Operating-point run: band above, then the band at three control levels
-OP_WINDOWS = [("upper", 14e-9), ("vmid", 33e-9), ("low", 51e-9), ("high", 69e-9)]
+# Operating-point run: band above, then the band at three control levels. Each window
+# holds the first crossing and eight periods down to 640 MHz, and ends where the next
+# change starts.
+OP_WINDOWS = [("upper", 14e-9), ("vmid", 35e-9), ("low", 56e-9), ("high", 77e-9)]
+OP_SPAN = 14e-9
 OP_PERIODS = 8
-OP_BAND_SWITCH = 26e-9
-OP_STEPS = [(44e-9, -0.1), (62e-9, 0.15)]
-OP_STOP = 80e-9
+OP_BAND_SWITCH = 28e-9
+OP_STEPS = [(49e-9, -0.1), (70e-9, 0.15)]
+OP_STOP = 91e-9
 
 # Charge kicks into ring node p0
 KICKS = 20
@@ -120,9 +123,6 @@ def operating_point(site, folder, band):
         ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        # Cap the step at 10 ps below 0 C, where the kit's short nfet fails Newton on longer
-        # steps across the buffers' edges. At ff_cold band 17 a 15 ps cap had 1764 rejected
-        # points, 85962 iterations and 127 s, a 10 ps cap 239, 39171 and 58 s.
         f"tran {step} {OP_STOP:.4e} 0 {step}",
         *measures,
         "print vmid_v",
@@ -134,7 +134,11 @@ def operating_point(site, folder, band):
                      [(0.0, upper), (OP_BAND_SWITCH, band)], control, body)
     text = run_spice(deck, folder, f"noise_op_band{band:02d}")
     result = {"band": band, "vmid_v": figure(text, "vmid_v")}
-    for name, _ in OP_WINDOWS:
+    for name, start in OP_WINDOWS:
+        last = figure(text, f"{name}_last")
+        if last > start + OP_SPAN:
+            raise BenchError(f"the {name} window at band {band} ran to {last * 1e9:.2f} ns, past its end at "
+                             f"{(start + OP_SPAN) * 1e9:.1f} ns where the operating point changes")
         result[name] = {"hz": figure(text, f"{name}_hz"), "ring_a": -figure(text, f"{name}_ring_a"),
                         "vctrl_v": figure(text, f"{name}_vctrl_v")}
     if band == 31:

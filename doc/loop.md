@@ -59,7 +59,7 @@ buffer's delay, which places the segment's reference edges, is the mean over the
 
 ## Model agreement
 
-Between the settling run and the transistor segment the bench writes a parameter file for the loop model (`doc/model.md`). The ring comes from the fit's four points at the preset band, and the pump, filter, converter pole, detector, divider and start-up from the model bench's block measurements at the corner. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's ten stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
+Beside the settling run, in its own thread, the bench writes a parameter file for the loop model (`doc/model.md`), because the model needs only the fit and the block runs. The ring comes from the fit's four points at the preset band, and the pump, filter, converter pole, detector, divider and start-up from the model bench's block measurements at the corner, which run side by side. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's ten stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
 
 The model holds its ring table's end values, so the bench fails when the segment's vctrl leaves the fitted span after the step, and prints that span as `segment_vctrl_min_v` and `segment_vctrl_max_v`. The fourth point, 0.35 V above vmid, is there because vctrl rises about 0.13 V above its settled level after the step, and at ss_hot the loop settles 0.11 V above vmid (see the note on the model gap at ss_hot).
 
@@ -68,8 +68,8 @@ In the CI run of 2026-12-21 the gap was 4.1, 9.0 and 3.7 % of the step at tt, ss
 ## Step control
 
 The fit and the transistor segment use `trtol=20`, as the whole deck does, and below 0 C all three cap
-the step at 10 ps, because larger steps across the phase buffers' inverter edges fail Newton at -40 C
-(see the note on Newton failures at ff_cold). The settling run holds XSPICE
+the step at 20 ps, because longer steps across the phase buffers' inverter edges still fail Newton now
+and then at -40 C (see the note on Newton failures at ff_cold). The settling run holds XSPICE
 devices, for which ngspice sets trtol to 1, and it keeps that value once the ring starts. With `xtrtol=20` in the settling
 run the edge offsets wandered by about 50 ps from cycle to cycle at tt and never met the settling rule,
 with `xtrtol=7` by about 30 ps, and with the default of 1 they settled to within 2 ps. At `xtrtol=4`

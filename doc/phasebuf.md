@@ -4,11 +4,13 @@ Each of the eight phase buffers turns one differential pair of ring nodes into a
 
 ## Design
 
-The ring nodes are coupled through 72 fF MIM capacitors (cap_mim_m3_1, 6 um by 6 um) onto the gates of two input inverters. A feedback resistor of about 66 kohm (res_xhigh_po, 0.35 um by 9 um) from each inverter's output to its input biases it at its own trip point, so the buffer does not depend on the ring's common mode or swing. A cross-coupled pair (1 um and 2 um) between the two input inverters' outputs keeps them complementary. The true side then drives a restoring inverter (4 um and 8 um), whose output (node c) feeds the two-stage spine driver (6 um and 12 um, then 8 um and 16 um) and the tap. The other side drives a copy of the restoring inverter and a dummy load equal to the gates on c, so both input inverters see the same load.
+The ring nodes are coupled through 72 fF MIM capacitors (cap_mim_m3_1, 6 um by 6 um) onto the gates of two input inverters. A feedback resistor of about 66 kohm (res_xhigh_po, 0.35 um by 9 um) from each inverter's output to its input biases it at its own trip point, so the buffer does not depend on the ring's common mode or swing. A cross-coupled pair (nfet 1.2 um, pfet 2 um) between the two input inverters' outputs keeps them complementary. The true side then drives a restoring inverter (nfet 4.8 um, pfet 8 um), whose output (node c) feeds the two-stage spine driver (7.2 um and 12 um, then 9.6 um and 16 um) and the tap. The other side drives a copy of the restoring inverter and a dummy load equal to the gates on c, so both input inverters see the same load.
 
 The tap is two inverters on node c. Buffer 0's tap drives the divider's clock input. The other seven taps are unloaded and are there so that every buffer, and so every ring node, is loaded alike.
 
 Every PFET has L 0.15 um. At L 0.3 um and above the kit's pfet_01v8 threshold is 0.94 V at tt and 1.04 V at ff_cold (sizing tables), which leaves too little headroom on 1.71 V.
+
+Every NFET has L 0.18 um, with 1.2 times the width it was sized for at L 0.15 um (the input inverters' nfets are 3.6 um). At -40 C the kit's L 0.15 nfet fails Newton on most time steps over about 10 ps that span one of these inverters' slow edges, which held every cold simulation of the ring at 10 ps steps. At L 0.18 um a 20 ps step converges there (see the note on Newton failures at ff_cold). The longer nfets made the ring about 1.3 % slower at the loop's fit point at ff_cold.
 
 ## Ports
 
@@ -48,7 +50,7 @@ The first command runs one corner with mismatch off. The second runs the row's 1
 
 The bench picks the band by the logic's rule at vmid, which it reads from the bias. The first decision is made at word 16 and the word moves by 8, 4, 2 and 1 after decisions one to four. The fifth decision lowers the word by one if fast. Fast means that 64 divided cycles at N = 16 count more than 64 reference periods, so the ring runs at 812.5 MHz or more. From vmid the bench then tunes vctrl by secant steps until a step measures within 0.25 % of 800 MHz. It stops with no figures when vctrl would leave 0.40 to 1.30 V or six steps do not converge.
 
-The whole search is one transient, paused after each measuring window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. After the last step the bench waits 5 ns and keeps 13 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, and prints measure_from, the start of that window. Below 0 C the time step is capped at 10 ps, because the kit's short nfet fails Newton on longer steps across a slow buffer edge.
+The whole search is one transient, paused after each measuring window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. After the last step the bench waits 5 ns and keeps 13 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, and prints measure_from, the start of that window. The time step is capped at 20 ps at every corner.
 
 `build/model/slarix-phases` (source in `model/measure`) then reads the window. For every whole cycle of phase 0 it takes one rising vdd/2 crossing of each other output, in the order 1 to 7, and refuses the run if an edge is missing, doubled or out of order. Each mean spacing is taken as a share of the measured period and scaled to the 1250 ps period of 800 MHz, and its error is the difference from 156.25 ps. The tool refuses outputs that run more than 0.5 % from 800 MHz. It prints:
 
