@@ -145,14 +145,16 @@ drawn yet.
      - For the loop: ngspice had lowered trtol to 1 in every deck with the logic, which the whole
        deck now overrides with ``xtrtol``, and the loop bench runs the split run (fit, settling run
        with the fitted ring and divider, ten stepped cycles on transistors alone).
-     - Every bench prints its own CPU time. In the clean-clone CI run of 2026-12-21: the ring bench
-       545, 439 and 1262 s at tt, ss_hot and ff_cold against 480 s; the phases bench 17 to 115 s a
-       sample against 90 s; the PFD bench 74, 70 and 117 s and the closure bench 68, 66 and 107 s
-       against 120 s; the model bench 457, 397 and 840 s against 480 s; the loop bench's split run
-       1173, 971 and 2025 s against 900 s. Below 0 C the decks that run the ring cap the step at
-       10 ps, where 15 ps failed Newton about eight times a ring period, and the loop fit runs its
-       four control levels side by side. The whole ``make test`` took 42.0 minutes. The runs over
-       budget stay open in ``signoff/pending``, with the CI run's times in the README.
+     - Every bench prints its own CPU time. In the clean-clone CI run of 2026-12-21 at commit
+       d832943: the ring bench 545, 521 and 1280 s at tt, ss_hot and ff_cold against 480 s; the
+       phases bench 22 to 62 s a sample against 90 s; the PFD bench 92, 106 and 118 s and the
+       closure bench 102, 60 and 55 s against 120 s; the model bench 505, 504 and 690 s against
+       480 s; the loop bench's split run 1306, 1092 and 1811 s against 900 s. The phase buffers'
+       nfets are now L 0.18 um, where 20 ps steps converge at -40 C (10 ps with L 0.15), the loop
+       fit runs its four control levels side by side and the model step runs beside the settling
+       run. The whole ``make test`` took 40.2 minutes, and 35.8 minutes in the run before it,
+       against 42.9 before these changes. The runs over budget stay open in ``signoff/pending``,
+       with the CI run's times in the README.
    * - F2
      - Band 31 at vmid ran at 850 MHz at ss_hot with 3 fF of wire on each ring node, 4.6 % over
        the 812.5 MHz that the search needs, before any extraction. An extracted ring at 0.8 of
@@ -178,7 +180,9 @@ drawn yet.
      - ``benches/phase_groups.py`` (the per-group run) and the phases bench with 16 samples at
        three corners in CI. In the third CI run, after the ring's re-size, the worst sample was
        10.69, 10.31 and 12.96 ps at tt, ss_hot and ff_cold (9.15, 8.63 and 9.72 ps before it,
-       schematic), so the row stays open in ``signoff/pending``.
+       schematic). With the buffers' nfets at L 0.18 um (1.44 times the gate area) the CI run of
+       2026-12-21 at commit d832943 gave 9.44, 8.78 and 12.12 ps, with 16 of 48 samples above
+       6 ps against 24, so the row stays open in ``signoff/pending``.
    * - F8
      - The phases bench bisected the band in four decisions and tuned vctrl on a band it never
        tested, so it ran band 29 at 0.73 V at tt and band 31 at 0.49 V at ss_hot.
@@ -235,8 +239,8 @@ drawn yet.
        and the ring of its own fit, on a clean 2 ns step in lock after the model's offset has
        settled, and ``slarix-measure`` compares it with the transistor segment's 10 stepped cycles.
      - Row ``model_agreement`` in the loop bench, at every corner in CI. In the clean-clone CI run of
-       2026-12-21 the largest gap was 4.1, 9.0 and 3.7 % of the step at tt, ss_hot and ff_cold
-       (schematic segment against the model). An earlier run gave 34.6 % at ss_hot, where vctrl rose
+       2026-12-21 at commit d832943 the largest gap was 5.3, 6.4 and 5.2 % of the step at tt, ss_hot
+       and ff_cold (schematic segment against the model). An earlier run gave 34.6 % at ss_hot, where vctrl rose
        past the end of the model's three-point ring table after the step, so the fit has a fourth
        point 0.35 V above vmid and the bench fails when vctrl leaves the fitted span. Tests
        ``measure_agreement`` and ``measure_cli``.

@@ -21,28 +21,28 @@ is in `rtl/`. No block is drawn yet, so every figure below comes from schematic 
 ## Results
 
 Every figure below comes from schematic netlists, because no block is drawn yet. The rows of the
-specification come from the clean-clone CI run of `make test` (`signoff run`) on 2026-12-21, on
-the commit that runs the ring fit's four control levels side by side. Each row names its bench,
+specification come from the clean-clone CI run of `make test` (`signoff run`) on 2026-12-21 at
+commit d832943, the first with the phase buffers' nfets at L 0.18 um. Each row names its bench,
 and the bench says whether the figure is a transistor simulation (schematic) or the loop model
 fitted to transistor block simulations at that corner (model). The verdict was SIGNOFF OPEN: 29 of
 33 rows were met, and phase_spacing and the three flow rows stand in `signoff/pending`.
 
 | Row (limit) | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|
-| range_low, lowest output inside the control window (at most 500 MHz) | 252.1 MHz | 223.0 MHz | 418.7 MHz | ring, schematic |
-| range_high, highest output (at least 800 MHz) | 1257.5 MHz | 1136.8 MHz | 1652.0 MHz | ring, schematic |
+| range_low, lowest output inside the control window (at most 500 MHz) | 251.6 MHz | 222.2 MHz | 416.1 MHz | ring, schematic |
+| range_high, highest output (at least 800 MHz) | 1241.7 MHz | 1122.0 MHz | 1631.2 MHz | ring, schematic |
 | range_gaps (0 MHz) | 0 | 0 | 0 | ring, schematic |
-| band_tuning, least tuning in band steps (at least 2.5) | 5.21 | 4.13 | 4.64 | ring, schematic |
-| ring_band0_vmid, project row (at most 492 MHz) | 285.4 MHz | 243.5 MHz | 460.3 MHz | ring, schematic |
-| ring_band31_vmid, project row (at least 812.5 MHz) | 1045.6 MHz | 968.0 MHz | 1375.2 MHz | ring, schematic |
-| phase_spacing, worst of 16 samples (at most 6 ps) | 10.69 ps, open | 10.31 ps, open | 12.96 ps, open | phases, schematic |
-| lock_time, worst of N = 10 to 16 from reset (at most 16 us) | 10.41 us | 10.59 us | 10.55 us | model |
-| jitter, 10 kHz to 25 MHz at 800 MHz (at most 12 ps) | 6.60 ps | 8.00 ps | 5.77 ps | model, an estimate from device noise and simulated sensitivities with the reference noiseless |
-| lock_tt and lock, largest edge offset over the last 20 cycles (at most 250 ps) | 2.13 ps | 8.40 ps | 6.04 ps | loop, settling run (fitted ring and divider, other blocks on transistors) |
-| static_phase_error (at most 120 ps) | 2.00 ps | 3.03 ps | 6.00 ps | loop, settling run |
-| spur (at most -30 dBc) | -62.0 dBc | -61.9 dBc | -69.6 dBc | loop, settling run |
-| power at tt (at most 24 mW) | 16.62 mW | 15.86 mW | 19.05 mW | loop, transistor segment (every block on transistors) |
-| model_agreement, largest gap on a 2 ns step in lock (at most 20 %) | 4.1 % | 9.0 % | 3.7 % | loop, transistor segment against the model |
+| band_tuning, least tuning in band steps (at least 2.5) | 5.26 | 4.18 | 4.81 | ring, schematic |
+| ring_band0_vmid, project row (at most 492 MHz) | 284.6 MHz | 242.6 MHz | 457.1 MHz | ring, schematic |
+| ring_band31_vmid, project row (at least 812.5 MHz) | 1032.2 MHz | 955.2 MHz | 1358.6 MHz | ring, schematic |
+| phase_spacing, worst of 16 samples (at most 6 ps) | 9.44 ps, open | 8.78 ps, open | 12.12 ps, open | phases, schematic |
+| lock_time, worst of N = 10 to 16 from reset (at most 16 us) | 10.41 us | 10.63 us | 10.55 us | model |
+| jitter, 10 kHz to 25 MHz at 800 MHz (at most 12 ps) | 6.54 ps | 7.97 ps | 5.76 ps | model, an estimate from device noise and simulated sensitivities with the reference noiseless |
+| lock_tt and lock, largest edge offset over the last 20 cycles (at most 250 ps) | 4.51 ps | 7.67 ps | 2.74 ps | loop, settling run (fitted ring and divider, other blocks on transistors) |
+| static_phase_error (at most 120 ps) | 4.44 ps | 5.77 ps | 2.65 ps | loop, settling run |
+| spur (at most -30 dBc) | -62.6 dBc | -64.0 dBc | -69.4 dBc | loop, settling run |
+| power at tt (at most 24 mW) | 17.42 mW | 15.67 mW | 20.14 mW | loop, transistor segment (every block on transistors) |
+| model_agreement, largest gap on a 2 ns step in lock (at most 20 %) | 5.3 % | 6.4 % | 5.2 % | loop, transistor segment against the model |
 | logic_bench, failed checks (0) | 0 | | | logic, model |
 | logic_cases (at least 12) | 108 | | | logic, model |
 | calibration_failure, cases flagged (at least 1) | 21 | | | logic, model |
@@ -62,34 +62,37 @@ measures through the real bias. The design targets are a crossover of 1.8 to 3.3
 
 | Model bench figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 368 MHz/V | 241 MHz/V | 254 MHz/V |
+| Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 368 MHz/V | 260 MHz/V | 253 MHz/V |
 | Icp at vmid | 74.7 uA | 78.7 uA | 74.9 uA |
 | Converter pole | 44.5 MHz | 33.3 MHz | 57.9 MHz |
-| Crossover | 3.16 MHz | 3.00 MHz | 1.93 MHz |
-| Phase margin | 55.8 degrees | 54.2 degrees | 59.2 degrees |
-| Jitter by source: tail (v2i, bias and ring tails), edges (divider and PFD path, an upper bound), ring, pump, resistor, buffers | 4.56, 4.20, 1.40, 1.50, 0.84, 0.49 ps | 3.06, 6.92, 1.41, 1.77, 0.83, 1.01 ps | 3.78, 1.98, 3.70, 0.96, 0.58, 0.24 ps |
+| Crossover | 3.16 MHz | 2.95 MHz | 1.93 MHz |
+| Phase margin | 55.9 degrees | 54.5 degrees | 59.2 degrees |
+| Jitter by source: tail (v2i, bias and ring tails), edges (divider and PFD path, an upper bound), ring, pump, resistor, buffers | 4.50, 4.20, 1.34, 1.50, 0.84, 0.49 ps | 3.05, 6.89, 1.37, 1.76, 0.82, 1.01 ps | 3.93, 1.98, 3.53, 0.96, 0.58, 0.24 ps |
 
 | Bench CPU time (budget) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring (480 s a corner) | 545 s | 439 s | 1262 s |
-| phases (90 s a sample) | 27 to 49 s | 17 to 41 s | 41 to 115 s |
-| model (480 s a corner) | 457 s | 397 s | 840 s |
-| loop split run (900 s a corner) | 1173 s | 971 s | 2025 s |
-| pfd (120 s a corner) | 74 s | 70 s | 117 s |
-| closure (120 s a corner) | 68 s | 66 s | 107 s |
+| ring (480 s a corner) | 545 s | 521 s | 1280 s |
+| phases (90 s a sample) | 30 to 49 s | 22 to 62 s | 30 to 59 s |
+| model (480 s a corner) | 505 s | 504 s | 690 s |
+| loop split run (900 s a corner) | 1306 s | 1092 s | 1811 s |
+| pfd (120 s a corner) | 92 s | 106 s | 118 s |
+| closure (120 s a corner) | 102 s | 60 s | 55 s |
 | bias_hold, tail_startup (120 s a corner) | under 2 s | under 2 s | under 2 s |
-| logic (180 s, once) | 22.2 s | | |
+| logic (180 s, once) | 24.1 s | | |
 
 These CPU times come from the same CI run. The ring's is ngspice's own figure. The ring bench at
-tt and ff_cold, the model bench at ff_cold, the loop bench at every corner and one ff_cold sample of
-the phases bench are over their budgets, and they stand in `signoff/pending`. On the loaded machine
-the CPU time of a bench moved by up to half between two CI runs of the same decks (at ff_cold the
-phases bench's longest sample took 73 s and 115 s, the pfd bench 123 s and 117 s). Below 0 C every deck that runs the ring on
-transistors caps its step at 10 ps, because the kit's short nfet fails Newton on longer steps
-across the phase buffers' edges (see the note on Newton failures at ff_cold). The whole `make test`
-took 42.0 minutes on 8 cores (2282 s for the rows, 175 s for the faults), against the 30 minutes
-that CI aims at. The loop bench at ff_cold is the longest run. It took 29.4 minutes, and `signoff`
-started it 8.6 minutes into the rows, once every run of the ring and phases benches had started.
+every corner, the model bench at every corner and the loop bench at every corner are over their
+budgets, and they stand in `signoff/pending`. The CPU time of a bench depends on what else the
+machine runs: through `signoff sim` with fewer runs beside it, the ring bench at ff_cold took 735 s,
+the model bench at ff_cold 454 s and the loop bench at ff_cold 1362 s on the same day. Below 0 C
+every deck that runs the ring on transistors caps its step at 20 ps, because longer steps across
+the phase buffers' edges still fail Newton now and then (see the note on Newton failures at
+ff_cold). The whole `make test` took 40.2 minutes on 8 cores (2158 s for the rows, 197 s for the
+faults), and 35.8 minutes in the run before it on the same decks but for the noise bench's windows,
+against the 30 minutes that CI aims at. Both runs shared the machine with the drawing of the ring on
+two cores. The loop bench at ff_cold is the longest run. In the faster run `signoff` started it 6.1
+minutes into the rows, once every run of the ring and phases benches had started, and it took 25.1
+minutes, of which the transistor segment alone took 11.8.
 
 The open rows of the specification and the project's own open items are in `signoff/pending`, which
 CI prints. `doc/crossings.md` gives the crossings, two of which break the design.

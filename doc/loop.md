@@ -63,7 +63,7 @@ Beside the settling run, in its own thread, the bench writes a parameter file fo
 
 The model holds its ring table's end values, so the bench fails when the segment's vctrl leaves the fitted span after the step, and prints that span as `segment_vctrl_min_v` and `segment_vctrl_max_v`. The fourth point, 0.35 V above vmid, is there because vctrl rises about 0.13 V above its settled level after the step, and at ss_hot the loop settles 0.11 V above vmid (see the note on the model gap at ss_hot).
 
-In the CI run of 2026-12-21 the gap was 4.1, 9.0 and 3.7 % of the step at tt, ss_hot and ff_cold, with first offsets at tt of 1943 ps on transistors and 1994 ps in the model (schematic segment and model). `doc/plots/step_agreement_tt.png` shows both responses at tt from that run, and the model step with its block measurements took 47 s of CPU there.
+In the CI run of 2026-12-21 at commit d832943 the gap was 5.3, 6.4 and 5.2 % of the step at tt, ss_hot and ff_cold, with first offsets at tt of 1956 ps on transistors and 1993 ps in the model (schematic segment and model). `doc/plots/step_agreement_tt.png` shows both responses at tt from that run.
 
 ## Step control
 
@@ -82,39 +82,41 @@ run's speed).
 ## Results
 
 All figures are from schematic netlists, from the loop bench in the clean-clone CI run of `make test`
-(`signoff run`) on 2026-12-21. The model's figure compares the transistor segment with the loop
-model. The CPU time is the user and system time of the ngspice processes and the bench script.
+(`signoff run`) on 2026-12-21 at commit d832943, the first with the phase buffers' nfets at L 0.18 um.
+The model's figure compares the transistor segment with the loop model. The CPU time is the user and
+system time of the ngspice processes and the bench script, on a machine whose eight cores carried
+every other bench of the run as well.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| fit: preset band, ring at vmid | 26, 793.9 MHz | 27, 772.0 MHz | 17, 797.6 MHz |
-| fit: ring at vmid -0.15, +0.15 and +0.35 V | 742.7, 847.4, 916.5 MHz | 739.3, 811.6, 866.7 MHz | 756.0, 834.3, 884.5 MHz |
-| fit: gain at vmid | 349 MHz/V | 241 MHz/V | 261 MHz/V |
-| fit: divider delay, first count | 347 ps, 18 | 433 ps, 17 | 262 ps, 18 |
-| settling run: lock error (at most 250 ps) | 2.1 ps | 8.4 ps | 6.0 ps |
-| settling run: mean offset (static phase error at most 120 ps) | 2.0 ps | 3.0 ps | 6.0 ps |
-| settling run: spur (at most -30 dBc) | -62.0 dBc | -61.9 dBc | -69.6 dBc |
-| settling run: drift between the last two 10-cycle windows | 0.2 ps | -3.2 ps | 0.0 ps |
-| settling run: lock flag from reset | 2.963 us | 3.263 us | 3.343 us |
-| settling run: settled vctrl | 0.863 V | 0.912 V | 0.898 V |
-| segment: first and last offset of the step | 1943 and -272 ps | 1893 and -377 ps | 1998 and -216 ps |
-| segment: vctrl after the step | 0.848 to 0.976 V | 0.885 to 1.033 V | 0.894 to 1.022 V |
-| segment: C1 change over the step | +8.1 mV | +8.8 mV | +17.0 mV |
+| fit: preset band, ring at vmid | 26, 784.7 MHz | 28, 807.4 MHz | 17, 787.4 MHz |
+| fit: ring at vmid -0.15, +0.15 and +0.35 V | 734.0, 840.2, 906.8 MHz | 772.6, 848.5, 905.8 MHz | 745.5, 824.7, 875.6 MHz |
+| fit: gain at vmid | 354 MHz/V | 253 MHz/V | 264 MHz/V |
+| fit: divider delay, first count | 354 ps, 18 | 450 ps, 17 | 263 ps, 18 |
+| settling run: lock error (at most 250 ps) | 4.5 ps | 7.7 ps | 2.7 ps |
+| settling run: mean offset (static phase error at most 120 ps) | 4.4 ps | 5.8 ps | 2.6 ps |
+| settling run: spur (at most -30 dBc) | -62.6 dBc | -64.0 dBc | -69.4 dBc |
+| settling run: drift between the last two 10-cycle windows | 0.0 ps | 1.9 ps | 0.0 ps |
+| settling run: lock flag from reset | 2.983 us | 2.923 us | 3.063 us |
+| settling run: settled vctrl | 0.889 V | 0.775 V | 0.937 V |
+| segment: first and last offset of the step | 1956 and -294 ps | 2003 and -315 ps | 1989 and -204 ps |
+| segment: vctrl after the step | 0.870 to 1.001 V | 0.754 to 0.908 V | 0.933 to 1.061 V |
+| segment: C1 change over the step | +8.3 mV | +10.1 mV | +17.4 mV |
 | segment: tap edges a divided period | 16 | 16 | 16 |
-| segment: power in lock (at most 24 mW at tt) | 16.62 mW | 15.86 mW | 19.05 mW |
-| model agreement (at most 20 %) | 4.1 % | 9.0 % | 3.7 % |
-| CPU: fit, settling run, model step, segment | 329, 443, 47, 354 s | 219, 443, 44, 264 s | 642, 436, 84, 863 s |
+| segment: power in lock (at most 24 mW at tt) | 17.42 mW | 15.67 mW | 20.14 mW |
+| model agreement (at most 20 %) | 5.3 % | 6.4 % | 5.2 % |
+| CPU: fit, settling run with the model step beside it, segment | 331, 543, 432 s | 255, 517, 320 s | 550, 565, 696 s |
 
 `doc/plots/settling_run_tt.png` shows the settling run at tt from that run, made with
 `benches/plot_lock.py` from its `settle.dat`.
 
-The power at tt splits into 7.99 mW for the ring and converter, 7.36 mW for the phase buffers,
+The power at tt splits into 8.19 mW for the ring and converter, 7.97 mW for the phase buffers,
 0.53 mW for the divider, 0.51 mW for the pump, 0.16 mW for the bias and 0.07 mW for the detector and
 reference buffers. The control drivers are left out, because they draw only leakage in lock.
 
 The split run takes more than its budget of 15 minutes of CPU at every corner, most of all at ff_cold,
-where every step of the fit and the segment is capped at 10 ps, and it stands in the pending list for
-that reason. The spur moved from -67.2 to -62.0 dBc at tt when the bench began to read it from the
+where every step of the fit and the segment is capped at 20 ps, and it stands in the pending list for
+that reason. Through `signoff sim` on 2026-12-21, with fewer runs beside it, the ff_cold split run took 1362 s. The spur moved from -67.2 to -62.0 dBc at tt when the bench began to read it from the
 oscillator's events rather than from tap0's crossings (see the note on the settling run's speed).
 
 ## Whole transistor deck

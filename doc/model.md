@@ -244,20 +244,20 @@ After the file the bench runs `slarix-model lock --all-ratios` and `slarix-model
 
 ## Model bench results
 
-The figures below come from the model bench in the clean-clone CI run of `make test` (`signoff run`) on 2026-12-21, on schematic block netlists, with the re-sized ring, the pump at 75 uA and the filter at 12 kOhm, 30 pF and 0.8 pF. The block figures are simulations. The lock time, crossover and margin come from the model on those block fits, and the jitter is an estimate from device noise and simulated sensitivities with the reference taken as noiseless.
+The figures below come from the model bench in the clean-clone CI run of `make test` (`signoff run`) on 2026-12-21 at commit d832943, on schematic block netlists with the phase buffers' nfets at L 0.18 um, with the re-sized ring, the pump at 75 uA and the filter at 12 kOhm, 30 pF and 0.8 pF. The block figures are simulations. The lock time, crossover and margin come from the model on those block fits, and the jitter is an estimate from device noise and simulated sensitivities with the reference taken as noiseless.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 368 MHz/V | 241 MHz/V | 254 MHz/V |
+| Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 368 MHz/V | 260 MHz/V | 253 MHz/V |
 | Pump up current at vmid | 74.7 uA | 78.7 uA | 74.9 uA |
 | Converter pole | 44.5 MHz | 33.3 MHz | 57.9 MHz |
-| Lock from reset, worst of N = 10 to 16 (at most 16 us) | 10.41 us | 10.59 us | 10.55 us |
-| Crossover at N = 16 | 3.16 MHz | 3.00 MHz | 1.93 MHz |
-| Phase margin at N = 16, sampling delay included | 55.8 degrees | 54.2 degrees | 59.2 degrees |
-| Jitter (at most 12 ps) | 6.60 ps | 8.00 ps | 5.77 ps |
-| CPU of the whole bench (budget 480 s) | 457 s | 397 s | 840 s |
+| Lock from reset, worst of N = 10 to 16 (at most 16 us) | 10.41 us | 10.63 us | 10.55 us |
+| Crossover at N = 16 | 3.16 MHz | 2.95 MHz | 1.93 MHz |
+| Phase margin at N = 16, sampling delay included | 55.9 degrees | 54.5 degrees | 59.2 degrees |
+| Jitter (at most 12 ps) | 6.54 ps | 7.97 ps | 5.76 ps |
+| CPU of the whole bench (budget 480 s) | 505 s | 504 s | 690 s |
 
-The ff_cold bench is over its budget. Every ring step there is capped at 10 ps below 0 C, where 15 ps failed Newton about eight times a ring period (`doc/failures/loop-cold-newton.md`), and its ring runs took 417 s and its noise part 339 s. The first CI run of 2026-12-20, with the 15 ps cap, took 1040 s there. That stands in `signoff/pending`.
+The bench is over its budget at every corner in that run, where every core of the machine was busy. Through `signoff sim` with fewer runs beside it the ff_cold bench took 454 s (ring runs 196 s, noise part 210 s). Below 0 C every ring step is capped at 20 ps, where longer steps still fail Newton now and then (see the note on Newton failures at ff_cold). With the phase buffers' nfets at L 0.15 um the cap had to be 10 ps, and the ff_cold bench took 840 s in the CI run before. The overrun stands in `signoff/pending`.
 
 An earlier run of the same bench on the first ring, with the pump at 100 uA and the filter at 20 pF and 1.3 pF, gave crossovers of 3.57, 3.00 and 2.63 MHz and margins of 45.7, 46.3 and 50.2 degrees at tt, ss_hot and ff_cold, which led to the loop's re-size (`doc/failures/model-loop-bandwidth.md`).
 

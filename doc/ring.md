@@ -99,27 +99,27 @@ Run it through sign-off with `signoff sim signoff/slarix.toml ring --corner tt` 
 
 ## Results
 
-These figures come from the schematic with the floorplan wire loads (no layout exists yet), from the ring bench in the clean-clone CI run of `make test` (`signoff run`) on 2026-12-21, which met every row of the bench at each corner.
+These figures come from the schematic with the floorplan wire loads (no layout exists yet), from the ring bench in the clean-clone CI run of `make test` (`signoff run`) on 2026-12-21 at commit d832943, with the phase buffers' nfets at L 0.18 um, which met every row of the bench at each corner.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| f_low_mhz (at most 500) | 252.1 | 223.0 | 418.7 |
-| f_high_mhz (at least 800) | 1257.5 | 1136.8 | 1652.0 |
+| f_low_mhz (at most 500) | 251.6 | 222.2 | 416.1 |
+| f_high_mhz (at least 800) | 1241.7 | 1122.0 | 1631.2 |
 | gap_mhz (0) | 0 | 0 | 0 |
-| tuning_steps (at least 2.5), band | 5.21, 23 | 4.13, 23 | 4.64, 15 |
-| reach_above_steps (at least 1.2) | 3.44 | 2.96 | 2.79 |
-| reach_below_steps (at least 0.7) | 1.85 | 1.22 | 1.94 |
-| band0_vmid_mhz (at most 492) | 285.4 | 243.5 | 460.3 |
-| band31_vmid_mhz (at least 812.5) | 1045.6 | 968.0 | 1375.2 |
-| preset_band | 26 | 27 | 17 |
-| preset_vctrl_v | 0.869 | 0.923 | 0.903 |
-| kvco_mhz_per_v, three-point fit | 265 | 233 | 207 |
-| tail_ratio_vmid, tail_ratio_1v30 | 3.966, 3.820 | 3.947, 3.941 | 3.989, 3.937 |
-| tail_node_vmid_v, tail_node_1v30_v | 0.408, 0.323 | 0.362, 0.254 | 0.444, 0.391 |
-| master_current_vmid_ua, master_current_1v30_ua | 256.3, 398.4 | 256.1, 377.1 | 273.2, 437.9 |
-| cpu_s (budget 480) | 548 | 441 | 1264 |
+| tuning_steps (at least 2.5), band | 5.26, 28 | 4.18, 23 | 4.81, 15 |
+| reach_above_steps (at least 1.2) | 3.47 | 2.99 | 2.90 |
+| reach_below_steps (at least 0.7) | 1.88 | 1.24 | 2.00 |
+| band0_vmid_mhz (at most 492) | 284.6 | 242.6 | 457.1 |
+| band31_vmid_mhz (at least 812.5) | 1032.2 | 955.2 | 1358.6 |
+| preset_band | 26 | 28 | 17 |
+| preset_vctrl_v | 0.903 | 0.756 | 0.949 |
+| kvco_mhz_per_v, three-point fit | 275 | 188 | 222 |
+| tail_ratio_vmid, tail_ratio_1v30 | 3.966, 3.819 | 3.946, 3.940 | 3.990, 3.935 |
+| tail_node_vmid_v, tail_node_1v30_v | 0.408, 0.323 | 0.362, 0.254 | 0.443, 0.390 |
+| master_current_vmid_ua, master_current_1v30_ua | 256.4, 398.4 | 256.1, 377.2 | 273.2, 437.6 |
+| cpu_s (budget 480) | 545 | 521 | 1280 |
 
-Band 31 at vmid at ss_hot is 968.0 MHz, 19.1 % above 812.5 MHz, so extraction can slow the top band by that much beyond the floorplan loads before the band search loses its margin.
+Band 31 at vmid at ss_hot is 955.2 MHz, 17.6 % above 812.5 MHz, so extraction can slow the top band by that much beyond the floorplan loads before the band search loses its margin.
 
 The gain from the three-point fit is low by 9 to 26 % near the lock point, because the tuning curve bends near 0.6 V where the converter's tuned part starts. For the loop, use the local gain at the preset band. Two transients 0.05 V either side of the lock point, with the same ring, converter, bias and spine-loaded buffers in plain ngspice outside sign-off (schematic), gave:
 
@@ -133,4 +133,4 @@ The ring's supply current at vmid is four times the tail, about 4.07 mA at tt (7
 
 The tails carry 3.82 to 3.99 times the master over the control window at the three corners. The lowest ratio is at tt and 1.30 V, where the tail node averages 0.32 V and the tails spend the largest part of each cycle below saturation.
 
-The bench takes 7 to 9 minutes of CPU at tt and ss_hot, and about 21 minutes at ff_cold, over the budget of 8 minutes a corner. At -40 C every point costs about twice a tt point, because the steps are at most 10 ps there, to avoid Newton failures in the PDK's short nfet, and the fast bands take 130 steps to a period bound. cpu_s is ngspice's own netlist and analysis time, which it counts as elapsed time, so it reads high when the run shares its core.
+The bench took 545 and 521 s of CPU at tt and ss_hot, and 1280 s at ff_cold, in the CI run of 2026-12-21 at commit d832943, over the budget of 8 minutes a corner. At -40 C every point costs more than a tt point, because the steps are at most 20 ps there, to avoid Newton failures in the phase buffers, and the fast bands take 130 steps to a period bound. Through `signoff sim` with fewer runs beside it the ff_cold bench took 735 s. cpu_s is ngspice's own netlist and analysis time, which it counts as elapsed time, so it reads high when the run shares its core.
