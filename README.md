@@ -90,7 +90,9 @@ the phase buffers' edges still fail Newton now and then (see the note on Newton 
 ff_cold). The whole `make test` took 40.2 minutes on 8 cores (2158 s for the rows, 197 s for the
 faults), and 35.8 minutes in the run before it on the same decks but for the noise bench's windows,
 against the 30 minutes that CI aims at. Both runs shared the machine with the drawing of the ring on
-two cores. The loop bench at ff_cold is the longest run. In the faster run `signoff` started it 6.1
+two cores. A third run of the same decks at commit 27b5c19, with nothing else on the machine, took
+35.6 minutes (1907 s for the rows, 177 s for the faults), and its ff_cold transistor segment alone
+took 11.5 minutes. The loop bench at ff_cold is the longest run. In the faster run `signoff` started it 6.1
 minutes into the rows, once every run of the ring and phases benches had started, and it took 25.1
 minutes, of which the transistor segment alone took 11.8.
 
