@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Model bench arithmetic tests
+# Bench arithmetic tests
 
 import math
 import pathlib
@@ -8,7 +8,8 @@ import tempfile
 import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import slarix_bench as bench  # noqa: E402
+import loop_bench  # noqa: E402
+import model_bench as bench  # noqa: E402
 
 
 def sampled(function, stop, step):
@@ -36,18 +37,18 @@ class BufferDelay(unittest.TestCase):
     def test_mean_of_the_last_edges(self):
         times, source = self.clock(1e-9, 205e-9)
         _, buffered = self.clock(1.14e-9, 205e-9)
-        self.assertAlmostEqual(bench.buffer_delay(times, source, buffered, 0.9, 5), 140e-12, delta=8e-12)
+        self.assertAlmostEqual(loop_bench.buffer_delay(times, source, buffered, 0.9, 5), 140e-12, delta=8e-12)
 
     def test_edge_the_record_ends_before(self):
         times, source = self.clock(1e-9, 201.05e-9)
         _, buffered = self.clock(1.14e-9, 201.05e-9)
-        self.assertAlmostEqual(bench.buffer_delay(times, source, buffered, 0.9, 5), 140e-12, delta=8e-12)
+        self.assertAlmostEqual(loop_bench.buffer_delay(times, source, buffered, 0.9, 5), 140e-12, delta=8e-12)
 
     def test_too_few_edges_fail(self):
         times, source = self.clock(1e-9, 50e-9)
         _, buffered = self.clock(1.14e-9, 50e-9)
         with self.assertRaises(bench.BenchError):
-            bench.buffer_delay(times, source, buffered, 0.9, 5)
+            loop_bench.buffer_delay(times, source, buffered, 0.9, 5)
 
 
 class RingSegments(unittest.TestCase):

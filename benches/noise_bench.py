@@ -5,13 +5,12 @@ import argparse
 import math
 import pathlib
 import re
-import resource
 import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from slarix_bench import (BenchError, ROOT, KIT_CELLS, PRESET_BANDS, RATIO, REF_FREQUENCY, figure,  # noqa: E402
-                          kit_cells, run_spice)
+from spice import (BenchError, ROOT, KIT_CELLS, PRESET_BANDS, RATIO, REF_FREQUENCY, cpu_seconds, figure,  # noqa: E402
+                   kit_cells, run_spice, say)
 
 ISF = ROOT / "build/model/slarix-isf"
 TARGET = RATIO * REF_FREQUENCY
@@ -44,15 +43,6 @@ STEPS_PER_PERIOD = 100
 
 # Bias points of the cycle for the ring's device noise
 BIAS_POINTS = 16
-
-
-def say(text):
-    print(f"slarix_noise: {text}", file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def band_sources(band_of_time):
@@ -784,7 +774,7 @@ def measure_noise(site, extra, folder):
             f"ring_qmax_c = {isf['qmax_c']:.6e}",
             f"tail_gain_hz_per_a = {tail_gain:.6e}",
             "noise_offsets_hz = " + " ".join(f"{offset:.6e}" for offset in OFFSETS)]
-    written = f"# band {point['band']}, vctrl {vctrl:.4f} V, written by benches/slarix_noise.py"
+    written = f"# band {point['band']}, vctrl {vctrl:.4f} V, written by benches/noise_bench.py"
     for name, title, chosen in (
             ("noise.txt", "", sources),
             ("noise_unfiltered_gate.txt", ", with the converter's gate filter shorted",
@@ -819,14 +809,14 @@ def main():
             "dir": folder, "vdd": options.vdd, "name": options.corner, "temp": options.temp}
     for path in (site["header"], site["netlist"], KIT_CELLS):
         if not path.exists():
-            print(f"slarix_noise: FAILED: {path} is missing", file=sys.stderr)
+            print(f"noise_bench: FAILED: {path} is missing", file=sys.stderr)
             return 1
     try:
         extra = folder / "kit_cells.spice"
         extra.write_text(kit_cells(site["netlist"], ROOT / "blocks/slarix.spice"))
         measure_noise(site, extra, folder)
     except BenchError as error:
-        print(f"slarix_noise: FAILED: {error}", file=sys.stderr)
+        print(f"noise_bench: FAILED: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,0 +1,709 @@
+#!/usr/bin/env python3
+# Slarix model bench
+
+import argparse
+import math
+import pathlib
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from spice import (BenchError, RATIO, REF_FREQUENCY, REF_PERIOD, ROOT, VCTRL_MAX, VCTRL_MIN, VMID_RATIO,
+                   bench_cpu_seconds, block_preamble, control_start, corner, crossings, drivers, figure, kit_cells,
+                   main, pwl_text, read_wrdata, run_spice, say, transient)  # noqa: E402
+import noise_bench  # noqa: E402
+
+MODEL = pathlib.Path(os.environ.get("SLARIX_MODEL", ROOT / "build/model/slarix-model"))
+MODEL_RATIOS = range(10, 17)
+END_BANDS = (0, 31)
+
+# Each control voltage is one transient that steps the band word down from 31 to 0 and
+# measures every band between steps. A band step settles within one ring period, while a
+# step of vctrl makes the phase buffers' self-bias drift back over about 6 ns and moves the
+# ring's load, so vctrl stays fixed within a run.
+RING_START_EDGES = 5
+RING_SKIP_EDGES = 1
+RING_MEASURE_PERIODS = 2
+RING_DWELL_PERIODS = 4.3
+RING_SWITCH_DELAY = 0.2e-9
+RING_PROBE_GUESS_HZ = {31: 700e6, 16: 400e6, 0: 230e6}
+VMID_INDEX = 2
+PUMP_STEP = 0.05
+
+# The detector run changes the phase error on every 6 ns cycle, lagging first, then leading
+DETECTOR_PERIOD = 6e-9
+DETECTOR_WARMUP = 3
+DETECTOR_OFFSETS = [round(0.35 + 0.1 * k, 2) for k in range(10)]
+DETECTOR_EDGE = 100e-12
+DIVIDER_CLOCK = RATIO * REF_FREQUENCY
+DIVIDER_ENABLE = 5e-9
+
+# An enable in the clock's low half gives the later first edge, N + 2 clock edges after it
+DIVIDER_PHASE = 0.75
+
+# The logic enables the ring 64 reference cycles after the bias
+START_OSC = 64 * REF_PERIOD
+START_STOP = 1.6e-6
+START_TOLERANCE = 0.01
+START_FINAL_WINDOW = 200e-9
+FILTER_PROBE = 1e6
+
+
+def segment_frequencies(times, difference, starts, stop):
+    """Ring frequency in each segment between band steps, from the rising zero crossings of a
+    differential node pair. The first segment also skips the start from the unbalanced state."""
+    edges = crossings(times, difference)
+    found = []
+    for index, begin in enumerate(starts):
+        end = starts[index + 1] if index + 1 < len(starts) else stop
+        skip = RING_SKIP_EDGES + (RING_START_EDGES if index == 0 else 0)
+        inside = [edge for edge in edges if begin + (0 if index == 0 else RING_SWITCH_DELAY) < edge <= end][skip:]
+        if len(inside) < RING_MEASURE_PERIODS + 1:
+            raise BenchError(f"only {len(inside)} ring edges in the segment from {begin * 1e9:.2f} to {end * 1e9:.2f} ns "
+                             f"after the first {skip}, where {RING_MEASURE_PERIODS + 1} were needed")
+        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return found
+
+
+def settling_time(times, values, start, stop, tolerance=START_TOLERANCE, window=START_FINAL_WINDOW):
+    """Time from start until values stay within tolerance of their mean over the window before stop."""
+    if times[0] > start or times[-1] < stop:
+        raise BenchError("the run does not cover the start-up")
+    tail = [value for time, value in zip(times, values) if stop - window <= time <= stop]
+    final = sum(tail) / len(tail)
+    if final == 0:
+        raise BenchError("the current settles at zero")
+    outside = [time for time, value in zip(times, values) if start <= time <= stop and abs(value / final - 1) > tolerance]
+    if not outside:
+        return 0.0, final
+    if outside[-1] >= stop - window:
+        raise BenchError(f"still more than {100 * tolerance:g} % from its final value within {window * 1e9:.0f} ns of the end")
+    return min(time for time in times if time > outside[-1]) - start, final
+
+
+def filter_values(admittance, zero_ratio, frequency):
+    """R, C1 and C2 from the filter's admittance at vctrl and the ratio v(zero)/v(vctrl)."""
+    omega = 2 * math.pi * frequency
+    if zero_ratio == 0 or zero_ratio.imag == 0:
+        raise BenchError("the zero node shows no phase shift, so R and C1 cannot be told apart")
+    # Y = jw C2 + jw C1 v(zero)/v(vctrl), with v(zero)/v(vctrl) = 1/(1 + jw R C1)
+    c1 = -admittance.real / (omega * zero_ratio.imag)
+    c2 = admittance.imag / omega - c1 * zero_ratio.real
+    r = (1 / zero_ratio).imag / (omega * c1) if c1 else 0.0
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise BenchError(f"the filter gave R = {r:.4g} ohm, C1 = {c1:.4g} F and C2 = {c2:.4g} F")
+    return r, c1, c2
+
+
+def window_edge(offsets, inside):
+    """Phase error midway between the last cycle in the window and the first one out of it."""
+    if len(offsets) != len(inside) or not offsets:
+        raise BenchError("the detector run gave no window samples")
+    if not inside[0]:
+        raise BenchError(f"inwin is already low at {offsets[0] * 1e9:.2f} ns of phase error")
+    if all(inside):
+        raise BenchError(f"inwin is still high at {offsets[-1] * 1e9:.2f} ns of phase error")
+    first_out = inside.index(False)
+    if any(inside[first_out:]):
+        raise BenchError("inwin rises again beyond the window edge")
+    return (offsets[first_out - 1] + offsets[first_out]) / 2
+
+
+def lock_window(lagging, leading, reset):
+    """The model's window: pulses must end within the narrower side's edge plus the reset pulse."""
+    return min(lagging, leading) + reset
+
+
+def slowest(times):
+    if not times:
+        raise BenchError("no start-up time to compare")
+    return max(times)
+
+
+def counts_fast(frequency, target):
+    return frequency * 64 / target >= 65
+
+
+def picked_band(frequencies, target):
+    """The band that the search leaves: the highest band that does not count fast at vmid."""
+    slow = [band for band, frequency in frequencies.items() if not counts_fast(frequency, target)]
+    return max(slow) if slow else min(frequencies)
+
+
+def interpolated_bands(measured):
+    """Every band's frequency with the period linear in the band word between measured bands."""
+    known = sorted(measured)
+    if len(known) < 2 or known[0] != 0 or known[-1] != 31:
+        raise BenchError(f"band interpolation needs bands 0 and 31, not {known}")
+    found = {}
+    for band in range(32):
+        upper = min(word for word in known if word >= band)
+        lower = max(word for word in known if word <= band)
+        if upper == lower:
+            found[band] = measured[band]
+            continue
+        share = (band - lower) / (upper - lower)
+        found[band] = 1 / ((1 - share) / measured[lower] + share / measured[upper])
+    return found
+
+
+def ring_volts(site):
+    vmid = VMID_RATIO * site["vdd"]
+    return [VCTRL_MIN, vmid - 0.1, vmid, vmid + 0.1, VCTRL_MAX]
+
+
+def band_steps(bands, guesses, vdd):
+    """Segment start times and the PWL of every band bit for one staircase."""
+    starts, time = [], 0.0
+    for index, band in enumerate(bands):
+        starts.append(time)
+        periods = RING_DWELL_PERIODS + (RING_START_EDGES if index == 0 else 0)
+        time += periods / guesses[band]
+    sources = []
+    for bit in range(5):
+        levels = [vdd if (band >> bit) & 1 else 0 for band in bands]
+        points = [(0.0, levels[0])]
+        for start, before, after in zip(starts[1:], levels, levels[1:]):
+            points += [(start, before), (start + 50e-12, after)]
+        sources.append(pwl_text(points))
+    return starts, time, sources
+
+
+def ring_staircases(site, extra, name, bands, volts, guesses):
+    """Ring frequency of each band at each control voltage, on transistors. guesses holds a low
+    estimate of each band's frequency at each voltage, which sets the time spent on it."""
+    lines = [
+        block_preamble(site, extra, "Slarix ring, bank, converter and bias, loaded by the phase buffers", "bias", "osc", "buf"),
+        f".include {ROOT / 'benches/spine.spice'}",
+        ".option method=trap klu trtol=20",
+        # Hold shorts the converter's gate filter, as it does before the search, so the fixed
+        # tail current follows the operating point without a microsecond settling
+        drivers(site["vdd"], band0=0, band1=0, band2=0, band3=0, band4=0, bias_en=1, osc_en=1, hold=1),
+        "xbias vdd_bias 0 bias_en ib_pump ib_v2i vmid bias",
+        "xpump_input ib_pump ib_pump vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=10 l=2 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+        f"vcontrol vctrl 0 dc {volts[0]:.4f}",
+        "xv2i vdd_osc 0 vctrl ib_v2i hold osc_en itail v2i",
+        "xring vdd_osc 0 itail band0 band1 band2 band3 band4 p0 p1 p2 p3 p4 p5 p6 p7 ring",
+        *(f"xpb{k} vdd_buf 0 p{k} p{(k + 4) % 8} ph{k} tap{k} osc_en phasebuf" for k in range(8)),
+        *(f"xspine{k} ph{k} spine" for k in range(8)),
+        "* divider input on the tap of buffer 0",
+        "xtap_load tap0 0 0 vdd_buf vdd_buf tap_load sky130_fd_sc_hd__inv_1",
+        ".ic v(p0)={vdd} v(p4)={vdd*0.5}",
+        ".control",
+        *control_start(),
+        "save v(p0) v(p4)",
+    ]
+    plans = []
+    for index, level in enumerate(volts):
+        starts, stop, sources = band_steps(bands, guesses[index], site["vdd"])
+        plans.append((starts, stop))
+        lines.append(f"alter vcontrol dc = {level:.4f}")
+        lines += [f"alter @vsource_band{bit}[pwl] = [ {source} ]" for bit, source in enumerate(sources)]
+        lines += [transient(site, stop), f"wrdata {name}_v{index}.dat v(p0) v(p4)", "destroy all"]
+    lines += [".endc", ".end", ""]
+    # The sources start as PWL so that alter can replace their points
+    deck = "\n".join(lines)
+    for bit in range(5):
+        deck = deck.replace(f"vsource_band{bit} band{bit}_source 0 0\n", f"vsource_band{bit} band{bit}_source 0 pwl(0 0 1 0)\n")
+    run_spice(deck, site["dir"], name)
+
+    table = {band: [] for band in bands}
+    for index, (starts, stop) in enumerate(plans):
+        data = read_wrdata(site["dir"] / f"{name}_v{index}.dat")
+        difference = [high - low for high, low in zip(data["v(p0)"], data["v(p4)"])]
+        for band, frequency in zip(bands, segment_frequencies(data["time"], difference, starts, stop)):
+            table[band].append(frequency)
+    return table
+
+
+def measure_ring(site, extra):
+    """Bands 31, 16 and 0 at vmid first, then at every voltage the bands that the search picks
+    for every ratio, the neighbours of the pick at N = 16, and the end bands."""
+    volts = ring_volts(site)
+    vmid = volts[VMID_INDEX]
+    probe = ring_staircases(site, extra, "ring_probe", list(RING_PROBE_GUESS_HZ), [vmid], [RING_PROBE_GUESS_HZ])
+    guess = interpolated_bands({band: row[0] for band, row in probe.items()})
+    picks = {ratio: picked_band(guess, ratio * REF_FREQUENCY) for ratio in MODEL_RATIOS}
+    top = picks[max(MODEL_RATIOS)]
+    bands = sorted(set(END_BANDS) | set(picks.values()) | {band for band in (top - 1, top + 1) if 0 <= band <= 31}, reverse=True)
+    say(f"bands picked at vmid from bands {list(RING_PROBE_GUESS_HZ)}, N = 10 to 16: {list(picks.values())}; measuring {bands}")
+
+    # Spend longer below vmid, where the ring runs slower
+    scales = [0.80 if level < vmid - 0.15 else 0.90 if level < vmid else 0.97 if level == vmid else 1.0 for level in volts]
+    table = ring_staircases(site, extra, "ring_table", bands, volts,
+                            [{band: guess[band] * scale for band in bands} for scale in scales])
+
+    # Compare the estimate that chose the bands with the measured table
+    estimate_error = max(abs(table[band][VMID_INDEX] / guess[band] - 1) for band in bands)
+    measured = interpolated_bands({band: row[VMID_INDEX] for band, row in table.items()})
+    for ratio, band in picks.items():
+        actual = picked_band(measured, ratio * REF_FREQUENCY)
+        if actual != band:
+            say(f"N = {ratio}: the measured table picks band {actual} where the estimate picked {band}")
+    return volts, table, picks, estimate_error
+
+
+def pole_from_response(frequencies, magnitudes):
+    """The -3 dB frequency of a low-pass response, interpolated on a log scale."""
+    if len(frequencies) < 2 or len(magnitudes) != len(frequencies) or magnitudes[0] <= 0:
+        raise BenchError("the converter response is empty")
+    level = magnitudes[0] / math.sqrt(2)
+    for k in range(1, len(frequencies)):
+        if magnitudes[k] < level:
+            fraction = (magnitudes[k - 1] - level) / (magnitudes[k - 1] - magnitudes[k])
+            return frequencies[k - 1] * (frequencies[k] / frequencies[k - 1]) ** fraction
+    raise BenchError(f"the converter response stays within 3 dB up to {frequencies[-1]:.3g} Hz")
+
+
+def measure_static(site, extra):
+    """Pump currents through the real bias, and the filter at the corner."""
+    vdd = site["vdd"]
+    vmid = VMID_RATIO * vdd
+    sweep = f"dc vpump_control {VCTRL_MIN} {VCTRL_MAX + PUMP_STEP / 4:.4f} {PUMP_STEP}"
+    deck = "\n".join([
+        block_preamble(site, extra, "Slarix pump currents and loop filter", "bias", "pump"),
+        drivers(vdd, bias_en=1, pump_en=1, released=0),
+        "* pump through its own bias, up and dn from the detector's output inverters",
+        "xbias_pump vdd_bias 0 bias_en ib_pump ib_v2i_unused vmid_pump bias",
+        "xv2i_input ib_v2i_unused ib_v2i_unused vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=6.5 l=1 m=2 ad=1.885 as=1.885 pd=13.58 ps=13.58",
+        "vup_level up_level 0 0",
+        "vdn_level dn_level 0 0",
+        "xup_bar up_level 0 0 vdd_logic vdd_logic upb sky130_fd_sc_hd__inv_2",
+        "xup_mid up_level 0 0 vdd_logic vdd_logic up_mid sky130_fd_sc_hd__inv_1",
+        "xup_out up_mid 0 0 vdd_logic vdd_logic up sky130_fd_sc_hd__inv_2",
+        "xdn_bar dn_level 0 0 vdd_logic vdd_logic dnb sky130_fd_sc_hd__inv_2",
+        "xdn_mid dn_level 0 0 vdd_logic vdd_logic dn_mid sky130_fd_sc_hd__inv_1",
+        "xdn_out dn_mid 0 0 vdd_logic vdd_logic dn sky130_fd_sc_hd__inv_2",
+        f"vpump_control pump_vctrl 0 dc {vmid:.4f}",
+        "xpump vdd_pump 0 up upb dn dnb pump_vctrl ib_pump pump_en pump",
+        "* filter with hold released, driven at vctrl",
+        f"vfilter_mid filter_vmid 0 dc {vmid:.4f}",
+        f"vfilter_drive filter_vctrl 0 dc {vmid:.4f} ac 1",
+        "xfilter vdd_pump 0 filter_vctrl filter_vmid released filter",
+        ".control",
+        *control_start(),
+        "* up held",
+        f"alter vup_level dc = {vdd}",
+        "alter vdn_level dc = 0",
+        sweep,
+        "let pump_up = i(vpump_control)",
+        "wrdata pump_up.dat pump_up",
+        "* dn held",
+        "alter vup_level dc = 0",
+        f"alter vdn_level dc = {vdd}",
+        sweep,
+        "let pump_dn = -i(vpump_control)",
+        "wrdata pump_dn.dat pump_dn",
+        f"ac lin 1 {FILTER_PROBE:.4e} {FILTER_PROBE:.4e}",
+        "let filter_y_re = real(-i(vfilter_drive))",
+        "let filter_y_im = imag(-i(vfilter_drive))",
+        "let filter_h_re = real(v(xfilter.zero))",
+        "let filter_h_im = imag(v(xfilter.zero))",
+        "print filter_y_re filter_y_im filter_h_re filter_h_im",
+        ".endc",
+        ".end",
+        "",
+    ])
+    text = run_spice(deck, site["dir"], "static")
+
+    up = read_wrdata(site["dir"] / "pump_up.dat")
+    down = read_wrdata(site["dir"] / "pump_dn.dat")
+    volts = up["v-sweep"]
+    if len(volts) != round((VCTRL_MAX - VCTRL_MIN) / PUMP_STEP) + 1 or down["v-sweep"] != volts:
+        raise BenchError(f"the pump sweeps gave {len(volts)} and {len(down['v-sweep'])} points")
+    pump = {"volts": volts, "up": up["pump_up"], "dn": down["pump_dn"]}
+    if min(pump["up"] + pump["dn"]) <= 0:
+        raise BenchError("a pump current is not positive in the control window")
+
+    admittance = complex(figure(text, "filter_y_re"), figure(text, "filter_y_im"))
+    zero_ratio = complex(figure(text, "filter_h_re"), figure(text, "filter_h_im"))
+    filter_rc = filter_values(admittance, zero_ratio, FILTER_PROBE)
+
+    return pump, filter_rc
+
+
+def measure_pole(site, extra):
+    """Pole between vctrl and the ring's tail current, from the converter into the ring's tails."""
+    deck = "\n".join([
+        block_preamble(site, extra, "Slarix converter pole into the ring tails", "bias", "osc"),
+        drivers(site["vdd"], bias_en=1, osc_en=1, hold=1, band0=0, band1=0, band2=0, band3=0, band4=0),
+        # The ring sits balanced at its operating point, and every tail follows the master's gate
+        "xbias vdd_bias 0 bias_en ib_pump ib_v2i vmid bias",
+        "xpump_input ib_pump ib_pump vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=10 l=2 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58",
+        f"vconverter_drive vctrl 0 dc {VMID_RATIO * site['vdd']:.4f} ac 1",
+        "xv2i vdd_osc 0 vctrl ib_v2i hold osc_en itail v2i",
+        "xring vdd_osc 0 itail band0 band1 band2 band3 band4 p0 p1 p2 p3 p4 p5 p6 p7 ring",
+        ".control",
+        *control_start(),
+        "ac dec 20 1e5 1e10",
+        "let tail_gain = mag(v(itail))",
+        "wrdata converter.dat tail_gain",
+        ".endc",
+        ".end",
+        "",
+    ])
+    run_spice(deck, site["dir"], "converter")
+    response = read_wrdata(site["dir"] / "converter.dat")
+    return pole_from_response(response["frequency"], response["tail_gain"])
+
+
+def value_at(times, values, moment):
+    """A waveform's value at one moment, interpolated linearly."""
+    if not times or not times[0] <= moment <= times[-1]:
+        raise BenchError(f"no waveform at {moment * 1e9:.2f} ns")
+    for k in range(1, len(times)):
+        if times[k] >= moment:
+            span = times[k] - times[k - 1]
+            share = (moment - times[k - 1]) / span if span else 1.0
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    return values[-1]
+
+
+def first_after(edges, moment, what):
+    later = [edge for edge in edges if edge > moment]
+    if not later:
+        raise BenchError(f"no {what} after {moment * 1e9:.2f} ns")
+    return later[0]
+
+
+def detector_offsets():
+    """Phase error of every cycle of the detector run, divided clock lagging positive."""
+    return [0.0] * DETECTOR_WARMUP + [lag * 1e-9 for lag in DETECTOR_OFFSETS] + [-lag * 1e-9 for lag in DETECTOR_OFFSETS]
+
+
+def clock_pwl(edges, width, vdd):
+    points = [(0.0, 0)]
+    for edge in edges:
+        points += [(edge, 0), (edge + DETECTOR_EDGE, vdd), (edge + width, vdd), (edge + width + DETECTOR_EDGE, 0)]
+    return pwl_text(points)
+
+
+def measure_detector(site, extra):
+    """Reset pulse at zero error and the lock window, from one run with the phase error stepped
+    on every cycle."""
+    vdd = site["vdd"]
+    half = vdd / 2
+    offsets = detector_offsets()
+    first = 5e-9
+    references = [first + k * DETECTOR_PERIOD for k in range(len(offsets))]
+    divided = [edge + offset for edge, offset in zip(references, offsets)]
+    stop = first + len(offsets) * DETECTOR_PERIOD
+    deck = "\n".join([
+        block_preamble(site, extra, "Slarix detector with the phase error stepped every cycle", "pfd"),
+        # The kit cells carry no junction areas, so some inner nodes have almost no capacitance
+        ".options cshunt=1e-17",
+        "* reference and divided clock through 50 ohm into the two matched buffers",
+        f"vref_source ref_source 0 pwl({clock_pwl(references, DETECTOR_PERIOD / 2, vdd)})",
+        "rref_source ref_source ref_in 50",
+        f"vdiv_source div_source 0 pwl({clock_pwl(divided, DETECTOR_PERIOD / 2, vdd)})",
+        "rdiv_source div_source div_in 50",
+        "xrefbuf vdd_pfd 0 ref_in refclk refbuf",
+        "xdivbuf vdd_pfd 0 div_in divclk_b refbuf",
+        "xpfd vdd_pfd 0 refclk divclk_b vdd_pfd up upb dn dnb inwin pfd",
+        "* the logic's synchroniser on inwin",
+        "xinwin_sample refclk inwin 0 0 vdd_logic vdd_logic inwin_sampled sky130_fd_sc_hd__dfxtp_1",
+        # Two inv_2 inputs on every output stand in for the pump's drive stages, as in the
+        # detector's own bench. The whole pump tripled the run's CPU time.
+        *(f"xload_{name}{k} {name} 0 0 vdd_logic vdd_logic load_{name}{k} sky130_fd_sc_hd__inv_2"
+          for name in ("up", "upb", "dn", "dnb") for k in (1, 2)),
+        ".control",
+        *control_start(),
+        "save v(refclk) v(divclk_b) v(up) v(dn) v(inwin)",
+        f"tran 10p {stop:.4e} 0 25p",
+        "wrdata detector.dat v(refclk) v(divclk_b) v(up) v(dn) v(inwin)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    run_spice(deck, site["dir"], "detector")
+    data = read_wrdata(site["dir"] / "detector.dat")
+    times = data["time"]
+    reference_edges = crossings(times, data["v(refclk)"], half)
+    divided_edges = crossings(times, data["v(divclk_b)"], half)
+    up_rises, up_falls = crossings(times, data["v(up)"], half), crossings(times, data["v(up)"], half, rising=False)
+    dn_rises, dn_falls = crossings(times, data["v(dn)"], half), crossings(times, data["v(dn)"], half, rising=False)
+    if len(reference_edges) != len(offsets) or len(divided_edges) != len(offsets):
+        raise BenchError(f"{len(reference_edges)} reference and {len(divided_edges)} divided edges where {len(offsets)} were sent")
+
+    # Both outputs high at zero error, in the last warm-up cycle
+    cycle = DETECTOR_WARMUP - 1
+    early = min(reference_edges[cycle], divided_edges[cycle]) - 1e-9
+    up_on, dn_on = first_after(up_rises, early, "up pulse"), first_after(dn_rises, early, "dn pulse")
+    up_off, dn_off = first_after(up_falls, up_on, "end of up"), first_after(dn_falls, dn_on, "end of dn")
+    reset = min(up_off, dn_off) - max(up_on, dn_on)
+    if not 0 < reset < DETECTOR_PERIOD / 2:
+        raise BenchError(f"reset pulse of {reset * 1e12:.0f} ps")
+
+    # inwin just before the next reference edge, for lagging and leading errors
+    inside, measured = [], []
+    for cycle in range(DETECTOR_WARMUP, len(offsets)):
+        measured.append(divided_edges[cycle] - reference_edges[cycle])
+        inside.append(value_at(times, data["v(inwin)"], reference_edges[cycle] + DETECTOR_PERIOD - 0.3e-9) > half)
+    count = len(DETECTOR_OFFSETS)
+    lagging = window_edge(measured[:count], inside[:count])
+    leading = window_edge([-offset for offset in measured[count:]], inside[count:])
+    return {"reset": reset, "lagging": lagging, "leading": leading, "window": lock_window(lagging, leading, reset)}
+
+
+def measure_divider(site, extra):
+    """The divider's delay from its clock edge to the divided edge at the detector input, and the
+    clock edges from its enable to the first divided edge, with the enable in the low half of the clock."""
+    vdd = site["vdd"]
+    half = vdd / 2
+    period = 1 / DIVIDER_CLOCK
+    clock_start = 2e-9
+    enable = clock_start + math.ceil((DIVIDER_ENABLE - clock_start) / period) * period + DIVIDER_PHASE * period - 100e-12
+    stop = enable + (RATIO + 4) * period
+    deck = "\n".join([
+        block_preamble(site, extra, "Slarix divider delay and first count at N = 16", "div", "pfd"),
+        "* clock through 100 ohm and two kit inverters, as buffer 0's tap",
+        f"vclock clock_source 0 pulse(0 {vdd} {clock_start:.4e} 60p 60p {period / 2 - 60e-12:.4e} {period:.4e})",
+        "rclock clock_source clock_in 100",
+        "xclock1 clock_in 0 0 vdd_logic vdd_logic clock_mid sky130_fd_sc_hd__inv_1",
+        "xclock2 clock_mid 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__inv_2",
+        drivers(vdd, sel0=0, sel1=1, sel2=1, cnt_sel=0),
+        f"ven_source en_source 0 pwl(0 0 {enable:.4e} 0 {enable + 100e-12:.4e} {vdd})",
+        "xdrive_en en_source 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2",
+        "xdiv vdd_div 0 clk sel0 sel1 sel2 en cnt_sel divclk cntclk divider",
+        "* the detector's buffer and the two cells that its divided-clock input drives",
+        "xdivbuf vdd_pfd 0 divclk divclk_b refbuf",
+        "xdetector_state divclk_b vdd_pfd vdd_pfd 0 0 vdd_pfd vdd_pfd detector_q sky130_fd_sc_hd__dfrtp_1",
+        "xdetector_delay divclk_b 0 0 vdd_pfd vdd_pfd detector_late sky130_fd_sc_hd__clkdlybuf4s50_1",
+        "xcounter cntclk 0 0 0 vdd_logic vdd_logic counter_bit sky130_fd_sc_hd__dfxtp_1",
+        ".control",
+        *control_start(),
+        "save v(clk) v(en) v(divclk_b)",
+        f"tran 5p {stop:.4e} 0 {period / 50:.4e}",
+        "wrdata divider.dat v(clk) v(en) v(divclk_b)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    run_spice(deck, site["dir"], "divider")
+
+    data = read_wrdata(site["dir"] / "divider.dat")
+    times = data["time"]
+    enable_at = first_after(crossings(times, data["v(en)"], half), 0.0, "enable edge")
+    divided = first_after(crossings(times, data["v(divclk_b)"], half), enable_at, "divided edge")
+    return divider_timing(crossings(times, data["v(clk)"], half), enable_at, divided, period)
+
+
+def divider_timing(clock_edges, enable_at, divided, period):
+    """Clock edges from the enable up to the one that launched the divided edge, and the delay from it."""
+    launch = [edge for edge in clock_edges if enable_at < edge < divided]
+    if not launch:
+        raise BenchError("the divided edge came before any clock edge")
+    delay = divided - launch[-1]
+    if not 0 < delay < period:
+        raise BenchError(f"divider delay of {delay * 1e12:.0f} ps lies outside one clock period")
+    return len(launch), delay
+
+
+def measure_startup(site, extra):
+    """bias_en to settled bias currents, and osc_en to the settled ring tail current, with hold
+    asserted as the logic does from reset."""
+    vdd = site["vdd"]
+    half = vdd / 2
+    enable = 10e-9
+    oscillator = enable + START_OSC
+    stop = oscillator + START_STOP
+    deck = "\n".join([
+        block_preamble(site, extra, "Slarix bias and tail start-up", "bias", "pump", "osc"),
+        drivers(vdd, hold=1, pump_en=0, up=0, upb=1, dn=0, dnb=1),
+        f"vbias_en_source bias_en_source 0 pwl(0 0 {enable:.4e} 0 {enable + 100e-12:.4e} {vdd})",
+        "xdrive_bias_en bias_en_source 0 0 vdd_logic vdd_logic bias_en sky130_fd_sc_hd__buf_2",
+        f"vosc_en_source osc_en_source 0 pwl(0 0 {oscillator:.4e} 0 {oscillator + 100e-12:.4e} {vdd})",
+        "xdrive_osc_en osc_en_source 0 0 vdd_logic vdd_logic osc_en sky130_fd_sc_hd__buf_2",
+        "xbias vdd_bias 0 bias_en bias_pump bias_v2i vmid bias",
+        "vsense_pump ib_pump bias_pump 0",
+        "vsense_v2i ib_v2i bias_v2i 0",
+        "xfilter vdd_pump 0 vctrl vmid hold filter",
+        "xpump vdd_pump 0 up upb dn dnb vctrl ib_pump pump_en pump",
+        "xv2i vdd_osc 0 vctrl ib_v2i hold osc_en itail v2i",
+        # The ring's tail master alone sets the converter's load, and a ring left to oscillate
+        # would cost far more steps than the start-up
+        "vsense_tail itail master 0",
+        "xmaster master master 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}",
+        # Gear, because trap leaves a slowly decaying error in the kit devices' terminal
+        # currents after an enable edge
+        ".option method=gear",
+        ".control",
+        *control_start(),
+        "save v(bias_en) v(osc_en) i(vsense_pump) i(vsense_v2i) i(vsense_tail)",
+        f"tran 1n {stop:.4e} 0 2n",
+        "wrdata startup.dat v(bias_en) v(osc_en) i(vsense_pump) i(vsense_v2i) i(vsense_tail)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    run_spice(deck, site["dir"], "startup")
+    data = read_wrdata(site["dir"] / "startup.dat")
+    times = data["time"]
+    bias_on = first_after(crossings(times, data["v(bias_en)"], half), 0.0, "bias_en edge")
+    osc_on = first_after(crossings(times, data["v(osc_en)"], half), bias_on, "osc_en edge")
+    bias_times = [settling_time(times, data[name], bias_on, osc_on)[0] for name in ("i(vsense_pump)", "i(vsense_v2i)")]
+    tail, tail_final = settling_time(times, data["i(vsense_tail)"], osc_on, times[-1])
+    return {"bias": slowest(bias_times), "tail": tail, "tail_current": abs(tail_final)}
+
+
+def number_list(values, scale=1.0):
+    return " ".join(f"{value * scale:.6g}" for value in values)
+
+
+def parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole):
+    volts, table = ring["volts"], ring["table"]
+    lines = [
+        f"# Loop model parameters at {site['name']}, from the model bench's schematic block simulations",
+        f"corner = {site['name']}",
+        f"vdd_v = {site['vdd']:.6g}",
+        f"ref_hz = {REF_FREQUENCY:.6g}",
+        f"vmid_v = {VMID_RATIO * site['vdd']:.6g}",
+        f"vctrl_min_v = {VCTRL_MIN:.6g}",
+        f"vctrl_max_v = {VCTRL_MAX:.6g}",
+        f"ring_vctrl_v = {number_list(volts)}",
+        *(f"ring_band_{band}_hz = {number_list(table[band])}" for band in sorted(table)),
+        f"ring_pole_hz = {pole:.6g}",
+        f"pump_vctrl_v = {number_list(pump['volts'])}",
+        f"pump_up_a = {number_list(pump['up'])}",
+        f"pump_dn_a = {number_list(pump['dn'])}",
+        f"pfd_reset_s = {detector['reset']:.6g}",
+        f"pfd_window_s = {detector['window']:.6g}",
+        f"divider_delay_s = {divider[1]:.6g}",
+        f"divider_first_count = {divider[0]}",
+        f"filter_r_ohm = {filter_rc[0]:.6g}",
+        f"filter_c1_f = {filter_rc[1]:.6g}",
+        f"filter_c2_f = {filter_rc[2]:.6g}",
+        f"bias_start_s = {startup['bias']:.6g}",
+        f"tail_start_s = {startup['tail']:.6g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def slope_at(volts, frequencies, level):
+    """Slope of a tuning curve on the table segment that holds level."""
+    for k in range(1, len(volts)):
+        if volts[k] >= level:
+            return (frequencies[k] - frequencies[k - 1]) / (volts[k] - volts[k - 1])
+    raise BenchError(f"{level} V lies above the ring table")
+
+
+def measure_blocks(site, extra):
+    """Every block figure that the model takes, measured on transistors at the corner."""
+    figures = {}
+    started = mark = bench_cpu_seconds()
+
+    def lap(name):
+        nonlocal mark
+        figures[f"{name}_cpu_s"] = bench_cpu_seconds() - mark
+        mark = bench_cpu_seconds()
+
+    say("measuring the pump through the bias, and the filter")
+    pump, filter_rc = measure_static(site, extra)
+    lap("static")
+    say("measuring the converter pole")
+    pole = measure_pole(site, extra)
+    lap("pole")
+    say("measuring the detector's reset pulse and lock window")
+    detector = measure_detector(site, extra)
+    lap("detector")
+    say("measuring the divider's delay and first count")
+    divider = measure_divider(site, extra)
+    lap("divider")
+    say("measuring the bias and tail start-up")
+    startup = measure_startup(site, extra)
+    lap("startup")
+    say("measuring the ring table")
+    volts, table, picks, estimate_error = measure_ring(site, extra)
+    lap("ring")
+    ring = {"volts": volts, "table": table}
+
+    # Figures of the fit
+    vmid = VMID_RATIO * site["vdd"]
+    measured = interpolated_bands({band: row[VMID_INDEX] for band, row in table.items()})
+    top = picked_band(measured, RATIO * REF_FREQUENCY)
+    if top not in table:
+        top = picks[RATIO]
+    middle = pump["volts"].index(min(pump["volts"], key=lambda level: abs(level - vmid)))
+    figures |= {
+        "kvco_band": top,
+        "ring_n16_vmid_mhz": table[top][VMID_INDEX] / 1e6,
+        "kvco_n16_mhz_per_v": slope_at(volts, table[top], vmid + 0.05) / 1e6,
+        "ring_band0_vmid_mhz": table[0][VMID_INDEX] / 1e6,
+        "ring_band31_vmid_mhz": table[31][VMID_INDEX] / 1e6,
+        "ring_bands_measured": len(table),
+        "ring_estimate_error_pct": 100 * estimate_error,
+        "ring_pole_mhz": pole / 1e6,
+        "icp_up_vmid_ua": pump["up"][middle] * 1e6,
+        "icp_dn_vmid_ua": pump["dn"][middle] * 1e6,
+        "icp_mismatch_pct": 100 * max(abs(up - dn) / (up + dn) * 2 for up, dn in zip(pump["up"], pump["dn"])),
+        "pfd_reset_ns": detector["reset"] * 1e9,
+        "pfd_window_lagging_ns": detector["lagging"] * 1e9,
+        "pfd_window_leading_ns": detector["leading"] * 1e9,
+        "pfd_window_ns": detector["window"] * 1e9,
+        "divider_delay_ps": divider[1] * 1e12,
+        "divider_first_count": divider[0],
+        "filter_r_kohm": filter_rc[0] / 1e3,
+        "filter_c1_pf": filter_rc[1] * 1e12,
+        "filter_c2_pf": filter_rc[2] * 1e12,
+        "bias_start_ns": startup["bias"] * 1e9,
+        "tail_start_ns": startup["tail"] * 1e9,
+        "tail_current_ua": startup["tail_current"] * 1e6,
+        "blocks_cpu_s": bench_cpu_seconds() - started,
+    }
+    return parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole), figures
+
+
+def run_model(arguments, names):
+    """Run slarix-model and keep the figures it prints under the given names."""
+    if not MODEL.exists():
+        raise BenchError(f"{MODEL} is missing: build the loop model first")
+    done = subprocess.run([str(MODEL), *arguments], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"slarix-model {arguments[0]} failed: {done.stderr.strip()[-600:]}")
+    found = {}
+    for name in names:
+        found[name] = figure(done.stdout, name)
+    return found, done.stdout
+
+
+def model(site, stage):
+    started = bench_cpu_seconds()
+    extra = site["dir"] / "kit_cells.spice"
+    extra.write_text(kit_cells(site["netlist"], ROOT / "blocks/slarix.spice"))
+    parameters = site["dir"] / "params.txt"
+    text, figures = measure_blocks(site, extra)
+    parameters.write_text(text)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    say(f"parameter file written to {parameters}")
+    if stage == "params":
+        return
+
+    # Lock from reset at every ratio, then the linear loop at N = 16
+    say("running the loop model from reset at N = 10 to 16")
+    lock, text = run_model(["lock", "--params", str(parameters), "--all-ratios"], ["lock_time_us"])
+    for ratio in MODEL_RATIOS:
+        lock[f"lock_time_us_n{ratio}"] = figure(text, f"lock_time_us_n{ratio}")
+    loop_figures, _ = run_model(["loop", "--params", str(parameters), "--ratio", str(RATIO)],
+                                ["crossover_mhz", "phase_margin_deg", "kvco_mhz_per_v", "icp_ua", "vctrl_v"])
+    for name, value in lock.items():
+        print(f"{name} = {value:.6g}")
+    for name, value in loop_figures.items():
+        print(f"{name if name in ('crossover_mhz', 'phase_margin_deg') else 'loop_' + name} = {value:.6g}")
+
+    # Jitter from the noise sources, an estimate from device noise and simulated sensitivities
+    say("measuring the noise sources")
+    noise = pathlib.Path(noise_bench.measure_noise(site, extra, site["dir"]))
+    _, text = run_model(["jitter", "--params", str(parameters), "--noise", str(noise), "--ratio", str(RATIO)], ["jitter_ps"])
+    for line in text.splitlines():
+        if line.startswith("jitter_"):
+            print(line)
+    print(f"model_cpu_s = {bench_cpu_seconds() - started:.1f}")
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Slarix model bench, run by signoff")
+    parser.add_argument("--stage", choices=["all", "params"], default="all", help="stop after the parameter file")
+    options = parser.parse_args()
+    sys.exit(main(lambda: model(corner(), options.stage), []))

@@ -2,7 +2,7 @@
 
 The loop bench closes the loop at N = 16 (800 MHz) from the band that the search would leave, with
 the reference stepped 2 ns early on the edge where the pump comes on. It is the bench `loop` of the
-sign-off configuration and runs `benches/slarix_bench.py loop` at each corner, with every block taken
+sign-off configuration and runs `benches/loop_bench.py` at each corner, with every block taken
 through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The whole transistor deck costs far more than the
 bench's CPU budget of 15 minutes a corner, so the bench runs the split run of the specification. The
 whole deck stays a make target (`make whole-loop`).

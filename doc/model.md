@@ -225,7 +225,7 @@ The synthetic set is `tests/cases/model/synthetic.params` and `synthetic.noise`,
 
 ## Model bench
 
-The model bench (`benches/slarix_bench.py model`, bench `model` of the sign-off configuration) writes the parameter file at each corner from transistor simulations of the blocks, then runs `slarix-model`. Every block comes from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the file holds the corner's schematic figures. You can stop the bench after the file with `-D model_stage=params`, which is what `make model-params` does.
+The model bench (`benches/model_bench.py`, bench `model` of the sign-off configuration) writes the parameter file at each corner from transistor simulations of the blocks, then runs `slarix-model`. Every block comes from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the file holds the corner's schematic figures. You can stop the bench after the file with `-D model_stage=params`, which is what `make model-params` does.
 
 | Figure | Deck | How it is measured |
 |---|---|---|
@@ -240,7 +240,7 @@ The model bench (`benches/slarix_bench.py model`, bench `model` of the sign-off 
 | `divider_delay_s`, `divider_first_count` | divider | N = 16 at 800 MHz from a clock through two kit inverters, with divclk into the detector's buffer and the two cells behind its divided-clock input. The divider is enabled in the low half of the clock, which gives its later first edge (N + 2 clock edges) |
 | `bias_start_s`, `tail_start_s` | startup | bias, filter, pump and converter into the ring's tail master, hold asserted, bias_en at 10 ns and osc_en 64 reference cycles later, Gear integration. Each time runs from the enable to the last time that the current is more than 1 % from its mean over the last 200 ns before the next enable or the end |
 
-After the file the bench runs `slarix-model lock --all-ratios` and `slarix-model loop --ratio 16`, calls `measure_noise` of `benches/slarix_noise.py` for the noise file, and runs `slarix-model jitter`. The bench fails when the noise script is missing. It prints the block figures, `lock_time_us`, `crossover_mhz`, `phase_margin_deg`, `jitter_ps` with its sources, and `model_cpu_s`, the CPU time of the simulators and the script together.
+After the file the bench runs `slarix-model lock --all-ratios` and `slarix-model loop --ratio 16`, calls `measure_noise` of `benches/noise_bench.py` for the noise file, and runs `slarix-model jitter`. The bench fails when the noise script is missing. It prints the block figures, `lock_time_us`, `crossover_mhz`, `phase_margin_deg`, `jitter_ps` with its sources, and `model_cpu_s`, the CPU time of the simulators and the script together.
 
 ## Model bench results
 
@@ -281,10 +281,10 @@ The model holds no device noise in time, so its edge offsets are noiseless, and 
 
 ## Noise sources
 
-The noise bench `benches/slarix_noise.py` writes the noise file at one corner. Its function `measure_noise(site, extra, folder)` takes the corner as `corner()` of the loop bench returns it and the kit cells that `kit_cells()` writes, and returns the file's path. You can also run it by hand on the header and netlist that signoff gives a command bench at that corner:
+The noise bench `benches/noise_bench.py` writes the noise file at one corner. Its function `measure_noise(site, extra, folder)` takes the corner as `corner()` of the loop bench returns it and the kit cells that `kit_cells()` writes, and returns the file's path. You can also run it by hand on the header and netlist that signoff gives a command bench at that corner:
 
 ```
-python3 benches/slarix_noise.py --corner-files HEADER NETLIST --corner tt --vdd 1.8 --temp 27 --out FOLDER
+python3 benches/noise_bench.py --corner-files HEADER NETLIST --corner tt --vdd 1.8 --temp 27 --out FOLDER
 ```
 
 It needs `make build` first, because the ring's impulse sensitivity is read by `build/model/slarix-isf`. It prints each source's density at 100 kHz and 1 MHz as it goes, and fails on any failed simulation, missing figure or density that is not a positive number. Every figure is an estimate from device noise and simulated sensitivities on the schematic, because ngspice has no periodic noise analysis and its devices are silent in transient.
@@ -325,7 +325,7 @@ where <> is the mean over the cycle and f0 the carrier. The first term carries f
 
 ### Figures at tt
 
-Run on the schematic at tt (1.8 V, 27 C) by `benches/slarix_noise.py` through the corner files of a scratch command bench, with the ring of the tail master at W = 31 um and L = 1 um: band 26, vctrl 0.8811 V, carrier 801.9 MHz, 137 s of CPU on one core. The ISF has an rms of 0.348 and a dc of -0.001, with qmax 170.3 fC (159.4 fF, swing 1.069 V) and a fit residual of 10 fs. The tail gain is 89.0 GHz/A and Kvco 359 MHz/V at the operating point.
+Run on the schematic at tt (1.8 V, 27 C) by `benches/noise_bench.py` through the corner files of a scratch command bench, with the ring of the tail master at W = 31 um and L = 1 um: band 26, vctrl 0.8811 V, carrier 801.9 MHz, 137 s of CPU on one core. The ISF has an rms of 0.348 and a dc of -0.001, with qmax 170.3 fC (159.4 fF, swing 1.069 V) and a fit residual of 10 fs. The tail gain is 89.0 GHz/A and Kvco 359 MHz/V at the operating point.
 
 | Source | Kind | At 100 kHz | At 1 MHz |
 |---|---|---|---|
