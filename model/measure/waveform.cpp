@@ -34,6 +34,12 @@ bool parse_number(const std::string& text, double& value) {
   return end != begin && *end == '\0';
 }
 
+// The scale of a transient (time) or of an AC or noise sweep (frequency)
+bool is_scale(const std::string& name) {
+  const std::string scale = lower(name);
+  return scale == "time" || scale == "frequency";
+}
+
 bool is_blank(char c) { return c == ' ' || c == '\t' || c == '\r'; }
 
 // Parse a row of numbers in place, returning false on anything unusual so
@@ -83,7 +89,7 @@ WaveformFile WaveformFile::read(const std::string& path, std::optional<Layout> l
     const std::vector<std::string> fields = split(line);
     if (fields.empty()) continue;
 
-    if (width == 0 && header.empty() && lower(fields.front()) == "time") {
+    if (width == 0 && header.empty() && is_scale(fields.front())) {
       header = fields;
       width = fields.size();
       columns.assign(width, {});
@@ -139,7 +145,7 @@ WaveformFile WaveformFile::read(const std::string& path, std::optional<Layout> l
     Layout from_header = Layout::SingleScale;
     if (width == 2) {
       from_header = chosen;
-    } else if (width % 2 == 0 && lower(header[2]) == "time") {
+    } else if (width % 2 == 0 && lower(header[2]) == lower(header[0])) {
       from_header = Layout::Pairs;
     }
     if (layout && *layout != from_header) {
@@ -150,7 +156,7 @@ WaveformFile WaveformFile::read(const std::string& path, std::optional<Layout> l
     chosen = from_header;
     for (std::size_t c = 0; c < width; ++c) {
       const bool time_column = c == 0 || (chosen == Layout::Pairs && c % 2 == 0);
-      if (time_column != (lower(header[c]) == "time")) {
+      if (time_column != (lower(header[c]) == lower(header[0]))) {
         throw MeasureError(path + ": header field " + std::to_string(c + 1) + " ('" + header[c] +
                            "') does not fit the layout");
       }

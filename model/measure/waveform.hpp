@@ -16,6 +16,8 @@ class MeasureError : public std::runtime_error {
 
 // ngspice wrdata writes a time column beside every vector unless
 // wr_singlescale is set, in which case one time column leads the row.
+// In the file of an AC sweep the scale is frequency, which a trace holds
+// as its time.
 enum class Layout { Pairs, SingleScale };
 
 struct Trace {
