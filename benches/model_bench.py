@@ -15,6 +15,7 @@ from spice import (BenchError, RATIO, REF_FREQUENCY, REF_PERIOD, ROOT, VCTRL_MAX
 import noise_bench  # noqa: E402
 
 MODEL = pathlib.Path(os.environ.get("SLARIX_MODEL", ROOT / "build/model/slarix-model"))
+FIT = ROOT / "build/model/slarix-fit"
 MODEL_RATIOS = range(10, 17)
 END_BANDS = (0, 31)
 
@@ -50,75 +51,18 @@ START_FINAL_WINDOW = 200e-9
 FILTER_PROBE = 1e6
 
 
-def segment_frequencies(times, difference, starts, stop):
-    """Ring frequency in each segment between band steps, from the rising zero crossings of a
-    differential node pair. The first segment also skips the start from the unbalanced state."""
-    edges = crossings(times, difference)
-    found = []
-    for index, begin in enumerate(starts):
-        end = starts[index + 1] if index + 1 < len(starts) else stop
-        skip = RING_SKIP_EDGES + (RING_START_EDGES if index == 0 else 0)
-        inside = [edge for edge in edges if begin + (0 if index == 0 else RING_SWITCH_DELAY) < edge <= end][skip:]
-        if len(inside) < RING_MEASURE_PERIODS + 1:
-            raise BenchError(f"only {len(inside)} ring edges in the segment from {begin * 1e9:.2f} to {end * 1e9:.2f} ns "
-                             f"after the first {skip}, where {RING_MEASURE_PERIODS + 1} were needed")
-        found.append((len(inside) - 1) / (inside[-1] - inside[0]))
-    return found
+def run_fit(arguments, names):
+    """Run slarix-fit and keep the figures it prints under the given names."""
+    if not FIT.exists():
+        raise BenchError(f"{FIT} is missing: run 'make build' first")
+    done = subprocess.run([str(FIT), *arguments], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"slarix-fit {arguments[0]} failed: {done.stderr.strip()[-600:]}")
+    return {name: figure(done.stdout, name) for name in names}
 
 
-def settling_time(times, values, start, stop, tolerance=START_TOLERANCE, window=START_FINAL_WINDOW):
-    """Time from start until values stay within tolerance of their mean over the window before stop."""
-    if times[0] > start or times[-1] < stop:
-        raise BenchError("the run does not cover the start-up")
-    tail = [value for time, value in zip(times, values) if stop - window <= time <= stop]
-    final = sum(tail) / len(tail)
-    if final == 0:
-        raise BenchError("the current settles at zero")
-    outside = [time for time, value in zip(times, values) if start <= time <= stop and abs(value / final - 1) > tolerance]
-    if not outside:
-        return 0.0, final
-    if outside[-1] >= stop - window:
-        raise BenchError(f"still more than {100 * tolerance:g} % from its final value within {window * 1e9:.0f} ns of the end")
-    return min(time for time in times if time > outside[-1]) - start, final
-
-
-def filter_values(admittance, zero_ratio, frequency):
-    """R, C1 and C2 from the filter's admittance at vctrl and the ratio v(zero)/v(vctrl)."""
-    omega = 2 * math.pi * frequency
-    if zero_ratio == 0 or zero_ratio.imag == 0:
-        raise BenchError("the zero node shows no phase shift, so R and C1 cannot be told apart")
-    # Y = jw C2 + jw C1 v(zero)/v(vctrl), with v(zero)/v(vctrl) = 1/(1 + jw R C1)
-    c1 = -admittance.real / (omega * zero_ratio.imag)
-    c2 = admittance.imag / omega - c1 * zero_ratio.real
-    r = (1 / zero_ratio).imag / (omega * c1) if c1 else 0.0
-    if not (r > 0 and c1 > 0 and c2 > 0):
-        raise BenchError(f"the filter gave R = {r:.4g} ohm, C1 = {c1:.4g} F and C2 = {c2:.4g} F")
-    return r, c1, c2
-
-
-def window_edge(offsets, inside):
-    """Phase error midway between the last cycle in the window and the first one out of it."""
-    if len(offsets) != len(inside) or not offsets:
-        raise BenchError("the detector run gave no window samples")
-    if not inside[0]:
-        raise BenchError(f"inwin is already low at {offsets[0] * 1e9:.2f} ns of phase error")
-    if all(inside):
-        raise BenchError(f"inwin is still high at {offsets[-1] * 1e9:.2f} ns of phase error")
-    first_out = inside.index(False)
-    if any(inside[first_out:]):
-        raise BenchError("inwin rises again beyond the window edge")
-    return (offsets[first_out - 1] + offsets[first_out]) / 2
-
-
-def lock_window(lagging, leading, reset):
-    """The model's window: pulses must end within the narrower side's edge plus the reset pulse."""
-    return min(lagging, leading) + reset
-
-
-def slowest(times):
-    if not times:
-        raise BenchError("no start-up time to compare")
-    return max(times)
+def number_pairs(first, second):
+    return [f"{one!r}:{other!r}" for one, other in zip(first, second)]
 
 
 def counts_fast(frequency, target):
@@ -210,10 +154,12 @@ def ring_staircases(site, extra, name, bands, volts, guesses):
 
     table = {band: [] for band in bands}
     for index, (starts, stop) in enumerate(plans):
-        data = read_wrdata(site["dir"] / f"{name}_v{index}.dat")
-        difference = [high - low for high, low in zip(data["v(p0)"], data["v(p4)"])]
-        for band, frequency in zip(bands, segment_frequencies(data["time"], difference, starts, stop)):
-            table[band].append(frequency)
+        found = run_fit(["segments", "--plus", "v(p0)", "--minus", "v(p4)", "--starts", ",".join(repr(start) for start in starts),
+                         "--stop", repr(stop), "--skip", str(RING_SKIP_EDGES), "--start-skip", str(RING_START_EDGES),
+                         "--switch-delay", repr(RING_SWITCH_DELAY), "--periods", str(RING_MEASURE_PERIODS),
+                         str(site["dir"] / f"{name}_v{index}.dat")], [f"segment{k}_hz" for k in range(len(bands))])
+        for k, band in enumerate(bands):
+            table[band].append(found[f"segment{k}_hz"])
     return table
 
 
@@ -242,18 +188,6 @@ def measure_ring(site, extra):
         if actual != band:
             say(f"N = {ratio}: the measured table picks band {actual} where the estimate picked {band}")
     return volts, table, picks, estimate_error
-
-
-def pole_from_response(frequencies, magnitudes):
-    """The -3 dB frequency of a low-pass response, interpolated on a log scale."""
-    if len(frequencies) < 2 or len(magnitudes) != len(frequencies) or magnitudes[0] <= 0:
-        raise BenchError("the converter response is empty")
-    level = magnitudes[0] / math.sqrt(2)
-    for k in range(1, len(frequencies)):
-        if magnitudes[k] < level:
-            fraction = (magnitudes[k - 1] - level) / (magnitudes[k - 1] - magnitudes[k])
-            return frequencies[k - 1] * (frequencies[k] / frequencies[k - 1]) ** fraction
-    raise BenchError(f"the converter response stays within 3 dB up to {frequencies[-1]:.3g} Hz")
 
 
 def measure_static(site, extra):
@@ -316,9 +250,11 @@ def measure_static(site, extra):
     if min(pump["up"] + pump["dn"]) <= 0:
         raise BenchError("a pump current is not positive in the control window")
 
-    admittance = complex(figure(text, "filter_y_re"), figure(text, "filter_y_im"))
-    zero_ratio = complex(figure(text, "filter_h_re"), figure(text, "filter_h_im"))
-    filter_rc = filter_values(admittance, zero_ratio, FILTER_PROBE)
+    filter_rc = run_fit(["filter", "--frequency", repr(FILTER_PROBE),
+                         "--admittance", f"{figure(text, 'filter_y_re')!r},{figure(text, 'filter_y_im')!r}",
+                         "--zero-ratio", f"{figure(text, 'filter_h_re')!r},{figure(text, 'filter_h_im')!r}"],
+                        ["filter_r_ohm", "filter_c1_f", "filter_c2_f"])
+    filter_rc = (filter_rc["filter_r_ohm"], filter_rc["filter_c1_f"], filter_rc["filter_c2_f"])
 
     return pump, filter_rc
 
@@ -344,8 +280,7 @@ def measure_pole(site, extra):
         "",
     ])
     run_spice(deck, site["dir"], "converter")
-    response = read_wrdata(site["dir"] / "converter.dat")
-    return pole_from_response(response["frequency"], response["tail_gain"])
+    return run_fit(["pole", "--response", "tail_gain", str(site["dir"] / "converter.dat")], ["pole_hz"])["pole_hz"]
 
 
 def value_at(times, values, moment):
@@ -441,16 +376,18 @@ def measure_detector(site, extra):
         measured.append(divided_edges[cycle] - reference_edges[cycle])
         inside.append(value_at(times, data["v(inwin)"], reference_edges[cycle] + DETECTOR_PERIOD - 0.3e-9) > half)
     count = len(DETECTOR_OFFSETS)
-    lagging = window_edge(measured[:count], inside[:count])
-    leading = window_edge([-offset for offset in measured[count:]], inside[count:])
-    return {"reset": reset, "lagging": lagging, "leading": leading, "window": lock_window(lagging, leading, reset)}
+    lagging = ",".join(number_pairs(measured[:count], [int(flag) for flag in inside[:count]]))
+    leading = ",".join(number_pairs([-offset for offset in measured[count:]], [int(flag) for flag in inside[count:]]))
+    window = run_fit(["window", "--reset", repr(reset), "--lagging", lagging, "--leading", leading],
+                     ["window_lagging_s", "window_leading_s", "window_s"])
+    return {"reset": reset, "lagging": window["window_lagging_s"], "leading": window["window_leading_s"],
+            "window": window["window_s"]}
 
 
 def measure_divider(site, extra):
     """The divider's delay from its clock edge to the divided edge at the detector input, and the
     clock edges from its enable to the first divided edge, with the enable in the low half of the clock."""
     vdd = site["vdd"]
-    half = vdd / 2
     period = 1 / DIVIDER_CLOCK
     clock_start = 2e-9
     enable = clock_start + math.ceil((DIVIDER_ENABLE - clock_start) / period) * period + DIVIDER_PHASE * period - 100e-12
@@ -482,29 +419,15 @@ def measure_divider(site, extra):
     ])
     run_spice(deck, site["dir"], "divider")
 
-    data = read_wrdata(site["dir"] / "divider.dat")
-    times = data["time"]
-    enable_at = first_after(crossings(times, data["v(en)"], half), 0.0, "enable edge")
-    divided = first_after(crossings(times, data["v(divclk_b)"], half), enable_at, "divided edge")
-    return divider_timing(crossings(times, data["v(clk)"], half), enable_at, divided, period)
-
-
-def divider_timing(clock_edges, enable_at, divided, period):
-    """Clock edges from the enable up to the one that launched the divided edge, and the delay from it."""
-    launch = [edge for edge in clock_edges if enable_at < edge < divided]
-    if not launch:
-        raise BenchError("the divided edge came before any clock edge")
-    delay = divided - launch[-1]
-    if not 0 < delay < period:
-        raise BenchError(f"divider delay of {delay * 1e12:.0f} ps lies outside one clock period")
-    return len(launch), delay
+    timing = run_fit(["divider", "--vdd", repr(vdd), "--clock", "v(clk)", "--enable", "v(en)", "--divided", "v(divclk_b)",
+                      "--period", repr(period), str(site["dir"] / "divider.dat")], ["divider_first_count", "divider_delay_s"])
+    return int(timing["divider_first_count"]), timing["divider_delay_s"]
 
 
 def measure_startup(site, extra):
     """bias_en to settled bias currents, and osc_en to the settled ring tail current, with hold
     asserted as the logic does from reset."""
     vdd = site["vdd"]
-    half = vdd / 2
     enable = 10e-9
     oscillator = enable + START_OSC
     stop = oscillator + START_STOP
@@ -538,13 +461,11 @@ def measure_startup(site, extra):
         "",
     ])
     run_spice(deck, site["dir"], "startup")
-    data = read_wrdata(site["dir"] / "startup.dat")
-    times = data["time"]
-    bias_on = first_after(crossings(times, data["v(bias_en)"], half), 0.0, "bias_en edge")
-    osc_on = first_after(crossings(times, data["v(osc_en)"], half), bias_on, "osc_en edge")
-    bias_times = [settling_time(times, data[name], bias_on, osc_on)[0] for name in ("i(vsense_pump)", "i(vsense_v2i)")]
-    tail, tail_final = settling_time(times, data["i(vsense_tail)"], osc_on, times[-1])
-    return {"bias": slowest(bias_times), "tail": tail, "tail_current": abs(tail_final)}
+    found = run_fit(["startup", "--vdd", repr(vdd), "--bias-enable", "v(bias_en)", "--osc-enable", "v(osc_en)",
+                     "--bias-current", "i(vsense_pump)", "--bias-current", "i(vsense_v2i)", "--tail-current", "i(vsense_tail)",
+                     "--tolerance", repr(START_TOLERANCE), "--window", repr(START_FINAL_WINDOW),
+                     str(site["dir"] / "startup.dat")], ["bias_start_s", "tail_start_s", "tail_current_a"])
+    return {"bias": found["bias_start_s"], "tail": found["tail_start_s"], "tail_current": found["tail_current_a"]}
 
 
 def number_list(values, scale=1.0):
@@ -578,14 +499,6 @@ def parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole
         f"tail_start_s = {startup['tail']:.6g}",
     ]
     return "\n".join(lines) + "\n"
-
-
-def slope_at(volts, frequencies, level):
-    """Slope of a tuning curve on the table segment that holds level."""
-    for k in range(1, len(volts)):
-        if volts[k] >= level:
-            return (frequencies[k] - frequencies[k - 1]) / (volts[k] - volts[k - 1])
-    raise BenchError(f"{level} V lies above the ring table")
 
 
 def measure_blocks(site, extra):
@@ -628,7 +541,8 @@ def measure_blocks(site, extra):
     figures |= {
         "kvco_band": top,
         "ring_n16_vmid_mhz": table[top][VMID_INDEX] / 1e6,
-        "kvco_n16_mhz_per_v": slope_at(volts, table[top], vmid + 0.05) / 1e6,
+        "kvco_n16_mhz_per_v": run_fit(["slope", *(word for point in number_pairs(volts, table[top]) for word in ("--point", point)),
+                                       "--at", repr(vmid + 0.05)], ["slope_hz_per_v"])["slope_hz_per_v"] / 1e6,
         "ring_band0_vmid_mhz": table[0][VMID_INDEX] / 1e6,
         "ring_band31_vmid_mhz": table[31][VMID_INDEX] / 1e6,
         "ring_bands_measured": len(table),

@@ -8,7 +8,6 @@ import tempfile
 import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import loop_bench  # noqa: E402
 import model_bench as bench  # noqa: E402
 
 
@@ -30,109 +29,6 @@ class Crossings(unittest.TestCase):
         self.assertAlmostEqual(bench.crossings(times, values, 0.25)[0], 2.5e-9, delta=1e-15)
 
 
-class BufferDelay(unittest.TestCase):
-    def clock(self, delay, stop):
-        return sampled(lambda t: 1.8 if (t - delay) % 20e-9 < 10e-9 and t >= delay else 0.0, stop, 7e-12)
-
-    def test_mean_of_the_last_edges(self):
-        times, source = self.clock(1e-9, 205e-9)
-        _, buffered = self.clock(1.14e-9, 205e-9)
-        self.assertAlmostEqual(loop_bench.buffer_delay(times, source, buffered, 0.9, 5), 140e-12, delta=8e-12)
-
-    def test_edge_the_record_ends_before(self):
-        times, source = self.clock(1e-9, 201.05e-9)
-        _, buffered = self.clock(1.14e-9, 201.05e-9)
-        self.assertAlmostEqual(loop_bench.buffer_delay(times, source, buffered, 0.9, 5), 140e-12, delta=8e-12)
-
-    def test_too_few_edges_fail(self):
-        times, source = self.clock(1e-9, 50e-9)
-        _, buffered = self.clock(1.14e-9, 50e-9)
-        with self.assertRaises(bench.BenchError):
-            loop_bench.buffer_delay(times, source, buffered, 0.9, 5)
-
-
-class RingSegments(unittest.TestCase):
-    def staircase(self, first, second, switch, stop):
-        def phase(t):
-            return first * t if t < switch else first * switch + second * (t - switch)
-        return sampled(lambda t: math.sin(2 * math.pi * phase(t)), stop, 5e-12)
-
-    def test_each_segment_in_both_orders(self):
-        for first, second in ((500e6, 800e6), (800e6, 500e6)):
-            times, values = self.staircase(first, second, 20e-9, 32e-9)
-            found = bench.segment_frequencies(times, values, [0.0, 20e-9], 32e-9)
-            self.assertAlmostEqual(found[0] / first, 1, delta=1e-3)
-            self.assertAlmostEqual(found[1] / second, 1, delta=1e-3)
-
-    def test_short_segment_fails(self):
-        times, values = self.staircase(500e6, 800e6, 20e-9, 23e-9)
-        with self.assertRaises(bench.BenchError):
-            bench.segment_frequencies(times, values, [0.0, 20e-9], 23e-9)
-
-
-class Settling(unittest.TestCase):
-    def test_exponential(self):
-        tau = 20e-9
-        times, values = sampled(lambda t: 0.0 if t < 100e-9 else 20e-6 * (1 - math.exp(-(t - 100e-9) / tau)), 1e-6, 0.5e-9)
-        found, final = bench.settling_time(times, values, 100e-9, 1e-6)
-        self.assertAlmostEqual(found, tau * math.log(100), delta=1e-9)
-        self.assertAlmostEqual(final, 20e-6, delta=1e-9)
-
-    def test_unsettled_fails(self):
-        times, values = sampled(lambda t: 1 + t / 1e-6, 1e-6, 1e-9)
-        with self.assertRaises(bench.BenchError):
-            bench.settling_time(times, values, 0.0, 1e-6)
-
-    def test_run_too_short_fails(self):
-        times, values = sampled(lambda t: 1.0, 1e-6, 1e-9)
-        with self.assertRaises(bench.BenchError):
-            bench.settling_time(times, values, 0.0, 2e-6)
-
-
-class Filter(unittest.TestCase):
-    def test_known_values(self):
-        r, c1, c2, frequency = 12e3, 20e-12, 1.3e-12, 1e6
-        s = 2j * math.pi * frequency
-        admittance = s * c2 + 1 / (r + 1 / (s * c1))
-        zero_ratio = 1 / (1 + s * r * c1)
-        found = bench.filter_values(admittance, zero_ratio, frequency)
-        for got, want in zip(found, (r, c1, c2)):
-            self.assertAlmostEqual(got / want, 1, delta=1e-9)
-
-    def test_no_phase_fails(self):
-        with self.assertRaises(bench.BenchError):
-            bench.filter_values(complex(0, 1e-4), complex(0.5, 0), 1e6)
-
-
-class Detector(unittest.TestCase):
-    def test_window_edge(self):
-        self.assertAlmostEqual(bench.window_edge([0.4, 0.5, 0.6, 0.7], [True, True, False, False]), 0.55)
-
-    def test_window_edge_needs_both_sides(self):
-        for inside in ([True] * 3, [False] * 3, [True, False, True]):
-            with self.assertRaises(bench.BenchError):
-                bench.window_edge([0.4, 0.5, 0.6], inside)
-
-    def test_narrower_side_in_both_orders(self):
-        self.assertAlmostEqual(bench.lock_window(0.7e-9, 0.6e-9, 0.8e-9), 1.4e-9)
-        self.assertAlmostEqual(bench.lock_window(0.6e-9, 0.7e-9, 0.8e-9), 1.4e-9)
-
-    def test_divider_count_and_delay(self):
-        period = 1.25e-9
-        clock = [k * period for k in range(30)]
-        count, delay = bench.divider_timing(clock, 0.6e-9, 17 * period + 0.4e-9, period)
-        self.assertEqual(count, 17)
-        self.assertAlmostEqual(delay, 0.4e-9, delta=1e-15)
-        with self.assertRaises(bench.BenchError):
-            bench.divider_timing(clock, 20 * period, 20.5 * period, period)
-
-    def test_slowest_in_both_orders(self):
-        self.assertEqual(bench.slowest([100e-9, 80e-9]), 100e-9)
-        self.assertEqual(bench.slowest([80e-9, 100e-9]), 100e-9)
-        with self.assertRaises(bench.BenchError):
-            bench.slowest([])
-
-
 class Bands(unittest.TestCase):
     def test_interpolation_keeps_the_period_linear(self):
         found = bench.interpolated_bands({0: 300e6, 16: 500e6, 31: 900e6})
@@ -148,23 +44,6 @@ class Bands(unittest.TestCase):
         bands = {27: 760e6, 28: 810e6, 29: 813e6, 30: 850e6}
         self.assertEqual(bench.picked_band(bands, target), 28)
         self.assertEqual(bench.picked_band(dict(reversed(list(bands.items()))), target), 28)
-
-    def test_slope(self):
-        self.assertAlmostEqual(bench.slope_at([0.4, 0.8, 1.3], [700e6, 780e6, 930e6], 0.9), 300e6)
-        with self.assertRaises(bench.BenchError):
-            bench.slope_at([0.4, 0.8], [700e6, 780e6], 1.0)
-
-
-class Pole(unittest.TestCase):
-    def test_single_pole(self):
-        pole = 80e6
-        frequencies = [1e5 * 10 ** (k / 20) for k in range(101)]
-        magnitudes = [abs(1 / (1 + 1j * f / pole)) for f in frequencies]
-        self.assertAlmostEqual(bench.pole_from_response(frequencies, magnitudes) / pole, 1, delta=0.01)
-
-    def test_flat_response_fails(self):
-        with self.assertRaises(bench.BenchError):
-            bench.pole_from_response([1e5, 1e6, 1e7], [1.0, 1.0, 0.99])
 
 
 class Waveforms(unittest.TestCase):
