@@ -3,7 +3,6 @@
 
 import argparse
 import concurrent.futures
-import math
 import pathlib
 import re
 import resource
@@ -12,9 +11,9 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from spice import (BenchError, COSIM, MEASURE, PRESET_BANDS, RATIO, REF_FREQUENCY, REF_PERIOD, ROOT, corner,
-                   cpu_seconds, crossings, figure, kit_cells, main, read_wrdata, run_spice, say, transient)  # noqa: E402
+                   cpu_seconds, figure, kit_cells, main, read_wrdata, run_spice, say, transient)  # noqa: E402
 from model_bench import (measure_static, measure_pole, measure_detector, measure_divider,  # noqa: E402
-                         measure_startup, parameter_text, run_model)
+                         measure_startup, number_pairs, parameter_text, run_fit, run_model)
 
 REF_EDGE = 100e-12
 FIRST_EDGE = 5e-9
@@ -44,6 +43,7 @@ FIT_VMID_START = 30e-9
 FIT_VMID_STOP = 80e-9
 FIT_START = 12e-9
 FIT_STOP = 38e-9
+FIT_EDGES = "fit_edges.dat"
 
 # The filter's zero near 440 kHz leaves a tail of about 0.4 us after the pull-in, so a preset band
 # 3 % below 800 MHz (ss_hot) enters the lock window about 20 cycles after closure, and the lock flag
@@ -252,19 +252,9 @@ def fit_deck(site, extra, band, index):
     enable = "vfit_enable div_en 0 0"
     if index == 0:
         enable = f"vfit_enable div_en 0 pwl(0 0 {FIT_ENABLE:.4e} 0 {FIT_ENABLE + 1e-10:.4e} {{vdd}})"
-        # Find the divider's delay from the tap edge before each divided edge, and the number
-        # of tap edges from the enable to the first divided edge
-        measures += [
-            f"meas tran enable_at when v(xtop.div_en_d)={half} rise=1",
-            f"meas tran divided_first when v(xtop.divclk)={half} rise=1 from={FIT_ENABLE:.4e}",
-            f"meas tran divided_second when v(xtop.divclk)={half} rise=2 from={FIT_ENABLE:.4e}",
-            "let ring_period = 1/(fit_mhz*1e6)",
-            "let divider_first_delay_ps = (divided_first - fit_first - ring_period*floor((divided_first - fit_first)/ring_period))*1e12",
-            "let divider_delay_ps = (divided_second - fit_first - ring_period*floor((divided_second - fit_first)/ring_period))*1e12",
-            "let divider_first_count = floor((divided_first - divider_first_delay_ps*1e-12 - enable_at)/ring_period) + 1",
-            "let divider_ratio = (divided_second - divided_first)/ring_period",
-            "print divider_first_delay_ps divider_delay_ps divider_first_count divider_ratio",
-        ]
+        # Write the tap, divided clock and enable for the divider's delay and first count
+        measures += ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+                     f"wrdata {FIT_EDGES} v(xtop.tap0) v(xtop.divclk) v(xtop.div_en_d)"]
     deck = "\n".join([
         f"Slarix ring fit at band {band}, vctrl at vmid {offset:+.2f} V",
         preamble(site, extra),
@@ -290,31 +280,28 @@ def fit_blocks(site, extra, band):
     """Ring frequency at four control voltages and the divider's delay, on transistors."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(FIT_OFFSETS)) as pool:
         texts = list(pool.map(lambda index: fit_deck(site, extra, band, index), range(len(FIT_OFFSETS))))
-    fit = {name: figure(texts[0], name) for name in
-           ("vmid_v", "divider_first_delay_ps", "divider_delay_ps", "divider_first_count", "divider_ratio")}
+    fit = {"vmid_v": figure(texts[0], "vmid_v")}
     fit["volts"] = [figure(text, "vmid_v") + offset for text, offset in zip(texts, FIT_OFFSETS)]
     fit["mhz"] = [figure(text, "fit_mhz") for text in texts]
-    if abs(fit["divider_ratio"] - RATIO) > 0.05:
-        raise BenchError(f"the divider gave {fit['divider_ratio']:.2f} ring periods between its first two edges, not {RATIO}")
-    if not 0 < fit["divider_delay_ps"] < 1e12 / (fit["mhz"][0] * 1e6):
-        raise BenchError(f"divider delay {fit['divider_delay_ps']:.0f} ps lies outside one ring period")
+
+    # Time the divider on the vmid deck's edges. slarix-fit refuses a ratio off N and a delay
+    # outside one ring period.
+    fit |= run_fit(["fit-divider", "--vdd", repr(site["vdd"]), "--clock", "v(xtop.tap0)", "--divided", "v(xtop.divclk)",
+                    "--enable", "v(xtop.div_en_d)", "--from", repr(FIT_VMID_START), "--periods", str(FIT_PERIODS),
+                    "--ratio", str(RATIO), str(site["dir"] / FIT_EDGES)],
+                   ["divider_first_delay_ps", "divider_delay_ps", "divider_first_count", "divider_ratio"])
 
     points = sorted(zip(fit["volts"], fit["mhz"]))
     if any(after[1] <= before[1] for before, after in zip(points, points[1:])):
         raise BenchError(f"the ring frequency does not rise with vctrl: {fit['mhz']} MHz at {fit['volts']} V")
     # Fit a parabola through vmid and 0.15 V either side
-    low, middle, high = sorted(zip(fit["volts"][:FIT_PARABOLA], fit["mhz"][:FIT_PARABOLA]))
-    step = middle[0] - low[0]
-    fit["gain_mhz_per_v"] = (high[1] - low[1]) / (2 * step)
-    fit["curvature_mhz_per_v2"] = (high[1] + low[1] - 2 * middle[1]) / (2 * step * step)
-    fit["centre_v"] = middle[0]
-    fit["centre_mhz"] = middle[1]
+    fit |= run_fit(["parabola", *parabola_points(fit)], ["gain_mhz_per_v", "curvature_mhz_per_v2", "centre_v", "centre_mhz"])
     return fit
 
 
-def fitted_mhz(fit, volts):
-    offset = volts - fit["centre_v"]
-    return fit["centre_mhz"] + fit["gain_mhz_per_v"] * offset + fit["curvature_mhz_per_v2"] * offset * offset
+def parabola_points(fit):
+    pairs = number_pairs(fit["volts"][:FIT_PARABOLA], fit["mhz"][:FIT_PARABOLA])
+    return [word for pair in pairs for word in ("--point", pair)]
 
 
 def settle_top(site, fit):
@@ -428,8 +415,9 @@ def settling_run(site, extra, band, fit):
     # The delay of the reference buffer is the same on every edge, but one crossing read between
     # time points of 10 to 30 ps moves by about 1 ps with the steps, so take the mean over the
     # cycles of the offsets below
-    data = read_wrdata(site["dir"] / "settle.dat")
-    settled["reference_delay"] = buffer_delay(data["time"], data["v(ref_source)"], data["v(refclk)"], half, SETTLE_MEASURE_CYCLES)
+    settled["reference_delay"] = run_fit(["buffer-delay", "--vdd", repr(site["vdd"]), "--source", "v(ref_source)",
+                                          "--buffered", "v(refclk)", "--edges", str(SETTLE_MEASURE_CYCLES),
+                                          str(site["dir"] / "settle.dat")], ["buffer_delay_s"])["buffer_delay_s"]
     lock_at = re.search(r"(?im)^lock_at\s*=\s*([-+0-9.eE]+)", text)
     if not lock_at:
         raise BenchError(f"the logic did not declare lock within {SETTLE_RUN_CYCLES} cycles of closure")
@@ -455,7 +443,7 @@ def settling_run(site, extra, band, fit):
 def transistor_segment(site, extra, band, fit, settled, response):
     """Every block on transistors, started in lock from the settled state, then a phase step."""
     half = site["vdd"] / 2
-    ring_mhz = fitted_mhz(fit, settled["end_vctrl"])
+    ring_mhz = run_fit(["parabola", *parabola_points(fit), "--at", repr(settled["end_vctrl"])], ["fitted_mhz"])["fitted_mhz"]
     ring_period = 1e-6 / ring_mhz
     divided_period = RATIO * ring_period
     # Stop after the second divided edge, then place the reference edges on the divided ones.
@@ -678,20 +666,6 @@ def whole_loop(site, extra, band):
     if done.returncode != 0:
         raise BenchError(f"slarix-measure failed: {done.stderr.strip()}")
     print(done.stdout, end="")
-
-
-def buffer_delay(times, source, buffered, level, edges):
-    """Mean delay from each of the last EDGES rising crossings of source to the next rising crossing of buffered."""
-    before = crossings(times, source, level)
-    after = crossings(times, buffered, level)
-    delays = []
-    for edge, following in zip(before, before[1:] + [math.inf]):
-        response = next((moment for moment in after if moment > edge), None)
-        if response is not None and response < following:
-            delays.append(response - edge)
-    if len(delays) < edges:
-        raise BenchError(f"only {len(delays)} buffered reference edges, where {edges} were needed")
-    return sum(delays[-edges:]) / edges
 
 
 if __name__ == "__main__":
