@@ -30,6 +30,8 @@ The fitted oscillator is an XSPICE d_osc driven by the parabola through the firs
 fitted divider is a d_state machine that gives its first edge as many ring edges after its enable as
 the transistor divider did, then one every 16. Its output delay is the measured divider delay.
 
+The vmid fit run writes tap 0, divclk and div_en_d with wrdata, and `slarix-fit fit-divider` reads the divider's delays, first count and ratio from their edges and refuses a ratio more than 0.05 from 16 or a delay outside one ring period. The parabola, the ring frequency at the settled vctrl that times the segment, and the reference buffer's delay also come from `slarix-fit` (`parabola` and `buffer-delay`), whose tests run in `make unit`.
+
 The transistor segment runs without the logic, because every logic output is static in lock. The
 control lines are sources at the levels that the logic holds there (hold low, the pump and divider
 enabled, the band and ratio registers). vctrl and the C1 node start at the settled run's last values,

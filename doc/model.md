@@ -240,6 +240,8 @@ The model bench (`benches/model_bench.py`, bench `model` of the sign-off configu
 | `divider_delay_s`, `divider_first_count` | divider | N = 16 at 800 MHz from a clock through two kit inverters, with divclk into the detector's buffer and the two cells behind its divided-clock input. The divider is enabled in the low half of the clock, which gives its later first edge (N + 2 clock edges) |
 | `bias_start_s`, `tail_start_s` | startup | bias, filter, pump and converter into the ring's tail master, hold asserted, bias_en at 10 ns and osc_en 64 reference cycles later, Gear integration. Each time runs from the enable to the last time that the current is more than 1 % from its mean over the last 200 ns before the next enable or the end |
 
+The bench writes each deck's waveforms with wrdata or reads the numbers that ngspice prints, and the arithmetic on them (the ring's band segments, the pole, the filter values, the window edges, the divider timing, the start-up times and the ring's slope at vmid) runs in `slarix-fit`, built with the measurement tools in `model/measure`. Its tests are `measure_fit` and `measure_fit_cli` in `make unit`.
+
 After the file the bench runs `slarix-model lock --all-ratios` and `slarix-model loop --ratio 16`, calls `measure_noise` of `benches/noise_bench.py` for the noise file, and runs `slarix-model jitter`. The bench fails when the noise script is missing. It prints the block figures, `lock_time_us`, `crossover_mhz`, `phase_margin_deg`, `jitter_ps` with its sources, and `model_cpu_s`, the CPU time of the simulators and the script together.
 
 ## Model bench results
