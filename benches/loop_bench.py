@@ -252,7 +252,9 @@ def fit_deck(site, extra, band, index):
     enable = "vfit_enable div_en 0 0"
     if index == 0:
         enable = f"vfit_enable div_en 0 pwl(0 0 {FIT_ENABLE:.4e} 0 {FIT_ENABLE + 1e-10:.4e} {{vdd}})"
-        # Write the tap, divided clock and enable for the divider's delay and first count
+        # Write the tap, divided clock and enable for the divider's delay and first count, and drop
+        # an older file first so that a run which writes none cannot pass on stale edges
+        (site["dir"] / FIT_EDGES).unlink(missing_ok=True)
         measures += ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
                      f"wrdata {FIT_EDGES} v(xtop.tap0) v(xtop.divclk) v(xtop.div_en_d)"]
     deck = "\n".join([
