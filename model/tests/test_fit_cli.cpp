@@ -133,6 +133,8 @@ int main(int argc, char** argv) {
       tool.expect_failure(check, "slope above the table", "slope --point 0.4:7e8 --point 0.8:7.8e8 --at 0.9", 1,
                           "lies above the table");
       tool.expect_failure(check, "slope without a level", "slope --point 0.4:7e8 --point 0.8:7.8e8", 2, "slope needs --at");
+      tool.expect_failure(check, "slope with a garbled level", "slope --point 0.4:7e8 --point 0.8:7.8e8 --at 0.5V", 2,
+                          "--at needs a number");
     }
 
     // Loop fit deck at vmid, from the case in the deck's form
@@ -180,6 +182,13 @@ int main(int argc, char** argv) {
       tool.expect_failure(check, "buffer delay with no column",
                           "buffer-delay --vdd 1.8 --source 'v(ref_in)' --buffered 'v(refclk)' --edges 20 " + settle_case,
                           1, "no vector 'v(ref_in)'");
+      tool.expect_failure(check, "buffer delay of a missing file",
+                          "buffer-delay --vdd 1.8 --source 'v(ref_source)' --buffered 'v(refclk)' --edges 20 missing.dat",
+                          1, "cannot open");
+      garble(settle_case, "settle_garbled.dat");
+      tool.expect_failure(check, "buffer delay of a garbled file",
+                          "buffer-delay --vdd 1.8 --source 'v(ref_source)' --buffered 'v(refclk)' --edges 20 settle_garbled.dat",
+                          1, "is not a number");
       tool.expect_failure(check, "buffer delay over 0 edges",
                           "buffer-delay --vdd 1.8 --source 'v(ref_source)' --buffered 'v(refclk)' --edges 0 " +
                               settle_case, 2, "--edges needs a whole number");
@@ -203,6 +212,9 @@ int main(int argc, char** argv) {
     }
     write_staircase("short.dat", 500e6, 800e6, 20e-9, 23e-9);
     tool.expect_failure(check, "short segment", segment_options + "--stop 23e-9 short.dat", 1, "ring edges in the segment");
+    tool.expect_failure(check, "segments with no minus column", "segments --plus 'v(p0)' --minus 'v(p5)' --starts 0,20e-9 "
+                        "--skip 1 --start-skip 5 --switch-delay 0.2e-9 --periods 2 --stop 32e-9 rising.dat",
+                        1, "no vector 'v(p5)'");
     tool.expect_failure(check, "segments of a missing file", segment_options + "--stop 32e-9 missing.dat", 1, "cannot open");
     tool.expect_failure(check, "garbled segment start", "segments --plus 'v(p0)' --minus 'v(p4)' --starts 0,2x0e-9 "
                         "--skip 1 --start-skip 5 --switch-delay 0.2e-9 --periods 2 --stop 32e-9 rising.dat",
@@ -229,6 +241,7 @@ int main(int argc, char** argv) {
                         "startup --vdd 1.8 --bias-enable 'v(bias_en)' --osc-enable 'v(osc_en)' --bias-current "
                         "'i(vsense_pump)' --tail-current 'i(vsense_tail)' --tolerance 1e-12 --window 200e-9 startup.dat",
                         1, "still more than");
+    tool.expect_failure(check, "startup of a missing file", startup_options + "missing.dat", 1, "cannot open");
     garble("startup.dat", "startup_garbled.dat");
     tool.expect_failure(check, "startup of a garbled file", startup_options + "startup_garbled.dat", 1, "is not a number");
 
@@ -250,6 +263,8 @@ int main(int argc, char** argv) {
                           "filter --frequency 1e6 --admittance " + turned + " --zero-ratio " + zero_ratio, 1, "the filter gave");
       tool.expect_failure(check, "filter with one part", "filter --frequency 1e6 --admittance 1e-5 --zero-ratio " + zero_ratio,
                           2, "--admittance needs RE,IM");
+      tool.expect_failure(check, "filter with a garbled part", "filter --frequency 1e6 --admittance 1e-5,abc --zero-ratio " +
+                          zero_ratio, 2, "--admittance needs a number");
       tool.expect_failure(check, "filter with a file", "filter --frequency 1e6 --admittance " + admittance +
                           " --zero-ratio " + zero_ratio + " extra.dat", 2, "filter takes no file");
     }
@@ -262,6 +277,7 @@ int main(int argc, char** argv) {
       check.that("pole, exit status 0", result.status == 0 && result.clean);
       check.near("pole, MHz", result.figure("pole_hz") / 1e6, 80.0, 0.8);
       tool.expect_failure(check, "pole of a flat response", "pole --response tail_gain flat.dat", 1, "stays within 3 dB");
+      tool.expect_failure(check, "pole of a missing file", "pole --response tail_gain missing.dat", 1, "cannot open");
       tool.expect_failure(check, "pole of a missing column", "pole --response gain converter.dat", 1, "no vector 'gain'");
       garble("converter.dat", "converter_garbled.dat");
       tool.expect_failure(check, "pole of a garbled file", "pole --response tail_gain converter_garbled.dat", 1,
@@ -303,6 +319,8 @@ int main(int argc, char** argv) {
       tool.expect_failure(check, "divider with no clock column", "divider --vdd 1.8 --clock 'v(clock)' --enable 'v(en)' "
                           "--divided 'v(divclk_b)' --period 1.25e-9 divider.dat", 1, "no vector 'v(clock)'");
       tool.expect_failure(check, "divider of a missing file", divider_options + "missing.dat", 1, "cannot open");
+      garble("divider.dat", "divider_garbled.dat");
+      tool.expect_failure(check, "divider of a garbled file", divider_options + "divider_garbled.dat", 1, "is not a number");
       tool.expect_failure(check, "divider with a garbled period", "divider --vdd 1.8 --clock 'v(clk)' --enable 'v(en)' "
                           "--divided 'v(divclk_b)' --period 1.25ns divider.dat", 2, "--period needs a number");
     }
