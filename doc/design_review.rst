@@ -177,7 +177,7 @@ drawn yet.
        the ring loads 2.5 %, pair 1.4 %, tails 1.1 % and bank 0.1 %. Wider latch, restoring
        inverters and first driver were tried without a clear gain. The bench now takes 24 to 98
        CPU-seconds a sample.
-     - ``benches/phase_groups.py`` (the per-group run) and the phases bench with 16 samples at
+     - ``benches/studies/phase_groups.py`` (the per-group run) and the phases bench with 16 samples at
        three corners in CI. In the third CI run, after the ring's re-size, the worst sample was
        10.69, 10.31 and 12.96 ps at tt, ss_hot and ff_cold (9.15, 8.63 and 9.72 ps before it,
        schematic). With the buffers' nfets at L 0.18 um (1.44 times the gate area) the CI run of
@@ -261,7 +261,7 @@ shows it, or stands in ``signoff/pending`` with what was found.
        that band + 1 counts fast.
      - Not changed. Pending as ``preset_band_guard``.
    * - The pump's steering cascode may leave saturation at ss_hot and 1.30 V.
-     - ``benches/pump_op.sp`` shows it saturated by 13 mV there. The pump bench finds +5.0 fC a
+     - ``benches/studies/pump_op.sp`` shows it saturated by 13 mV there. The pump bench finds +5.0 fC a
        cycle of overlap charge at 1.30 V against -0.6 fC at 0.85 V, cause not found. Pending as
        ``pump_overlap_top``.
    * - The loop is judged only at the preset band near vmid.
@@ -279,7 +279,7 @@ shows it, or stands in ``signoff/pending`` with what was found.
        8 to 18 degrees of lag at the crossover against 3 to 6. Pending as
        ``v2i_tuned_mirror_length``.
    * - The divider's Johnson ring has illegal states that nothing clears.
-     - Fixed: OAI21 and AOI21 input stages on stages 3 and 5. ``benches/divider_illegal.sp`` started
+     - Fixed: OAI21 and AOI21 input stages on stages 3 and 5. ``benches/studies/divider_illegal.sp`` started
        from the illegal states gives periods of 10, 12 and 14 at all three corners, the last wrong
        period ending by 10.4 ns (schematic).
    * - The pump bench overlaps up and down by 0.8 ns against the PFD's 0.544 ns at ff_cold.

@@ -19,7 +19,7 @@ def deck(name, title, filter_bias, pump, pfd, stop=20):
     if filter_bias: blocks += ["filter", "bias"]
     if pump: blocks += ["pump"]
     if pfd: blocks += ["refbuf", "pfd"]
-    run_line = f"* Run it from a folder that holds corner.spice (a model header that sets .temp and vdd)\n* and kit_cells.spice (the kit's sky130_fd_sc_hd spice netlist), with the logic's\n* library from tb/build_cosim.sh on LD_LIBRARY_PATH:\n*   LD_LIBRARY_PATH=<cosim folder> ngspice -b <repository>/benches/swaps/{name}.sp\n"
+    run_line = f"* Run it from a folder that holds corner.spice (a model header that sets .temp and vdd)\n* and kit_cells.spice (the kit's sky130_fd_sc_hd spice netlist), with the logic's\n* library from tb/build_cosim.sh on LD_LIBRARY_PATH:\n*   LD_LIBRARY_PATH=<cosim folder> ngspice -b <repository>/benches/studies/swaps/{name}.sp\n"
     parts.append(f"""{title}
 
 * Written by make_decks.py beside this deck. Change the writer and rerun it rather than edit here.
@@ -29,7 +29,7 @@ def deck(name, title, filter_bias, pump, pfd, stop=20):
 .include kit_cells.spice
 """)
     for block in blocks:
-        parts.append(f".include ../../blocks/{block}.spice")
+        parts.append(f".include ../../../blocks/{block}.spice")
     parts.append(f"""
 .param vmid={{0.47*vdd}}
 .param tref=20n

@@ -4,16 +4,16 @@ Closed loop from reset with the filter, bias and pump as transistors
 * Run it from a folder that holds corner.spice (a model header that sets .temp and vdd)
 * and kit_cells.spice (the kit's sky130_fd_sc_hd spice netlist), with the logic's
 * library from tb/build_cosim.sh on LD_LIBRARY_PATH:
-*   LD_LIBRARY_PATH=<cosim folder> ngspice -b <repository>/benches/swaps/cumulative_pump.sp
+*   LD_LIBRARY_PATH=<cosim folder> ngspice -b <repository>/benches/studies/swaps/cumulative_pump.sp
 * The logic is the compiled RTL (d_cosim). The blocks filter, bias and pump are the transistor
 * schematics, and the oscillator, detector and divider stay behavioural.
 
 .include corner.spice
 .include kit_cells.spice
 
-.include ../../blocks/filter.spice
-.include ../../blocks/bias.spice
-.include ../../blocks/pump.spice
+.include ../../../blocks/filter.spice
+.include ../../../blocks/bias.spice
+.include ../../../blocks/pump.spice
 
 .param vmid={0.47*vdd}
 .param tref=20n

@@ -1,21 +1,18 @@
-Closed loop from reset with the filter, bias, pump, reference buffers and PFD as transistors
+Closed loop from reset with the filter and bias as transistors
 
 * Written by make_decks.py beside this deck. Change the writer and rerun it rather than edit here.
 * Run it from a folder that holds corner.spice (a model header that sets .temp and vdd)
 * and kit_cells.spice (the kit's sky130_fd_sc_hd spice netlist), with the logic's
 * library from tb/build_cosim.sh on LD_LIBRARY_PATH:
-*   LD_LIBRARY_PATH=<cosim folder> ngspice -b <repository>/benches/swaps/cumulative_pfd.sp
-* The logic is the compiled RTL (d_cosim). The blocks filter, bias, pump, refbuf and pfd are the transistor
-* schematics, and the oscillator and divider stay behavioural.
+*   LD_LIBRARY_PATH=<cosim folder> ngspice -b <repository>/benches/studies/swaps/swap_filter_bias.sp
+* The logic is the compiled RTL (d_cosim). The blocks filter and bias are the transistor
+* schematics, and the oscillator, detector, pump and divider stay behavioural.
 
 .include corner.spice
 .include kit_cells.spice
 
-.include ../../blocks/filter.spice
-.include ../../blocks/bias.spice
-.include ../../blocks/pump.spice
-.include ../../blocks/refbuf.spice
-.include ../../blocks/pfd.spice
+.include ../../../blocks/filter.spice
+.include ../../../blocks/bias.spice
 
 .param vmid={0.47*vdd}
 .param tref=20n
@@ -35,7 +32,7 @@ vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+100p} {vdd})
 vzero zero 0 dc 0
 vone one 0 dc {vdd}
 
-aadc [ref rst_n zero one inwin] [ref_d rst_n_d zero_d one_d inwin_d] to_logic
+aadc [ref rst_n zero one] [ref_d rst_n_d zero_d one_d] to_logic
 .model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1p fall_delay=1p)
 
 * Control logic
@@ -86,21 +83,32 @@ acnt_mon [monclk_d cnt_sel_d] cnt_mon_d gate
 acnt_or [cnt_div_d cnt_mon_d] cntclk_d either
 .model either d_or(rise_delay=10p fall_delay=10p)
 
-* Reference and divided clock through the reference buffers
-adac_div [divclk_d div_en_d] [divclk div_en] to_volts
-xref_buffer vdd 0 ref ref_buffered refbuf
-xdiv_buffer vdd 0 divclk div_buffered refbuf
+* Tri-state PFD with a 0.8 ns reset pulse
+apfd_up one_d ref_d NULL pfd_reset_d up_d NULL flop
+apfd_dn one_d divclk_d NULL pfd_reset_d dn_d NULL flop
+apfd_and [up_d dn_d] pfd_reset_d pfd_delay
+.model flop d_dff(clk_delay=50p set_delay=50p reset_delay=100p rise_delay=1p fall_delay=1p)
+.model pfd_delay d_and(rise_delay=700p fall_delay=50p)
 
-* Detector, held while the divider is
-xdrive_div_en div_en 0 0 vdd vdd div_en_b sky130_fd_sc_hd__buf_2
-xpfd vdd 0 ref_buffered div_buffered div_en_b up upb dn dnb inwin pfd
+* In window when up and dn are both low 2 ns after the reference edge
+aref_late ref_d ref_late_d late
+.model late d_buffer(rise_delay=2n fall_delay=2n)
+apfd_idle [up_d dn_d] idle_d neither
+.model neither d_nor(rise_delay=10p fall_delay=10p)
+apfd_win idle_d ref_late_d NULL NULL inwin_d NULL flop
 
-* Charge pump
-xpump vdd 0 up upb dn dnb vctrl ib_pump pump_en_b pump
+adac_pfd [up_d dn_d divclk_d] [up dn divclk] to_volts
+
+* Charge pump, 100 uA each way
+bpump 0 vctrl i = 100u * (v(up) - v(dn)) / {vdd} * v(pump_en) / {vdd}
 
 * Bias and filter
 xbias vdd 0 bias_en_b ib_pump ib_v2i vmid bias
 xfilter vdd 0 vctrl vmid hold_b filter
+
+
+* Pump input diode, four units as the pump has it
+xpump_diode ib_pump ib_pump vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 m=4 mult=4 ad={10*0.29} as={10*0.29} pd={2*(10+0.29)} ps={2*(10+0.29)}
 
 
 * Converter input diode stand-in
@@ -109,25 +117,25 @@ xv2i_diode ib_v2i ib_v2i vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 m=4 mult=
 
 .control
 set num_threads=1
-echo "cumulative_pfd: transient to 13 us"
-tran 50p 13u 0 100p
+echo "swap_filter_bias: transient to 20 us"
+tran 50p 20u 0 100p
 
 * Lock from reset release
 meas tran lock_at when v(lock)={vdd/2} rise=1
 let band_word = (16*v(band4) + 8*v(band3) + 4*v(band2) + 2*v(band1) + v(band0))/vdd
-meas tran final_band find band_word at=12.9u
+meas tran final_band find band_word at=19.9u
 meas tran close_at when v(pump_en)={vdd/2} rise=1
-meas tran cal_fail_end find v(cal_fail) at=12.9u
-meas tran vctrl_settled avg v(vctrl) from=11u to=12.9u
-meas tran vctrl_ripple pp v(vctrl) from=11u to=12.9u
-meas tran vmid_end find v(vmid) at=12.9u
+meas tran cal_fail_end find v(cal_fail) at=19.9u
+meas tran vctrl_settled avg v(vctrl) from=18u to=19.9u
+meas tran vctrl_ripple pp v(vctrl) from=18u to=19.9u
+meas tran vmid_end find v(vmid) at=19.9u
 let lock_time_us = (lock_at - trelease)*1e6
 let close_time_us = (close_at - trelease)*1e6
 print lock_time_us close_time_us final_band cal_fail_end vctrl_settled vctrl_ripple vmid_end
 
-echo "cumulative_pfd: writing waveforms"
+echo "swap_filter_bias: writing waveforms"
 set wr_singlescale
 set wr_vecnames
-wrdata cumulative_pfd.csv v(vctrl) band_word v(lock) v(hold) v(pump_en)
+wrdata swap_filter_bias.csv v(vctrl) band_word v(lock) v(hold) v(pump_en)
 .endc
 .end

@@ -46,7 +46,7 @@ The select passes through three static latches. They are open all through reset 
 
 ## Results
 
-The figures come from `benches/divider.sp` on the schematic. The bench drives clk from a pulse source through 100 ohm and two kit inverters (inv_1, inv_2), the select and en through kit buffers, loads divclk with a clkbuf_2 in place of the reference buffer and cntclk with the clock of a kit flip-flop. It steps the select from 0 to 6 in one transient at 800 MHz and counts the input edges in each full output period, skipping the first period after each change. A coarse sweep then repeats the select steps at 300 MHz and from 1 GHz upward and stops at the first frequency where any ratio is wrong.
+The figures come from `benches/studies/divider.sp` on the schematic. The bench drives clk from a pulse source through 100 ohm and two kit inverters (inv_1, inv_2), the select and en through kit buffers, loads divclk with a clkbuf_2 in place of the reference buffer and cntclk with the clock of a kit flip-flop. It steps the select from 0 to 6 in one transient at 800 MHz and counts the input edges in each full output period, skipping the first period after each change. A coarse sweep then repeats the select steps at 300 MHz and from 1 GHz upward and stops at the first frequency where any ratio is wrong.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -66,7 +66,7 @@ The power is the divider's own supply, averaged over the select 0 segment at 800
 
 The sweep steps through 1000, 1250, 1500, 1750 and 2000 MHz and stops at 2 GHz, so a corner that passed every step reports 2000 as a lower bound. At ss_hot the 1750 MHz step gave three wrong periods. The bench takes about 12 minutes at tt, 11 at ss_hot and 18 at ff_cold on one thread.
 
-`benches/divider_illegal.sp` starts three dividers at N = 10, 12 and 14 in the two-cycle and four-cycle loops, running, with their select latched by initial conditions, and reads the last three output periods of a 75 ns run at 800 MHz. The figures are from the schematic through `signoff sim` with the bench added to a scratch copy of the configuration. The ff_cold run shared its core with another simulation, which inflates its CPU time.
+`benches/studies/divider_illegal.sp` starts three dividers at N = 10, 12 and 14 in the two-cycle and four-cycle loops, running, with their select latched by initial conditions, and reads the last three output periods of a 75 ns run at 800 MHz. The figures are from the schematic through `signoff sim` with the bench added to a scratch copy of the configuration. The ff_cold run shared its core with another simulation, which inflates its CPU time.
 
 | Figure | plain ring, tt | filtered ring, tt | filtered ring, ss_hot | filtered ring, ff_cold |
 |---|---|---|---|---|
@@ -74,6 +74,6 @@ The sweep steps through 1000, 1250, 1500, 1750 and 2000 MHz and stops at 2 GHz, 
 | End of the last wrong period at N = 10, 12 and 14 (ns) | never settled | none, 10.2, 9.0 | none, 10.4, 9.1 | 5.1, 10.1, 8.9 |
 | CPU time (s) | 135 | 152 | 134 | 243 |
 
-The table of results above was made before the ring's filter. A run of `benches/divider.sp` at tt with the filtered ring, through `signoff sim` with the bench added to a scratch copy of the configuration, gave every ratio from 10 to 16 right at 800 MHz and at 300 MHz, a latency of 13.77 ns (11 edges), 369 ps from clock to divclk, a duty of 46.0 to 50.6 %, cnt_ratio 10, mon_ratio 8 and 0.545 mW. The coarse sweep found no wrong ratio up to 2 GHz, so f_max_mhz read 2000 as a lower bound. The other corners were not run with the filtered ring.
+The table of results above was made before the ring's filter. A run of `benches/studies/divider.sp` at tt with the filtered ring, through `signoff sim` with the bench added to a scratch copy of the configuration, gave every ratio from 10 to 16 right at 800 MHz and at 300 MHz, a latency of 13.77 ns (11 edges), 369 ps from clock to divclk, a duty of 46.0 to 50.6 %, cnt_ratio 10, mon_ratio 8 and 0.545 mW. The coarse sweep found no wrong ratio up to 2 GHz, so f_max_mhz read 2000 as a lower bound. The other corners were not run with the filtered ring.
 
 The crossings were run once with short decks outside the project, with a fixed select and en from a plain source, not with this bench. At ss, -40 C and 1.71 V, and at ff, 125 C and 1.71 V, select 0 gave 10 at 300 and 800 MHz and the monitor gave 8. Select 3 gave 13 at 2 GHz at ff and 125 C. At ss and -40 C it gave 13 at 1.5 GHz and 16 at 2 GHz, so the fast limit of that crossing lies between the two.

@@ -89,10 +89,10 @@ The specification's phase-spacing row (at most 6 ps in every sample) is not met.
 
 ## Mismatch
 
-The kit draws each device's threshold (and each MIM capacitor's and resistor's value) from AGAUSS divided by the square root of l w mult, and mult appears nowhere else in its models. `benches/phase_groups.py` therefore gives every device outside one group mult = 1e12, which keeps its random draw but removes its mismatch, and runs the final window of the phases bench at a fixed band and vctrl. The bias and converter feed every cell alike and keep no mismatch. Each group's spread is taken about the run without mismatch, and its share is its variance over the sum of the groups' variances. You run it as
+The kit draws each device's threshold (and each MIM capacitor's and resistor's value) from AGAUSS divided by the square root of l w mult, and mult appears nowhere else in its models. `benches/studies/phase_groups.py` therefore gives every device outside one group mult = 1e12, which keeps its random draw but removes its mismatch, and runs the final window of the phases bench at a fixed band and vctrl. The bias and converter feed every cell alike and keep no mismatch. Each group's spread is taken about the run without mismatch, and its share is its variance over the sum of the groups' variances. You run it as
 
 ```
-python3 benches/phase_groups.py --band 28 --vctrl 0.86737 --seeds 8
+python3 benches/studies/phase_groups.py --band 28 --vctrl 0.86737 --seeds 8
 ```
 
 These figures come from the first buffer sizes (cross-coupled pair 0.42 um and 0.84 um, restoring inverters 2 um and 4 um, first driver 3 um and 6 um) at tt, band 28 and vctrl 0.867 V, seeds 1 to 8 (schematic). The seeds draw other samples than the sign-off run's, because the netlist's order differs.

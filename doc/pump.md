@@ -17,7 +17,7 @@ Each switch pair is driven from the detector output that leads, so both pairs br
 
 ## Results
 
-The figures come from `benches/pump.sp` on the schematic (no layout exists), run through `signoff sim` with the bench added to a scratch copy of the configuration. The bias is a 20 uA NMOS mirror standing in for the bias block, and up, upb, dn and dnb come from active-low sources through 100 ohm and the detector's own driver cells. vctrl is held by a source whose current is the pump's output.
+The figures come from `benches/studies/pump.sp` on the schematic (no layout exists), run through `signoff sim` with the bench added to a scratch copy of the configuration. The bias is a 20 uA NMOS mirror standing in for the bias block, and up, upb, dn and dnb come from active-low sources through 100 ohm and the detector's own driver cells. vctrl is held by a source whose current is the pump's output.
 
 The static currents come from DC sweeps of vctrl from 0.40 to 1.30 V with up or dn held. The charges are integrated over the tenth 20 ns cycle of a transient, so that the steering node has reached its periodic state. The overlap cases put up and dn on together for the detector's own reset pulse, which the bench first measures on a copy of the detector at the same corner (each output loaded by one inv_2). The lead cases add 1 ns of up ahead of that overlap, so their ideal charge is 1 ns of the up current.
 
@@ -39,13 +39,13 @@ Only ss_hot was run with this version of the bench, because it takes about 10 mi
 | First up pulse after en rises, against a settled one (%) | -1.6 |
 | CPU time of the bench (s) | 614 |
 
-At the top of the control window the overlap leaves about 5 fC on vctrl in every cycle where it leaves -0.6 fC at 0.85 V. The loop cancels that with a static phase offset of about Q / Icp, near 50 ps, which the static phase error row (at most 120 ps) absorbs. An operating point of the pump alone at ss_hot (`benches/pump_op.sp`, schematic, run by hand through `signoff sim --schematic`) puts the PMOS output cascode of the steering amplifiers at 0.150 V across its drain and source against a saturation voltage of 0.137 V at vctrl = 1.30 V, and 0.592 V at 0.85 V. It stays in saturation by 13 mV, and the steering node sits 1.0 mV below vctrl there against 0.2 mV at 0.85 V. Because the cascode is still saturated, the source of the extra charge is not settled. The overlap cases were not run at 0.40 V.
+At the top of the control window the overlap leaves about 5 fC on vctrl in every cycle where it leaves -0.6 fC at 0.85 V. The loop cancels that with a static phase offset of about Q / Icp, near 50 ps, which the static phase error row (at most 120 ps) absorbs. An operating point of the pump alone at ss_hot (`benches/studies/pump_op.sp`, schematic, run by hand through `signoff sim --schematic`) puts the PMOS output cascode of the steering amplifiers at 0.150 V across its drain and source against a saturation voltage of 0.137 V at vctrl = 1.30 V, and 0.592 V at 0.85 V. It stays in saturation by 13 mV, and the steering node sits 1.0 mV below vctrl there against 0.2 mV at 0.85 V. Because the cascode is still saturated, the source of the extra charge is not settled. The overlap cases were not run at 0.40 V.
 
 The mismatch over 0.40 to 1.30 V with 16 mismatch seeds was 1.09 % at tt and 1.02 % at ss_hot and ff_cold in an earlier run of the DC part of the bench, and was not repeated here.
 
 ## Testbench
 
-`benches/pump.sp` is a plain ngspice deck that expects the corner's models, the kit standard cells, `blocks/pump.spice` and `blocks/pfd.spice`. It prints these figures as `name = number` lines.
+`benches/studies/pump.sp` is a plain ngspice deck that expects the corner's models, the kit standard cells, `blocks/pump.spice` and `blocks/pfd.spice`. It prints these figures as `name = number` lines.
 
 | Figure | Meaning |
 |---|---|

@@ -4,7 +4,7 @@ The sixteen-sample run of the phases bench misses the specification's 6 ps phase
 
 Each input inverter compares its AC-coupled ring node with its own trip point. A threshold offset of a few millivolts moves the trip point, and the self-bias through the feedback resistor follows only about half of it, so the output edge moves by the rest divided by the slope at the gate (about 1.4 mV/ps at 800 MHz by estimate). The input inverters (W 3 um and 6 um, L 0.15 um) have about 4 mV of trip-point spread, and the minimum-size cross-coupled pair added about a fifth of the input stage's variance.
 
-These changes were tried at tt with mismatch in the input stage only, seeds 1 to 4, at band 28 and vctrl 0.867 V (`benches/phase_groups.py`, schematic):
+These changes were tried at tt with mismatch in the input stage only, seeds 1 to 4, at band 28 and vctrl 0.867 V (`benches/studies/phase_groups.py`, schematic):
 
 | Change | Spread per spacing | Worst sample | Ring at the same band and vctrl |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # Steering node sagged on a lone pulse
 
-With one steering amplifier, `benches/pump.sp` at tt gave 93.6 fC for a 1 ns up lead that ends in a 0.8 ns overlap with dn, where the single-pulse figures predict about 99 fC.
+With one steering amplifier, `benches/studies/pump.sp` at tt gave 93.6 fC for a 1 ns up lead that ends in a 0.8 ns overlap with dn, where the single-pulse figures predict about 99 fC.
 
 While up alone is on, the down sink keeps drawing 100 uA from the steering node and the amplifier can supply at most about 10 uA, so the node sagged by about 0.1 V. The sink node followed it, and when dn then switched to vctrl it took the charge back from vctrl. A steering capacitor 2.25 times larger moved the figure only to 94.0 fC.
 

@@ -59,7 +59,7 @@ Narrower loads are faster at ss_cold, but their swing grows faster with current 
 
 - Tuning at ss_hot falls from 4.3 to 3.1 steps at band 31. The ring bench's least tuning at ss_hot (band 27, 4.15 steps before) is likely to fall to about 3. The ring bench has not been run at the CI corners with the new loads.
 - The slope of the tuning curve moves apart across corners. Band 31 above vmid gives 185 MHz/V at ss_hot against 344 before, and 867 against 670 at ff_cold. The loop's crossover and margin at ss_hot and ff_cold must be checked with the model bench.
-- The lvt pfet's threshold mismatch coefficient is 10.9 mV um against 5.9 for the standard pfet. On the larger gate area the load's sigma rises from about 2.9 to 3.8 mV for the diode and from 3.3 to 4.3 mV for the cross-coupled pair. phase_spacing already fails. The phase-group run (`benches/phase_groups.py`, group ring_loads) should be repeated.
+- The lvt pfet's threshold mismatch coefficient is 10.9 mV um against 5.9 for the standard pfet. On the larger gate area the load's sigma rises from about 2.9 to 3.8 mV for the diode and from 3.3 to 4.3 mV for the cross-coupled pair. phase_spacing already fails. The phase-group run (`benches/studies/phase_groups.py`, group ring_loads) should be repeated.
 - The node levels rise (low level about 0.2 V higher). The phase buffers take the nodes through coupling capacitors, so their input bias should not move, but the phases bench has not been run.
 - The 812.5 MHz at ss_cold has 1.6 % margin before extraction, against 20 % at ss_hot.
 - The benches' messages hid the cause. The phases bench says that the ring did not run when its first window holds fewer than two edges. The model's probe assumes 700 MHz at band 31. A message that names the edges found in the window would have pointed at the speed at once.
