@@ -8,7 +8,7 @@ VDD_tt := 1.8
 VDD_ss_hot := 1.71
 VDD_ff_cold := 1.89
 
-.PHONY: all build measure lint tables test unit bench-test signoff pending loop whole-loop model-params crossings plot-deps clean
+.PHONY: all build measure lint tables test unit bench-test results-test results signoff pending loop whole-loop model-params crossings plot-deps clean
 
 include tb/logic.mk
 
@@ -27,11 +27,19 @@ tables:
 	$(PYTHON) sizing/make_tables.py --out sizing/tables
 
 # Unit tests
-unit: measure ctrl-test reset-test bench-test
+unit: measure ctrl-test reset-test bench-test results-test
 	ctest --test-dir $(BUILD)/model --output-on-failure
 
 bench-test:
 	$(PYTHON) benches/test_benches.py
+
+results-test:
+	$(PYTHON) benches/test_results_page.py
+
+# Results page from the last signoff run and the CI run's times, which .ci/run writes to
+# build/ci_times.txt as commit, date, cores, wall_minutes and cpu_minutes lines
+results:
+	$(PYTHON) benches/results_page.py --run $(BUILD)/signoff/slarix --times $(BUILD)/ci_times.txt --out doc/results.md
 
 # Main job: the loop bench's split run at one corner, with the settling run's lock transient.
 # signoff sim exits non-zero while a row of the bench is still unmeasured (model_agreement), so
