@@ -1,6 +1,8 @@
 // Slarix control logic
 
-module slarix_ctrl (
+module slarix_ctrl
+    import slarix_regs::*;
+(
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       cntclk,
@@ -21,13 +23,6 @@ module slarix_ctrl (
     output logic       lol,
     output logic       cal_fail
 );
-
-    localparam logic [3:0] ADDR_CTRL = 4'd0;
-    localparam logic [3:0] ADDR_RATIO = 4'd1;
-    localparam logic [3:0] ADDR_BAND = 4'd2;
-    localparam logic [3:0] ADDR_STATUS = 4'd3;
-    localparam logic [3:0] ADDR_MONITOR_LOW = 4'd4;
-    localparam logic [3:0] ADDR_MONITOR_HIGH = 4'd5;
 
     logic reset_n;
     logic inwin_sync;

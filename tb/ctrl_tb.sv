@@ -4,6 +4,8 @@
 
 module ctrl_tb;
 
+    import slarix_regs::*;
+
     localparam real REF_HZ = 50.0e6;
     localparam real VMID = 0.846;
     localparam real WINDOW_LOW = 0.40;
@@ -246,7 +248,7 @@ module ctrl_tb;
         reset_dut(zero_for(ratio, word, position), 0.25);
         if (ratio != 6) begin
             cycles(3);
-            reg_write(4'd1, ratio[7:0]);
+            reg_write(ADDR_RATIO, ratio[7:0]);
         end
         wait_end(3000, waited);
         $display("  band %0d after %0d decisions, lock after %0d cycles", band, decisions, waited);
@@ -326,7 +328,7 @@ module ctrl_tb;
         reset_dut(zero_for(6, 9, 1.005), 0.25);
         start = cycle;
         cycles(3);
-        reg_write(4'd2, 8'h89);
+        reg_write(ADDR_BAND, 8'h89);
         while (!pump_en && cycle - start < 500)
             @(posedge ref_clk);
         $display("  loop closed %0d cycles after reset release", cycle - start);
@@ -334,7 +336,7 @@ module ctrl_tb;
         check(cycle - start <= 74, "override closes after the bias wait and start-up");
         wait_lock(1000, waited);
         check(lock && band == 5'd9, "override locks");
-        reg_read(4'd2, value);
+        reg_read(ADDR_BAND, value);
         check(value == 8'h89, "BAND reads override and band");
 
         // Ratio write restarts the sequence
@@ -343,11 +345,11 @@ module ctrl_tb;
         wait_lock(3000, waited);
         $display("  band %0d at N = 16 after %0d decisions", band, decisions);
         check(lock && band_ok(band), "locked at N = 16 on the highest slow band");
-        reg_write(4'd1, 8'd7);
+        reg_write(ADDR_RATIO, 8'd7);
         cycles(2);
-        reg_read(4'd1, value);
+        reg_read(ADDR_RATIO, value);
         check(value == 8'd6 && lock, "ratio 7 ignored, no restart");
-        reg_write(4'd1, 8'd2);
+        reg_write(ADDR_RATIO, 8'd2);
         cycles(3);
         check(hold && !pump_en && !lock && sel == 3'd2, "ratio write restarts");
         wait_lock(3000, waited);
@@ -356,20 +358,20 @@ module ctrl_tb;
 
         // Start bit restarts the sequence
         start_case("start bit");
-        reg_write(4'd0, 8'h07);
+        reg_write(ADDR_CTRL, 8'h07);
         cycles(3);
         check(hold && !lock, "start restarts");
-        reg_read(4'd0, value);
+        reg_read(ADDR_CTRL, value);
         check(value == 8'h05, "start bit reads back clear");
         wait_lock(3000, waited);
         check(lock, "relocks after start");
 
         // Enable low stops everything
         start_case("enable");
-        reg_write(4'd0, 8'h04);
+        reg_write(ADDR_CTRL, 8'h04);
         cycles(3);
         check(!bias_en && !osc_en && !div_en && hold && !pump_en && !lock, "enable low turns the blocks off");
-        reg_write(4'd0, 8'h05);
+        reg_write(ADDR_CTRL, 8'h05);
         cycles(2);
         check(bias_en && !osc_en && hold, "enable high starts the sequence");
         wait_lock(3000, waited);
@@ -390,19 +392,19 @@ module ctrl_tb;
         check(!lock && lol && hold, "four misses drop lock, set lol and restart");
         wait_lock(3000, waited);
         check(lock && lol, "relocks with lol sticky");
-        reg_read(4'd3, value);
+        reg_read(ADDR_STATUS, value);
         check(value[1:0] == 2'b11, "STATUS shows lol and lock");
-        reg_write(4'd3, 8'h02);
-        reg_read(4'd3, value);
+        reg_write(ADDR_STATUS, 8'h02);
+        reg_read(ADDR_STATUS, value);
         check(value[1:0] == 2'b01 && !lol, "lol clears on write 1");
 
         start_case("loss of lock without auto_recal");
-        reg_write(4'd0, 8'h01);
+        reg_write(ADDR_CTRL, 8'h01);
         force_miss = 1'b1; cycles(6); force_miss = 1'b0; cycles(4);
         check(!lock && lol && !hold && pump_en, "loss of lock without restart");
         wait_lock(300, waited);
         check(lock, "relocks in place");
-        reg_write(4'd0, 8'h05);
+        reg_write(ADDR_CTRL, 8'h05);
 
         // Monitor
         start_case("monitor");
@@ -420,7 +422,7 @@ module ctrl_tb;
         start_case("monitor at N = 10");
         reset_dut(zero_for(0, 5, 0.9996), 0.25);
         cycles(3);
-        reg_write(4'd1, 8'd0);
+        reg_write(ADDR_RATIO, 8'd0);
         wait_lock(3000, waited);
         monitor_case(0.005, 1'b1, "N = 10 +0.5 %");
         monitor_case(-0.003, 1'b0, "N = 10 -0.3 %");
@@ -428,19 +430,19 @@ module ctrl_tb;
         start_case("loss of lock during a monitor run");
         reset_dut(zero_for(6, 16, 0.9996), 0.25);
         wait_lock(3000, waited);
-        reg_write(4'd0, 8'h0d);
+        reg_write(ADDR_CTRL, 8'h0d);
         cycles(1000);
         force_miss = 1'b1; cycles(6); force_miss = 1'b0;
         cycles(4);
-        reg_read(4'd3, value);
+        reg_read(ADDR_STATUS, value);
         check(value[5:4] == 2'b11 && !cnt_sel, "monitor ends with monitor_error");
 
         start_case("monitor outside lock");
         reset_dut(zero_for(6, 16, 0.9996), 0.25);
         cycles(10);
-        reg_write(4'd0, 8'h0d);
+        reg_write(ADDR_CTRL, 8'h0d);
         cycles(2);
-        reg_read(4'd3, value);
+        reg_read(ADDR_STATUS, value);
         check(value[5:4] == 2'b11 && !cnt_sel, "monitor refuses to run outside lock");
 
         // No lock after closing
@@ -478,16 +480,16 @@ module ctrl_tb;
         integer waited;
         real expected;
         output_error = error;
-        reg_write(4'd0, 8'h0d);
+        reg_write(ADDR_CTRL, 8'h0d);
         waited = 0;
         status = 8'd0;
         while (!status[4] && waited < 5000) begin
             cycles(16);
             waited = waited + 16;
-            reg_read(4'd3, status);
+            reg_read(ADDR_STATUS, status);
         end
-        reg_read(4'd4, low);
-        reg_read(4'd5, high);
+        reg_read(ADDR_MONITOR_LOW, low);
+        reg_read(ADDR_MONITOR_HIGH, high);
         expected = 512.0 * (10.0 + sel) * error;
         $display("  monitor %s: error %0d counts (expected %.1f), flag %0d",
                  name, $signed({high, low}), expected, status[5]);

@@ -1,7 +1,9 @@
 # Control logic targets
 
 BUILD ?= build
-RTL_SOURCES := $(sort $(wildcard rtl/*.sv))
+# Packages first, because Icarus needs a package ahead of its imports
+RTL_PACKAGES := rtl/slarix_regs.sv
+RTL_SOURCES := $(RTL_PACKAGES) $(filter-out $(RTL_PACKAGES),$(sort $(wildcard rtl/*.sv)))
 
 .PHONY: logic-lint ctrl-test reset-test reset-figures cosim cosim-example behav
 

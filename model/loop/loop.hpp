@@ -7,6 +7,7 @@
 #include <queue>
 #include <vector>
 
+#include "slarix_regs.hpp"
 #include "loop/blocks.hpp"
 #include "loop/params.hpp"
 
@@ -63,8 +64,15 @@ struct EdgeOffset {
   double offset = 0.0;
 };
 
-// Register addresses of the logic
-enum Register : unsigned { reg_ctrl = 0, reg_ratio = 1, reg_band = 2, reg_status = 3, reg_monitor_low = 4, reg_monitor_high = 5 };
+// Register addresses of the logic, from its package slarix_regs
+enum Register : unsigned {
+  reg_ctrl = regs::ADDR_CTRL,
+  reg_ratio = regs::ADDR_RATIO,
+  reg_band = regs::ADDR_BAND,
+  reg_status = regs::ADDR_STATUS,
+  reg_monitor_low = regs::ADDR_MONITOR_LOW,
+  reg_monitor_high = regs::ADDR_MONITOR_HIGH,
+};
 
 class Loop {
  public:
