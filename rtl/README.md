@@ -10,6 +10,7 @@ The control logic runs the start-up sequence, the band search, lock detection, t
 | `slarix_lock_detect` | Lock and loss of lock from `inwin` |
 | `slarix_monitor` | Output frequency check over 4096 reference cycles |
 | `slarix_sync` | Two-flop synchroniser |
+| `slarix_regs` | Package of the register addresses |
 
 ## Ports
 
@@ -72,6 +73,8 @@ The monitor runs only in lock. A write of `monitor_start` sets `cnt_sel`, waits 
 | 3 | STATUS | 5 monitor_error, 4 monitor_done, 3 cal_fail, 2 cal_done, 1 lol, 0 lock | 0 | lol is sticky and clears on a write with bit 1 set |
 | 4 | MONITOR_LOW | 7:0 of the signed error | 0 | Read only |
 | 5 | MONITOR_HIGH | 15:8 of the signed error | 0 | Read only |
+
+The addresses are the parameters `ADDR_CTRL` to `ADDR_MONITOR_HIGH` of the package `slarix_regs`, which `slarix_ctrl` and `tb/ctrl_tb.sv` import. The loop model takes them from the same file: CMake reads the package into a generated C++ header and stops when a line of it does not read as an address. Verilator could export the parameters itself with a public marker, but the Verilated model then hangs in its destructor. Keep the package first in a file list, because Icarus needs a package ahead of its imports.
 
 `cal_done` is set when the loop closes. The reset value of RATIO gives the top of the range, so that a host that writes nothing gets 800 MHz.
 
