@@ -77,3 +77,7 @@ The sweep steps through 1000, 1250, 1500, 1750 and 2000 MHz and stops at 2 GHz, 
 The table of results above was made before the ring's filter. A run of `benches/studies/divider.sp` at tt with the filtered ring, through `signoff sim` with the bench added to a scratch copy of the configuration, gave every ratio from 10 to 16 right at 800 MHz and at 300 MHz, a latency of 13.77 ns (11 edges), 369 ps from clock to divclk, a duty of 46.0 to 50.6 %, cnt_ratio 10, mon_ratio 8 and 0.545 mW. The coarse sweep found no wrong ratio up to 2 GHz, so f_max_mhz read 2000 as a lower bound. The other corners were not run with the filtered ring.
 
 The crossings were run once with short decks outside the project, with a fixed select and en from a plain source, not with this bench. At ss, -40 C and 1.71 V, and at ff, 125 C and 1.71 V, select 0 gave 10 at 300 and 800 MHz and the monitor gave 8. Select 3 gave 13 at 2 GHz at ff and 125 C. At ss and -40 C it gave 13 at 1.5 GHz and 16 at 2 GHz, so the fast limit of that crossing lies between the two.
+
+## Running the benches
+
+Neither bench is part of sign-off. You run them one corner at a time with `signoff sim benches/studies/studies.toml divider --corner CORNER`, and the same with `divider_illegal`. Each prints its figures as `name = number` lines, and the divider bench's `failures` must be 0.

@@ -76,7 +76,7 @@ So the first pulse after the release is a dn pulse of the lead plus the reset pu
 
 ## Testbench
 
-`benches/pfd.sp` is a plain ngspice deck. It expects the corner's models, the kit standard cells and `blocks/pfd.spice` to be supplied with it, and it holds no paths of its own. The nine phase errors run as nine reference cycles of one transient, each window run probes the lead side in its first cycle and the lag side in its second, and en holds the detector clear until 1 ns so that every run starts from a clear state. The step is capped at 20 ps wherever an edge time is read. It prints these figures as `name = number` lines.
+`benches/pfd.sp` is a plain ngspice deck. It expects the corner's models, the kit standard cells and `blocks/pfd.spice` to be supplied with it, and it holds no paths of its own, so you run it through `signoff sim signoff/slarix.toml pfd --corner CORNER`, which supplies them. The nine phase errors run as nine reference cycles of one transient, each window run probes the lead side in its first cycle and the lag side in its second, and en holds the detector clear until 1 ns so that every run starts from a clear state. The step is capped at 20 ps wherever an edge time is read. It prints these figures as `name = number` lines.
 
 | Figure | Meaning |
 |---|---|
@@ -96,4 +96,4 @@ TAG is lead5, lead2, lead1, lead0p3, zero, lag0p3, lag1, lag2 or lag5, where lea
 
 `benches/closure.sp` prints lead_ns, first_dn_ns, first_up_ns, first_net_ns, first_pulse_dn (1 when the first net pulse is dn), first_net_error_ps, second_dn_ns, second_up_ns, longest_up_ns, divider_start_cycles and closure_cpu_s. It fails when the first divided edge does not lead by at least 0.5 ns, because the case is then not set up.
 
-The patch `tests/faults/pfd_window_one_sample.patch` is a deliberate test bug that drops the divided-clock sample from the window. A run of the present bench at tt through `signoff sim` with the patch applied gave inwin_lead5 = 1 where the design reads 0, so the row pfd_window_div_leading fails. The other corners were not run with the patch by hand. The patch `tests/faults/pfd_closure_live.patch` ties the reset gate's en input high, and the closure rows fail with it as shown above. It was run by hand at tt only, and CI runs it at every corner.
+The patch `tests/faults/pfd_window_one_sample.patch` is a deliberate test bug that drops the divided-clock sample from the window. A run of the present bench at tt through `signoff sim` with the patch applied gave inwin_lead5 = 1 where the design reads 0, so the row pfd_window_div_leading fails. The other corners were not run with the patch by hand. CI applies both patches to a copy of the project at every corner, and you never apply them to the project itself. The patch `tests/faults/pfd_closure_live.patch` ties the reset gate's en input high, and the closure rows fail with it as shown above. It was run by hand at tt only, and CI runs it at every corner.

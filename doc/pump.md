@@ -45,7 +45,7 @@ The mismatch over 0.40 to 1.30 V with 16 mismatch seeds was 1.09 % at tt and 1.0
 
 ## Testbench
 
-`benches/studies/pump.sp` is a plain ngspice deck that expects the corner's models, the kit standard cells, `blocks/pump.spice` and `blocks/pfd.spice`. It prints these figures as `name = number` lines.
+`benches/studies/pump.sp` is a plain ngspice deck that expects the corner's models, the kit standard cells, `blocks/pump.spice` and `blocks/pfd.spice`. You run it through `signoff sim benches/studies/studies.toml pump --corner CORNER`, which supplies all four, and you read the operating point of the steering amplifiers with `signoff sim benches/studies/studies.toml pump_op --corner CORNER --schematic`. The bench prints these figures as `name = number` lines.
 
 | Figure | Meaning |
 |---|---|
