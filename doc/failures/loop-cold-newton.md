@@ -10,7 +10,7 @@ With the phase buffers as they stand now, 15 ps is no longer below the failures.
 
 Settings that did not move the threshold, on band 5 at 15 ps: gmin at 1e-10 (the same 215 rejections and iterations) and Gear with maxord 2 (450 rejections, 39379 iterations, frequencies 0.07 to 0.15 % low). The failed points do not converge late: with itl4 at 200 the vmid point of band 5 failed at the same 69 points and took 20173 iterations against 13273. A smaller trtol with a longer cap, to let the truncation error shorten the step at the edges alone, did worse than the 10 ps cap on that point (7239 iterations, 528.109 MHz): trtol 7 and 20 ps took 14078 iterations, trtol 2 and 20 ps 8981 iterations with 559 rejected points and 527.934 MHz. On band 31 with 6 to 8 ps steps, bypass=1 saved a quarter of the CPU at the same iterations but read 0.2 % high; vntol at 100 uV saved 2.6 % of the iterations, reltol at 2e-3 1.3 % and abstol at 1 nA nothing. The operating point of each ring bench point takes about 400 iterations (plain Newton fails and dynamic gmin stepping finishes it), about 7 % of a point.
 
-`transient()` in `benches/slarix_bench.py` now caps the step at 10 ps below 0 C, for the fit, the segment and the model bench's ring runs, and `benches/ring.sp` takes each point's step as its period bound over 130, at most 10 ps, below 0 C (see `ring-bench-cold-runtime.md`). `benches/phases.sp` already capped at 10 ps. The noise bench's operating-point deck (`benches/slarix_noise.py`) still caps at 15 ps and was not measured.
+Until the fix below, `transient()` (then in `benches/slarix_bench.py`, now in `benches/spice.py`) capped the step at 10 ps below 0 C, for the fit, the segment and the model bench's ring runs, and `benches/ring.sp` took each point's step as its period bound over 130, at most 10 ps, below 0 C (failure note "Ring bench ran past its CPU budget at ff_cold"). `benches/phases.sp` already capped at 10 ps. The noise bench's operating-point deck (then `benches/slarix_noise.py`, now `benches/noise_bench.py`) capped at 15 ps and was not measured.
 
 ## The fix: L 0.18 nfets in the phase buffers
 
