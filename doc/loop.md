@@ -59,7 +59,7 @@ buffer's delay, which places the segment's reference edges, is the mean over the
 
 ## Model agreement
 
-Beside the settling run, in its own thread, the bench writes a parameter file for the loop model (`doc/model.md`), because the model needs only the fit and the block runs. The ring comes from the fit's four points at the preset band, and the pump, filter, converter pole, detector, divider and start-up from the model bench's block measurements at the corner, which run side by side. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's ten stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
+Beside the settling run, in its own thread, the bench writes a parameter file for the loop model (see its user guide, Loop model), because the model needs only the fit and the block runs. The ring comes from the fit's four points at the preset band, and the pump, filter, converter pole, detector, divider and start-up from the model bench's block measurements at the corner, which run side by side. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's ten stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
 
 The model holds its ring table's end values, so the bench fails when the segment's vctrl leaves the fitted span after the step, and prints that span as `segment_vctrl_min_v` and `segment_vctrl_max_v`. The fourth point, 0.35 V above vmid, is there because vctrl rises about 0.13 V above its settled level after the step, and at ss_hot the loop settles 0.11 V above vmid (see the note on the model gap at ss_hot).
 
@@ -121,9 +121,10 @@ oscillator's events rather than from tap0's crossings (see the note on the settl
 
 ## Whole transistor deck
 
-`make whole-loop` runs the whole deck at one corner (`CORNER=tt` by default) from reset, with the
-logic in cosimulation, to 100 reference cycles after the pump comes on, and judges it by the same
-settling rule. `make loop` runs the split run at one corner and plots its settling run. The figures
+You run the whole deck with `make whole-loop` at one corner (`CORNER=tt` by default). It starts
+from reset, with the logic in cosimulation, runs to 100 reference cycles after the pump comes on,
+and is judged by the same settling rule. You run the split run at one corner with `make loop`, which
+also plots its settling run. The figures
 below are from schematic netlists. The first two columns were run by the bench script's whole-deck
 path outside sign-off, on the netlists that sign-off expands, and the third through
 `signoff sim signoff/slarix.toml loop -D whole_deck=tt`.

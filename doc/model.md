@@ -144,7 +144,7 @@ The jitter of a source is the square root of its output phase density integrated
 
 ## Command-line tool
 
-`make build` places the tool at `build/model/slarix-model`. It prints its figures on stdout as `name = value` lines and its progress on stderr. A bad option exits with status 2 and the usage text. A file that can't be read or checked, a loop that doesn't lock, sets `cal_fail` or does not settle, and a lock point outside the control window exit with status 1 and a message, and print no figures.
+`make build` places the tool at `build/model/slarix-model`, and you give it one of the commands below. It prints its figures on stdout as `name = value` lines and its progress on stderr. A bad option exits with status 2 and the usage text. A file that can't be read or checked, a loop that doesn't lock, sets `cal_fail` or does not settle, and a lock point outside the control window exit with status 1 and a message, and print no figures.
 
 | Command | What it does |
 |---|---|
@@ -194,7 +194,7 @@ The model is the library `slarix_loop`, with `loop/loop.hpp` for the simulator, 
 | `start_from_reset`, `run_to_lock`, `run_step` | The runs of the tool |
 | `find_lock_point`, `operating_point`, `linear_loop`, `integrate_jitter` | The linear analysis, at the lock point or at a band and vctrl that you choose |
 
-A logic testbench can, for example, check the monitor in lock like this:
+The register addresses `reg_ctrl` to `reg_monitor_high` come from the logic's package `slarix_regs`, which CMake reads into a generated header at configure time. A logic testbench of your own can, for example, check the monitor in lock like this:
 
 ```
 slarix::loop::Loop model(params, faults);
@@ -207,7 +207,7 @@ const int status = slarix::loop::read_register(model, slarix::loop::reg_status);
 
 ## Tests
 
-`make unit` runs the model's tests through ctest beside the measurement tests. Each prints one line a check as it runs.
+You run the model's tests with `make unit`, which runs them through ctest beside the measurement tests. Each prints one line a check as it runs.
 
 | Test | What it checks |
 |---|---|

@@ -78,7 +78,7 @@ The tuned mirror stays at L = 0.5 um, against the 1 um of the other mirrors. Its
 
 `benches/ring.sp` loads the ring with the eight phase buffers and their spine loads, feeds it from the converter and the bias block, and drives the band word, the enables and hold through logic buffers. Hold is high, so the converter's gate filter is shorted and the fixed current settles in nanoseconds. For each band, from 31 down to 0, it runs transients at vctrl = 1.30 V, vmid (0.47 vdd) and 0.40 V, each from its own operating point with nodes p0 and p4 started apart, and writes p0, p4, the ring's supply current, cell 0's tail node and the master's drain current to `ring_BAND_POINT.dat` (point 0 at 0.40 V, 1 at vmid, 2 at 1.30 V). Below 0 C each point's time step is its period bound over 130, at most 20 ps: the phase buffers' nfets fail Newton on longer steps across their slow edges at -40 C, and the fast bands need the shorter step to stay within 0.04 % of a run with 5 ps steps (see the notes on the ring bench's cold runtime and on Newton failures at ff_cold). The deck loosens abstol to 100 pA and vntol to 10 uV, which moved frequencies by under 0.01 % and saved a quarter of the CPU at ff_cold.
 
-`slarix-ring` (built by `make build` into `build/model/`) then reads every file and prints the figures. It takes the frequency from the rising crossings of p0 - p4 after the first, over at least five periods, and fails when a file is missing or garbled or a point holds fewer crossings.
+`slarix-ring`, which `make build` puts in `build/model/`, then reads every file and prints the figures. It takes the frequency from the rising crossings of p0 - p4 after the first, over at least five periods, and fails when a file is missing or garbled or a point holds fewer crossings.
 
 | Figure | Meaning |
 |---|---|
@@ -95,7 +95,7 @@ The tuned mirror stays at L = 0.5 um, against the 1 um of the other mirrors. Its
 | master_current_vmid_ua, master_current_1v30_ua | the master's drain current |
 | cpu_s | ngspice's netlist and analysis time of the run |
 
-Run it through sign-off with `signoff sim signoff/slarix.toml ring --corner tt` (or without `--corner` for the three corners). The rows range_low, range_high, range_gaps and band_tuning of the specification and the project's rows ring_band0_vmid and ring_band31_vmid are taken from it.
+You run it through sign-off with `signoff sim signoff/slarix.toml ring --corner tt` (or without `--corner` for the three corners). The rows range_low, range_high, range_gaps and band_tuning of the specification and the project's rows ring_band0_vmid and ring_band31_vmid are taken from it.
 
 ## Results
 
