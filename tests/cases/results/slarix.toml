@@ -115,3 +115,7 @@ min = 0
 unit = "ns"
 corners = ["tt"]
 reason = "a row whose bench is not built"
+
+[[fault]]
+patch = "tests/cases/results/precharge_offset.patch"
+fails = "spec:precharge_error"
