@@ -1,4 +1,6 @@
 # Results page test case: short rows of the bias_hold, tail_startup and reset benches
+# The run in run/ is signoff run --only spec,faults of this configuration on a copy of the project
+# with the fault patch precharge_offset.patch, its logs cut to their figure lines.
 kind = "models"
 kit = "sky130"
 name = "slarix"
