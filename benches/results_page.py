@@ -334,6 +334,9 @@ def table_of_figures(found, wanted, corners, samples):
                       if condition and not condition.startswith("sample")]
             if not plain and not samples and any(condition.startswith("sample") for condition, _ in runs):
                 parts.insert(0, "samples only")
+            if not samples and any(run_corner == corner and not condition and name not in figures
+                                   for run_corner, condition, figures in found.get(bench, [])):
+                parts.insert(0, "not printed")
             cells.append("; ".join(parts))
         lines.append(f"| {about} | " + " | ".join(cells) + " |")
     return lines
@@ -353,10 +356,6 @@ def design_figures(found, design):
         runs = found.get(figure["bench"])
         if not runs:
             raise InputError(f"no runs of bench {figure['bench']}, whose figure {figure['name']} the page shows")
-        for corner, condition, printed in runs:
-            if figure["name"] not in printed:
-                label = f"{corner} {condition}".strip()
-                raise InputError(f"the {figure['bench']} run at {label} printed no {figure['name']}")
         wanted.append((figure["bench"], figure["name"], figure["about"], figure.get("unit", "")))
     return wanted
 

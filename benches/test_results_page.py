@@ -41,8 +41,7 @@ BROKEN = {
     "unparsed line in ci_times.txt": lambda case: edit(case / "ci_times.txt", "cores = 1", "cores: 1"),
     "unparsed CPU line in a log": lambda case: edit(case / "run/spec/tail_startup/tt/run.log",
                                                      "tail_startup_cpu_s = ", "tail_startup_cpu_s = about "),
-    "design figure missing from a run": lambda case: edit(case / "run/spec/bias_hold/ff_cold/run.log",
-                                                           "vmid_v = ", "vmid_volts = "),
+    "design figure's bench with no runs": lambda case: shutil.rmtree(case / "run/spec/tail_startup"),
     "unparsed line in pending": lambda case: edit(case / "pending", "layout_ring ", "layout_ring_without_reason\n"),
     "run folder of no corner": lambda case: (case / "run/spec/tail_startup/tt").rename(case / "run/spec/tail_startup/typical"),
     "bench with no source": lambda case: edit(case / "sources.toml", "[bench.reset]", "[bench.reset_gone]"),
@@ -65,6 +64,18 @@ def main():
         else:
             print("test_results_page: ok   known page", flush=True)
 
+        # A run that printed no design figure, as a failed run does, still gets its page
+        case = scratch / "case"
+        shutil.copytree(CASE, case)
+        edit(case / "run/spec/bias_hold/ff_cold/run.log", "vmid_v = ", "vmid_volts = ")
+        done = run(case, scratch / "page.md")
+        if done.returncode == 0 and "| vmid | 0.8444 V | 0.7965 V; 0.798 V at temp=-40 | not printed |" in (
+                scratch / "page.md").read_text():
+            print("test_results_page: ok   design figure missing from a run, printed as such", flush=True)
+        else:
+            print(f"test_results_page: FAIL design figure missing from a run (status {done.returncode})", flush=True)
+            failures += 1
+
         # Broken inputs fail and leave the earlier page alone
         for name, breaking in BROKEN.items():
             case = scratch / "case"
@@ -81,7 +92,7 @@ def main():
                 print(f"test_results_page: FAIL {name} (status {done.returncode}, '{message}')", flush=True)
                 failures += 1
 
-    print(f"test_results_page: {1 + len(BROKEN) - failures} passed, {failures} failed", flush=True)
+    print(f"test_results_page: {2 + len(BROKEN) - failures} passed, {failures} failed", flush=True)
     return 1 if failures else 0
 
 
