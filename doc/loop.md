@@ -142,6 +142,16 @@ path outside sign-off, on the netlists that sign-off expands, and the third thro
 | settled by the rule | yes | no | no, the bench failed |
 | CPU | 32 minutes | 30 minutes | 32 minutes |
 
+The present design ran once through `make whole-loop` at tt on 2026-12-21, at commit c526818 (the
+blocks of CI run d832943, with the phase buffers' nfets at L 0.18 um), on schematic netlists with the
+seven supply groups each on its own ideal source. It settled: the lock flag rose at 2.983 us from
+reset, the last two 10-cycle windows moved by 1.09 ps, and over the last 20 cycles the lock error was
+17.2 ps, the mean offset 1.8 ps and the spur on phase 0 at the spine load -60.8 dBc. The supplies gave
+17.43 mW (ring 8.20, phase buffers 7.97, divider 0.52, pump 0.51, bias 0.16, detector 0.07 mW). The
+run took 3548 s of ngspice CPU (63.6 minutes for the whole target, with a build) and had 33.3 time
+steps an output cycle in its last 20 cycles. `doc/plots/transistor_lock_tt.png` shows it. The table
+above holds the earlier runs, on the first ring.
+
 The whole deck runs at trtol 20 with `xtrtol=20`, and its edge offsets wander by about 20 ps from
 cycle to cycle. That sets its lock error and decides whether it meets the settling rule, so two runs
 of the same deck at tt came out on either side of it. The whole deck at ff_cold ran at about 5.7 s of
