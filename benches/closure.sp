@@ -79,8 +79,9 @@ cw_dnb dnb 0 5f
 cw_inwin inwin 0 5f
 cw_cntclk cntclk 0 5f
 
-* Give every node a trace of capacitance, because the kit cells carry no junction areas
-.options cshunt=1e-17
+* Give every node a trace of capacitance, because the kit cells carry no junction areas.
+* KLU and device bypass take about a third off the run's CPU.
+.options cshunt=1e-17 klu bypass=1
 
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
@@ -90,7 +91,7 @@ cw_cntclk cntclk 0 5f
 set num_threads=1
 let failures = 0
 echo "running the closure, div_en released on reference edge 1"
-tran 10p 77n 0 100p
+tran 10p 74n 0 100p
 
 * release of the divider and the detector, and the first edges after it
 let released = -1
@@ -114,9 +115,10 @@ if lead_ns lt 0.5
   let failures = failures + 1
 end
 
-* pump commands over the first pairing and the reference cycle after it
+* Pump commands over the first pairing and the reference cycle after it. The second window
+* ends 2 ns after the next reference edge, where the pulses of that pairing are over.
 let first_end = first_reference + 5n
-let second_end = second_reference + 5n
+let second_end = second_reference + 2n
 let dn_first = -1
 let up_first = -1
 let up_second = -1

@@ -2,47 +2,23 @@ Slarix phase-frequency detector bench
 
 .param period=20n
 .param edge=200p
-.param first_edge=8n
-.param release=1n
-.param lead_probe=1
-.param lag_probe=1
-.param div_period=20n
-.param div_choice=0
 
 * supplies
 vsup vdd 0 {vdd}
 vpfd vdd_pfd 0 {vdd}
 
-* reference through 100 ohm and an input buffer
-vref ref_source 0 pulse(0 {vdd} {first_edge} {edge} {edge} {period/2-edge} {period})
+* Reference and divided clock, each through 100 ohm and an input buffer. The control block
+* moves their edges with alter before every run.
+vref ref_source 0 pulse(0 {vdd} 3n {edge} {edge} {period/2-edge} {period})
 rref ref_source ref_in 100
 xref_buffer ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
-
-* Divided clock, one phase error a reference cycle. The transfer run steps the error through
-* -5, -2, -1, -0.3, 0, 0.3, 1, 2 and 5 ns, the window runs put a lead probe in the first
-* cycle and a lag probe in the second, and the frequency runs switch to a free-running source.
-vdiv_transfer div_transfer 0 pwl(0 0
-+ {first_edge-5n} 0 {first_edge-5n+edge} {vdd} {first_edge+5n} {vdd} {first_edge+5n+edge} 0
-+ {first_edge+1*period-2n} 0 {first_edge+1*period-2n+edge} {vdd} {first_edge+1*period+8n} {vdd} {first_edge+1*period+8n+edge} 0
-+ {first_edge+2*period-1n} 0 {first_edge+2*period-1n+edge} {vdd} {first_edge+2*period+9n} {vdd} {first_edge+2*period+9n+edge} 0
-+ {first_edge+3*period-0.3n} 0 {first_edge+3*period-0.3n+edge} {vdd} {first_edge+3*period+9.7n} {vdd} {first_edge+3*period+9.7n+edge} 0
-+ {first_edge+4*period} 0 {first_edge+4*period+edge} {vdd} {first_edge+4*period+10n} {vdd} {first_edge+4*period+10n+edge} 0
-+ {first_edge+5*period+0.3n} 0 {first_edge+5*period+0.3n+edge} {vdd} {first_edge+5*period+10.3n} {vdd} {first_edge+5*period+10.3n+edge} 0
-+ {first_edge+6*period+1n} 0 {first_edge+6*period+1n+edge} {vdd} {first_edge+6*period+11n} {vdd} {first_edge+6*period+11n+edge} 0
-+ {first_edge+7*period+2n} 0 {first_edge+7*period+2n+edge} {vdd} {first_edge+7*period+12n} {vdd} {first_edge+7*period+12n+edge} 0
-+ {first_edge+8*period+5n} 0 {first_edge+8*period+5n+edge} {vdd} {first_edge+8*period+13n} {vdd} {first_edge+8*period+13n+edge} 0)
-vdiv_window div_window 0 pwl(0 0
-+ {first_edge-lead_probe*1n} 0 {first_edge-lead_probe*1n+edge} {vdd} {first_edge+8n} {vdd} {first_edge+8n+edge} 0
-+ {first_edge+period+lag_probe*1n} 0 {first_edge+period+lag_probe*1n+edge} {vdd} {first_edge+period+10n} {vdd} {first_edge+period+10n+edge} 0)
-vdiv_free div_free 0 pulse(0 {vdd} {first_edge} {edge} {edge} {div_period/2-edge} {div_period})
-vdiv_pick div_pick 0 {div_choice}
-bdiv_source div_select 0 v = v(div_pick) < 0.5 ? v(div_transfer) : (v(div_pick) < 1.5 ? v(div_window) : v(div_free))
-rdiv div_select div_in 100
+vdiv div_source 0 pulse(0 {vdd} 3n {edge} {edge} {period/2-edge} {period})
+rdiv div_source div_in 100
 xdiv_buffer div_in 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_2
 
 * Enable through a logic buffer. It is low at the start, so every run begins with the
 * detector clear and needs no cycle to lose the flip-flops' power-up state.
-ven en_source 0 pwl(0 0 {release} 0 {release+edge} {vdd})
+ven en_source 0 pwl(0 0 1n 0 {1n+edge} {vdd})
 xen_buffer en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 xdut vdd_pfd 0 ref div en up upb dn dnb inwin pfd
@@ -72,16 +48,18 @@ cw_inwin inwin 0 5f
 
 * Give every node a trace of capacitance. The kit cells carry no junction areas, so their
 * inner nodes have almost none, and without it some runs stop on a time step too small.
-.options cshunt=1e-17
+* KLU and device bypass cut the CPU of each step by about a quarter.
+.options cshunt=1e-17 klu bypass=1
 
 .csparam vhalf={vdd/2}
 .csparam vsupply={vdd}
-.csparam first={first_edge}
+.csparam edge={edge}
 .csparam cycle={period}
 
 .control
 set num_threads=1
 let failures = 0
+let high_time = cycle / 2 - edge
 let lags = vector(9)
 let lags[0] = -5
 let lags[1] = -2
@@ -94,27 +72,43 @@ let lags[7] = 2
 let lags[8] = 5
 let nets = vector(9) * 0
 
-* One reference cycle for each phase error. The widths are read from 6 ns before the
-* reference edge of each cycle, and inwin 0.5 ns before the next reference edge, where
-* the control logic samples it. The step is capped at 20 ps wherever an edge time is read,
-* because a 50 ps cap moved the pulse widths by up to 25 ps.
-echo "running the transfer, nine phase errors in one transient"
-tran 10p 189n 0 20p
+* One short transient for each phase error. The earlier edge comes at 3 ns, 2 ns after en
+* rises. inwin is read 4.5 ns after the later edge and checked 1 ns earlier. The step is
+* capped at 20 ps, because a 50 ps cap moved the pulse widths by up to 25 ps.
+* Zero error runs two cycles and is measured in the second. The first leaves the window
+* flip-flops in window, as in lock, because their power-up state is whatever the operating
+* point found and a toggle of one of them moved the cycle's power by 3 uW.
 let k = 0
 foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
-  let start = first + k * cycle - 6n
-  let read_at = first + (k + 1) * cycle - 0.5n
+  setplot const
+  let first_at = 3n
+  let ref_at = first_at + abs(lags[k]) * 1n * (lags[k] lt 0)
+  let div_at = first_at + lags[k] * 1n * (lags[k] gt 0)
+  let measured_at = first_at + cycle * (lags[k] eq 0)
+  let start = measured_at - 1n
+  let read_at = measured_at + abs(lags[k]) * 1n + 4.5n
+  let settle_at = read_at - 1n
+  let stop_at = read_at + 0.2n
+  if lags[k] eq 0
+    let stop_at = measured_at + 15.2n
+  end
+  echo "running the phase error $tag"
+  alter @vref[pulse] = [ 0 $&vsupply $&ref_at $&edge $&edge $&high_time $&cycle ]
+  alter @vdiv[pulse] = [ 0 $&vsupply $&div_at $&edge $&edge $&high_time $&cycle ]
+  tran 10p $&stop_at 0 20p
   let up_rise = -1
   let up_fall = -1
   let dn_rise = -1
   let dn_fall = -1
   let inwin_level = -1
+  let inwin_early = -1
   meas tran up_rise when v(up)=$&vhalf rise=1 td=$&start
   meas tran up_fall when v(up)=$&vhalf fall=1 td=$&start
   meas tran dn_rise when v(dn)=$&vhalf rise=1 td=$&start
   meas tran dn_fall when v(dn)=$&vhalf fall=1 td=$&start
   meas tran inwin_level find v(inwin) at=$&read_at
-  if (up_rise lt 0) or (up_fall lt up_rise) or (dn_rise lt 0) or (dn_fall lt dn_rise) or (up_fall gt read_at) or (dn_fall gt read_at) or (inwin_level lt -0.5)
+  meas tran inwin_early find v(inwin) at=$&settle_at
+  if (up_rise lt 0) or (up_fall lt up_rise) or (dn_rise lt 0) or (dn_fall lt dn_rise) or (up_fall gt read_at) or (dn_fall gt read_at) or (inwin_level lt -0.5) or (inwin_early lt -0.5)
     echo "measure failed for $tag"
     let const.failures = const.failures + 1
   else
@@ -127,6 +121,10 @@ foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
     echo "net_ns_$tag = $&net_ns"
     echo "inwin_$tag = $&inwin_bit"
     let const.nets[k] = net_ns
+    if (inwin_early gt vhalf) ne (inwin_level gt vhalf)
+      echo "inwin still moving 3.5 ns after the later edge for $tag"
+      let const.failures = const.failures + 1
+    end
   end
 
   * reset pulse, drive skew and power with no phase error
@@ -138,15 +136,15 @@ foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
     let up_peak = -1
     let dn_peak = -1
     let supply_current = 1
-    let stop_at = start + 10n
-    let power_from = first + k * cycle - 5n
+    let peak_to = measured_at + 4n
+    let power_from = measured_at - 5n
     let power_to = power_from + cycle
     meas tran upb_fall when v(upb)=$&vhalf fall=1 td=$&start
     meas tran upb_rise when v(upb)=$&vhalf rise=1 td=$&start
     meas tran dnb_fall when v(dnb)=$&vhalf fall=1 td=$&start
     meas tran dnb_rise when v(dnb)=$&vhalf rise=1 td=$&start
-    meas tran up_peak max v(up) from=$&start to=$&stop_at
-    meas tran dn_peak max v(dn) from=$&start to=$&stop_at
+    meas tran up_peak max v(up) from=$&start to=$&peak_to
+    meas tran dn_peak max v(dn) from=$&start to=$&peak_to
     meas tran supply_current avg i(vpfd) from=$&power_from to=$&power_to
     if (upb_fall lt 0) or (upb_rise lt 0) or (dnb_fall lt 0) or (dnb_rise lt 0) or (up_peak lt 0) or (dn_peak lt 0) or (supply_current gt 0)
       echo "measure failed for the zero-error cycle"
@@ -170,7 +168,7 @@ foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
       echo "power_uw = $&power_uw"
     end
   end
-  let k = k + 1
+  let const.k = k + 1
 end
 
 * transfer: up minus dn against phase error
@@ -181,41 +179,49 @@ let gain = (nets[7] - nets[1]) / 4
 echo "linearity_error_ps = $&linearity_error_ps"
 echo "gain = $&gain"
 
-* Find both lock window edges by bisection between 0.3 and 2 ns, five runs, each with a
-* lead probe in its first cycle and a lag probe in its second
+* Find both lock window edges by bisection between 0.3 and 2 ns, five steps, each with a
+* short run for the lead probe and one for the lag probe
 let lead_low = 0.3
 let lead_high = 2
 let lag_low = 0.3
 let lag_high = 2
-alterparam div_choice = 1
 repeat 5
   setplot const
   let lead_middle = (lead_low + lead_high) / 2
   let lag_middle = (lag_low + lag_high) / 2
   echo "running the window probes, lead $&lead_middle ns and lag $&lag_middle ns"
-  alterparam lead_probe = $&lead_middle
-  alterparam lag_probe = $&lag_middle
-  reset
-  tran 10p 48n 0 20p
-  let lead_read = first + cycle - 0.5n
-  let lag_read = first + 2 * cycle - 0.5n
-  let lead_level = -1
-  let lag_level = -1
-  meas tran lead_level find v(inwin) at=$&lead_read
-  meas tran lag_level find v(inwin) at=$&lag_read
-  if (lead_level lt -0.5) or (lag_level lt -0.5)
-    echo "measure failed in a window run"
-    let const.failures = const.failures + 1
-  end
-  if lead_level gt vhalf
-    let const.lead_low = const.lead_middle
-  else
-    let const.lead_high = const.lead_middle
-  end
-  if lag_level gt vhalf
-    let const.lag_low = const.lag_middle
-  else
-    let const.lag_high = const.lag_middle
+  foreach side -1 1
+    setplot const
+    let probe = lead_middle * ($side lt 0) + lag_middle * ($side gt 0)
+    let ref_at = 3n + probe * 1n * ($side lt 0)
+    let div_at = 3n + probe * 1n * ($side gt 0)
+    let read_at = 3n + probe * 1n + 4.5n
+    let settle_at = read_at - 1n
+    let stop_at = read_at + 0.2n
+    alter @vref[pulse] = [ 0 $&vsupply $&ref_at $&edge $&edge $&high_time $&cycle ]
+    alter @vdiv[pulse] = [ 0 $&vsupply $&div_at $&edge $&edge $&high_time $&cycle ]
+    tran 10p $&stop_at 0 20p
+    let level = -1
+    let early = -1
+    meas tran level find v(inwin) at=$&read_at
+    meas tran early find v(inwin) at=$&settle_at
+    if (level lt -0.5) or (early lt -0.5) or ((early gt vhalf) ne (level gt vhalf))
+      echo "measure failed in a window run"
+      let const.failures = const.failures + 1
+    end
+    let inside = level gt vhalf
+    if ($side lt 0) and inside
+      let const.lead_low = lead_middle
+    end
+    if ($side lt 0) and (not inside)
+      let const.lead_high = lead_middle
+    end
+    if ($side gt 0) and inside
+      let const.lag_low = lag_middle
+    end
+    if ($side gt 0) and (not inside)
+      let const.lag_high = lag_middle
+    end
   end
 end
 setplot const
@@ -228,16 +234,19 @@ echo "window_lag_ns = $&window_lag_ns"
 
 * frequency error, div at 45 and 55 MHz for eight reference cycles
 * These runs only average, so a 100 ps cap serves.
-alterparam div_choice = 2
+let first_at = 8n
+alter @vref[pulse] = [ 0 $&vsupply $&first_at $&edge $&edge $&high_time $&cycle ]
 foreach divider_period 22.222n 18.182n
+  setplot const
   echo "running the divided clock at a period of $divider_period"
-  alterparam div_period = $divider_period
-  reset
+  let div_cycle = $divider_period
+  let div_high = div_cycle / 2 - edge
+  alter @vdiv[pulse] = [ 0 $&vsupply $&first_at $&edge $&edge $&div_high $&div_cycle ]
   tran 10p 168n 0 100p
   let net_duty = 2
   let net_wave = v(up) - v(dn)
-  let duty_from = first
-  let duty_to = first + 8 * cycle
+  let duty_from = first_at
+  let duty_to = first_at + 8 * cycle
   meas tran net_duty avg net_wave from=$&duty_from to=$&duty_to
   if net_duty gt 1
     let const.failures = const.failures + 1
