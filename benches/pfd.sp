@@ -9,16 +9,16 @@ vpfd vdd_pfd 0 {vdd}
 
 * Reference and divided clock, each through 100 ohm and an input buffer. The control block
 * moves their edges with alter before every run.
-vref ref_source 0 pulse(0 {vdd} 3n {edge} {edge} {period/2-edge} {period})
+vref ref_source 0 pulse(0 {vdd} 2n {edge} {edge} {period/2-edge} {period})
 rref ref_source ref_in 100
 xref_buffer ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_2
-vdiv div_source 0 pulse(0 {vdd} 3n {edge} {edge} {period/2-edge} {period})
+vdiv div_source 0 pulse(0 {vdd} 2n {edge} {edge} {period/2-edge} {period})
 rdiv div_source div_in 100
 xdiv_buffer div_in 0 0 vdd vdd div sky130_fd_sc_hd__clkbuf_2
 
 * Enable through a logic buffer. It is low at the start, so every run begins with the
 * detector clear and needs no cycle to lose the flip-flops' power-up state.
-ven en_source 0 pwl(0 0 1n 0 {1n+edge} {vdd})
+ven en_source 0 pwl(0 0 0.1n 0 {0.1n+edge} {vdd})
 xen_buffer en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 xdut vdd_pfd 0 ref div en up upb dn dnb inwin pfd
@@ -72,7 +72,7 @@ let lags[7] = 2
 let lags[8] = 5
 let nets = vector(9) * 0
 
-* One short transient for each phase error. The earlier edge comes at 3 ns, 2 ns after en
+* One short transient for each phase error. The earlier edge comes at 2 ns, 1.7 ns after en
 * rises. inwin is read 4.5 ns after the later edge and checked 1 ns earlier. The step is
 * capped at 20 ps, because a 50 ps cap moved the pulse widths by up to 25 ps.
 * Zero error runs two cycles and is measured in the second. The first leaves the window
@@ -81,7 +81,7 @@ let nets = vector(9) * 0
 let k = 0
 foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
   setplot const
-  let first_at = 3n
+  let first_at = 2n
   let ref_at = first_at + abs(lags[k]) * 1n * (lags[k] lt 0)
   let div_at = first_at + lags[k] * 1n * (lags[k] gt 0)
   let measured_at = first_at + cycle * (lags[k] eq 0)
@@ -180,7 +180,8 @@ echo "linearity_error_ps = $&linearity_error_ps"
 echo "gain = $&gain"
 
 * Find both lock window edges by bisection between 0.3 and 2 ns, five steps, each with a
-* short run for the lead probe and one for the lag probe
+* short run for the lead probe and one for the lag probe. Keep the 20 ps cap here too,
+* because at 50 ps the window edges at ff_cold read 0.43 and 0.49 ns against 0.54 ns.
 let lead_low = 0.3
 let lead_high = 2
 let lag_low = 0.3
@@ -193,9 +194,9 @@ repeat 5
   foreach side -1 1
     setplot const
     let probe = lead_middle * ($side lt 0) + lag_middle * ($side gt 0)
-    let ref_at = 3n + probe * 1n * ($side lt 0)
-    let div_at = 3n + probe * 1n * ($side gt 0)
-    let read_at = 3n + probe * 1n + 4.5n
+    let ref_at = 2n + probe * 1n * ($side lt 0)
+    let div_at = 2n + probe * 1n * ($side gt 0)
+    let read_at = 2n + probe * 1n + 4.5n
     let settle_at = read_at - 1n
     let stop_at = read_at + 0.2n
     alter @vref[pulse] = [ 0 $&vsupply $&ref_at $&edge $&edge $&high_time $&cycle ]
@@ -233,8 +234,9 @@ echo "window_lead_ns = $&window_lead_ns"
 echo "window_lag_ns = $&window_lag_ns"
 
 * frequency error, div at 45 and 55 MHz for eight reference cycles
-* These runs only average, so a 100 ps cap serves.
-let first_at = 8n
+* These runs only average, so a 300 ps cap serves. It moved the net duty by at most
+* 0.0004 from a 100 ps cap.
+let first_at = 2n
 alter @vref[pulse] = [ 0 $&vsupply $&first_at $&edge $&edge $&high_time $&cycle ]
 foreach divider_period 22.222n 18.182n
   setplot const
@@ -242,7 +244,7 @@ foreach divider_period 22.222n 18.182n
   let div_cycle = $divider_period
   let div_high = div_cycle / 2 - edge
   alter @vdiv[pulse] = [ 0 $&vsupply $&first_at $&edge $&edge $&div_high $&div_cycle ]
-  tran 10p 168n 0 100p
+  tran 10p 162n 0 300p
   let net_duty = 2
   let net_wave = v(up) - v(dn)
   let duty_from = first_at
