@@ -34,7 +34,7 @@ While en is low up and dn stay low, so the reference sample of the lock window r
 
 ## Results
 
-The figures below come from the schematic (no layout exists) in the testbench `benches/pfd.sp`, run through `signoff sim signoff/slarix.toml pfd` at each corner. A positive error means that div lags ref. Both clocks pass through 100 ohm and a clkbuf_2, en comes from a buf_2, and each pump output is loaded by two inv_2 inputs as a stand-in for the pump switches. The window edges come from five bisection runs between 0.3 and 2 ns, so each is known to within 27 ps.
+The figures below come from the schematic (no layout exists) in the testbench `benches/pfd.sp`, run through `signoff sim signoff/slarix.toml pfd` at each corner. A positive error means that div lags ref. Both clocks pass through 100 ohm and a clkbuf_2, en comes from a buf_2, and each pump output is loaded by two inv_2 inputs as a stand-in for the pump switches. The window edges come from five bisection steps between 0.3 and 2 ns, so each is known to within 27 ps.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -42,14 +42,14 @@ The figures below come from the schematic (no layout exists) in the testbench `b
 | Window, div leading (ns) | 0.70 | 0.80 | 0.54 |
 | Window, div lagging (ns) | 0.70 | 0.80 | 0.54 |
 | Gain of up minus dn against error | 1.001 | 1.001 | 1.001 |
-| Largest departure from a straight line, -5 to +5 ns (ps) | 2.6 | 3.7 | 3.8 |
+| Largest departure from a straight line, -5 to +5 ns (ps) | 2.4 | 3.4 | 3.7 |
 | Skew of up against upb and dn against dnb (ps) | 67 | 80 | 62 |
 | Supply power at zero error (uW) | 62.1 | 56.5 | 68.4 |
 | Net up duty, div at 45 MHz | 0.389 | 0.389 | 0.389 |
 | Net up duty, div at 55 MHz | -0.405 | -0.404 | -0.406 |
-| CPU time of the bench (s) | 83 | 71 | 80 |
+| CPU time of the bench (s) | 51 | 45 | 51 |
 
-inwin read just before the next reference edge was as follows at every corner.
+inwin read 4.5 ns after the later edge was as follows at every corner.
 
 | Phase error (ns) | -5 | -2 | -1 | -0.3 | 0 | +0.3 | +1 | +2 | +5 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -57,26 +57,32 @@ inwin read just before the next reference edge was as follows at every corner.
 
 The up and dn widths grow with the error from the reset pulse upward, also at 0.3 ns, so the transfer has no dead zone. The power budget of the architecture is 0.2 mW at tt. The reset pulse must lie between 0.5 and 1.2 ns at every corner, and ff_cold leaves 57 ps above the lower bound. The a21boi_1 reset gate made the pulse 15 to 25 ps longer than the nand2_1 that it replaced, and the window at ss_hot moved down by one bisection step from 0.86 ns.
 
-The CPU times are the bench's own figure (pfd_cpu_s), each from a run alone on one core of this machine. The old bench, with a transient for every phase error and every bisection step, took 7.6 minutes at tt.
+The CPU times are the bench's own figure (pfd_cpu_s). Each run went through `signoff sim` beside a run of the previous deck on a machine loaded with about 7 runs on its 8 cores, and the previous deck took 111, 104 and 114 s in those runs. The failure note "Detector benches over their CPU time" gives both sets of runs and the figures that moved.
 
 ## Closure
 
-`benches/closure.sp` runs the detector with the reference buffer, the divided-clock buffer, their clock loads and the TSPC divider at N = 16, wired as in the top netlist. The divider is clocked at 800 MHz from a pulse source with 60 ps edges through 100 ohm and two kit inverters, and the reference at 50 MHz through 100 ohm. A kit dfrtp_1 on the logic's clock buffer stands for the logic's div_en flip-flop and releases the divider through the buf_2 driver on reference edge 1. The 800 MHz clock starts 6 ns before reference edge 1. The reference edges from edge 2 on come 5.5 ns late, which puts the first divided edge ahead of the reference as a ring that drifted fast over the closing cycle would. The bench integrates up and dn from the release to 5 ns after the first reference edge, and over the following reference cycle. Each figure below is from `signoff sim signoff/slarix.toml closure` on the schematic, run alone on one core.
+`benches/closure.sp` runs the detector with the reference buffer, the divided-clock buffer, their clock loads and the TSPC divider at N = 16, wired as in the top netlist. The divider is clocked at 800 MHz from a pulse source with 60 ps edges through 100 ohm and two kit inverters, and the reference at 50 MHz through 100 ohm. A kit dfrtp_1 on the logic's clock buffer stands for the logic's div_en flip-flop and releases the divider through the buf_2 driver on reference edge 1. The 800 MHz clock starts 6 ns before reference edge 1. The reference edges from edge 2 on come 5.5 ns late, which puts the first divided edge ahead of the reference as a ring that drifted fast over the closing cycle would. The bench integrates up and dn from the release to 5 ns after the first reference edge, and from there to 2 ns after the next reference edge. Each figure below is from `signoff sim signoff/slarix.toml closure` on the schematic, run beside a run of the previous deck as for the detector bench (which took 65, 71 and 121 s).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Lead of the first divided edge (ns) | 3.617 | 3.474 | 3.728 |
-| First pulses: dn, up (ns) | 4.336, 0.723 | 4.523, 1.049 | 4.319, 0.579 |
-| Net dn time less the lead (ps, row at most 100) | 4.1 | 0.1 | 12.1 |
-| Longest up time in a reference cycle (ns, row at most 1.2) | 0.723 | 1.051 | 0.579 |
+| Lead of the first divided edge (ns) | 3.617 | 3.480 | 3.728 |
+| First pulses: dn, up (ns) | 4.336, 0.723 | 4.529, 1.052 | 4.319, 0.579 |
+| Net dn time less the lead (ps, row at most 100) | 4.1 | 2.7 | 12.2 |
+| Longest up time in a reference cycle (ns, row at most 1.2) | 0.723 | 1.053 | 0.579 |
 | Input cycles from div_en_d to the first divided edge | 17.2 | 17.1 | 17.1 |
-| CPU time of the bench (s) | 56 | 52 | 110 |
+| CPU time of the bench (s) | 31 | 33 | 52 |
 
-So the first pulse after the release is a dn pulse of the lead plus the reset pulse, and up never stays on for longer than the reset pulse. With the hold removed by `tests/faults/pfd_closure_live.patch`, the same bench at tt gave 27.2 ns of up in the first window and 17.1 ns in the next reference cycle, so both closure rows fail.
+So the first pulse after the release is a dn pulse of the lead plus the reset pulse, and up never stays on for longer than the reset pulse. The step cap of 100 ps limits how well the integrals read these pulses. A copy of the deck at ff_cold with a 10 ps cap gave a net dn time 0.1 ps from the lead and 0.534 ns for both up pulses, so most of the 12 ps at ff_cold is the step's error and not the detector's.
+
+With the hold removed by `tests/faults/pfd_closure_live.patch`, the same bench gave 27.2, 27.4 and 27.0 ns of up in the first window at tt, ss_hot and ff_cold, and 14.1, 14.5 and 13.8 ns in the second, so both closure rows fail at every corner.
 
 ## Testbench
 
-`benches/pfd.sp` is a plain ngspice deck. It expects the corner's models, the kit standard cells and `blocks/pfd.spice` to be supplied with it, and it holds no paths of its own. The nine phase errors run as nine reference cycles of one transient, each window run probes the lead side in its first cycle and the lag side in its second, and en holds the detector clear until 1 ns so that every run starts from a clear state. The step is capped at 20 ps wherever an edge time is read. It prints these figures as `name = number` lines.
+`benches/pfd.sp` is a plain ngspice deck. It expects the corner's models, the kit standard cells and `blocks/pfd.spice` to be supplied with it, and it holds no paths of its own. Each phase error and each window probe is a short transient of its own, and en holds the detector clear until 0.1 ns so that every run starts from a clear state. The earlier clock edge comes at 2 ns, when the flip-flops have left reset (at 1.2 ns at ss_hot), and the run ends once inwin has been read 4.5 ns after the later edge. inwin settled within 2.4 ns of the later edge at ss_hot, and the bench counts a failed measurement if it reads differently 1 ns before the read. The zero-error run has two aligned cycles and is measured in the second, so that the window flip-flops start it in window, as they do in lock, and its power is averaged over a whole reference cycle from 5 ns before the edges. The two frequency runs keep eight reference cycles.
+
+The step is capped at 20 ps wherever an edge time or a window probe is read, and at 300 ps in the frequency runs, which only average. The bench moves the clock edges between runs with `alter` on the two pulse sources, because `alterparam` needs a `reset`, which reloads the circuit for about 1.5 s of CPU each time. It solves with KLU and device bypass, which together moved no width of the previous deck at tt by more than 0.1 ps.
+
+It prints these figures as `name = number` lines.
 
 | Figure | Meaning |
 |---|---|
@@ -96,4 +102,4 @@ TAG is lead5, lead2, lead1, lead0p3, zero, lag0p3, lag1, lag2 or lag5, where lea
 
 `benches/closure.sp` prints lead_ns, first_dn_ns, first_up_ns, first_net_ns, first_pulse_dn (1 when the first net pulse is dn), first_net_error_ps, second_dn_ns, second_up_ns, longest_up_ns, divider_start_cycles and closure_cpu_s. It fails when the first divided edge does not lead by at least 0.5 ns, because the case is then not set up.
 
-The patch `tests/faults/pfd_window_one_sample.patch` is a deliberate test bug that drops the divided-clock sample from the window. A run of the present bench at tt through `signoff sim` with the patch applied gave inwin_lead5 = 1 where the design reads 0, so the row pfd_window_div_leading fails. The other corners were not run with the patch by hand. The patch `tests/faults/pfd_closure_live.patch` ties the reset gate's en input high, and the closure rows fail with it as shown above. It was run by hand at tt only, and CI runs it at every corner.
+The patch `tests/faults/pfd_window_one_sample.patch` is a deliberate test bug that drops the divided-clock sample from the window. Runs of the present bench through `signoff sim` with the patch applied gave inwin_lead5 = 1 at tt, ss_hot and ff_cold, where the design reads 0, so the row pfd_window_div_leading fails at every corner. The patch `tests/faults/pfd_closure_live.patch` ties the reset gate's en input high, and the closure rows fail with it at every corner as shown above.
