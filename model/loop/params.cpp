@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <iterator>
 #include <set>
 #include <sstream>
 
@@ -147,6 +148,14 @@ class Reader {
     return names;
   }
 
+  // A value must lie within a range around the design point
+  void within(const std::string& key, double value, double low, double high, const std::string& reason) const {
+    if (value >= low && value <= high) return;
+    std::ostringstream text;
+    text << where(key) << ": " << key << " = " << value << " lies outside " << low << " to " << high << ", " << reason;
+    throw ModelError(text.str());
+  }
+
   std::string where(const Entry& entry) const { return origin_ + ":" + std::to_string(entry.line); }
   std::string where(const std::string& key) const { return where(find_const(key)); }
 
@@ -200,6 +209,78 @@ constexpr KindSuffix kind_suffixes[] = {
     {"_filter_voltage", NoiseKind::FilterVoltage}, {"_input_time", NoiseKind::InputTime},
     {"_output_time", NoiseKind::OutputTime},
 };
+
+// Refuse values that no Slarix block can give, so that a swapped or mis-scaled figure fails
+// here rather than as a plausible lock time or jitter
+void check_design(const Reader& reader, const Parameters& params) {
+  reader.within("vdd_v", params.vdd, 1.71 - 1e-6, 1.89 + 1e-6, "the supply is 1.8 V within 5 %");
+  reader.within("ref_hz", params.ref_hz, 45e6, 55e6, "the counts and windows of the logic are set for a 50 MHz reference");
+  reader.within("vmid_v", params.vmid / params.vdd, 0.40, 0.55,
+                "as a share of vdd_v, because the bias holds vctrl at 0.47 vdd");
+  if (!(params.vctrl_min < params.vmid && params.vmid < params.vctrl_max)) {
+    throw ModelError(reader.where("vmid_v") + ": vmid_v must lie inside the control window, where the search holds vctrl");
+  }
+
+  // Ring from the lowest band at 0.40 V to the highest at 1.30 V, over every corner and crossing
+  for (const auto& [band, row] : params.ring_band_hz) {
+    const std::string key = "ring_band_" + std::to_string(band) + "_hz";
+    for (const double value : row) reader.within(key, value, 100e6, 3e9, "the ring's range is about 200 MHz to 1.7 GHz");
+    if (!(row.back() > row.front())) throw ModelError(reader.where(key) + ": " + key + " must rise with vctrl");
+  }
+  for (auto lower = params.ring_band_hz.begin(), upper = std::next(lower); upper != params.ring_band_hz.end();
+       ++lower, ++upper) {
+    for (std::size_t i = 0; i < params.ring_vctrl.size(); ++i) {
+      if (!(upper->second[i] > lower->second[i])) {
+        const std::string key = "ring_band_" + std::to_string(upper->first) + "_hz";
+        throw ModelError(reader.where(key) + ": " + key + " must run faster than band " + std::to_string(lower->first) +
+                         " at every voltage, because a set band bit removes its bank units");
+      }
+    }
+  }
+  reader.within("ring_pole_hz", params.ring_pole_hz, 10e6, 1e9,
+                "the converter pole must sit well above the 2 to 3 MHz crossover (design 33 to 58 MHz)");
+
+  // Pump at vmid, 75 uA by design
+  const auto at_vmid = [&](const std::vector<double>& values) {
+    std::size_t nearest = 0;
+    for (std::size_t i = 1; i < params.pump_vctrl.size(); ++i) {
+      if (std::abs(params.pump_vctrl[i] - params.vmid) < std::abs(params.pump_vctrl[nearest] - params.vmid)) nearest = i;
+    }
+    return values[nearest];
+  };
+  const double up = at_vmid(params.pump_up);
+  const double down = at_vmid(params.pump_dn);
+  reader.within("pump_up_a", up, 25e-6, 225e-6, "near vmid, within a factor of 3 of the 75 uA design current");
+  reader.within("pump_dn_a", down, 25e-6, 225e-6, "near vmid, within a factor of 3 of the 75 uA design current");
+  reader.within("pump_dn_a", down / up, 0.8, 1.25, "as a share of pump_up_a near vmid, because the replica amplifier matches them");
+
+  // Detector: the window is the narrower side's edge plus the reset pulse
+  reader.within("pfd_reset_s", params.pfd_reset, 0.3e-9, 2.4e-9,
+                "the reset pulse is 0.5 to 1.2 ns over the corners so that the pump opens fully");
+  reader.within("pfd_window_s", params.pfd_window, 0.5e-9, 5e-9,
+                "the lock window must stay well inside the 20 ns reference period");
+  if (!(params.pfd_window > params.pfd_reset)) {
+    throw ModelError(reader.where("pfd_window_s") + ": pfd_window_s must exceed pfd_reset_s, because the window is the "
+                     "reset pulse plus the phase error that inwin still accepts");
+  }
+
+  // Divider at N = 16 from an enable in the low half of the clock
+  reader.within("divider_delay_s", params.divider_delay, 0.1e-9, 1.5e-9, "the divider and detector buffer take 0.3 to 0.6 ns");
+  reader.within("divider_first_count", params.divider_first_count, 17, 18,
+                "the TSPC divider gives its first edge N + 1 or N + 2 ring edges after its enable");
+
+  // Filter of 12 kOhm, 30 pF and 0.8 pF, with the corners' spread of res_high_po and cap_mim_m3_1 inside a factor of 3
+  reader.within("filter_r_ohm", params.filter_r, 4e3, 36e3, "within a factor of 3 of 12 kOhm");
+  reader.within("filter_c1_f", params.filter_c1, 10e-12, 90e-12, "within a factor of 3 of 30 pF");
+  reader.within("filter_c2_f", params.filter_c2, 0.27e-12, 2.4e-12, "within a factor of 3 of 0.8 pF");
+  reader.within("filter_c1_f", params.filter_c1 / params.filter_c2, 10, 1e3,
+                "as a multiple of filter_c2_f, because below 10 the filter's zero and pole leave less than 50 degrees of margin");
+
+  // Start-ups end within the sequencer's 64-cycle precharge
+  const double wait = 64.0 / params.ref_hz;
+  reader.within("bias_start_s", params.bias_start, 0.0, wait, "the ring is enabled 64 reference cycles after the bias");
+  reader.within("tail_start_s", params.tail_start, 0.0, wait, "the search's first count window is 64 reference cycles");
+}
 
 }  // namespace
 
@@ -264,6 +345,7 @@ Parameters parse_parameters(const std::string& text, const std::string& origin) 
   params.bias_start = reader.non_negative("bias_start_s");
   params.tail_start = reader.non_negative("tail_start_s");
 
+  check_design(reader, params);
   reader.refuse_unused();
   return params;
 }

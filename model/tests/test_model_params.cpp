@@ -52,6 +52,38 @@ int main(int argc, char** argv) {
     refuse("empty file", "# nothing here\n");
     test::expect_error(check, "missing file", [&] { loop::read_parameters(cases + "/no_such.params"); });
 
+    // Refuse values that the design can't give: swapped pairs of one unit, and wrong scales
+    const auto swapped = [&](const std::string& first, const std::string& second) {
+      const auto value = [&](const std::string& key) {
+        const auto start = good.find("\n" + key + " = ") + key.size() + 4;
+        return good.substr(start, good.find('\n', start) - start);
+      };
+      return test::with_line(test::with_line(good, first, first + " = " + value(second)), second,
+                             second + " = " + value(first));
+    };
+    refuse("reset pulse and window swapped", swapped("pfd_reset_s", "pfd_window_s"));
+    refuse("C1 and C2 swapped", swapped("filter_c1_f", "filter_c2_f"));
+    refuse("C1 a thousand times too large", test::with_line(good, "filter_c1_f", "filter_c1_f = 30e-9"));
+    refuse("C1 a thousand times too small", test::with_line(good, "filter_c1_f", "filter_c1_f = 30e-15"));
+    refuse("R in kOhm", test::with_line(good, "filter_r_ohm", "filter_r_ohm = 12"));
+    refuse("C1 only eight times C2", test::with_line(test::with_line(good, "filter_c1_f", "filter_c1_f = 12e-12"), "filter_c2_f",
+                                                     "filter_c2_f = 1.5e-12"));
+    refuse("pump in mA", test::with_line(good, "pump_dn_a", "pump_dn_a = 5.4e-2 6.8e-2 6.8e-2 6.9e-2 6.9e-2 6.9e-2 "
+                                                           "6.9e-2 6.9e-2 6.9e-2 6.9e-2 6.9e-2 7.0e-2 7.0e-2 7.0e-2 7.0e-2"));
+    refuse("window as long as the reset pulse", test::with_line(good, "pfd_window_s", "pfd_window_s = 0.8e-9"));
+    refuse("reset pulse a thousand times too long", test::with_line(good, "pfd_reset_s", "pfd_reset_s = 0.8e-6"));
+    refuse("first count of N", test::with_line(good, "divider_first_count", "divider_first_count = 16"));
+    refuse("converter pole below the crossover", test::with_line(good, "ring_pole_hz", "ring_pole_hz = 1.5e6"));
+    refuse("supply of 3.3 V", test::with_line(good, "vdd_v", "vdd_v = 3.3"));
+    refuse("vmid outside the control window", test::with_line(good, "vmid_v", "vmid_v = 0.35"));
+    refuse("tail start-up longer than the count window", test::with_line(good, "tail_start_s", "tail_start_s = 2e-6"));
+    refuse("bands swapped", swapped("ring_band_16_hz", "ring_band_24_hz"));
+    refuse("ring in MHz", test::with_line(good, "ring_band_0_hz", "ring_band_0_hz = 344 370 394 418 441 462 483 502 521 539 "
+                                                                   "556 571 586 600 612"));
+    refuse("ring falling with vctrl", test::with_line(good, "ring_band_8_hz", "ring_band_8_hz = 6.8e8 6.6e8 6.5e8 6.3e8 "
+                                                                               "6.1e8 6e8 5.8e8 5.6e8 5.3e8 5.1e8 4.9e8 "
+                                                                               "4.6e8 4.4e8 4.1e8 3.8e8"));
+
     // Serve one listed band alone, as the loop bench's fit gives, and refuse the others
     std::string one_band = good;
     for (const char* key : {"ring_band_0_hz", "ring_band_8_hz", "ring_band_16_hz", "ring_band_31_hz"}) {
