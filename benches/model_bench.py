@@ -22,19 +22,20 @@ END_BANDS = (0, 31)
 # measures every band between steps. A band step settles within one ring period, while a
 # step of vctrl makes the phase buffers' self-bias drift back over about 6 ns and moves the
 # ring's load, so vctrl stays fixed within a run.
-RING_START_EDGES = 5
+RING_START_EDGES = 3
 RING_SKIP_EDGES = 1
 RING_MEASURE_PERIODS = 2
 RING_DWELL_PERIODS = 4.3
 RING_SWITCH_DELAY = 0.2e-9
 RING_PROBE_GUESS_HZ = {31: 700e6, 16: 400e6, 0: 230e6}
 VMID_INDEX = 2
-PUMP_STEP = 0.05
+VMID_ROUNDS = 3
+PUMP_STEP = 0.1
 
 # The detector run changes the phase error on every 6 ns cycle, lagging first, then leading
 DETECTOR_PERIOD = 6e-9
 DETECTOR_WARMUP = 3
-DETECTOR_OFFSETS = [round(0.35 + 0.1 * k, 2) for k in range(10)]
+DETECTOR_OFFSETS = [round(0.35 + 0.1 * k, 2) for k in range(8)]
 DETECTOR_EDGE = 100e-12
 DIVIDER_CLOCK = RATIO * REF_FREQUENCY
 DIVIDER_ENABLE = 5e-9
@@ -128,7 +129,57 @@ def counts_fast(frequency, target):
 def picked_band(frequencies, target):
     """The band that the search leaves: the highest band that does not count fast at vmid."""
     slow = [band for band, frequency in frequencies.items() if not counts_fast(frequency, target)]
-    return max(slow) if slow else min(frequencies)
+    if not slow:
+        raise BenchError(f"every band counts fast at vmid for {target / 1e6:.0f} MHz, so the search would end in cal_fail")
+    return max(slow)
+
+
+def possible_bands(frequencies, target):
+    """The bands that the search can leave. A band between the target and one count above it
+    counts 64 or 65 edges by the phase of its window, so the band below it can be left too."""
+    band = picked_band(frequencies, target)
+    if frequencies[band] > target and band > 0:
+        return (band - 1, band)
+    return (band,)
+
+
+def vmid_picks(vmid):
+    """The bands that the search can leave at every ratio, from bands measured at vmid."""
+    every = interpolated_bands(vmid)
+    return {ratio: possible_bands(every, ratio * REF_FREQUENCY) for ratio in MODEL_RATIOS}
+
+
+def count_edges(picks):
+    """The bands whose counts at vmid decide each pick: the possible bands and the band above them."""
+    return {band for bands in picks.values() for band in (*bands, bands[-1] + 1) if band <= 31}
+
+
+def table_bands(vmid, picks):
+    """The end bands and every band that the search can leave, and the band above a pick wherever
+    the period interpolation between the others would move that pick."""
+    bands = set(END_BANDS) | {band for possible in picks.values() for band in possible}
+    while True:
+        moved = [ratio for ratio, possible in vmid_picks({band: vmid[band] for band in bands}).items() if possible != picks[ratio]]
+        if not moved:
+            return sorted(bands, reverse=True)
+        added = {min(picks[ratio][-1] + 1, 31) for ratio in moved} - bands
+        if not added or not added <= set(vmid):
+            raise BenchError(f"the bands measured at vmid cannot hold the picks of N = {moved}")
+        bands |= added
+
+
+def check_picks(table, picks):
+    """The measured table must hold every band that it lets the search leave, and those bands must
+    be the ones that chose the table's bands."""
+    measured = vmid_picks({band: row[VMID_INDEX] for band, row in table.items()})
+    for ratio, possible in measured.items():
+        missing = [band for band in possible if band not in table]
+        if missing:
+            raise BenchError(f"N = {ratio}: the measured table picks band {missing[0]}, which it does not hold")
+        if possible != picks[ratio]:
+            raise BenchError(f"N = {ratio}: the measured table picks bands {list(possible)} where the runs at vmid "
+                             f"picked {list(picks[ratio])}")
+    return measured
 
 
 def interpolated_bands(measured):
@@ -217,31 +268,64 @@ def ring_staircases(site, extra, name, bands, volts, guesses):
     return table
 
 
+def search_vmid(site, extra, vmid):
+    """Every band whose count at vmid decides a pick, measured at vmid: bands 31, 16 and 0 first,
+    then the bands that the estimate lets the search leave and the band above them, until every
+    pick rests on measured bands."""
+    probe = ring_staircases(site, extra, "ring_probe", list(RING_PROBE_GUESS_HZ), [vmid], [RING_PROBE_GUESS_HZ])
+    measured = {band: row[0] for band, row in probe.items()}
+    for round_number in range(1, VMID_ROUNDS + 1):
+        picks = vmid_picks(measured)
+        wanted = sorted(count_edges(picks) - set(measured), reverse=True)
+        say(f"bands that the search can leave at N = 10 to 16, from bands {sorted(measured)} at vmid: "
+            f"{', '.join('/'.join(map(str, possible)) for possible in picks.values())}")
+        if not wanted:
+            return measured, picks
+
+        # Spend a little longer on each band than the estimate asks, in case it reads one fast
+        guess = interpolated_bands(measured)
+        found = ring_staircases(site, extra, f"ring_vmid{round_number}", wanted, [vmid],
+                                [{band: 0.95 * guess[band] for band in wanted}])
+        measured |= {band: row[0] for band, row in found.items()}
+    raise BenchError(f"the picks at vmid still rest on unmeasured bands after {VMID_ROUNDS} runs")
+
+
+def scaled_rows(vmid, full, bands):
+    """Table rows of bands measured at vmid alone: each voltage's figure is the vmid figure times
+    that voltage's ratio to vmid on the fully measured bands, linear in the band word between them."""
+    known = sorted(full)
+    rows = {}
+    for band in bands:
+        if band in full:
+            rows[band] = list(full[band])
+            continue
+        lower = max((word for word in known if word <= band), default=known[0])
+        upper = min((word for word in known if word >= band), default=known[-1])
+        share = (band - lower) / (upper - lower) if upper != lower else 0.0
+        rows[band] = [vmid[band] * ((1 - share) * full[lower][index] / full[lower][VMID_INDEX]
+                                    + share * full[upper][index] / full[upper][VMID_INDEX])
+                      for index in range(len(full[lower]))]
+    return rows
+
+
 def measure_ring(site, extra):
-    """Bands 31, 16 and 0 at vmid first, then at every voltage the bands that the search picks
-    for every ratio, the neighbours of the pick at N = 16, and the end bands."""
+    """Bands at vmid until every pick for N = 10 to 16 is measured with the band above it. Then the
+    end bands and the bands of N = 16 at the other voltages, which scale the other bands there."""
     volts = ring_volts(site)
     vmid = volts[VMID_INDEX]
-    probe = ring_staircases(site, extra, "ring_probe", list(RING_PROBE_GUESS_HZ), [vmid], [RING_PROBE_GUESS_HZ])
-    guess = interpolated_bands({band: row[0] for band, row in probe.items()})
-    picks = {ratio: picked_band(guess, ratio * REF_FREQUENCY) for ratio in MODEL_RATIOS}
-    top = picks[max(MODEL_RATIOS)]
-    bands = sorted(set(END_BANDS) | set(picks.values()) | {band for band in (top - 1, top + 1) if 0 <= band <= 31}, reverse=True)
-    say(f"bands picked at vmid from bands {list(RING_PROBE_GUESS_HZ)}, N = 10 to 16: {list(picks.values())}; measuring {bands}")
+    measured, picks = search_vmid(site, extra, vmid)
+    bands = table_bands(measured, picks)
+    full = sorted(set(END_BANDS) | set(picks[RATIO]), reverse=True)
+    others = [level for level in volts if level != vmid]
+    say(f"table bands {bands}; measuring bands {full} at {', '.join(f'{level:.3f}' for level in others)} V")
 
     # Spend longer below vmid, where the ring runs slower
-    scales = [0.80 if level < vmid - 0.15 else 0.90 if level < vmid else 0.97 if level == vmid else 1.0 for level in volts]
-    table = ring_staircases(site, extra, "ring_table", bands, volts,
-                            [{band: guess[band] * scale for band in bands} for scale in scales])
-
-    # Compare the estimate that chose the bands with the measured table
-    estimate_error = max(abs(table[band][VMID_INDEX] / guess[band] - 1) for band in bands)
-    measured = interpolated_bands({band: row[VMID_INDEX] for band, row in table.items()})
-    for ratio, band in picks.items():
-        actual = picked_band(measured, ratio * REF_FREQUENCY)
-        if actual != band:
-            say(f"N = {ratio}: the measured table picks band {actual} where the estimate picked {band}")
-    return volts, table, picks, estimate_error
+    scales = [0.80 if level < vmid - 0.15 else 0.90 if level < vmid else 1.0 for level in others]
+    found = ring_staircases(site, extra, "ring_table", full, others,
+                            [{band: measured[band] * scale for band in full} for scale in scales])
+    rows = {band: found[band][:VMID_INDEX] + [measured[band]] + found[band][VMID_INDEX:] for band in full}
+    table = scaled_rows(measured, rows, bands)
+    return volts, table, full, check_picks(table, picks)
 
 
 def pole_from_response(frequencies, magnitudes):
@@ -443,7 +527,8 @@ def measure_detector(site, extra):
     count = len(DETECTOR_OFFSETS)
     lagging = window_edge(measured[:count], inside[:count])
     leading = window_edge([-offset for offset in measured[count:]], inside[count:])
-    return {"reset": reset, "lagging": lagging, "leading": leading, "window": lock_window(lagging, leading, reset)}
+    return {"reset": reset, "on": max(up_off - up_on, dn_off - dn_on), "lagging": lagging, "leading": leading,
+            "window": lock_window(lagging, leading, reset)}
 
 
 def measure_divider(site, extra):
@@ -562,6 +647,8 @@ def parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole
         f"vctrl_min_v = {VCTRL_MIN:.6g}",
         f"vctrl_max_v = {VCTRL_MAX:.6g}",
         f"ring_vctrl_v = {number_list(volts)}",
+        *([f"# ring bands {', '.join(map(str, sorted(ring['full'])))} measured at every voltage, the others at vmid "
+           "and scaled by the measured bands' ratios to vmid"] if set(ring.get("full", table)) != set(table) else []),
         *(f"ring_band_{band}_hz = {number_list(table[band])}" for band in sorted(table)),
         f"ring_pole_hz = {pole:.6g}",
         f"pump_vctrl_v = {number_list(pump['volts'])}",
@@ -614,16 +701,15 @@ def measure_blocks(site, extra):
     startup = measure_startup(site, extra)
     lap("startup")
     say("measuring the ring table")
-    volts, table, picks, estimate_error = measure_ring(site, extra)
+    volts, table, full, picks = measure_ring(site, extra)
     lap("ring")
-    ring = {"volts": volts, "table": table}
+    ring = {"volts": volts, "table": table, "full": full}
 
-    # Figures of the fit
+    # Figures of the fit, at the highest band that the search can leave at N = 16
     vmid = VMID_RATIO * site["vdd"]
-    measured = interpolated_bands({band: row[VMID_INDEX] for band, row in table.items()})
-    top = picked_band(measured, RATIO * REF_FREQUENCY)
+    top = picks[RATIO][-1]
     if top not in table:
-        top = picks[RATIO]
+        raise BenchError(f"band {top}, the pick at N = {RATIO}, is missing from the ring table")
     middle = pump["volts"].index(min(pump["volts"], key=lambda level: abs(level - vmid)))
     figures |= {
         "kvco_band": top,
@@ -632,7 +718,8 @@ def measure_blocks(site, extra):
         "ring_band0_vmid_mhz": table[0][VMID_INDEX] / 1e6,
         "ring_band31_vmid_mhz": table[31][VMID_INDEX] / 1e6,
         "ring_bands_measured": len(table),
-        "ring_estimate_error_pct": 100 * estimate_error,
+        "ring_bands_full": len(full),
+        "ring_bands_ambiguous": sum(len(possible) - 1 for possible in picks.values()),
         "ring_pole_mhz": pole / 1e6,
         "icp_up_vmid_ua": pump["up"][middle] * 1e6,
         "icp_dn_vmid_ua": pump["dn"][middle] * 1e6,
@@ -651,7 +738,7 @@ def measure_blocks(site, extra):
         "tail_current_ua": startup["tail_current"] * 1e6,
         "blocks_cpu_s": bench_cpu_seconds() - started,
     }
-    return parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole), figures
+    return parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole), figures, {"picks": picks, "pump_on": detector["on"]}
 
 
 def run_model(arguments, names):
@@ -672,7 +759,7 @@ def model(site, stage):
     extra = site["dir"] / "kit_cells.spice"
     extra.write_text(kit_cells(site["netlist"], ROOT / "blocks/slarix.spice"))
     parameters = site["dir"] / "params.txt"
-    text, figures = measure_blocks(site, extra)
+    text, figures, operating = measure_blocks(site, extra)
     parameters.write_text(text)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
@@ -680,22 +767,30 @@ def model(site, stage):
     if stage == "params":
         return
 
-    # Lock from reset at every ratio, then the linear loop at N = 16
+    # Lock from reset at every ratio
     say("running the loop model from reset at N = 10 to 16")
     lock, text = run_model(["lock", "--params", str(parameters), "--all-ratios"], ["lock_time_us"])
     for ratio in MODEL_RATIOS:
         lock[f"lock_time_us_n{ratio}"] = figure(text, f"lock_time_us_n{ratio}")
-    loop_figures, _ = run_model(["loop", "--params", str(parameters), "--ratio", str(RATIO)],
-                                ["crossover_mhz", "phase_margin_deg", "kvco_mhz_per_v", "icp_ua", "vctrl_v"])
+        lock[f"band_n{ratio}"] = int(figure(text, f"band_n{ratio}"))
+        if lock[f"band_n{ratio}"] not in operating["picks"][ratio]:
+            raise BenchError(f"the model's search leaves band {lock[f'band_n{ratio}']} at N = {ratio}, where the ring "
+                             f"table lets it leave {list(operating['picks'][ratio])}")
     for name, value in lock.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # The linear loop where the model locks at N = 16
+    band = lock[f"band_n{RATIO}"]
+    vctrl = figure(text, f"lock_vctrl_v_n{RATIO}")
+    point = ["--params", str(parameters), "--ratio", str(RATIO), "--band", str(band), "--vctrl", f"{vctrl:.6f}"]
+    loop_figures, _ = run_model(["loop", *point], ["crossover_mhz", "phase_margin_deg", "kvco_mhz_per_v", "icp_ua", "vctrl_v"])
     for name, value in loop_figures.items():
         print(f"{name if name in ('crossover_mhz', 'phase_margin_deg') else 'loop_' + name} = {value:.6g}")
 
     # Jitter from the noise sources, an estimate from device noise and simulated sensitivities
     say("measuring the noise sources")
-    noise = pathlib.Path(noise_bench.measure_noise(site, extra, site["dir"]))
-    _, text = run_model(["jitter", "--params", str(parameters), "--noise", str(noise), "--ratio", str(RATIO)], ["jitter_ps"])
+    noise = pathlib.Path(noise_bench.measure_noise(site, extra, site["dir"], band=band, pump_on=operating["pump_on"]))
+    _, text = run_model(["jitter", "--noise", str(noise), *point], ["jitter_ps"])
     for line in text.splitlines():
         if line.startswith("jitter_"):
             print(line)

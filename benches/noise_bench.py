@@ -20,26 +20,26 @@ BOLTZMANN = 1.380649e-23
 # Offsets of every line in the noise file, ten a decade from 10 kHz to 25 MHz
 OFFSETS = [10e3 * 10 ** (k / 10) for k in range(34)] + [25e6]
 
-# Operating-point run: band above, then the band at three control levels. Each window
-# holds the first crossing and eight periods down to 640 MHz, and ends where the next
-# change starts.
-OP_WINDOWS = [("upper", 14e-9), ("vmid", 35e-9), ("low", 56e-9), ("high", 77e-9)]
-OP_SPAN = 14e-9
-OP_PERIODS = 8
-OP_BAND_SWITCH = 28e-9
-OP_STEPS = [(49e-9, -0.1), (70e-9, 0.15)]
-OP_STOP = 91e-9
+# Operating-point run: the band above at vmid when the band is searched here, then the band at
+# three control levels. Each window holds the first crossing and five periods down to 640 MHz,
+# and ends where the next change starts. The ring settles from its initial condition and after
+# each change before the next window opens.
+OP_PERIODS = 5
+OP_SPAN = 10e-9
+OP_FIRST = 10e-9
+OP_SETTLE = 7e-9
+OP_LEVELS = [("vmid", 0.0), ("low", -0.1), ("high", 0.15)]
 
-# Charge kicks into ring node p0
+# Charge kicks into ring node p0, run at the operating point's time step so that the ring runs
+# at the period that the operating point gave
 KICKS = 20
-KICK_SPACING = 6
+KICK_SPACING = 4
 KICK_PHASE_STEP = 0.08
-KICK_SETTLE = 3.5
+KICK_SETTLE = 2.0
 KICK_CHARGE = 4e-15
 KICK_EDGE = 2e-12
 KICK_FLAT = 4e-12
-KICK_START = 16e-9
-STEPS_PER_PERIOD = 100
+KICK_START = 12e-9
 
 # Bias points of the cycle for the ring's device noise
 BIAS_POINTS = 16
@@ -92,16 +92,29 @@ def ring_deck(site, title, band_of_time, control, body):
     ])
 
 
-def operating_point(site, folder, band):
-    """Band B + 1 at vmid, then band B at vmid and two other control levels, in one transient."""
-    offsets = [(0.0, 0.0)]
-    for time, offset in OP_STEPS:
-        offsets += [(time, offsets[-1][1]), (time + 1e-9, offset)]
-    upper = min(band + 1, 31)
-    # 20 ps below 0 C, where the phase buffers fail Newton now and then on longer steps
-    step = "20p" if site["temp"] < 0 else "25p"
-    measures = ["meas tran vmid_v find v(vmid) at=10n"]
-    for name, start in OP_WINDOWS:
+def ring_step(site):
+    """The transient step of the ring decks: 50 a period at 800 MHz, and 20 ps below 0 C, where
+    the phase buffers fail Newton now and then on longer steps."""
+    return 20e-12 if site["temp"] < 0 else 25e-12
+
+
+def operating_point(site, folder, band, upper):
+    """Optionally band B + 1 at vmid, then band B at vmid and two other control levels, in one transient."""
+    windows = ([("upper", min(band + 1, 31), 0.0)] if upper else []) + [(name, band, offset) for name, offset in OP_LEVELS]
+    starts, bands, offsets, time = [], [(0.0, windows[0][1])], [(0.0, windows[0][2])], OP_FIRST
+    for index, (_, word, offset) in enumerate(windows):
+        if index:
+            change = starts[-1] + OP_SPAN
+            if word != bands[-1][1]:
+                bands.append((change, word))
+            if offset != offsets[-1][1]:
+                offsets += [(change, offsets[-1][1]), (change + 1e-9, offset)]
+            time = change + OP_SETTLE
+        starts.append(time)
+    stop = starts[-1] + OP_SPAN
+    step = f"{ring_step(site) * 1e12:.0f}p"
+    measures = ["meas tran vmid_v find v(vmid) at=5n"]
+    for (name, _, _), start in zip(windows, starts):
         measures += [f"meas tran {name}_first when v(p0)=v(p4) rise=1 from={start:.4e}",
                      f"meas tran {name}_last when v(p0)=v(p4) rise={OP_PERIODS + 1} from={start:.4e}",
                      f"meas tran {name}_ring_a avg i(vring) from={name}_first to={name}_last",
@@ -113,52 +126,31 @@ def operating_point(site, folder, band):
         ".option method=trap klu",
         ".control",
         "set num_threads=1",
-        f"tran {step} {OP_STOP:.4e} 0 {step}",
+        f"tran {step} {stop:.4e} 0 {step}",
         *measures,
         "print vmid_v",
         ".endc",
     ])
     control = "\n".join([f"voffset offset 0 pwl({' '.join(f'{t:.4e} {v}' for t, v in offsets)})",
                          "bcontrol vctrl 0 v = v(vmid) + v(offset)"])
-    deck = ring_deck(site, f"Slarix noise operating point at band {band}",
-                     [(0.0, upper), (OP_BAND_SWITCH, band)], control, body)
+    deck = ring_deck(site, f"Slarix noise operating point at band {band}", bands, control, body)
     text = run_spice(deck, folder, f"noise_op_band{band:02d}")
     result = {"band": band, "vmid_v": figure(text, "vmid_v")}
-    for name, start in OP_WINDOWS:
+    for (name, _, _), start in zip(windows, starts):
         last = figure(text, f"{name}_last")
         if last > start + OP_SPAN:
             raise BenchError(f"the {name} window at band {band} ran to {last * 1e9:.2f} ns, past its end at "
                              f"{(start + OP_SPAN) * 1e9:.1f} ns where the operating point changes")
         result[name] = {"hz": figure(text, f"{name}_hz"), "ring_a": -figure(text, f"{name}_ring_a"),
                         "vctrl_v": figure(text, f"{name}_vctrl_v")}
-    if band == 31:
+    if upper and band == 31:
         result["upper"]["hz"] = math.inf
     return result
 
 
-def ring_period(site, folder, band, vctrl):
-    """Ring period at the operating point, from a short run up to where the kicks would start."""
-    body = "\n".join([
-        ".ic v(p0)={vdd} v(p4)={vdd*0.5}",
-        ".option method=trap klu",
-        ".control",
-        "set num_threads=1",
-        # Step as the kick run does, because the step moves the simulated period by a few tenths of a percent
-        f"tran {1 / TARGET / STEPS_PER_PERIOD:.4e} {KICK_START:.4e} 0 {1 / TARGET / STEPS_PER_PERIOD:.4e}",
-        f"meas tran period_first when v(p0)=v(p4) rise=1 from={KICK_START - 7e-9:.4e}",
-        f"meas tran period_last when v(p0)=v(p4) rise=5 from={KICK_START - 7e-9:.4e}",
-        "let period_s = (period_last - period_first)/4",
-        "print period_s",
-        ".endc",
-    ])
-    deck = ring_deck(site, f"Slarix ring period at band {band}", [(0.0, band)], f"vcontrol vctrl 0 {vctrl:.6f}", body)
-    return figure(run_spice(deck, folder, "noise_period"), "period_s")
-
-
 def isf_run(site, folder, band, vctrl, period):
     """Charge kicks into p0 in one ring transient, with the edge data for slarix-isf."""
-    # Place the kicks from the measured period, each a phase step later in the cycle than the
-    # last, so that they cover the cycle 1.6 times. The ring's slow drift then shifts the
+    # Place the kicks one period and a phase step apart, so that they cover the cycle 1.6 times. The ring's slow drift then shifts the
     # phases without leaving a gap.
     starts = [KICK_START + index * (KICK_SPACING + KICK_PHASE_STEP) * period for index in range(KICKS)]
     current = KICK_CHARGE / (KICK_EDGE + KICK_FLAT)
@@ -179,7 +171,7 @@ def isf_run(site, folder, band, vctrl, period):
         "set wr_vecnames",
         "set numdgt=12",
         "save v(p0) v(p4) v(p3) v(p7) v(out0) v(itail) v(xpb0.c)",
-        f"tran {period / STEPS_PER_PERIOD:.4e} {stop:.4e} 0 {period / STEPS_PER_PERIOD:.4e}",
+        f"tran {ring_step(site):.4e} {stop:.4e} 0 {ring_step(site):.4e}",
         "wrdata isf.dat v(p0) v(p4) v(p3) v(p7)",
         f"meas tran quiet_first when v(p0)=v(p4) rise=1 from={quiet - 3 * period:.4e}",
         f"meas tran quiet_last when v(p0)=v(p4) rise=2 from={quiet - 3 * period:.4e}",
@@ -575,13 +567,13 @@ def chain_edge_noise(site, extra, folder, name, lines, output):
         lines,
         ".control",
         "set num_threads=1",
-        f"dc vin_source 0 {site['vdd']} 0.005",
+        f"dc vin_source 0 {site['vdd']} 0.01",
         f"meas dc coarse when v({output})={half} cross=1",
         # Find the trip point again on a fine grid, because the chain's gain turns a
         # millivolt of error into an output at one rail
         "let fine_low = coarse - 0.01",
         "let fine_high = coarse + 0.01",
-        "dc vin_source $&fine_low $&fine_high 0.00002",
+        "dc vin_source $&fine_low $&fine_high 0.0001",
         f"meas dc trip when v({output})={half} cross=1",
         "print trip",
         "alter vin_source dc = $&trip",
@@ -590,7 +582,7 @@ def chain_edge_noise(site, extra, folder, name, lines, output):
         "let out_v2 = onoise_spectrum^2",
         f"wrdata {name}.dat out_v2",
         "alter vin_source dc = 0",
-        "tran 2p 6n",
+        "tran 2p 3n",
         f"meas tran slew_low when v({output})={0.3 * site['vdd']:.4f} cross=1 from=1n",
         f"meas tran slew_high when v({output})={0.7 * site['vdd']:.4f} cross=1 from=1n",
         f"let edge_slew = {0.4 * site['vdd']:.4f}/abs(slew_high - slew_low)",
@@ -650,7 +642,7 @@ def choose_band(site, folder):
     band = PRESET_BANDS.get(site["name"], 16)
     for _ in range(4):
         say(f"operating point at band {band}")
-        point = operating_point(site, folder, band)
+        point = operating_point(site, folder, band, upper=True)
         say(f"band {band}: {point['vmid']['hz'] / 1e6:.1f} MHz at vmid, band {min(band + 1, 31)}: "
             f"{point['upper']['hz'] / 1e6:.1f} MHz")
         if point["vmid"]["hz"] >= FAST_LIMIT:
@@ -684,26 +676,39 @@ def at(offset, values):
     return log_interpolate(OFFSETS, values, offset)
 
 
-def measure_noise(site, extra, folder):
-    """Write the noise file of the loop model for one corner and return its path."""
+def measure_noise(site, extra, folder, band=None, pump_on=None):
+    """Write the noise file of the loop model for one corner and return its path. A band given
+    is taken as the one that the search leaves, and a pump on-time as the detector's pulse;
+    without them the bench searches for the band and runs the detector itself."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not ISF.exists():
         raise BenchError(f"{ISF} is missing: run 'make build' first")
-    started = cpu_seconds()
+    started = mark = cpu_seconds()
     sources, comparisons = {}, {}
 
     def report(key, values, unit):
         say(f"{key}: {at(1e5, values):.3e} {unit} at 100 kHz, {at(1e6, values):.3e} at 1 MHz")
 
+    def lap(name):
+        nonlocal mark
+        print(f"noise_{name}_cpu_s = {cpu_seconds() - mark:.1f}")
+        mark = cpu_seconds()
+
     # Find the operating point
-    point = choose_band(site, folder)
+    if band is None:
+        point = choose_band(site, folder)
+    else:
+        say(f"operating point at band {band}")
+        point = operating_point(site, folder, band, upper=False)
     vctrl, tail_gain, kvco = control_for_target(point)
     say(f"band {point['band']}, vctrl {vctrl:.4f} V for {TARGET / 1e6:.0f} MHz, Kvco {kvco / 1e6:.0f} MHz/V, "
         f"tail gain {tail_gain / 1e9:.3f} GHz/A")
+    lap("op")
 
-    # Kick the ring and read its ISF
-    period = ring_period(site, folder, point["band"], vctrl)
+    # Kick the ring and read its ISF. The operating point ran at the kick run's step, so its
+    # vctrl gives the target's period in the kick run as well.
+    period = 1 / TARGET
     say(f"kicking the ring {KICKS} times at a period of {period * 1e12:.1f} ps")
     kicks = isf_run(site, folder, point["band"], vctrl, period)
     carrier = kicks["carrier_hz"]
@@ -712,6 +717,7 @@ def measure_noise(site, extra, folder):
     isf = isf_figures(folder, kicks)
     say(f"ISF rms {isf['rms']:.3f}, dc {isf['dc']:.3f}, qmax {isf['qmax_c'] * 1e15:.1f} fC "
         f"(node {isf['node_c'] * 1e15:.1f} fF, swing {isf['swing_v']:.3f} V), fit residual {isf['fit_residual_s'] * 1e15:.0f} fs")
+    lap("isf")
 
     # Ring device noise at bias points of the cycle
     points = bias_points(kicks, isf)
@@ -729,7 +735,7 @@ def measure_noise(site, extra, folder):
     report("tail_unfiltered_tail_current (comparison)", comparisons["tail_unfiltered_tail_current"], "A^2/Hz")
 
     # Pump, on for the detector's reset pulse in every reference cycle
-    pulse = pfd_reset_pulse(site, extra, folder)
+    pulse = pfd_reset_pulse(site, extra, folder) if pump_on is None else pump_on
     pump_on, pump_off = pump_noise(site, folder, vctrl)
     duty = pulse * REF_FREQUENCY
     sources["pump_pump_current"] = [duty * log_interpolate(*pump_on, offset) + (1 - duty) * log_interpolate(*pump_off, offset)
@@ -742,6 +748,8 @@ def measure_noise(site, extra, folder):
     sources["resistor_filter_voltage"] = [log_interpolate(*resistor, offset) for offset in OFFSETS]
     say(f"filter resistor {ohms / 1e3:.2f} kohm, 4kTR {4 * BOLTZMANN * (site['temp'] + 273.15) * ohms:.3e} V^2/Hz")
     report("resistor_filter_voltage", sources["resistor_filter_voltage"], "V^2/Hz")
+
+    lap("sources")
 
     # Phase buffer 0, at the carrier's edge rate
     front = edge_time_density(buffer_noise(site, folder, kicks["node_mean_v"]), kicks["front_slew"], carrier)
@@ -762,6 +770,7 @@ def measure_noise(site, extra, folder):
         total = [sum_value + copies * value for sum_value, value in zip(total, density)]
         say(f"{name}: slew {slew / 1e9:.2f} V/ns, {copies * at(1e6, density):.3e} s^2/Hz at 1 MHz")
     sources["edges_input_time"] = total
+    lap("edges")
     report("edges_input_time", total, "s^2/Hz")
 
     # Write the noise file, and a copy with the gate filter shorted for its comparison

@@ -149,6 +149,72 @@ class Bands(unittest.TestCase):
         self.assertEqual(bench.picked_band(bands, target), 28)
         self.assertEqual(bench.picked_band(dict(reversed(list(bands.items()))), target), 28)
 
+    def test_every_band_fast_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.picked_band({0: 820e6, 1: 850e6}, 800e6)
+
+    def test_band_within_a_count_leaves_the_band_below_possible(self):
+        bands = {27: 760e6, 28: 805e6, 29: 850e6}
+        self.assertEqual(bench.possible_bands(bands, 800e6), (27, 28))
+        self.assertEqual(bench.possible_bands(dict(reversed(list(bands.items()))), 800e6), (27, 28))
+        self.assertEqual(bench.possible_bands({27: 760e6, 28: 795e6, 29: 850e6}, 800e6), (28,))
+
+
+def ring_rows(vmid):
+    """Ring table rows with the vmid figures given and made-up figures at the other voltages."""
+    return {band: [0.9 * value, 0.95 * value, value, 1.05 * value, 1.2 * value] for band, value in vmid.items()}
+
+
+class BandChoice(unittest.TestCase):
+    # Period linear in the band word, 400 MHz at band 0 and 1.2 GHz at band 31
+    RING = {band: 1 / (2.5e-9 - band * (2.5e-9 - 1 / 1.2e9) / 31) for band in range(32)}
+
+    def test_table_holds_every_pick_and_passes(self):
+        picks = bench.vmid_picks(self.RING)
+        self.assertEqual(picks[16], (23,))
+        self.assertEqual(picks[11], (12, 13))
+        self.assertLessEqual(bench.count_edges(picks), set(self.RING))
+        bands = bench.table_bands(self.RING, picks)
+        table = ring_rows({band: self.RING[band] for band in bands})
+        self.assertEqual(bench.check_picks(table, picks), picks)
+        for possible in picks.values():
+            self.assertLessEqual(set(possible), set(bands))
+
+    def test_pick_missing_from_the_table_fails(self):
+        bands = bench.table_bands(self.RING, bench.vmid_picks(self.RING))
+        top = bench.vmid_picks(self.RING)[16][-1]
+        table = ring_rows({band: self.RING[band] for band in bands if band != top})
+        with self.assertRaisesRegex(bench.BenchError, "does not hold"):
+            bench.check_picks(table, bench.vmid_picks(self.RING))
+
+    def test_estimate_that_differs_fails(self):
+        picks = bench.vmid_picks(self.RING)
+        table = ring_rows({band: self.RING[band] for band in bench.table_bands(self.RING, picks)})
+        for moved in ((picks[16][-1] + 1,), (picks[16][-1] - 1,)):
+            with self.assertRaisesRegex(bench.BenchError, "where the runs at vmid picked"):
+                bench.check_picks(table, {**picks, 16: moved})
+
+    def test_scaled_rows_of_a_separable_ring(self):
+        gains = [0.88, 0.95, 1.0, 1.05, 1.15]
+        full = {band: [gain * self.RING[band] for gain in gains] for band in (0, 23, 31)}
+        rows = bench.scaled_rows(self.RING, full, [31, 23, 20, 12, 0])
+        for band in (20, 12):
+            for got, gain in zip(rows[band], gains):
+                self.assertAlmostEqual(got / (gain * self.RING[band]), 1, delta=1e-12)
+        self.assertEqual(rows[23], full[23])
+
+    def test_scaled_rows_between_unequal_ratios(self):
+        full = {0: [100.0, 200.0, 300.0], 10: [700.0, 800.0, 900.0]}
+        rows = bench.scaled_rows({0: 300.0, 5: 500.0, 10: 900.0}, full, [5])
+        self.assertAlmostEqual(rows[5][0], 500.0 * (0.5 / 3 + 0.5 * 7 / 9))
+        self.assertAlmostEqual(rows[5][1], 500.0 * (0.5 * 2 / 3 + 0.5 * 8 / 9))
+        self.assertAlmostEqual(rows[5][2], 500.0)
+
+    def test_ring_too_fast_for_the_search_fails(self):
+        fast = {band: 1.3 * value for band, value in self.RING.items()}
+        with self.assertRaises(bench.BenchError):
+            bench.vmid_picks(fast)
+
     def test_slope(self):
         self.assertAlmostEqual(bench.slope_at([0.4, 0.8, 1.3], [700e6, 780e6, 930e6], 0.9), 300e6)
         with self.assertRaises(bench.BenchError):
