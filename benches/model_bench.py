@@ -319,11 +319,15 @@ def measure_ring(site, extra):
     others = [level for level in volts if level != vmid]
     say(f"table bands {bands}; measuring bands {full} at {', '.join(f'{level:.3f}' for level in others)} V")
 
-    # Spend longer below vmid, where the ring runs slower
+    # Run each band from the start of its own transient. After a step of many bands, as from
+    # 31 to the band of N = 16, the ring takes two or three periods to settle, which read band 17
+    # 1.5 % fast at ff_cold. Spend longer below vmid, where the ring runs slower.
     scales = [0.80 if level < vmid - 0.15 else 0.90 if level < vmid else 1.0 for level in others]
-    found = ring_staircases(site, extra, "ring_table", full, others,
-                            [{band: measured[band] * scale for band in full} for scale in scales])
-    rows = {band: found[band][:VMID_INDEX] + [measured[band]] + found[band][VMID_INDEX:] for band in full}
+    rows = {}
+    for band in full:
+        found = ring_staircases(site, extra, f"ring_band{band:02d}", [band], others,
+                                [{band: measured[band] * scale} for scale in scales])
+        rows[band] = found[band][:VMID_INDEX] + [measured[band]] + found[band][VMID_INDEX:]
     table = scaled_rows(measured, rows, bands)
     return volts, table, full, check_picks(table, picks)
 
