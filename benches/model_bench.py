@@ -273,20 +273,27 @@ def search_vmid(site, extra, vmid):
     then the bands that the estimate lets the search leave and the band above them, until every
     pick rests on measured bands."""
     probe = ring_staircases(site, extra, "ring_probe", list(RING_PROBE_GUESS_HZ), [vmid], [RING_PROBE_GUESS_HZ])
-    measured = {band: row[0] for band, row in probe.items()}
-    for round_number in range(1, VMID_ROUNDS + 1):
-        picks = vmid_picks(measured)
-        wanted = sorted(count_edges(picks) - set(measured), reverse=True)
+    probe = {band: row[0] for band, row in probe.items()}
+
+    # Keep band 16 of the probe as an estimate alone, because the first period after its step
+    # from band 31 reads about 1 % fast at tt
+    measured = {band: probe[band] for band in END_BANDS}
+    picks = vmid_picks(probe)
+    for round_number in range(1, VMID_ROUNDS + 2):
         say(f"bands that the search can leave at N = 10 to 16, from bands {sorted(measured)} at vmid: "
             f"{', '.join('/'.join(map(str, possible)) for possible in picks.values())}")
+        wanted = sorted(count_edges(picks) - set(measured), reverse=True)
         if not wanted:
             return measured, picks
+        if round_number > VMID_ROUNDS:
+            break
 
         # Spend a little longer on each band than the estimate asks, in case it reads one fast
-        guess = interpolated_bands(measured)
+        guess = interpolated_bands({**probe, **measured})
         found = ring_staircases(site, extra, f"ring_vmid{round_number}", wanted, [vmid],
                                 [{band: 0.95 * guess[band] for band in wanted}])
         measured |= {band: row[0] for band, row in found.items()}
+        picks = vmid_picks(measured)
     raise BenchError(f"the picks at vmid still rest on unmeasured bands after {VMID_ROUNDS} runs")
 
 
