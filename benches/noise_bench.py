@@ -567,13 +567,15 @@ def chain_edge_noise(site, extra, folder, name, lines, output):
         lines,
         ".control",
         "set num_threads=1",
-        f"dc vin_source 0 {site['vdd']} 0.01",
+        # Look for the trip point between 0.3 and 0.7 of the supply, where every chain here
+        # switches, because each point with the detector's flip-flops as the load is slow
+        f"dc vin_source {0.3 * site['vdd']:.4f} {0.7 * site['vdd']:.4f} 0.01",
         f"meas dc coarse when v({output})={half} cross=1",
         # Find the trip point again on a fine grid, because the chain's gain turns a
         # millivolt of error into an output at one rail
         "let fine_low = coarse - 0.01",
         "let fine_high = coarse + 0.01",
-        "dc vin_source $&fine_low $&fine_high 0.0001",
+        "dc vin_source $&fine_low $&fine_high 0.0002",
         f"meas dc trip when v({output})={half} cross=1",
         "print trip",
         "alter vin_source dc = $&trip",
