@@ -22,7 +22,7 @@ END_BANDS = (0, 31)
 # measures every band between steps. A band step settles within one ring period, while a
 # step of vctrl makes the phase buffers' self-bias drift back over about 6 ns and moves the
 # ring's load, so vctrl stays fixed within a run.
-RING_START_EDGES = 3
+RING_START_EDGES = 5
 RING_SKIP_EDGES = 1
 RING_MEASURE_PERIODS = 2
 RING_DWELL_PERIODS = 4.3
@@ -288,11 +288,14 @@ def search_vmid(site, extra, vmid):
         if round_number > VMID_ROUNDS:
             break
 
-        # Spend a little longer on each band than the estimate asks, in case it reads one fast
+        # Lead with band 31, whose figure is dropped, because the phase buffers' self-bias keeps
+        # the ring drifting by a few tenths of a percent over the first 10 ns. Spend a little
+        # longer on each band than the estimate asks, in case it reads one fast.
         guess = interpolated_bands({**probe, **measured})
-        found = ring_staircases(site, extra, f"ring_vmid{round_number}", wanted, [vmid],
-                                [{band: 0.95 * guess[band] for band in wanted}])
-        measured |= {band: row[0] for band, row in found.items()}
+        staircase = [31] + [band for band in wanted if band != 31]
+        found = ring_staircases(site, extra, f"ring_vmid{round_number}", staircase, [vmid],
+                                [{band: 0.95 * guess[band] for band in staircase}])
+        measured |= {band: found[band][0] for band in wanted}
         picks = vmid_picks(measured)
     raise BenchError(f"the picks at vmid still rest on unmeasured bands after {VMID_ROUNDS} runs")
 
@@ -326,15 +329,15 @@ def measure_ring(site, extra):
     others = [level for level in volts if level != vmid]
     say(f"table bands {bands}; measuring bands {full} at {', '.join(f'{level:.3f}' for level in others)} V")
 
-    # Run each band from the start of its own transient. After a step of many bands, as from
-    # 31 to the band of N = 16, the ring takes two or three periods to settle, which read band 17
-    # 1.5 % fast at ff_cold. Spend longer below vmid, where the ring runs slower.
+    # Step to the bands of N = 16 through the band above them, whose figure is dropped. After a
+    # step of many bands, as from 31 to 17, the ring takes two or three periods to settle, which
+    # read band 17 1.5 % fast at ff_cold. Spend longer below vmid, where the ring runs slower.
+    settle = [band for band in (picks[RATIO][-1] + 1,) if band < 31 and band not in full]
+    staircase = sorted(full + settle, reverse=True)
     scales = [0.80 if level < vmid - 0.15 else 0.90 if level < vmid else 1.0 for level in others]
-    rows = {}
-    for band in full:
-        found = ring_staircases(site, extra, f"ring_band{band:02d}", [band], others,
-                                [{band: measured[band] * scale} for scale in scales])
-        rows[band] = found[band][:VMID_INDEX] + [measured[band]] + found[band][VMID_INDEX:]
+    found = ring_staircases(site, extra, "ring_table", staircase, others,
+                            [{band: measured[band] * scale for band in staircase} for scale in scales])
+    rows = {band: found[band][:VMID_INDEX] + [measured[band]] + found[band][VMID_INDEX:] for band in full}
     table = scaled_rows(measured, rows, bands)
     return volts, table, full, check_picks(table, picks)
 
