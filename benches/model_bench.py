@@ -803,7 +803,7 @@ def model(site, stage):
 
     # Jitter from the noise sources, an estimate from device noise and simulated sensitivities
     say("measuring the noise sources")
-    noise = pathlib.Path(noise_bench.measure_noise(site, extra, site["dir"], band=band, pump_on=operating["pump_on"]))
+    noise = pathlib.Path(noise_bench.measure_noise(site, extra, site["dir"], band=band, vctrl=vctrl, pump_on=operating["pump_on"]))
     _, text = run_model(["jitter", "--noise", str(noise), *point], ["jitter_ps"])
     for line in text.splitlines():
         if line.startswith("jitter_"):

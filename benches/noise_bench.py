@@ -9,8 +9,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spice import (BenchError, ROOT, KIT_CELLS, PRESET_BANDS, RATIO, REF_FREQUENCY, cpu_seconds, figure,  # noqa: E402
-                   kit_cells, run_spice, say)
+from spice import (BenchError, ROOT, KIT_CELLS, PRESET_BANDS, RATIO, REF_FREQUENCY, VMID_RATIO, cpu_seconds,  # noqa: E402
+                   figure, kit_cells, run_spice, say)
 
 ISF = ROOT / "build/model/slarix-isf"
 TARGET = RATIO * REF_FREQUENCY
@@ -29,6 +29,10 @@ OP_SPAN = 10e-9
 OP_FIRST = 10e-9
 OP_SETTLE = 7e-9
 OP_LEVELS = [("vmid", 0.0), ("low", -0.1), ("high", 0.15)]
+
+# With the loop model's lock vctrl given, two levels this far either side of it bracket 800 MHz,
+# because this deck's ring runs within about 1 % (0.04 V) of the model bench's at one vctrl
+OP_BRACKET = 0.06
 
 # Charge kicks into ring node p0, run at the operating point's time step so that the ring runs
 # at the period that the operating point gave
@@ -98,9 +102,10 @@ def ring_step(site):
     return 20e-12 if site["temp"] < 0 else 25e-12
 
 
-def operating_point(site, folder, band, upper):
-    """Optionally band B + 1 at vmid, then band B at vmid and two other control levels, in one transient."""
-    windows = ([("upper", min(band + 1, 31), 0.0)] if upper else []) + [(name, band, offset) for name, offset in OP_LEVELS]
+def operating_point(site, folder, band, upper, levels=OP_LEVELS):
+    """Optionally band B + 1 at vmid, then band B at control levels given as offsets from vmid,
+    in one transient."""
+    windows = ([("upper", min(band + 1, 31), 0.0)] if upper else []) + [(name, band, offset) for name, offset in levels]
     starts, bands, offsets, time = [], [(0.0, windows[0][1])], [(0.0, windows[0][2])], OP_FIRST
     for index, (_, word, offset) in enumerate(windows):
         if index:
@@ -662,7 +667,8 @@ def choose_band(site, folder):
 
 def control_for_target(point):
     """Control voltage where the band runs at the target, and the tail gain there."""
-    levels = sorted((point[name]["vctrl_v"], point[name]["hz"], point[name]["ring_a"]) for name in ("low", "vmid", "high"))
+    levels = sorted((level["vctrl_v"], level["hz"], level["ring_a"]) for name, level in point.items()
+                    if isinstance(level, dict) and name != "upper")
     for (v1, f1, i1), (v2, f2, i2) in zip(levels, levels[1:]):
         if f1 <= TARGET <= f2:
             break
@@ -678,10 +684,11 @@ def at(offset, values):
     return log_interpolate(OFFSETS, values, offset)
 
 
-def measure_noise(site, extra, folder, band=None, pump_on=None):
+def measure_noise(site, extra, folder, band=None, vctrl=None, pump_on=None):
     """Write the noise file of the loop model for one corner and return its path. A band given
-    is taken as the one that the search leaves, and a pump on-time as the detector's pulse;
-    without them the bench searches for the band and runs the detector itself."""
+    is taken as the one that the search leaves, a vctrl as the loop model's lock point there, and
+    a pump on-time as the detector's pulse. Without them the bench searches for the band at vmid
+    and runs the detector itself."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not ISF.exists():
@@ -700,9 +707,14 @@ def measure_noise(site, extra, folder, band=None, pump_on=None):
     # Find the operating point
     if band is None:
         point = choose_band(site, folder)
-    else:
+    elif vctrl is None:
         say(f"operating point at band {band}")
         point = operating_point(site, folder, band, upper=False)
+    else:
+        say(f"operating point at band {band}, {OP_BRACKET} V either side of {vctrl:.4f} V")
+        offset = vctrl - VMID_RATIO * site["vdd"]
+        point = operating_point(site, folder, band, upper=False,
+                                levels=[("low", offset - OP_BRACKET), ("high", offset + OP_BRACKET)])
     vctrl, tail_gain, kvco = control_for_target(point)
     say(f"band {point['band']}, vctrl {vctrl:.4f} V for {TARGET / 1e6:.0f} MHz, Kvco {kvco / 1e6:.0f} MHz/V, "
         f"tail gain {tail_gain / 1e9:.3f} GHz/A")
