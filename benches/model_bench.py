@@ -278,9 +278,9 @@ def search_vmid(site, extra, vmid):
     # Keep band 16 of the probe as an estimate alone, because the first period after its step
     # from band 31 reads about 1 % fast at tt
     measured = {band: probe[band] for band in END_BANDS}
-    picks = vmid_picks(probe)
+    picks, source = vmid_picks(probe), probe
     for round_number in range(1, VMID_ROUNDS + 2):
-        say(f"bands that the search can leave at N = 10 to 16, from bands {sorted(measured)} at vmid: "
+        say(f"bands that the search can leave at N = 10 to 16, from bands {sorted(source)} at vmid: "
             f"{', '.join('/'.join(map(str, possible)) for possible in picks.values())}")
         wanted = sorted(count_edges(picks) - set(measured), reverse=True)
         if not wanted:
@@ -296,7 +296,7 @@ def search_vmid(site, extra, vmid):
         found = ring_staircases(site, extra, f"ring_vmid{round_number}", staircase, [vmid],
                                 [{band: 0.95 * guess[band] for band in staircase}])
         measured |= {band: found[band][0] for band in wanted}
-        picks = vmid_picks(measured)
+        picks, source = vmid_picks(measured), measured
     raise BenchError(f"the picks at vmid still rest on unmeasured bands after {VMID_ROUNDS} runs")
 
 
