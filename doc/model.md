@@ -88,6 +88,25 @@ A parameter file holds one `key = value` line a figure. Values are in SI units a
 | `bias_start_s` | bias_en rising to the bias currents within 1 % of their final value |
 | `tail_start_s` | osc_en rising to the ring tail current within 1 % of its final value |
 
+The reader also refuses a value that no Slarix block can give, so that two figures of one unit written in each other's place, or a figure off by a factor of 1000, fail at the file and not as a plausible lock time. Each range is about a factor of 3 around the design point, wide enough for every corner and crossing.
+
+| Key | Accepted | Reason |
+|---|---|---|
+| `vdd_v` | 1.71 to 1.89 V | 1.8 V within 5 % |
+| `ref_hz` | 45 to 55 MHz | the logic's counts and windows are set for 50 MHz |
+| `vmid_v` | 0.40 to 0.55 of `vdd_v`, and inside the control window | the bias holds vctrl at 0.47 vdd for the search |
+| `ring_band_B_hz` | 100 MHz to 3 GHz, rising with vctrl from the first voltage to the last, and above every lower band at every voltage | the ring covers about 200 MHz to 1.7 GHz, and a set band bit removes its bank units |
+| `ring_pole_hz` | 10 MHz to 1 GHz | the converter pole (33 to 58 MHz) must sit well above the 2 to 3 MHz crossover |
+| `pump_up_a`, `pump_dn_a` near vmid | 25 to 225 uA, and down within 0.8 to 1.25 of up | 75 uA by design, matched by the replica amplifier |
+| `pfd_reset_s` | 0.3 to 2.4 ns | 0.5 to 1.2 ns over the corners |
+| `pfd_window_s` | 0.5 to 5 ns, and longer than `pfd_reset_s` | the window is the reset pulse plus the phase error that inwin still accepts |
+| `divider_delay_s` | 0.1 to 1.5 ns | the divider and the detector's buffer take 0.3 to 0.6 ns |
+| `divider_first_count` | 17 or 18 | the TSPC divider's first edge comes N + 1 or N + 2 ring edges after its enable |
+| `filter_r_ohm` | 4 to 36 kOhm | 12 kOhm by design |
+| `filter_c1_f` | 10 to 90 pF, and 10 to 1000 times `filter_c2_f` | 30 pF by design. Below 10 times C2 the filter's zero and pole leave less than 50 degrees of margin |
+| `filter_c2_f` | 0.27 to 2.4 pF | 0.8 pF by design |
+| `bias_start_s`, `tail_start_s` | at most 64 reference periods | the sequencer's precharge and the search's first count window |
+
 Bands that are not listed are interpolated with the ring period linear in the band word at each control voltage, because each bank unit adds the same capacitance to every node. A band outside the listed ones is extrapolated from the two nearest listed bands in the same way. A file with one band, as the loop bench writes from its fit, serves that band alone, and a run that needs another band fails. Between voltages the model interpolates linearly, and outside the table it holds the end values. The pump table is read the same way.
 
 ## Noise file
@@ -215,7 +234,7 @@ const int status = slarix::loop::read_register(model, slarix::loop::reg_status);
 | `model_ring` | Period-linear band interpolation, a free-running ring's phase against f t over 1 us, the first divided edge and the divided period, the tail start-up against its closed form, the early first edge, ring-fast, N - 1, dropped-edge and ratio-offset faults, and a fault changed in a run |
 | `model_step` | A 1 ns step of a loop with fn = 100 kHz and zeta = 0.7 (C2, the converter pole and the sampling delay made small) against the second-order error response, within 1 % of the step over 400 cycles, and the mirrored step |
 | `model_linear` | Crossover and margin against the closed form without and with the sampling delay, the margin against arg L with C2 and the pole, and the lock point of the synthetic set |
-| `model_params` | The synthetic files, and 24 broken files (garbled line, missing key, wrong list length, unknown key, key given twice and others) that must fail |
+| `model_params` | The synthetic files, and broken files that must fail: a garbled line, a missing key, a wrong list length, an unknown key, a key given twice and others, then values of the design swapped or mis-scaled (reset pulse and window swapped, C1 and C2 swapped, C1 a thousand times too large and too small, R in kOhm, the pump in mA, two bands swapped and others) |
 | `model_lock` | Lock from reset on the synthetic set at N = 10 and 16, the band against the search rule, cal_fail with a stuck converter and with a ring 20 % slow, and a reference that stops and comes back |
 | `model_monitor` | The monitor at N = 16 with divider errors of 0, +-0.3 % and +-0.5 % and with one edge dropped in eight periods, flagged only at 0.5 % and above, with the count error within 1.5 counts of 512 N e |
 | `model_jitter` | A flat output edge density against its closed form, quadrature sums, the shaping of input and ring noise, the pump's low-offset gain (2 pi N / Icp)², and offsets or a carrier that must fail |
@@ -229,35 +248,50 @@ The model bench (`benches/model_bench.py`, bench `model` of the sign-off configu
 
 | Figure | Deck | How it is measured |
 |---|---|---|
-| `ring_band_B_hz` | ring | bias, converter, ring with its bank and the eight phase buffers into their spine loads, hold asserted so that the converter's gate filter is shorted. One transient at each control voltage steps the band word down through the measured bands. Each band is read over two periods of the rising crossings of p0 and p4, after one settling period past the step, and the first band only after six crossings from the start |
+| `ring_band_B_hz` | ring | bias, converter, ring with its bank and the eight phase buffers into their spine loads, hold asserted so that the converter's gate filter is shorted. One transient steps the band word down through its bands, at one control voltage. Each band is read over two periods of the rising crossings of p0 and p4, after one settling period past the step, and the first band only after six crossings from the start. Every transient starts on band 31, because the phase buffers' self-bias keeps the ring drifting by a few tenths of a percent over the first 10 ns |
 | `ring_vctrl_v` | ring | 0.40 V, vmid less 0.1 V, vmid, vmid plus 0.1 V and 1.30 V |
-| measured bands | ring | bands 31, 16 and 0 at vmid first, which give every band by the rule of the parameter file. Then the bands that the search picks for N = 10 to 16, the two neighbours of the pick at N = 16, and bands 0 and 31 at every voltage |
+| bands at vmid | ring | bands 31, 16 and 0 first, which give every band by the rule of the parameter file. Then every band that this estimate lets the search leave for N = 10 to 16, and the band above each, in one more transient after band 31, repeated (at most three times) until every band that the measured figures let the search leave rests on measured bands with the band above it. Band 16 of the first transient serves as an estimate alone, because its first period after the step from band 31 reads about 1 % fast |
+| table bands | ring | every band that the search can leave for N = 10 to 16, bands 0 and 31, and the band above a pick wherever the interpolation between the others would move the pick. A band whose vmid figure lies between N times 50 MHz and one count above it (65/64 of that) counts 64 or 65 edges by the phase of its window, so the search can leave it or the band below it, and both are listed |
+| other voltages | ring | bands 0 and 31 and the bands of N = 16 are measured at the four other voltages, in one transient each that steps from band 31 through the band above those of N = 16, whose figure is dropped, because the ring takes two or three periods to settle after a step of many bands. Every other band takes its vmid figure times the ratio of that voltage to vmid on the measured bands, interpolated linearly in the band word. On the logic testbench's corner parameter sets, where every band was measured at every voltage, this moved no figure by more than 0.5 % and no lock time by more than 0.02 us, except band 19 at ff_cold (1.35 %), whose own measured Kvco reads 10 % below both neighbours'. A comment line of the file names the bands measured at every voltage |
 | `ring_pole_hz` | converter | AC from vctrl to the gate of the ring's tail master, with the converter driving the ring held at its operating point, -3 dB point |
-| `pump_up_a`, `pump_dn_a` | static | DC sweep of vctrl from 0.40 to 1.30 V in 50 mV steps through the pump's own bias block, with up or dn held on through the detector's output inverters |
+| `pump_up_a`, `pump_dn_a` | static | DC sweep of vctrl from 0.40 to 1.30 V in 100 mV steps through the pump's own bias block, with up or dn held on through the detector's output inverters |
 | `filter_*` | static | AC at 1 MHz of the filter netlist with hold released. R, C1 and C2 follow from the admittance at vctrl and the ratio of the zero node to vctrl, so they include the switches' junctions |
 | `pfd_reset_s` | detector | both outputs high with no phase error, with both clocks through the two matched reference buffers and two inv_2 inputs on every output |
-| `pfd_window_s` | detector | the phase error changes on every 6 ns cycle, from 0.35 to 1.25 ns in 0.1 ns steps, lagging and then leading. inwin is read just before the next reference edge. The window is the narrower side's edge plus the reset pulse |
+| `pfd_window_s` | detector | the phase error changes on every 6 ns cycle, from 0.35 to 1.05 ns in 0.1 ns steps, lagging and then leading. inwin is read just before the next reference edge. The window is the narrower side's edge plus the reset pulse |
 | `divider_delay_s`, `divider_first_count` | divider | N = 16 at 800 MHz from a clock through two kit inverters, with divclk into the detector's buffer and the two cells behind its divided-clock input. The divider is enabled in the low half of the clock, which gives its later first edge (N + 2 clock edges) |
 | `bias_start_s`, `tail_start_s` | startup | bias, filter, pump and converter into the ring's tail master, hold asserted, bias_en at 10 ns and osc_en 64 reference cycles later, Gear integration. Each time runs from the enable to the last time that the current is more than 1 % from its mean over the last 200 ns before the next enable or the end |
 
-After the file the bench runs `slarix-model lock --all-ratios` and `slarix-model loop --ratio 16`, calls `measure_noise` of `benches/noise_bench.py` for the noise file, and runs `slarix-model jitter`. The bench fails when the noise script is missing. It prints the block figures, `lock_time_us`, `crossover_mhz`, `phase_margin_deg`, `jitter_ps` with its sources, and `model_cpu_s`, the CPU time of the simulators and the script together.
+After the file the bench runs `slarix-model lock --all-ratios`, then `slarix-model loop` at the band and vctrl where the model locks at N = 16, calls `measure_noise` of `benches/noise_bench.py` at that band for the noise file, and runs `slarix-model jitter` at the same point. It prints the block figures, `lock_time_us` with the band of each ratio, `crossover_mhz`, `phase_margin_deg`, `jitter_ps` with its sources, the CPU time of each block deck and of each part of the noise estimate, and `model_cpu_s`, the CPU time of the simulators and the script together.
+
+The bench fails rather than go on from a band that it has not measured. It fails when every band counts fast at vmid for a ratio (the search would set `cal_fail`), when the ring table lacks a band that its own figures let the search leave, when the table's picks differ from those that chose its bands, when the model's search leaves a band outside them, and when the noise script is missing.
 
 ## Model bench results
 
-The figures below come from the model bench in the clean-clone CI run of `make test` (`signoff run`) on 2026-12-21 at commit d832943, on schematic block netlists with the phase buffers' nfets at L 0.18 um, with the re-sized ring, the pump at 75 uA and the filter at 12 kOhm, 30 pF and 0.8 pF. The block figures are simulations. The lock time, crossover and margin come from the model on those block fits, and the jitter is an estimate from device noise and simulated sensitivities with the reference taken as noiseless.
+The figures below come from the model bench run alone through `signoff sim signoff/slarix.toml model --corner CORNER` on 2026-12-21, at commit 50211e7, on schematic block netlists with the phase buffers' nfets at L 0.18 um, the re-sized ring, the pump at 75 uA and the filter at 12 kOhm, 30 pF and 0.8 pF. The figures in parentheses come from the same bench at commit a6fbb13, run the same way, before its band picks and CPU cuts. The block figures are simulations. The lock time, crossover and margin come from the model on those block fits, and the jitter is an estimate from device noise and simulated sensitivities with the reference taken as noiseless.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 368 MHz/V | 260 MHz/V | 253 MHz/V |
-| Pump up current at vmid | 74.7 uA | 78.7 uA | 74.9 uA |
-| Converter pole | 44.5 MHz | 33.3 MHz | 57.9 MHz |
-| Lock from reset, worst of N = 10 to 16 (at most 16 us) | 10.41 us | 10.63 us | 10.55 us |
-| Crossover at N = 16 | 3.16 MHz | 2.95 MHz | 1.93 MHz |
-| Phase margin at N = 16, sampling delay included | 55.9 degrees | 54.5 degrees | 59.2 degrees |
-| Jitter (at most 12 ps) | 6.54 ps | 7.97 ps | 5.76 ps |
-| CPU of the whole bench (budget 480 s) | 505 s | 504 s | 690 s |
+| Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 360 (368) MHz/V | 275 (260) MHz/V | 256 (253) MHz/V |
+| Band where the model locks at N = 16 | 26 (26) | 27 (27) | 17 (17) |
+| Pump up current at vmid | 74.7 (74.7) uA | 78.7 (78.7) uA | 74.9 (74.9) uA |
+| Converter pole | 44.5 (44.5) MHz | 33.3 (33.3) MHz | 57.9 (57.9) MHz |
+| Lock from reset, worst of N = 10 to 16 (at most 16 us) | 10.53 (10.41) us | 10.69 (10.63) us | 10.53 (10.55) us |
+| Crossover at N = 16 | 3.10 (3.16) MHz | 2.99 (2.95) MHz | 1.94 (1.93) MHz |
+| Phase margin at N = 16, sampling delay included | 56.2 (55.9) degrees | 54.2 (54.5) degrees | 59.2 (59.2) degrees |
+| ISF rms and dc of the ring | 0.361 and 0.008 (0.356 and 0.003) | 0.337 and 0.045 (0.337 and 0.039) | 0.569 and -0.106 (0.562 and -0.107) |
+| Jitter (at most 12 ps) | 6.64 (6.54) ps | 7.92 (7.97) ps | 5.93 (5.76) ps |
 
-The bench is over its budget at every corner in that run, where every core of the machine was busy. Through `signoff sim` with fewer runs beside it the ff_cold bench took 454 s (ring runs 196 s, noise part 210 s). Below 0 C every ring step is capped at 20 ps, where longer steps still fail Newton now and then (see the note on Newton failures at ff_cold). With the phase buffers' nfets at L 0.15 um the cap had to be 10 ps, and the ff_cold bench took 840 s in the CI run before. The overrun stands in `signoff/pending`.
+The lock time moved because the model now locks at every ratio on a measured band. At commit a6fbb13 it locked at N = 10, 11 and 12 at tt on bands 16, 18 and 20, which the table did not hold, and band 16 was interpolated between bands 0 and 17. Kvco is read to about 5 %, because each ring figure is read to about 0.15 % (the period-to-period spread of the ring deck's time steps) and 0.1 V moves the frequency by only 3 %. At ss_hot the vmid figure of band 28 read 806.2 MHz against 807.6 MHz before, which alone moves its Kvco from 260 to 274 MHz/V. The jitter at tt and ff_cold rose by 0.10 and 0.17 ps. At tt the tail term rose from 4.50 to 4.67 ps, because the tail gain now comes from a chord 0.06 V either side of the lock point (90.4 against 88.6 GHz/A) rather than from vmid and 0.15 V above it. At ff_cold the tail term rose from 3.93 to 4.06 ps (tail gain 45.4 against 43.7 GHz/A) and the ring term from 3.53 to 3.67 ps with the ISF. The ISF from 20 kicks 4.08 periods apart with 2 periods of settling agrees with the earlier 20 kicks 6.08 periods apart with 3.5 periods of settling to within 1.5 % in rms and 0.01 in dc at every corner.
+
+| CPU of the bench, in seconds (target 300 s) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Block decks (`blocks_cpu_s`) | 170 (196) | 154 (160) | 295 (373) |
+| of which the ring table (`ring_cpu_s`) | 114 (124) | 95 (98) | 218 (299) |
+| Noise estimate (`noise_cpu_s`) | 157 (294) | 112 (302) | 162 (397) |
+| of which the kick run (`noise_isf_cpu_s`) | 105 | 64 | 103 |
+| Whole bench (`model_cpu_s`) | 327 (490) | 267 (462) | 458 (770) |
+
+Each run shared the machine with one other run of this bench and with other work (a load of 6 to 10 on 8 cores), and the same deck's CPU time moved by up to 30 % between runs. The bench is within 300 s at ss_hot alone. At ff_cold every ring deck is capped at a 20 ps step below 0 C, where longer steps still fail Newton now and then (see the note on Newton failures at ff_cold), and a nanosecond of the ring with its buffers costs about 1 s of CPU there. The search at vmid needs 15 bands at ff_cold, because its band steps are small, and the kick run needs at least 20 kicks, so the ff_cold run stays about 150 s over. The overrun stands in `signoff/pending`.
 
 An earlier run of the same bench on the first ring, with the pump at 100 uA and the filter at 20 pF and 1.3 pF, gave crossovers of 3.57, 3.00 and 2.63 MHz and margins of 45.7, 46.3 and 50.2 degrees at tt, ss_hot and ff_cold, which led to the loop's re-size (`doc/failures/model-loop-bandwidth.md`).
 
@@ -291,7 +325,7 @@ It needs `make build` first, because the ring's impulse sensitivity is read by `
 
 ### Operating point
 
-The sources are taken at 800 MHz (N = 16). The band is the one that the band search would leave, the highest band that does not count fast at vmid (a count of floor(64 f / 800 MHz) above 64). One transient of the bias, converter and ring with its bank, loaded by the eight phase buffers and their spines, runs the band above at vmid, then the band at vmid, 0.1 V below and 0.15 V above. The bench starts from the preset band of the loop bench and moves by one band until the rule holds. vctrl for 800 MHz is interpolated between the two levels that bracket it, and `tail_gain_hz_per_a` is the change of frequency over the change of the ring's supply current (the sum of its four tail currents) between them.
+The sources are taken at 800 MHz (N = 16), at the band where the loop model locks at N = 16, which the model bench passes in. One transient of the bias, converter and ring with its bank, loaded by the eight phase buffers and their spines, runs the band at vmid, 0.1 V below and 0.15 V above, each over five periods in a window of 10 ns that opens 7 ns after the change before it. vctrl for 800 MHz is interpolated between the two levels that bracket it, and `tail_gain_hz_per_a` is the change of frequency over the change of the ring's supply current (the sum of its four tail currents) between them. Run by hand, the bench has no band given: it then runs the band above at vmid first, starts from the preset band of the loop bench and moves by one band until the band is the highest that does not count fast at vmid (a count of floor(64 f / 800 MHz) above 64). The step is 25 ps, 20 ps below 0 C as in every ring deck.
 
 ### Sources
 
@@ -300,7 +334,7 @@ The sources are taken at 800 MHz (N = 16). The band is the one that the band sea
 | `ring` | `output_phase` | Impulse sensitivity from 20 kicks of 4 fC into node p0 in one ring transient (below), and the current noise into p0 from `.noise` of cell 0 frozen at 16 bias points of the cycle, its outputs held and its tail's own contribution taken out |
 | `tail` | `tail_current` | `.noise` of the summed tail currents of the four cells, with the bias, the converter at the operating vctrl and the ring's tail master, the ring nodes held at their mean voltage |
 | `tail` in `noise_unfiltered_gate.txt` | `tail_current` | The same with the converter's gate filter shorted by its own hold switch, whose on-resistance stays in place with the gate capacitance. The bench writes it into a second noise file, equal to the first in every other line, so that you can run the model on both and see what the filter gives |
-| `pump` | `pump_current` | `.noise` of the pump's output current into vctrl held at the operating level, with both switches on, weighted by the detector's reset pulse over the reference period, plus both switches off for the rest |
+| `pump` | `pump_current` | `.noise` of the pump's output current into vctrl held at the operating level, with both switches on, weighted by the detector's pulse width over the reference period (the longer of up and dn in the model bench's detector run, or a run of its own when the bench is run by hand), plus both switches off for the rest |
 | `resistor` | `filter_voltage` | `.noise` of the filter's zero resistor as the block instantiates it (4kTR at the corner) |
 | `buffer` | `output_time` | `.noise` of phase buffer 0 at its switching bias on node c, over the slew of c in the kick run, plus the spine driver's two inverters at their trip point over their slew into the spine |
 | `edges` | `input_time` | `.noise` at the trip point, over the output slew, of the divider's clock buffer (its TSPC clock gates stood in by fifteen inverters of equal gate area), the divider's output inverters, and both detector input buffers |
@@ -311,7 +345,7 @@ The estimate leaves out the TSPC stage that clocks the divided edge and the dete
 
 ### Impulse sensitivity
 
-The kicks are current pulses of 2 ps rise, 4 ps top and 2 ps fall, one every 6.08 ring periods, so that their phases cover the cycle 1.6 times. A short run up to the first kick, with the same step, measures the period, and the kicks are placed from it, because a period 0.5 % off the target would walk the kicks by 0.6 of a period over the run and bunch them at a few phases. The transient runs with a step of at most a 100th of a period. `slarix-isf` finds the rising crossings of p0 - p4 and fits their times with one offset for every stretch between kicks and a ninth-order polynomial for the slow drift of the ring's period, leaving out the edges within 3.5 periods after each kick while the common mode settles. Each kick's edge shift is the step in the offsets across it. The phase of a kick is taken from the rising crossing before it, and its sensitivity is
+The kicks are current pulses of 2 ps rise, 4 ps top and 2 ps fall, one every 4.08 ring periods, so that their phases cover the cycle 1.6 times. They are placed at the target's period, because the operating-point run used the kick run's step and its vctrl gives 800 MHz there. A period 0.5 % off the target would walk the kicks by 0.4 of a period over the run and bunch them at a few phases, so the bench fails when the kick run's carrier is more than 1 % off and `slarix-isf` fails on a gap of more than an eighth of the cycle. `slarix-isf` finds the rising crossings of p0 - p4 and fits their times with one offset for every stretch between kicks and a ninth-order polynomial for the slow drift of the ring's period, leaving out the edges within 2 periods after each kick while the common mode settles. Each kick's edge shift is the step in the offsets across it. The phase of a kick is taken from the rising crossing before it, and its sensitivity is
 
 Gamma(theta) = -2 pi (shift / T) (qmax / q)
 
@@ -325,7 +359,7 @@ where <> is the mean over the cycle and f0 the carrier. The first term carries f
 
 ### Figures at tt
 
-Run on the schematic at tt (1.8 V, 27 C) by `benches/noise_bench.py` through the corner files of a scratch command bench, with the ring of the tail master at W = 31 um and L = 1 um: band 26, vctrl 0.8811 V, carrier 801.9 MHz, 137 s of CPU on one core. The ISF has an rms of 0.348 and a dc of -0.001, with qmax 170.3 fC (159.4 fF, swing 1.069 V) and a fit residual of 10 fs. The tail gain is 89.0 GHz/A and Kvco 359 MHz/V at the operating point.
+Run on the schematic at tt (1.8 V, 27 C) by `benches/noise_bench.py` through the corner files of a scratch command bench, with the ring of the tail master at W = 31 um and L = 1 um, and with the kick run of that time (one kick every 6.08 periods, 3.5 periods of settling, a step of a hundredth of a period): band 26, vctrl 0.8811 V, carrier 801.9 MHz, 137 s of CPU on one core. The ISF has an rms of 0.348 and a dc of -0.001, with qmax 170.3 fC (159.4 fF, swing 1.069 V) and a fit residual of 10 fs. The tail gain is 89.0 GHz/A and Kvco 359 MHz/V at the operating point.
 
 | Source | Kind | At 100 kHz | At 1 MHz |
 |---|---|---|---|
