@@ -263,7 +263,7 @@ The model bench (`benches/model_bench.py`, bench `model` of the sign-off configu
 
 After the file the bench runs `slarix-model lock --all-ratios`, then `slarix-model loop` at the band and vctrl where the model locks at N = 16, calls `measure_noise` of `benches/noise_bench.py` at that band for the noise file, and runs `slarix-model jitter` at the same point. It prints the block figures, `lock_time_us` with the band of each ratio, `crossover_mhz`, `phase_margin_deg`, `jitter_ps` with its sources, the CPU time of each block deck and of each part of the noise estimate, and `model_cpu_s`, the CPU time of the simulators and the script together.
 
-The bench fails rather than go on from a band that it has not measured. It fails when every band counts fast at vmid for a ratio (the search would set `cal_fail`), when the ring table lacks a band that its own figures let the search leave, when the table's picks differ from those that chose its bands, when the model's search leaves a band outside them, and when the noise script is missing.
+The bench fails rather than go on from a band that it has not measured. It fails when every band counts fast at vmid for a ratio (the search would set `cal_fail`), when the ring table lacks a band that its own figures let the search leave, when the table's picks differ from those that chose its bands, when the model's search leaves a band outside them, and when the noise script is missing. `make bench-test` checks the band rules on a made-up ring whose period is linear in the band word: a ring that counts fast in every band, a table without the band that it picks, and picks that differ from those that chose the table must each fail, and rows scaled from a ring whose tuning is the same in every band must come back exact.
 
 ## Model bench results
 
