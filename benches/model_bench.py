@@ -159,7 +159,8 @@ def table_bands(vmid, picks):
     the period interpolation between the others would move that pick."""
     bands = set(END_BANDS) | {band for possible in picks.values() for band in possible}
     while True:
-        moved = [ratio for ratio, possible in vmid_picks({band: vmid[band] for band in bands}).items() if possible != picks[ratio]]
+        restricted = vmid_picks({band: vmid[band] for band in bands})
+        moved = [ratio for ratio, possible in restricted.items() if possible != picks[ratio]]
         if not moved:
             return sorted(bands, reverse=True)
         added = {min(picks[ratio][-1] + 1, 31) for ratio in moved} - bands
@@ -752,7 +753,8 @@ def measure_blocks(site, extra):
         "tail_current_ua": startup["tail_current"] * 1e6,
         "blocks_cpu_s": bench_cpu_seconds() - started,
     }
-    return parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole), figures, {"picks": picks, "pump_on": detector["on"]}
+    operating = {"picks": picks, "pump_on": detector["on"]}
+    return parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole), figures, operating
 
 
 def run_model(arguments, names):
@@ -803,7 +805,8 @@ def model(site, stage):
 
     # Jitter from the noise sources, an estimate from device noise and simulated sensitivities
     say("measuring the noise sources")
-    noise = pathlib.Path(noise_bench.measure_noise(site, extra, site["dir"], band=band, vctrl=vctrl, pump_on=operating["pump_on"]))
+    noise = pathlib.Path(noise_bench.measure_noise(site, extra, site["dir"], band=band, vctrl=vctrl,
+                                                   pump_on=operating["pump_on"]))
     _, text = run_model(["jitter", "--noise", str(noise), *point], ["jitter_ps"])
     for line in text.splitlines():
         if line.startswith("jitter_"):
