@@ -21,7 +21,7 @@ BOLTZMANN = 1.380649e-23
 OFFSETS = [10e3 * 10 ** (k / 10) for k in range(34)] + [25e6]
 
 # Operating-point run: the band above at vmid when the band is searched here, then the band at
-# three control levels. Each window holds the first crossing and five periods down to 640 MHz,
+# three control levels, or at two either side of a vctrl given. Each window holds the first crossing and five periods down to 640 MHz,
 # and ends where the next change starts. The ring settles from its initial condition and after
 # each change before the next window opens.
 OP_PERIODS = 5
@@ -155,8 +155,8 @@ def operating_point(site, folder, band, upper, levels=OP_LEVELS):
 
 def isf_run(site, folder, band, vctrl, period):
     """Charge kicks into p0 in one ring transient, with the edge data for slarix-isf."""
-    # Place the kicks one period and a phase step apart, so that they cover the cycle 1.6 times. The ring's slow drift then shifts the
-    # phases without leaving a gap.
+    # Place the kicks whole periods and a phase step apart, so that they cover the cycle 1.6 times.
+    # The ring's slow drift then shifts the phases without leaving a gap.
     starts = [KICK_START + index * (KICK_SPACING + KICK_PHASE_STEP) * period for index in range(KICKS)]
     current = KICK_CHARGE / (KICK_EDGE + KICK_FLAT)
     points = ["0 0"]
