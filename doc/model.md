@@ -267,7 +267,7 @@ The bench fails rather than go on from a band that it has not measured. It fails
 
 ## Model bench results
 
-The figures below come from the model bench run alone through `signoff sim signoff/slarix.toml model --corner CORNER` on 2026-12-21, at commit 50211e7, on schematic block netlists with the phase buffers' nfets at L 0.18 um, the re-sized ring, the pump at 75 uA and the filter at 12 kOhm, 30 pF and 0.8 pF. The figures in parentheses come from the same bench at commit a6fbb13, run the same way, before its band picks and CPU cuts. The block figures are simulations. The lock time, crossover and margin come from the model on those block fits, and the jitter is an estimate from device noise and simulated sensitivities with the reference taken as noiseless.
+The figures below come from the model bench run through `signoff sim signoff/slarix.toml model --corner CORNER`, one corner a run, on 2026-12-21 at commit 50211e7, on schematic block netlists with the phase buffers' nfets at L 0.18 um, the re-sized ring, the pump at 75 uA and the filter at 12 kOhm, 30 pF and 0.8 pF. The figures in parentheses come from the same bench at commit a6fbb13, run the same way, before its band picks and CPU cuts. The block figures are simulations. The lock time, crossover and margin come from the model on those block fits, and the jitter is an estimate from device noise and simulated sensitivities with the reference taken as noiseless.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
