@@ -6,4 +6,4 @@ The ring table now steps the band word within one transient at each of five volt
 
 At the third landing the bench still took 505, 504 and 690 s of CPU at tt, ss_hot and ff_cold in CI, against the 300 s a corner of the architecture's Corners and CI table. Run through `signoff sim` at commit a6fbb13 it took 490, 462 and 770 s. Its noise estimate took 294 to 397 s of that: the operating point ran two bands and four windows of eight periods, a separate run measured the ring period, the kick run took a step of a hundredth of a period over 20 kicks 6.08 periods apart, the detector ran once more for the pump's duty, and the trip-point sweeps of the edge chains took 1360 DC points each, 84 to 112 s with the detector's flip-flops as the load. The ring took 98 to 299 s, with every table band measured at every voltage.
 
-The noise estimate now takes the band, the lock vctrl and the detector's pulse from the model bench and runs two windows of five periods 0.06 V either side of the lock point, places the kicks at the target's period, kicks every 4.08 periods with 2 periods of settling at 25 ps steps (20 ps below 0 C), and sweeps the trip points over 0.3 to 0.7 of the supply on a 0.2 mV grid. The ring table measures bands 0, 31 and those of N = 16 at the four voltages besides vmid and scales the others from them. At commit 50211e7 the bench took 327 s at tt, and about 450 s at ff_cold, where the 20 ps step costs about 1 s of CPU a nanosecond of ring. The ff_cold run stays over its 300 s.
+The noise estimate now takes the band, the lock vctrl and the detector's pulse from the model bench and runs two windows of five periods 0.06 V either side of the lock point, places the kicks at the target's period, kicks every 4.08 periods with 2 periods of settling at 25 ps steps (20 ps below 0 C), and sweeps the trip points over 0.3 to 0.7 of the supply on a 0.2 mV grid. The ring table measures bands 0, 31 and those of N = 16 at the four voltages besides vmid and scales the others from them. At commit 50211e7 the bench took 327, 267 and 458 s through `signoff sim` at tt, ss_hot and ff_cold. At ff_cold the 20 ps step costs about 1 s of CPU a nanosecond of ring, the search at vmid needs 15 bands and the kick run at least 20 kicks, so that run stays about 150 s over its 300 s, and tt about 30 s over on a busy machine.
