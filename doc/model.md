@@ -291,7 +291,7 @@ The lock time moved because the model now locks at every ratio on a measured ban
 | of which the kick run (`noise_isf_cpu_s`) | 105 | 64 | 103 |
 | Whole bench (`model_cpu_s`) | 327 (490) | 267 (462) | 458 (770) |
 
-Each run shared the machine with one other run of this bench and with other work (a load of 6 to 10 on 8 cores), and the same deck's CPU time moved by up to 30 % between runs. The bench is within 300 s at ss_hot alone. At ff_cold every ring deck is capped at a 20 ps step below 0 C, where longer steps still fail Newton now and then (see the note on Newton failures at ff_cold), and a nanosecond of the ring with its buffers costs about 1 s of CPU there. The search at vmid needs 15 bands at ff_cold, because its band steps are small, and the kick run needs at least 20 kicks, so the ff_cold run stays about 150 s over. The overrun stands in `signoff/pending`.
+Each run shared the machine with one other run of this bench and with other work (a load of 6 to 10 on 8 cores), and the same deck's CPU time moved by up to 30 % between runs. Runs at tt and ff_cold at commit 603e562, which changes comments alone, gave every figure again and took 317 and 461 s. The bench is within 300 s at ss_hot alone. At ff_cold every ring deck is capped at a 20 ps step below 0 C, where longer steps still fail Newton now and then (see the note on Newton failures at ff_cold), and a nanosecond of the ring with its buffers costs about 1 s of CPU there. The search at vmid needs 15 bands at ff_cold, because its band steps are small, and the kick run needs at least 20 kicks, so the ff_cold run stays about 150 s over. The overrun stands in `signoff/pending`.
 
 An earlier run of the same bench on the first ring, with the pump at 100 uA and the filter at 20 pF and 1.3 pF, gave crossovers of 3.57, 3.00 and 2.63 MHz and margins of 45.7, 46.3 and 50.2 degrees at tt, ss_hot and ff_cold, which led to the loop's re-size (`doc/failures/model-loop-bandwidth.md`).
 
