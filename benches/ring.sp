@@ -1,90 +1,11 @@
 Slarix ring bench
 
-* supplies, ring and converter on their own
-vsup vdd 0 {vdd}
-vring vdd_ring 0 {vdd}
-vconv vdd_conv 0 {vdd}
-vbuf vdd_buf 0 {vdd}
+.include ring_setup.spice
 
-* bias, its pump output into a diode as the pump's input stage
-xbias vdd 0 bias_en ib_pump ibias vmid bias
-xpump_diode ib_pump ib_pump vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=1 m=2 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
-
-* band word, enables and hold through 100 ohm and logic buffers
-vband0 band0_source 0 dc 0
-vband1 band1_source 0 dc 0
-vband2 band2_source 0 dc 0
-vband3 band3_source 0 dc 0
-vband4 band4_source 0 dc 0
-ven en_source 0 dc {vdd}
-vbias_en bias_en_source 0 dc {vdd}
-vhold hold_source 0 dc {vdd}
-rband0 band0_source band0_in 100
-rband1 band1_source band1_in 100
-rband2 band2_source band2_in 100
-rband3 band3_source band3_in 100
-rband4 band4_source band4_in 100
-ren en_source en_in 100
-rbias_en bias_en_source bias_en_in 100
-rhold hold_source hold_in 100
-xband0_buffer band0_in 0 0 vdd vdd band0 sky130_fd_sc_hd__buf_2
-xband1_buffer band1_in 0 0 vdd vdd band1 sky130_fd_sc_hd__buf_2
-xband2_buffer band2_in 0 0 vdd vdd band2 sky130_fd_sc_hd__buf_2
-xband3_buffer band3_in 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
-xband4_buffer band4_in 0 0 vdd vdd band4 sky130_fd_sc_hd__buf_2
-xen_buffer en_in 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
-xbias_en_buffer bias_en_in 0 0 vdd vdd bias_en sky130_fd_sc_hd__buf_2
-xhold_buffer hold_in 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
-
-* control voltage from a source
-vcontrol vctrl 0 dc 0.8
-
-* Hold the converter, which shorts its gate-filter resistor. The fixed tail current then
-* settles in nanoseconds, where the 80 kHz filter would take microseconds.
-xconverter vdd_conv 0 vctrl ibias hold en itail v2i
-xring vdd_ring 0 itail band0 band1 band2 band3 band4 p0 p1 p2 p3 p4 p5 p6 p7 ring
-
-* phase buffers, buffer k takes nodes k and k+4
-xpb0 vdd_buf 0 p0 p4 out0 tap0 en phasebuf
-xpb1 vdd_buf 0 p1 p5 out1 tap1 en phasebuf
-xpb2 vdd_buf 0 p2 p6 out2 tap2 en phasebuf
-xpb3 vdd_buf 0 p3 p7 out3 tap3 en phasebuf
-xpb4 vdd_buf 0 p4 p0 out4 tap4 en phasebuf
-xpb5 vdd_buf 0 p5 p1 out5 tap5 en phasebuf
-xpb6 vdd_buf 0 p6 p2 out6 tap6 en phasebuf
-xpb7 vdd_buf 0 p7 p3 out7 tap7 en phasebuf
-
-* spine load of 200 ohm and 60 fF in four sections
-.subckt spine near
-rseg1 near s1 sky130_fd_pr__res_generic_m3 w=0.3 l=299
-rseg2 s1 s2 sky130_fd_pr__res_generic_m3 w=0.3 l=299
-rseg3 s2 s3 sky130_fd_pr__res_generic_m3 w=0.3 l=299
-rseg4 s3 s4 sky130_fd_pr__res_generic_m3 w=0.3 l=299
-cw_s1 s1 0 15f
-cw_s2 s2 0 15f
-cw_s3 s3 0 15f
-cw_s4 s4 0 15f
-.ends spine
-xspine0 out0 spine
-xspine1 out1 spine
-xspine2 out2 spine
-xspine3 out3 spine
-xspine4 out4 spine
-xspine5 out5 spine
-xspine6 out6 spine
-xspine7 out7 spine
-
-* divider input stand-in on buffer 0's tap
-xclkn clkb tap0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-xclkp clkb tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-
-* temperature, read by the control section for the step cap
-btemperature temperature 0 v=temper
-rtemperature temperature 0 1meg
-
-* Start the ring off its balanced point. The operating point holds these two
-* nodes apart and the transient releases them.
-.ic v(p0)=1.6 v(p4)=1.0
+* Kick p0 up and p4 down by about 1 fC at the start of every transient. A kick with no
+* common-mode part leaves the buffers' input coupling at its operating point, where
+* an initial condition on the nodes left a bias error that took tens of periods to go.
+ikick p4 p0 pulse(0 50u 0 5p 5p 20p 1)
 
 * Loosen abstol and vntol from 1 pA and 1 uV to 100 pA and 10 uV. At ff_cold that cut a
 * band's CPU time by a quarter and moved its frequencies by under 0.01 %.
@@ -104,120 +25,246 @@ set temperature_value = $&temperature_op
 setplot const
 let supply = $supply_value
 let celsius = $temperature_value
-let vmid = 0.47*supply
-echo "ring bench at vdd = $&supply V, $&celsius C, vmid = $&vmid V"
+let vmid_level = 0.47*supply
+echo "ring bench at vdd = $&supply V, $&celsius C, vmid = $&vmid_level V"
 
 * keep only the vectors that the figures use
 save v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
 
-* A point's step is its period bound over step_periods, at most step_cap. Below 0 C
-* the bound is over 130: with the bound over 50 and a 15 ps cap the ff_cold run read
-* band 31 up to 0.36 % low against a run with 5 ps steps, and with the bound over 130
-* it read every frequency within 0.031 %. The cap was 10 ps while the phase buffers'
-* L 0.15 nfets failed Newton on longer steps at -40 C. With their nfets at L 0.18 a
-* 20 ps cap read every figure within 0.03 % of the 10 ps cap at ff_cold and took 735 s
-* of CPU against 832 s; the bound over 50 with 20 ps took 632 s and read band 31
-* 0.3 % low (signoff sim, schematic, 2026-12-21).
+* A transient's step is the period of its first band over 50, so the step error
+* (about 4.6 (step / period)^2 %) is at most 0.18 %. Below 0 C the step is at most
+* 20 ps, because the kit's nfets fail Newton on longer steps at -40 C. A transient
+* whose band has slowed 1.5 times since its start is ended and the next band starts
+* a new one with a longer step.
+let steps_per_period = 50
+let restart_ratio = 1.5
 let step_cap = 1
-let step_periods = 50
 if celsius < 0
   let step_cap = 20e-12
-  let step_periods = 130
 end
+let look_step = 5e-12
 
-* Sweep the bands from the fastest down and, in each band, vctrl from 1.30 V down
-* to 0.40 V. A point runs 8.5 periods of a bound taken from the point before it,
-* stretched by 1.3 after the 1.30 V point and by 1.15 after vmid, and is repeated
-* at twice the length, up to twice, until the waveform holds seven rising
-* crossings. Every point starts from its own operating point, because the
-* converter's mirror takes tens of nanoseconds to follow a step of vctrl.
-* slarix-ring takes the frequencies from the written waveforms.
+* A band counts as settled when two successive periods, one half period apart,
+* differ by less than the tolerance. It then gives its last period.
+let tolerance = 3e-4
+let most_crossings_start = 80
+let most_crossings_band = 40
+
+* sweep state, kept in the const plot
+let point = 2
 let band = 31
-let period_bound = 1/1.3e9
+let control = 1.30
+let period = 0
+let estimate = 0
+let chunk_step = 0
+let chunk_open = 0
+let restart = 1
+let change_time = 0
+let stop_time = 0
+let found = 0
+let most = 0
+let settled = 0
+let fetching = 0
+let first = 0
+let second = 0
+let third = 0
+let fourth = 0
+let top_period = 0
 let failed = 0
-while band >= 0
-  let bit0 = band - 2*floor(band/2)
-  let bit1 = floor(band/2) - 2*floor(band/4)
-  let bit2 = floor(band/4) - 2*floor(band/8)
-  let bit3 = floor(band/8) - 2*floor(band/16)
-  let bit4 = floor(band/16)
-  let level0 = bit0*supply
-  let level1 = bit1*supply
-  let level2 = bit2*supply
-  let level3 = bit3*supply
-  let level4 = bit4*supply
-  alter vband0 dc = $&level0
-  alter vband1 dc = $&level1
-  alter vband2 dc = $&level2
-  alter vband3 dc = $&level3
-  alter vband4 dc = $&level4
+let windows = 0
 
-  let point = 2
-  while point >= 0
-    setplot const
-    let control = 0.40
-    if point eq 1
-      let control = vmid
-    end
-    if point eq 2
-      let control = 1.30
-    end
-    alter vcontrol dc = $&control
-
-    let attempt = 0
-    set seventh_value = -1
-    while attempt < 3
-      setplot const
-      let stop_time = 8.5*period_bound*2^attempt
-      let step_time = period_bound/step_periods
-      if step_time > step_cap
-        let step_time = step_cap
-      end
-      tran $&step_time $&stop_time 0 $&step_time
-      let t_seventh = -1
-      let t_second = -1
-      meas tran t_second when v(p0)=v(p4) rise=2
-      meas tran t_seventh when v(p0)=v(p4) rise=7
-      if t_seventh > 0
-        let band_file = band
-        let point_file = point
-        set data_name = ring_{$&band_file}_{$&point_file}.dat
-        wrdata $data_name v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
-        let bound_next = (t_seventh - t_second)/5
-        set bound_value = $&bound_next
-        set seventh_value = $&t_seventh
-        let attempt = 3
-      else
-        setplot const
-        let attempt = attempt + 1
-      end
-      destroy all
-    end
-    setplot const
-    if $seventh_value < 0
-      echo "no oscillation found in band $&band at vctrl = $&control V"
-      let failed = failed + 1
-    else
-      let period_bound = $bound_value
-      if point eq 2
-        let period_bound = 1.3*$bound_value
-      end
-      if point eq 1
-        let period_bound = 1.15*$bound_value
-      end
-    end
-    let point = point - 1
+* Sweep vctrl from 1.30 V down to 0.40 V and, at each, the bands from 31 down to 0
+* in one running transient, paused to change the band. The first point starts from
+* a short look at band 31 with 5 ps steps, which gives the period that sets the
+* step. Each band's window runs until its period has settled, so its length follows
+* the measured period, and the next band changes just after a rising or falling
+* crossing of p0 - p4. slarix-ring takes each band's frequency from the written
+* waveforms over the window that the log names.
+while point >= 0
+  let control = 0.40
+  if point eq 1
+    let control = vmid_level
   end
-  echo "band $&band done"
-  let band = band - 1
+  if point eq 2
+    let control = 1.30
+  end
+  alter vcontrol dc = $&control
+  let band = 31
+  let restart = 1
+  if top_period > 0
+    let period = top_period
+  end
+
+  while band >= 0
+    let bit0 = band - 2*floor(band/2)
+    let bit1 = floor(band/2) - 2*floor(band/4)
+    let bit2 = floor(band/4) - 2*floor(band/8)
+    let bit3 = floor(band/8) - 2*floor(band/16)
+    let bit4 = floor(band/16)
+    let level0 = bit0*supply
+    let level1 = bit1*supply
+    let level2 = bit2*supply
+    let level3 = bit3*supply
+    let level4 = bit4*supply
+    alter vband0 dc = $&level0
+    alter vband1 dc = $&level1
+    alter vband2 dc = $&level2
+    alter vband3 dc = $&level3
+    alter vband4 dc = $&level4
+
+    if restart = 1
+      * write and drop the running transient
+      if chunk_open = 1
+        wrdata $chunk_name v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
+        destroy all
+        let chunk_open = 0
+      end
+
+      * take a first look at the period
+      if period = 0
+        set step_value = $&look_step
+        let stop_time = 2e-9
+        set stop_value = $&stop_time
+        stop when time > $stop_value
+        tran $step_value 2e-7 0 $step_value
+        let tenth_look = -1
+        let eighth_look = -1
+        while tenth_look < 0
+          meas tran eighth_look when v(p0)=v(p4) cross=8
+          meas tran tenth_look when v(p0)=v(p4) cross=10
+          if tenth_look < 0
+            let stop_time = 2*stop_time
+            if stop_time > 200e-9
+              echo "ring bench: no oscillation in the first look at band 31"
+              quit 1
+            end
+            set stop_value = $&stop_time
+            delete all
+            stop when time > $stop_value
+            resume
+          end
+        end
+        let look_period = tenth_look - eighth_look
+        set look_value = $&look_period
+        destroy all
+        let period = $look_value
+        echo "ring bench: first look gives a period of $&period s"
+      end
+
+      * start a new transient at this band
+      let chunk_step = period/steps_per_period
+      if chunk_step > step_cap
+        let chunk_step = step_cap
+      end
+      let band_file = band
+      let point_file = point
+      set chunk_name = ring_{$&point_file}_{$&band_file}.dat
+      set step_value = $&chunk_step
+      let change_time = 0
+      let estimate = period
+      let stop_time = 4*estimate
+      let most = most_crossings_start
+      set stop_value = $&stop_time
+      stop when time > $stop_value
+      tran $step_value 2e-6 0 $step_value
+      let chunk_open = 1
+      let restart = 0
+    else
+      * change the band in the paused transient
+      let change_time = stop_time
+      let estimate = 1.04*period
+      let stop_time = change_time + 2.05*estimate
+      let most = most_crossings_band
+      set stop_value = $&stop_time
+      delete all
+      stop when time > $stop_value
+      resume
+    end
+
+    * Run on until the period has settled. The first crossing after the change
+    * closes the disturbed half period and is not used.
+    let found = 0
+    let settled = 0
+    while settled = 0
+      let fetching = 1
+      while fetching = 1
+        let wanted = found + 1
+        let crossing = -1
+        meas tran crossing when v(p0)=v(p4) cross=$&wanted td=$&change_time
+        if crossing > 0
+          let found = wanted
+          let first = second
+          let second = third
+          let third = fourth
+          let fourth = crossing
+        else
+          let fetching = 0
+        end
+      end
+      if found >= 3
+        if fourth - second > 0.5*estimate
+          let estimate = fourth - second
+        end
+      end
+      if found >= 4
+        let older = (third - first)
+        let newer = (fourth - second)
+        if abs(newer - older) < tolerance*newer
+          let settled = 1
+        end
+      end
+      if settled = 0
+        if found >= most
+          echo "ring bench: band $&band at vctrl = $&control V did not settle in $&found crossings"
+          let failed = failed + 1
+          let settled = -1
+        else
+          let next_stop = stop_time + 0.5*estimate
+          if found >= 1
+            if fourth + 0.6*estimate > next_stop
+              let next_stop = fourth + 0.6*estimate
+            end
+          end
+          let stop_time = next_stop
+          set stop_value = $&stop_time
+          delete all
+          stop when time > $stop_value
+          resume
+        end
+      end
+    end
+
+    * name the measuring window, from just before the third last crossing to just after the last
+    if settled = 1
+      let period = fourth - second
+      let window_from = second - 0.25*(fourth - third)
+      let window_to = fourth + 0.25*(fourth - third)
+      let windows = windows + 1
+      if band = 31
+        let top_period = period
+      end
+      echo "ring window: band $&band point $&point file $chunk_name from $&window_from to $&window_to"
+      if chunk_step < step_cap
+        if 1.04*period > restart_ratio*steps_per_period*chunk_step
+          let restart = 1
+        end
+      end
+      if stop_time > 1.5e-6
+        let restart = 1
+      end
+    end
+    let band = band - 1
+  end
+  echo "ring bench: vctrl $&control V done"
+  let point = point - 1
+  let restart = 1
 end
 
-setplot const
-echo "ring bench points without oscillation: $&failed"
-rusage netloadtime
-rusage netpreptime
-rusage netparsetime
-rusage time
+* write the last transient
+wrdata $chunk_name v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
+destroy all
+echo "ring bench windows: $&windows, bands that did not settle: $&failed"
+shell sh $ROOT/benches/cpu_seconds.sh cpu_s
 quit
 .endc
 

@@ -13,7 +13,6 @@
 #include <vector>
 
 #include "measure/edges.hpp"
-#include "measure/ngspice_log.hpp"
 #include "measure/options.hpp"
 #include "measure/spacing.hpp"
 #include "measure/waveform.hpp"
@@ -151,9 +150,6 @@ int run(const Options& options) {
     figures.emplace_back("ring_spacing_error_ps", ring.worst_error * 1e12);
     figures.emplace_back("ring_worst_spacing", static_cast<double>(ring.worst_index));
   }
-
-  // Read the CPU time
-  if (!options.log.empty()) figures.emplace_back("cpu_s", ngspice_cpu_seconds(log_text));
 
   for (const auto& figure : figures) {
     if (!std::isfinite(figure.second)) throw MeasureError(figure.first + " is not finite");

@@ -3,6 +3,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdlib>
+#include <regex>
+#include <sstream>
 
 #include "measure/edges.hpp"
 
@@ -33,6 +36,59 @@ double differential_frequency(const Trace& plus, const Trace& minus, double hyst
   const double periods = static_cast<double>(edges.size() - skip - 1);
   if (!(last > first)) throw MeasureError("crossing times do not increase");
   return periods / (last - first);
+}
+
+std::vector<double> differential_crossings(const Trace& plus, const Trace& minus, double hysteresis) {
+  std::vector<double> crossings = differential_edges(plus, minus, hysteresis);
+  const std::vector<double> falling = differential_edges(minus, plus, hysteresis);
+  crossings.insert(crossings.end(), falling.begin(), falling.end());
+  std::sort(crossings.begin(), crossings.end());
+  return crossings;
+}
+
+std::vector<RingWindow> ring_windows(const std::string& log_text) {
+  static const std::regex line(
+      R"(^\s*ring window: band (\d+) point (\d+) file (\S+) from (\S+) to (\S+)\s*$)");
+  std::vector<RingWindow> windows;
+  std::istringstream lines(log_text);
+  std::string text;
+  while (std::getline(lines, text)) {
+    if (text.find("ring window:") == std::string::npos) continue;
+    std::smatch match;
+    if (!std::regex_match(text, match, line)) throw MeasureError("unreadable window line '" + text + "'");
+    auto time = [&](const std::string& field) {
+      char* end = nullptr;
+      const double value = std::strtod(field.c_str(), &end);
+      if (*end != '\0' || !std::isfinite(value) || value < 0.0) {
+        throw MeasureError("window time '" + field + "' is not a time");
+      }
+      return value;
+    };
+    RingWindow window{std::stoul(match[1].str()), std::stoul(match[2].str()), match[3].str(),
+                      time(match[4].str()), time(match[5].str())};
+    if (!(window.from < window.to)) throw MeasureError("window '" + text + "' does not run forwards");
+    windows.push_back(window);
+  }
+  return windows;
+}
+
+WindowSpan window_span(const Trace& plus, const Trace& minus, double hysteresis, double from, double to) {
+  if (!(from < to)) throw MeasureError("the window must run forwards");
+  if (plus.time.empty() || from < plus.start() || to > plus.end()) {
+    throw MeasureError("the waveform does not span the window");
+  }
+  std::vector<double> inside;
+  for (double time : differential_crossings(plus, minus, hysteresis)) {
+    if (time >= from && time <= to) inside.push_back(time);
+  }
+  if (inside.size() < 3 || inside.size() % 2 == 0) {
+    throw MeasureError("the window holds " + std::to_string(inside.size()) +
+                       " crossings, not an odd number of at least three");
+  }
+  const std::size_t periods = (inside.size() - 1) / 2;
+  const double span = inside.back() - inside.front();
+  if (!(span > 0.0)) throw MeasureError("crossing times do not increase");
+  return {inside.front(), inside.back(), periods, static_cast<double>(periods) / span};
 }
 
 namespace {

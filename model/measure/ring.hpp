@@ -25,6 +25,32 @@ std::vector<double> differential_edges(const Trace& plus, const Trace& minus, do
 double differential_frequency(const Trace& plus, const Trace& minus, double hysteresis,
                               std::size_t skip, std::size_t min_periods);
 
+// Times at which plus - minus crosses zero in either direction, in order. A crossing
+// counts only after the difference has passed the hysteresis on the other side.
+std::vector<double> differential_crossings(const Trace& plus, const Trace& minus, double hysteresis);
+
+// One band's measuring window, as the ring bench's log names it
+struct RingWindow {
+  std::size_t band;
+  std::size_t point;
+  std::string file;
+  double from;
+  double to;
+};
+
+// Every "ring window: band B point P file F from T0 to T1" line of a log
+std::vector<RingWindow> ring_windows(const std::string& log_text);
+
+// The crossings of plus - minus inside from..to, which must be an odd number, at
+// least three, so that they span whole periods
+struct WindowSpan {
+  double first;
+  double last;
+  std::size_t periods;
+  double frequency;  // Hz
+};
+WindowSpan window_span(const Trace& plus, const Trace& minus, double hysteresis, double from, double to);
+
 // Lowest and highest frequency that any band reaches in the window
 double lowest_frequency(const std::vector<BandTuning>& bands);
 double highest_frequency(const std::vector<BandTuning>& bands);

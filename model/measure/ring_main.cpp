@@ -1,13 +1,13 @@
 // Ring sweep tool
 #include <cstdio>
 #include <fstream>
+#include <map>
 #include <optional>
 #include <sstream>
 #include <string>
 #include <utility>
 #include <vector>
 
-#include "measure/ngspice_log.hpp"
 #include "measure/options.hpp"
 #include "measure/ring.hpp"
 #include "measure/waveform.hpp"
@@ -16,10 +16,11 @@ namespace {
 
 using namespace slarix::measure;
 
-constexpr const char* usage_text = "usage: slarix-ring --vdd V [--log FILE] DIR\n";
+constexpr const char* usage_text = "usage: slarix-ring --vdd V --log FILE DIR\n";
 
-// Sweep layout of benches/ring.sp
+// Sweep layout of benches/ring.sp: point 0 at 0.40 V, 1 at vmid, 2 at 1.30 V
 constexpr std::size_t band_count = 32;
+constexpr std::size_t point_count = 3;
 constexpr std::size_t cell_count = 4;
 constexpr double vctrl_low = 0.40;
 constexpr double vctrl_high = 1.30;
@@ -27,10 +28,6 @@ constexpr double vmid_share = 0.47;
 constexpr double target_mhz = 800.0;
 constexpr double gap_from_mhz = 500.0;
 constexpr double gap_to_mhz = 800.0;
-
-// Skip the first crossing, which the start from .ic distorts, and keep five periods
-constexpr std::size_t skipped_edges = 1;
-constexpr std::size_t least_periods = 5;
 constexpr double hysteresis = 0.1;
 
 constexpr const char* master_current = "@m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]";
@@ -56,42 +53,74 @@ Options parse(int argc, char** argv) {
     }
   }
   if (!options.vdd) throw UsageError("--vdd is required");
+  if (options.log.empty()) throw UsageError("--log is required, it names the measuring windows");
   if (options.folder.empty()) throw UsageError("the sweep folder is required");
   return options;
 }
 
-std::string point_path(const std::string& folder, std::size_t band, std::size_t point) {
-  return folder + "/ring_" + std::to_string(band) + "_" + std::to_string(point) + ".dat";
+std::string read_text(const std::string& path) {
+  std::ifstream stream(path);
+  if (!stream) throw MeasureError("cannot open the ngspice log " + path);
+  std::stringstream text;
+  text << stream.rdbuf();
+  return text.str();
 }
 
-struct PointWave {
-  double frequency_mhz;
-  double window_start;
-  double window_end;
-  WaveformFile file;
+// Waveform files, each read once
+class Waveforms {
+ public:
+  explicit Waveforms(std::string folder) : folder_(std::move(folder)) {}
+
+  const WaveformFile& file(const std::string& name) {
+    if (name.find('/') != std::string::npos) throw MeasureError("window file " + name + " is not in the sweep folder");
+    auto found = files_.find(name);
+    if (found == files_.end()) {
+      found = files_.emplace(name, WaveformFile::read(folder_ + "/" + name, Layout::SingleScale)).first;
+    }
+    return found->second;
+  }
+
+ private:
+  std::string folder_;
+  std::map<std::string, WaveformFile> files_;
 };
-
-PointWave read_point(const std::string& path) {
-  WaveformFile file = WaveformFile::read(path, Layout::SingleScale);
-  const Trace& plus = file.trace("v(p0)");
-  const Trace& minus = file.trace("v(p4)");
-  const std::vector<double> edges = differential_edges(plus, minus, hysteresis);
-  const double hertz = differential_frequency(plus, minus, hysteresis, skipped_edges, least_periods);
-  return {hertz / 1e6, edges[skipped_edges], edges.back(), std::move(file)};
-}
 
 void print(const std::string& name, double value) { std::printf("%s = %.6g\n", name.c_str(), value); }
 
 int run(const Options& options) {
   const double vmid = vmid_share * *options.vdd;
 
-  // Read every point
+  // Take one window for every band and point
+  std::vector<std::optional<RingWindow>> windows(band_count * point_count);
+  for (const RingWindow& window : ring_windows(read_text(options.log))) {
+    if (window.band >= band_count || window.point >= point_count) {
+      throw MeasureError("window for band " + std::to_string(window.band) + " point " +
+                         std::to_string(window.point) + " is outside the sweep");
+    }
+    std::optional<RingWindow>& slot = windows[window.band * point_count + window.point];
+    if (slot) {
+      throw MeasureError("two windows for band " + std::to_string(window.band) + " point " +
+                         std::to_string(window.point));
+    }
+    slot = window;
+  }
+
+  // Measure every window
+  Waveforms waveforms(options.folder);
+  auto span_of = [&](std::size_t band, std::size_t point) {
+    const std::optional<RingWindow>& window = windows[band * point_count + point];
+    if (!window) {
+      throw MeasureError("the log names no window for band " + std::to_string(band) + " point " +
+                         std::to_string(point));
+    }
+    const WaveformFile& file = waveforms.file(window->file);
+    return std::make_pair(window_span(file.trace("v(p0)"), file.trace("v(p4)"), hysteresis, window->from, window->to),
+                          &file);
+  };
   std::vector<BandTuning> bands(band_count);
   for (std::size_t band = 0; band < band_count; ++band) {
-    double frequency[3];
-    for (std::size_t point = 0; point < 3; ++point) {
-      frequency[point] = read_point(point_path(options.folder, band, point)).frequency_mhz;
-    }
+    double frequency[point_count];
+    for (std::size_t point = 0; point < point_count; ++point) frequency[point] = span_of(band, point).first.frequency / 1e6;
     bands[band] = {frequency[0], frequency[1], frequency[2]};
     std::printf("slarix-ring: band %zu at 0.40 V, %.3f V and 1.30 V: %.2f %.2f %.2f MHz\n", band, vmid,
                 frequency[0], frequency[1], frequency[2]);
@@ -116,25 +145,16 @@ int run(const Options& options) {
   print("preset_vctrl_v", gain.vctrl);
   print("kvco_mhz_per_v", gain.mhz_per_v);
 
-  // Tail against master at band 31, vmid and 1.30 V
+  // Tail against master at band 31, vmid and 1.30 V, over the window's whole periods
   const char* labels[2] = {"vmid", "1v30"};
   for (std::size_t point = 1; point <= 2; ++point) {
-    const PointWave wave = read_point(point_path(options.folder, band_count - 1, point));
-    const double ring = average_between(wave.file.trace(ring_current), wave.window_start, wave.window_end);
-    const double master = average_between(wave.file.trace(master_current), wave.window_start, wave.window_end);
-    const double tail = average_between(wave.file.trace(tail_node), wave.window_start, wave.window_end);
+    const auto [span, file] = span_of(band_count - 1, point);
+    const double ring = average_between(file->trace(ring_current), span.first, span.last);
+    const double master = average_between(file->trace(master_current), span.first, span.last);
+    const double tail = average_between(file->trace(tail_node), span.first, span.last);
     print(std::string("tail_ratio_") + labels[point - 1], tail_ratio(ring, master, cell_count));
     print(std::string("tail_node_") + labels[point - 1] + "_v", tail);
     print(std::string("master_current_") + labels[point - 1] + "_ua", master * 1e6);
-  }
-
-  // CPU time of the ngspice run
-  if (!options.log.empty()) {
-    std::ifstream stream(options.log);
-    if (!stream) throw MeasureError("cannot open the ngspice log " + options.log);
-    std::stringstream text;
-    text << stream.rdbuf();
-    print("cpu_s", ngspice_cpu_seconds(text.str()));
   }
   return 0;
 }

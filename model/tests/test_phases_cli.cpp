@@ -87,7 +87,7 @@ int main(int argc, char** argv) {
       check.near("worst spacing is spacing 1", result.figure("worst_spacing"), 1.0, 0.0);
       check.near("ring spacing error, ps", result.figure("ring_spacing_error_ps"), 2.0 * scale, 0.05);
       check.near("ring worst spacing is spacing 5", result.figure("ring_worst_spacing"), 5.0, 0.0);
-      check.near("CPU seconds", result.figure("cpu_s"), 64.25, 1e-9);
+      check.that("no cpu_s of its own, the deck prints it", result.figures.count("cpu_s") == 0);
     }
 
     // Measure only from the time that the log names, past a first part with other spacings
@@ -169,9 +169,9 @@ int main(int argc, char** argv) {
       tool.expect_failure(check, "no such file", "--vdd 1.8 absent.dat", 1, "cannot open");
     }
 
-    // Refuse a log without the CPU count, and a missing log
-    tool.expect_failure(check, "log without analysis time", "--vdd 1.8 --log short.log known.dat", 1,
-                        "no total analysis time");
+    // Refuse a log without the measuring window's start, and a missing log
+    tool.expect_failure(check, "log of loading times only", "--vdd 1.8 --log short.log --from-log known.dat", 1,
+                        "no measure_from line");
     tool.expect_failure(check, "absent log", "--vdd 1.8 --log absent.log known.dat", 1, "cannot open ngspice log");
 
     // Refuse bad usage

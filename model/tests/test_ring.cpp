@@ -70,6 +70,54 @@ int main() {
       check.fails("different time bases", [&] { measure::differential_edges(plus, shifted, 0.1); });
     }
 
+    // Crossings in both directions and the span of a window
+    {
+      const auto [plus, minus] = ring_pair(500e6, 0.3e-9, 12e-9);
+      const std::vector<double> crossings = measure::differential_crossings(plus, minus, 0.1);
+      check.that("two crossings a period", crossings.size() == 12);
+      check.near("first crossing, ns", crossings.empty() ? -1.0 : crossings[0] * 1e9, 0.3, 1e-3);
+      check.near("second crossing half a period on, ns", crossings.size() < 2 ? -1.0 : crossings[1] * 1e9, 1.3, 1e-3);
+
+      // One period from 2.3 ns, and two from 4.3 ns in a longer window
+      const measure::WindowSpan one = measure::window_span(plus, minus, 0.1, 2.0e-9, 4.5e-9);
+      check.near("one-period window, MHz", one.frequency / 1e6, 500.0, 0.01);
+      check.that("one period", one.periods == 1);
+      check.near("window starts at the crossing of 2.3 ns", one.first * 1e9, 2.3, 1e-3);
+      const measure::WindowSpan two = measure::window_span(plus, minus, 0.1, 4.0e-9, 8.5e-9);
+      check.that("two periods", two.periods == 2);
+      check.near("two-period window, MHz", two.frequency / 1e6, 500.0, 0.01);
+
+      // A window with an even count of crossings, a short one and one past the trace
+      check.fails("two crossings", [&] { measure::window_span(plus, minus, 0.1, 2.0e-9, 3.5e-9); });
+      check.fails("one crossing", [&] { measure::window_span(plus, minus, 0.1, 2.0e-9, 2.5e-9); });
+      check.fails("window past the trace", [&] { measure::window_span(plus, minus, 0.1, 10e-9, 13e-9); });
+      check.fails("backwards window", [&] { measure::window_span(plus, minus, 0.1, 4e-9, 2e-9); });
+    }
+
+    // Windows named by the bench's log
+    {
+      const std::string log =
+          "ring bench at vdd = 1.8 V\n"
+          "ring window: band 31 point 2 file ring_2_31.dat from 9.01879E-09 to 1.00199E-08\n"
+          "crossing = 1e-9\n"
+          "ring window: band 7 point 0 file ring_0_12.dat from 1.2e-07 to 1.25e-07\n";
+      const std::vector<measure::RingWindow> windows = measure::ring_windows(log);
+      check.that("two windows", windows.size() == 2);
+      if (windows.size() == 2) {
+        check.that("band and point of the first", windows[0].band == 31 && windows[0].point == 2);
+        check.that("file of the second", windows[1].file == "ring_0_12.dat");
+        check.near("start of the first, ns", windows[0].from * 1e9, 9.01879, 1e-9);
+        check.near("end of the second, ns", windows[1].to * 1e9, 125.0, 1e-9);
+      }
+      check.that("no windows in a log without them", measure::ring_windows("cpu_s = 4\n").empty());
+      check.fails("garbled window time",
+                  [&] { measure::ring_windows("ring window: band 1 point 0 file a.dat from 1e-9x to 2e-9\n"); });
+      check.fails("window line without its file",
+                  [&] { measure::ring_windows("ring window: band 1 point 0 from 1e-9 to 2e-9\n"); });
+      check.fails("backwards window line",
+                  [&] { measure::ring_windows("ring window: band 1 point 0 file a.dat from 3e-9 to 2e-9\n"); });
+    }
+
     // Range ends and gaps
     {
       std::vector<BandTuning> bands = even_bands();
