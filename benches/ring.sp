@@ -45,8 +45,9 @@ end
 let look_step = 5e-12
 
 * A band counts as settled when two successive periods, one half period apart,
-* differ by less than the tolerance. It then gives its last period.
-let tolerance = 3e-4
+* differ by less than the tolerance. It then gives its last period. The window
+* ends at the pause at the latest, where the written waveform ends.
+let tolerance = 5e-4
 let most_crossings_start = 80
 let most_crossings_band = 40
 
@@ -239,6 +240,9 @@ while point >= 0
       let period = fourth - second
       let window_from = second - 0.25*(fourth - third)
       let window_to = fourth + 0.25*(fourth - third)
+      if window_to > stop_time
+        let window_to = stop_time
+      end
       let windows = windows + 1
       if band = 31
         let top_period = period

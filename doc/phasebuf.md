@@ -39,18 +39,21 @@ The bench prints these as stopped_current_ua, stopped_out_max_v, stopped_tap_max
 
 ## Phases bench
 
-`benches/phases.sp` runs the bias, the V-to-I converter and the ring with vctrl from a source, and the eight buffers into spine loads (`benches/spine.spice`), with buffer 0's tap on a stand-in for the divider's clock input. Hold is asserted, which shorts the converter's gate-filter resistor as during the band search. You run it through sign-off:
+`benches/phases.sp` runs the bias, the V-to-I converter and the ring with vctrl from a source, and the eight buffers into spine loads, with buffer 0's tap on a stand-in for the divider's clock input. It takes that set-up from `benches/ring_setup.spice`, which the ring bench shares, and the spine model from `benches/spine.spice`. Hold is asserted, which shorts the converter's gate-filter resistor as during the band search. You run it through sign-off:
 
 ```
 signoff sim signoff/slarix.toml phases --corner tt --samples 0
+signoff sim signoff/slarix.toml phases --corner tt --samples 3
 signoff sim signoff/slarix.toml phases
 ```
 
-The first command runs one corner with mismatch off. The second runs the row's 16 fixed-seed samples at tt, ss_hot and ff_cold, and takes about 25 minutes on two cores.
+The first command runs one corner with mismatch off, the second the first three of the row's fixed-seed samples, and the third the row's 16 samples at tt, ss_hot and ff_cold.
 
-The bench picks the band by the logic's rule at vmid, which it reads from the bias. The first decision is made at word 16 and the word moves by 8, 4, 2 and 1 after decisions one to four. The fifth decision lowers the word by one if fast. Fast means that 64 divided cycles at N = 16 count more than 64 reference periods, so the ring runs at 812.5 MHz or more. From vmid the bench then tunes vctrl by secant steps until a step measures within 0.25 % of 800 MHz. It stops with no figures when vctrl would leave 0.40 to 1.30 V or six steps do not converge.
+The bench picks the band by the logic's rule at vmid, which it reads from the bias: the highest band that does not count fast. Fast means that 64 divided cycles at N = 16 count more than 64 reference periods, so the ring runs at 812.5 MHz or more. The search starts at the loop bench's preset band for the corner (26 at tt, 28 at ss_hot and 17 at ff_cold, chosen by the temperature), moves up or down by 1, 1, 2, 4 and 8 bands until a slow band lies just below a fast one, and halves the bracket in between. As long as the frequency rises with the band, this ends at the band that the logic's bisection from word 16 ends at, and it takes two decisions when the preset is right. It stops with no figures when band 0 counts fast.
 
-The whole search is one transient, paused after each measuring window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. After the last step the bench waits 5 ns and keeps 13 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, and prints measure_from, the start of that window. The time step is capped at 20 ps at every corner.
+The bench then tunes vctrl from vmid by secant steps. A step taken more than 0.6 % from 800 MHz waits 8 ns, because the converter's pole sits near 33 MHz at ss_hot, and is read over 3.5 ns. A closer step waits 5 ns and is read over the 13 ns measuring window, which is kept once it lies within 0.2 % of 800 MHz. The bench stops with no figures when vctrl would leave 0.40 to 1.30 V or eight steps do not give such a window.
+
+The whole search is one transient, paused after each window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. The bench keeps the 13 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, prints measure_from, the start of that window, and prints its own CPU time, user and system, through `benches/cpu_seconds.sh`. The time step is capped at 20 ps at every corner.
 
 `build/model/slarix-phases` (source in `model/measure`) then reads the window. For every whole cycle of phase 0 it takes one rising vdd/2 crossing of each other output, in the order 1 to 7, and refuses the run if an edge is missing, doubled or out of order. Each mean spacing is taken as a share of the measured period and scaled to the 1250 ps period of 800 MHz, and its error is the difference from 156.25 ps. The tool refuses outputs that run more than 0.5 % from 800 MHz. It prints:
 
@@ -61,9 +64,8 @@ The whole search is one transient, paused after each measuring window so that th
 | worst_spacing | k of the largest error |
 | ring_spacing_error_ps | the same at the ring's differential nodes |
 | frequency_mhz, frequency_offset_pct | output frequency over the window |
-| cpu_s | ngspice's own CPU count for the run, netlist loading included |
 
-The deck also prints band_word and vctrl_v.
+The deck also prints band_word, vctrl_v and cpu_s.
 
 ## Results
 

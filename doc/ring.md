@@ -76,9 +76,13 @@ The tuned mirror stays at L = 0.5 um, against the 1 um of the other mirrors. Its
 
 ## Ring bench
 
-`benches/ring.sp` loads the ring with the eight phase buffers and their spine loads, feeds it from the converter and the bias block, and drives the band word, the enables and hold through logic buffers. Hold is high, so the converter's gate filter is shorted and the fixed current settles in nanoseconds. For each band, from 31 down to 0, it runs transients at vctrl = 1.30 V, vmid (0.47 vdd) and 0.40 V, each from its own operating point with nodes p0 and p4 started apart, and writes p0, p4, the ring's supply current, cell 0's tail node and the master's drain current to `ring_BAND_POINT.dat` (point 0 at 0.40 V, 1 at vmid, 2 at 1.30 V). Below 0 C each point's time step is its period bound over 130, at most 20 ps: the phase buffers' nfets fail Newton on longer steps across their slow edges at -40 C, and the fast bands need the shorter step to stay within 0.04 % of a run with 5 ps steps (see the notes on the ring bench's cold runtime and on Newton failures at ff_cold). The deck loosens abstol to 100 pA and vntol to 10 uV, which moved frequencies by under 0.01 % and saved a quarter of the CPU at ff_cold.
+`benches/ring.sp` loads the ring with the eight phase buffers and their spine loads, feeds it from the converter and the bias block, and drives the band word, the enables and hold through logic buffers. That set-up is `benches/ring_setup.spice`, which the phases bench includes too, with the spine model from `benches/spine.spice`. Hold is high, so the converter's gate filter is shorted and the fixed current settles in nanoseconds.
 
-`slarix-ring` (built by `make build` into `build/model/`) then reads every file and prints the figures. It takes the frequency from the rising crossings of p0 - p4 after the first, over at least five periods, and fails when a file is missing or garbled or a point holds fewer crossings.
+The bench sweeps vctrl = 1.30 V, vmid (0.47 vdd) and 0.40 V, and at each of them the bands from 31 down to 0 in a running transient that is paused to change the band. The converter's mirror takes tens of nanoseconds to follow a step of vctrl, so every vctrl point starts from its own operating point, with a differential kick of about 1 fC on p0 and p4. A band's window runs until two successive periods, half a period apart, agree within 0.05 %, and the band's frequency is its last period. The first half period after a band change, which holds the change, is never measured. Every window is therefore sized from the ring's own period, and the next band changes just after a crossing of p0 - p4. The very first point starts with a look at band 31 in 5 ps steps that gives the period.
+
+A transient's time step is the period of its first band over 50, which keeps the step error (about 4.6 (step / period)^2 %) under 0.18 %. When the bands have slowed by 1.5 times, the running transient is written out and the next band starts a new one with a longer step. Below 0 C the step is at most 20 ps, because the phase buffers' nfets fail Newton on longer steps across their slow edges at -40 C (see the note on Newton failures at ff_cold). The deck loosens abstol to 100 pA and vntol to 10 uV, which moved frequencies by under 0.01 % and saved a quarter of the CPU at ff_cold.
+
+Each transient goes to `ring_POINT_BAND.dat` (point 0 at 0.40 V, 1 at vmid, 2 at 1.30 V, BAND the first band in it) with p0, p4, the ring's supply current, cell 0's tail node and the master's drain current. For every band and point the log holds one line such as `ring window: band 31 point 2 file ring_2_31.dat from 9.02E-09 to 1.00E-08`. `slarix-ring` (built by `make build` into `build/model/`) reads those lines and files and prints the figures. It takes each frequency from the crossings of p0 - p4 in both directions inside the window, which must be an odd number of at least three, and it fails when a window is missing or doubled, a file is missing or garbled, or a window holds no whole period. The deck prints its own CPU time, user and system, through `benches/cpu_seconds.sh`.
 
 | Figure | Meaning |
 |---|---|
@@ -90,12 +94,12 @@ The tuned mirror stays at L = 0.5 um, against the 1 um of the other mirrors. Its
 | band0_vmid_mhz, band31_vmid_mhz | the end bands at vmid |
 | preset_band | band that the search leaves for 800 MHz: the highest whose count at vmid, floor(64 f / 800 MHz), is not above 64 |
 | preset_vctrl_v, kvco_mhz_per_v | vctrl at which that band reaches 800 MHz, and its gain there, from a parabola through its three points |
-| tail_ratio_vmid, tail_ratio_1v30 | one cell's tail current (ring supply current over four) against the master's, band 31 |
-| tail_node_vmid_v, tail_node_1v30_v | cell 0's tail node, averaged over whole periods, band 31 |
+| tail_ratio_vmid, tail_ratio_1v30 | one cell's tail current (ring supply current over four) against the master's, band 31, over the window's period |
+| tail_node_vmid_v, tail_node_1v30_v | cell 0's tail node, averaged over the window's period, band 31 |
 | master_current_vmid_ua, master_current_1v30_ua | the master's drain current |
-| cpu_s | ngspice's netlist and analysis time of the run |
+| cpu_s | user and system CPU seconds of the ngspice run |
 
-Run it through sign-off with `signoff sim signoff/slarix.toml ring --corner tt` (or without `--corner` for the three corners). The rows range_low, range_high, range_gaps and band_tuning of the specification and the project's rows ring_band0_vmid and ring_band31_vmid are taken from it.
+Run it through sign-off with `signoff sim signoff/slarix.toml ring`, which runs the three corners and the two extremes, ss_hot moved to -40 C and ff_cold moved to 125 C. One extreme alone is `signoff sim signoff/slarix.toml ring --corner ss_hot --at temp=-40`. Note that `--corner tt` alone also runs tt moved to -40 C and to 125 C, because the rows at the extremes take the corner that is named. The rows range_low, range_high, range_gaps and band_tuning of the specification, their copies at the extremes, and the project's rows ring_band0_vmid and ring_band31_vmid are taken from it.
 
 ## Results
 
