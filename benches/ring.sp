@@ -31,12 +31,12 @@ echo "ring bench at vdd = $&supply V, $&celsius C, vmid = $&vmid_level V"
 * keep only the vectors that the figures use
 save v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
 
-* A transient's step is the period of its first band over 50, so the step error
-* (about 4.6 (step / period)^2 %) is at most 0.18 %. Below 0 C the step is at most
+* A transient's step is the period of its first band over 45, so the step error
+* (about 4.6 (step / period)^2 %) is at most 0.23 %. Below 0 C the step is at most
 * 20 ps, because the kit's nfets fail Newton on longer steps at -40 C. A transient
 * whose band has slowed 1.5 times since its start is ended and the next band starts
 * a new one with a longer step.
-let steps_per_period = 50
+let steps_per_period = 45
 let restart_ratio = 1.5
 let step_cap = 1
 if celsius < 0
@@ -47,7 +47,7 @@ let look_step = 5e-12
 * A band counts as settled when two successive periods, one half period apart,
 * differ by less than the tolerance. It then gives its last period. The window
 * ends at the pause at the latest, where the written waveform ends.
-let tolerance = 5e-4
+let tolerance = 3e-4
 let most_crossings_start = 80
 let most_crossings_band = 40
 
@@ -182,8 +182,9 @@ while point >= 0
       resume
     end
 
-    * Run on until the period has settled. The first crossing after the change
-    * closes the disturbed half period and is not used.
+    * Run on until the period has settled. The first two half periods after the
+    * change are never measured, because the first holds the change and the
+    * second still moves by up to 0.1 %.
     let found = 0
     let settled = 0
     while settled = 0
@@ -207,7 +208,7 @@ while point >= 0
           let estimate = fourth - second
         end
       end
-      if found >= 4
+      if found >= 5
         let older = (third - first)
         let newer = (fourth - second)
         if abs(newer - older) < tolerance*newer
