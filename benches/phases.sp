@@ -76,11 +76,14 @@ let window_end = 10e-9
 * frequency rising with the band this gives the band that the logic's bisection
 * from word 16 ends at, in two decisions when the preset is right.
 let band = 26
+let first_gain = 3.5e8
 if temperature < 0
   let band = 17
+  let first_gain = 2.4e8
 end
 if temperature > 100
   let band = 28
+  let first_gain = 2.5e8
 end
 let slow_band = -1
 let slow_frequency = 0
@@ -235,16 +238,17 @@ alter vband2 dc = $&level2
 alter vband3 dc = $&level3
 alter vband4 dc = $&level4
 
-* Tune vctrl from vmid by secant steps. The first slope is a guess near the measured
-* Kvco. A step from more than 0.6 % off 800 MHz waits 8 ns, because the converter's
-* pole sits near 33 MHz at ss_hot and 3 ns left the secant circling, and is read
-* over 3.5 ns. A closer step waits 5 ns and is read over the 13 ns measuring window, which
-* is kept once it lies within 0.2 % of 800 MHz. The buffers' input coupling drifts
-* for some tens of nanoseconds after a change of vctrl, so the window is checked
-* on its own frequency, not on the trial that set it.
+* Tune vctrl from vmid by secant steps. The first slope is a guess near the chord
+* gain from vmid to 800 MHz at the corner (240 MHz/V below 0 C, 250 MHz/V above
+* 100 C, 350 MHz/V between). The first step waits 10 ns, because the converter's
+* pole sits near 33 MHz at ss_hot and 3 ns left the secant circling, and each
+* later, smaller step waits 5 ns. Every step is read over the 13 ns measuring
+* window, which is kept once it lies within 0.2 % of 800 MHz. The buffers' input
+* coupling drifts for some tens of nanoseconds after a change of vctrl, so the
+* window is judged on its own frequency.
 let last_control = control
 let last_frequency = frequency
-let gain = 3e8
+let gain = first_gain
 let tries = 0
 let error = abs(frequency - target)/target
 let measured = 0
@@ -264,11 +268,10 @@ while measured = 0
   end
   alter vcontrol dc = $&control
   let window_start = t_end + 5e-9
-  let window_end = window_start + 13e-9
-  if error > 0.006
-    let window_start = t_end + 8e-9
-    let window_end = window_start + 3.5e-9
+  if tries = 0
+    let window_start = t_end + 10e-9
   end
+  let window_end = window_start + 13e-9
   delete all
   set stop_value = $&window_end
   stop when time > $stop_value
@@ -292,15 +295,11 @@ while measured = 0
     echo "phases: the ring stopped at vctrl $&control V, no figures printed"
     quit 1
   end
-  if error > 0.006
-    echo "phases: vctrl $&control V, ring at $&frequency Hz"
-  else
-    echo "phases: measuring window at vctrl $&control V, ring at $&frequency Hz"
-    if abs(frequency - target) <= 0.002*target
-      let measured = 1
-      let measure_start = window_start
-      let measure_end = window_end
-    end
+  echo "phases: measuring window at vctrl $&control V, ring at $&frequency Hz"
+  if abs(frequency - target) <= 0.002*target
+    let measured = 1
+    let measure_start = window_start
+    let measure_end = window_end
   end
   if abs(control - last_control) > 1e-4
     let slope = (frequency - last_frequency)/(control - last_control)
