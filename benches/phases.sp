@@ -70,20 +70,21 @@ let window_end = 10e-9
 
 * Find the band by the band search's rule at vmid: the highest band that does not
 * count fast, where fast means that 64 cycles of the divided clock at N = 16 count
-* more than 64 reference periods. The search starts at the loop bench's preset band
-* for the corner (17 below 0 C, 28 above 100 C, 26 between), moves up or down by
-* 1, 1, 2, 4 and 8 until the answer is bracketed, then halves the bracket. With the
-* frequency rising with the band this gives the band that the logic's bisection
-* from word 16 ends at, in two decisions when the preset is right.
-let band = 26
-let first_gain = 3.5e8
+* more than 64 reference periods. The search starts one band above the loop bench's
+* preset band for the corner (17 below 0 C, 28 above 100 C, 26 between), moves up
+* or down by 1, 1, 2, 4 and 8 until a slow band lies just below a fast one, then
+* halves the bracket. With the frequency rising with the band this gives the band
+* that the logic's bisection from word 16 ends at, in two decisions when the
+* answer is the preset band or the one above it.
+let band = 27
+let first_gain = 3.8e8
 if temperature < 0
-  let band = 17
-  let first_gain = 2.4e8
+  let band = 18
+  let first_gain = 3.2e8
 end
 if temperature > 100
-  let band = 28
-  let first_gain = 2.5e8
+  let band = 29
+  let first_gain = 2.2e8
 end
 let slow_band = -1
 let slow_frequency = 0
@@ -239,11 +240,11 @@ alter vband3 dc = $&level3
 alter vband4 dc = $&level4
 
 * Tune vctrl from vmid by secant steps. The first slope is a guess near the chord
-* gain from vmid to 800 MHz at the corner (240 MHz/V below 0 C, 250 MHz/V above
-* 100 C, 350 MHz/V between). The first step waits 10 ns, because the converter's
+* gain from vmid to 800 MHz at the corner (320 MHz/V below 0 C, 220 MHz/V above
+* 100 C, 380 MHz/V between). The first step waits 10 ns, because the converter's
 * pole sits near 33 MHz at ss_hot and 3 ns left the secant circling, and each
 * later, smaller step waits 5 ns. Every step is read over the 13 ns measuring
-* window, which is kept once it lies within 0.2 % of 800 MHz. The buffers' input
+* window, which is kept once it lies within 0.35 % of 800 MHz. The buffers' input
 * coupling drifts for some tens of nanoseconds after a change of vctrl, so the
 * window is judged on its own frequency.
 let last_control = control
@@ -296,7 +297,7 @@ while measured = 0
     quit 1
   end
   echo "phases: measuring window at vctrl $&control V, ring at $&frequency Hz"
-  if abs(frequency - target) <= 0.002*target
+  if abs(frequency - target) <= 0.0035*target
     let measured = 1
     let measure_start = window_start
     let measure_end = window_end
