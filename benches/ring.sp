@@ -31,12 +31,13 @@ echo "ring bench at vdd = $&supply V, $&celsius C, vmid = $&vmid_level V"
 * keep only the vectors that the figures use
 save v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
 
-* A transient's step is the period of its first band over 45, so the step error
-* (about 4.6 (step / period)^2 %) is at most 0.23 %. Below 0 C the step is at most
+* A transient's step is the period of its first band over 40, so the step error
+* (about 4.6 (step / period)^2 %) is at most 0.29 %, about that of the sweep from
+* separate operating points that the bench ran before. Below 0 C the step is at most
 * 20 ps, because the kit's nfets fail Newton on longer steps at -40 C. A transient
 * whose band has slowed 1.5 times since its start is ended and the next band starts
 * a new one with a longer step.
-let steps_per_period = 45
+let steps_per_period = 40
 let restart_ratio = 1.5
 let step_cap = 1
 if celsius < 0
@@ -46,7 +47,8 @@ let look_step = 5e-12
 
 * A band counts as settled when two successive periods, one half period apart,
 * differ by less than the tolerance. It then gives its last period. The window
-* ends at the pause at the latest, where the written waveform ends.
+* ends before the last time point, where the written waveform may end, and the
+* log's six digits still leave its last crossing inside it.
 let tolerance = 3e-4
 let most_crossings_start = 80
 let most_crossings_band = 40
@@ -240,9 +242,10 @@ while point >= 0
     if settled = 1
       let period = fourth - second
       let window_from = second - 0.25*(fourth - third)
+      let data_end = time[length(time) - 1]
       let window_to = fourth + 0.25*(fourth - third)
-      if window_to > stop_time
-        let window_to = stop_time
+      if window_to > data_end
+        let window_to = 0.5*(fourth + data_end)
       end
       let windows = windows + 1
       if band = 31
