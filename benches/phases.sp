@@ -241,9 +241,9 @@ alter vband4 dc = $&level4
 
 * Tune vctrl from vmid by secant steps. The first slope is a guess near the chord
 * gain from vmid to 800 MHz at the corner (320 MHz/V below 0 C, 220 MHz/V above
-* 100 C, 380 MHz/V between). The first step waits 10 ns, because the converter's
+* 100 C, 380 MHz/V between). The first step waits 8 ns, because the converter's
 * pole sits near 33 MHz at ss_hot and 3 ns left the secant circling, and each
-* later, smaller step waits 5 ns. Every step is read over the 13 ns measuring
+* later, smaller step waits 5 ns. Every step is read over the 10.5 ns measuring
 * window, which is kept once it lies within 0.35 % of 800 MHz. The buffers' input
 * coupling drifts for some tens of nanoseconds after a change of vctrl, so the
 * window is judged on its own frequency.
@@ -270,9 +270,9 @@ while measured = 0
   alter vcontrol dc = $&control
   let window_start = t_end + 5e-9
   if tries = 0
-    let window_start = t_end + 10e-9
+    let window_start = t_end + 8e-9
   end
-  let window_end = window_start + 13e-9
+  let window_end = window_start + 10.5e-9
   delete all
   set stop_value = $&window_end
   stop when time > $stop_value
