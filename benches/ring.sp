@@ -32,8 +32,7 @@ echo "ring bench at vdd = $&supply V, $&celsius C, vmid = $&vmid_level V"
 save v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
 
 * A transient's step is the period of its first band over 40, so the step error
-* (about 4.6 (step / period)^2 %) is at most 0.29 %, about that of the sweep from
-* separate operating points that the bench ran before. Below 0 C the step is at most
+* (about 4.6 (step / period)^2 %) is at most 0.29 %. Below 0 C the step is at most
 * 20 ps, because the kit's nfets fail Newton on longer steps at -40 C. A transient
 * whose band has slowed 1.5 times since its start is ended and the next band starts
 * a new one with a longer step.

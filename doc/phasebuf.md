@@ -51,7 +51,7 @@ The first command runs one corner with mismatch off, the second the first three 
 
 The bench picks the band by the logic's rule at vmid, which it reads from the bias: the highest band that does not count fast. Fast means that 64 divided cycles at N = 16 count more than 64 reference periods, so the ring runs at 812.5 MHz or more. The search starts one band above the loop bench's preset band for the corner (the preset is 26 at tt, 28 at ss_hot and 17 at ff_cold, chosen by the temperature), moves up or down by 1, 1, 2, 4 and 8 bands until a slow band lies just below a fast one, and halves the bracket in between. As long as the frequency rises with the band, this ends at the band that the logic's bisection from word 16 ends at. It takes two decisions when the answer is the preset band or the one above it. It stops with no figures when band 0 counts fast.
 
-The bench then tunes vctrl from vmid by secant steps. The first slope is a guess near the chord gain from vmid to 800 MHz at the corner (380 MHz/V at tt, 220 MHz/V at ss_hot and 320 MHz/V at ff_cold, chosen by the temperature). The first step waits 8 ns, because the converter's pole sits near 33 MHz at ss_hot, and each later step waits 5 ns. Every step is read over the 10.5 ns measuring window (eight whole cycles), which is kept once it lies within 0.35 % of 800 MHz. The measurement allows 0.5 %. The bench stops with no figures when vctrl would leave 0.40 to 1.30 V or eight steps do not give such a window.
+The bench then tunes vctrl from vmid by secant steps. The first slope is a guess near the chord gain from vmid to 800 MHz at the corner (380 MHz/V at tt, 220 MHz/V at ss_hot and 320 MHz/V at ff_cold, chosen by the temperature). The first step waits 8 ns, because the converter's pole sits near 33 MHz at ss_hot, and each later step waits 5 ns. Every step is read over the 10.5 ns measuring window (seven whole cycles of phase 0), which is kept once it lies within 0.35 % of 800 MHz. The measurement allows 0.5 %. The bench stops with no figures when vctrl would leave 0.40 to 1.30 V or eight steps do not give such a window.
 
 The whole search is one transient, paused after each window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. The bench keeps the 10.5 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, prints measure_from, the start of that window, and prints its own CPU time, user and system, through `benches/cpu_seconds.sh`. The time step is capped at 20 ps at every corner.
 
@@ -88,6 +88,22 @@ With the row's 16 fixed-seed samples (`signoff sim signoff/slarix.toml phases`, 
 | ff_cold | 9.72 ps | 6.63 ps | 9 of 16 | 2.36 to 8.41 ps | 19 and 20, 0.846 to 0.957 V | 43 to 98 s |
 
 The specification's phase-spacing row (at most 6 ps in every sample) is not met. Every sample found a band and a vctrl inside 0.40 to 1.30 V, and every output toggled. With the first buffer sizes one tt sample had an output stuck high, as the failure note "Phase buffer output stuck high at a mismatch sample" describes. One ff_cold sample took 98 s of CPU against the bench's budget of 90 s, and the CPU count of one run varied by up to a quarter from one repeat to the next on the shared machine.
+
+The bench's search and measuring window were shortened at commit 7bf8d06. Its first three samples at each corner, through `signoff sim signoff/slarix.toml phases --corner CORNER --samples 3` (schematic), against the same samples of the bench at commit a6fbb13 on the same shared machine, gave the figures below. CPU is the user and system time of ngspice. The 16-sample run was not repeated with the new bench.
+
+| Corner, sample | Band | vctrl, old and new | Frequency, old and new | Spacing error, old and new | CPU, old and new |
+|---|---|---|---|---|---|
+| tt, 1 | 26 | 0.902, 0.898 V | 800.8, 798.4 MHz | 3.05, 2.96 ps | 53.7, 20.6 s |
+| tt, 2 | 26 | 0.919, 0.921 V | 801.0, 801.1 MHz | 3.07, 3.04 ps | 56.1, 20.1 s |
+| tt, 3 | 27 | 0.818, 0.818 V | 799.7, 800.0 MHz | 2.71, 2.87 ps | 58.6, 24.1 s |
+| ss_hot, 1 | 28 | 0.765, 0.770 V | 799.3, 800.8 MHz | 2.39, 2.52 ps | 63.2, 23.5 s |
+| ss_hot, 2 | 28 | 0.805, 0.803 V | 801.5, 800.8 MHz | 2.94, 2.78 ps | 36.3, 20.5 s |
+| ss_hot, 3 | 28 | 0.804, 0.807 V | 800.2, 801.0 MHz | 2.56, 2.58 ps | 37.5, 20.6 s |
+| ff_cold, 1 | 18 | 0.853, 0.855 V | 800.5, 801.2 MHz | 4.56, 4.67 ps | 57.2, 22.8 s |
+| ff_cold, 2 | 18 | 0.884, 0.884 V | 800.0, 800.2 MHz | 3.12, 2.97 ps | 54.9, 32.0 s |
+| ff_cold, 3 | 18 | 0.922, 0.920 V | 800.7, 800.1 MHz | 3.08, 2.98 ps | 59.6, 32.3 s |
+
+Every sample picked the same band as before, and every spacing error moved by 0.16 ps or less. The moves come from the shorter window and from the wait after the last vctrl step, because the buffers' input coupling still drifts there. Two ff_cold samples stayed over the 30 s target.
 
 ## Mismatch
 
