@@ -140,10 +140,16 @@ int run(const Options& options) {
 
   // Band that the search picks for 800 MHz, and its gain there
   const std::size_t preset = search_band(bands, target_mhz);
-  const GainPoint gain = gain_at(bands[preset], vctrl_low, vmid, vctrl_high, target_mhz);
   print("preset_band", static_cast<double>(preset));
-  print("preset_vctrl_v", gain.vctrl);
-  print("kvco_mhz_per_v", gain.mhz_per_v);
+  const BandTuning& chosen = bands[preset];
+  if (chosen.low <= target_mhz && target_mhz <= chosen.high) {
+    const GainPoint gain = gain_at(chosen, vctrl_low, vmid, vctrl_high, target_mhz);
+    print("preset_vctrl_v", gain.vctrl);
+    print("kvco_mhz_per_v", gain.mhz_per_v);
+  } else {
+    std::printf("slarix-ring: band %zu does not reach 800 MHz inside the control window, so preset_vctrl_v and "
+                "kvco_mhz_per_v are not printed\n", preset);
+  }
 
   // Tail against master at band 31, vmid and 1.30 V, over the window's whole periods
   const char* labels[2] = {"vmid", "1v30"};

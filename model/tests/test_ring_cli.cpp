@@ -16,30 +16,31 @@ namespace {
 
 constexpr double pi = 3.14159265358979323846;
 double mid_mhz(int band) { return 460.0 + 12.0 * band; }
-double point_mhz(int band, int point) {
-  const double mid = mid_mhz(band);
+double point_mhz(int band, int point, double scale = 1.0) {
+  const double mid = scale * mid_mhz(band);
   return point == 0 ? 0.94 * mid : point == 1 ? mid : 1.12 * mid;
 }
 
 // One transient as the ring bench writes it: bands from first_band down to
 // last_band, four periods each with a continuous phase, and a window line for
 // each band over its third period (three crossings)
-void write_transient(const std::string& folder, int point, int first_band, int last_band, std::string& log) {
+void write_transient(const std::string& folder, int point, int first_band, int last_band, std::string& log,
+                     double scale = 1.0) {
   const std::string name = "ring_" + std::to_string(point) + "_" + std::to_string(first_band) + ".dat";
   std::vector<double> start_phase;
   std::vector<double> start_time;
   double end = 0.0;
   for (int band = first_band; band >= last_band; --band) {
     start_time.push_back(end);
-    end += 4.0 / (point_mhz(band, point) * 1e6);
+    end += 4.0 / (point_mhz(band, point, scale) * 1e6);
   }
-  const std::vector<double> time = test::time_grid(end, 1.0 / (point_mhz(first_band, point) * 1e6) / 60.0,
+  const std::vector<double> time = test::time_grid(end, 1.0 / (point_mhz(first_band, point, scale) * 1e6) / 60.0,
                                                    100 + first_band * 3 + point);
   std::vector<double> plus, minus, ring, tail, master;
   for (double t : time) {
     std::size_t k = 0;
     while (k + 1 < start_time.size() && t >= start_time[k + 1]) ++k;
-    const double frequency = point_mhz(first_band - static_cast<int>(k), point) * 1e6;
+    const double frequency = point_mhz(first_band - static_cast<int>(k), point, scale) * 1e6;
     const double phase = 2.0 * pi * (4.0 * static_cast<double>(k) + frequency * (t - start_time[k])) - 1.0;
     const double swing = 0.5 * std::sin(phase);
     plus.push_back(1.2 + swing);
@@ -58,7 +59,7 @@ void write_transient(const std::string& folder, int point, int first_band, int l
 
   // Window from a quarter period before the crossing that opens period 2 to a quarter after the one closing it
   for (int band = first_band; band >= last_band; --band) {
-    const double period = 1.0 / (point_mhz(band, point) * 1e6);
+    const double period = 1.0 / (point_mhz(band, point, scale) * 1e6);
     const double opening = start_time[first_band - band] + (2.0 + 1.0 / (2.0 * pi)) * period;
     char line[200];
     std::snprintf(line, sizeof line, "ring window: band %d point %d file %s from %.6E to %.6E\n", band, point,
@@ -99,6 +100,22 @@ int main(int argc, char** argv) {
     check.near("tail_node_1v30_v", result.figures["tail_node_1v30_v"], 0.35, 1e-6);
     check.that("kvco_mhz_per_v printed", result.figures.count("kvco_mhz_per_v") == 1);
     check.that("no cpu_s of its own", result.figures.count("cpu_s") == 0);
+
+    // A ring too slow for 800 MHz still gives its range, and says why it has no gain
+    {
+      const std::string slow_folder = "slow";
+      std::filesystem::remove_all(slow_folder);
+      std::filesystem::create_directory(slow_folder);
+      std::string slow_log;
+      for (int point = 2; point >= 0; --point) write_transient(slow_folder, point, 31, 0, slow_log, 0.5);
+      std::ofstream("slow.log") << slow_log;
+      test::ToolRun slow = tool.run("--vdd 1.8 --log slow.log " + slow_folder);
+      check.that("slow ring, exit status 0", slow.status == 0);
+      check.near("slow ring, f_high_mhz", slow.figures["f_high_mhz"], 0.5 * 1.12 * 832.0, 0.1);
+      check.near("slow ring, preset band 31", slow.figures["preset_band"], 31.0, 1e-9);
+      check.that("slow ring, no kvco", slow.figures.count("kvco_mhz_per_v") == 0);
+      check.that("slow ring, says why", slow.out.find("does not reach 800 MHz") != std::string::npos);
+    }
 
     // Refuse wrong options, a missing log, window or point, and a garbled point
     tool.expect_failure(check, "no --vdd", "--log run.log " + folder, 2, "--vdd is required");
