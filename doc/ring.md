@@ -107,23 +107,23 @@ These figures come from the schematic with the floorplan wire loads (no layout e
 
 | Figure | tt | ss_hot | ff_cold | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|---|
-| f_low_mhz (at most 500) | 251.4 | 222.2 | 416.6 | SS_F_LOW | 508.8, unmet |
-| f_high_mhz (at least 800) | 1246.7 | 1132.8 | 1632.2 | SS_F_HIGH, unmet | 1913.6 |
-| gap_mhz (0) | 0 | 0 | 0 | SS_GAP, unmet | 8.8, unmet |
-| tuning_steps (at least 2.5), band | 5.12, 30 | 4.22, 25 | 4.72, 15 | SS_TUNING | 5.34, 30 |
-| reach_above_steps (at least 1.2) | 3.35 | 3.06 | 2.87 | SS_ABOVE | 2.82 |
-| reach_below_steps (at least 0.7) | 1.88 | 1.23 | 1.93 | SS_BELOW | 2.59 |
-| band0_vmid_mhz (at most 492) | 284.6 | 242.5 | 457.3 | SS_B0 | 582.7, unmet |
-| band31_vmid_mhz (at least 812.5) | 1039.5 | 961.4 | 1358.6 | SS_B31, unmet | 1702.8 |
-| preset_band | 26 | 27 | 17 | SS_PRESET | 12 |
-| preset_vctrl_v | 0.893 | 0.950 | 0.946 | SS_PVCTRL | 0.860 |
-| kvco_mhz_per_v, three-point fit | 272 | 244 | 216 | SS_KVCO | 248 |
-| tail_ratio_vmid, tail_ratio_1v30 | 4.020, 3.897 | 3.984, 3.996 | 4.033, 4.006 | SS_TAIL | 4.126, 4.092 |
-| tail_node_vmid_v, tail_node_1v30_v | 0.406, 0.319 | 0.358, 0.244 | 0.445, 0.389 | SS_NODE | 0.481, 0.378 |
-| master_current_vmid_ua, master_current_1v30_ua | 257.9, 399.1 | 259.5, 384.9 | 276.9, 437.9 | SS_MASTER | 396.2, 537.2 |
-| cpu_s (target 300) | 298.5 | 273.3 | 412.9 | SS_CPU | 244.6 |
+| f_low_mhz (at most 500) | 251.4 | 222.2 | 416.6 | 97.8 | 508.8, unmet |
+| f_high_mhz (at least 800) | 1246.7 | 1132.8 | 1632.2 | 779.3, unmet | 1913.6 |
+| gap_mhz (0) | 0 | 0 | 0 | 20.7, unmet | 8.8, unmet |
+| tuning_steps (at least 2.5), band | 5.12, 30 | 4.22, 25 | 4.72, 15 | 4.55, 30 | 5.34, 30 |
+| reach_above_steps (at least 1.2) | 3.35 | 3.06 | 2.87 | 3.67 | 2.82 |
+| reach_below_steps (at least 0.7) | 1.88 | 1.23 | 1.93 | 0.98 | 2.59 |
+| band0_vmid_mhz (at most 492) | 284.6 | 242.5 | 457.3 | 110.3 | 582.7, unmet |
+| band31_vmid_mhz (at least 812.5) | 1039.5 | 961.4 | 1358.6 | 579.6, unmet | 1702.8 |
+| preset_band | 26 | 27 | 17 | 31, slow | 12 |
+| preset_vctrl_v | 0.893 | 0.950 | 0.946 | none | 0.860 |
+| kvco_mhz_per_v, three-point fit | 272 | 244 | 216 | none | 248 |
+| tail_ratio_vmid, tail_ratio_1v30 | 4.020, 3.897 | 3.984, 3.996 | 4.033, 4.006 | 3.776, 3.661 | 4.126, 4.092 |
+| tail_node_vmid_v, tail_node_1v30_v | 0.406, 0.319 | 0.358, 0.244 | 0.445, 0.389 | 0.316, 0.229 | 0.481, 0.378 |
+| master_current_vmid_ua, master_current_1v30_ua | 257.9, 399.1 | 259.5, 384.9 | 276.9, 437.9 | 173.8, 307.6 | 396.2, 537.2 |
+| cpu_s (target 300) | 298.5 | 273.3 | 412.9 | 615.0 | 244.6 |
 
-The ring is not yet designed for its extremes, so the rows there stay unmet until its re-design: at ss and -40 C band 31 at vmid is SS_B31 MHz against 812.5 MHz, and at ff and 125 C band 0 at vmid is 582.7 MHz against 492 MHz.
+The ring is not yet designed for its extremes, so the rows there stay unmet until its re-design: at ss and -40 C band 31 at vmid is 579.6 MHz against 812.5 MHz, and at ff and 125 C band 0 at vmid is 582.7 MHz against 492 MHz. At ss and -40 C no band reaches 800 MHz, so the search would end at band 31 counting slow, and the bench prints no preset_vctrl_v or kvco_mhz_per_v there and says why.
 
 Against the CI run of 2026-12-21 at commit d832943, which ran every point from its own operating point, the figures at the CI corners moved as below. The old sweep averaged each point over the ring's start, which read the top bands up to 0.85 % low (see the note on the ring bench reading the fast bands low), so the top bands moved most. Because the top band's step to band 30 grew, the least tuning at tt is now band 30 with 5.12 steps, where the old sweep gave band 28 with 5.26 steps. Plain ngspice runs outside sign-off (schematic) put the step from band 30 to band 31 at vmid at 58.2 MHz, with band 31 from its own operating point in 8 ps steps and band 30 in a running sweep in 4 ps steps. This bench reads 58.0 MHz there and the old sweep read 55.6 MHz.
 
