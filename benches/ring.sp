@@ -76,7 +76,8 @@ let failed = 0
 let windows = 0
 
 * Sweep vctrl from 1.30 V down to 0.40 V and, at each, the bands from 31 down to 0
-* in one running transient, paused to change the band. The first point starts from
+* in running transients, paused to change the band and started afresh with a longer
+* step once the bands have slowed. The first point starts from
 * a short look at band 31 with 5 ps steps, which gives the period that sets the
 * step. Each band's window runs until its period has settled, so its length follows
 * the measured period, and the next band changes just after a rising or falling
