@@ -103,7 +103,7 @@ Run it through sign-off with `signoff sim signoff/slarix.toml ring`, which runs 
 
 ## Results
 
-These figures come from the schematic with the floorplan wire loads (no layout exists yet), from `signoff sim signoff/slarix.toml ring` at commit f7f201a on 2026-12-21, on a machine that other work shared. The first three columns are the CI corners and the last two the ring's extremes, ss_hot moved to -40 C and ff_cold moved to 125 C.
+These figures come from the schematic with the floorplan wire loads (no layout exists yet), from `signoff sim signoff/slarix.toml ring` at commit cb73b33 on 2026-12-21, on a machine that other work shared. The first three columns are the CI corners and the last two the ring's extremes, ss_hot moved to -40 C and ff_cold moved to 125 C.
 
 | Figure | tt | ss_hot | ff_cold | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|---|
@@ -121,7 +121,7 @@ These figures come from the schematic with the floorplan wire loads (no layout e
 | tail_ratio_vmid, tail_ratio_1v30 | 4.020, 3.897 | 3.984, 3.996 | 4.033, 4.006 | 3.776, 3.661 | 4.126, 4.092 |
 | tail_node_vmid_v, tail_node_1v30_v | 0.406, 0.319 | 0.358, 0.244 | 0.445, 0.389 | 0.316, 0.229 | 0.481, 0.378 |
 | master_current_vmid_ua, master_current_1v30_ua | 257.9, 399.1 | 259.5, 384.9 | 276.9, 437.9 | 173.8, 307.6 | 396.2, 537.2 |
-| cpu_s (target 300) | 298.5 | 273.3 | 412.9 | 615.0 | 244.6 |
+| cpu_s (target 300) | 299.7 | 255.9 | 404.4 | 593.4 | 240.9 |
 
 The ring is not yet designed for its extremes, so the rows there stay unmet until its re-design: at ss and -40 C band 31 at vmid is 579.6 MHz against 812.5 MHz, and at ff and 125 C band 0 at vmid is 582.7 MHz against 492 MHz. At ss and -40 C no band reaches 800 MHz, so the search would end at band 31 counting slow, and the bench prints no preset_vctrl_v or kvco_mhz_per_v there and says why.
 
@@ -134,9 +134,9 @@ Against the CI run of 2026-12-21 at commit d832943, which ran every point from i
 | tuning_steps | 5.26, 5.12 | 4.18, 4.22 | 4.81, 4.72 |
 | band0_vmid_mhz | 284.6, 284.6 | 242.6, 242.5 | 457.1, 457.3 |
 | band31_vmid_mhz | 1032.2, 1039.5 | 955.2, 961.4 | 1358.6, 1358.6 |
-| cpu_s | 545, 298.5 | 521, 273.3 | 1280, 412.9 |
+| cpu_s | 545, 299.7 | 521, 255.9 | 1280, 404.4 |
 
-The old CPU times are ngspice's own count in the CI run, which counts elapsed time, and the new ones the user and system time of the run. On this machine the old sweep took 638 s at tt by ngspice's own count. At ss_hot band 28 now reads 812.51 MHz at vmid, which counts 65 and so fast by 0.01 MHz, so the preset band there is 27 where the old sweep gave 28.
+The old CPU times are ngspice's own count in the CI run, which counts elapsed time, and the new ones the user and system time of the run. On this machine the old sweep took 638 s at tt and 572 s at ss_hot by ngspice's own count, and the new one took 298.5, 273.3, 412.9, 615.0 and 244.6 s in an earlier run of the same deck, so a run's CPU time moves by up to about 8 % with the machine's load. At ss_hot band 28 now reads 812.51 MHz at vmid, which counts 65 and so fast by 0.01 MHz, so the preset band there is 27 where the old sweep gave 28.
 
 The two cold runs stay over the 300 s target. At -40 C every step is at most 20 ps, and a band needs about 2.5 periods after its change (two half periods to settle and one whole period to measure), so the 96 points at ss and -40 C, whose periods add up to 462 ns, need about 58000 steps (see the note on the ring bench over its CPU target at ss and -40 C).
 

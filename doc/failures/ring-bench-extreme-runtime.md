@@ -12,5 +12,6 @@ The bench now sweeps the bands of each vctrl point in one running transient and 
 | running sweep, steps of a 50th of a period, 0.02 % settling test | 99b23fe | 702.7 s, 61169 steps for 1205 ns |
 | the same from the third half period on, a 45th of a period, 0.03 % | a581d41 | 791.9 s |
 | the same with a 40th of a period | f7f201a | 615.0 s |
+| the same, run again | cb73b33 | 593.4 s |
 
-At ff_cold the same cap holds the bands below about 800 MHz at 20 ps, and the bench took 412.9 s at f7f201a against 1280 s in the CI run of commit d832943, also over 300 s.
+At ff_cold the same cap holds the bands below about 800 MHz at 20 ps, and the bench took 412.9 s at f7f201a and 404.4 s at cb73b33 against 1280 s in the CI run of commit d832943, also over 300 s.
