@@ -136,7 +136,7 @@ Against the CI run of 2026-12-21 at commit d832943, which ran every point from i
 | band31_vmid_mhz | 1032.2, 1039.5 | 955.2, 961.4 | 1358.6, 1358.6 |
 | cpu_s | 545, 299.7 | 521, 255.9 | 1280, 404.4 |
 
-The old CPU times are ngspice's own count in the CI run, which counts elapsed time, and the new ones the user and system time of the run. On this machine the old sweep took 638 s at tt and 572 s at ss_hot by ngspice's own count, and the new one took 298.5, 273.3, 412.9, 615.0 and 244.6 s in an earlier run of the same deck, so a run's CPU time moves by up to about 8 % with the machine's load. At ss_hot band 28 now reads 812.51 MHz at vmid, which counts 65 and so fast by 0.01 MHz, so the preset band there is 27 where the old sweep gave 28.
+The old CPU times are ngspice's own count in the CI run, which counts elapsed time, and the new ones the user and system time of the run. On this machine the old sweep took 638 s at tt and 572 s at ss_hot by ngspice's own count, and the new one took 298.5, 273.3, 412.9, 615.0 and 244.6 s in an earlier run of the same deck, so a run's CPU time moves by up to about 7 % with the machine's load. At ss_hot band 28 now reads 812.51 MHz at vmid, which counts 65 and so fast by 0.01 MHz, so the preset band there is 27 where the old sweep gave 28.
 
 The two cold runs stay over the 300 s target. At -40 C every step is at most 20 ps, and a band needs about 2.5 periods after its change (two half periods to settle and one whole period to measure), so the 96 points at ss and -40 C, whose periods add up to 462 ns, need about 58000 steps (see the note on the ring bench over its CPU target at ss and -40 C).
 
