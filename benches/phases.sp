@@ -302,10 +302,15 @@ while measured = 0
     let measure_start = window_start
     let measure_end = window_end
   end
+  * Keep a measured slope only within half to twice the guess. Two windows that
+  * still follow the step before them can give a slope near zero, and the secant
+  * then leaps across the control window.
   if abs(control - last_control) > 1e-4
     let slope = (frequency - last_frequency)/(control - last_control)
-    if slope > 1e7
-      let gain = slope
+    if slope > 0.5*first_gain
+      if slope < 2*first_gain
+        let gain = slope
+      end
     end
   end
   let last_control = control
