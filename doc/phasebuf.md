@@ -51,7 +51,7 @@ The first command runs one corner with mismatch off, the second the first three 
 
 The bench picks the band by the logic's rule at vmid, which it reads from the bias: the highest band that does not count fast. Fast means that 64 divided cycles at N = 16 count more than 64 reference periods, so the ring runs at 812.5 MHz or more. The search starts one band above the loop bench's preset band for the corner (the preset is 26 at tt, 28 at ss_hot and 17 at ff_cold, chosen by the temperature), moves up or down by 1, 1, 2, 4 and 8 bands until a slow band lies just below a fast one, and halves the bracket in between. As long as the frequency rises with the band, this ends at the band that the logic's bisection from word 16 ends at. It takes two decisions when the answer is the preset band or the one above it. It stops with no figures when band 0 counts fast.
 
-The bench then tunes vctrl from vmid by secant steps. The first slope is a guess near the chord gain from vmid to 800 MHz at the corner (380 MHz/V at tt, 220 MHz/V at ss_hot and 320 MHz/V at ff_cold, chosen by the temperature). The first step waits 8 ns, because the converter's pole sits near 33 MHz at ss_hot, and each later step waits 5 ns. Every step is read over the 10.5 ns measuring window (seven whole cycles of phase 0), which is kept once it lies within 0.35 % of 800 MHz. The measurement allows 0.5 %. The bench stops with no figures when vctrl would leave 0.40 to 1.30 V or eight steps do not give such a window.
+The bench then tunes vctrl from vmid by secant steps. The first slope is a guess near the chord gain from vmid to 800 MHz at the corner (380 MHz/V at tt, 220 MHz/V at ss_hot and 320 MHz/V at ff_cold, chosen by the temperature). The first step waits 8 ns, because the converter's pole sits near 33 MHz at ss_hot, and each later step waits 5 ns. Every step is read over the 10.5 ns measuring window (seven whole cycles of phase 0), which is kept once it lies within 0.35 % of 800 MHz. The measurement allows 0.5 %. A slope that a step measures replaces the guess only when it lies between half and twice the guess, because two windows that still follow the step before them can give a slope near zero. The bench stops with no figures when vctrl would leave 0.40 to 1.30 V or eight steps do not give such a window.
 
 The whole search is one transient, paused after each window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. The bench keeps the 10.5 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, prints measure_from, the start of that window, and prints its own CPU time, user and system, through `benches/cpu_seconds.sh`. The time step is capped at 20 ps at every corner.
 
@@ -104,6 +104,16 @@ The bench's search and measuring window were shortened at commit 7bf8d06. Its fi
 | ff_cold, 3 | 18 | 0.922, 0.920 V | 800.7, 800.1 MHz | 3.08, 2.98 ps | 59.6, 32.3 s |
 
 Every sample picked the same band as before, and every spacing error moved by 0.16 ps or less. The moves come from the shorter window and from the wait after the last vctrl step, because the buffers' input coupling still drifts there. Two ff_cold samples stayed over the 30 s target.
+
+The row's 16 fixed-seed samples at each corner, through `signoff sim signoff/slarix.toml phases` at commit 396a830 (schematic), against the CI run of commit d832943:
+
+| Corner | Worst spacing error, CI and new | Median, new | Samples above 6 ps, new | Bands, new | CPU a sample, new |
+|---|---|---|---|---|---|
+| tt | 9.44, 9.62 ps | 4.49 ps | 4 of 16 | 26 and 27 | 15.2 to 24.5 s, 19.7 s on average |
+| ss_hot | 8.78, 8.74 ps | 4.54 ps | 4 of 16 | 27 and 28 | 14.6 to 68.9 s, 24.1 s on average |
+| ff_cold | 12.12, 11.76 ps | 6.01 ps | 9 of 16 | 17 and 18 | 19.5 to 33.5 s, 25.6 s on average |
+
+The phase-spacing row is still not met. In ss_hot sample 5 the secant took a slope near zero from two windows and ran through seven windows (68.9 s), which the bound on the slope at commit 95eef2f stops. Only three samples (ss_hot 5, 9 and 11) took more than one window, so the bound changes no other sample, and the first 11 ss_hot samples were run again at that commit. Samples 1 to 4, 6 to 8 and 10 gave the same figures, and samples 5, 9 and 11 took three windows each, 38.1, 26.9 and 29.4 s, with spacing errors of 5.91, 5.33 and 3.76 ps against 5.96, 5.41 and 3.58 ps. The worst at ss_hot stays 8.74 ps.
 
 ## Mismatch
 

@@ -11,3 +11,6 @@ The bench now runs one transient and pauses it with `stop when time > T` after e
 With mismatch on, the bench as it stood at commit a6fbb13 took 54 to 59 s of CPU a sample at tt, 36 to 63 s at ss_hot and 55 to 60 s at ff_cold on a shared machine (user and system time of ngspice, `signoff sim ... phases --samples 3`, schematic), against the 30 s target. Its transient ran 60 to 80 ns: about 35 ns for six band decisions from word 16, two secant steps of 15 ns each, then a 5 ns wait and the 13 ns measuring window.
 
 Three changes shortened it. The band search starts one band above the loop bench's preset band, so it usually needs two decisions, and it still ends at the highest band that does not count fast. The first vctrl step takes a guess of the corner's chord gain and goes straight into the measuring window, and a window is kept when it lies within 0.35 % of 800 MHz, inside the 0.5 % that the measurement allows. The measuring window is 10.5 ns, which holds seven whole cycles of phase 0 where 13 ns held ten. Most samples now run about 33 ns: two decisions, an 8 ns wait and the window.
+
+Over the row's 48 samples at commit 396a830 a sample took 19.7 s on average at tt, 24.1 s at ss_hot and 25.6 s at ff_cold, the longest 24.5, 68.9 and 33.5 s (user and system time, `signoff sim signoff/slarix.toml phases`, schematic). The 68.9 s sample had measured a slope near zero from two windows that still followed the step before them, and its secant ran through seven windows. At commit 95eef2f a measured slope replaces the guess only between half and twice the guess, and that sample then took three windows and 38.1 s. Samples above 30 s remain at ss_hot and ff_cold, where the first window misses 0.35 % or the machine's load raises the CPU count by up to about a third.
+
