@@ -186,7 +186,7 @@ while point >= 0
 
     * Run on until the period has settled. The first two half periods after the
     * change are never measured, because the first holds the change and the
-    * second still moves by up to 0.1 %.
+    * second still moves by up to 0.5 %.
     let found = 0
     let settled = 0
     while settled = 0

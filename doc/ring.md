@@ -78,7 +78,7 @@ The tuned mirror stays at L = 0.5 um, against the 1 um of the other mirrors. Its
 
 `benches/ring.sp` loads the ring with the eight phase buffers and their spine loads, feeds it from the converter and the bias block, and drives the band word, the enables and hold through logic buffers. That set-up is `benches/ring_setup.spice`, which the phases bench includes too, with the spine model from `benches/spine.spice`. Hold is high, so the converter's gate filter is shorted and the fixed current settles in nanoseconds.
 
-The bench sweeps vctrl = 1.30 V, vmid (0.47 vdd) and 0.40 V, and at each of them the bands from 31 down to 0 in a running transient that is paused to change the band. The converter's mirror takes tens of nanoseconds to follow a step of vctrl, so every vctrl point starts from its own operating point, with a differential kick of about 1 fC on p0 and p4. A band's window runs until two successive periods, half a period apart, agree within 0.03 %, and the band's frequency is its last period. The first two half periods after a band change are never measured, because the first holds the change and the second still moves by up to 0.1 %. Every window is therefore sized from the ring's own period, and the next band changes just after a crossing of p0 - p4. The very first point starts with a look at band 31 in 5 ps steps that gives the period.
+The bench sweeps vctrl = 1.30 V, vmid (0.47 vdd) and 0.40 V, and at each of them the bands from 31 down to 0 in a running transient that is paused to change the band. The converter's mirror takes tens of nanoseconds to follow a step of vctrl, so every vctrl point starts from its own operating point, with a differential kick of about 1 fC on p0 and p4. A band's window runs until two successive periods, half a period apart, agree within 0.03 %, and the band's frequency is its last period. The first two half periods after a band change are never measured, because the first holds the change and the second still moves by up to 0.5 %. Every window is therefore sized from the ring's own period, and the next band changes just after a crossing of p0 - p4. The very first point starts with a look at band 31 in 5 ps steps that gives the period.
 
 A transient's time step is the period of its first band over 40, which keeps the step error (about 4.6 (step / period)^2 %) under 0.29 %. When the bands have slowed by 1.5 times, the running transient is written out and the next band starts a new one with a longer step. Below 0 C the step is at most 20 ps, because the phase buffers' nfets fail Newton on longer steps across their slow edges at -40 C (see the note on Newton failures at ff_cold). The deck loosens abstol to 100 pA and vntol to 10 uV, which moved frequencies by under 0.01 % and saved a quarter of the CPU at ff_cold.
 
