@@ -4,4 +4,4 @@ The ring bench up to commit a6fbb13 ran every band and vctrl point from its own 
 
 Two things slowed the start. The initial condition moved the common mode of p0 and p4 by about 0.4 V, which charged the input coupling of phase buffers 0 and 4 away from their bias. With a kick that has no common-mode part, the ring still took 12 to 15 periods at band 31 to settle within 0.01 %, with or without a 25 times larger kick, so the rest is the ring's own settling after it starts to draw its running current.
 
-The bench now starts each vctrl point once, with the differential kick, and changes the band in the running transient. A band's period is taken only once two successive periods agree within 0.03 %, so the start and the disturbance of each band change are left out. The figures moved up by 0.0 to 0.9 %, most at the top bands (the Results section of "Ring oscillator and V-to-I converter" gives both).
+The bench now starts each vctrl point once, with the differential kick, and changes the band in the running transient. A band's period is taken only once two successive periods agree within 0.03 %, so the start and the disturbance of each band change are left out. The figures of the top bands moved up by up to 1.0 % and those of band 0 by under 0.15 % (the Results section of "Ring oscillator and V-to-I converter" gives both).
