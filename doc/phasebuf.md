@@ -39,18 +39,21 @@ The bench prints these as stopped_current_ua, stopped_out_max_v, stopped_tap_max
 
 ## Phases bench
 
-`benches/phases.sp` runs the bias, the V-to-I converter and the ring with vctrl from a source, and the eight buffers into spine loads (`benches/spine.spice`), with buffer 0's tap on a stand-in for the divider's clock input. Hold is asserted, which shorts the converter's gate-filter resistor as during the band search. You run it through sign-off:
+`benches/phases.sp` runs the bias, the V-to-I converter and the ring with vctrl from a source, and the eight buffers into spine loads, with buffer 0's tap on a stand-in for the divider's clock input. It takes that set-up from `benches/ring_setup.spice`, which the ring bench shares, and the spine model from `benches/spine.spice`. Hold is asserted, which shorts the converter's gate-filter resistor as during the band search. You run it through sign-off:
 
 ```
 signoff sim signoff/slarix.toml phases --corner tt --samples 0
+signoff sim signoff/slarix.toml phases --corner tt --samples 3
 signoff sim signoff/slarix.toml phases
 ```
 
-The first command runs one corner with mismatch off. The second runs the row's 16 fixed-seed samples at tt, ss_hot and ff_cold, and takes about 25 minutes on two cores.
+The first command runs one corner with mismatch off, the second the first three of the row's fixed-seed samples, and the third the row's 16 samples at tt, ss_hot and ff_cold.
 
-The bench picks the band by the logic's rule at vmid, which it reads from the bias. The first decision is made at word 16 and the word moves by 8, 4, 2 and 1 after decisions one to four. The fifth decision lowers the word by one if fast. Fast means that 64 divided cycles at N = 16 count more than 64 reference periods, so the ring runs at 812.5 MHz or more. From vmid the bench then tunes vctrl by secant steps until a step measures within 0.25 % of 800 MHz. It stops with no figures when vctrl would leave 0.40 to 1.30 V or six steps do not converge.
+The bench picks the band by the logic's rule at vmid, which it reads from the bias: the highest band that does not count fast. Fast means that 64 divided cycles at N = 16 count more than 64 reference periods, so the ring runs at 812.5 MHz or more. The search starts one band above the loop bench's preset band for the corner (the preset is 26 at tt, 28 at ss_hot and 17 at ff_cold, chosen by the temperature), moves up or down by 1, 1, 2, 4 and 8 bands until a slow band lies just below a fast one, and halves the bracket in between. As long as the frequency rises with the band, this ends at the band that the logic's bisection from word 16 ends at. It takes two decisions when the answer is the preset band or the one above it. It stops with no figures when band 0 counts fast.
 
-The whole search is one transient, paused after each measuring window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. After the last step the bench waits 5 ns and keeps 13 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, and prints measure_from, the start of that window. The time step is capped at 20 ps at every corner.
+The bench then tunes vctrl from vmid by secant steps. The first slope is a guess near the chord gain from vmid to 800 MHz at the corner (380 MHz/V at tt, 220 MHz/V at ss_hot and 320 MHz/V at ff_cold, chosen by the temperature). The first step waits 8 ns, because the converter's pole sits near 33 MHz at ss_hot, and each later step waits 5 ns. Every step is read over the 10.5 ns measuring window (seven whole cycles of phase 0), which is kept once it lies within 0.35 % of 800 MHz. The measurement allows 0.5 %. A slope that a step measures replaces the guess only when it lies between half and twice the guess, because two windows that still follow the step before them can give a slope near zero. The bench stops with no figures when vctrl would leave 0.40 to 1.30 V or eight steps do not give such a window.
+
+The whole search is one transient, paused after each window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. The bench keeps the 10.5 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, prints measure_from, the start of that window, and prints its own CPU time, user and system, through `benches/cpu_seconds.sh`. The time step is capped at 20 ps at every corner.
 
 `build/model/slarix-phases` (source in `model/measure`) then reads the window. For every whole cycle of phase 0 it takes one rising vdd/2 crossing of each other output, in the order 1 to 7, and refuses the run if an edge is missing, doubled or out of order. Each mean spacing is taken as a share of the measured period and scaled to the 1250 ps period of 800 MHz, and its error is the difference from 156.25 ps. The tool refuses outputs that run more than 0.5 % from 800 MHz. It prints:
 
@@ -61,9 +64,8 @@ The whole search is one transient, paused after each measuring window so that th
 | worst_spacing | k of the largest error |
 | ring_spacing_error_ps | the same at the ring's differential nodes |
 | frequency_mhz, frequency_offset_pct | output frequency over the window |
-| cpu_s | ngspice's own CPU count for the run, netlist loading included |
 
-The deck also prints band_word and vctrl_v.
+The deck also prints band_word, vctrl_v and cpu_s.
 
 ## Results
 
@@ -86,6 +88,32 @@ With the row's 16 fixed-seed samples (`signoff sim signoff/slarix.toml phases`, 
 | ff_cold | 9.72 ps | 6.63 ps | 9 of 16 | 2.36 to 8.41 ps | 19 and 20, 0.846 to 0.957 V | 43 to 98 s |
 
 The specification's phase-spacing row (at most 6 ps in every sample) is not met. Every sample found a band and a vctrl inside 0.40 to 1.30 V, and every output toggled. With the first buffer sizes one tt sample had an output stuck high, as the failure note "Phase buffer output stuck high at a mismatch sample" describes. One ff_cold sample took 98 s of CPU against the bench's budget of 90 s, and the CPU count of one run varied by up to a quarter from one repeat to the next on the shared machine.
+
+The bench's search and measuring window were shortened at commit 7bf8d06. Its first three samples at each corner, through `signoff sim signoff/slarix.toml phases --corner CORNER --samples 3` (schematic), against the same samples of the bench at commit a6fbb13 on the same shared machine, gave the figures below. CPU is the user and system time of ngspice. The 16-sample run was not repeated with the new bench.
+
+| Corner, sample | Band | vctrl, old and new | Frequency, old and new | Spacing error, old and new | CPU, old and new |
+|---|---|---|---|---|---|
+| tt, 1 | 26 | 0.902, 0.898 V | 800.8, 798.4 MHz | 3.05, 2.96 ps | 53.7, 20.6 s |
+| tt, 2 | 26 | 0.919, 0.921 V | 801.0, 801.1 MHz | 3.07, 3.04 ps | 56.1, 20.1 s |
+| tt, 3 | 27 | 0.818, 0.818 V | 799.7, 800.0 MHz | 2.71, 2.87 ps | 58.6, 24.1 s |
+| ss_hot, 1 | 28 | 0.765, 0.770 V | 799.3, 800.8 MHz | 2.39, 2.52 ps | 63.2, 23.5 s |
+| ss_hot, 2 | 28 | 0.805, 0.803 V | 801.5, 800.8 MHz | 2.94, 2.78 ps | 36.3, 20.5 s |
+| ss_hot, 3 | 28 | 0.804, 0.807 V | 800.2, 801.0 MHz | 2.56, 2.58 ps | 37.5, 20.6 s |
+| ff_cold, 1 | 18 | 0.853, 0.855 V | 800.5, 801.2 MHz | 4.56, 4.67 ps | 57.2, 22.8 s |
+| ff_cold, 2 | 18 | 0.884, 0.884 V | 800.0, 800.2 MHz | 3.12, 2.97 ps | 54.9, 32.0 s |
+| ff_cold, 3 | 18 | 0.922, 0.920 V | 800.7, 800.1 MHz | 3.08, 2.98 ps | 59.6, 32.3 s |
+
+Every sample picked the same band as before, and every spacing error moved by 0.16 ps or less. The moves come from the shorter window and from the wait after the last vctrl step, because the buffers' input coupling still drifts there. Two ff_cold samples stayed over the 30 s target.
+
+The row's 16 fixed-seed samples at each corner, through `signoff sim signoff/slarix.toml phases` at commit 396a830 (schematic), against the CI run of commit d832943:
+
+| Corner | Worst spacing error, CI and new | Median, new | Samples above 6 ps, new | Bands, new | CPU a sample, new |
+|---|---|---|---|---|---|
+| tt | 9.44, 9.62 ps | 4.49 ps | 4 of 16 | 26 and 27 | 15.2 to 24.5 s, 19.7 s on average |
+| ss_hot | 8.78, 8.74 ps | 4.54 ps | 4 of 16 | 27 and 28 | 14.6 to 68.9 s, 24.1 s on average |
+| ff_cold | 12.12, 11.76 ps | 6.01 ps | 9 of 16 | 17 and 18 | 19.5 to 33.5 s, 25.6 s on average |
+
+The phase-spacing row is still not met. In ss_hot sample 5 the secant took a slope near zero from two windows and ran through seven windows (68.9 s), which the bound on the slope at commit 95eef2f stops. Only three samples (ss_hot 5, 9 and 11) took more than one window, so the bound changes no other sample, and the first 11 ss_hot samples were run again at that commit. Samples 1 to 4, 6 to 8 and 10 gave the same figures, and samples 5, 9 and 11 took three windows each, 38.1, 26.9 and 29.4 s, with spacing errors of 5.91, 5.33 and 3.76 ps against 5.96, 5.41 and 3.58 ps. The worst at ss_hot stays 8.74 ps.
 
 ## Mismatch
 
