@@ -78,7 +78,10 @@ def bench_netlist(quiet_bench):
     """The phases bench's circuit, without its control section."""
     text = (ROOT / "benches/phases.sp").read_text()
     body = text[text.index("\n") + 1:text.index(".control")]
-    body = body.replace(".include spine.spice", f".include {ROOT / 'benches/spine.spice'}")
+    # Inline the shared set-up, so that the quiet bench can reach its clock devices
+    setup = (ROOT / "benches/ring_setup.spice").read_text()
+    setup = setup.replace(".include spine.spice", f".include {ROOT / 'benches/spine.spice'}")
+    body = body.replace(".include ring_setup.spice", setup)
     if quiet_bench:
         body = re.sub(r"(?m)^(xclk[np] .*)$", r"\1 mult=1e12", body)
     return body
