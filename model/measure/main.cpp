@@ -27,7 +27,7 @@ using namespace slarix::measure;
 constexpr const char* usage_text =
     "usage: slarix-measure --vdd V --ref VEC [--div VEC] [--clock VEC | --clock-events FILE]\n"
     "                      [--supply NAME:VVEC:IVEC]... [--sense NAME:VVEC:IVEC]...\n"
-    "                      [--cycles K] [--spur-cycles M] [--hysteresis V]\n"
+    "                      [--cycles K] [--spur-cycles M | --spur-window T0:T1] [--hysteresis V]\n"
     "                      [--power-window T0:T1]\n"
     "                      [--settle-cycles K [--settle-tolerance-ps T]]\n"
     "                      [--segment-from T --control VEC [--expect-ratio N] [--min-step-ps S]\n"
@@ -51,7 +51,8 @@ struct Options {
   std::string clock_events;
   std::vector<Supply> supplies;
   std::size_t cycles = 20;
-  std::size_t spur_cycles = 20;
+  std::optional<std::size_t> spur_cycles;
+  std::optional<std::pair<double, double>> spur_window;
   std::optional<std::size_t> settle_cycles;
   std::optional<double> settle_tolerance_ps;
   std::optional<std::pair<double, double>> power_window;
@@ -119,6 +120,8 @@ Options parse_options(int argc, char** argv) {
       options.cycles = line.count();
     } else if (line.is("--spur-cycles")) {
       options.spur_cycles = line.count();
+    } else if (line.is("--spur-window")) {
+      options.spur_window = parse_window(line.word(), line.value());
     } else if (line.is("--settle-cycles")) {
       options.settle_cycles = line.count();
     } else if (line.is("--settle-tolerance-ps")) {
@@ -162,6 +165,13 @@ Options parse_options(int argc, char** argv) {
   if (options.settle_cycles && options.divided.empty()) throw UsageError("--settle-cycles needs --div");
   if (options.settle_tolerance_ps && !options.settle_cycles) {
     throw UsageError("--settle-tolerance-ps needs --settle-cycles");
+  }
+  if (options.spur_cycles && options.spur_window) {
+    throw UsageError("give --spur-cycles or --spur-window, not both");
+  }
+  if ((options.spur_cycles || options.spur_window) && !clock) {
+    throw UsageError(std::string(options.spur_window ? "--spur-window" : "--spur-cycles") +
+                     " needs --clock or --clock-events");
   }
   if (options.power_window && options.supplies.empty()) {
     throw UsageError("--power-window needs --supply or --sense");
@@ -272,11 +282,28 @@ int run(const Options& options) {
     }
   }
 
-  // Measure the reference spur
-  // A segment's clock serves only the ratio, because a loop that corrects a
-  // phase step has no steady spur and its record is shorter than a spur window.
-  if ((!options.clock.empty() || !options.clock_events.empty()) && !options.segment_from) {
-    const SpurFigures spur = reference_spur(reference_edges, clock_edges, options.spur_cycles);
+  // Measure the reference spur over the last cycles or over a window in lock. A segment's clock
+  // serves only the ratio unless a window is given, because a loop that corrects a phase step has
+  // no steady spur.
+  const bool clock = !options.clock.empty() || !options.clock_events.empty();
+  if (options.spur_window) {
+    const auto [start, end] = *options.spur_window;
+    std::vector<double> inside;
+    for (const double edge : reference_edges) {
+      if (edge >= start && edge <= end) inside.push_back(edge);
+    }
+    char window[128];
+    std::snprintf(window, sizeof window, "spur window %.3f ns to %.3f ns holds %zu reference edges", start * 1e9,
+                  end * 1e9, inside.size());
+    if (inside.size() < 3) throw MeasureError(std::string(window) + ", at least 3 needed");
+    progress(window);
+    const SpurFigures spur = reference_spur(inside, clock_edges, inside.size() - 1);
+    figures.emplace_back("spur_dbc", spur.spur_dbc);
+    figures.emplace_back("spur_beta_rad", spur.beta);
+    figures.emplace_back("spur_ratio", spur.ratio);
+    figures.emplace_back("spur_cycles", static_cast<double>(inside.size() - 1));
+  } else if (clock && !options.segment_from) {
+    const SpurFigures spur = reference_spur(reference_edges, clock_edges, options.spur_cycles.value_or(20));
     figures.emplace_back("spur_dbc", spur.spur_dbc);
     figures.emplace_back("spur_beta_rad", spur.beta);
     figures.emplace_back("spur_ratio", spur.ratio);

@@ -15,7 +15,9 @@ SpurFigures reference_spur(const std::vector<double>& reference, const std::vect
                            std::size_t cycles) {
   constexpr double pi = 3.14159265358979323846;
 
-  if (cycles == 0) throw MeasureError("the spur window needs at least one reference cycle");
+  if (cycles < 2) {
+    throw MeasureError("the spur window needs at least two reference cycles to tell the spur from a drift");
+  }
   if (reference.size() < cycles + 1) {
     throw MeasureError("too few reference edges for the spur window: " +
                        std::to_string(reference.size()) + ", " + std::to_string(cycles + 1) +
@@ -44,21 +46,29 @@ SpurFigures reference_spur(const std::vector<double>& reference, const std::vect
                        " needed");
   }
 
-  // Fit the ideal edges
-  const double count = static_cast<double>(samples);
-  const double index_mean = 0.5 * (count - 1.0);
-  double time_mean = 0.0;
-  for (std::size_t i = 0; i < samples; ++i) time_mean += begin[i];
-  time_mean /= count;
+  // Fit the ideal edges through the cycle means, which a pattern repeating every cycle moves alike
+  const std::size_t per_cycle = static_cast<std::size_t>(ratio);
+  const double cycle_count = static_cast<double>(cycles);
+  const double cycle_middle = 0.5 * (cycle_count - 1.0);
+  std::vector<double> means(cycles, 0.0);
+  for (std::size_t k = 0; k < cycles; ++k) {
+    for (std::size_t j = 0; j < per_cycle; ++j) means[k] += begin[k * per_cycle + j];
+    means[k] /= static_cast<double>(per_cycle);
+  }
+  double mean_of_means = 0.0;
+  for (const double mean : means) mean_of_means += mean;
+  mean_of_means /= cycle_count;
   double covariance = 0.0;
   double variance = 0.0;
-  for (std::size_t i = 0; i < samples; ++i) {
-    const double di = static_cast<double>(i) - index_mean;
-    covariance += di * (begin[i] - time_mean);
-    variance += di * di;
+  for (std::size_t k = 0; k < cycles; ++k) {
+    const double dk = static_cast<double>(k) - cycle_middle;
+    covariance += dk * (means[k] - mean_of_means);
+    variance += dk * dk;
   }
-  const double period = variance > 0.0 ? covariance / variance : reference_period;
-  const double intercept = time_mean - period * index_mean;
+  const double period = covariance / variance / static_cast<double>(per_cycle);
+  const double intercept =
+      mean_of_means - period * (static_cast<double>(per_cycle) * cycle_middle + 0.5 * (static_cast<double>(per_cycle) - 1.0));
+  const double count = static_cast<double>(samples);
 
   // Require an output locked to the reference
   const double measured_ratio = reference_period / period;

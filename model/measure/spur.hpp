@@ -14,11 +14,14 @@ struct SpurFigures {
 };
 
 // The window is the last `cycles` reference cycles, from reference edge
-// r0 to rM. It must hold ratio * cycles output edges, and the output
-// period must be within 1 % of the reference period over ratio.
+// r0 to rM, and at least two. It must hold ratio * cycles output edges, and
+// the output period must be within 1 % of the reference period over ratio.
 //
-// The output edges t_i are fitted with a straight line a + b i, which
-// stands for the ideal edges, and the phase deviation is
+// The output edges t_i stand for ideal edges a + b i plus a phase pattern
+// that repeats every reference cycle. Such a pattern adds the same amount
+// to the mean edge time of every cycle, so a straight line through the
+// cycle means gives the drift b ratio a cycle exactly, however few the
+// cycles and whatever the pattern's harmonics. The phase deviation is
 // phi_i = 2 pi (t_i - a - b i) / b. Its DFT over the Ns = ratio * cycles
 // edges is taken at bin `cycles`, which is the reference frequency
 // exactly because the window holds whole reference cycles, so
@@ -29,8 +32,8 @@ struct SpurFigures {
 // Limits: the formula holds for beta well below 1 (at beta = 0.2 it reads
 // 0.04 dB high). The phase is sampled once per output cycle, so it sees
 // nothing above half the output frequency, and amplitude modulation is
-// ignored. The line fit also absorbs a small part of a sine in phase with
-// the window, at most 6 / (pi cycles)^2 of beta (0.013 dB at 20 cycles).
+// ignored. A drift that bends within the window, such as a loop still
+// settling, is not removed and leaks into the bin.
 SpurFigures reference_spur(const std::vector<double>& reference, const std::vector<double>& clock,
                            std::size_t cycles);
 

@@ -59,6 +59,30 @@ void write_loop(const std::string& path, const std::vector<double>& delays, meas
   test::write_wrdata(path, time, columns, layout, true);
 }
 
+// Write a record whose phase 0 carries beta of modulation up to 121 ns and four times as much
+// after it, with the output 0.03 % fast
+void write_spur_change(const std::string& path) {
+  const std::size_t cycles = 12;
+  const double period = output_period / 1.0003;
+  const std::vector<double> time = test::time_grid(cycles * reference_period + 2e-9, output_period / 100, 44);
+  const std::vector<double> reference_rising = test::regular_edges(1e-9, reference_period, cycles);
+  const std::vector<double> reference_falling = test::regular_edges(11e-9, reference_period, cycles);
+  std::vector<double> phase_rising;
+  std::vector<double> phase_falling;
+  for (std::size_t i = 0; i < 16 * cycles + 8; ++i) {
+    const double ideal = 0.4e-9 + period * static_cast<double>(i);
+    const double depth = ideal < 121e-9 ? beta : 4 * beta;
+    double t = ideal;
+    for (int pass = 0; pass < 8; ++pass) t = ideal - period * depth * std::sin(2 * pi * 50e6 * t + 0.5) / (2 * pi);
+    phase_rising.push_back(t);
+    phase_falling.push_back(ideal + 0.5 * period);
+  }
+  std::vector<test::Column> columns{
+      {"v(ref)", test::clock_wave(time, reference_rising, reference_falling, 1.8, 100e-12)},
+      {"v(ph0)", test::clock_wave(time, phase_rising, phase_falling, 1.8, 60e-12)}};
+  test::write_wrdata(path, time, columns, measure::Layout::SingleScale, true);
+}
+
 // Write the phase's changes as ngspice's eprint lists a digital node, the crossings of v(ph0)
 // with its 60 ps edges less the 30 ps to half swing
 void write_phase_events(const std::string& path, std::size_t cycles) {
@@ -263,6 +287,38 @@ int main(int argc, char** argv) {
                           segment + " --model-response model_short.txt --step-ps 2000 step_late.txt", 1, "3 cycles");
       tool.expect_failure(check, "model response without its step", segment + " --model-response model_response.txt step_late.txt",
                           2, "go together");
+    }
+
+    // Read the spur over a window of a few cycles, before and after the modulation grows
+    write_spur_change("spur_change.txt");
+    const std::string spur = " --vdd 1.8 --ref 'v(ref)' --clock 'v(ph0)' spur_change.txt";
+    {
+      // Reference edges at 21, 41, 61 and 81 ns, so three cycles
+      const test::ToolRun early = tool.run(" --spur-window 20e-9:90e-9" + spur);
+      check.that("early spur window, exit status 0", early.status == 0);
+      check.that("early spur window, stdout holds only name = number lines", early.clean);
+      check.near("early spur window, spur_dbc", early.figure("spur_dbc"), 20 * std::log10(beta / 2), 0.1);
+      check.near("early spur window, spur_cycles", early.figure("spur_cycles"), 3.0, 0.0);
+      // Reference edges at 141 to 221 ns, so four cycles
+      const test::ToolRun late = tool.run(" --spur-window 140e-9:230e-9" + spur);
+      check.that("late spur window, exit status 0", late.status == 0);
+      check.near("late spur window, spur_dbc", late.figure("spur_dbc"), 20 * std::log10(4 * beta / 2), 0.1);
+      check.near("late spur window, spur_cycles", late.figure("spur_cycles"), 4.0, 0.0);
+    }
+    tool.expect_failure(check, "spur window of one cycle", " --spur-window 20e-9:50e-9" + spur, 1, "at least 3 needed");
+    tool.expect_failure(check, "spur window garbled", " --spur-window 20e-9" + spur, 2, "needs T0:T1");
+    tool.expect_failure(check, "spur window backwards", " --spur-window 90e-9:20e-9" + spur, 2, "needs T0 before T1");
+    tool.expect_failure(check, "spur window and spur cycles", " --spur-window 20e-9:90e-9 --spur-cycles 3" + spur, 2,
+                        "not both");
+    tool.expect_failure(check, "spur window without a clock",
+                        "--vdd 1.8 --ref 'v(ref)' --div 'v(ref)' --spur-window 20e-9:90e-9 spur_change.txt", 2,
+                        "--spur-window needs --clock");
+    {
+      const test::ToolRun result = tool.run(segment + " --spur-window 20e-9:100e-9 step_late.txt");
+      check.that("segment with a spur window, exit status 0", result.status == 0);
+      // Reference edges at 35 to 95 ns, ahead of the step
+      check.that("segment with a spur window, clean clock reads below -80 dBc", result.figure("spur_dbc") < -80.0);
+      check.near("segment with a spur window, spur_cycles", result.figure("spur_cycles"), 3.0, 0.0);
     }
 
     // Integrate power over a window apart from the last reference cycles

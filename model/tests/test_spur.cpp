@@ -35,6 +35,21 @@ std::vector<double> modulated_edges(int ratio, double beta, double modulation, d
 
 double expected_dbc(double beta) { return 20.0 * std::log10(beta / 2.0); }
 
+// Rising edges whose phase repeats every reference cycle with a fundamental of beta and strong
+// second and third harmonics, as a pump pulse followed by a slow decline gives. The phase is set
+// edge by edge, so the fundamental of the sampled phase is beta exactly.
+std::vector<double> pattern_edges(int ratio, double beta, std::size_t count, double frequency_error) {
+  const double period = reference_period / ratio / (1.0 + frequency_error);
+  std::vector<double> edges;
+  for (std::size_t i = 0; i < count; ++i) {
+    const double cycle = 2 * pi * static_cast<double>(i % ratio) / ratio;
+    const double phase = beta * std::sin(cycle + 0.4) + 3 * beta * std::sin(2 * cycle + 1.3) +
+                         2 * beta * std::cos(3 * cycle + 0.2);
+    edges.push_back(0.3e-9 + period * static_cast<double>(i) - period * phase / (2 * pi));
+  }
+  return edges;
+}
+
 }  // namespace
 
 int main() {
@@ -70,6 +85,31 @@ int main() {
           measure::reference_spur(reference, modulated_edges(16, beta, 50e6, 0.4, 16 * 26, 2e-4), 20);
       check.near("output 0.02 % fast, spur dBc", figures.spur_dbc, expected_dbc(beta), 0.05);
     }
+
+    // Read a few cycles in lock, with the output drifting either way
+    for (const std::size_t cycles : {2, 3}) {
+      for (const double error : {3e-4, -3e-4}) {
+        const std::vector<double> few(reference.end() - static_cast<long>(cycles) - 1, reference.end());
+        char label_text[96];
+        std::snprintf(label_text, sizeof label_text, "%zu cycles, output %+.2f %%", cycles, error * 100);
+        const std::string label = label_text;
+        const measure::SpurFigures sine =
+            measure::reference_spur(few, modulated_edges(16, beta, 50e6, 0.4, 16 * 26, error), cycles);
+        check.near(label + ", sine, spur dBc", sine.spur_dbc, expected_dbc(beta), 0.05);
+        check.that(label + ", sine, samples", sine.samples == 16 * cycles);
+        const measure::SpurFigures doubled =
+            measure::reference_spur(few, modulated_edges(16, 2 * beta, 50e6, 0.4, 16 * 26, error), cycles);
+        check.near(label + ", twice beta, dB above", doubled.spur_dbc - sine.spur_dbc, 6.02, 0.05);
+        // A straight line through the edges themselves takes part of the harmonics into the bin
+        const measure::SpurFigures pattern =
+            measure::reference_spur(few, pattern_edges(16, beta, 16 * 26, error), cycles);
+        check.near(label + ", pattern with harmonics, spur dBc", pattern.spur_dbc, expected_dbc(beta), 0.05);
+      }
+    }
+    check.fails("one reference cycle", [&] {
+      const std::vector<double> one(reference.end() - 2, reference.end());
+      measure::reference_spur(one, modulated_edges(16, beta, 50e6, 0.0, 16 * 26), 1);
+    });
 
     // Read 500 MHz and a weaker spur
     {
