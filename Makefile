@@ -34,12 +34,18 @@ bench-test:
 	$(PYTHON) benches/test_benches.py
 
 # Main job: the loop bench's split run at one corner, with the settling run's lock transient.
-# signoff sim exits non-zero while a row of the bench is still unmeasured (model_agreement), so
-# the target goes on to the bench's own log, which says FAILED when a run failed.
+# signoff sim keeps the bench's messages in its own log, so the target follows that log while the
+# run goes on. signoff sim exits non-zero while a row of the bench is unmet or unmeasured, so the
+# target goes on to the bench's own log, which says FAILED when a run failed.
 LOOP_RUN = $(BUILD)/signoff/slarix.sim.loop/spec/loop/$(CORNER)
+FOLLOW_LOOP = rm -f $(LOOP_RUN)/command.log; \
+	signoff sim signoff/slarix.toml loop --corner $(CORNER) $(1) & sim=$$!; \
+	tail -n +1 -F -s 5 --pid=$$sim $(LOOP_RUN)/command.log 2>/dev/null; \
+	wait $$sim || echo "signoff sim exited with status $$?; the bench's log decides"
 
 loop: build plot-deps
-	-signoff sim signoff/slarix.toml loop --corner $(CORNER)
+	@echo "== loop bench at $(CORNER): fit, settling run with the model step, transistor segment"
+	@$(call FOLLOW_LOOP,)
 	test -f $(LOOP_RUN)/command.log && ! grep -q "_bench: FAILED" $(LOOP_RUN)/command.log
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/settle.dat doc/plots/settling_run_$(CORNER).png \
 	  --ref "v(refclk)" --div "v(xtop.divclk_b)" --vdd $(VDD_$(CORNER)) \
@@ -49,7 +55,8 @@ loop: build plot-deps
 
 # The whole transistor deck at one corner, about 35 minutes at tt
 whole-loop: build plot-deps
-	-signoff sim signoff/slarix.toml loop --corner $(CORNER) -D whole_deck=$(CORNER)
+	@echo "== whole transistor deck at $(CORNER)"
+	@$(call FOLLOW_LOOP,-D whole_deck=$(CORNER))
 	test -f $(LOOP_RUN)/command.log && ! grep -q "_bench: FAILED" $(LOOP_RUN)/command.log
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop.dat doc/plots/transistor_lock_$(CORNER).png \
 	  --ref "v(refclk)" --div "v(xtop.divclk_b)" --vdd $(VDD_$(CORNER)) \

@@ -4,11 +4,14 @@
 import argparse
 import concurrent.futures
 import math
+import os
 import pathlib
 import re
 import resource
 import subprocess
 import sys
+import threading
+import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from spice import (BenchError, COSIM, MEASURE, PRESET_BANDS, RATIO, REF_FREQUENCY, REF_PERIOD, ROOT, corner,
@@ -30,25 +33,28 @@ PUMP_EDGE = 77
 WHOLE_DECK_CYCLES = 100
 BAND_STEP_LIMIT = 0.08
 
-# Split run. The fit runs one deck at each control level, side by side: vmid, 0.15 V above, 0.15 V
-# below and 0.35 V above. Each deck holds vctrl from its operating point, so the converter needs no
-# time to follow a step, and only the vmid deck releases the divider, once the ring has started. The
-# settling run's parabola takes the first three points; the model's ring table takes all four,
-# because after the phase step vctrl rises about 0.13 V above its settled level (0.12 V above vmid
-# at ss_hot), past vmid + 0.15 V where a three-point table ends.
-FIT_OFFSETS = [0.0, 0.15, -0.15, 0.35]
+# Split run. The fit runs one deck at each control level, side by side: vmid and 0.2 V either side.
+# Each deck holds vctrl from its operating point, so the converter needs no time to follow a step,
+# and only the vmid deck releases the divider, once the ring has started. The settling run's parabola
+# and the model's ring table take the same three points. After the phase step vctrl rises about
+# 0.13 V above its settled level, which reached 0.17 V above vmid at ff_cold in CI. A fourth point
+# 0.35 V above vmid is no longer run, because about 40 s of every deck at tt goes to its set-up and
+# operating point (a 26 ns deck took 95 s, a 38 ns deck 119 s).
+FIT_OFFSETS = [0.0, 0.2, -0.2]
 FIT_PARABOLA = 3
-FIT_PERIODS = 16
-FIT_ENABLE = 25e-9
-FIT_VMID_START = 30e-9
-FIT_VMID_STOP = 80e-9
-FIT_START = 12e-9
-FIT_STOP = 38e-9
+FIT_WORKERS = 3
+FIT_PERIODS = 10
+FIT_START = 10e-9
+FIT_STOP = 26e-9
+FIT_ENABLE = 10e-9
+FIT_VMID_START = 10e-9
+FIT_VMID_STOP = 58e-9
 
 # The filter's zero near 440 kHz leaves a tail of about 0.4 us after the pull-in, so a preset band
 # 3 % below 800 MHz (ss_hot) enters the lock window about 20 cycles after closure, and the lock flag
-# needs 64 more. 80 cycles missed the flag at ss_hot and ff_cold in CI.
-SETTLE_RUN_CYCLES = 130
+# needs 64 more. 80 cycles missed the flag at ss_hot and ff_cold in CI, and 130 left a drift of
+# 1.9 ps between the last two windows at ss_hot, where 110 leave about 5 ps.
+SETTLE_RUN_CYCLES = 110
 
 # The settling run precharges at a trtol of 20 and drops to ngspice's 1 for XSPICE decks a cycle
 # before the logic starts the ring on edge 71, so the ring starts, the divider restarts and the loop
@@ -59,12 +65,66 @@ SETTLE_PRECHARGE_TRTOL = 20
 SETTLE_SWITCH = FIRST_EDGE + (PUMP_EDGE - 7) * REF_PERIOD - REF_PERIOD / 4
 SETTLE_EDGES = "vco_edges.txt"
 SETTLE_MEASURE_CYCLES = 20
-SEGMENT_ENABLE = 20e-9
-SEGMENT_LOCKED_EDGES = 3
-SEGMENT_STEP_EDGES = 10
+
+# Transistor segment: edge 0 clears the detector, edges 1 to 4 give three cycles in lock for the
+# spur and the power, and the reference comes 2 ns early from edge 5 on
+SEGMENT_ENABLE = 10e-9
+SEGMENT_LOCKED_EDGES = 5
+SEGMENT_STEP_EDGES = 7
+SEGMENT_TAP_PERIODS = 16
+
+# The segment's one supply. The loop sits on its own vdd and ground pins of the bridge chip's
+# package, two bond wires each with their leads, about 1 nH and 0.1 ohm a wire, lumped into the vdd
+# path as 0.1 ohm. The source stands at the corner's vdd, so the blocks see about 1 mV less at
+# 10 mA. The inductance and the on-chip decoupling that it needs are left out, because 500 pF on the
+# supply node doubled the segment's time points at a trtol of 20. Near 50 MHz they would give about
+# 0.33 ohm, so supply ripple at the reference rate is about a third of a realistic figure here.
+PACKAGE_RESISTANCE = 0.1
 
 
-def preamble(site, extra, top=ROOT / "blocks/slarix.spice", spines=True):
+class Progress:
+    """Say every minute how much CPU each running deck has taken. ngspice writes nothing to its log
+    until it finishes, so the running simulators are read from /proc."""
+
+    def __init__(self, stops, every=60.0):
+        self.stops = stops
+        self.every = every
+        self.done = threading.Event()
+        self.thread = threading.Thread(target=self.watch, daemon=True)
+
+    def __enter__(self):
+        self.thread.start()
+        return self
+
+    def __exit__(self, *error):
+        self.done.set()
+        self.thread.join()
+
+    def running(self):
+        """CPU seconds of each ngspice run that this script started and that is still going."""
+        found = {}
+        for folder in pathlib.Path("/proc").iterdir():
+            try:
+                stat = (folder / "stat").read_text()
+                words = (folder / "cmdline").read_bytes().decode(errors="replace").split("\0")
+            except OSError:
+                continue
+            fields = stat[stat.rindex(")") + 2:].split()
+            deck = pathlib.Path(words[-2] if len(words) > 1 else "").stem
+            if int(fields[1]) == os.getpid() and deck in self.stops:
+                found[deck] = (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+        return found
+
+    def watch(self):
+        while not self.done.wait(self.every):
+            running = self.running()
+            if running:
+                decks = ", ".join(f"{name} to {self.stops[name] * 1e9:.0f} ns at {seconds:.0f} s"
+                                  for name, seconds in sorted(running.items()))
+                say(f"running {decks} of CPU ({cpu_seconds():.0f} s in finished runs)")
+
+
+def preamble(site, extra, top=ROOT / "blocks/slarix.spice", spines=True, shared_supply=False):
     lines = [
         f".include {site['header']}",
         f".include {site['netlist']}",
@@ -75,8 +135,16 @@ def preamble(site, extra, top=ROOT / "blocks/slarix.spice", spines=True):
         # frequency by 0.4 %. ngspice replaces it with 1 in a deck with XSPICE devices
         # unless the control section sets xtrtol.
         ".option method=trap klu trtol=20",
-        *(f"vsup_{group} vdd_{group} 0 {{vdd}}" for group in SUPPLIES),
     ]
+    if shared_supply:
+        lines += [
+            "* one supply through the package",
+            "vsupply supply_source 0 {vdd}",
+            f"rpackage supply_source vdd_chip {PACKAGE_RESISTANCE}",
+            *(f"vsense_{group} vdd_chip vdd_{group} 0" for group in SUPPLIES),
+        ]
+    else:
+        lines += [f"vsup_{group} vdd_{group} 0 {{vdd}}" for group in SUPPLIES]
     if spines:
         lines += [f"xspine{k} ph{k} spine" for k in range(8)]
     return "\n".join(lines + [""])
@@ -288,7 +356,8 @@ def fit_deck(site, extra, band, index):
 
 def fit_blocks(site, extra, band):
     """Ring frequency at four control voltages and the divider's delay, on transistors."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(FIT_OFFSETS)) as pool:
+    stops = {f"fit{index}": FIT_VMID_STOP if index == 0 else FIT_STOP for index in range(len(FIT_OFFSETS))}
+    with Progress(stops), concurrent.futures.ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
         texts = list(pool.map(lambda index: fit_deck(site, extra, band, index), range(len(FIT_OFFSETS))))
     fit = {name: figure(texts[0], name) for name in
            ("vmid_v", "divider_first_delay_ps", "divider_delay_ps", "divider_first_count", "divider_ratio")}
@@ -419,7 +488,8 @@ def settling_run(site, extra, band, fit):
         "",
     ])
     # The lock flag must rise and loss of lock must not, so both measures may find nothing
-    text = run_spice(deck, site["dir"], "settle", cosim=True, may_fail=("lock_at", "lost_at"))
+    with Progress({"settle": stop}):
+        text = run_spice(deck, site["dir"], "settle", cosim=True, may_fail=("lock_at", "lost_at"))
     pump_on = figure(text, "pump_on")
     edge = FIRST_EDGE + PUMP_EDGE * REF_PERIOD + PHASE_STEP
     if not edge < pump_on < edge + REF_PERIOD / 4:
@@ -447,28 +517,38 @@ def settling_run(site, extra, band, fit):
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"slarix-measure failed on the settling run: {done.stderr.strip()}")
-    settled["figures"] = done.stdout
+    # The segment on transistors gives the spur rows their figure, so the fitted oscillator's own
+    # spur keeps a name of its own
+    settled["figures"] = "".join(("settle_" + line if line.startswith("spur_") else line) + "\n"
+                                 for line in done.stdout.splitlines())
     settled["mean_offset"] = figure(done.stdout, "mean_offset_ps") * 1e-12
     return settled
 
 
 def transistor_segment(site, extra, band, fit, settled, response):
-    """Every block on transistors, started in lock from the settled state, then a phase step."""
+    """Every block on transistors and one supply, started in lock from the settled state, then a phase step."""
     half = site["vdd"] / 2
     ring_mhz = fitted_mhz(fit, settled["end_vctrl"])
     ring_period = 1e-6 / ring_mhz
     divided_period = RATIO * ring_period
-    # Stop after the second divided edge, then place the reference edges on the divided ones.
-    # The ring's phase at the enable moves the first divided edge by up to one ring period.
-    second = SEGMENT_ENABLE + (fit["divider_first_count"] + RATIO) * ring_period + fit["divider_delay_ps"] * 1e-12
-    pause = second + 2 * ring_period + 1e-9
+
+    # Pause after the first divided edge, then place the reference edges on the divided ones. The
+    # ring's phase at the enable moves the first divided edge by up to one ring period.
+    divided = SEGMENT_ENABLE + fit["divider_first_count"] * ring_period + fit["divider_first_delay_ps"] * 1e-12
+    pause = divided + 2 * ring_period + 1e-9
+    tap_from = max(SEGMENT_ENABLE, pause - (SEGMENT_TAP_PERIODS + 2) * ring_period - 1e-9)
     edges = SEGMENT_LOCKED_EDGES + SEGMENT_STEP_EDGES
-    stop = second + divided_period + (edges - 1) * REF_PERIOD + REF_PERIOD / 2 + 5e-9
+    stop = divided + divided_period + (edges - 1) * REF_PERIOD + REF_PERIOD / 2 + 5e-9
     shift = settled["mean_offset"] + settled["reference_delay"]
+    # The first divided edge leaves the divider with its own delay, so the second one follows it by
+    # RATIO ring periods and the difference between the steady and the first delay
+    lag = (fit["divider_delay_ps"] - fit["divider_first_delay_ps"]) * 1e-12
     assignments = [
         f"meas tran segment_divided1 when v(xtop.divclk_b)={half} rise=1",
-        f"meas tran segment_divided2 when v(xtop.divclk_b)={half} rise=2",
-        f"let segment_first = 2*segment_divided2 - segment_divided1 - {shift:.6e} - {REF_EDGE / 2:.4e}",
+        f"meas tran segment_tap_first when v(xtop.tap0)={half} rise=1 from={tap_from:.6e}",
+        f"meas tran segment_tap_last when v(xtop.tap0)={half} rise={SEGMENT_TAP_PERIODS + 1} from={tap_from:.6e}",
+        f"let segment_ring_period = (segment_tap_last - segment_tap_first)/{SEGMENT_TAP_PERIODS}",
+        f"let segment_first = segment_divided1 + {RATIO}*segment_ring_period + {lag:.6e} - {shift:.6e} - {REF_EDGE / 2:.4e}",
     ]
     points = ["0 0"]
     for index in range(edges):
@@ -477,18 +557,24 @@ def transistor_segment(site, extra, band, fit, settled, response):
                         f"let edge{index}b = edge{index}a + {REF_EDGE:.4e}",
                         f"let edge{index}c = edge{index}a + {REF_PERIOD / 2:.4e}",
                         f"let edge{index}d = edge{index}c + {REF_EDGE:.4e}"]
-        points += [f"$&edge{index}a 0", f"$&edge{index}b {site['vdd']}", f"$&edge{index}c {site['vdd']}", f"$&edge{index}d 0"]
+        points += [f"$&edge{index}a 0", f"$&edge{index}b 1", f"$&edge{index}c 1", f"$&edge{index}d 0"]
     assignments += ["let pump_at = segment_first + 3n", "let pump_up = pump_at + 1e-10"]
-    saved = ["refclk", "xtop.divclk_b", "xtop.tap0", "xspine0.s4", "vctrl", "xtop.xfilter.zero", "inwin",
-             *(f"vdd_{group}" for group in SUPPLIES), *(f"vsup_{group}#branch" for group in SUPPLIES)]
+    saved = ["refclk", "xtop.divclk_b", "xtop.tap0", "xspine0.s4", "vctrl", "xtop.xfilter.zero", "inwin", "vdd_chip",
+             *(f"vdd_{group}" for group in SUPPLIES), *(f"vsense_{group}#branch" for group in SUPPLIES)]
     deck = "\n".join([
         "Slarix transistor segment started in lock",
-        preamble(site, extra),
-        control_sources(band, div_en=None, pump_en=None),
-        f"vsegment_enable div_en 0 pwl(0 0 {SEGMENT_ENABLE:.4e} 0 {SEGMENT_ENABLE + 1e-10:.4e} {{vdd}})",
-        # The pump and the reference wait until the divided edges have been seen
-        "vsegment_pump pump_en 0 pwl(0 0 1 0)",
-        "vref_source ref_source 0 pwl(0 0 1 0)",
+        preamble(site, extra, shared_supply=True),
+        # Drive every input from the on-chip supply, as the logic and the reference buffer's driver
+        # would be. A control level 1 mV above the kit buffers' supply made ngspice fail at its first
+        # steps (doc/failures/loop-segment-supply-start.md).
+        control_sources(band, div_en=None, pump_en=None).replace(" 0 {vdd}", " vdd_chip 0"),
+        f"vsegment_enable enable_level 0 pwl(0 0 {SEGMENT_ENABLE:.4e} 0 {SEGMENT_ENABLE + 1e-10:.4e} 1)",
+        "bsegment_enable div_en 0 v = v(vdd_chip)*v(enable_level)",
+        # The pump and the reference wait until the divided edge has been seen
+        "vsegment_pump pump_level 0 pwl(0 0 1 0)",
+        "bsegment_pump pump_en 0 v = v(vdd_chip)*v(pump_level)",
+        "vref_source ref_level 0 pwl(0 0 1 0)",
+        "bref_source ref_source 0 v = v(vdd_chip)*v(ref_level)",
         "rref_source ref_source ref_in 50",
         TOP,
         f".ic v(xtop.p0)={{vdd}} v(xtop.p4)={{vdd*0.5}} v(vctrl)={settled['end_vctrl']:.6f} "
@@ -503,39 +589,50 @@ def transistor_segment(site, extra, band, fit, settled, response):
         transient(site, stop),
         *assignments,
         f"alter @vref_source[pwl] = [ {' '.join(points)} ]",
-        f"alter @vsegment_pump[pwl] = [ 0 0 $&pump_at 0 $&pump_up {site['vdd']} ]",
+        "alter @vsegment_pump[pwl] = [ 0 0 $&pump_at 0 $&pump_up 1 ]",
         "delete all",
         "resume",
         f"wrdata segment.dat {' '.join(f'v({name})' if '#' not in name else name for name in saved)}",
-        "print segment_divided1 segment_divided2 segment_first",
+        "print segment_divided1 segment_ring_period segment_first",
         ".endc",
         ".end",
         "",
     ])
-    text = run_spice(deck, site["dir"], "segment")
-    divided2 = figure(text, "segment_divided2")
+    with Progress({"segment": stop}):
+        text = run_spice(deck, site["dir"], "segment")
+    divided1 = figure(text, "segment_divided1")
     first = figure(text, "segment_first")
-    if not pause - 4 * ring_period - 1e-9 < divided2 < pause:
-        raise BenchError(f"the second divided edge came at {divided2 * 1e9:.2f} ns, not within two ring periods "
+    tap_period = figure(text, "segment_ring_period")
+    if not pause - 4 * ring_period - 1e-9 < divided1 < pause:
+        raise BenchError(f"the first divided edge came at {divided1 * 1e9:.2f} ns, not within two ring periods "
                          f"of the {(pause - 2 * ring_period - 1e-9) * 1e9:.2f} ns that the fit expects")
+    if abs(tap_period / ring_period - 1) > 0.01:
+        raise BenchError(f"the ring ran at {1e-6 / tap_period:.1f} MHz before the reference started, "
+                         f"against {ring_mhz:.1f} MHz from the fit at the settled vctrl")
     if first < pause + 1e-9:
         raise BenchError(f"the first reference edge at {first * 1e9:.2f} ns would come before the pause at {pause * 1e9:.2f} ns")
+    say(f"transistor segment: ring at {1e-6 / tap_period:.2f} MHz before the reference, {ring_mhz:.2f} MHz from the fit")
 
-    # Check the count and the correction over the stepped edges, and read power in lock. The
-    # correction is read on C1, which holds the net charge, because vctrl carries each pulse.
+    # Read the spur of phase 0 at the spine load and the power over the cycles in lock, then check
+    # the count and the correction over the stepped edges. The correction is read on C1, which
+    # holds the net charge, because vctrl carries each pulse.
     step_at = first + SEGMENT_LOCKED_EDGES * REF_PERIOD + PHASE_STEP
-    window = f"{first + REF_PERIOD:.6e}:{first + (SEGMENT_LOCKED_EDGES - 1) * REF_PERIOD:.6e}"
+    locked_from = first + REF_PERIOD
+    locked_to = first + (SEGMENT_LOCKED_EDGES - 1) * REF_PERIOD
     command = [str(MEASURE), "--vdd", str(site["vdd"]), "--ref", "v(refclk)", "--div", "v(xtop.divclk_b)",
-               "--clock", "v(xtop.tap0)", "--control", "v(xtop.xfilter.zero)", "--segment-from", f"{step_at:.6e}",
-               "--expect-ratio", str(RATIO), "--power-window", window, "--cycles", str(SEGMENT_STEP_EDGES),
+               "--clock", "v(xspine0.s4)", "--control", "v(xtop.xfilter.zero)", "--segment-from", f"{step_at:.6e}",
+               "--expect-ratio", str(RATIO), "--power-window", f"{locked_from:.6e}:{locked_to:.6e}",
+               "--spur-window", f"{locked_from:.6e}:{locked_to + REF_PERIOD / 4:.6e}", "--cycles", str(SEGMENT_STEP_EDGES),
                "--response-out", str(site["dir"] / "segment_response.txt"),
                "--model-response", str(response), "--step-ps", f"{-PHASE_STEP * 1e12:.0f}"]
+    # Leave out the control drivers, which are static here and draw only leakage
     for group in SUPPLIES[1:]:
-        command += ["--supply", f"{group}:v(vdd_{group}):vsup_{group}#branch"]
+        command += ["--sense", f"{group}:v(vdd_{group}):vsense_{group}#branch"]
     command.append(str(site["dir"] / "segment.dat"))
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"slarix-measure failed on the transistor segment: {done.stderr.strip()}")
+
     # The model holds its ring table's end values, so the comparison holds only while vctrl
     # stays within the fitted points
     data = read_wrdata(site["dir"] / "segment.dat")
@@ -545,8 +642,15 @@ def transistor_segment(site, extra, band, fit, settled, response):
     if not (min(fit["volts"]) <= min(stepped) and max(stepped) <= max(fit["volts"])):
         raise BenchError(f"vctrl ran from {min(stepped):.3f} to {max(stepped):.3f} V after the step, outside the "
                          f"{min(fit['volts']):.3f} to {max(fit['volts']):.3f} V that the model's ring table spans")
-    span = f"segment_vctrl_min_v = {min(stepped):.4f}\nsegment_vctrl_max_v = {max(stepped):.4f}\n"
-    return span + "".join(line + "\n" for line in done.stdout.splitlines() if line.startswith(("segment_", "power_", "model_error")))
+
+    # Give the on-chip supply over the cycles in lock
+    supply = [volts for time, volts in zip(data["time"], data["v(vdd_chip)"]) if locked_from <= time <= locked_to]
+    if len(supply) < 2:
+        raise BenchError("the transistor segment holds no on-chip supply in lock")
+    span = (f"segment_vctrl_min_v = {min(stepped):.4f}\nsegment_vctrl_max_v = {max(stepped):.4f}\n"
+            f"segment_supply_min_v = {min(supply):.5f}\nsegment_supply_ripple_mv = {(max(supply) - min(supply)) * 1e3:.3f}\n")
+    kept = ("segment_", "power_", "model_error", "spur_")
+    return span + "".join(line + "\n" for line in done.stdout.splitlines() if line.startswith(kept))
 
 
 def split_run(site, extra, band):
@@ -560,6 +664,7 @@ def split_run(site, extra, band):
     print(f"divider_delay_ps = {fit['divider_delay_ps']:.1f}")
     print(f"divider_first_count = {int(round(fit['divider_first_count']))}")
     print(f"fit_cpu_s = {cpu_seconds() - started:.1f}")
+    say(f"fit done in {cpu_seconds() - started:.0f} s of CPU: ring {', '.join(f'{mhz:.1f}' for mhz in fit['mhz'])} MHz")
     check_preset(band, fit["mhz"][0])
 
     # The model's step needs only the fit, so its block runs go side by side with the
@@ -576,12 +681,16 @@ def split_run(site, extra, band):
     print(f"lock_flag_us = {settled['lock_flag_us']:.3f}")
     print(step_figures, end="")
     print(f"settle_and_model_step_cpu_s = {cpu_seconds() - mark:.1f}")
+    say(f"settling run and model step done in {cpu_seconds() - mark:.0f} s of CPU, "
+        f"settled at {settled['end_vctrl']:.4f} V with the lock flag at {settled['lock_flag_us']:.3f} us")
 
     mark = cpu_seconds()
-    say("running the transistor segment from the settled state")
-    print(transistor_segment(site, extra, band, fit, settled, response), end="")
+    say("running the transistor segment on one supply from the settled state")
+    segment = transistor_segment(site, extra, band, fit, settled, response)
+    print(segment, end="")
     print(f"segment_cpu_s = {cpu_seconds() - mark:.1f}")
     print(f"loop_cpu_s = {cpu_seconds() - started:.1f}")
+    say(f"segment done in {cpu_seconds() - mark:.0f} s of CPU, split run {cpu_seconds() - started:.0f} s")
 
 
 def model_response(site, extra, band, fit):
@@ -591,7 +700,8 @@ def model_response(site, extra, band, fit):
     order = sorted(range(len(fit["volts"])), key=lambda index: fit["volts"][index])
     ring = {"volts": [fit["volts"][index] for index in order],
             "table": {band: [fit["mhz"][index] * 1e6 for index in order]}}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=5) as pool:
+    # Two block runs at a time, so that three ngspice runs share the machine with the settling run
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(measure, site, extra) for measure in
                 (measure_static, measure_pole, measure_detector, measure_divider, measure_startup)]
         (pump, filter_rc), pole, detector, divider, startup = (run.result() for run in runs)
