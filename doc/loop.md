@@ -10,58 +10,105 @@ whole deck stays a make target (`make whole-loop`).
 ## Split run
 
 The split run is a fit, a settling run and a transistor segment in one folder, one after the other.
-The fit is four ngspice runs side by side, one at each control level. Each figure below names the
+The fit is three ngspice runs side by side, one at each control level. Each figure below names the
 run that made it.
 
 | Run | Netlist | What it gives |
 |---|---|---|
-| fit | the whole top netlist on transistors, pump off, vctrl driven from the operating point at vmid, 0.15 V above, 0.15 V below or 0.35 V above, one run each | the ring frequency at the four voltages (16 periods of tap 0 each, from 30 ns at vmid and from 12 ns at the others), and at vmid the divider's ratio, its delay from the tap 0 edge to divclk, and the number of tap edges from the divider's enable to its first edge |
-| settling run | the top netlist with the converter, ring, phase buffers and divider replaced by the fitted oscillator and divider, every other block on transistors and the logic in cosimulation | the loop from reset to 130 reference cycles after the pump comes on, judged settled, with the lock error, the static phase error and the spur over its last 20 cycles, the lock flag and the settled vctrl |
-| transistor segment | the whole top netlist on transistors, started in lock from the settled state | four reference edges in lock, then ten edges 2 ns early: the count, the sign of the correction, and the power in lock |
+| fit | the whole top netlist on transistors, pump off, vctrl driven from the operating point at vmid, 0.2 V above or 0.2 V below, one run each | the ring frequency at the three voltages (10 periods of tap 0 each, from 10 ns), and at vmid the divider's ratio, its delay from the tap 0 edge to divclk, and the number of tap edges from the divider's enable at 10 ns to its first edge |
+| settling run | the top netlist with the converter, ring, phase buffers and divider replaced by the fitted oscillator and divider, every other block on transistors and the logic in cosimulation | the loop from reset to 110 reference cycles after the pump comes on, judged settled, with the lock error and the static phase error over its last 20 cycles, the fitted oscillator's spur, the lock flag and the settled vctrl |
+| transistor segment | the whole top netlist on transistors and one supply, started in lock from the settled state | three reference cycles in lock (the spur of phase 0 at the spine load and the power), then seven edges 2 ns early (the count, the sign of the correction and the step response) |
 
-Each fit run starts its converter and bias from the operating point at its own control level, so no window waits for the
-converter's tuned mirror to follow a step of vctrl, and the four runs go side by side. At ff_cold through `signoff sim` the fit
-took 4.0 minutes from start to end and 692 s of CPU, where the second CI run's single deck, which stepped vctrl through the
-four levels, took 11 minutes and 646 s. A window that opened 12 ns after a step read the -0.15 V point 0.28 % high at tt,
-because the converter had not yet followed the 0.3 V step down. Points read at 12 ns and at 40 ns into a run at one level agree
-to within the 0.2 % that the step pattern of a trtol of 20 moves them (see Step control).
+Each fit run starts its converter and bias from the operating point at its own control level, so no
+window waits for the converter's tuned mirror to follow a step of vctrl. A window that opened 12 ns
+after a step read the -0.15 V point 0.28 % high at tt, because the converter had not yet followed
+the 0.3 V step down. The runs away from vmid stop at 26 ns and the vmid run, which also waits for
+two divided edges, at 58 ns. Two copies of the tt fit run at vmid + 0.15 V, run side by side outside
+sign-off, read 839.842 MHz over 10 periods from 10 ns (95 s of CPU to 26 ns) and 839.920 MHz over 16
+periods from 12 ns (119 s to 38 ns). About 40 s of every run therefore goes to its set-up and
+operating point, which is why the fit no longer runs a fourth level, 0.35 V above vmid.
 
-The fitted oscillator is an XSPICE d_osc driven by the parabola through the first three fit points, and the
+The fitted oscillator is an XSPICE d_osc driven by the parabola through the three fit points, and the
 fitted divider is a d_state machine that gives its first edge as many ring edges after its enable as
 the transistor divider did, then one every 16. Its output delay is the measured divider delay.
 
+## Transistor segment
+
 The transistor segment runs without the logic, because every logic output is static in lock. The
-control lines are sources at the levels that the logic holds there (hold low, the pump and divider
-enabled, the band and ratio registers). vctrl and the C1 node start at the settled run's last values,
-and an initial condition on two ring nodes starts the ring. The divider is enabled at 20 ns. The run
-pauses after the second divided edge, places the reference edges on the divided edges with the
-settled offset and the reference buffer's delay, and enables the pump 3 ns after the first of them.
-The first edge only clears the detector. Edges 1 to 3 are in lock, and the power is read over the
-two cycles between them. Edges 4 to 13 come 2 ns early. `slarix-measure` then requires 16 tap edges in
-every divided period, one divided edge for every reference edge, a rise of the C1 voltage (the
-divided clock is late, so the ring must speed up) and a last offset smaller than the first. The C1
-node is used because it holds the net charge, while vctrl also carries each pump pulse.
+control lines are held at the levels that the logic holds there (hold low, the pump and divider
+enabled, the band and ratio registers). vctrl and the C1 node start at the settled run's last
+values, and an initial condition on two ring nodes starts the ring. The divider is enabled at
+10 ns, as in the fit. The run pauses two ring periods after the first divided edge and reads the
+ring period from 16 tap 0 periods before it. It then places the reference edges on the divided
+edges that follow, with the settled offset, the reference buffer's delay and the difference between
+the divider's first and steady delays, and enables the pump 3 ns after the first reference edge.
+
+| Reference edge | Use |
+|---|---|
+| 0 | clears the detector, which the divided edges before it have left set |
+| 1 to 4 | in lock: the spur over the three cycles between edges 1 and 4, and the power over the same cycles |
+| 5 to 11 | 2 ns early: the count, the correction and the response that the model is compared with |
+
+`slarix-measure` requires 16 edges of phase 0 at the spine load in every divided period, one
+divided edge for every reference edge, a rise of the C1 voltage (the divided clock is late, so the
+ring must speed up) and a last offset smaller than the first. The C1 node is used because it holds
+the net charge, while vctrl also carries each pump pulse.
+
+### One supply
+
+Every block group of the segment, the control drivers included, is fed from one source at the
+corner's vdd through the package, and each group's current is read by its own 0 V source. The
+control levels, the divider and pump enables and the reference's driver swing to the on-chip supply,
+as the logic and a driver on the same supply would.
+
+| Element | Value | Reason |
+|---|---|---|
+| supply source | corner vdd | the supply at the package pins |
+| package resistance | 0.1 ohm | the loop's own vdd and ground pins, two bond wires each with their leads, about 0.1 ohm a wire |
+| package inductance, on-chip decoupling | left out | 500 pF of decoupling on the supply node doubled the segment's time points |
+| sense sources | 0 V, one a group | each group's current (`vsense_GROUP#branch`) |
+
+The blocks see about 1 mV less than the corner's vdd at 10 mA. Near 50 MHz the package's 1 nH
+against 500 pF of decoupling would give about 0.33 ohm, so the segment shows about a third of the
+reference-rate supply ripple that such a package would give. The bench prints the on-chip supply's
+lowest level and its peak-to-peak ripple over the cycles in lock. The control drivers draw only
+leakage, so they are left out of `power_mw` (see the note on the static supply).
+
+### Spur
+
+`spur_dbc` is the reference spur of phase 0 at the spine load (`xspine0.s4`), read from its rising
+edges over the three cycles in lock. A straight line through the mean edge time of each reference
+cycle gives the drift of a loop that has not quite settled, because a pattern that repeats every
+cycle moves every cycle's mean alike. The phase left is taken at the reference frequency, and the
+sideband is 20 log10(beta / 2). Over two or three cycles a line fitted through the edges themselves
+read the spur up to 3.4 dB low (see the note on the spur from a few cycles). The settling run's spur
+is printed as `settle_spur_dbc`. It is read from the fitted oscillator's event node over 20 cycles
+and holds only the phase modulation that the ripple on vctrl causes.
+
+## Figures
 
 | Figure | Run |
 |---|---|
-| `lock_error_ps`, `static_phase_error_ps`, `mean_offset_ps`, `settle_drift_ps`, `spur_dbc` | settling run, last 20 cycles |
-| `lock_flag_us` | settling run |
-| `power_mw` and each `power_GROUP_mw` | transistor segment, two cycles in lock |
-| `segment_*` | transistor segment, ten stepped cycles |
+| `lock_error_ps`, `static_phase_error_ps`, `mean_offset_ps`, `settle_drift_ps`, `settle_spur_dbc` | settling run, last 20 cycles |
+| `lock_flag_us`, `settled_vctrl_v`, `reference_delay_ps` | settling run |
+| `spur_dbc`, `spur_beta_rad`, `spur_cycles`, `power_mw` and each `power_GROUP_mw` | transistor segment, three cycles in lock on one supply |
+| `segment_supply_min_v`, `segment_supply_ripple_mv` | transistor segment, on-chip supply over the same cycles |
+| `segment_*` | transistor segment, seven stepped cycles |
+| `model_error_pct`, `model_error_cycle` | transistor segment against the loop model |
 | `fit*`, `divider_*` | fit |
+| `fit_cpu_s`, `settle_and_model_step_cpu_s`, `segment_cpu_s`, `loop_cpu_s` | user and system time of the simulators |
 
-Note that the spur of the split run is read from the edges of the fitted oscillator, so it holds only
-the phase modulation that the ripple on vctrl causes. Supply and substrate coupling into the transistor
-ring are not in it. The bench lists the oscillator's event node with `eprint` and passes the list to
-`slarix-measure --clock-events`, because the crossings of its analog copy on tap0, a 50 ps ramp that the
-steps often span, were up to 5 ps late (see the note on the settling run's speed). The reference
-buffer's delay, which places the segment's reference edges, is the mean over the same last 20 cycles.
+## Progress
+
+`make loop` follows the bench's log while `signoff sim` runs, so it prints each stage as it starts
+and ends. ngspice writes nothing to its own log until it finishes, so every minute the bench also
+prints the CPU time of each deck that is still running.
 
 ## Model agreement
 
-Beside the settling run, in its own thread, the bench writes a parameter file for the loop model (`doc/model.md`), because the model needs only the fit and the block runs. The ring comes from the fit's four points at the preset band, and the pump, filter, converter pole, detector, divider and start-up from the model bench's block measurements at the corner, which run side by side. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's ten stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
+Beside the settling run, in its own thread, the bench writes a parameter file for the loop model (`doc/model.md`), because the model needs only the fit and the block runs. The ring comes from the fit's three points at the preset band, and the pump, filter, converter pole, detector, divider and start-up from the model bench's block measurements at the corner, which run two at a time beside the settling run. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's seven stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
 
-The model holds its ring table's end values, so the bench fails when the segment's vctrl leaves the fitted span after the step, and prints that span as `segment_vctrl_min_v` and `segment_vctrl_max_v`. The fourth point, 0.35 V above vmid, is there because vctrl rises about 0.13 V above its settled level after the step, and at ss_hot the loop settles 0.11 V above vmid (see the note on the model gap at ss_hot).
+The model holds its ring table's end values, so the bench fails when the segment's vctrl leaves the fitted span after the step, and prints that span as `segment_vctrl_min_v` and `segment_vctrl_max_v`. The fit's points lie 0.2 V either side of vmid, because vctrl rises about 0.13 V above its settled level after the step, which took it 0.17 V above vmid at ff_cold in the CI run at commit d832943 (see the note on the model gap at ss_hot). A cubic through that run's four tt points (vmid, 0.15 V either side and 0.35 V above) departs from the chord between vmid and 0.2 V above by about 0.2 MHz, so the three-point table costs the model little.
 
 In the CI run of 2026-12-21 at commit d832943 the gap was 5.3, 6.4 and 5.2 % of the step at tt, ss_hot and ff_cold, with first offsets at tt of 1956 ps on transistors and 1993 ps in the model (schematic segment and model). `doc/plots/step_agreement_tt.png` shows both responses at tt from that run.
 

@@ -1,0 +1,27 @@
+# Transistor segment failed its first steps on one supply
+
+The first transistor segment with every block on one supply stopped at once with "Timestep too small; time = 2.8125e-12" at tt. Its supply was a source at the corner's vdd through 0.1 ohm and 1 nH to the on-chip node, with 500 pF of decoupling in series with 0.5 ohm to ground, and each block group was fed from the on-chip node through its own 0 V source. At 2.7 ps the on-chip node flipped between two values 3.8 uV apart on every retry while the step fell to 1e-22 s, and ngspice named the branch currents of the ideal control and reference sources, or the source of an hvt pfet in a control driver, as the trouble.
+
+## Cause
+
+The control lines and the reference were ideal sources at the corner's vdd, while the package resistance left the on-chip supply about 0.9 mV below it, so every high control input sat 0.9 mV above the supply of the kit buffer that it drives. Copies of the first 3 ns, run at tt with the configuration's `.spiceinit`, showed it:
+
+| Supply of the copy | Control and reference high level | First 3 ns |
+|---|---|---|
+| one ideal source a group, as the fit decks have | corner vdd | ran, 65 time points |
+| 0.1 ohm | corner vdd | stopped at 0.6 ps |
+| 0.1 ohm, 1 pF on the on-chip node | corner vdd | stopped at 1.2 ps |
+| 0.1 ohm and 1 nH, 500 pF with 0.5 ohm, either order | corner vdd | stopped at 2.4 to 2.7 ps |
+| 0.1 ohm and 1 nH, no decoupling | corner vdd | ran, 65 time points |
+| 0.1 ohm and 1 nH, 50 pF or 500 pF straight to ground | corner vdd | ran, 111 and 128 time points |
+| 0.1 ohm | on-chip supply | ran, 66 time points |
+
+The inductance only hid the fault, because it holds the on-chip node's current through the first femtosecond steps.
+
+## Fix
+
+The segment now takes every high control level from the on-chip supply through a 0 V source, and the divider enable, the pump enable and the reference from behavioural sources that scale a 0 to 1 waveform by the on-chip supply, as the logic and the reference's driver on the same supply would give them.
+
+## Decoupling left out
+
+Every copy with decoupling on the on-chip node took about twice the time points of the others, and the whole segment at tt with 1 nH and 500 pF had taken 1123 s of CPU, against 432 s for the segment on ideal supplies in the CI run, when it was stopped short of its end. The inductance without decoupling would put the buffers' 800 MHz current through 1 nH. The segment therefore takes the supply as the package resistance alone, 0.1 ohm. Near 50 MHz the package's 1 nH against 500 pF of decoupling would give about 0.33 ohm, so the segment shows about a third of the reference-rate supply ripple that such a package would give.
