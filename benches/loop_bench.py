@@ -76,7 +76,7 @@ SEGMENT_TAP_PERIODS = 16
 # The segment's one supply. The loop takes the bridge chip's analog supply, fed by ten vdd and ten
 # ground bond wires with their leads, about 0.1 ohm a wire, lumped into the vdd path as 0.02 ohm.
 # The source stands at the corner's vdd, so the blocks see about 0.2 mV less at 10 mA. Two wires a
-# side (0.1 ohm) made the ff_cold segment's first 40 ns take over 2.5 times the CPU of ideal supplies,
+# side (0.1 ohm) made the ff_cold segment's first 40 ns take over 1.7 times the CPU of ideal supplies,
 # where 0.02 ohm took the same; the cause was not traced. The inductance and the on-chip decoupling
 # that it needs are left out, because 500 pF on the supply node doubled the segment's time points
 # at a trtol of 20 (doc/failures/loop-segment-supply-start.md).
