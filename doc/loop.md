@@ -4,7 +4,7 @@ The loop bench closes the loop at N = 16 (800 MHz) from the band that the search
 the reference stepped 2 ns early on the edge where the pump comes on. It is the bench `loop` of the
 sign-off configuration and runs `benches/loop_bench.py` at each corner, with every block taken
 through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The whole transistor deck costs far more than the
-bench's CPU budget of 15 minutes a corner, so the bench runs the split run of the specification. The
+bench's CPU budget of 10 minutes a corner, so the bench runs the split run of the specification. The
 whole deck stays a make target (`make whole-loop`).
 
 ## Split run
@@ -64,15 +64,18 @@ as the logic and a driver on the same supply would.
 | Element | Value | Reason |
 |---|---|---|
 | supply source | corner vdd | the supply at the package pins |
-| package resistance | 0.1 ohm | the loop's own vdd and ground pins, two bond wires each with their leads, about 0.1 ohm a wire |
+| package resistance | 0.02 ohm | the chip's analog supply on ten vdd and ten ground bond wires with their leads, about 0.1 ohm a wire |
 | package inductance, on-chip decoupling | left out | 500 pF of decoupling on the supply node doubled the segment's time points |
 | sense sources | 0 V, one a group | each group's current (`vsense_GROUP#branch`) |
 
-The blocks see about 1 mV less than the corner's vdd at 10 mA. Near 50 MHz the package's 1 nH
-against 500 pF of decoupling would give about 0.33 ohm, so the segment shows about a third of the
-reference-rate supply ripple that such a package would give. The bench prints the on-chip supply's
-lowest level and its peak-to-peak ripple over the cycles in lock. The control drivers draw only
-leakage, so they are left out of `power_mw` (see the note on the static supply).
+The blocks see about 0.2 mV less than the corner's vdd at 10 mA. With 0.1 ohm, two bond wires a
+side, the first 40 ns of the ff_cold segment took well over 1.7 times the CPU of the same deck on
+ideal supplies, where 0.02 ohm took the same (see the note on the segment's supply), so the bench uses
+0.02 ohm. Near 50 MHz the package's inductance against on-chip decoupling would give a few tenths
+of an ohm, so the segment shows only a small part of the reference-rate supply ripple that a real
+package would give, and its spur is no bound on the supply's share. The bench prints the on-chip
+supply's lowest level and its peak-to-peak ripple over the cycles in lock. The control drivers draw
+only leakage, so they are left out of `power_mw` (see the note on the static supply).
 
 ### Spur
 
@@ -110,7 +113,7 @@ Beside the settling run, in its own thread, the bench writes a parameter file fo
 
 The model holds its ring table's end values, so the bench fails when the segment's vctrl leaves the fitted span after the step, and prints that span as `segment_vctrl_min_v` and `segment_vctrl_max_v`. The fit's points lie 0.2 V either side of vmid, because vctrl rises about 0.13 V above its settled level after the step, which took it 0.17 V above vmid at ff_cold in the CI run at commit d832943 (see the note on the model gap at ss_hot). A cubic through that run's four tt points (vmid, 0.15 V either side and 0.35 V above) departs from the chord between vmid and 0.2 V above by about 0.2 MHz, so the three-point table costs the model little.
 
-In the CI run of 2026-12-21 at commit d832943 the gap was 5.3, 6.4 and 5.2 % of the step at tt, ss_hot and ff_cold, with first offsets at tt of 1956 ps on transistors and 1993 ps in the model (schematic segment and model). `doc/plots/step_agreement_tt.png` shows both responses at tt from that run.
+With the segment through 0.02 ohm the gap was 4.3 % of the step at tt and 5.3 % at ff_cold, and at tt the first offsets were 1930 ps on transistors and 1993 ps in the model (schematic segment and model, runs C and D of Results).
 
 ## Step control
 
@@ -128,43 +131,54 @@ run's speed).
 
 ## Results
 
-All figures are from schematic netlists, from the loop bench in the clean-clone CI run of `make test`
-(`signoff run`) on 2026-12-21 at commit d832943, the first with the phase buffers' nfets at L 0.18 um.
-The model's figure compares the transistor segment with the loop model. The CPU time is the user and
-system time of the ngspice processes and the bench script, on a machine whose eight cores carried
-every other bench of the run as well.
+All figures are from schematic netlists, run on 2026-12-21 on a machine whose eight cores carried
+other work as well, so CPU times of the same deck varied by about a fifth between runs. The CPU time
+is the user and system time of the simulators and measurement tools. The runs are:
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| fit: preset band, ring at vmid | 26, 784.7 MHz | 28, 807.4 MHz | 17, 787.4 MHz |
-| fit: ring at vmid -0.15, +0.15 and +0.35 V | 734.0, 840.2, 906.8 MHz | 772.6, 848.5, 905.8 MHz | 745.5, 824.7, 875.6 MHz |
-| fit: gain at vmid | 354 MHz/V | 253 MHz/V | 264 MHz/V |
-| fit: divider delay, first count | 354 ps, 18 | 450 ps, 17 | 263 ps, 18 |
-| settling run: lock error (at most 250 ps) | 4.5 ps | 7.7 ps | 2.7 ps |
-| settling run: mean offset (static phase error at most 120 ps) | 4.4 ps | 5.8 ps | 2.6 ps |
-| settling run: spur (at most -30 dBc) | -62.6 dBc | -64.0 dBc | -69.4 dBc |
-| settling run: drift between the last two 10-cycle windows | 0.0 ps | 1.9 ps | 0.0 ps |
-| settling run: lock flag from reset | 2.983 us | 2.923 us | 3.063 us |
-| settling run: settled vctrl | 0.889 V | 0.775 V | 0.937 V |
-| segment: first and last offset of the step | 1956 and -294 ps | 2003 and -315 ps | 1989 and -204 ps |
-| segment: vctrl after the step | 0.870 to 1.001 V | 0.754 to 0.908 V | 0.933 to 1.061 V |
-| segment: C1 change over the step | +8.3 mV | +10.1 mV | +17.4 mV |
-| segment: tap edges a divided period | 16 | 16 | 16 |
-| segment: power in lock (at most 24 mW at tt) | 17.42 mW | 15.67 mW | 20.14 mW |
-| model agreement (at most 20 %) | 5.3 % | 6.4 % | 5.2 % |
-| CPU: fit, settling run with the model step beside it, segment | 331, 543, 432 s | 255, 517, 320 s | 550, 565, 696 s |
+| Run | What | Commit |
+|---|---|---|
+| A | `make loop CORNER=tt` (`signoff sim`), segment through 0.1 ohm | 47e9912 |
+| B | `make loop CORNER=ff_cold` (`signoff sim`), segment through 0.1 ohm stopped at 1783 s of CPU, short of its end | b218547 |
+| C | the bench's segment through 0.02 ohm outside sign-off, from the fit and settling run of A | eabe28c |
+| D | the bench's segment through 0.02 ohm outside sign-off, from the fit and settling run of B | eabe28c |
 
-`doc/plots/settling_run_tt.png` shows the settling run at tt from that run, made with
-`benches/plot_lock.py` from its `settle.dat`.
+| Figure | tt | ff_cold |
+|---|---|---|
+| fit: preset band, ring at vmid | 26, 784.5 MHz (A) | 17, 787.8 MHz (B) |
+| fit: ring at vmid -0.2 and +0.2 V | 719.9, 857.5 MHz (A) | 734.1, 836.9 MHz (B) |
+| fit: gain at vmid, divider delay, first count | 343.9 MHz/V, 347.7 ps, 18 (A) | 257.0 MHz/V, 275.3 ps, 18 (B) |
+| settling run: lock error (at most 250 ps) | 4.95 ps (A) | 5.23 ps (B) |
+| settling run: mean offset (static phase error at most 120 ps) | 4.12 ps (A) | 5.22 ps (B) |
+| settling run: drift between the last two 10-cycle windows | -0.86 ps (A) | -0.01 ps (B) |
+| settling run: lock flag from reset, settled vctrl | 2.983 us, 0.890 V (A) | 3.063 us, 0.937 V (B) |
+| settling run: fitted oscillator's spur (`settle_spur_dbc`) | -62.2 dBc (A) | -69.5 dBc (B) |
+| segment: spur of phase 0 at the spine load over three cycles in lock (at most -30 dBc) | -47.9 dBc (A), -59.5 dBc (C) | -53.9 dBc (D) |
+| segment: power in lock (at most 24 mW at tt) | 17.41 mW (A), 17.42 mW (C) | 20.11 mW (D) |
+| segment: on-chip supply, lowest and ripple in lock | 1.7986 V, 0.86 mV (A), 1.7997 V, 0.22 mV (C) | 1.8897 V, 0.17 mV (D) |
+| segment: ring before the reference, and from the fit | 800.44 and 800.01 MHz (A), 801.06 and 800.01 MHz (C) | 797.67 and 800.00 MHz (D) |
+| segment: first and last offset of the step | 1953 and -242 ps (A), 1930 and -250 ps (C) | 1985 and 222 ps (D) |
+| segment: vctrl after the step | 0.881 to 1.002 V (A), 0.879 to 0.999 V (C) | 0.933 to 1.061 V (D) |
+| segment: C1 change over the step, edges of phase 0 a divided period | +10.1 mV, 16 (A), +9.6 mV, 16 (C) | +17.1 mV, 16 (D) |
+| model agreement (at most 20 %) | 5.2 % (A), 4.3 % (C) | 5.3 % (D) |
+| CPU: fit, settling run with the model step beside it, segment | 250, 507, 462 s (A), segment 447 s (C) | 368, 686 s (B), segment 677 s (D) |
 
-The power at tt splits into 8.19 mW for the ring and converter, 7.97 mW for the phase buffers,
-0.53 mW for the divider, 0.51 mW for the pump, 0.16 mW for the bias and 0.07 mW for the detector and
-reference buffers. The control drivers are left out, because they draw only leakage in lock.
+ss_hot has no figures from these changes. In the CI run at commit d832943, before them, the split
+run took 1306, 1092 and 1811 s of CPU at tt, ss_hot and ff_cold (fit 331, 255 and 550 s, settling
+run with the model step 543, 517 and 565 s, segment 432, 320 and 696 s), with the fit's fourth
+point, a 130-cycle settling run and a 337 ns segment on ideal supplies.
 
-The split run takes more than its budget of 15 minutes of CPU at every corner, most of all at ff_cold,
-where every step of the fit and the segment is capped at 20 ps, and it stands in the pending list for
-that reason. Through `signoff sim` on 2026-12-21, with fewer runs beside it, the ff_cold split run took 1362 s. The spur moved from -67.2 to -62.0 dBc at tt when the bench began to read it from the
-oscillator's events rather than from tap0's crossings (see the note on the settling run's speed).
+Through 0.02 ohm the spur on transistors is 2.7 dB above the fitted oscillator's at tt and 15.6 dB
+above it at ff_cold. At tt it rose by 11.6 dB when the package resistance went from 0.02 to 0.1 ohm,
+as the supply's ripple rose from 0.22 to 0.86 mV, so with a realistic package most of the spur comes
+from supply ripple at the reference rate reaching the ring, which the fitted oscillator cannot show.
+The segment's power at tt splits into 8.19 mW
+for the ring and converter, 7.97 mW for the phase buffers, 0.52 mW for the divider, 0.51 mW for
+the pump, 0.16 mW for the bias and 0.07 mW for the detector and reference buffers (C).
+
+The split run still takes two to three times its budget of 10 minutes of CPU a corner (1204 s at tt with C, 1731 s at ff_cold with D). Each fit run spends
+about 40 s before its window, the settling run's time goes to the detector, pump and buffers at a
+trtol of 1 over 110 cycles, and the segment is capped at 20 ps below 0 C.
+`doc/plots/settling_run_tt.png` and `doc/plots/step_agreement_tt.png` are from run A.
 
 ## Whole transistor deck
 

@@ -22,6 +22,17 @@ The inductance only hid the fault, because it holds the on-chip node's current t
 
 The segment now takes every high control level from the on-chip supply through a 0 V source, and the divider enable, the pump enable and the reference from behavioural sources that scale a 0 to 1 waveform by the on-chip supply, as the logic and the reference's driver on the same supply would give them.
 
-## Decoupling left out
+## Decoupling left out, and the resistance
 
-Every copy with decoupling on the on-chip node took about twice the time points of the others, and the whole segment at tt with 1 nH and 500 pF had taken 1123 s of CPU, against 432 s for the segment on ideal supplies in the CI run, when it was stopped short of its end. The inductance without decoupling would put the buffers' 800 MHz current through 1 nH. The segment therefore takes the supply as the package resistance alone, 0.1 ohm. Near 50 MHz the package's 1 nH against 500 pF of decoupling would give about 0.33 ohm, so the segment shows about a third of the reference-rate supply ripple that such a package would give.
+Every copy with decoupling on the on-chip node took about twice the time points of the others, and the whole segment at tt with 1 nH and 500 pF, run outside sign-off on a loaded machine, had taken 1123 s of CPU when it was stopped short of its end, against 432 s for the segment on ideal supplies in the CI run at commit d832943. The inductance without decoupling would put the buffers' 800 MHz current through 1 nH. The segment therefore takes the supply as the package resistance alone.
+
+With 0.1 ohm (two bond wires a side) the ff_cold segment through `signoff sim` at commit b218547 had taken 1783 s of CPU when it was stopped short of its 288 ns, against 696 s for the whole 337 ns segment on ideal supplies in the CI run. Copies of its first 40 ns, run side by side at ff_cold:
+
+| Supply | Step cap | CPU | Time points |
+|---|---|---|---|
+| one ideal source a group | 20 ps | 126 s | 2012 |
+| 0.1 ohm | 20 ps | over 210 s, stopped | not finished |
+| 0.1 ohm | 15 ps | over 210 s, stopped | not finished |
+| 0.02 ohm | 20 ps | 122 s | 2012 |
+
+The cause was not traced. The segment now uses 0.02 ohm, the chip's analog supply on ten bond wires a side. Near 50 MHz a package's inductance against on-chip decoupling gives a few tenths of an ohm, so the segment's spur is no bound on the share that supply ripple adds.
