@@ -141,28 +141,29 @@ is the user and system time of the simulators and measurement tools. The runs ar
 | B | `make loop CORNER=ff_cold` (`signoff sim`), segment through 0.1 ohm stopped at 1783 s of CPU, short of its end | b218547 |
 | C | the bench's segment through 0.02 ohm outside sign-off, from the fit and settling run of A | eabe28c |
 | D | the bench's segment through 0.02 ohm outside sign-off, from the fit and settling run of B | eabe28c |
+| E | `make loop CORNER=ss_hot` (`signoff sim`), segment through 0.02 ohm stopped at 987 s of CPU, short of its end | 1018bc1 |
 
-| Figure | tt | ff_cold |
-|---|---|---|
-| fit: preset band, ring at vmid | 26, 784.5 MHz (A) | 17, 787.8 MHz (B) |
-| fit: ring at vmid -0.2 and +0.2 V | 719.9, 857.5 MHz (A) | 734.1, 836.9 MHz (B) |
-| fit: gain at vmid, divider delay, first count | 343.9 MHz/V, 347.7 ps, 18 (A) | 257.0 MHz/V, 275.3 ps, 18 (B) |
-| settling run: lock error (at most 250 ps) | 4.95 ps (A) | 5.23 ps (B) |
-| settling run: mean offset (static phase error at most 120 ps) | 4.12 ps (A) | 5.22 ps (B) |
-| settling run: drift between the last two 10-cycle windows | -0.86 ps (A) | -0.01 ps (B) |
-| settling run: lock flag from reset, settled vctrl | 2.983 us, 0.890 V (A) | 3.063 us, 0.937 V (B) |
-| settling run: fitted oscillator's spur (`settle_spur_dbc`) | -62.2 dBc (A) | -69.5 dBc (B) |
-| segment: spur of phase 0 at the spine load over three cycles in lock (at most -30 dBc) | -47.9 dBc (A), -59.5 dBc (C) | -53.9 dBc (D) |
-| segment: power in lock (at most 24 mW at tt) | 17.41 mW (A), 17.42 mW (C) | 20.11 mW (D) |
-| segment: on-chip supply, lowest and ripple in lock | 1.7986 V, 0.86 mV (A), 1.7997 V, 0.22 mV (C) | 1.8897 V, 0.17 mV (D) |
-| segment: ring before the reference, and from the fit | 800.44 and 800.01 MHz (A), 801.06 and 800.01 MHz (C) | 797.67 and 800.00 MHz (D) |
-| segment: first and last offset of the step | 1953 and -242 ps (A), 1930 and -250 ps (C) | 1985 and 222 ps (D) |
-| segment: vctrl after the step | 0.881 to 1.002 V (A), 0.879 to 0.999 V (C) | 0.933 to 1.061 V (D) |
-| segment: C1 change over the step, edges of phase 0 a divided period | +10.1 mV, 16 (A), +9.6 mV, 16 (C) | +17.1 mV, 16 (D) |
-| model agreement (at most 20 %) | 5.2 % (A), 4.3 % (C) | 5.3 % (D) |
-| CPU: fit, settling run with the model step beside it, segment | 250, 507, 462 s (A), segment 447 s (C) | 368, 686 s (B), segment 677 s (D) |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fit: preset band, ring at vmid | 26, 784.5 MHz (A) | 28, 808.5 MHz (E) | 17, 787.8 MHz (B) |
+| fit: ring at vmid -0.2 and +0.2 V | 719.9, 857.5 MHz (A) | 764.7, 862.3 MHz (E) | 734.1, 836.9 MHz (B) |
+| fit: gain at vmid, divider delay, first count | 343.9 MHz/V, 347.7 ps, 18 (A) | 244.0 MHz/V, 490.1 ps, 18 (E) | 257.0 MHz/V, 275.3 ps, 18 (B) |
+| settling run: lock error (at most 250 ps) | 4.95 ps (A) | 17.38 ps (E) | 5.23 ps (B) |
+| settling run: mean offset (static phase error at most 120 ps) | 4.12 ps (A) | -8.84 ps (E) | 5.22 ps (B) |
+| settling run: drift between the last two 10-cycle windows | -0.86 ps (A) | 5.77 ps (E) | -0.01 ps (B) |
+| settling run: lock flag from reset, settled vctrl | 2.983 us, 0.890 V (A) | 2.943 us, 0.769 V (E) | 3.063 us, 0.937 V (B) |
+| settling run: fitted oscillator's spur (`settle_spur_dbc`) | -62.2 dBc (A) | -60.9 dBc (E) | -69.5 dBc (B) |
+| segment: spur of phase 0 at the spine load over three cycles in lock (at most -30 dBc) | -47.9 dBc (A), -59.5 dBc (C) | not finished (E) | -53.9 dBc (D) |
+| segment: power in lock (at most 24 mW at tt) | 17.41 mW (A), 17.42 mW (C) | not finished (E) | 20.11 mW (D) |
+| segment: on-chip supply, lowest and ripple in lock | 1.7986 V, 0.86 mV (A), 1.7997 V, 0.22 mV (C) | not finished (E) | 1.8897 V, 0.17 mV (D) |
+| segment: ring before the reference, and from the fit | 800.44 and 800.01 MHz (A), 801.06 and 800.01 MHz (C) | not finished (E) | 797.67 and 800.00 MHz (D) |
+| segment: first and last offset of the step | 1953 and -242 ps (A), 1930 and -250 ps (C) | not finished (E) | 1985 and 222 ps (D) |
+| segment: vctrl after the step | 0.881 to 1.002 V (A), 0.879 to 0.999 V (C) | not finished (E) | 0.933 to 1.061 V (D) |
+| segment: C1 change over the step, edges of phase 0 a divided period | +10.1 mV, 16 (A), +9.6 mV, 16 (C) | not finished (E) | +17.1 mV, 16 (D) |
+| model agreement (at most 20 %) | 5.2 % (A), 4.3 % (C) | not finished (E) | 5.3 % (D) |
+| CPU: fit, settling run with the model step beside it, segment | 250, 507, 462 s (A), segment 447 s (C) | 147, 502 s, segment stopped (E) | 368, 686 s (B), segment 677 s (D) |
 
-ss_hot has no figures from these changes. In the CI run at commit d832943, before them, the split
+At ss_hot the segment (run E) had taken 987 s of CPU, against 320 s on ideal supplies in the CI run, when it was stopped short of its 288 ns to meet the day's time, so ss_hot has no spur, power or model figure from these changes, and the cause of the slower segment there was not traced. In the CI run at commit d832943, before them, the split
 run took 1306, 1092 and 1811 s of CPU at tt, ss_hot and ff_cold (fit 331, 255 and 550 s, settling
 run with the model step 543, 517 and 565 s, segment 432, 320 and 696 s), with the fit's fourth
 point, a 130-cycle settling run and a 337 ns segment on ideal supplies.
