@@ -4,68 +4,118 @@ The loop bench closes the loop at N = 16 (800 MHz) from the band that the search
 the reference stepped 2 ns early on the edge where the pump comes on. It is the bench `loop` of the
 sign-off configuration and runs `benches/loop_bench.py` at each corner, with every block taken
 through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. The whole transistor deck costs far more than the
-bench's CPU budget of 15 minutes a corner, so the bench runs the split run of the specification. The
+bench's CPU budget of 10 minutes a corner, so the bench runs the split run of the specification. The
 whole deck stays a make target (`make whole-loop`).
 
 ## Split run
 
 The split run is a fit, a settling run and a transistor segment in one folder, one after the other.
-The fit is four ngspice runs side by side, one at each control level. Each figure below names the
+The fit is three ngspice runs side by side, one at each control level. Each figure below names the
 run that made it.
 
 | Run | Netlist | What it gives |
 |---|---|---|
-| fit | the whole top netlist on transistors, pump off, vctrl driven from the operating point at vmid, 0.15 V above, 0.15 V below or 0.35 V above, one run each | the ring frequency at the four voltages (16 periods of tap 0 each, from 30 ns at vmid and from 12 ns at the others), and at vmid the divider's ratio, its delay from the tap 0 edge to divclk, and the number of tap edges from the divider's enable to its first edge |
-| settling run | the top netlist with the converter, ring, phase buffers and divider replaced by the fitted oscillator and divider, every other block on transistors and the logic in cosimulation | the loop from reset to 130 reference cycles after the pump comes on, judged settled, with the lock error, the static phase error and the spur over its last 20 cycles, the lock flag and the settled vctrl |
-| transistor segment | the whole top netlist on transistors, started in lock from the settled state | four reference edges in lock, then ten edges 2 ns early: the count, the sign of the correction, and the power in lock |
+| fit | the whole top netlist on transistors, pump off, vctrl driven from the operating point at vmid, 0.2 V above or 0.2 V below, one run each | the ring frequency at the three voltages (10 periods of tap 0 each, from 10 ns), and at vmid the divider's ratio, its delay from the tap 0 edge to divclk, and the number of tap edges from the divider's enable at 10 ns to its first edge |
+| settling run | the top netlist with the converter, ring, phase buffers and divider replaced by the fitted oscillator and divider, every other block on transistors and the logic in cosimulation | the loop from reset to 110 reference cycles after the pump comes on, judged settled, with the lock error and the static phase error over its last 20 cycles, the fitted oscillator's spur, the lock flag and the settled vctrl |
+| transistor segment | the whole top netlist on transistors and one supply, started in lock from the settled state | three reference cycles in lock (the spur of phase 0 at the spine load and the power), then seven edges 2 ns early (the count, the sign of the correction and the step response) |
 
-Each fit run starts its converter and bias from the operating point at its own control level, so no window waits for the
-converter's tuned mirror to follow a step of vctrl, and the four runs go side by side. At ff_cold through `signoff sim` the fit
-took 4.0 minutes from start to end and 692 s of CPU, where the second CI run's single deck, which stepped vctrl through the
-four levels, took 11 minutes and 646 s. A window that opened 12 ns after a step read the -0.15 V point 0.28 % high at tt,
-because the converter had not yet followed the 0.3 V step down. Points read at 12 ns and at 40 ns into a run at one level agree
-to within the 0.2 % that the step pattern of a trtol of 20 moves them (see Step control).
+Each fit run starts its converter and bias from the operating point at its own control level, so no
+window waits for the converter's tuned mirror to follow a step of vctrl. A window that opened 12 ns
+after a step read the -0.15 V point 0.28 % high at tt, because the converter had not yet followed
+the 0.3 V step down. The runs away from vmid stop at 26 ns and the vmid run, which also waits for
+two divided edges, at 58 ns. Two copies of the tt fit run at vmid + 0.15 V, run side by side outside
+sign-off, read 839.842 MHz over 10 periods from 10 ns (95 s of CPU to 26 ns) and 839.920 MHz over 16
+periods from 12 ns (119 s to 38 ns). About 40 s of every run therefore goes to its set-up and
+operating point, which is why the fit no longer runs a fourth level, 0.35 V above vmid.
 
-The fitted oscillator is an XSPICE d_osc driven by the parabola through the first three fit points, and the
+The fitted oscillator is an XSPICE d_osc driven by the parabola through the three fit points, and the
 fitted divider is a d_state machine that gives its first edge as many ring edges after its enable as
 the transistor divider did, then one every 16. Its output delay is the measured divider delay.
 
-The vmid fit run writes tap 0, divclk and div_en_d with wrdata, and `slarix-fit fit-divider` reads the divider's delays, first count and ratio from their edges and refuses a ratio more than 0.05 from 16 or a delay outside one ring period. The parabola, the ring frequency at the settled vctrl that times the segment, and the reference buffer's delay also come from `slarix-fit` (`parabola` and `buffer-delay`), whose tests run in `make unit`.
+The vmid fit run writes tap 0, divclk and div_en_d with wrdata, and `slarix-fit fit-divider` reads the divider's delays, first count and ratio from their edges and refuses a ratio more than 0.05 from 16 or a delay outside one ring period. The parabola through the three points, the ring frequency at the settled vctrl that times the segment, and the reference buffer's delay also come from `slarix-fit` (`parabola` and `buffer-delay`), whose tests run in `make unit`.
+
+## Transistor segment
 
 The transistor segment runs without the logic, because every logic output is static in lock. The
-control lines are sources at the levels that the logic holds there (hold low, the pump and divider
-enabled, the band and ratio registers). vctrl and the C1 node start at the settled run's last values,
-and an initial condition on two ring nodes starts the ring. The divider is enabled at 20 ns. The run
-pauses after the second divided edge, places the reference edges on the divided edges with the
-settled offset and the reference buffer's delay, and enables the pump 3 ns after the first of them.
-The first edge only clears the detector. Edges 1 to 3 are in lock, and the power is read over the
-two cycles between them. Edges 4 to 13 come 2 ns early. `slarix-measure` then requires 16 tap edges in
-every divided period, one divided edge for every reference edge, a rise of the C1 voltage (the
-divided clock is late, so the ring must speed up) and a last offset smaller than the first. The C1
-node is used because it holds the net charge, while vctrl also carries each pump pulse.
+control lines are held at the levels that the logic holds there (hold low, the pump and divider
+enabled, the band and ratio registers). vctrl and the C1 node start at the settled run's last
+values, and an initial condition on two ring nodes starts the ring. The divider is enabled at
+10 ns, as in the fit. The run pauses two ring periods after the first divided edge and reads the
+ring period from 16 tap 0 periods before it. It then places the reference edges on the divided
+edges that follow, with the settled offset, the reference buffer's delay and the difference between
+the divider's first and steady delays, and enables the pump 3 ns after the first reference edge.
+
+| Reference edge | Use |
+|---|---|
+| 0 | clears the detector, which the divided edges before it have left set |
+| 1 to 4 | in lock: the spur over the three cycles between edges 1 and 4, and the power over the same cycles |
+| 5 to 11 | 2 ns early: the count, the correction and the response that the model is compared with |
+
+`slarix-measure` requires 16 edges of phase 0 at the spine load in every divided period, one
+divided edge for every reference edge, a rise of the C1 voltage (the divided clock is late, so the
+ring must speed up) and a last offset smaller than the first. The C1 node is used because it holds
+the net charge, while vctrl also carries each pump pulse.
+
+### One supply
+
+Every block group of the segment, the control drivers included, is fed from one source at the
+corner's vdd through the package, and each group's current is read by its own 0 V source. The
+control levels, the divider and pump enables and the reference's driver swing to the on-chip supply,
+as the logic and a driver on the same supply would.
+
+| Element | Value | Reason |
+|---|---|---|
+| supply source | corner vdd | the supply at the package pins |
+| package resistance | 0.02 ohm | the chip's analog supply on ten vdd and ten ground bond wires with their leads, about 0.1 ohm a wire |
+| package inductance, on-chip decoupling | left out | 500 pF of decoupling on the supply node doubled the segment's time points |
+| sense sources | 0 V, one a group | each group's current (`vsense_GROUP#branch`) |
+
+The blocks see about 0.2 mV less than the corner's vdd at 10 mA. With 0.1 ohm, two bond wires a
+side, the first 40 ns of the ff_cold segment took well over 1.7 times the CPU of the same deck on
+ideal supplies, where 0.02 ohm took the same (see the note on the segment's supply), so the bench uses
+0.02 ohm. Near 50 MHz the package's inductance against on-chip decoupling would give a few tenths
+of an ohm, so the segment shows only a small part of the reference-rate supply ripple that a real
+package would give, and its spur is no bound on the supply's share. The bench prints the on-chip
+supply's lowest level and its peak-to-peak ripple over the cycles in lock. The control drivers draw
+only leakage, so they are left out of `power_mw` (see the note on the static supply).
+
+### Spur
+
+`spur_dbc` is the reference spur of phase 0 at the spine load (`xspine0.s4`), read from its rising
+edges over the three cycles in lock. A straight line through the mean edge time of each reference
+cycle gives the drift of a loop that has not quite settled, because a pattern that repeats every
+cycle moves every cycle's mean alike. The phase left is taken at the reference frequency, and the
+sideband is 20 log10(beta / 2). Over two or three cycles a line fitted through the edges themselves
+read the spur up to 3.4 dB low (see the note on the spur from a few cycles). The settling run's spur
+is printed as `settle_spur_dbc`. It is read from the fitted oscillator's event node over 20 cycles
+and holds only the phase modulation that the ripple on vctrl causes.
+
+## Figures
 
 | Figure | Run |
 |---|---|
-| `lock_error_ps`, `static_phase_error_ps`, `mean_offset_ps`, `settle_drift_ps`, `spur_dbc` | settling run, last 20 cycles |
-| `lock_flag_us` | settling run |
-| `power_mw` and each `power_GROUP_mw` | transistor segment, two cycles in lock |
-| `segment_*` | transistor segment, ten stepped cycles |
+| `lock_error_ps`, `static_phase_error_ps`, `mean_offset_ps`, `settle_drift_ps`, `settle_spur_dbc` | settling run, last 20 cycles |
+| `lock_flag_us`, `settled_vctrl_v`, `reference_delay_ps` | settling run |
+| `spur_dbc`, `spur_beta_rad`, `spur_cycles`, `power_mw` and each `power_GROUP_mw` | transistor segment, three cycles in lock on one supply |
+| `segment_supply_min_v`, `segment_supply_ripple_mv` | transistor segment, on-chip supply over the same cycles |
+| `segment_*` | transistor segment, seven stepped cycles |
+| `model_error_pct`, `model_error_cycle` | transistor segment against the loop model |
 | `fit*`, `divider_*` | fit |
+| `fit_cpu_s`, `settle_and_model_step_cpu_s`, `segment_cpu_s`, `loop_cpu_s` | user and system time of the simulators |
 
-Note that the spur of the split run is read from the edges of the fitted oscillator, so it holds only
-the phase modulation that the ripple on vctrl causes. Supply and substrate coupling into the transistor
-ring are not in it. The bench lists the oscillator's event node with `eprint` and passes the list to
-`slarix-measure --clock-events`, because the crossings of its analog copy on tap0, a 50 ps ramp that the
-steps often span, were up to 5 ps late (see the note on the settling run's speed). The reference
-buffer's delay, which places the segment's reference edges, is the mean over the same last 20 cycles.
+## Progress
+
+`make loop` follows the bench's log while `signoff sim` runs, so it prints each stage as it starts
+and ends. ngspice writes nothing to its own log until it finishes, so every minute the bench also
+prints the CPU time of each deck that is still running.
 
 ## Model agreement
 
-Beside the settling run, in its own thread, the bench writes a parameter file for the loop model (see its user guide, Loop model), because the model needs only the fit and the block runs. The ring comes from the fit's four points at the preset band, and the pump, filter, converter pole, detector, divider and start-up from the model bench's block measurements at the corner, which run side by side. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's ten stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
+Beside the settling run, in its own thread, the bench writes a parameter file for the loop model (see its user guide, Loop model), because the model needs only the fit and the block runs. The ring comes from the fit's three points at the preset band, and the pump, filter, converter pole, detector, divider and start-up from the model bench's block measurements at the corner, which run two at a time beside the settling run. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's seven stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
 
-The model holds its ring table's end values, so the bench fails when the segment's vctrl leaves the fitted span after the step, and prints that span as `segment_vctrl_min_v` and `segment_vctrl_max_v`. The fourth point, 0.35 V above vmid, is there because vctrl rises about 0.13 V above its settled level after the step, and at ss_hot the loop settles 0.11 V above vmid (see the note on the model gap at ss_hot).
+The model holds its ring table's end values, so the bench fails when the segment's vctrl leaves the fitted span after the step, and prints that span as `segment_vctrl_min_v` and `segment_vctrl_max_v`. The fit's points lie 0.2 V either side of vmid, because vctrl rises about 0.13 V above its settled level after the step, which took it 0.17 V above vmid at ff_cold in the CI run at commit d832943 (see the note on the model gap at ss_hot). A cubic through that run's four tt points (vmid, 0.15 V either side and 0.35 V above) departs from the chord between vmid and 0.2 V above by about 0.2 MHz, so the three-point table costs the model little.
 
-In the CI run of 2026-12-21 at commit d832943 the gap was 5.3, 6.4 and 5.2 % of the step at tt, ss_hot and ff_cold, with first offsets at tt of 1956 ps on transistors and 1993 ps in the model (schematic segment and model). `doc/plots/step_agreement_tt.png` shows both responses at tt from that run.
+With the segment through 0.02 ohm the gap was 4.3 % of the step at tt and 5.3 % at ff_cold, and at tt the first offsets were 1930 ps on transistors and 1993 ps in the model (schematic segment and model, runs C and D of Results).
 
 ## Step control
 
@@ -83,43 +133,55 @@ run's speed).
 
 ## Results
 
-All figures are from schematic netlists, from the loop bench in the clean-clone CI run of `make test`
-(`signoff run`) on 2026-12-21 at commit d832943, the first with the phase buffers' nfets at L 0.18 um.
-The model's figure compares the transistor segment with the loop model. The CPU time is the user and
-system time of the ngspice processes and the bench script, on a machine whose eight cores carried
-every other bench of the run as well.
+All figures are from schematic netlists, run on 2026-12-21 on a machine whose eight cores carried
+other work as well, so CPU times of the same deck varied by about a fifth between runs. The CPU time
+is the user and system time of the simulators and measurement tools. The runs are:
+
+| Run | What | Commit |
+|---|---|---|
+| A | `make loop CORNER=tt` (`signoff sim`), segment through 0.1 ohm | 47e9912 |
+| B | `make loop CORNER=ff_cold` (`signoff sim`), segment through 0.1 ohm stopped at 1783 s of CPU, short of its end | b218547 |
+| C | the bench's segment through 0.02 ohm outside sign-off, from the fit and settling run of A | eabe28c |
+| D | the bench's segment through 0.02 ohm outside sign-off, from the fit and settling run of B | eabe28c |
+| E | `make loop CORNER=ss_hot` (`signoff sim`), segment through 0.02 ohm stopped at 987 s of CPU, short of its end | 1018bc1 |
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| fit: preset band, ring at vmid | 26, 784.7 MHz | 28, 807.4 MHz | 17, 787.4 MHz |
-| fit: ring at vmid -0.15, +0.15 and +0.35 V | 734.0, 840.2, 906.8 MHz | 772.6, 848.5, 905.8 MHz | 745.5, 824.7, 875.6 MHz |
-| fit: gain at vmid | 354 MHz/V | 253 MHz/V | 264 MHz/V |
-| fit: divider delay, first count | 354 ps, 18 | 450 ps, 17 | 263 ps, 18 |
-| settling run: lock error (at most 250 ps) | 4.5 ps | 7.7 ps | 2.7 ps |
-| settling run: mean offset (static phase error at most 120 ps) | 4.4 ps | 5.8 ps | 2.6 ps |
-| settling run: spur (at most -30 dBc) | -62.6 dBc | -64.0 dBc | -69.4 dBc |
-| settling run: drift between the last two 10-cycle windows | 0.0 ps | 1.9 ps | 0.0 ps |
-| settling run: lock flag from reset | 2.983 us | 2.923 us | 3.063 us |
-| settling run: settled vctrl | 0.889 V | 0.775 V | 0.937 V |
-| segment: first and last offset of the step | 1956 and -294 ps | 2003 and -315 ps | 1989 and -204 ps |
-| segment: vctrl after the step | 0.870 to 1.001 V | 0.754 to 0.908 V | 0.933 to 1.061 V |
-| segment: C1 change over the step | +8.3 mV | +10.1 mV | +17.4 mV |
-| segment: tap edges a divided period | 16 | 16 | 16 |
-| segment: power in lock (at most 24 mW at tt) | 17.42 mW | 15.67 mW | 20.14 mW |
-| model agreement (at most 20 %) | 5.3 % | 6.4 % | 5.2 % |
-| CPU: fit, settling run with the model step beside it, segment | 331, 543, 432 s | 255, 517, 320 s | 550, 565, 696 s |
+| fit: preset band, ring at vmid | 26, 784.5 MHz (A) | 28, 808.5 MHz (E) | 17, 787.8 MHz (B) |
+| fit: ring at vmid -0.2 and +0.2 V | 719.9, 857.5 MHz (A) | 764.7, 862.3 MHz (E) | 734.1, 836.9 MHz (B) |
+| fit: gain at vmid, divider delay, first count | 343.9 MHz/V, 347.7 ps, 18 (A) | 244.0 MHz/V, 490.1 ps, 18 (E) | 257.0 MHz/V, 275.3 ps, 18 (B) |
+| settling run: lock error (at most 250 ps) | 4.95 ps (A) | 17.38 ps (E) | 5.23 ps (B) |
+| settling run: mean offset (static phase error at most 120 ps) | 4.12 ps (A) | -8.84 ps (E) | 5.22 ps (B) |
+| settling run: drift between the last two 10-cycle windows | -0.86 ps (A) | 5.77 ps (E) | -0.01 ps (B) |
+| settling run: lock flag from reset, settled vctrl | 2.983 us, 0.890 V (A) | 2.943 us, 0.769 V (E) | 3.063 us, 0.937 V (B) |
+| settling run: fitted oscillator's spur (`settle_spur_dbc`) | -62.2 dBc (A) | -60.9 dBc (E) | -69.5 dBc (B) |
+| segment: spur of phase 0 at the spine load over three cycles in lock (at most -30 dBc) | -47.9 dBc (A), -59.5 dBc (C) | not finished (E) | -53.9 dBc (D) |
+| segment: power in lock (at most 24 mW at tt) | 17.41 mW (A), 17.42 mW (C) | not finished (E) | 20.11 mW (D) |
+| segment: on-chip supply, lowest and ripple in lock | 1.7986 V, 0.86 mV (A), 1.7997 V, 0.22 mV (C) | not finished (E) | 1.8897 V, 0.17 mV (D) |
+| segment: ring before the reference, and from the fit | 800.44 and 800.01 MHz (A), 801.06 and 800.01 MHz (C) | not finished (E) | 797.67 and 800.00 MHz (D) |
+| segment: first and last offset of the step | 1953 and -242 ps (A), 1930 and -250 ps (C) | not finished (E) | 1985 and 222 ps (D) |
+| segment: vctrl after the step | 0.881 to 1.002 V (A), 0.879 to 0.999 V (C) | not finished (E) | 0.933 to 1.061 V (D) |
+| segment: C1 change over the step, edges of phase 0 a divided period | +10.1 mV, 16 (A), +9.6 mV, 16 (C) | not finished (E) | +17.1 mV, 16 (D) |
+| model agreement (at most 20 %) | 5.2 % (A), 4.3 % (C) | not finished (E) | 5.3 % (D) |
+| CPU: fit, settling run with the model step beside it, segment | 250, 507, 462 s (A), segment 447 s (C) | 147, 502 s, segment stopped (E) | 368, 686 s (B), segment 677 s (D) |
 
-`doc/plots/settling_run_tt.png` shows the settling run at tt from that run, made with
-`benches/plot_lock.py` from its `settle.dat`.
+At ss_hot the segment (run E) had taken 987 s of CPU, against 320 s on ideal supplies in the CI run, when it was stopped short of its 288 ns to meet the day's time, so ss_hot has no spur, power or model figure from these changes, and the cause of the slower segment there was not traced. In the CI run at commit d832943, before them, the split
+run took 1306, 1092 and 1811 s of CPU at tt, ss_hot and ff_cold (fit 331, 255 and 550 s, settling
+run with the model step 543, 517 and 565 s, segment 432, 320 and 696 s), with the fit's fourth
+point, a 130-cycle settling run and a 337 ns segment on ideal supplies.
 
-The power at tt splits into 8.19 mW for the ring and converter, 7.97 mW for the phase buffers,
-0.53 mW for the divider, 0.51 mW for the pump, 0.16 mW for the bias and 0.07 mW for the detector and
-reference buffers. The control drivers are left out, because they draw only leakage in lock.
+Through 0.02 ohm the spur on transistors is 2.7 dB above the fitted oscillator's at tt and 15.6 dB
+above it at ff_cold. At tt it rose by 11.6 dB when the package resistance went from 0.02 to 0.1 ohm,
+as the supply's ripple rose from 0.22 to 0.86 mV, so with a realistic package most of the spur comes
+from supply ripple at the reference rate reaching the ring, which the fitted oscillator cannot show.
+The segment's power at tt splits into 8.19 mW
+for the ring and converter, 7.97 mW for the phase buffers, 0.52 mW for the divider, 0.51 mW for
+the pump, 0.16 mW for the bias and 0.07 mW for the detector and reference buffers (C).
 
-The split run takes more than its budget of 15 minutes of CPU at every corner, most of all at ff_cold,
-where every step of the fit and the segment is capped at 20 ps, and it stands in the pending list for
-that reason. Through `signoff sim` on 2026-12-21, with fewer runs beside it, the ff_cold split run took 1362 s. The spur moved from -67.2 to -62.0 dBc at tt when the bench began to read it from the
-oscillator's events rather than from tap0's crossings (see the note on the settling run's speed).
+The split run still takes two to three times its budget of 10 minutes of CPU a corner (1204 s at tt with C, 1731 s at ff_cold with D). Each fit run spends
+about 40 s before its window, the settling run's time goes to the detector, pump and buffers at a
+trtol of 1 over 110 cycles, and the segment is capped at 20 ps below 0 C.
+`doc/plots/settling_run_tt.png` and `doc/plots/step_agreement_tt.png` are from run A.
 
 ## Whole transistor deck
 
