@@ -63,8 +63,10 @@ and stops with a message when one of the others is missing.
 | g++ and CMake | the measurements, the loop model and their tests |
 | Python 3 | the bench scripts and the results page, and matplotlib for the plots |
 
-`make build` then builds the measurements, the loop model, the logic testbench and the
-cosimulation library, and lints the logic. `JOBS=N` sets the number of compile jobs.
+On a fresh machine two commands do all the set-up, and each builds what it needs first:
+`make loop` runs the main job (the loop bench's split run at tt) and `make test` runs the tests and
+the whole sign-off. `make build` alone builds the measurements, the loop model, the logic testbench
+and the cosimulation library, and lints the logic. `JOBS=N` sets the number of compile jobs.
 
 ## Use
 
@@ -72,9 +74,9 @@ cosimulation library, and lints the logic. `JOBS=N` sets the number of compile j
 |---|---|
 | `make unit` | Runs the unit tests: the C++ tests through ctest, the Icarus testbench and reset test of the logic, and the tests of the bench scripts and of the results page |
 | `make test` | Builds everything from source, runs the unit tests, runs `signoff run signoff/slarix.toml` whole and prints `signoff/pending`. `.ci/run` installs the system packages and then calls it |
-| `make results` | Writes `doc/results.md` from the last `signoff run` in `build/signoff/slarix/` and the CI run's times in `build/ci_times.txt` |
-| `make loop` | Runs the loop bench's split run at tt through `signoff sim` (about 20 minutes of CPU), and plots the settling run's lock transient to `doc/plots/settling_run_tt.png` and the phase-step responses of the transistors and the model to `doc/plots/step_agreement_tt.png` |
-| `make whole-loop` | Runs the whole transistor deck at tt (about 35 minutes) and plots it to `doc/plots/transistor_lock_tt.png` |
+| `make results` | Writes `doc/results.md` from the last `signoff run` in `build/signoff/slarix/` and the CI run's times in `build/ci_times.txt`, which `.ci/run` writes and prints. `.ci/run` runs it after the sign-off |
+| `make loop` | Runs the loop bench's split run at tt through `signoff sim` (about 20 minutes of CPU), prints each stage as it runs, and plots the settling run's lock transient to `doc/plots/settling_run_tt.png` and the phase-step responses of the transistors and the model to `doc/plots/step_agreement_tt.png` |
+| `make whole-loop` | Runs the whole transistor deck at tt (about 60 minutes of CPU) and plots it to `doc/plots/transistor_lock_tt.png` |
 | `make behav` | Runs the behavioural loop from reset around the logic and plots `doc/plots/behavioural_lock.png` |
 | `make model-params` | Regenerates the logic testbench's corner parameter sets in `tests/cases/logic/` from the model bench |
 | `make crossings` | Runs the short benches at the four crossing corners (`doc/crossings.md`) |
@@ -99,5 +101,5 @@ stand in `signoff/pending`. That list also holds the project's own open items, a
 model and loop benches' CPU times over their budgets, and CI prints it at the end of every run. After
 a whole run, `make results` writes `doc/results.md`, which gives every row at each corner with its
 limit, status and source, the open items and each bench's CPU time, so the figures are not copied
-here. The whole transistor deck was last run on the first ring (see the Loop bench guide), and the
+here. The whole transistor deck ran once at tt on the present blocks and settled (see the Loop bench guide), and the
 crossings, two of which break the design, are in the guide Crossings.
