@@ -73,13 +73,11 @@ SEGMENT_STEP_EDGES = 7
 SEGMENT_TAP_PERIODS = 16
 
 # The segment's one supply. The loop takes the bridge chip's analog supply, fed by ten vdd and ten
-# ground bond wires with their leads, about 0.1 ohm a wire, lumped into the vdd path as 0.02 ohm.
-# The source stands at the corner's vdd, so the blocks see about 0.2 mV less at 10 mA. Two wires a
-# side (0.1 ohm) made the ff_cold segment's first 40 ns take over 1.7 times the CPU of ideal supplies,
-# where 0.02 ohm took the same; the cause was not traced. The inductance and the on-chip decoupling
-# that it needs are left out, because 500 pF on the supply node doubled the segment's time points
-# at a trtol of 20 (doc/failures/loop-segment-supply-start.md).
-PACKAGE_RESISTANCE = 0.02
+# ground bond wires with their leads, about 0.1 ohm a wire, or 0.02 ohm in all. Through that 0.02 ohm
+# the segment's operating point at ss_hot took more than 30 minutes of CPU or failed to converge, and
+# a copy with 3.2 nH beside it failed too (doc/failures/loop-segment-supply-start.md), so the source
+# stays ideal and every block shares its node through a sense source.
+PACKAGE_RESISTANCE = 0.0
 
 
 class Progress:
@@ -140,7 +138,7 @@ def preamble(site, extra, top=ROOT / "blocks/slarix.spice", spines=True, shared_
         lines += [
             "* one supply through the package",
             "vsupply supply_source 0 {vdd}",
-            f"rpackage supply_source vdd_chip {PACKAGE_RESISTANCE}",
+            f"rpackage supply_source vdd_chip {PACKAGE_RESISTANCE}" if PACKAGE_RESISTANCE else "vpackage supply_source vdd_chip 0",
             *(f"vsense_{group} vdd_chip vdd_{group} 0" for group in SUPPLIES),
         ]
     else:
