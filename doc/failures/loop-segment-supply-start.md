@@ -36,3 +36,17 @@ With 0.1 ohm (two bond wires a side) the ff_cold segment through `signoff sim` a
 | 0.02 ohm | 20 ps | 122 s | 2012 |
 
 The cause was not traced. The segment now uses 0.02 ohm, the chip's analog supply on ten bond wires a side. Near 50 MHz a package's inductance against on-chip decoupling gives a few tenths of an ohm, so the segment's spur is no bound on the share that supply ripple adds.
+
+## Operating point at ss_hot through 0.02 ohm
+
+In the clean-clone CI run of 2026-12-21 at commit c544459 the ss_hot segment through 0.02 ohm had taken more than 48 minutes of CPU (against 320 s for the whole segment on ideal supplies at commit d832943), while tt and ff_cold took 615 s and 752 s. Copies of its first 30 ns, run outside sign-off with the configuration's `.spiceinit`, showed that the time goes to the transient's operating point:
+
+| Supply of the copy | Operating point | CPU |
+|---|---|---|
+| one ideal source, every block through its 0 V sense source | converged after gmin stepping, then 30 ns in 37 s of analysis | 108 s |
+| 0.02 ohm | not converged after 3.5 minutes, stopped | over 210 s |
+| 0.02 ohm with a nodeset of the on-chip node at vdd | not converged after 4 minutes, stopped | over 240 s |
+| a behavioural conductance of 1e6 S at the operating point and 0.02 ohm after it | not converged after 2.5 minutes, stopped | over 150 s |
+| 0.02 ohm with 3.2 nH beside it, so that the operating point sees a short | failed (the pump's steering sources above the supply) | 123 s |
+
+The cause was not traced. The segment now takes the one supply as an ideal source, with every block on its node through its 0 V sense source, so the power and each block's share are read as before, but the spur holds no ripple from a source impedance. That stands open in the open items.
