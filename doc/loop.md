@@ -59,25 +59,26 @@ the net charge, while vctrl also carries each pump pulse.
 ### One supply
 
 Every block group of the segment, the control drivers included, is fed from one source at the
-corner's vdd through the package, and each group's current is read by its own 0 V source. The
+corner's vdd, and each group's current is read by its own 0 V source on the shared on-chip node. The
 control levels, the divider and pump enables and the reference's driver swing to the on-chip supply,
 as the logic and a driver on the same supply would.
 
 | Element | Value | Reason |
 |---|---|---|
 | supply source | corner vdd | the supply at the package pins |
-| package resistance | 0.02 ohm | the chip's analog supply on ten vdd and ten ground bond wires with their leads, about 0.1 ohm a wire |
+| package resistance | none (ideal source) | through 0.02 ohm, the chip's analog supply on ten vdd and ten ground bond wires of about 0.1 ohm each, the segment's operating point at ss_hot did not converge in 30 minutes (see the note on the segment's supply) |
 | package inductance, on-chip decoupling | left out | 500 pF of decoupling on the supply node doubled the segment's time points |
 | sense sources | 0 V, one a group | each group's current (`vsense_GROUP#branch`) |
 
-The blocks see about 0.2 mV less than the corner's vdd at 10 mA. With 0.1 ohm, two bond wires a
-side, the first 40 ns of the ff_cold segment took well over 1.7 times the CPU of the same deck on
-ideal supplies, where 0.02 ohm took the same (see the note on the segment's supply), so the bench uses
-0.02 ohm. Near 50 MHz the package's inductance against on-chip decoupling would give a few tenths
-of an ohm, so the segment shows only a small part of the reference-rate supply ripple that a real
-package would give, and its spur is no bound on the supply's share. The bench prints the on-chip
-supply's lowest level and its peak-to-peak ripple over the cycles in lock. The control drivers draw
-only leakage, so they are left out of `power_mw` (see the note on the static supply).
+The segment ran through 0.02 ohm in the clean-clone CI run of 2026-12-21 at commit c544459. There
+its tt and ff_cold runs gave spurs of -52.3 and -53.8 dBc with 0.206 and 0.165 mV of supply ripple
+in lock, but the ss_hot run had taken more than 50 minutes of CPU in its operating point. With an
+ideal source the spur holds no ripple from a source impedance, and near 50 MHz a package's
+inductance against on-chip decoupling would give a few tenths of an ohm, so the segment's spur is no
+bound on the supply's share. That stands open in `signoff/pending` (`segment_source_impedance`).
+The bench prints the on-chip supply's lowest level and its peak-to-peak ripple over the cycles in
+lock. The control drivers draw only leakage, so they are left out of `power_mw` (see the note on the
+static supply).
 
 ### Spur
 
