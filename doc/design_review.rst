@@ -154,7 +154,7 @@ drawn yet.
        fit runs its four control levels side by side and the model step runs beside the settling
        run. The whole ``make test`` took 40.2 minutes, and 35.8 minutes in the run before it,
        against 42.9 before these changes. The runs over budget stay open in ``signoff/pending``,
-       with the CI run's times in the README.
+       and the results page gives each bench's CPU time in the last CI run (G7).
    * - F2
      - Band 31 at vmid ran at 850 MHz at ss_hot with 3 fF of wire on each ring node, 4.6 % over
        the 812.5 MHz that the search needs, before any extraction. An extracted ring at 0.8 of
@@ -241,9 +241,61 @@ drawn yet.
      - Row ``model_agreement`` in the loop bench, at every corner in CI. In the clean-clone CI run of
        2026-12-21 at commit d832943 the largest gap was 5.3, 6.4 and 5.2 % of the step at tt, ss_hot
        and ff_cold (schematic segment against the model). An earlier run gave 34.6 % at ss_hot, where vctrl rose
-       past the end of the model's three-point ring table after the step, so the fit has a fourth
-       point 0.35 V above vmid and the bench fails when vctrl leaves the fitted span. Tests
+       past the end of the model's ring table after the step, so the fit's points now lie 0.2 V
+       either side of vmid and the bench fails when vctrl leaves the fitted span. In the clean-clone
+       CI run of 2026-12-21 at commit 955bcef, with the segment on one supply and seven stepped
+       cycles, the gap was 5.5, 7.3 and 4.5 % at tt, ss_hot and ff_cold. Tests
        ``measure_agreement`` and ``measure_cli``.
+   * - G4
+     - The ring follows its supply 1.6 to 3 times as strongly as its control, and every bench fed
+       each block group from its own ideal supply, so no figure could show ripple from the supply.
+     - hides spur and jitter from the supply
+     - The transistor segment runs every block from one source on one on-chip node, with a
+       zero-volt source reading each block's current. Through 0.02 ohm (ten vdd and ten ground bond
+       wires of about 0.1 ohm each) its operating point at ss_hot did not converge in 30 minutes, so
+       the source is ideal for now. Kvdd and the ripple that alone makes -30 dBc are printed by the
+       ring bench once the ring is re-designed for its extremes.
+     - Loop bench. In the clean-clone CI run of 2026-12-21 at commit c544459 (schematic, 0.02 ohm)
+       the on-chip supply moved by 0.206 and 0.165 mV peak to peak in lock at tt and ff_cold, and the
+       ss_hot run was stopped by its time-out in the operating point. The source impedance and Kvdd
+       stand in ``signoff/pending`` as ``segment_source_impedance`` and ``ring_supply_pushing``.
+   * - G5
+     - The spur was read from the fitted oscillator's event node, and the whole transistor deck had
+       not run on the present design.
+     - spur and lock rows not measured as they say
+     - The segment runs three reference cycles in lock before its 2 ns step, and ``spur_dbc`` and
+       ``power_mw`` come from those cycles, the spur from phase 0 at the spine load. The settling
+       run's figure is printed as ``settle_spur_dbc``. ``make whole-loop`` ran once at tt.
+     - Rows ``spur``, ``spur_stretch`` and ``power`` in the loop bench. Clean-clone CI run at commit
+       955bcef (schematic, one ideal source): spur -56.3, -45.6 and -47.8 dBc at tt, ss_hot and
+       ff_cold on the segment, against -62.2, -60.9 and -69.9 dBc from the fitted oscillator, and
+       power 17.43 mW at tt. The whole deck at tt on the present blocks settled with a lock error of
+       17.2 ps, a spur of -60.8 dBc and 17.43 mW (loop guide, Whole transistor deck).
+   * - G6
+     - The model bench fell back silently where its block measurements disagreed: band 0 when
+       every band counted fast, the estimate's pick when the measured one was missing, and a log
+       line when the two differed. The parameter file's test checked keys, not values.
+     - figures from the wrong band
+     - Each of the three cases fails the bench. The bands that decide a pick are measured at vmid
+       until every pick rests on measured bands. The parameter reader refuses values that no
+       Slarix block can give (window no longer than the reset pulse, C1 below ten times C2, each
+       value within a stated range).
+     - ``make bench-test`` (a ring too fast for the search, a table without its pick, picks that
+       differ) and ctest ``model_params`` (reset and window swapped, C1 and C2 swapped, C1 scaled
+       by 1000 either way).
+   * - G7
+     - A clean-clone CI run took 287 CPU-minutes, which a 2-core machine cannot finish within CI's
+       120 minutes.
+     - blocks every landing there
+     - Each bench's points, windows and cycles were cut (ring windows from the measured period,
+       phases search from the preset band, short detector transients, three fit levels, a shorter
+       settling run, block runs that share the model bench's cuts), and ``.ci/run`` prints and keeps
+       its total CPU.
+     - The clean-clone CI run of 2026-12-21 at commit 955bcef took 176.1 CPU-minutes and
+       41.2 minutes on 8 cores, against the budget of 150, sharing the machine for its first
+       half hour with another CI run. The loop bench took 1587, 1328 and 2020 s of it. The benches over their targets and
+       the total stand in ``signoff/pending`` (``ci_cpu_budget``, ``loop_runtime``,
+       ``model_runtime``, ``ring_runtime``, ``phases_runtime``), and ``doc/results.md`` records the run.
 
 Items seen and not shown
 ------------------------

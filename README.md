@@ -95,11 +95,14 @@ off.
 
 ## Results
 
-The clean-clone CI run of `make test` on 2026-12-21 at commit d832943, on schematic netlists, ended
-`SIGNOFF OPEN`. Of the 33 rows 29 were met, and phase_spacing and the three rows of the logic's flow
-stand in `signoff/pending`. That list also holds the project's own open items, among them the ring,
-model and loop benches' CPU times over their budgets, and CI prints it at the end of every run. After
-a whole run, `make results` writes `doc/results.md`, which gives every row at each corner with its
-limit, status and source, the open items and each bench's CPU time, so the figures are not copied
-here. The whole transistor deck ran once at tt on the present blocks and settled (see the Loop bench guide), and the
-crossings, two of which break the design, are in the guide Crossings.
+The clean-clone CI run of `make test` on 2026-12-21 at commit 955bcef, on schematic netlists, ended
+`SIGNOFF OPEN`. Every row met before is still met at tt, ss_hot and ff_cold. phase_spacing, the
+three rows of the logic's flow and six of the eight ring rows at the ring's own extremes (ss_hot
+moved to -40 C and ff_cold moved to 125 C) stand in `signoff/pending`, which also holds the
+project's own open items and which CI prints at the end of every run. That run took 176.1
+CPU-minutes and 41.2 minutes on 8 cores, against the 150 CPU-minutes that CI must keep to, so the
+CPU budget is open too. `make results` wrote `doc/results.md` from that run, with every row at each
+corner, its limit, status and source, the open items and each bench's CPU time, so the figures are
+not copied here. The whole transistor deck ran once at tt on the present blocks and settled (see
+the Loop bench guide), and the crossings, two of which break the design, are in the guide
+Crossings.
