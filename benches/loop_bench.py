@@ -376,10 +376,13 @@ def parabola_points(fit):
 def settle_top(site, fit):
     """The top netlist with the oscillator, its buffers and the divider replaced by fitted models."""
     text = (ROOT / "blocks/slarix.spice").read_text()
-    replaced = re.compile(r"(?i)^\s*x(v2i|ring|pb\d|div)\s")
+    # Drop the band, select and count-select drivers too, because their only loads were the
+    # replaced blocks, and 54 idle kit transistors cost a tenth of every iteration
+    replaced = re.compile(r"(?i)^\s*x(v2i|ring|pb\d|div|drv_b\d|drv_s\d|drv_cs)\s")
     lines = [line for line in text.splitlines() if not replaced.match(line)]
-    if len(lines) != len(text.splitlines()) - 11:
-        raise BenchError("the top netlist no longer has the converter, ring, eight buffers and divider where expected")
+    if len(lines) != len(text.splitlines()) - 20:
+        raise BenchError("the top netlist no longer has the converter, ring, eight buffers, divider and nine "
+                         "control drivers where expected")
     text = "\n".join(lines)
     text = text.replace(".subckt slarix ", ".subckt slarix_settle ").replace(".ends slarix", ".ends slarix_settle")
     centre, gain, curve = fit["centre_v"], fit["gain_mhz_per_v"], fit["curvature_mhz_per_v2"]
