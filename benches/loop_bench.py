@@ -14,8 +14,8 @@ import threading
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from spice import (BenchError, COSIM, MEASURE, PRESET_BANDS, RATIO, REF_FREQUENCY, REF_PERIOD, ROOT, corner,
                    cpu_seconds, figure, kit_cells, main, read_wrdata, run_spice, say, transient)  # noqa: E402
-from model_bench import (measure_static, measure_pole, measure_detector, measure_divider,  # noqa: E402
-                         measure_startup, number_pairs, parameter_text, run_fit, run_model)
+from model_bench import (measure_static, measure_pole, measure_detector, measure_startup,  # noqa: E402
+                         number_pairs, parameter_text, run_fit, run_model)
 
 REF_EDGE = 100e-12
 FIRST_EDGE = 5e-9
@@ -65,10 +65,11 @@ SETTLE_SWITCH = FIRST_EDGE + (PUMP_EDGE - 7) * REF_PERIOD - REF_PERIOD / 4
 SETTLE_EDGES = "vco_edges.txt"
 SETTLE_MEASURE_CYCLES = 20
 
-# Transistor segment: edge 0 clears the detector, edges 1 to 4 give three cycles in lock for the
-# spur and the power, and the reference comes 2 ns early from edge 5 on
+# Transistor segment: edge 0 clears the detector, edges 1 to 3 give two cycles in lock for the
+# spur and the power, and the reference comes 2 ns early from edge 4 on. A third cycle in lock cost
+# about 7 % of the segment, and at ff_cold it moved the spur by 0.4 dB and the power by 0.001 mW.
 SEGMENT_ENABLE = 10e-9
-SEGMENT_LOCKED_EDGES = 5
+SEGMENT_LOCKED_EDGES = 4
 SEGMENT_STEP_EDGES = 7
 SEGMENT_TAP_PERIODS = 16
 
@@ -322,7 +323,7 @@ def fit_deck(site, extra, band, index):
         # an older file first so that a run which writes none cannot pass on stale edges
         (site["dir"] / FIT_EDGES).unlink(missing_ok=True)
         measures += ["set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-                     f"wrdata {FIT_EDGES} v(xtop.tap0) v(xtop.divclk) v(xtop.div_en_d)"]
+                     f"wrdata {FIT_EDGES} v(xtop.tap0) v(xtop.divclk) v(xtop.divclk_b) v(xtop.div_en_d)"]
     deck = "\n".join([
         f"Slarix ring fit at band {band}, vctrl at vmid {offset:+.2f} V",
         preamble(site, extra),
@@ -355,10 +356,13 @@ def fit_blocks(site, extra, band):
 
     # Time the divider on the vmid deck's edges. slarix-fit refuses a ratio off N and a delay
     # outside one ring period.
-    fit |= run_fit(["fit-divider", "--vdd", repr(site["vdd"]), "--clock", "v(xtop.tap0)", "--divided", "v(xtop.divclk)",
-                    "--enable", "v(xtop.div_en_d)", "--from", repr(FIT_VMID_START), "--periods", str(FIT_PERIODS),
-                    "--ratio", str(RATIO), str(site["dir"] / FIT_EDGES)],
+    timing = ["fit-divider", "--vdd", repr(site["vdd"]), "--clock", "v(xtop.tap0)", "--enable", "v(xtop.div_en_d)",
+              "--from", repr(FIT_VMID_START), "--periods", str(FIT_PERIODS), "--ratio", str(RATIO)]
+    fit |= run_fit([*timing, "--divided", "v(xtop.divclk)", str(site["dir"] / FIT_EDGES)],
                    ["divider_first_delay_ps", "divider_delay_ps", "divider_first_count", "divider_ratio"])
+    # The model's divider delay ends at the detector input, after the divided clock's buffer
+    fit["detector_input_delay_ps"] = run_fit([*timing, "--divided", "v(xtop.divclk_b)", str(site["dir"] / FIT_EDGES)],
+                                             ["divider_delay_ps"])["divider_delay_ps"]
 
     points = sorted(zip(fit["volts"], fit["mhz"]))
     if any(after[1] <= before[1] for before, after in zip(points, points[1:])):
@@ -653,6 +657,7 @@ def split_run(site, extra, band):
         print(f"fit{index}_mhz = {mhz:.3f}")
     print(f"fit_gain_mhz_per_v = {fit['gain_mhz_per_v']:.2f}")
     print(f"divider_delay_ps = {fit['divider_delay_ps']:.1f}")
+    print(f"detector_input_delay_ps = {fit['detector_input_delay_ps']:.1f}")
     print(f"divider_first_count = {int(round(fit['divider_first_count']))}")
     print(f"fit_cpu_s = {cpu_seconds() - started:.1f}")
     say(f"fit done in {cpu_seconds() - started:.0f} s of CPU: ring {', '.join(f'{mhz:.1f}' for mhz in fit['mhz'])} MHz")
@@ -686,16 +691,17 @@ def split_run(site, extra, band):
 
 def model_response(site, extra, band, fit):
     """The model's offsets after the segment's phase step, from the corner's block figures."""
-    # Take the ring from this bench's own fit at the preset band, and the other blocks from the
-    # model bench's measurements, so the model and the segment see the same ring
+    # Take the ring and the divider from this bench's own fit at the preset band, and the other
+    # blocks from the model bench's measurements, so the model and the segment see the same ring
     order = sorted(range(len(fit["volts"])), key=lambda index: fit["volts"][index])
     ring = {"volts": [fit["volts"][index] for index in order],
             "table": {band: [fit["mhz"][index] * 1e6 for index in order]}}
+    divider = (int(round(fit["divider_first_count"])), fit["detector_input_delay_ps"] * 1e-12)
     # Two block runs at a time, so that three ngspice runs share the machine with the settling run
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(measure, site, extra) for measure in
-                (measure_static, measure_pole, measure_detector, measure_divider, measure_startup)]
-        (pump, filter_rc), pole, detector, divider, startup = (run.result() for run in runs)
+                (measure_static, measure_pole, measure_detector, measure_startup)]
+        (pump, filter_rc), pole, detector, startup = (run.result() for run in runs)
     parameters = site["dir"] / "loop_params.txt"
     parameters.write_text(parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole))
 

@@ -16,8 +16,8 @@ run that made it.
 | Run | Netlist | What it gives |
 |---|---|---|
 | fit | the whole top netlist on transistors, pump off, vctrl driven from the operating point at vmid, 0.2 V above or 0.2 V below, one run each | the ring frequency at the three voltages (10 periods of tap 0 each, from 10 ns), and at vmid the divider's ratio, its delay from the tap 0 edge to divclk, and the number of tap edges from the divider's enable at 10 ns to its first edge |
-| settling run | the top netlist with the converter, ring, phase buffers and divider replaced by the fitted oscillator and divider, every other block on transistors and the logic in cosimulation | the loop from reset to 110 reference cycles after the pump comes on, judged settled, with the lock error and the static phase error over its last 20 cycles, the fitted oscillator's spur, the lock flag and the settled vctrl |
-| transistor segment | the whole top netlist on transistors and one supply, started in lock from the settled state | three reference cycles in lock (the spur of phase 0 at the spine load and the power), then seven edges 2 ns early (the count, the sign of the correction and the step response) |
+| settling run | the top netlist with the converter, ring, phase buffers and divider replaced by the fitted oscillator and divider, and without the band, select and count-select drivers that fed only those blocks, every other block on transistors and the logic in cosimulation | the loop from reset to 110 reference cycles after the pump comes on, judged settled, with the lock error and the static phase error over its last 20 cycles, the fitted oscillator's spur, the lock flag and the settled vctrl |
+| transistor segment | the whole top netlist on transistors and one supply, started in lock from the settled state | two reference cycles in lock (the spur of phase 0 at the spine load and the power), then seven edges 2 ns early (the count, the sign of the correction and the step response) |
 
 Each fit run starts its converter and bias from the operating point at its own control level, so no
 window waits for the converter's tuned mirror to follow a step of vctrl. A window that opened 12 ns
@@ -32,7 +32,7 @@ The fitted oscillator is an XSPICE d_osc driven by the parabola through the thre
 fitted divider is a d_state machine that gives its first edge as many ring edges after its enable as
 the transistor divider did, then one every 16. Its output delay is the measured divider delay.
 
-The vmid fit run writes tap 0, divclk and div_en_d with wrdata, and `slarix-fit fit-divider` reads the divider's delays, first count and ratio from their edges and refuses a ratio more than 0.05 from 16 or a delay outside one ring period. The parabola through the three points, the ring frequency at the settled vctrl that times the segment, and the reference buffer's delay also come from `slarix-fit` (`parabola` and `buffer-delay`), whose tests run in `make unit`.
+The vmid fit run writes tap 0, divclk, divclk_b and div_en_d with wrdata, and `slarix-fit fit-divider` reads the divider's delays, first count and ratio from their edges and refuses a ratio more than 0.05 from 16 or a delay outside one ring period. The delay to divclk times the fitted divider, and the delay to divclk_b, at the detector input, is the loop model's divider delay (`detector_input_delay_ps`). The parabola through the three points, the ring frequency at the settled vctrl that times the segment, and the reference buffer's delay also come from `slarix-fit` (`parabola` and `buffer-delay`), whose tests run in `make unit`.
 
 ## Transistor segment
 
@@ -48,8 +48,8 @@ the divider's first and steady delays, and enables the pump 3 ns after the first
 | Reference edge | Use |
 |---|---|
 | 0 | clears the detector, which the divided edges before it have left set |
-| 1 to 4 | in lock: the spur over the three cycles between edges 1 and 4, and the power over the same cycles |
-| 5 to 11 | 2 ns early: the count, the correction and the response that the model is compared with |
+| 1 to 3 | in lock: the spur over the two cycles between edges 1 and 3, and the power over the same cycles |
+| 4 to 10 | 2 ns early: the count, the correction and the response that the model is compared with |
 
 `slarix-measure` requires 16 edges of phase 0 at the spine load in every divided period, one
 divided edge for every reference edge, a rise of the C1 voltage (the divided clock is late, so the
@@ -83,11 +83,14 @@ static supply).
 ### Spur
 
 `spur_dbc` is the reference spur of phase 0 at the spine load (`xspine0.s4`), read from its rising
-edges over the three cycles in lock. A straight line through the mean edge time of each reference
+edges over the two cycles in lock. A straight line through the mean edge time of each reference
 cycle gives the drift of a loop that has not quite settled, because a pattern that repeats every
 cycle moves every cycle's mean alike. The phase left is taken at the reference frequency, and the
 sideband is 20 log10(beta / 2). Over two or three cycles a line fitted through the edges themselves
-read the spur up to 3.4 dB low (see the note on the spur from a few cycles). The settling run's spur
+read the spur up to 3.4 dB low (see the note on the spur from a few cycles). A third cycle in lock
+cost about 7 % of the segment's CPU, and on the ff_cold segment through `signoff sim` at commit
+494a391 the spur read -47.43 dBc over two cycles against -47.79 dBc over three, with the
+power the same to 0.001 mW. The settling run's spur
 is printed as `settle_spur_dbc`. It is read from the fitted oscillator's event node over 20 cycles
 and holds only the phase modulation that the ripple on vctrl causes.
 
@@ -97,7 +100,7 @@ and holds only the phase modulation that the ripple on vctrl causes.
 |---|---|
 | `lock_error_ps`, `static_phase_error_ps`, `mean_offset_ps`, `settle_drift_ps`, `settle_spur_dbc` | settling run, last 20 cycles |
 | `lock_flag_us`, `settled_vctrl_v`, `reference_delay_ps` | settling run |
-| `spur_dbc`, `spur_beta_rad`, `spur_cycles`, `power_mw` and each `power_GROUP_mw` | transistor segment, three cycles in lock on one supply |
+| `spur_dbc`, `spur_beta_rad`, `spur_cycles`, `power_mw` and each `power_GROUP_mw` | transistor segment, two cycles in lock on one supply |
 | `segment_supply_min_v`, `segment_supply_ripple_mv` | transistor segment, on-chip supply over the same cycles |
 | `segment_*` | transistor segment, seven stepped cycles |
 | `model_error_pct`, `model_error_cycle` | transistor segment against the loop model |
@@ -112,7 +115,7 @@ prints the CPU time of each deck that is still running.
 
 ## Model agreement
 
-Beside the settling run, in its own thread, the bench writes a parameter file for the loop model (see its user guide, Loop model), because the model needs only the fit and the block runs. The ring comes from the fit's three points at the preset band, and the pump, filter, converter pole, detector, divider and start-up from the model bench's block measurements at the corner, which run two at a time beside the settling run. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's seven stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
+Beside the settling run, in its own thread, the bench writes a parameter file for the loop model (see its user guide, Loop model), because the model needs only the fit and the block runs. The ring comes from the fit's three points at the preset band, the divider from the fit's vmid run, and the pump, filter, converter pole, detector and start-up from the model bench's block measurements at the corner, which run two at a time beside the settling run. `slarix-model step` then runs the model from reset with the preset band written with override, lets its offset settle in lock, and moves the reference edges 2 ns early, as the segment does. `slarix-measure` takes the segment's seven stepped offsets, writes them to `segment_response.txt` beside the model's `model_response.txt`, and prints `model_error_pct`, the largest gap between the two responses as a share of the step, for the row model_agreement.
 
 The model holds its ring table's end values, so the bench fails when the segment's vctrl leaves the fitted span after the step, and prints that span as `segment_vctrl_min_v` and `segment_vctrl_max_v`. The fit's points lie 0.2 V either side of vmid, because vctrl rises about 0.13 V above its settled level after the step, which took it 0.17 V above vmid at ff_cold in the CI run at commit d832943 (see the note on the model gap at ss_hot). A cubic through that run's four tt points (vmid, 0.15 V either side and 0.35 V above) departs from the chord between vmid and 0.2 V above by about 0.2 MHz, so the three-point table costs the model little.
 
