@@ -5,6 +5,7 @@ import argparse
 import math
 import pathlib
 import os
+import re
 import subprocess
 import sys
 
@@ -22,19 +23,24 @@ END_BANDS = (0, 31)
 # Each control voltage is one transient that steps the band word down from 31 to 0 and
 # measures every band between steps. A band step settles within one ring period, while a
 # step of vctrl makes the phase buffers' self-bias drift back over about 6 ns and moves the
-# ring's load, so vctrl stays fixed within a run.
+# ring's load, so vctrl stays fixed within a run. The transient pauses to find each band's
+# last measured edge, a tenth of a period after the one that its first period predicts.
+# The guesses set the spacing of the pauses and the transient's limit, twice the time of
+# 4.3 periods a band at the guesses.
 RING_START_EDGES = 5
 RING_SKIP_EDGES = 1
 RING_MEASURE_PERIODS = 2
 RING_DWELL_PERIODS = 4.3
 RING_SWITCH_DELAY = 0.2e-9
 RING_PROBE_GUESS_HZ = {31: 700e6, 16: 400e6, 0: 230e6}
+RING_CHECK_SHARE = 0.1
+RING_PAUSE_LIMIT = 4000
 VMID_INDEX = 2
 VMID_ROUNDS = 3
 PUMP_STEP = 0.1
 
-# The detector run changes the phase error on every 6 ns cycle, lagging first, then leading
-DETECTOR_PERIOD = 6e-9
+# The detector run changes the phase error on every 4.5 ns cycle, lagging first, then leading
+DETECTOR_PERIOD = 4.5e-9
 DETECTOR_WARMUP = 3
 DETECTOR_OFFSETS = [round(0.35 + 0.1 * k, 2) for k in range(8)]
 DETECTOR_EDGE = 100e-12
@@ -149,38 +155,82 @@ def ring_volts(site):
     return [VCTRL_MIN, vmid - 0.1, vmid, vmid + 0.1, VCTRL_MAX]
 
 
-def band_steps(bands, guesses, vdd):
-    """Segment start times and the PWL of every band bit for one staircase."""
-    starts, time = [], 0.0
+def band_stepping(bands, guesses, vdd):
+    """Control lines of one staircase before and after its transient, and the time that the
+    guesses give it. Each band holds until the last edge that slarix-fit segments measures has
+    passed, which the lines find by pausing the transient, and then steps to the next. Every
+    switch time is printed."""
+    def band_word(band):
+        return [f"alter vsource_band{bit} dc = {vdd if (band >> bit) & 1 else 0}" for bit in range(5)]
+
+    limit = sum((RING_DWELL_PERIODS + (RING_START_EDGES if index == 0 else 0)) / guesses[band]
+                for index, band in enumerate(bands))
+    before = [*band_word(bands[0]), "let ring_begin = 0", "let ring_pauses = 0", "delete all",
+              f"stop when time > {RING_START_EDGES / guesses[bands[0]]:.4e}"]
+    lines = []
     for index, band in enumerate(bands):
-        starts.append(time)
-        periods = RING_DWELL_PERIODS + (RING_START_EDGES if index == 0 else 0)
-        time += periods / guesses[band]
-    sources = []
-    for bit in range(5):
-        levels = [vdd if (band >> bit) & 1 else 0 for band in bands]
-        points = [(0.0, levels[0])]
-        for start, before, after in zip(starts[1:], levels, levels[1:]):
-            points += [(start, before), (start + 50e-12, after)]
-        sources.append(pwl_text(points))
-    return starts, time, sources
+        edges = RING_SKIP_EDGES + RING_MEASURE_PERIODS + 1 + (RING_START_EDGES if index == 0 else 0)
+        find = f"meas tran ring_edge when v(p0)=v(p4) rise={edges} from=$&ring_begin"
+        lines += [
+            "let ring_edge = 0",
+            find,
+            "while ring_edge <= ring_begin",
+            "  let ring_pauses = ring_pauses + 1",
+            f"  if ring_pauses > {RING_PAUSE_LIMIT}",
+            "    break",
+            "  end",
+            "  let ring_now = time[length(time) - 1]",
+            f"  let ring_check = ring_now + {RING_CHECK_SHARE / guesses[band]:.4e}",
+            "  let ring_first = 0",
+            "  let ring_second = 0",
+            "  meas tran ring_first when v(p0)=v(p4) rise=1 from=$&ring_begin",
+            "  meas tran ring_second when v(p0)=v(p4) rise=2 from=$&ring_begin",
+            # Once two edges are in, wait for the last one that this period predicts
+            "  if ring_second > ring_first",
+            f"    let ring_check = ring_second + {edges - 2 + RING_CHECK_SHARE} * (ring_second - ring_first)",
+            "    if ring_check < ring_now",
+            f"      let ring_check = ring_now + {RING_CHECK_SHARE} * (ring_second - ring_first)",
+            "    end",
+            "  end",
+            "  delete all",
+            "  stop when time > $&ring_check",
+            "  resume",
+            "  let ring_edge = 0",
+            f"  {find}",
+            "end",
+            "let ring_switch = time[length(time) - 1]",
+            "print ring_switch",
+        ]
+        if index + 1 < len(bands):
+            lines += [*band_word(bands[index + 1]), f"let ring_begin = ring_switch + {RING_SWITCH_DELAY:.4e}"]
+    return before, lines, limit
+
+
+def source_levels(vdd, **levels):
+    """Static control inputs from sources through 100 ohm."""
+    # The logic's kit buffers set the same levels and cost about a seventh of a ring deck's time
+    lines = []
+    for name, level in levels.items():
+        lines += [f"vsource_{name} {name}_source 0 {vdd if level else 0}", f"rdrive_{name} {name}_source {name} 100"]
+    return "\n".join(lines)
 
 
 def ring_staircases(site, extra, name, bands, volts, guesses):
-    """Ring frequency of each band at each control voltage, on transistors. guesses holds a low
-    estimate of each band's frequency at each voltage, which sets the time spent on it."""
+    """Ring frequency and supply current of each band at each control voltage, on transistors.
+    guesses holds a low estimate of each band's frequency at each voltage."""
     lines = [
         block_preamble(site, extra, "Slarix ring, bank, converter and bias, loaded by the phase buffers", "bias", "osc", "buf"),
         f".include {ROOT / 'benches/spine.spice'}",
         ".option method=trap klu trtol=20",
         # Hold shorts the converter's gate filter, as it does before the search, so the fixed
         # tail current follows the operating point without a microsecond settling
-        drivers(site["vdd"], band0=0, band1=0, band2=0, band3=0, band4=0, bias_en=1, osc_en=1, hold=1),
+        source_levels(site["vdd"], band0=0, band1=0, band2=0, band3=0, band4=0, bias_en=1, osc_en=1, hold=1),
         "xbias vdd_bias 0 bias_en ib_pump ib_v2i vmid bias",
         "xpump_input ib_pump ib_pump vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=10 l=2 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58",
         f"vcontrol vctrl 0 dc {volts[0]:.4f}",
         "xv2i vdd_osc 0 vctrl ib_v2i hold osc_en itail v2i",
-        "xring vdd_osc 0 itail band0 band1 band2 band3 band4 p0 p1 p2 p3 p4 p5 p6 p7 ring",
+        "vsense_ring vdd_osc ring_supply 0",
+        "xring ring_supply 0 itail band0 band1 band2 band3 band4 p0 p1 p2 p3 p4 p5 p6 p7 ring",
         *(f"xpb{k} vdd_buf 0 p{k} p{(k + 4) % 8} ph{k} tap{k} osc_en phasebuf" for k in range(8)),
         *(f"xspine{k} ph{k} spine" for k in range(8)),
         "* divider input on the tap of buffer 0",
@@ -188,61 +238,87 @@ def ring_staircases(site, extra, name, bands, volts, guesses):
         ".ic v(p0)={vdd} v(p4)={vdd*0.5}",
         ".control",
         *control_start(),
-        "save v(p0) v(p4)",
+        "save v(p0) v(p4) i(vsense_ring)",
     ]
-    plans = []
     for index, level in enumerate(volts):
-        starts, stop, sources = band_steps(bands, guesses[index], site["vdd"])
-        plans.append((starts, stop))
-        lines.append(f"alter vcontrol dc = {level:.4f}")
-        lines += [f"alter @vsource_band{bit}[pwl] = [ {source} ]" for bit, source in enumerate(sources)]
-        lines += [transient(site, stop), f"wrdata {name}_v{index}.dat v(p0) v(p4)", "destroy all"]
+        before, stepping, limit = band_stepping(bands, guesses[index], site["vdd"])
+        # The transient may run to twice the time that the guesses give, and stays paused after
+        # the last band's edge
+        lines += [f"alter vcontrol dc = {level:.4f}", *before, transient(site, 2 * limit), *stepping,
+                  "let ring_a = i(vsense_ring)", f"wrdata {name}_v{index}.dat v(p0) v(p4) ring_a", "destroy all"]
     lines += [".endc", ".end", ""]
-    # The sources start as PWL so that alter can replace their points
-    deck = "\n".join(lines)
-    for bit in range(5):
-        deck = deck.replace(f"vsource_band{bit} band{bit}_source 0 0\n", f"vsource_band{bit} band{bit}_source 0 pwl(0 0 1 0)\n")
-    run_spice(deck, site["dir"], name)
+    text = run_spice("\n".join(lines), site["dir"], name, may_fail=("ring_edge", "ring_first", "ring_second"))
+    switches = [float(value) for value in re.findall(r"(?m)^ring_switch\s*=\s*([-+0-9.eE]+)", text)]
+    if len(switches) != len(volts) * len(bands):
+        raise BenchError(f"{name}: {len(switches)} band switches printed where {len(volts) * len(bands)} were run")
 
-    table = {band: [] for band in bands}
-    for index, (starts, stop) in enumerate(plans):
+    table, currents = {band: [] for band in bands}, {band: [] for band in bands}
+    for index in range(len(volts)):
+        ends = switches[index * len(bands):(index + 1) * len(bands)]
+        starts, stop = [0.0, *ends[:-1]], ends[-1]
+        path = site["dir"] / f"{name}_v{index}.dat"
         found = run_fit(["segments", "--plus", "v(p0)", "--minus", "v(p4)", "--starts", ",".join(repr(start) for start in starts),
                          "--stop", repr(stop), "--skip", str(RING_SKIP_EDGES), "--start-skip", str(RING_START_EDGES),
                          "--switch-delay", repr(RING_SWITCH_DELAY), "--periods", str(RING_MEASURE_PERIODS),
-                         str(site["dir"] / f"{name}_v{index}.dat")], [f"segment{k}_hz" for k in range(len(bands))])
-        for k, band in enumerate(bands):
+                         str(path)], [f"segment{k}_hz" for k in range(len(bands))])
+        for k, (band, current) in enumerate(zip(bands, segment_currents(path, starts, stop))):
             table[band].append(found[f"segment{k}_hz"])
-    return table
+            currents[band].append(current)
+    return table, currents
+
+
+def segment_currents(path, starts, stop):
+    """The ring's mean supply current over the periods that slarix-fit segments measures in each
+    segment, between the first and the last edge that it keeps."""
+    data = read_wrdata(path)
+    times, current = data["time"], data["ring_a"]
+    edges = crossings(times, [plus - minus for plus, minus in zip(data["v(p0)"], data["v(p4)"])])
+    found = []
+    for index, start in enumerate(starts):
+        begin = start + (RING_SWITCH_DELAY if index else 0.0)
+        end = starts[index + 1] if index + 1 < len(starts) else stop
+        kept = [edge for edge in edges if begin < edge <= end][RING_SKIP_EDGES + (RING_START_EDGES if index == 0 else 0):]
+        if len(kept) < RING_MEASURE_PERIODS + 1:
+            raise BenchError(f"{path.name}: segment {index} keeps {len(kept)} ring edges for its current")
+        first, last = kept[0], kept[-1]
+        points = [(first, value_at(times, current, first))]
+        points += [(time, value) for time, value in zip(times, current) if first < time < last]
+        points.append((last, value_at(times, current, last)))
+        charge = sum((later - earlier) * (low + high) / 2 for (earlier, low), (later, high) in zip(points, points[1:]))
+        found.append(charge / (last - first))
+    return found
 
 
 def search_vmid(site, extra, vmid):
     """Every band whose count at vmid decides a pick, measured at vmid: bands 31, 16 and 0 first,
     then the bands that the estimate lets the search leave and the band above them, until every
     pick rests on measured bands."""
-    probe = ring_staircases(site, extra, "ring_probe", list(RING_PROBE_GUESS_HZ), [vmid], [RING_PROBE_GUESS_HZ])
+    probe, probe_currents = ring_staircases(site, extra, "ring_probe", list(RING_PROBE_GUESS_HZ), [vmid], [RING_PROBE_GUESS_HZ])
     probe = {band: row[0] for band, row in probe.items()}
 
     # Keep band 16 of the probe as an estimate alone, because the first period after its step
     # from band 31 reads about 1 % fast at tt
     measured = {band: probe[band] for band in END_BANDS}
+    currents = {band: probe_currents[band][0] for band in END_BANDS}
     picks, source = vmid_picks(probe), probe
     for round_number in range(1, VMID_ROUNDS + 2):
         say(f"bands that the search can leave at N = 10 to 16, from bands {sorted(source)} at vmid: "
             f"{', '.join('/'.join(map(str, possible)) for possible in picks.values())}")
         wanted = sorted(count_edges(picks) - set(measured), reverse=True)
         if not wanted:
-            return measured, picks
+            return measured, currents, picks
         if round_number > VMID_ROUNDS:
             break
 
         # Lead with band 31, whose figure is dropped, because the phase buffers' self-bias keeps
-        # the ring drifting by a few tenths of a percent over the first 10 ns. Spend a little
-        # longer on each band than the estimate asks, in case it reads one fast.
+        # the ring drifting by a few tenths of a percent over the first 10 ns. Guess a little
+        # below the estimate, in case it reads one fast.
         guess = interpolated_bands({**probe, **measured})
         staircase = [31] + [band for band in wanted if band != 31]
-        found = ring_staircases(site, extra, f"ring_vmid{round_number}", staircase, [vmid],
-                                [{band: 0.95 * guess[band] for band in staircase}])
+        found, found_currents = ring_staircases(site, extra, f"ring_vmid{round_number}", staircase, [vmid],
+                                                [{band: 0.95 * guess[band] for band in staircase}])
         measured |= {band: found[band][0] for band in wanted}
+        currents |= {band: found_currents[band][0] for band in wanted}
         picks, source = vmid_picks(measured), measured
     raise BenchError(f"the picks at vmid still rest on unmeasured bands after {VMID_ROUNDS} runs")
 
@@ -270,7 +346,7 @@ def measure_ring(site, extra):
     end bands and the bands of N = 16 at the other voltages, which scale the other bands there."""
     volts = ring_volts(site)
     vmid = volts[VMID_INDEX]
-    measured, picks = search_vmid(site, extra, vmid)
+    measured, vmid_currents, picks = search_vmid(site, extra, vmid)
     bands = table_bands(measured, picks)
     full = sorted(set(END_BANDS) | set(picks[RATIO]), reverse=True)
     others = [level for level in volts if level != vmid]
@@ -278,15 +354,17 @@ def measure_ring(site, extra):
 
     # Step to the bands of N = 16 through the band above them, whose figure is dropped. After a
     # step of many bands, as from 31 to 17, the ring takes two or three periods to settle, which
-    # read band 17 1.5 % fast at ff_cold. Spend longer below vmid, where the ring runs slower.
+    # read band 17 1.5 % fast at ff_cold. Guess lower below vmid, where the ring runs slower.
     settle = [band for band in (picks[RATIO][-1] + 1,) if band < 31 and band not in full]
     staircase = sorted(full + settle, reverse=True)
     scales = [0.80 if level < vmid - 0.15 else 0.90 if level < vmid else 1.0 for level in others]
-    found = ring_staircases(site, extra, "ring_table", staircase, others,
-                            [{band: measured[band] * scale for band in staircase} for scale in scales])
+    found, found_currents = ring_staircases(site, extra, "ring_table", staircase, others,
+                                            [{band: measured[band] * scale for band in staircase} for scale in scales])
     rows = {band: found[band][:VMID_INDEX] + [measured[band]] + found[band][VMID_INDEX:] for band in full}
+    currents = {band: found_currents[band][:VMID_INDEX] + [vmid_currents[band]] + found_currents[band][VMID_INDEX:]
+                for band in full}
     table = scaled_rows(measured, rows, bands)
-    return volts, table, full, check_picks(table, picks)
+    return volts, table, full, check_picks(table, picks), currents
 
 
 def measure_static(site, extra):
@@ -296,7 +374,7 @@ def measure_static(site, extra):
     sweep = f"dc vpump_control {VCTRL_MIN} {VCTRL_MAX + PUMP_STEP / 4:.4f} {PUMP_STEP}"
     deck = "\n".join([
         block_preamble(site, extra, "Slarix pump currents and loop filter", "bias", "pump"),
-        drivers(vdd, bias_en=1, pump_en=1, released=0),
+        source_levels(vdd, bias_en=1, pump_en=1, released=0),
         "* pump through its own bias, up and dn from the detector's output inverters",
         "xbias_pump vdd_bias 0 bias_en ib_pump ib_v2i_unused vmid_pump bias",
         "xv2i_input ib_v2i_unused ib_v2i_unused vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=6.5 l=1 m=2 ad=1.885 as=1.885 pd=13.58 ps=13.58",
@@ -498,7 +576,7 @@ def measure_divider(site, extra):
         "rclock clock_source clock_in 100",
         "xclock1 clock_in 0 0 vdd_logic vdd_logic clock_mid sky130_fd_sc_hd__inv_1",
         "xclock2 clock_mid 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__inv_2",
-        drivers(vdd, sel0=0, sel1=1, sel2=1, cnt_sel=0),
+        source_levels(vdd, sel0=0, sel1=1, sel2=1, cnt_sel=0),
         f"ven_source en_source 0 pwl(0 0 {enable:.4e} 0 {enable + 100e-12:.4e} {vdd})",
         "xdrive_en en_source 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2",
         "xdiv vdd_div 0 clk sel0 sel1 sel2 en cnt_sel divclk cntclk divider",
@@ -532,7 +610,7 @@ def measure_startup(site, extra):
     stop = oscillator + START_STOP
     deck = "\n".join([
         block_preamble(site, extra, "Slarix bias and tail start-up", "bias", "pump", "osc"),
-        drivers(vdd, hold=1, pump_en=0, up=0, upb=1, dn=0, dnb=1),
+        source_levels(vdd, hold=1, pump_en=0, up=0, upb=1, dn=0, dnb=1),
         f"vbias_en_source bias_en_source 0 pwl(0 0 {enable:.4e} 0 {enable + 100e-12:.4e} {vdd})",
         "xdrive_bias_en bias_en_source 0 0 vdd_logic vdd_logic bias_en sky130_fd_sc_hd__buf_2",
         f"vosc_en_source osc_en_source 0 pwl(0 0 {oscillator:.4e} 0 {oscillator + 100e-12:.4e} {vdd})",
@@ -628,7 +706,7 @@ def measure_blocks(site, extra):
     startup = measure_startup(site, extra)
     lap("startup")
     say("measuring the ring table")
-    volts, table, full, picks = measure_ring(site, extra)
+    volts, table, full, picks, currents = measure_ring(site, extra)
     lap("ring")
     ring = {"volts": volts, "table": table, "full": full}
 
@@ -666,8 +744,27 @@ def measure_blocks(site, extra):
         "tail_current_ua": startup["tail_current"] * 1e6,
         "blocks_cpu_s": bench_cpu_seconds() - started,
     }
-    operating = {"picks": picks, "pump_on": detector["on"]}
+    operating = {"picks": picks, "pump_on": detector["on"], "volts": volts, "table": table, "currents": currents}
     return parameter_text(site, ring, pump, detector, divider, startup, filter_rc, pole), figures, operating
+
+
+def ring_gains(operating, band, vctrl):
+    """Kvco (Hz/V) and the tail gain (Hz/A) of a band at vctrl, from parabolas of its frequency and
+    ring current through the three table voltages around vctrl."""
+    volts = operating["volts"]
+    if band not in operating["currents"]:
+        raise BenchError(f"band {band} has no ring currents in the table")
+    middle = min(range(1, len(volts) - 1), key=lambda index: abs(volts[index] - vctrl))
+    slopes = []
+    for values in (operating["table"][band], operating["currents"][band]):
+        points = number_pairs(volts[middle - 1:middle + 2], values[middle - 1:middle + 2])
+        fit = run_fit(["parabola", *(word for point in points for word in ("--point", point))],
+                      ["centre_v", "gain_mhz_per_v", "curvature_mhz_per_v2"])
+        slopes.append(fit["gain_mhz_per_v"] + 2 * fit["curvature_mhz_per_v2"] * (vctrl - fit["centre_v"]))
+    kvco, current = slopes
+    if not (kvco > 0 and current > 0):
+        raise BenchError(f"band {band}'s frequency and ring current do not both rise with vctrl at {vctrl:.4f} V")
+    return kvco, kvco / current
 
 
 def run_model(arguments, names):
@@ -718,8 +815,9 @@ def model(site, stage):
 
     # Jitter from the noise sources, an estimate from device noise and simulated sensitivities
     say("measuring the noise sources")
+    gains = ring_gains(operating, band, vctrl)
     noise = pathlib.Path(noise_bench.measure_noise(site, extra, site["dir"], band=band, vctrl=vctrl,
-                                                   pump_on=operating["pump_on"]))
+                                                   pump_on=operating["pump_on"], gains=gains))
     _, text = run_model(["jitter", "--noise", str(noise), *point], ["jitter_ps"])
     for line in text.splitlines():
         if line.startswith("jitter_"):

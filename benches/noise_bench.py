@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spice import (BenchError, ROOT, KIT_CELLS, PRESET_BANDS, RATIO, REF_FREQUENCY, VMID_RATIO, cpu_seconds,  # noqa: E402
+from spice import (BenchError, ROOT, KIT_CELLS, PRESET_BANDS, RATIO, REF_FREQUENCY, cpu_seconds,  # noqa: E402
                    figure, kit_cells, run_spice, say)
 
 ISF = ROOT / "build/model/slarix-isf"
@@ -29,10 +29,6 @@ OP_SPAN = 10e-9
 OP_FIRST = 10e-9
 OP_SETTLE = 7e-9
 OP_LEVELS = [("vmid", 0.0), ("low", -0.1), ("high", 0.15)]
-
-# With the loop model's lock vctrl given, two levels this far either side of it bracket 800 MHz,
-# because this deck's ring runs within about 1 % (0.04 V) of the model bench's at one vctrl
-OP_BRACKET = 0.06
 
 # Charge kicks into ring node p0, run at the operating point's time step so that the ring runs
 # at the period that the operating point gave
@@ -567,7 +563,7 @@ def chain_edge_noise(site, extra, folder, name, lines, output):
         # Keep the level and the edges in two sources, so the operating point of the noise
         # run takes the level and never the pulse's value at time 0
         "vin_source level 0 dc 0 ac 1",
-        "vin_edges in_source level pulse(0 {vdd} 1n 100p 100p 2n 4n)",
+        "vin_edges in_source level pulse(0 {vdd} 0.2n 100p 100p 2n 4n)",
         "rin in_source in 50",
         lines,
         ".control",
@@ -576,11 +572,15 @@ def chain_edge_noise(site, extra, folder, name, lines, output):
         # switches, because each point with the detector's flip-flops as the load is slow
         f"dc vin_source {0.3 * site['vdd']:.4f} {0.7 * site['vdd']:.4f} 0.01",
         f"meas dc coarse when v({output})={half} cross=1",
-        # Find the trip point again on a fine grid, because the chain's gain turns a
+        # Find the trip point again on two finer grids, because the chain's gain turns a
         # millivolt of error into an output at one rail
-        "let fine_low = coarse - 0.01",
-        "let fine_high = coarse + 0.01",
-        "dc vin_source $&fine_low $&fine_high 0.0002",
+        "let middle_low = coarse - 0.01",
+        "let middle_high = coarse + 0.01",
+        "dc vin_source $&middle_low $&middle_high 0.001",
+        f"meas dc middle when v({output})={half} cross=1",
+        "let fine_low = middle - 0.001",
+        "let fine_high = middle + 0.001",
+        "dc vin_source $&fine_low $&fine_high 0.0001",
         f"meas dc trip when v({output})={half} cross=1",
         "print trip",
         "alter vin_source dc = $&trip",
@@ -589,9 +589,9 @@ def chain_edge_noise(site, extra, folder, name, lines, output):
         "let out_v2 = onoise_spectrum^2",
         f"wrdata {name}.dat out_v2",
         "alter vin_source dc = 0",
-        "tran 2p 3n",
-        f"meas tran slew_low when v({output})={0.3 * site['vdd']:.4f} cross=1 from=1n",
-        f"meas tran slew_high when v({output})={0.7 * site['vdd']:.4f} cross=1 from=1n",
+        "tran 2p 1.4n",
+        f"meas tran slew_low when v({output})={0.3 * site['vdd']:.4f} cross=1 from=0.2n",
+        f"meas tran slew_high when v({output})={0.7 * site['vdd']:.4f} cross=1 from=0.2n",
         f"let edge_slew = {0.4 * site['vdd']:.4f}/abs(slew_high - slew_low)",
         "print edge_slew",
         ".endc",
@@ -684,11 +684,12 @@ def at(offset, values):
     return log_interpolate(OFFSETS, values, offset)
 
 
-def measure_noise(site, extra, folder, band=None, vctrl=None, pump_on=None):
+def measure_noise(site, extra, folder, band=None, vctrl=None, pump_on=None, gains=None):
     """Write the noise file of the loop model for one corner and return its path. A band given
-    is taken as the one that the search leaves, a vctrl as the loop model's lock point there, and
-    a pump on-time as the detector's pulse. Without them the bench searches for the band at vmid
-    and runs the detector itself."""
+    is taken as the one that the search leaves, and a pump on-time as the detector's pulse. A
+    vctrl comes with the gains there (Kvco in Hz/V and the tail gain in Hz/A), both from the ring
+    table of the model bench, and is taken as the loop model's lock point. Without them the bench
+    searches for the band at vmid, runs its own operating point and runs the detector itself."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not ISF.exists():
@@ -705,26 +706,27 @@ def measure_noise(site, extra, folder, band=None, vctrl=None, pump_on=None):
         mark = cpu_seconds()
 
     # Find the operating point
-    if band is None:
+    if vctrl is not None:
+        if band is None or gains is None:
+            raise BenchError("a vctrl given needs its band and the gains there")
+        kvco, tail_gain = gains
+    elif band is None:
         point = choose_band(site, folder)
-    elif vctrl is None:
-        say(f"operating point at band {band}")
-        point = operating_point(site, folder, band, upper=False)
+        band = point["band"]
+        vctrl, tail_gain, kvco = control_for_target(point)
     else:
-        say(f"operating point at band {band}, {OP_BRACKET} V either side of {vctrl:.4f} V")
-        offset = vctrl - VMID_RATIO * site["vdd"]
-        point = operating_point(site, folder, band, upper=False,
-                                levels=[("low", offset - OP_BRACKET), ("high", offset + OP_BRACKET)])
-    vctrl, tail_gain, kvco = control_for_target(point)
-    say(f"band {point['band']}, vctrl {vctrl:.4f} V for {TARGET / 1e6:.0f} MHz, Kvco {kvco / 1e6:.0f} MHz/V, "
+        say(f"operating point at band {band}")
+        vctrl, tail_gain, kvco = control_for_target(operating_point(site, folder, band, upper=False))
+    say(f"band {band}, vctrl {vctrl:.4f} V for {TARGET / 1e6:.0f} MHz, Kvco {kvco / 1e6:.0f} MHz/V, "
         f"tail gain {tail_gain / 1e9:.3f} GHz/A")
     lap("op")
 
-    # Kick the ring and read its ISF. The operating point ran at the kick run's step, so its
-    # vctrl gives the target's period in the kick run as well.
+    # Kick the ring and read its ISF. The operating point ran at the kick run's step, or comes from
+    # the model bench's ring table within 0.2 % of 800 MHz, so its vctrl gives the target's period
+    # in the kick run as well.
     period = 1 / TARGET
     say(f"kicking the ring {KICKS} times at a period of {period * 1e12:.1f} ps")
-    kicks = isf_run(site, folder, point["band"], vctrl, period)
+    kicks = isf_run(site, folder, band, vctrl, period)
     carrier = kicks["carrier_hz"]
     if abs(carrier / TARGET - 1) > 0.01:
         raise BenchError(f"the ring ran at {carrier / 1e6:.1f} MHz in the kick run, not {TARGET / 1e6:.0f} MHz")
@@ -797,7 +799,7 @@ def measure_noise(site, extra, folder, band=None, vctrl=None, pump_on=None):
             f"ring_qmax_c = {isf['qmax_c']:.6e}",
             f"tail_gain_hz_per_a = {tail_gain:.6e}",
             "noise_offsets_hz = " + " ".join(f"{offset:.6e}" for offset in OFFSETS)]
-    written = f"# band {point['band']}, vctrl {vctrl:.4f} V, written by benches/noise_bench.py"
+    written = f"# band {band}, vctrl {vctrl:.4f} V, written by benches/noise_bench.py"
     for name, title, chosen in (
             ("noise.txt", "", sources),
             ("noise_unfiltered_gate.txt", ", with the converter's gate filter shorted",

@@ -127,6 +127,39 @@ class Waveforms(unittest.TestCase):
                     bench.read_wrdata(path)
 
 
+class RingCurrent(unittest.TestCase):
+    def test_mean_over_the_kept_periods_of_each_segment(self):
+        # A ring at 1 GHz that steps to 500 MHz at 20 ns, its current stepping from 4 to 3 mA with a
+        # ripple at twice its frequency, which the whole periods average out
+        def phase(time):
+            return 1e9 * time if time < 20e-9 else 20 + 0.5e9 * (time - 20e-9)
+
+        def current(time):
+            level = 4e-3 if time < 20e-9 else 3e-3
+            return level + 1e-3 * math.sin(4 * math.pi * phase(time))
+
+        times = [k * 5e-12 for k in range(int(40e-9 / 5e-12) + 1)]
+        rows = ["time v(p0) v(p4) ring_a"]
+        for time in times:
+            wave = math.sin(2 * math.pi * phase(time))
+            rows.append(f"{time!r} {wave!r} {-wave!r} {current(time)!r}")
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "ring.dat"
+            path.write_text("\n".join(rows) + "\n")
+            found = bench.segment_currents(path, [0.0, 20e-9], 40e-9)
+        self.assertAlmostEqual(found[0], 4e-3, delta=2e-6)
+        self.assertAlmostEqual(found[1], 3e-3, delta=2e-6)
+
+    def test_segment_without_its_edges_fails(self):
+        times = [k * 5e-12 for k in range(int(4e-9 / 5e-12) + 1)]
+        rows = ["time v(p0) v(p4) ring_a"] + [f"{t!r} {math.sin(2e9 * math.pi * t)!r} 0 1e-3" for t in times]
+        with tempfile.TemporaryDirectory() as folder:
+            path = pathlib.Path(folder) / "ring.dat"
+            path.write_text("\n".join(rows) + "\n")
+            with self.assertRaises(bench.BenchError):
+                bench.segment_currents(path, [0.0], 4e-9)
+
+
 class ParameterFile(unittest.TestCase):
     def test_every_key_of_the_format(self):
         site = {"name": "tt", "vdd": 1.8}
