@@ -25,8 +25,8 @@ END_BANDS = (0, 31)
 # step of vctrl makes the phase buffers' self-bias drift back over about 6 ns and moves the
 # ring's load, so vctrl stays fixed within a run. The transient pauses to find each band's
 # last measured edge, a tenth of a period after the one that its first period predicts.
-# The guesses set the spacing of the pauses and the transient's limit, twice the time of
-# 4.3 periods a band at the guesses.
+# The guesses set the first pauses and the transient's limit, twice the time of 4.3 periods
+# a band at the guesses.
 RING_START_EDGES = 5
 RING_SKIP_EDGES = 1
 RING_MEASURE_PERIODS = 2
@@ -165,8 +165,8 @@ def band_stepping(bands, guesses, vdd):
 
     limit = sum((RING_DWELL_PERIODS + (RING_START_EDGES if index == 0 else 0)) / guesses[band]
                 for index, band in enumerate(bands))
-    before = [*band_word(bands[0]), "let ring_begin = 0", "let ring_pauses = 0", "delete all",
-              f"stop when time > {RING_START_EDGES / guesses[bands[0]]:.4e}"]
+    before = [*band_word(bands[0]), "let ring_begin = 0", "let ring_pauses = 0", f"let ring_estimate = {1 / guesses[bands[0]]:.4e}",
+              "delete all", f"stop when time > {RING_START_EDGES / guesses[bands[0]]:.4e}"]
     lines = []
     for index, band in enumerate(bands):
         edges = RING_SKIP_EDGES + RING_MEASURE_PERIODS + 1 + (RING_START_EDGES if index == 0 else 0)
@@ -180,16 +180,17 @@ def band_stepping(bands, guesses, vdd):
             "    break",
             "  end",
             "  let ring_now = time[length(time) - 1]",
-            f"  let ring_check = ring_now + {RING_CHECK_SHARE / guesses[band]:.4e}",
+            "  let ring_check = ring_now + 0.5 * ring_estimate",
             "  let ring_first = 0",
             "  let ring_second = 0",
             "  meas tran ring_first when v(p0)=v(p4) rise=1 from=$&ring_begin",
             "  meas tran ring_second when v(p0)=v(p4) rise=2 from=$&ring_begin",
             # Once two edges are in, wait for the last one that this period predicts
             "  if ring_second > ring_first",
-            f"    let ring_check = ring_second + {edges - 2 + RING_CHECK_SHARE} * (ring_second - ring_first)",
+            "    let ring_estimate = ring_second - ring_first",
+            f"    let ring_check = ring_second + {edges - 2 + RING_CHECK_SHARE} * ring_estimate",
             "    if ring_check < ring_now",
-            f"      let ring_check = ring_now + {RING_CHECK_SHARE} * (ring_second - ring_first)",
+            f"      let ring_check = ring_now + {RING_CHECK_SHARE} * ring_estimate",
             "    end",
             "  end",
             "  delete all",
@@ -202,7 +203,13 @@ def band_stepping(bands, guesses, vdd):
             "print ring_switch",
         ]
         if index + 1 < len(bands):
-            lines += [*band_word(bands[index + 1]), f"let ring_begin = ring_switch + {RING_SWITCH_DELAY:.4e}"]
+            # Wait first for about the second edge of the next band, from this band's period
+            # scaled by the guesses, because every pause costs a device update
+            after = bands[index + 1]
+            lines += [*band_word(after), f"let ring_begin = ring_switch + {RING_SWITCH_DELAY:.4e}",
+                      f"let ring_estimate = ring_estimate * {guesses[band] / guesses[after]:.6f}",
+                      "let ring_check = ring_switch + 1.6 * ring_estimate", "delete all", "stop when time > $&ring_check",
+                      "resume"]
     return before, lines, limit
 
 
