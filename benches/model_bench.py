@@ -204,7 +204,7 @@ def band_stepping(bands, guesses, vdd):
         ]
         if index + 1 < len(bands):
             # Wait first for about the second edge of the next band, from this band's period
-            # scaled by the guesses, because every pause costs a device update
+            # scaled by the guesses, because every pause costs as much as several time steps
             after = bands[index + 1]
             lines += [*band_word(after), f"let ring_begin = ring_switch + {RING_SWITCH_DELAY:.4e}",
                       f"let ring_estimate = ring_estimate * {guesses[band] / guesses[after]:.6f}",

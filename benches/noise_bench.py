@@ -722,8 +722,8 @@ def measure_noise(site, extra, folder, band=None, vctrl=None, pump_on=None, gain
     lap("op")
 
     # Kick the ring and read its ISF. The operating point ran at the kick run's step, or comes from
-    # the model bench's ring table within 0.2 % of 800 MHz, so its vctrl gives the target's period
-    # in the kick run as well.
+    # the model bench's ring table within about 0.5 % of 800 MHz, so its vctrl gives the target's
+    # period in the kick run as well.
     period = 1 / TARGET
     say(f"kicking the ring {KICKS} times at a period of {period * 1e12:.1f} ps")
     kicks = isf_run(site, folder, band, vctrl, period)

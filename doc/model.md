@@ -248,7 +248,7 @@ The model bench (`benches/model_bench.py`, bench `model` of the sign-off configu
 
 | Figure | Deck | How it is measured |
 |---|---|---|
-| `ring_band_B_hz` | ring | bias, converter, ring with its bank and the eight phase buffers into their spine loads, hold asserted so that the converter's gate filter is shorted. One transient steps the band word down through its bands, at one control voltage. Each band is read over two periods of the rising crossings of p0 and p4, after one settling period past the step, and the first band only after six crossings from the start. Every transient starts on band 31, because the phase buffers' self-bias keeps the ring drifting by a few tenths of a percent over the first 10 ns |
+| `ring_band_B_hz` | ring | bias, converter, ring with its bank and the eight phase buffers into their spine loads, hold asserted so that the converter's gate filter is shorted, every control input from a source through 100 ohm. One transient steps the band word down through its bands, at one control voltage. Each band is read over two periods of the rising crossings of p0 and p4, after one settling period past the step, and the first band only after six crossings from the start. The control section pauses the transient until the last of those crossings has passed and then steps the band word, so that each band holds for its own periods whatever its speed. Every transient starts on band 31, because the phase buffers' self-bias keeps the ring drifting by a few tenths of a percent over the first 10 ns |
 | `ring_vctrl_v` | ring | 0.40 V, vmid less 0.1 V, vmid, vmid plus 0.1 V and 1.30 V |
 | bands at vmid | ring | bands 31, 16 and 0 first, which give every band by the rule of the parameter file. Then every band that this estimate lets the search leave for N = 10 to 16, and the band above each, in one more transient after band 31, repeated (at most three times) until every band that the measured figures let the search leave rests on measured bands with the band above it. Band 16 of the first transient serves as an estimate alone, because its first period after the step from band 31 reads about 1 % fast |
 | table bands | ring | every band that the search can leave for N = 10 to 16, bands 0 and 31, and the band above a pick wherever the interpolation between the others would move the pick. A band whose vmid figure lies between N times 50 MHz and one count above it (65/64 of that) counts 64 or 65 edges by the phase of its window, so the search can leave it or the band below it, and both are listed |
@@ -257,43 +257,48 @@ The model bench (`benches/model_bench.py`, bench `model` of the sign-off configu
 | `pump_up_a`, `pump_dn_a` | static | DC sweep of vctrl from 0.40 to 1.30 V in 100 mV steps through the pump's own bias block, with up or dn held on through the detector's output inverters |
 | `filter_*` | static | AC at 1 MHz of the filter netlist with hold released. R, C1 and C2 follow from the admittance at vctrl and the ratio of the zero node to vctrl, so they include the switches' junctions |
 | `pfd_reset_s` | detector | both outputs high with no phase error, with both clocks through the two matched reference buffers and two inv_2 inputs on every output |
-| `pfd_window_s` | detector | the phase error changes on every 6 ns cycle, from 0.35 to 1.05 ns in 0.1 ns steps, lagging and then leading. inwin is read just before the next reference edge. The window is the narrower side's edge plus the reset pulse |
+| `pfd_window_s` | detector | the phase error changes on every 4.5 ns cycle, from 0.35 to 1.05 ns in 0.1 ns steps, lagging and then leading. inwin is read just before the next reference edge. The window is the narrower side's edge plus the reset pulse |
 | `divider_delay_s`, `divider_first_count` | divider | N = 16 at 800 MHz from a clock through two kit inverters, with divclk into the detector's buffer and the two cells behind its divided-clock input. The divider is enabled in the low half of the clock, which gives its later first edge (N + 2 clock edges) |
 | `bias_start_s`, `tail_start_s` | startup | bias, filter, pump and converter into the ring's tail master, hold asserted, bias_en at 10 ns and osc_en 64 reference cycles later, Gear integration. Each time runs from the enable to the last time that the current is more than 1 % from its mean over the last 200 ns before the next enable or the end |
 
 The bench writes each deck's waveforms with wrdata or reads the numbers that ngspice prints, and the arithmetic on them (the ring's band segments, the pole, the filter values, the window edges, the divider timing, the start-up times and the ring's slope at vmid) runs in `slarix-fit`, built with the measurement tools in `model/measure`. Its tests are `measure_fit` and `measure_fit_cli` in `make unit`.
 
-After the file the bench runs `slarix-model lock --all-ratios`, then `slarix-model loop` at the band and vctrl where the model locks at N = 16, calls `measure_noise` of `benches/noise_bench.py` at that band for the noise file, and runs `slarix-model jitter` at the same point. It prints the block figures, `lock_time_us` with the band of each ratio, `crossover_mhz`, `phase_margin_deg`, `jitter_ps` with its sources, the CPU time of each block deck and of each part of the noise estimate, and `model_cpu_s`, the CPU time of the simulators and the script together.
+After the file the bench runs `slarix-model lock --all-ratios`, then `slarix-model loop` at the band and vctrl where the model locks at N = 16, calls `measure_noise` of `benches/noise_bench.py` at that band for the noise file, and runs `slarix-model jitter` at the same point. It passes the noise bench the lock vctrl, with Kvco and the tail gain there. Both come from parabolas through the three table voltages around the lock vctrl, one of the band's frequency and one of the ring's supply current, which the ring decks read over the same periods as the frequency. The slope of each parabola at the lock vctrl is taken, which for a parabola equals the chord 0.06 V either side that the noise bench's own operating point used to measure. It prints the block figures, `lock_time_us` with the band of each ratio, `crossover_mhz`, `phase_margin_deg`, `jitter_ps` with its sources, the CPU time of each block deck and of each part of the noise estimate (`noise_op_cpu_s` is about 0, because no operating point runs), and `model_cpu_s`, the CPU time of the simulators and the script together.
 
 The bench fails rather than go on from a band that it has not measured. It fails when every band counts fast at vmid for a ratio (the search would set `cal_fail`), when the ring table lacks a band that its own figures let the search leave, when the table's picks differ from those that chose its bands, when the model's search leaves a band outside them, and when the noise script is missing. `make bench-test` checks the band rules on a made-up ring whose period is linear in the band word: a ring that counts fast in every band, a table without the band that it picks, and picks that differ from those that chose the table must each fail, and rows scaled from a ring whose tuning is the same in every band must come back exact.
 
 ## Model bench results
 
-The figures below come from the model bench run through `signoff sim signoff/slarix.toml model --corner CORNER`, one corner a run, on 2026-12-21 at commit 50211e7, on schematic block netlists with the phase buffers' nfets at L 0.18 um, the re-sized ring, the pump at 75 uA and the filter at 12 kOhm, 30 pF and 0.8 pF. The figures in parentheses come from the same bench at commit a6fbb13, run the same way, before its band picks and CPU cuts. The block figures are simulations. The lock time, crossover and margin come from the model on those block fits, and the jitter is an estimate from device noise and simulated sensitivities with the reference taken as noiseless.
+The figures below come from the model bench run through `signoff sim signoff/slarix.toml model --corner CORNER --samples 0`, one corner a run, on 2026-12-21 at commit 078e4b5, on schematic block netlists with the phase buffers' nfets at L 0.18 um, the re-sized ring, the pump at 75 uA and the filter at 12 kOhm, 30 pF and 0.8 pF. The figures in parentheses come from the bench as it stood at commit 830c3e5, run the same way on the same day. The block figures are simulations. The lock time, crossover and margin come from the model on those block fits, and the jitter is an estimate from device noise and simulated sensitivities with the reference taken as noiseless.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 360 (368) MHz/V | 275 (260) MHz/V | 256 (253) MHz/V |
-| Band where the model locks at N = 16 | 26 (26) | 27 (27) | 17 (17) |
+| Bands that the search can leave at N = 10 to 16 | 16/17, 18/19, 20/21, 22, 23/24, 25, 26 (the same) | SS_PICKS | 3, 6/7, 9, 11/12, 14, 15/16, 17 (the same) |
+| Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 375 (360) MHz/V | SS_KVCO | 254 (256) MHz/V |
+| Band where the model locks at N = 16 | 26 (26) | SS_BAND | 17 (17) |
 | Pump up current at vmid | 74.7 (74.7) uA | 78.7 (78.7) uA | 74.9 (74.9) uA |
 | Converter pole | 44.5 (44.5) MHz | 33.3 (33.3) MHz | 57.9 (57.9) MHz |
-| Lock from reset, worst of N = 10 to 16 (at most 16 us) | 10.53 (10.41) us | 10.69 (10.63) us | 10.53 (10.55) us |
-| Crossover at N = 16 | 3.10 (3.16) MHz | 2.99 (2.95) MHz | 1.94 (1.93) MHz |
-| Phase margin at N = 16, sampling delay included | 56.2 (55.9) degrees | 54.2 (54.5) degrees | 59.2 (59.2) degrees |
-| ISF rms and dc of the ring | 0.361 and 0.008 (0.356 and 0.003) | 0.337 and 0.045 (0.337 and 0.039) | 0.569 and -0.106 (0.562 and -0.107) |
-| Jitter (at most 12 ps) | 6.64 (6.54) ps | 7.92 (7.97) ps | 5.93 (5.76) ps |
+| Lock from reset, worst of N = 10 to 16 (at most 16 us) | 10.51 (10.53) us | SS_LOCK | 10.51 (10.53) us |
+| Crossover at N = 16 | 3.22 (3.10) MHz | SS_CROSS | 1.93 (1.94) MHz |
+| Phase margin at N = 16, sampling delay included | 55.5 (56.2) degrees | SS_MARGIN | 59.2 (59.2) degrees |
+| Tail gain at the lock point | 91.1 (90.4) GHz/A | SS_TAIL | 45.3 (45.4) GHz/A |
+| ISF rms and dc of the ring | 0.367 and 0.007 (0.361 and 0.008) | SS_ISF | 0.561 and -0.087 (0.569 and -0.106) |
+| Jitter (at most 12 ps) | 6.61 (6.64) ps | SS_JITTER | 5.73 (5.93) ps |
 
-The lock time moved because the model now locks at every ratio on a measured band. At commit a6fbb13 it locked at N = 10, 11 and 12 at tt on bands 16, 18 and 20, which the table did not hold, and band 16 was interpolated between bands 0 and 17. Kvco is read to about 5 %, because each ring figure is read to about 0.15 % (the period-to-period spread of the ring deck's time steps) and 0.1 V moves the frequency by only 3 %. At ss_hot the vmid figure of band 28 read 806.2 MHz against 807.6 MHz before, which alone moves its Kvco from 260 to 274 MHz/V. The jitter at tt and ff_cold rose by 0.10 and 0.17 ps. At tt the tail term rose from 4.50 to 4.67 ps, because the tail gain now comes from a chord 0.06 V either side of the lock point (90.4 against 88.6 GHz/A) rather than from vmid and 0.15 V above it. At ff_cold the tail term rose from 3.93 to 4.06 ps (tail gain 45.4 against 43.7 GHz/A) and the ring term from 3.53 to 3.67 ps with the ISF. The ISF from 20 kicks 4.08 periods apart with 2 periods of settling agrees with the earlier 20 kicks 6.08 periods apart with 3.5 periods of settling to within 1.5 % in rms and 0.01 in dc at every corner.
+Every band pick is unchanged. Within the pairs that the search can leave, the model locked at N = 10 and 12 at tt on bands 17 and 20 instead of 16 and 21, which the table lets it do. Because each band is now read over exactly two periods, the ring figures moved by up to 0.3 % at tt and ff_cold, and band 26's Kvco at tt by 4 % (784.0 and 821.4 MHz at vmid and 0.1 V above, against 784.7 and 820.8 MHz). Band 15 at ff_cold moved by 0.9 % at vmid (726.1 against 732.8 MHz). It follows band 16 in its staircase, a step of all five bits, and has not settled within the periods read in either version, where its period interpolated between bands 14 and 16 gives 727.9 MHz. Kvco is read to about 5 %, since each ring figure is read to about 0.15 % (the period-to-period spread of the ring deck's time steps) and 0.1 V moves the frequency by only 3 %, so the crossover at tt rose within that accuracy. The tail gain from the ring table agrees with the noise bench's own chord to within 0.8 %. The jitter at ff_cold fell by 0.21 ps through the ring term (3.31 against 3.67 ps), because the kick run now runs at the loop model's lock vctrl, 4 mV below the noise bench's own operating point, and the ISF of 20 kicks moves by a few percent in rms and by up to 0.05 in dc with the phases at which the kicks land (see the note on the ring's jitter term and the phases of the kicks). The lock time moved by 0.02 us at most.
 
 | CPU of the bench, in seconds (target 300 s) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Block decks (`blocks_cpu_s`) | 170 (196) | 154 (160) | 295 (373) |
-| of which the ring table (`ring_cpu_s`) | 114 (124) | 95 (98) | 218 (299) |
-| Noise estimate (`noise_cpu_s`) | 157 (294) | 112 (302) | 162 (397) |
-| of which the kick run (`noise_isf_cpu_s`) | 105 | 64 | 103 |
-| Whole bench (`model_cpu_s`) | 327 (490) | 267 (462) | 458 (770) |
+| Block decks (`blocks_cpu_s`) | 129 (164) | SS_CPU_BLOCKS | 158 (270) |
+| of which the ring table (`ring_cpu_s`) | 74 (101) | SS_CPU_RING | 103 (219) |
+| Noise estimate (`noise_cpu_s`) | 80 (129) | SS_CPU_NOISE | 131 (147) |
+| of which the kick run (`noise_isf_cpu_s`) | 70 (89) | SS_CPU_ISF | 113 (93) |
+| Whole bench (`model_cpu_s`) | 210 (293) | SS_CPU_MODEL | 289 (417) |
+| `signoff sim`, user and system time | 212 (296) | SS_CPU_SIGNOFF | 291 (419) |
 
-Each run shared the machine with one other run of this bench and with other work (a load of 6 to 10 on 8 cores), and the same deck's CPU time moved by up to 30 % between runs. Runs at tt and ff_cold at commit 603e562, which changes comments alone, gave every figure again and took 317 and 461 s. The bench is within 300 s at ss_hot alone. At ff_cold every ring deck is capped at a 20 ps step below 0 C, where longer steps still fail Newton now and then (see the note on Newton failures at ff_cold), and a nanosecond of the ring with its buffers costs about 1 s of CPU there. The search at vmid needs 15 bands at ff_cold, because its band steps are small, and the kick run needs at least 20 kicks, so the ff_cold run stays about 150 s over. The overrun stands in `signoff/pending`.
+The ff_cold run at commit 078e4b5 ran alone on its two cores, and the other runs side by side with one other run of this bench, with other work on the machine (a load of 5 to 7 on 8 cores). The CPU time of one deck moved by up to 50 % with that load: the kick run at ff_cold, unchanged between the two commits but for its vctrl, took 93 s in the run at commit 830c3e5, 113 s in this one, and 141 s when run again by hand beside another deck. The ff_cold bench therefore meets 300 s by about 3 % on a quiet machine, and a busy one can take it over.
+
+Four cuts made the difference. The ring decks drive their controls from sources through 100 ohm instead of kit buffers, which set the same levels and cost about a seventh of each deck, and the pump, start-up and divider decks drive their static controls the same way. Each band holds for its own periods: the control section pauses the transient, finds the last measured edge from the band's first period and then steps the band word, so that no band waits for a guess. About two pauses a band are made, because each pause costs as much as several time steps. The noise estimate runs no operating point, because the ring decks also read the ring's supply current and the model bench passes the noise bench Kvco and the tail gain at the lock point. The detector's cycle went from 6 to 4.5 ns, which left its figures the same to 0.1 ps, and the edge-noise decks find their trip points on grids of 10, 1 and 0.1 mV and time their edges over 1.4 ns instead of 3 ns. The set-up and operating point of a deck of the whole ring and buffers took about 2 s at ff_cold, so merging decks would save little here.
 
 An earlier run of the same bench on the first ring, with the pump at 100 uA and the filter at 20 pF and 1.3 pF, gave crossovers of 3.57, 3.00 and 2.63 MHz and margins of 45.7, 46.3 and 50.2 degrees at tt, ss_hot and ff_cold, which led to the loop's re-size (`doc/failures/model-loop-bandwidth.md`).
 
@@ -327,7 +332,9 @@ It needs `make build` first, because the ring's impulse sensitivity is read by `
 
 ### Operating point
 
-The sources are taken at 800 MHz (N = 16), at the band where the loop model locks at N = 16, which the model bench passes in. One transient of the bias, converter and ring with its bank, loaded by the eight phase buffers and their spines, runs the band at vmid, 0.1 V below and 0.15 V above, each over five periods in a window of 10 ns that opens 7 ns after the change before it. vctrl for 800 MHz is interpolated between the two levels that bracket it, and `tail_gain_hz_per_a` is the change of frequency over the change of the ring's supply current (the sum of its four tail currents) between them. Run by hand, the bench has no band given: it then runs the band above at vmid first, starts from the preset band of the loop bench and moves by one band until the band is the highest that does not count fast at vmid (a count of floor(64 f / 800 MHz) above 64). The step is 25 ps, 20 ps below 0 C as in every ring deck.
+The sources are taken at 800 MHz (N = 16), at the band and vctrl where the loop model locks at N = 16, which the model bench passes in with Kvco and `tail_gain_hz_per_a` there from its ring table (see the model bench below). At that vctrl the kick run's ring ran within 0.5 % of 800 MHz (803.2 MHz at tt, SS_CARRIER MHz at ss_hot and 799.9 MHz at ff_cold), inside the bench's limit of 1 %, so the bench runs no operating point of its own.
+
+Run by hand, the bench has no band given. One transient of the bias, converter and ring with its bank, loaded by the eight phase buffers and their spines, runs the band at vmid, 0.1 V below and 0.15 V above, each over five periods in a window of 10 ns that opens 7 ns after the change before it. vctrl for 800 MHz is interpolated between the two levels that bracket it, and `tail_gain_hz_per_a` is the change of frequency over the change of the ring's supply current (the sum of its four tail currents) between them. The bench runs the band above at vmid first, starts from the preset band of the loop bench and moves by one band until the band is the highest that does not count fast at vmid (a count of floor(64 f / 800 MHz) above 64). The step is 25 ps, 20 ps below 0 C as in every ring deck.
 
 ### Sources
 
@@ -347,7 +354,7 @@ The estimate leaves out the TSPC stage that clocks the divided edge and the dete
 
 ### Impulse sensitivity
 
-The kicks are current pulses of 2 ps rise, 4 ps top and 2 ps fall, one every 4.08 ring periods, so that their phases cover the cycle 1.6 times. They are placed at the target's period, because the operating-point run used the kick run's step and its vctrl gives 800 MHz there. A period 0.5 % off the target would walk the kicks by 0.4 of a period over the run and bunch them at a few phases, so the bench fails when the kick run's carrier is more than 1 % off and `slarix-isf` fails on a gap of more than an eighth of the cycle. `slarix-isf` finds the rising crossings of p0 - p4 and fits their times with one offset for every stretch between kicks and a ninth-order polynomial for the slow drift of the ring's period, leaving out the edges within 2 periods after each kick while the common mode settles. Each kick's edge shift is the step in the offsets across it. The phase of a kick is taken from the rising crossing before it, and its sensitivity is
+The kicks are current pulses of 2 ps rise, 4 ps top and 2 ps fall, one every 4.08 ring periods, so that their phases cover the cycle 1.6 times. They are placed at the target's period, because the vctrl passed in, or that of the operating-point run at the kick run's step, gives 800 MHz there. A period 0.5 % off the target would walk the kicks by 0.4 of a period over the run and bunch them at a few phases, so the bench fails when the kick run's carrier is more than 1 % off and `slarix-isf` fails on a gap of more than an eighth of the cycle. `slarix-isf` finds the rising crossings of p0 - p4 and fits their times with one offset for every stretch between kicks and a ninth-order polynomial for the slow drift of the ring's period, leaving out the edges within 2 periods after each kick while the common mode settles. Each kick's edge shift is the step in the offsets across it. The phase of a kick is taken from the rising crossing before it, and its sensitivity is
 
 Gamma(theta) = -2 pi (shift / T) (qmax / q)
 
