@@ -273,30 +273,30 @@ The figures below come from the model bench run through `signoff sim signoff/sla
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Bands that the search can leave at N = 10 to 16 | 16/17, 18/19, 20/21, 22, 23/24, 25, 26 (the same) | SS_PICKS | 3, 6/7, 9, 11/12, 14, 15/16, 17 (the same) |
-| Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 375 (360) MHz/V | SS_KVCO | 254 (256) MHz/V |
-| Band where the model locks at N = 16 | 26 (26) | SS_BAND | 17 (17) |
+| Bands that the search can leave at N = 10 to 16 | 16/17, 18/19, 20/21, 22, 23/24, 25, 26 (the same) | 19, 21, 22/23, 24, 25, 26, 27/28 (19, 21, 22, 24, 25, 26, 27/28) | 3, 6/7, 9, 11/12, 14, 15/16, 17 (the same) |
+| Kvco at the 800 MHz band, vmid to vmid plus 0.1 V | 375 (360) MHz/V | 270 (275) MHz/V | 254 (256) MHz/V |
+| Band where the model locks at N = 16 | 26 (26) | 27 (27) | 17 (17) |
 | Pump up current at vmid | 74.7 (74.7) uA | 78.7 (78.7) uA | 74.9 (74.9) uA |
 | Converter pole | 44.5 (44.5) MHz | 33.3 (33.3) MHz | 57.9 (57.9) MHz |
-| Lock from reset, worst of N = 10 to 16 (at most 16 us) | 10.51 (10.53) us | SS_LOCK | 10.51 (10.53) us |
-| Crossover at N = 16 | 3.22 (3.10) MHz | SS_CROSS | 1.93 (1.94) MHz |
-| Phase margin at N = 16, sampling delay included | 55.5 (56.2) degrees | SS_MARGIN | 59.2 (59.2) degrees |
-| Tail gain at the lock point | 91.1 (90.4) GHz/A | SS_TAIL | 45.3 (45.4) GHz/A |
-| ISF rms and dc of the ring | 0.367 and 0.007 (0.361 and 0.008) | SS_ISF | 0.561 and -0.087 (0.569 and -0.106) |
-| Jitter (at most 12 ps) | 6.61 (6.64) ps | SS_JITTER | 5.73 (5.93) ps |
+| Lock from reset, worst of N = 10 to 16 (at most 16 us) | 10.51 (10.53) us | 10.69 (10.69) us | 10.51 (10.53) us |
+| Crossover at N = 16 | 3.22 (3.10) MHz | 2.97 (2.99) MHz | 1.93 (1.94) MHz |
+| Phase margin at N = 16, sampling delay included | 55.5 (56.2) degrees | 54.4 (54.2) degrees | 59.2 (59.2) degrees |
+| Tail gain at the lock point | 91.1 (90.4) GHz/A | 75.6 (74.7) GHz/A | 45.3 (45.4) GHz/A |
+| ISF rms and dc of the ring | 0.367 and 0.007 (0.361 and 0.008) | 0.341 and 0.011 (0.337 and 0.045) | 0.561 and -0.087 (0.569 and -0.106) |
+| Jitter (at most 12 ps) | 6.61 (6.64) ps | 7.95 (7.92) ps | 5.73 (5.93) ps |
 
-Every band pick is unchanged. Within the pairs that the search can leave, the model locked at N = 10 and 12 at tt on bands 17 and 20 instead of 16 and 21, which the table lets it do. Because each band is now read over exactly two periods, the ring figures moved by up to 0.3 % at tt and ff_cold, and band 26's Kvco at tt by 4 % (784.0 and 821.4 MHz at vmid and 0.1 V above, against 784.7 and 820.8 MHz). Band 15 at ff_cold moved by 0.9 % at vmid (726.1 against 732.8 MHz). It follows band 16 in its staircase, a step of all five bits, and has not settled within the periods read in either version, where its period interpolated between bands 14 and 16 gives 727.9 MHz. Kvco is read to about 5 %, since each ring figure is read to about 0.15 % (the period-to-period spread of the ring deck's time steps) and 0.1 V moves the frequency by only 3 %, so the crossover at tt rose within that accuracy. The tail gain from the ring table agrees with the noise bench's own chord to within 0.8 %. The jitter at ff_cold fell by 0.21 ps through the ring term (3.31 against 3.67 ps), because the kick run now runs at the loop model's lock vctrl, 4 mV below the noise bench's own operating point, and the ISF of 20 kicks moves by a few percent in rms and by up to 0.05 in dc with the phases at which the kicks land (see the note on the ring's jitter term and the phases of the kicks). The lock time moved by 0.02 us at most.
+The band picks are unchanged at tt and ff_cold. At ss_hot the search can now also leave band 23 at N = 12, because band 23 at vmid read 609.0 MHz against 609.8 MHz before, a move of 0.13 % across one count above 600 MHz (609.4 MHz), and the model still locks on band 22 there. Within the pairs that the search can leave, the model locked at N = 10 and 12 at tt on bands 17 and 20 instead of 16 and 21, which the table lets it do. Because each band is now read over exactly two periods, the ring figures moved by up to 0.3 % at tt and ff_cold, and band 26's Kvco at tt by 4 % (784.0 and 821.4 MHz at vmid and 0.1 V above, against 784.7 and 820.8 MHz). Band 15 at ff_cold moved by 0.9 % at vmid (726.1 against 732.8 MHz). It follows band 16 in its staircase, a step of all five bits, and has not settled within the periods read in either version, where its period interpolated between bands 14 and 16 gives 727.9 MHz. Kvco is read to about 5 %, since each ring figure is read to about 0.15 % (the period-to-period spread of the ring deck's time steps) and 0.1 V moves the frequency by only 3 %, so the crossover at tt rose within that accuracy. The tail gain from the ring table agrees with the noise bench's own chord to within 1.3 %. The jitter at ff_cold fell by 0.21 ps through the ring term (3.31 against 3.67 ps), because the kick run now runs at the loop model's lock vctrl, 4 mV below the noise bench's own operating point, and the ISF of 20 kicks moves by a few percent in rms and by up to 0.05 in dc with the phases at which the kicks land (see the note on the ring's jitter term and the phases of the kicks). The lock time moved by 0.02 us at most.
 
 | CPU of the bench, in seconds (target 300 s) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Block decks (`blocks_cpu_s`) | 129 (164) | SS_CPU_BLOCKS | 158 (270) |
-| of which the ring table (`ring_cpu_s`) | 74 (101) | SS_CPU_RING | 103 (219) |
-| Noise estimate (`noise_cpu_s`) | 80 (129) | SS_CPU_NOISE | 131 (147) |
-| of which the kick run (`noise_isf_cpu_s`) | 70 (89) | SS_CPU_ISF | 113 (93) |
-| Whole bench (`model_cpu_s`) | 210 (293) | SS_CPU_MODEL | 289 (417) |
-| `signoff sim`, user and system time | 212 (296) | SS_CPU_SIGNOFF | 291 (419) |
+| Block decks (`blocks_cpu_s`) | 129 (164) | 108 (124) | 158 (270) |
+| of which the ring table (`ring_cpu_s`) | 74 (101) | 59 (72) | 103 (219) |
+| Noise estimate (`noise_cpu_s`) | 80 (129) | 69 (115) | 131 (147) |
+| of which the kick run (`noise_isf_cpu_s`) | 70 (89) | 55 (71) | 113 (93) |
+| Whole bench (`model_cpu_s`) | 210 (293) | 178 (239) | 289 (417) |
+| `signoff sim`, user and system time | 212 (296) | 180 (241) | 291 (419) |
 
-The ff_cold run at commit 078e4b5 ran alone on its two cores, and the other runs side by side with one other run of this bench, with other work on the machine (a load of 5 to 7 on 8 cores). The CPU time of one deck moved by up to 50 % with that load: the kick run at ff_cold, unchanged between the two commits but for its vctrl, took 93 s in the run at commit 830c3e5, 113 s in this one, and 141 s when run again by hand beside another deck. The ff_cold bench therefore meets 300 s by about 3 % on a quiet machine, and a busy one can take it over.
+At commit 078e4b5 the ff_cold and ss_hot runs had their two cores to themselves, and the tt run shared them for its first minute with another run of this bench. At commit 830c3e5 the tt and ff_cold runs ran side by side. Other work kept the machine at a load of 5 to 7 on 8 cores throughout. The CPU time of one deck moved by up to 50 % with that load: the kick run at ff_cold, unchanged between the two commits but for its vctrl, took 93 s in the run at commit 830c3e5, 113 s in this one, and 141 s when run again by hand beside another deck. A second ff_cold run at commit 831eed3, which changes comments and documents alone, gave every figure again and took 275 s. The ff_cold bench therefore meets 300 s by 3 to 8 % on its two cores, and a busier machine can take it over.
 
 Four cuts made the difference. The ring decks drive their controls from sources through 100 ohm instead of kit buffers, which set the same levels and cost about a seventh of each deck, and the pump, start-up and divider decks drive their static controls the same way. Each band holds for its own periods: the control section pauses the transient, finds the last measured edge from the band's first period and then steps the band word, so that no band waits for a guess. About two pauses a band are made, because each pause costs as much as several time steps. The noise estimate runs no operating point, because the ring decks also read the ring's supply current and the model bench passes the noise bench Kvco and the tail gain at the lock point. The detector's cycle went from 6 to 4.5 ns, which left its figures the same to 0.1 ps, and the edge-noise decks find their trip points on grids of 10, 1 and 0.1 mV and time their edges over 1.4 ns instead of 3 ns. The set-up and operating point of a deck of the whole ring and buffers took about 2 s at ff_cold, so merging decks would save little here.
 
@@ -332,7 +332,7 @@ It needs `make build` first, because the ring's impulse sensitivity is read by `
 
 ### Operating point
 
-The sources are taken at 800 MHz (N = 16), at the band and vctrl where the loop model locks at N = 16, which the model bench passes in with Kvco and `tail_gain_hz_per_a` there from its ring table (see the model bench below). At that vctrl the kick run's ring ran within 0.5 % of 800 MHz (803.2 MHz at tt, SS_CARRIER MHz at ss_hot and 799.9 MHz at ff_cold), inside the bench's limit of 1 %, so the bench runs no operating point of its own.
+The sources are taken at 800 MHz (N = 16), at the band and vctrl where the loop model locks at N = 16, which the model bench passes in with Kvco and `tail_gain_hz_per_a` there from its ring table (see the model bench below). At that vctrl the kick run's ring ran within 0.5 % of 800 MHz (803.2 MHz at tt, 803.2 MHz at ss_hot and 799.9 MHz at ff_cold), inside the bench's limit of 1 %, so the bench runs no operating point of its own.
 
 Run by hand, the bench has no band given. One transient of the bias, converter and ring with its bank, loaded by the eight phase buffers and their spines, runs the band at vmid, 0.1 V below and 0.15 V above, each over five periods in a window of 10 ns that opens 7 ns after the change before it. vctrl for 800 MHz is interpolated between the two levels that bracket it, and `tail_gain_hz_per_a` is the change of frequency over the change of the ring's supply current (the sum of its four tail currents) between them. The bench runs the band above at vmid first, starts from the preset band of the loop bench and moves by one band until the band is the highest that does not count fast at vmid (a count of floor(64 f / 800 MHz) above 64). The step is 25 ps, 20 ps below 0 C as in every ring deck.
 
