@@ -8,4 +8,4 @@ At the third landing the bench still took 505, 504 and 690 s of CPU at tt, ss_ho
 
 The noise estimate now takes the band, the lock vctrl and the detector's pulse from the model bench and runs two windows of five periods 0.06 V either side of the lock point, places the kicks at the target's period, kicks every 4.08 periods with 2 periods of settling at 25 ps steps (20 ps below 0 C), and sweeps the trip points over 0.3 to 0.7 of the supply on a 0.2 mV grid. The ring table measures bands 0, 31 and those of N = 16 at the four voltages besides vmid and scales the others from them. At commit 50211e7 the bench took 327, 267 and 458 s through `signoff sim` at tt, ss_hot and ff_cold. At ff_cold the 20 ps step costs about 1 s of CPU a nanosecond of ring, the search at vmid needs 15 bands and the kick run at least 20 kicks, so that run stays about 150 s over its 300 s, and tt about 30 s over on a busy machine.
 
-At the CI run of commit 955bcef the bench took 381, 330 and 553 s, and through `signoff sim` at commit 830c3e5 it took 296, 241 and 419 s of user and system time on two cores. The ring decks then drove their controls through kit buffers, which cost about a seventh of each deck, and held each band for 4.3 periods of a low guess, which at ff_cold was half the ring's speed in the first deck. The noise estimate still ran its own operating point (33 s at ff_cold). Now the controls come from sources through 100 ohm, the transient pauses to step each band right after its last measured edge, the ring decks read the ring's supply current for the tail gain, the detector's cycle is 4.5 ns and the edge-noise decks search their trip points on three grids. At commit 078e4b5 the bench took 212, SS_CPU and 291 s through `signoff sim` at tt, ss_hot and ff_cold. A first version paused a ring transient about 14 times a band and took 105 s for the ring at tt, more than before, because each pause and resume cost about 0.04 to 0.14 s there, as much as several time steps. The pauses now come about twice a band, and the ring at tt took 74 s. The same deck's CPU time moved by up to 50 % with the load on the machine, so ff_cold can still pass 300 s on a busy machine.
+At the CI run of commit 955bcef the bench took 381, 330 and 553 s, and through `signoff sim` at commit 830c3e5 it took 296, 241 and 419 s of user and system time on two cores. The ring decks then drove their controls through kit buffers, which cost about a seventh of each deck, and held each band for 4.3 periods of a low guess, which at ff_cold was half the ring's speed in the first deck. The noise estimate still ran its own operating point (33 s at ff_cold). Now the controls come from sources through 100 ohm, the transient pauses to step each band right after its last measured edge, the ring decks read the ring's supply current for the tail gain, the detector's cycle is 4.5 ns and the edge-noise decks search their trip points on three grids. At commit 078e4b5 the bench took 212, 180 and 291 s through `signoff sim` at tt, ss_hot and ff_cold, and 275 s at ff_cold again at commit 831eed3. A first version paused a ring transient about 14 times a band and took 105 s for the ring at tt, more than before, because each pause and resume cost about 0.04 to 0.14 s there, as much as several time steps. The pauses now come about twice a band, and the ring at tt took 74 s. The same deck's CPU time moved by up to 50 % with the load on the machine, so ff_cold can still pass 300 s on a busy machine.
