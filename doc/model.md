@@ -265,7 +265,7 @@ The bench writes each deck's waveforms with wrdata or reads the numbers that ngs
 
 After the file the bench runs `slarix-model lock --all-ratios`, then `slarix-model loop` at the band and vctrl where the model locks at N = 16, calls `measure_noise` of `benches/noise_bench.py` at that band for the noise file, and runs `slarix-model jitter` at the same point. It passes the noise bench the lock vctrl, with Kvco and the tail gain there. Both come from parabolas through the three table voltages around the lock vctrl, one of the band's frequency and one of the ring's supply current, which the ring decks read over the same periods as the frequency. The slope of each parabola at the lock vctrl is taken, which for a parabola equals the chord 0.06 V either side that the noise bench's own operating point used to measure. It prints the block figures, `lock_time_us` with the band of each ratio, `crossover_mhz`, `phase_margin_deg`, `jitter_ps` with its sources, the CPU time of each block deck and of each part of the noise estimate (`noise_op_cpu_s` is about 0, because no operating point runs), and `model_cpu_s`, the CPU time of the simulators and the script together.
 
-The bench fails rather than go on from a band that it has not measured. It fails when every band counts fast at vmid for a ratio (the search would set `cal_fail`), when the ring table lacks a band that its own figures let the search leave, when the table's picks differ from those that chose its bands, when the model's search leaves a band outside them, and when the noise script is missing. `make bench-test` checks the band rules on a made-up ring whose period is linear in the band word: a ring that counts fast in every band, a table without the band that it picks, and picks that differ from those that chose the table must each fail, and rows scaled from a ring whose tuning is the same in every band must come back exact. The mean ring current over the kept periods of a made-up two-band staircase must come back within 0.05 %, and a segment without enough edges for its current must fail.
+The bench fails rather than go on from a band that it has not measured. It fails when every band counts fast at vmid for a ratio (the search would set `cal_fail`), when the ring table lacks a band that its own figures let the search leave, when the table's picks differ from those that chose its bands, when the model's search leaves a band outside them, and when the noise script is missing. `make bench-test` checks the band rules on a made-up ring whose period is linear in the band word: a ring that counts fast in every band, a table without the band that it picks, and picks that differ from those that chose the table must each fail, and rows scaled from a ring whose tuning is the same in every band must come back exact. The mean ring current over the kept periods of a made-up two-band staircase must come back within 0.07 %, and a segment without enough edges for its current must fail.
 
 ## Model bench results
 
