@@ -11,6 +11,10 @@ Slarix phase spacing bench
 .control
 set num_threads=1
 
+* keep only the vectors that the bench reads
+save vdd vmid temperature p0 p1 p2 p3 p4 p5 p6 p7 out0 out1 out2 out3 out4 out5 out6 out7
+save tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 vbuf#branch
+
 * stop the ring and the buffers
 alter vosc_en dc = 0
 alter vbuf_en dc = 0
@@ -244,9 +248,9 @@ alter vband4 dc = $&level4
 * 100 C, 380 MHz/V between). The first step waits 8 ns, because the converter's
 * pole sits near 33 MHz at ss_hot and 3 ns left the secant circling, and each
 * later, smaller step waits 5 ns. Every step is read over the 10.5 ns measuring
-* window, which is kept once it lies within 0.35 % of 800 MHz. The buffers' input
-* coupling drifts for some tens of nanoseconds after a change of vctrl, so the
-* window is judged on its own frequency.
+* window, which is kept once it lies within 0.45 % of 800 MHz, inside the 0.5 %
+* that the measurement allows. The buffers' input coupling drifts for some tens of
+* nanoseconds after a change of vctrl, so the window is judged on its own frequency.
 let last_control = control
 let last_frequency = frequency
 let gain = first_gain
@@ -297,10 +301,31 @@ while measured = 0
     quit 1
   end
   echo "phases: measuring window at vctrl $&control V, ring at $&frequency Hz"
-  if abs(frequency - target) <= 0.0035*target
+  if abs(frequency - target) <= 0.0045*target
     let measured = 1
     let measure_start = window_start
     let measure_end = window_end
+  end
+
+  * Take the next step from the window's last three periods, because after a
+  * large step the ring still rises through the window and its mean lags.
+  if measured = 0
+    let late_start = window_end - 3/frequency
+    let t_start = -1
+    let t_next = -1
+    let t_end = -1
+    meas tran t_start when v(p0)=v(p4) rise=1 td=$&late_start
+    meas tran t_next when v(p0)=v(p4) rise=2 td=$&late_start
+    meas tran t_end when v(p0)=v(p4) rise=last
+    if t_start > 0
+      if t_next > t_start
+        if t_end > t_start
+          let periods = floor((t_end - t_start)/(t_next - t_start) + 0.5)
+          let frequency = periods/(t_end - t_start)
+          echo "phases: window ends at $&frequency Hz"
+        end
+      end
+    end
   end
   * Keep a measured slope only within half to twice the guess. Two windows that
   * still follow the step before them can give a slope near zero, and the secant
