@@ -90,6 +90,7 @@ if temperature > 100
   let band = 29
   let first_gain = 2.2e8
 end
+let start_band = band
 let slow_band = -1
 let slow_frequency = 0
 let fast_band = 32
@@ -254,6 +255,13 @@ alter vband4 dc = $&level4
 let last_control = control
 let last_frequency = frequency
 let gain = first_gain
+
+* A band below the preset needs a vctrl step of about 0.13 V at ss_hot, where the
+* converter's gain has risen, so the first step takes a tenth more slope there.
+let step_gain = first_gain
+if band < start_band - 1
+  let step_gain = 1.1*first_gain
+end
 let tries = 0
 let error = abs(frequency - target)/target
 let measured = 0
@@ -263,6 +271,9 @@ while measured = 0
     quit 1
   end
   let control = last_control + (target - last_frequency)/gain
+  if tries = 0
+    let control = last_control + (target - last_frequency)/step_gain
+  end
   if control < 0.40
     echo "phases: vctrl would leave the control window at $&control V, no figures printed"
     quit 1
