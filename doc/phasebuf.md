@@ -51,9 +51,11 @@ The first command runs one corner with mismatch off, the second the first three 
 
 The bench picks the band by the logic's rule at vmid, which it reads from the bias: the highest band that does not count fast. Fast means that 64 divided cycles at N = 16 count more than 64 reference periods, so the ring runs at 812.5 MHz or more. The search starts one band above the loop bench's preset band for the corner (the preset is 26 at tt, 28 at ss_hot and 17 at ff_cold, chosen by the temperature), moves up or down by 1, 1, 2, 4 and 8 bands until a slow band lies just below a fast one, and halves the bracket in between. As long as the frequency rises with the band, this ends at the band that the logic's bisection from word 16 ends at. It takes two decisions when the answer is the preset band or the one above it. It stops with no figures when band 0 counts fast.
 
-The bench then tunes vctrl from vmid by secant steps. The first slope is a guess near the chord gain from vmid to 800 MHz at the corner (380 MHz/V at tt, 220 MHz/V at ss_hot and 320 MHz/V at ff_cold, chosen by the temperature). The first step waits 8 ns, because the converter's pole sits near 33 MHz at ss_hot, and each later step waits 5 ns. Every step is read over the 10.5 ns measuring window (seven whole cycles of phase 0), which is kept once it lies within 0.35 % of 800 MHz. The measurement allows 0.5 %. A slope that a step measures replaces the guess only when it lies between half and twice the guess, because two windows that still follow the step before them can give a slope near zero. The bench stops with no figures when vctrl would leave 0.40 to 1.30 V or eight steps do not give such a window.
+The bench then tunes vctrl from vmid by secant steps. The first slope is a guess near the chord gain from vmid to 800 MHz at the corner (380 MHz/V at tt, 220 MHz/V at ss_hot and 320 MHz/V at ff_cold, chosen by the temperature). The first step waits 8 ns, because the converter's pole sits near 33 MHz at ss_hot, and each later step waits 5 ns. When the search ends below the preset band (band 27 at ss_hot), the first step takes 1.1 times the guess, because that band needs a step of about 0.13 V, over which the slope is 246 to 262 MHz/V at ss_hot. Every step is read over the 10.5 ns measuring window (seven whole cycles of phase 0), which is kept once it lies within 0.45 % of 800 MHz. The measurement allows 0.5 %. A window that misses is followed by a step from the frequency of its last three periods, because after a large step the ring still rises through the window and the window's mean lags. A slope that a step measures replaces the guess only when it lies between half and twice the guess, because two windows that still follow the step before them can give a slope near zero. The bench stops with no figures when vctrl would leave 0.40 to 1.30 V or eight steps do not give such a window.
 
-The whole search is one transient, paused after each window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. The bench keeps the 10.5 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, prints measure_from, the start of that window, and prints its own CPU time, user and system, through `benches/cpu_seconds.sh`. The time step is capped at 20 ps at every corner.
+The whole search is one transient, paused after each window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. The bench keeps the 10.5 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, prints measure_from, the start of that window, and prints its own CPU time, user and system, through `benches/cpu_seconds.sh`. Only the vectors that the bench reads are saved. The time step is capped at 20 ps at every corner.
+
+The figure still depends on the timeline. The output spacings are still settling from the ring's start when the window opens near 22 ns, and the figure changes from cycle to cycle and with the step cap, each by more than 0.1 ps (failure note "Phases spacing figure still moves with the bench's timeline and step"). For that reason the start, the decision windows, the 8 ns wait, the 10.5 ns window and the 20 ps cap are kept as they are, and a bench change is checked sample by sample against the previous bench on the same seeds.
 
 `build/model/slarix-phases` (source in `model/measure`) then reads the window. For every whole cycle of phase 0 it takes one rising vdd/2 crossing of each other output, in the order 1 to 7, and refuses the run if an edge is missing, doubled or out of order. Each mean spacing is taken as a share of the measured period and scaled to the 1250 ps period of 800 MHz, and its error is the difference from 156.25 ps. The tool refuses outputs that run more than 0.5 % from 800 MHz. It prints:
 
