@@ -256,8 +256,9 @@ let last_control = control
 let last_frequency = frequency
 let gain = first_gain
 
-* A band below the preset needs a vctrl step of about 0.13 V at ss_hot, where the
-* converter's gain has risen, so the first step takes a tenth more slope there.
+* A band below the preset needs a vctrl step of about 0.13 V at ss_hot, over which
+* the ring's slope is 246 to 262 MHz/V against the guess of 220, so the first step
+* takes a tenth more slope there.
 let step_gain = first_gain
 if band < start_band - 1
   let step_gain = 1.1*first_gain

@@ -117,6 +117,28 @@ The row's 16 fixed-seed samples at each corner, through `signoff sim signoff/sla
 
 The phase-spacing row is still not met. In ss_hot sample 5 the secant took a slope near zero from two windows and ran through seven windows (68.9 s), which the bound on the slope at commit 95eef2f stops. Only three samples (ss_hot 5, 9 and 11) took more than one window, so the bound changes no other sample, and the first 11 ss_hot samples were run again at that commit. Samples 1 to 4, 6 to 8 and 10 gave the same figures, and samples 5, 9 and 11 took three windows each, 38.1, 26.9 and 29.4 s, with spacing errors of 5.91, 5.33 and 3.76 ps against 5.96, 5.41 and 3.58 ps. The worst at ss_hot stays 8.74 ps.
 
+The three ss_hot samples that took three windows are described in the failure note "Phases bench took three measuring windows at ss_hot". With the bench at commit b9184b7 the row's 16 samples at each corner were run against the bench at commit 830c3e5 on the same seeds and the same shared machine (`signoff sim signoff/slarix.toml phases --corner CORNER --samples 16`, schematic). The time points are ngspice's accepted points, which do not depend on the machine's load. The CPU figures are user and system time, for each sample through `benches/cpu_seconds.sh` and for the whole run through `time`.
+
+| Corner | Windows a sample, old and new | Time points a sample, old and new | CPU a sample, old and new | CPU of the run, old and new | Worst spacing error, old and new |
+|---|---|---|---|---|---|
+| tt | 1, 1 | 1623 and 1623 on average, at most 1661 | 14.5 to 30.6 s (22.8 s on average), 12.2 to 25.6 s (18.6 s) | 368.9 s, 301.8 s | 9.62, 9.62 ps |
+| ss_hot | 1 or 3, 1 | 1992 and 1714 on average, at most 3314 and 1830 | 13.0 to 49.8 s (25.0 s), 15.3 to 26.4 s (19.8 s) | 403.7 s, 320.4 s | 8.74, 8.74 ps |
+| ff_cold | 1, 1 | 1640 and 1640 on average, at most 1681 | 28.6 to 39.4 s (34.0 s), 16.5 to 45.4 s (25.6 s) | 549.4 s, 413.2 s | 11.76, 11.76 ps |
+
+Every tt and ff_cold sample and the ten ss_hot samples on band 28 ran the same points and gave the same figures to the last printed digit, so their changes in CPU come from the machine's load and from saving fewer vectors. Saving fewer vectors took about 0.6 s of output handling off a 20 s ff_cold sample in two runs of each deck. The same ss_hot sample 2 took 11.2 to 36.2 s of CPU in six runs of the same points on this machine, so two CPU figures of the same work can differ by a factor of three.
+
+The six ss_hot samples on band 27 now take one window each. Their spacing errors moved as follows, and none changed its band:
+
+| ss_hot sample | 5 | 8 | 9 | 11 | 13 | 14 |
+|---|---|---|---|---|---|---|
+| Spacing error, old | 5.911 ps | 5.338 ps | 5.327 ps | 3.759 ps | 6.096 ps | 4.464 ps |
+| Spacing error, new | 5.820 ps | 5.290 ps | 5.460 ps | 3.580 ps | 6.096 ps | 4.474 ps |
+| vctrl, old and new | 0.915, 0.928 V | 0.930, 0.918 V | 0.921, 0.938 V | 0.891, 0.908 V | 0.867, 0.861 V | 0.926, 0.915 V |
+
+Samples 9 and 11 moved by more than 0.1 ps (0.13 and 0.18 ps). Their old figures were read at 55 ns after three windows, the new ones at about 26 ns, and the output spacings still drift over that time. A bench that kept a window within 0.45 % and stepped again from the last three periods, without the larger first slope (commit d521a2c), left samples 9 and 11 at two windows (2565 time points) and moved them by 0.03 and 0.17 ps, and sample 5 by 0.04 ps.
+
+The ring bench was not run, because `benches/ring_setup.spice` did not change.
+
 ## Mismatch
 
 The kit draws each device's threshold (and each MIM capacitor's and resistor's value) from AGAUSS divided by the square root of l w mult, and mult appears nowhere else in its models. `benches/studies/phase_groups.py` therefore gives every device outside one group mult = 1e12, which keeps its random draw but removes its mismatch, and runs the final window of the phases bench at a fixed band and vctrl. The bias and converter feed every cell alike and keep no mismatch. Each group's spread is taken about the run without mismatch, and its share is its variance over the sum of the groups' variances. You run it as
