@@ -51,9 +51,11 @@ The first command runs one corner with mismatch off, the second the first three 
 
 The bench picks the band by the logic's rule at vmid, which it reads from the bias: the highest band that does not count fast. Fast means that 64 divided cycles at N = 16 count more than 64 reference periods, so the ring runs at 812.5 MHz or more. The search starts one band above the loop bench's preset band for the corner (the preset is 26 at tt, 28 at ss_hot and 17 at ff_cold, chosen by the temperature), moves up or down by 1, 1, 2, 4 and 8 bands until a slow band lies just below a fast one, and halves the bracket in between. As long as the frequency rises with the band, this ends at the band that the logic's bisection from word 16 ends at. It takes two decisions when the answer is the preset band or the one above it. It stops with no figures when band 0 counts fast.
 
-The bench then tunes vctrl from vmid by secant steps. The first slope is a guess near the chord gain from vmid to 800 MHz at the corner (380 MHz/V at tt, 220 MHz/V at ss_hot and 320 MHz/V at ff_cold, chosen by the temperature). The first step waits 8 ns, because the converter's pole sits near 33 MHz at ss_hot, and each later step waits 5 ns. Every step is read over the 10.5 ns measuring window (seven whole cycles of phase 0), which is kept once it lies within 0.35 % of 800 MHz. The measurement allows 0.5 %. A slope that a step measures replaces the guess only when it lies between half and twice the guess, because two windows that still follow the step before them can give a slope near zero. The bench stops with no figures when vctrl would leave 0.40 to 1.30 V or eight steps do not give such a window.
+The bench then tunes vctrl from vmid by secant steps. The first slope is a guess near the chord gain from vmid to 800 MHz at the corner (380 MHz/V at tt, 220 MHz/V at ss_hot and 320 MHz/V at ff_cold, chosen by the temperature). The first step waits 8 ns, because the converter's pole sits near 33 MHz at ss_hot, and each later step waits 5 ns. When the search ends below the preset band (band 27 at ss_hot), the first step takes 1.1 times the guess, because that band needs a step of about 0.13 V, over which the slope is 246 to 262 MHz/V at ss_hot. Every step is read over the 10.5 ns measuring window (seven whole cycles of phase 0), which is kept once it lies within 0.45 % of 800 MHz. The measurement allows 0.5 %. A window that misses is followed by a step from the frequency of its last three periods, because after a large step the ring still rises through the window and the window's mean lags. A slope that a step measures replaces the guess only when it lies between half and twice the guess, because two windows that still follow the step before them can give a slope near zero. The bench stops with no figures when vctrl would leave 0.40 to 1.30 V or eight steps do not give such a window.
 
-The whole search is one transient, paused after each window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. The bench keeps the 10.5 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, prints measure_from, the start of that window, and prints its own CPU time, user and system, through `benches/cpu_seconds.sh`. The time step is capped at 20 ps at every corner.
+The whole search is one transient, paused after each window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. The bench keeps the 10.5 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, prints measure_from, the start of that window, and prints its own CPU time, user and system, through `benches/cpu_seconds.sh`. Only the vectors that the bench reads are saved. The time step is capped at 20 ps at every corner.
+
+The figure still depends on the timeline. The output spacings are still settling from the ring's start when the window opens near 22 ns, and the figure changes from cycle to cycle and with the step cap, each by more than 0.1 ps (failure note "Phases spacing figure still moves with the bench's timeline and step"). For that reason the start, the decision windows, the 8 ns wait, the 10.5 ns window and the 20 ps cap are kept as they are, and a bench change is checked sample by sample against the previous bench on the same seeds.
 
 `build/model/slarix-phases` (source in `model/measure`) then reads the window. For every whole cycle of phase 0 it takes one rising vdd/2 crossing of each other output, in the order 1 to 7, and refuses the run if an edge is missing, doubled or out of order. Each mean spacing is taken as a share of the measured period and scaled to the 1250 ps period of 800 MHz, and its error is the difference from 156.25 ps. The tool refuses outputs that run more than 0.5 % from 800 MHz. It prints:
 
@@ -114,6 +116,28 @@ The row's 16 fixed-seed samples at each corner, through `signoff sim signoff/sla
 | ff_cold | 12.12, 11.76 ps | 6.01 ps | 9 of 16 | 17 and 18 | 19.5 to 33.5 s, 25.6 s on average |
 
 The phase-spacing row is still not met. In ss_hot sample 5 the secant took a slope near zero from two windows and ran through seven windows (68.9 s), which the bound on the slope at commit 95eef2f stops. Only three samples (ss_hot 5, 9 and 11) took more than one window, so the bound changes no other sample, and the first 11 ss_hot samples were run again at that commit. Samples 1 to 4, 6 to 8 and 10 gave the same figures, and samples 5, 9 and 11 took three windows each, 38.1, 26.9 and 29.4 s, with spacing errors of 5.91, 5.33 and 3.76 ps against 5.96, 5.41 and 3.58 ps. The worst at ss_hot stays 8.74 ps.
+
+The three ss_hot samples that took three windows are described in the failure note "Phases bench took three measuring windows at ss_hot". With the bench at commit b9184b7 the row's 16 samples at each corner were run against the bench at commit 830c3e5 on the same seeds and the same shared machine (`signoff sim signoff/slarix.toml phases --corner CORNER --samples 16`, schematic). The time points are ngspice's accepted points, which do not depend on the machine's load. The CPU figures are user and system time, for each sample through `benches/cpu_seconds.sh` and for the whole run through `time`.
+
+| Corner | Windows a sample, old and new | Time points a sample, old and new | CPU a sample, old and new | CPU of the run, old and new | Worst spacing error, old and new |
+|---|---|---|---|---|---|
+| tt | 1, 1 | 1623 and 1623 on average, at most 1661 | 14.5 to 30.6 s (22.8 s on average), 12.2 to 25.6 s (18.6 s) | 368.9 s, 301.8 s | 9.62, 9.62 ps |
+| ss_hot | 1 or 3, 1 | 1992 and 1714 on average, at most 3314 and 1830 | 13.0 to 49.8 s (25.0 s), 15.3 to 26.4 s (19.8 s) | 403.7 s, 320.4 s | 8.74, 8.74 ps |
+| ff_cold | 1, 1 | 1640 and 1640 on average, at most 1681 | 28.6 to 39.4 s (34.0 s), 16.5 to 45.4 s (25.6 s) | 549.4 s, 413.2 s | 11.76, 11.76 ps |
+
+Every tt and ff_cold sample and the ten ss_hot samples on band 28 ran the same points and gave the same figures to the last printed digit, so their changes in CPU come from the machine's load and from saving fewer vectors. Saving fewer vectors took about 0.6 s of output handling off a 20 s ff_cold sample in two runs of each deck. The same ss_hot sample 2 took 11.2 to 36.2 s of CPU in six runs of the same points on this machine, so two CPU figures of the same work can differ by a factor of three.
+
+The six ss_hot samples on band 27 now take one window each. Their spacing errors moved as follows, and none changed its band:
+
+| ss_hot sample | 5 | 8 | 9 | 11 | 13 | 14 |
+|---|---|---|---|---|---|---|
+| Spacing error, old | 5.911 ps | 5.338 ps | 5.327 ps | 3.759 ps | 6.096 ps | 4.464 ps |
+| Spacing error, new | 5.820 ps | 5.290 ps | 5.460 ps | 3.580 ps | 6.096 ps | 4.474 ps |
+| vctrl, old and new | 0.915, 0.928 V | 0.930, 0.918 V | 0.921, 0.938 V | 0.891, 0.908 V | 0.867, 0.861 V | 0.926, 0.915 V |
+
+Samples 9 and 11 moved by more than 0.1 ps (0.13 and 0.18 ps). Their old figures were read at 55 ns after three windows, the new ones at about 26 ns, and the output spacings still drift over that time. A bench that kept a window within 0.45 % and stepped again from the last three periods, without the larger first slope (commit d521a2c), left samples 9 and 11 at two windows (2565 time points) and moved them by 0.03 and 0.17 ps, and sample 5 by 0.04 ps.
+
+The ring bench was not run, because `benches/ring_setup.spice` did not change.
 
 ## Mismatch
 
