@@ -67,7 +67,7 @@ SETTLE_MEASURE_CYCLES = 20
 
 # Transistor segment: edge 0 clears the detector, edges 1 to 3 give two cycles in lock for the
 # spur and the power, and the reference comes 2 ns early from edge 4 on. A third cycle in lock cost
-# about 7 % of the segment, and at ff_cold it moved the spur by 0.4 dB and the power by 0.001 mW.
+# about 7 % of the segment and moved the spur by 0.2 to 0.4 dB (doc/loop.md, Spur).
 SEGMENT_ENABLE = 10e-9
 SEGMENT_LOCKED_EDGES = 4
 SEGMENT_STEP_EDGES = 7

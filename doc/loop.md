@@ -88,9 +88,13 @@ cycle gives the drift of a loop that has not quite settled, because a pattern th
 cycle moves every cycle's mean alike. The phase left is taken at the reference frequency, and the
 sideband is 20 log10(beta / 2). Over two or three cycles a line fitted through the edges themselves
 read the spur up to 3.4 dB low (see the note on the spur from a few cycles). A third cycle in lock
-cost about 7 % of the segment's CPU, and on the ff_cold segment through `signoff sim` at commit
+cost about 7 % of the segment's CPU. On the ff_cold segment through `signoff sim` at commit
 494a391 the spur read -47.43 dBc over two cycles against -47.79 dBc over three, with the
-power the same to 0.001 mW. The settling run's spur
+power the same to 0.001 mW. At ss_hot, through `signoff sim` at commit 5791ed7 and a copy with three cycles
+in lock, the spur read -55.09 and -54.89 dBc, and model_error_pct 7.74 and 7.10 %, because the step
+now comes one cycle earlier after the segment's start. The segment's spur follows its start: the CI
+run at commit 955bcef read -45.56 dBc at ss_hot over three cycles from a settled state whose
+mean offset differed by 0.3 ps. The settling run's spur
 is printed as `settle_spur_dbc`. It is read from the fitted oscillator's event node over 20 cycles
 and holds only the phase modulation that the ripple on vctrl causes.
 
