@@ -46,6 +46,16 @@ cw_dn dn 0 5f
 cw_dnb dnb 0 5f
 cw_inwin inwin 0 5f
 
+* Step pacing. The cells' own truncation error lets the step grow to whatever cap is set,
+* and the widths need about 20 ps where the detector switches. Two sine waves of 60 ps period
+* on 1 fF, switched on by vpace around each clock edge, hold the step there, so the quiet rest
+* of each run can take steps of up to 500 ps. They connect to nothing else.
+vpace pace 0 pwl(0 0 1 0)
+bpace_sin pace_sin 0 v = v(pace) * sin(6.2832 * time / 60p)
+bpace_cos pace_cos 0 v = v(pace) * cos(6.2832 * time / 60p)
+cpace_sin pace_sin 0 1f
+cpace_cos pace_cos 0 1f
+
 * Give every node a trace of capacitance. The kit cells carry no junction areas, so their
 * inner nodes have almost none, and without it some runs stop on a time step too small.
 * KLU and device bypass cut the CPU of each step by about a quarter.
@@ -71,10 +81,14 @@ let lags[6] = 1
 let lags[7] = 2
 let lags[8] = 5
 let nets = vector(9) * 0
+let inwin_bits = vector(9) * 0 - 1
+let pace_span = 3n
+let pace_ramp = 50p
 
 * One short transient for each phase error. The earlier edge comes at 2 ns, 1.7 ns after en
 * rises. inwin is read 4.5 ns after the later edge and checked 1 ns earlier. The step is
-* capped at 20 ps, because a 50 ps cap moved the pulse widths by up to 25 ps.
+* paced at about 20 ps around the edges, because a 50 ps cap moved the pulse widths by up
+* to 25 ps.
 * Zero error runs two cycles and is measured in the second. The first leaves the window
 * flip-flops in window, as in lock, because their power-up state is whatever the operating
 * point found and a toggle of one of them moved the cycle's power by 3 uW.
@@ -95,7 +109,33 @@ foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
   echo "running the phase error $tag"
   alter @vref[pulse] = [ 0 $&vsupply $&ref_at $&edge $&edge $&high_time $&cycle ]
   alter @vdiv[pulse] = [ 0 $&vsupply $&div_at $&edge $&edge $&high_time $&cycle ]
-  tran 10p $&stop_at 0 20p
+
+  * Pace 1 ns from the earlier edge for its pulse and 3 ns from the later edge for the reset
+  * and the window samples. The zero-error run paces both rising edges and leaves the
+  * falling edges, which only the power sees, to the truncation error.
+  let later_at = first_at + abs(lags[k]) * 1n
+  let p1 = first_at - pace_ramp
+  let p2 = first_at
+  let p3 = first_at + 1n
+  let p4 = p3 + pace_ramp
+  let q1 = later_at - pace_ramp
+  let q2 = later_at
+  let q3 = later_at + pace_span
+  let q4 = q3 + pace_ramp
+  if lags[k] eq 0
+    let p3 = first_at + pace_span
+    let p4 = p3 + pace_ramp
+    let q1 = p1 + cycle
+    let q2 = p2 + cycle
+    let q3 = p3 + cycle
+    let q4 = p4 + cycle
+  end
+  if q1 gt p4
+    alter @vpace[pwl] = [ 0 0 $&p1 0 $&p2 1 $&p3 1 $&p4 0 $&q1 0 $&q2 1 $&q3 1 $&q4 0 ]
+  else
+    alter @vpace[pwl] = [ 0 0 $&p1 0 $&p2 1 $&q3 1 $&q4 0 ]
+  end
+  tran 10p $&stop_at 0 500p
   let up_rise = -1
   let up_fall = -1
   let dn_rise = -1
@@ -121,6 +161,7 @@ foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
     echo "net_ns_$tag = $&net_ns"
     echo "inwin_$tag = $&inwin_bit"
     let const.nets[k] = net_ns
+    let const.inwin_bits[k] = inwin_bit
     if (inwin_early gt vhalf) ne (inwin_level gt vhalf)
       echo "inwin still moving 3.5 ns after the later edge for $tag"
       let const.failures = const.failures + 1
@@ -135,7 +176,7 @@ foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
     let dnb_rise = -1
     let up_peak = -1
     let dn_peak = -1
-    let supply_current = 1
+    let supply_charge = 1
     let peak_to = measured_at + 4n
     let power_from = measured_at - 5n
     let power_to = power_from + cycle
@@ -145,8 +186,8 @@ foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
     meas tran dnb_rise when v(dnb)=$&vhalf rise=1 td=$&start
     meas tran up_peak max v(up) from=$&start to=$&peak_to
     meas tran dn_peak max v(dn) from=$&start to=$&peak_to
-    meas tran supply_current avg i(vpfd) from=$&power_from to=$&power_to
-    if (upb_fall lt 0) or (upb_rise lt 0) or (dnb_fall lt 0) or (dnb_rise lt 0) or (up_peak lt 0) or (dn_peak lt 0) or (supply_current gt 0)
+    meas tran supply_charge integ i(vpfd) from=$&power_from to=$&power_to
+    if (upb_fall lt 0) or (upb_rise lt 0) or (dnb_fall lt 0) or (dnb_rise lt 0) or (up_peak lt 0) or (dn_peak lt 0) or (supply_charge gt 0)
       echo "measure failed for the zero-error cycle"
       let const.failures = const.failures + 1
     else
@@ -161,7 +202,7 @@ foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
       let drive_skew_ps = vecmax(skews) * 1e12
       let peak_low = up_peak * (up_peak le dn_peak) + dn_peak * (up_peak gt dn_peak)
       let pulse_swing_pct = 100 * peak_low / vsupply
-      let power_uw = -supply_current * vsupply * 1e6
+      let power_uw = -supply_charge / cycle * vsupply * 1e6
       echo "reset_pulse_ns = $&reset_pulse_ns"
       echo "drive_skew_ps = $&drive_skew_ps"
       echo "pulse_swing_pct = $&pulse_swing_pct"
@@ -179,14 +220,17 @@ let gain = (nets[7] - nets[1]) / 4
 echo "linearity_error_ps = $&linearity_error_ps"
 echo "gain = $&gain"
 
-* Find both lock window edges by bisection between 0.3 and 2 ns, five steps, each with a
-* short run for the lead probe and one for the lag probe. Keep the 20 ps cap here too,
-* because at 50 ps the window edges at ff_cold read 0.43 and 0.49 ns against 0.54 ns.
+* Find both lock window edges by bisection, four steps, each with a short run for the lead
+* probe and one for the lag probe. Each side starts between 0.3 and 1 ns where the transfer
+* runs read in window at 0.3 ns and out at 1 ns, and between 0.3 and 2 ns otherwise. Pace
+* the step here too, because at a 50 ps cap the window edges at ff_cold read 0.43 and
+* 0.49 ns against 0.54 ns.
+let read_in = const.inwin_bits
 let lead_low = 0.3
-let lead_high = 2
+let lead_high = 2 - ((read_in[3] gt 0.5) and (read_in[2] lt 0.5))
 let lag_low = 0.3
-let lag_high = 2
-repeat 5
+let lag_high = 2 - ((read_in[5] gt 0.5) and (read_in[6] lt 0.5))
+repeat 4
   setplot const
   let lead_middle = (lead_low + lead_high) / 2
   let lag_middle = (lag_low + lag_high) / 2
@@ -199,9 +243,13 @@ repeat 5
     let read_at = 2n + probe * 1n + 4.5n
     let settle_at = read_at - 1n
     let stop_at = read_at + 0.2n
+    let p1 = 2n - pace_ramp
+    let p4 = 2n + probe * 1n + pace_span
+    let p5 = p4 + pace_ramp
     alter @vref[pulse] = [ 0 $&vsupply $&ref_at $&edge $&edge $&high_time $&cycle ]
     alter @vdiv[pulse] = [ 0 $&vsupply $&div_at $&edge $&edge $&high_time $&cycle ]
-    tran 10p $&stop_at 0 20p
+    alter @vpace[pwl] = [ 0 0 $&p1 0 2n 1 $&p4 1 $&p5 0 ]
+    tran 10p $&stop_at 0 500p
     let level = -1
     let early = -1
     meas tran level find v(inwin) at=$&read_at
@@ -234,17 +282,18 @@ echo "window_lead_ns = $&window_lead_ns"
 echo "window_lag_ns = $&window_lag_ns"
 
 * frequency error, div at 45 and 55 MHz for eight reference cycles
-* These runs only average, so a 300 ps cap serves. It moved the net duty by at most
-* 0.0004 from a 100 ps cap.
+* These runs only average, so a 1 ns cap serves. It moved the net duty by at most
+* 0.0003 from a 300 ps cap, which had moved it by at most 0.0004 from a 100 ps cap.
 let first_at = 2n
 alter @vref[pulse] = [ 0 $&vsupply $&first_at $&edge $&edge $&high_time $&cycle ]
+alter @vpace[pwl] = [ 0 0 1 0 ]
 foreach divider_period 22.222n 18.182n
   setplot const
   echo "running the divided clock at a period of $divider_period"
   let div_cycle = $divider_period
   let div_high = div_cycle / 2 - edge
   alter @vdiv[pulse] = [ 0 $&vsupply $&first_at $&edge $&edge $&div_high $&div_cycle ]
-  tran 10p 162n 0 300p
+  tran 10p 162n 0 1n
   let net_duty = 2
   let net_wave = v(up) - v(dn)
   let duty_from = first_at
