@@ -111,8 +111,9 @@ foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
   alter @vdiv[pulse] = [ 0 $&vsupply $&div_at $&edge $&edge $&high_time $&cycle ]
 
   * Pace 1 ns from the earlier edge for its pulse and 3 ns from the later edge for the reset
-  * and the window samples. The zero-error run paces both rising edges and leaves the
-  * falling edges, which only the power sees, to the truncation error.
+  * and the window samples. The zero-error run paces all four edges of its two cycles,
+  * because with its falling edges left to the truncation error the power at tt read 1.8 uW
+  * low.
   let later_at = first_at + abs(lags[k]) * 1n
   let p1 = first_at - pace_ramp
   let p2 = first_at
@@ -125,15 +126,25 @@ foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
   if lags[k] eq 0
     let p3 = first_at + pace_span
     let p4 = p3 + pace_ramp
+    let f1 = p1 + edge + high_time
+    let f2 = f1 + pace_ramp
+    let f3 = f2 + pace_span
+    let f4 = f3 + pace_ramp
     let q1 = p1 + cycle
     let q2 = p2 + cycle
     let q3 = p3 + cycle
     let q4 = p4 + cycle
-  end
-  if q1 gt p4
-    alter @vpace[pwl] = [ 0 0 $&p1 0 $&p2 1 $&p3 1 $&p4 0 $&q1 0 $&q2 1 $&q3 1 $&q4 0 ]
+    let g1 = f1 + cycle
+    let g2 = f2 + cycle
+    let g3 = f3 + cycle
+    let g4 = f4 + cycle
+    alter @vpace[pwl] = [ 0 0 $&p1 0 $&p2 1 $&p3 1 $&p4 0 $&f1 0 $&f2 1 $&f3 1 $&f4 0 $&q1 0 $&q2 1 $&q3 1 $&q4 0 $&g1 0 $&g2 1 $&g3 1 $&g4 0 ]
   else
-    alter @vpace[pwl] = [ 0 0 $&p1 0 $&p2 1 $&q3 1 $&q4 0 ]
+    if q1 gt p4
+      alter @vpace[pwl] = [ 0 0 $&p1 0 $&p2 1 $&p3 1 $&p4 0 $&q1 0 $&q2 1 $&q3 1 $&q4 0 ]
+    else
+      alter @vpace[pwl] = [ 0 0 $&p1 0 $&p2 1 $&q3 1 $&q4 0 ]
+    end
   end
   tran 10p $&stop_at 0 500p
   let up_rise = -1
@@ -186,6 +197,9 @@ foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
     meas tran dnb_rise when v(dnb)=$&vhalf rise=1 td=$&start
     meas tran up_peak max v(up) from=$&start to=$&peak_to
     meas tran dn_peak max v(dn) from=$&start to=$&peak_to
+
+    * Integrate the supply charge over the cycle. meas avg weighs the uneven steps of a
+    * paced run wrongly and read the power at tt 1.7 uW high.
     meas tran supply_charge integ i(vpfd) from=$&power_from to=$&power_to
     if (upb_fall lt 0) or (upb_rise lt 0) or (dnb_fall lt 0) or (dnb_rise lt 0) or (up_peak lt 0) or (dn_peak lt 0) or (supply_charge gt 0)
       echo "measure failed for the zero-error cycle"
