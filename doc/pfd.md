@@ -34,20 +34,20 @@ While en is low up and dn stay low, so the reference sample of the lock window r
 
 ## Results
 
-The figures below come from the schematic (no layout exists) in the testbench `benches/pfd.sp`, run through `signoff sim signoff/slarix.toml pfd` at each corner. A positive error means that div lags ref. Both clocks pass through 100 ohm and a clkbuf_2, en comes from a buf_2, and each pump output is loaded by two inv_2 inputs as a stand-in for the pump switches. The window edges come from five bisection steps between 0.3 and 2 ns, so each is known to within 27 ps.
+The figures below come from the schematic (no layout exists) in the testbench `benches/pfd.sp` at commit aacbfe0, run through `signoff sim signoff/slarix.toml pfd` at each corner. A positive error means that div lags ref. Both clocks pass through 100 ohm and a clkbuf_2, en comes from a buf_2, and each pump output is loaded by two inv_2 inputs as a stand-in for the pump switches. The window edges come from four bisection steps between 0.3 and 1 ns, the bracket that the transfer runs give, so each is known to within 22 ps.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Reset pulse at zero error (ns) | 0.744 | 1.037 | 0.557 |
-| Window, div leading (ns) | 0.70 | 0.80 | 0.54 |
-| Window, div lagging (ns) | 0.70 | 0.80 | 0.54 |
+| Reset pulse at zero error (ns) | 0.744 | 1.038 | 0.555 |
+| Window, div leading (ns) | 0.67 | 0.80 | 0.50 |
+| Window, div lagging (ns) | 0.72 | 0.85 | 0.50 |
 | Gain of up minus dn against error | 1.001 | 1.001 | 1.001 |
-| Largest departure from a straight line, -5 to +5 ns (ps) | 2.4 | 3.4 | 3.7 |
+| Largest departure from a straight line, -5 to +5 ns (ps) | 3.9 | 3.8 | 4.0 |
 | Skew of up against upb and dn against dnb (ps) | 67 | 80 | 62 |
-| Supply power at zero error (uW) | 62.1 | 56.5 | 68.4 |
+| Supply power at zero error (uW) | 62.0 | 56.4 | 68.5 |
 | Net up duty, div at 45 MHz | 0.389 | 0.389 | 0.389 |
-| Net up duty, div at 55 MHz | -0.405 | -0.404 | -0.406 |
-| CPU time of the bench (s) | 51 | 45 | 51 |
+| Net up duty, div at 55 MHz | -0.405 | -0.404 | -0.405 |
+| CPU time of the bench (s) | 28.9 | 26.5 | 29.1 |
 
 inwin read 4.5 ns after the later edge was as follows at every corner.
 
@@ -55,9 +55,9 @@ inwin read 4.5 ns after the later edge was as follows at every corner.
 |---|---|---|---|---|---|---|---|---|---|
 | inwin | 0 | 0 | 0 | 1 | 1 | 1 | 0 | 0 | 0 |
 
-The up and dn widths grow with the error from the reset pulse upward, also at 0.3 ns, so the transfer has no dead zone. The power budget of the architecture is 0.2 mW at tt. The reset pulse must lie between 0.5 and 1.2 ns at every corner, and ff_cold leaves 57 ps above the lower bound. The a21boi_1 reset gate made the pulse 15 to 25 ps longer than the nand2_1 that it replaced, and the window at ss_hot moved down by one bisection step from 0.86 ns.
+The up and dn widths grow with the error from the reset pulse upward, also at 0.3 ns, so the transfer has no dead zone. The power budget of the architecture is 0.2 mW at tt. The reset pulse must lie between 0.5 and 1.2 ns at every corner, and ff_cold leaves 55 ps above the lower bound. The a21boi_1 reset gate made the pulse 15 to 25 ps longer than the nand2_1 that it replaced, and the window at ss_hot moved down by one bisection step from 0.86 ns.
 
-The CPU times are the bench's own figure (pfd_cpu_s). Each run went through `signoff sim` beside a run of the previous deck on a machine loaded with about 7 runs on its 8 cores, and the previous deck took 111, 104 and 114 s in those runs. The failure note "Detector benches over their CPU time" gives both sets of runs and the figures that moved.
+The CPU times are the bench's own figure (pfd_cpu_s). Each run went through `signoff sim` right after a run of the previous deck (commit 494a391) at the same corner, on a machine that other work loaded, and the previous deck took 48.5, 46.1 and 35.2 s in those runs. The load changed from minute to minute, so the CPU of one run can differ by a third from the next. The failure note "Detector benches over their CPU time" gives both sets of runs, the Newton iterations of each deck and the figures that moved.
 
 ## Closure
 
@@ -78,9 +78,9 @@ With the hold removed by `tests/faults/pfd_closure_live.patch`, the same bench g
 
 ## Testbench
 
-`benches/pfd.sp` is a plain ngspice deck. It expects the corner's models, the kit standard cells and `blocks/pfd.spice` to be supplied with it, and it holds no paths of its own, so you run it through `signoff sim signoff/slarix.toml pfd --corner CORNER`, which supplies them. Each phase error and each window probe is a short transient of its own, and en holds the detector clear until 0.1 ns so that every run starts from a clear state. The earlier clock edge comes at 2 ns, when the flip-flops have left reset (at 1.2 ns at ss_hot), and the run ends once inwin has been read 4.5 ns after the later edge. inwin settled within 2.4 ns of the later edge at ss_hot, and the bench counts a failed measurement if it reads differently 1 ns before the read. The zero-error run has two aligned cycles and is measured in the second, so that the window flip-flops start it in window, as they do in lock, and its power is averaged over a whole reference cycle from 5 ns before the edges. The two frequency runs keep eight reference cycles.
+`benches/pfd.sp` is a plain ngspice deck. It expects the corner's models, the kit standard cells and `blocks/pfd.spice` to be supplied with it, and it holds no paths of its own, so you run it through `signoff sim signoff/slarix.toml pfd --corner CORNER`, which supplies them. Each phase error and each window probe is a short transient of its own, and en holds the detector clear until 0.1 ns so that every run starts from a clear state. The earlier clock edge comes at 2 ns, when the flip-flops have left reset (at 1.2 ns at ss_hot), and the run ends once inwin has been read 4.5 ns after the later edge. inwin settled within 2.4 ns of the later edge at ss_hot, and the bench counts a failed measurement if it reads differently 1 ns before the read. The zero-error run has two aligned cycles and is measured in the second, so that the window flip-flops start it in window, as they do in lock, and its supply charge is integrated over a whole reference cycle from 5 ns before the edges. The two frequency runs keep eight reference cycles.
 
-The step is capped at 20 ps wherever an edge time or a window probe is read, and at 300 ps in the frequency runs, which only average. The bench moves the clock edges between runs with `alter` on the two pulse sources, because `alterparam` needs a `reset`, which reloads the circuit for about 1.5 s of CPU each time. It solves with KLU and device bypass, which together moved no width of the previous deck at tt by more than 0.1 ps.
+The step is held near 20 ps wherever an edge time or a window probe is read, and capped at 1 ns in the frequency runs, which only average. A cap cannot change within a run, so the short runs set a cap of 500 ps and pace the step instead. Two sine waves of 60 ps period, each on 1 fF and tied to nothing else, are switched on by the source vpace from just before each clock edge, for 1 ns after the earlier edge and 3 ns after the later one (3 ns after all four edges in the zero-error run, and from the earlier edge to 3 ns after the later one in the window runs). Their truncation error holds the step at 19 ps on average, and the rest of each run takes long steps. The power is the supply charge over the cycle divided by the period, because `meas avg` weighs uneven steps wrongly (see the failure note "Detector power misread with uneven steps"). The bench moves the clock edges between runs with `alter` on the two pulse sources, because `alterparam` needs a `reset`, which reloads the circuit for about 1.5 s of CPU each time. It solves with KLU and device bypass, which together moved no width of the previous deck at tt by more than 0.1 ps.
 
 It prints these figures as `name = number` lines.
 
@@ -102,4 +102,4 @@ TAG is lead5, lead2, lead1, lead0p3, zero, lag0p3, lag1, lag2 or lag5, where lea
 
 `benches/closure.sp` prints lead_ns, first_dn_ns, first_up_ns, first_net_ns, first_pulse_dn (1 when the first net pulse is dn), first_net_error_ps, second_dn_ns, second_up_ns, longest_up_ns, divider_start_cycles and closure_cpu_s. It fails when the first divided edge does not lead by at least 0.5 ns, because the case is then not set up.
 
-The patch `tests/faults/pfd_window_one_sample.patch` is a deliberate test bug that drops the divided-clock sample from the window. Runs of the present bench through `signoff sim` with the patch applied gave inwin_lead5 = 1 at tt, ss_hot and ff_cold, where the design reads 0, so the row pfd_window_div_leading fails at every corner. The patch `tests/faults/pfd_closure_live.patch` ties the reset gate's en input high, and the closure rows fail with it at every corner as shown above. CI applies both patches to a copy of the project at every corner, and you never apply them to the project itself.
+The patch `tests/faults/pfd_window_one_sample.patch` is a deliberate test bug that drops the divided-clock sample from the window. Runs of the bench at commit aacbfe0 through `signoff sim` with the patch applied gave inwin_lead5 = 1 at tt, ss_hot and ff_cold, where the design reads 0, so the row pfd_window_div_leading fails at every corner. The patch `tests/faults/pfd_closure_live.patch` ties the reset gate's en input high, and the closure rows fail with it at every corner as shown above. CI applies both patches to a copy of the project at every corner, and you never apply them to the project itself.
