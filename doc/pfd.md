@@ -57,7 +57,7 @@ inwin read 4.5 ns after the later edge was as follows at every corner.
 
 The up and dn widths grow with the error from the reset pulse upward, also at 0.3 ns, so the transfer has no dead zone. The power budget of the architecture is 0.2 mW at tt. The reset pulse must lie between 0.5 and 1.2 ns at every corner, and ff_cold leaves 55 ps above the lower bound. The a21boi_1 reset gate made the pulse 15 to 25 ps longer than the nand2_1 that it replaced, and the window at ss_hot moved down by one bisection step from 0.86 ns.
 
-The CPU times are the bench's own figure (pfd_cpu_s). Each run went through `signoff sim` right after a run of the previous deck (commit 494a391) at the same corner, on a machine that other work loaded, and the previous deck took 48.5, 46.1 and 35.2 s in those runs. The load changed from minute to minute, so the CPU of one run can differ by a third from the next. The failure note "Detector benches over their CPU time" gives both sets of runs, the Newton iterations of each deck and the figures that moved.
+The CPU times are the bench's own figure (pfd_cpu_s). Each run went through `signoff sim` right after a run of the previous deck (commit 494a391) at the same corner, on a machine that other work loaded, and the previous deck took 48.5, 46.1 and 35.2 s in those runs. The load changed from minute to minute, so the CPU of one run can differ by half from the next. By Newton iterations, which the load does not move, the new deck does 75, 74 and 78 % of the previous deck's work at tt, ss_hot and ff_cold, and its two frequency runs hold about half of that. The failure note "Detector benches over their CPU time" gives both sets of runs, the Newton iterations of each deck and the figures that moved.
 
 ## Closure
 
