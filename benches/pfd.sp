@@ -198,8 +198,8 @@ foreach tag lead5 lead2 lead1 lead0p3 zero lag0p3 lag1 lag2 lag5
     meas tran up_peak max v(up) from=$&start to=$&peak_to
     meas tran dn_peak max v(dn) from=$&start to=$&peak_to
 
-    * Integrate the supply charge over the cycle. meas avg weighs the uneven steps of a
-    * paced run wrongly and read the power at tt 1.7 uW high.
+    * Integrate the supply charge over the cycle. In a paced run at tt meas avg of the same
+    * current read 1.7 uW above the integral, which stays within 0.2 uW of the capped deck.
     meas tran supply_charge integ i(vpfd) from=$&power_from to=$&power_to
     if (upb_fall lt 0) or (upb_rise lt 0) or (dnb_fall lt 0) or (dnb_rise lt 0) or (up_peak lt 0) or (dn_peak lt 0) or (supply_charge gt 0)
       echo "measure failed for the zero-error cycle"

@@ -80,7 +80,7 @@ With the hold removed by `tests/faults/pfd_closure_live.patch`, the same bench g
 
 `benches/pfd.sp` is a plain ngspice deck. It expects the corner's models, the kit standard cells and `blocks/pfd.spice` to be supplied with it, and it holds no paths of its own, so you run it through `signoff sim signoff/slarix.toml pfd --corner CORNER`, which supplies them. Each phase error and each window probe is a short transient of its own, and en holds the detector clear until 0.1 ns so that every run starts from a clear state. The earlier clock edge comes at 2 ns, when the flip-flops have left reset (at 1.2 ns at ss_hot), and the run ends once inwin has been read 4.5 ns after the later edge. inwin settled within 2.4 ns of the later edge at ss_hot, and the bench counts a failed measurement if it reads differently 1 ns before the read. The zero-error run has two aligned cycles and is measured in the second, so that the window flip-flops start it in window, as they do in lock, and its supply charge is integrated over a whole reference cycle from 5 ns before the edges. The two frequency runs keep eight reference cycles.
 
-The step is held near 20 ps wherever an edge time or a window probe is read, and capped at 1 ns in the frequency runs, which only average. A cap cannot change within a run, so the short runs set a cap of 500 ps and pace the step instead. Two sine waves of 60 ps period, each on 1 fF and tied to nothing else, are switched on by the source vpace from just before each clock edge, for 1 ns after the earlier edge and 3 ns after the later one (3 ns after all four edges in the zero-error run, and from the earlier edge to 3 ns after the later one in the window runs). Their truncation error holds the step at 19 ps on average, and the rest of each run takes long steps. The power is the supply charge over the cycle divided by the period, because `meas avg` weighs uneven steps wrongly (see the failure note "Detector power misread with uneven steps"). The bench moves the clock edges between runs with `alter` on the two pulse sources, because `alterparam` needs a `reset`, which reloads the circuit for about 1.5 s of CPU each time. It solves with KLU and device bypass, which together moved no width of the previous deck at tt by more than 0.1 ps.
+The step is held near 20 ps wherever an edge time or a window probe is read, and capped at 1 ns in the frequency runs, which only average. A cap cannot change within a run, so the short runs set a cap of 500 ps and pace the step instead. Two sine waves of 60 ps period, each on 1 fF and tied to nothing else, are switched on by the source vpace from just before each clock edge, for 1 ns after the earlier edge and 3 ns after the later one (3 ns after all four edges in the zero-error run, and from the earlier edge to 3 ns after the later one in the window runs). Their truncation error holds the step at 19 ps on average, and the rest of each run takes long steps. The power is the supply charge over the cycle divided by the period, because `meas avg` of the supply current departed from its integral under the uneven steps (see the failure note "Detector power misread with uneven steps"). The bench moves the clock edges between runs with `alter` on the two pulse sources, because `alterparam` needs a `reset`, which reloads the circuit for about 1.5 s of CPU each time. It solves with KLU and device bypass, which together moved no width of the previous deck at tt by more than 0.1 ps.
 
 It prints these figures as `name = number` lines.
 

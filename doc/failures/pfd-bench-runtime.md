@@ -91,7 +91,7 @@ The CPU of one run changed by up to a half from the next with the load, so the i
 
 ### Closure bench, not cut
 
-The closure deck is unchanged. Its cost is the divider counting at 800 MHz from the release (25.6 ns) to the end of the second window (72.7 ns), about 38 input cycles at about 40 points each. At ff_cold Newton takes about 8 iterations a point, about 16700 in all. Every figure it prints needs that span, because the second pairing comes 16 input cycles after the first. The present deck took 28.8, 28.9 and 37.4 s at tt, ss_hot and ff_cold in runs through `signoff sim` at commit 494a391 (the first run at ff_cold, on a busier machine, took 65.9 s). With the patch `tests/faults/pfd_closure_live.patch` the same deck gave 27.2, 27.4 and 27.0 ns of up in the first window, so closure_first_pulse still fails at every corner. These attempts, all on the schematic, were measured and dropped:
+The closure deck is unchanged. Its cost is the divider counting at 800 MHz from the release (25.6 ns) to the end of the second window (72.7 ns), about 38 input cycles at about 40 points each. At ff_cold Newton takes about 8 iterations a point, about 16700 in all. Every figure it prints needs that span, because the second pairing comes 16 input cycles after the first. Reading the circuit now takes about 3 s before the transient, not the 18 s noted above, and the operating point, which ngspice finds by gmin stepping, about 2.7 s more. The present deck took 28.8, 28.9 and 37.4 s at tt, ss_hot and ff_cold in runs through `signoff sim` at commit 494a391 (the first run at ff_cold, on a busier machine, took 65.9 s). With the patch `tests/faults/pfd_closure_live.patch` the same deck gave 27.2, 27.4 and 27.0 ns of up in the first window, so closure_first_pulse still fails at every corner. These attempts, all on the schematic, were measured and dropped:
 
 | Attempt | Corner | Result |
 |---|---|---|
