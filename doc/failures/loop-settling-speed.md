@@ -29,3 +29,7 @@ The bench through `signoff sim` at tt with both changes below and the loose prec
 The spur was read from the rising crossings of tap0, which the dac_bridge ramps over 50 ps. In the last 20 cycles 61 of 400 crossings were read across a step longer than that ramp, with the ramp's two ends missing, so the linear interpolation placed those edges up to 5 ps late. Two edge positions of each cycle (about 5 and 15 ns after the reference edge) carried +2.3 and +5.4 ps. The spur figure of -67.2 dBc was mostly these errors partly cancelling the real modulation, and any change of the step pattern moved it: stops in the deck alone gave -68.1 dBc, the precharge above -67.9 dBc. The oscillator's own edges show a clean cycle shape, a step at the pump pulse and a straight decline of 0.9 ps over the cycle, the same in every cycle to 0.06 ps, whose fundamental reads -62.1 dBc. The bench now passes the edges of the event node (`eprint xtop.vco`) to `slarix-measure --clock-events`, and the tap0 copy stays only for its breakpoints.
 
 The reference buffer's delay was one `meas` on reference edge 97. Its crossing lies between steps of 10 to 30 ps on a curved edge, so it moved by about 1 ps with the steps (138.8, 138.5 and 137.4 ps in three runs whose later cycles were identical), while the mean over the last 20 cycles read 139.35 ps in all three. The bench now takes that mean, over the same cycles as the offsets.
+
+## Idle control drivers
+
+The settling run's top kept the nine kit buffers that drive the band, select and count-select lines, although their only loads, the ring's bank and the divider, are replaced by the fitted models. Their 54 transistors never switch after the band write but are evaluated at every iteration. A copy of the tt settling deck at commit 830c3e5 without them, run with the configuration's `.spiceinit`, took 423 s of analysis against 485 s (2471 against 2759 equations, 43443 against 43474 time points), and slarix-measure read the mean offset 4.076 against 4.065 ps, the lock error 4.946 against 4.935 ps and the fitted oscillator's spur -62.195 against -62.194 dBc. The bench's top now leaves them out. At ff_cold through `signoff sim` at commit 494a391 the settling run's figures matched the CI run at commit 955bcef to the last printed digit.
