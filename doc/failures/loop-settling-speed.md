@@ -32,4 +32,4 @@ The reference buffer's delay was one `meas` on reference edge 97. Its crossing l
 
 ## Idle control drivers
 
-The settling run's top kept the nine kit buffers that drive the band, select and count-select lines, although their only loads, the ring's bank and the divider, are replaced by the fitted models. Their 54 transistors never switch after the band write but are evaluated at every iteration. A copy of the tt settling deck at commit 830c3e5 without them, run with the configuration's `.spiceinit`, took 423 s of analysis against 485 s (2471 against 2759 equations, 43443 against 43474 time points), and slarix-measure read the mean offset 4.076 against 4.065 ps, the lock error 4.946 against 4.935 ps and the fitted oscillator's spur -62.195 against -62.194 dBc. The bench's top now leaves them out. At ff_cold through `signoff sim` at commit 494a391 the settling run's figures matched the CI run at commit 955bcef to the last printed digit.
+The settling run's top kept the nine kit buffers that drive the band, select and count-select lines, although their only loads, the ring's bank and the divider, are replaced by the fitted models. Their 54 transistors never switch after the band write but are evaluated at every iteration. A copy of the tt settling deck at commit 830c3e5 without them, run with the configuration's `.spiceinit`, took 423 s of analysis against 485 s (2471 against 2759 equations, 43443 against 43474 time points), and slarix-measure read the mean offset 4.076 against 4.065 ps, the lock error 4.946 against 4.935 ps and the fitted oscillator's spur -62.195 against -62.194 dBc. The bench's top now leaves them out. At ff_cold through `signoff sim` at commit 494a391 the settling run's mean offset and lock error matched the CI run at commit 955bcef to the last printed digit (4.9304 and 5.27704 ps).
