@@ -306,7 +306,7 @@ def loop_deck(site, extra, band, stop):
     ])
 
 
-def fit_deck(site, extra, band, index):
+def fit_deck(site, extra, band, index, reduced):
     """One control level of the fit: the ring frequency there, and at vmid the divider's timing."""
     half = site["vdd"] / 2
     offset = FIT_OFFSETS[index]
@@ -326,12 +326,12 @@ def fit_deck(site, extra, band, index):
                      f"wrdata {FIT_EDGES} v(xtop.tap0) v(xtop.divclk) v(xtop.divclk_b) v(xtop.div_en_d)"]
     deck = "\n".join([
         f"Slarix ring fit at band {band}, vctrl at vmid {offset:+.2f} V",
-        preamble(site, extra),
+        preamble(site, extra, top=ROOT / "blocks/slarix.spice" if index == 0 else reduced),
         control_sources(band, div_en=None),
         enable,
         "vref ref_in 0 0",
         f"bfit vctrl 0 v = v(xtop.vmid) + {offset}",
-        TOP,
+        TOP if index == 0 else TOP.replace(" slarix\n", " slarix_fit\n"),
         ".ic v(xtop.p0)={vdd} v(xtop.p4)={vdd*0.5}",
         ".control",
         "set num_threads=1",
@@ -345,11 +345,28 @@ def fit_deck(site, extra, band, index):
     return run_spice(deck, site["dir"], f"fit{index}")
 
 
+def fit_top(site):
+    """The top netlist for the fit runs away from vmid, without the blocks that stay idle there."""
+    # With the reference and the pump off and vctrl driven, the buffers, detector, pump and filter
+    # never switch, yet they held about half of the deck's transistors. Without them the tt run at
+    # vmid + 0.2 V took 44 s of CPU against 88 s, and read 857.63 against 857.48 MHz.
+    text = (ROOT / "blocks/slarix.spice").read_text()
+    idle = re.compile(r"(?i)^\s*(xrefbuf|xdivbuf|xlogic_clock|xmatch_clock|cw_refclk|cw_divclk_b|xpfd|xpump|xfilter|xdrv_pe)\s")
+    lines = [line for line in text.splitlines() if not idle.match(line)]
+    if len(lines) != len(text.splitlines()) - 10:
+        raise BenchError("the top netlist no longer has the buffers, detector, pump and filter where expected")
+    text = "\n".join(lines).replace(".subckt slarix ", ".subckt slarix_fit ").replace(".ends slarix", ".ends slarix_fit")
+    path = site["dir"] / "slarix_fit.spice"
+    path.write_text(text + "\n")
+    return path
+
+
 def fit_blocks(site, extra, band):
     """Ring frequency at three control voltages and the divider's delay, on transistors."""
     stops = {f"fit{index}": FIT_VMID_STOP if index == 0 else FIT_STOP for index in range(len(FIT_OFFSETS))}
+    reduced = fit_top(site)
     with Progress(stops), concurrent.futures.ThreadPoolExecutor(max_workers=FIT_WORKERS) as pool:
-        texts = list(pool.map(lambda index: fit_deck(site, extra, band, index), range(len(FIT_OFFSETS))))
+        texts = list(pool.map(lambda index: fit_deck(site, extra, band, index, reduced), range(len(FIT_OFFSETS))))
     fit = {"vmid_v": figure(texts[0], "vmid_v")}
     fit["volts"] = [figure(text, "vmid_v") + offset for text, offset in zip(texts, FIT_OFFSETS)]
     fit["mhz"] = [figure(text, "fit_mhz") for text in texts]
