@@ -15,7 +15,7 @@ run that made it.
 
 | Run | Netlist | What it gives |
 |---|---|---|
-| fit | the whole top netlist on transistors, pump off, vctrl driven from the operating point at vmid, 0.2 V above or 0.2 V below, one run each | the ring frequency at the three voltages (10 periods of tap 0 each, from 10 ns), and at vmid the divider's ratio, its delay from the tap 0 edge to divclk, and the number of tap edges from the divider's enable at 10 ns to its first edge |
+| fit | the whole top netlist on transistors, pump off, vctrl driven from the operating point at vmid, 0.2 V above or 0.2 V below, one run each; the runs away from vmid leave out the reference and divided-clock buffers, the detector, the pump and the filter, which stay idle there | the ring frequency at the three voltages (10 periods of tap 0 each, from 10 ns), and at vmid the divider's ratio, its delay from the tap 0 edge to divclk, and the number of tap edges from the divider's enable at 10 ns to its first edge |
 | settling run | the top netlist with the converter, ring, phase buffers and divider replaced by the fitted oscillator and divider, and without the band, select and count-select drivers that fed only those blocks, every other block on transistors and the logic in cosimulation | the loop from reset to 110 reference cycles after the pump comes on, judged settled, with the lock error and the static phase error over its last 20 cycles, the fitted oscillator's spur, the lock flag and the settled vctrl |
 | transistor segment | the whole top netlist on transistors and one supply, started in lock from the settled state | two reference cycles in lock (the spur of phase 0 at the spine load and the power), then seven edges 2 ns early (the count, the sign of the correction and the step response) |
 
@@ -26,7 +26,9 @@ the 0.3 V step down. The runs away from vmid stop at 26 ns and the vmid run, whi
 two divided edges, at 58 ns. Two copies of the tt fit run at vmid + 0.15 V, run side by side outside
 sign-off, read 839.842 MHz over 10 periods from 10 ns (95 s of CPU to 26 ns) and 839.920 MHz over 16
 periods from 12 ns (119 s to 38 ns). About 40 s of every run therefore goes to its set-up and
-operating point, which is why the fit no longer runs a fourth level, 0.35 V above vmid.
+operating point, which is why the fit no longer runs a fourth level, 0.35 V above vmid. The idle blocks
+held about half of the transistors of the runs away from vmid. A copy of the tt run at vmid + 0.2 V
+from commit 830c3e5 without them took 44 s of CPU against 88 s and read 857.63 against 857.48 MHz.
 
 The fitted oscillator is an XSPICE d_osc driven by the parabola through the three fit points, and the
 fitted divider is a d_state machine that gives its first edge as many ring edges after its enable as
