@@ -32,17 +32,21 @@ echo "ring bench at vdd = $&supply V, $&celsius C, vmid = $&vmid_level V"
 save v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
 
 * A transient's step is the period of its first band over 40, so the step error
-* (about 4.6 (step / period)^2 %) is at most 0.29 %. Below 0 C the step is at most
-* 20 ps, because the kit's nfets fail Newton on longer steps at -40 C. A transient
-* whose band has slowed 1.5 times since its start is ended and the next band starts
-* a new one with a longer step.
+* (about 4.6 (step / period)^2 %) is at most 0.29 %. Below 0 C the kit's nfets fail
+* Newton on long steps across the phase buffers' edges, which stay fast in the slow
+* bands. There the step is the period over 100 and at least the floor, 20 ps or the
+* first look's period over 40 where that is longer (the edges follow the ring's
+* speed). A transient is ended, and the next band starts a new one, once its band has
+* slowed 1.5 times since the transient began and the step can grow 1.3 times. That is
+* not done in the last eight bands, because a new transient costs its operating point
+* and about ten periods of start, as much as three or four band changes.
 let steps_per_period = 40
 let restart_ratio = 1.5
-let step_cap = 1
-if celsius < 0
-  let step_cap = 20e-12
-end
-let look_step = 5e-12
+let step_growth = 1.3
+let last_restart_band = 8
+let cold_floor = 0
+let cold_steps_per_period = 100
+let look_step = 20e-12
 
 * A band counts as settled when two successive periods, one half period apart,
 * differ by less than the tolerance. It then gives its last period. The window
@@ -59,6 +63,7 @@ let control = 1.30
 let period = 0
 let estimate = 0
 let chunk_step = 0
+let chunk_period = 0
 let chunk_open = 0
 let restart = 1
 let change_time = 0
@@ -75,12 +80,52 @@ let top_period = 0
 let failed = 0
 let windows = 0
 
+* take a first look at the period, band 31 at 1.30 V
+alter vcontrol dc = 1.30
+alter vband0 dc = $&supply
+alter vband1 dc = $&supply
+alter vband2 dc = $&supply
+alter vband3 dc = $&supply
+alter vband4 dc = $&supply
+set step_value = $&look_step
+let stop_time = 2e-9
+set stop_value = $&stop_time
+stop when time > $stop_value
+tran $step_value 2e-7 0 $step_value
+let tenth_look = -1
+let eighth_look = -1
+while tenth_look < 0
+  meas tran eighth_look when v(p0)=v(p4) cross=8
+  meas tran tenth_look when v(p0)=v(p4) cross=10
+  if tenth_look < 0
+    let stop_time = 2*stop_time
+    if stop_time > 200e-9
+      echo "ring bench: no oscillation in the first look at band 31"
+      quit 1
+    end
+    set stop_value = $&stop_time
+    delete all
+    stop when time > $stop_value
+    resume
+  end
+end
+let look_period = tenth_look - eighth_look
+set look_value = $&look_period
+destroy all
+let period = $look_value
+echo "ring bench: first look gives a period of $&period s"
+if celsius < 0
+  let cold_floor = 20e-12
+  if period/steps_per_period > cold_floor
+    let cold_floor = period/steps_per_period
+  end
+end
+
 * Sweep vctrl from 1.30 V down to 0.40 V and, at each, the bands from 31 down to 0
 * in running transients, paused to change the band and started afresh with a longer
-* step once the bands have slowed. The first point starts from
-* a short look at band 31 with 5 ps steps, which gives the period that sets the
-* step. Each band's window runs until its period has settled, so its length follows
-* the measured period, and the next band changes just after a rising or falling
+* step once the bands have slowed. The look's period sets the first step. Each
+* band's window runs until its period has settled, so its length follows the
+* measured period, and the next band changes just after a rising or falling
 * crossing of p0 - p4. slarix-ring takes each band's frequency from the written
 * waveforms over the window that the log names.
 while point >= 0
@@ -115,6 +160,24 @@ while point >= 0
     alter vband3 dc = $&level3
     alter vband4 dc = $&level4
 
+    * step for the last period, and a new transient once it has grown enough
+    let wanted_step = period/steps_per_period
+    if cold_floor > 0
+      if wanted_step > cold_floor
+        let wanted_step = period/cold_steps_per_period
+        if wanted_step < cold_floor
+          let wanted_step = cold_floor
+        end
+      end
+    end
+    if 1.04*period > restart_ratio*chunk_period
+      if 1.04*wanted_step > step_growth*chunk_step
+        if band >= last_restart_band
+          let restart = 1
+        end
+      end
+    end
+
     if restart = 1
       * write and drop the running transient
       if chunk_open = 1
@@ -123,42 +186,9 @@ while point >= 0
         let chunk_open = 0
       end
 
-      * take a first look at the period
-      if period = 0
-        set step_value = $&look_step
-        let stop_time = 2e-9
-        set stop_value = $&stop_time
-        stop when time > $stop_value
-        tran $step_value 2e-7 0 $step_value
-        let tenth_look = -1
-        let eighth_look = -1
-        while tenth_look < 0
-          meas tran eighth_look when v(p0)=v(p4) cross=8
-          meas tran tenth_look when v(p0)=v(p4) cross=10
-          if tenth_look < 0
-            let stop_time = 2*stop_time
-            if stop_time > 200e-9
-              echo "ring bench: no oscillation in the first look at band 31"
-              quit 1
-            end
-            set stop_value = $&stop_time
-            delete all
-            stop when time > $stop_value
-            resume
-          end
-        end
-        let look_period = tenth_look - eighth_look
-        set look_value = $&look_period
-        destroy all
-        let period = $look_value
-        echo "ring bench: first look gives a period of $&period s"
-      end
-
       * start a new transient at this band
-      let chunk_step = period/steps_per_period
-      if chunk_step > step_cap
-        let chunk_step = step_cap
-      end
+      let chunk_step = wanted_step
+      let chunk_period = period
       let band_file = band
       let point_file = point
       set chunk_name = ring_{$&point_file}_{$&band_file}.dat
@@ -169,6 +199,9 @@ while point >= 0
       let most = most_crossings_start
       set stop_value = $&stop_time
       stop when time > $stop_value
+      * Save again before every transient. After the first look the master's current
+      * was otherwise written as its value at the end of the transient in every row.
+      save v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
       tran $step_value 2e-6 0 $step_value
       let chunk_open = 1
       let restart = 0
@@ -223,10 +256,12 @@ while point >= 0
           let failed = failed + 1
           let settled = -1
         else
+          * stop just after the next crossing is due
           let next_stop = stop_time + 0.5*estimate
           if found >= 1
-            if fourth + 0.6*estimate > next_stop
-              let next_stop = fourth + 0.6*estimate
+            let next_stop = fourth + 0.6*estimate
+            if next_stop < stop_time + 0.1*estimate
+              let next_stop = stop_time + 0.1*estimate
             end
           end
           let stop_time = next_stop
@@ -252,11 +287,6 @@ while point >= 0
         let top_period = period
       end
       echo "ring window: band $&band point $&point file $chunk_name from $&window_from to $&window_to"
-      if chunk_step < step_cap
-        if 1.04*period > restart_ratio*steps_per_period*chunk_step
-          let restart = 1
-        end
-      end
       if stop_time > 1.5e-6
         let restart = 1
       end
