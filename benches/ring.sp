@@ -199,8 +199,8 @@ while point >= 0
       let most = most_crossings_start
       set stop_value = $&stop_time
       stop when time > $stop_value
-      * Save again before every transient. After the first look the master's current
-      * was otherwise written as its value at the end of the transient in every row.
+      * Save again before every transient. Otherwise the master's current was written
+      * as its value at the end of the transient, in every row.
       save v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
       tran $step_value 2e-6 0 $step_value
       let chunk_open = 1
