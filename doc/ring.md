@@ -78,11 +78,11 @@ The tuned mirror stays at L = 0.5 um, against the 1 um of the other mirrors. Its
 
 `benches/ring.sp` loads the ring with the eight phase buffers and their spine loads, feeds it from the converter and the bias block, and drives the band word, the enables and hold through logic buffers. That set-up is `benches/ring_setup.spice`, which the phases bench includes too, with the spine model from `benches/spine.spice`. Hold is high, so the converter's gate filter is shorted and the fixed current settles in nanoseconds.
 
-The bench sweeps vctrl = 1.30 V, vmid (0.47 vdd) and 0.40 V, and at each of them the bands from 31 down to 0 in a running transient that is paused to change the band. The converter's mirror takes tens of nanoseconds to follow a step of vctrl, so every vctrl point starts from its own operating point, with a differential kick of about 1 fC on p0 and p4. A band's window runs until two successive periods, half a period apart, agree within 0.03 %, and the band's frequency is its last period. The first two half periods after a band change are never measured, because the first holds the change and the second still moves by up to 0.5 %. Every window is therefore sized from the ring's own period, and the next band changes just after a crossing of p0 - p4. The very first point starts with a look at band 31 in 5 ps steps that gives the period.
+The bench sweeps vctrl = 1.30 V, vmid (0.47 vdd) and 0.40 V, and at each of them the bands from 31 down to 0 in a running transient that is paused to change the band. The converter's mirror takes tens of nanoseconds to follow a step of vctrl, so every vctrl point starts from its own operating point, with a differential kick of about 1 fC on p0 and p4. A band's window runs until two successive periods, half a period apart, agree within 0.03 %, and the band's frequency is its last period. The first two half periods after a band change are never measured, because the first holds the change and the second still moves by up to 0.5 %. Every window is therefore sized from the ring's own period. After each test the transient runs on to 0.6 of a period after the last crossing, just past the next one, so the next band changes about a tenth of a period after a crossing of p0 - p4. The sweep starts with a look at band 31 and 1.30 V in 20 ps steps, whose period sets the first step.
 
-A transient's time step is the period of its first band over 40, which keeps the step error (about 4.6 (step / period)^2 %) under 0.29 %. When the bands have slowed by 1.5 times, the running transient is written out and the next band starts a new one with a longer step. Below 0 C the step is at most 20 ps, because the phase buffers' nfets fail Newton on longer steps across their slow edges at -40 C (see the note on Newton failures at ff_cold). The deck loosens abstol to 100 pA and vntol to 10 uV, which moved frequencies by under 0.01 % and saved a quarter of the CPU at ff_cold.
+A transient's time step is the period of its first band over 40, which keeps the step error (about 4.6 (step / period)^2 %) under 0.29 %. Below 0 C the phase buffers' nfets fail Newton on long steps across their edges (see the note on Newton failures at ff_cold), and those edges stay fast in the slow bands. There the step is the period over 100, but at least a floor of 20 ps or the look's period over 40, whichever is longer (20 ps at ff_cold and 31 ps at ss_hot moved to -40 C). When the bands have slowed by 1.5 times and the step can grow by 1.3 times, the running transient is written out and the next band starts a new one. That is not done in the last eight bands, because a new transient's operating point and start of about ten periods cost more than the longer step saves there (see the note on the ring bench over its CPU target at ss and -40 C). The deck loosens abstol to 100 pA and vntol to 10 uV, which moved frequencies by under 0.01 % and saved a quarter of the CPU at ff_cold.
 
-Each transient goes to `ring_POINT_BAND.dat` (point 0 at 0.40 V, 1 at vmid, 2 at 1.30 V, BAND the first band in it) with p0, p4, the ring's supply current, cell 0's tail node and the master's drain current. For every band and point the log holds one line such as `ring window: band 31 point 2 file ring_2_31.dat from 9.02E-09 to 1.00E-08`. `slarix-ring` (built by `make build` into `build/model/`) reads those lines and files and prints the figures. It takes each frequency from the crossings of p0 - p4 in both directions inside the window, which must be an odd number of at least three, and it fails when a window is missing or doubled, a file is missing or garbled, or a window holds no whole period. The deck prints its own CPU time, user and system, through `benches/cpu_seconds.sh`.
+Each transient goes to `ring_POINT_BAND.dat` (point 0 at 0.40 V, 1 at vmid, 2 at 1.30 V, BAND the first band in it) with p0, p4, the ring's supply current, cell 0's tail node and the master's drain current. For every band and point the log holds one line such as `ring window: band 31 point 2 file ring_2_31.dat from 9.02E-09 to 1.00E-08`. `slarix-ring` (built by `make build` into `build/model/`) reads those lines and files and prints the figures. It takes each frequency from the crossings of p0 - p4 in both directions inside the window, which must be an odd number of at least three, and it fails when a window is missing or doubled, a file is missing or garbled, or a window holds no whole period. The deck gives `save` again before every transient, because the master's current was otherwise written as one value (see the note on the ring bench writing the master's current as one value). It prints its own CPU time, user and system, through `benches/cpu_seconds.sh`.
 
 | Figure | Meaning |
 |---|---|
@@ -103,42 +103,43 @@ You run it through sign-off with `signoff sim signoff/slarix.toml ring`, which r
 
 ## Results
 
-These figures come from the schematic with the floorplan wire loads (no layout exists yet), from `signoff sim signoff/slarix.toml ring` at commit cb73b33 on 2026-12-21, on a machine that other work shared. The first three columns are the CI corners and the last two the ring's extremes, ss_hot moved to -40 C and ff_cold moved to 125 C.
+These figures come from the schematic with the floorplan wire loads (no layout exists yet), from `signoff sim signoff/slarix.toml ring` at commit e40f6cc on 2026-12-21, one run at a time with `--samples 0` and the corner's own temperature named by `--at` (for example `--corner tt --at temp=27`), on a machine that other work shared. The first three columns are the CI corners and the last two the ring's extremes, ss_hot moved to -40 C and ff_cold moved to 125 C.
 
 | Figure | tt | ss_hot | ff_cold | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|---|
-| f_low_mhz (at most 500) | 251.4 | 222.2 | 416.6 | 97.8 | 508.8, unmet |
-| f_high_mhz (at least 800) | 1246.7 | 1132.8 | 1632.2 | 779.3, unmet | 1913.6 |
-| gap_mhz (0) | 0 | 0 | 0 | 20.7, unmet | 8.8, unmet |
-| tuning_steps (at least 2.5), band | 5.12, 30 | 4.22, 25 | 4.72, 15 | 4.55, 30 | 5.34, 30 |
-| reach_above_steps (at least 1.2) | 3.35 | 3.06 | 2.87 | 3.67 | 2.82 |
-| reach_below_steps (at least 0.7) | 1.88 | 1.23 | 1.93 | 0.98 | 2.59 |
-| band0_vmid_mhz (at most 492) | 284.6 | 242.5 | 457.3 | 110.3 | 582.7, unmet |
-| band31_vmid_mhz (at least 812.5) | 1039.5 | 961.4 | 1358.6 | 579.6, unmet | 1702.8 |
-| preset_band | 26 | 27 | 17 | 31, slow | 12 |
-| preset_vctrl_v | 0.893 | 0.950 | 0.946 | none | 0.860 |
-| kvco_mhz_per_v, three-point fit | 272 | 244 | 216 | none | 248 |
-| tail_ratio_vmid, tail_ratio_1v30 | 4.020, 3.897 | 3.984, 3.996 | 4.033, 4.006 | 3.776, 3.661 | 4.126, 4.092 |
-| tail_node_vmid_v, tail_node_1v30_v | 0.406, 0.319 | 0.358, 0.244 | 0.445, 0.389 | 0.316, 0.229 | 0.481, 0.378 |
-| master_current_vmid_ua, master_current_1v30_ua | 257.9, 399.1 | 259.5, 384.9 | 276.9, 437.9 | 173.8, 307.6 | 396.2, 537.2 |
-| cpu_s (target 300) | 299.7 | 255.9 | 404.4 | 593.4 | 240.9 |
+| f_low_mhz (at most 500) | 251.9 | 222.2 | 416.7 | 97.9 | 509.4, unmet |
+| f_high_mhz (at least 800) | 1247.6 | 1133.4 | 1632.2 | 779.3, unmet | 1913.7 |
+| gap_mhz (0) | 0 | 0 | 0 | 20.7, unmet | 9.4, unmet |
+| tuning_steps (at least 2.5), band | 5.16, 30 | 4.22, 25 | 4.71, 15 | 4.59, 30 | 5.34, 30 |
+| reach_above_steps (at least 1.2) | 3.37 | 3.06 | 2.86 | 3.70 | 2.82 |
+| reach_below_steps (at least 0.7) | 1.89 | 1.23 | 1.93 | 0.99 | 2.59 |
+| band0_vmid_mhz (at most 492) | 284.5 | 242.6 | 457.2 | 110.4 | 583.4, unmet |
+| band31_vmid_mhz (at least 812.5) | 1039.5 | 961.4 | 1358.6 | 579.0, unmet | 1702.8 |
+| preset_band | 26 | 28 | 17 | 31, slow | 12 |
+| preset_vctrl_v | 0.892 | 0.741 | 0.946 | none | 0.860 |
+| kvco_mhz_per_v, three-point fit | 272 | 186 | 216 | none | 248 |
+| tail_ratio_vmid, tail_ratio_1v30 | 4.007, 3.852 | 3.988, 3.981 | 4.036, 3.967 | 3.858, 3.620 | 4.107, 4.092 |
+| tail_node_vmid_v, tail_node_1v30_v | 0.406, 0.319 | 0.359, 0.244 | 0.445, 0.389 | 0.316, 0.228 | 0.481, 0.378 |
+| master_current_vmid_ua, master_current_1v30_ua | 258.7, 403.7 | 259.2, 386.4 | 276.7, 442.2 | 170.2, 311.2 | 398.0, 537.2 |
+| cpu_s (target 300) | 242.1 | 207.9 | 215.2 | 257.7 | 186.0 |
 
-The ring is not yet designed for its extremes, so the rows there stay unmet until its re-design: at ss and -40 C band 31 at vmid is 579.6 MHz against 812.5 MHz, and at ff and 125 C band 0 at vmid is 582.7 MHz against 492 MHz. At ss and -40 C no band reaches 800 MHz, so the search would end at band 31 counting slow, and the bench prints no preset_vctrl_v or kvco_mhz_per_v there and says why.
+The ring is not yet designed for its extremes, so the rows there stay unmet until its re-design: at ss and -40 C band 31 at vmid is 579.0 MHz against 812.5 MHz, and at ff and 125 C band 0 at vmid is 583.4 MHz against 492 MHz. At ss and -40 C no band reaches 800 MHz, so the search would end at band 31 counting slow, and the bench prints no preset_vctrl_v or kvco_mhz_per_v there and says why.
 
-Against the CI run of 2026-12-21 at commit d832943, which ran every point from its own operating point, the figures at the CI corners moved as below. The old sweep averaged each point over the ring's start, which read the top bands up to 0.85 % low (see the note on the ring bench reading the fast bands low), so the top bands moved most. Because the top band's step to band 30 grew, the least tuning at tt is now band 30 with 5.12 steps, where the old sweep gave band 28 with 5.26 steps. Plain ngspice runs outside sign-off (schematic) put the step from band 30 to band 31 at vmid at 58.2 MHz, with band 31 from its own operating point in 8 ps steps and band 30 in a running sweep in 4 ps steps. This bench reads 58.0 MHz there and the old sweep read 55.6 MHz.
+Against runs of the previous deck (commit 830c3e5, the deck of the CI run of commit 955bcef) made in the same session at the same corners, the figures moved as below. Every band moved by at most 0.18 %, inside the step error of 0.29 %. The moves follow the changed steps. At the warm corners the slow bands now run more steps a period, because no transient starts in the last eight bands, and below 0 C the fast bands run at the longer floor and the slow ones at a hundredth of their period. tuning_steps and the reach figures move more than the bands, because they divide by the step between neighbouring bands at vmid. At ss_hot band 28 at vmid moved from 812.51 to 812.41 MHz, across the 812.5 MHz boundary of a count of 64, so the preset band there is 28 where the previous deck gave 27, with its own vctrl and gain. The master's current and the tail ratios moved by up to 2.2 %, because the previous deck wrote the master's current as one value (see the note on the ring bench writing the master's current as one value).
 
-| Figure | tt, old and new | ss_hot, old and new | ff_cold, old and new |
-|---|---|---|---|
-| f_low_mhz | 251.6, 251.4 | 222.2, 222.2 | 416.1, 416.6 |
-| f_high_mhz | 1241.7, 1246.7 | 1122.0, 1132.8 | 1631.2, 1632.2 |
-| tuning_steps | 5.26, 5.12 | 4.18, 4.22 | 4.81, 4.72 |
-| band0_vmid_mhz | 284.6, 284.6 | 242.6, 242.5 | 457.1, 457.3 |
-| band31_vmid_mhz | 1032.2, 1039.5 | 955.2, 961.4 | 1358.6, 1358.6 |
-| cpu_s | 545, 299.7 | 521, 255.9 | 1280, 404.4 |
+| Figure, previous and new | tt | ss_hot | ff_cold | ss, -40 C | ff, 125 C |
+|---|---|---|---|---|---|
+| f_low_mhz | 251.4, 251.9 | 222.2, 222.2 | 416.6, 416.7 | 97.8, 97.9 | 508.8, 509.4 |
+| f_high_mhz | 1246.7, 1247.6 | 1132.8, 1133.4 | 1632.2, 1632.2 | 779.3, 779.3 | 1913.6, 1913.7 |
+| gap_mhz | 0, 0 | 0, 0 | 0, 0 | 20.7, 20.7 | 8.8, 9.4 |
+| tuning_steps | 5.12, 5.16 | 4.22, 4.22 | 4.72, 4.71 | 4.55, 4.59 | 5.34, 5.34 |
+| band0_vmid_mhz | 284.6, 284.5 | 242.5, 242.6 | 457.3, 457.2 | 110.3, 110.4 | 582.7, 583.4 |
+| band31_vmid_mhz | 1039.5, 1039.5 | 961.4, 961.4 | 1358.6, 1358.6 | 579.6, 579.0 | 1702.8, 1702.8 |
+| preset_band | 26, 26 | 27, 28 | 17, 17 | 31, 31 | 12, 12 |
+| largest move of a band | +0.18 % (band 0, 0.40 V) | +0.07 % (band 30, 0.40 V) | -0.15 % (band 22, 0.40 V) | -0.10 % (band 31, vmid) | +0.13 % (band 0, vmid) |
+| cpu_s | 344.2, 242.1 | 346.6, 207.9 | 384.8, 215.2 | 620.5, 257.7 | 225.1, 186.0 |
 
-The old CPU times are ngspice's own count in the CI run, which counts elapsed time, and the new ones the user and system time of the run. On this machine the old sweep took 638 s at tt and 572 s at ss_hot by ngspice's own count, and the new one took 298.5, 273.3, 412.9, 615.0 and 244.6 s in an earlier run of the same deck, so a run's CPU time moves by up to about 7 % with the machine's load. At ss_hot band 28 now reads 812.51 MHz at vmid, which counts 65 and so fast by 0.01 MHz, so the preset band there is 27 where the old sweep gave 28.
-
-The two cold runs stay over the 300 s target. At -40 C every step is at most 20 ps, and a band needs about 2.5 periods after its change (two half periods to settle and one whole period to measure), so the 96 points at ss and -40 C, whose periods add up to 462 ns, need about 58000 steps (see the note on the ring bench over its CPU target at ss and -40 C).
+The CPU times above come from runs on a machine that other work shared, and they move with its load: the previous deck took 384.8 s at ff_cold through `signoff sim` and 246.5 s in a plain ngspice run later in the same session. Counted in Newton iterations, in plain ngspice runs of both decks side by side, the deck does 38 % less work than the previous one at ss and -40 C, 8 % less at ff_cold, 5 % less at tt, 6 % less at ss_hot and 8 % less at ff and 125 C (see the note on the ring bench over its CPU target at ss and -40 C). At the rate of the CI run of commit 955bcef, about 3.1 ms an iteration, the runs at ss and -40 C, at ff_cold, at tt, at ss_hot and at ff and 125 C would take about 500, 440, 310, 290 and 250 s, so the 300 s target of the architecture's Corners and CI table is not sure to be met in CI at the first three.
 
 Band 31 at vmid at ss_hot is 961.4 MHz, 18.3 % above 812.5 MHz, so extraction can slow the top band by that much beyond the floorplan loads before the band search loses its margin.
 
@@ -150,6 +151,8 @@ The gain from the three-point fit is low by 9 to 26 % near the lock point, becau
 | ss_hot | 27 | 0.91 V | 264 MHz/V |
 | ff_cold | 17 | 0.93 V | 253 MHz/V |
 
+These local gains were run at the preset bands of commit cb73b33. At ss_hot the bench now gives band 28, at which no local gain has been run.
+
 The ring's supply current at vmid is four times the tail, about 4.15 mA at tt (7.5 mW), from tail_ratio_vmid and master_current_vmid_ua.
 
-The tails carry 3.90 to 4.03 times the master over the control window at the three corners. The lowest ratio is at tt and 1.30 V, where the tail node averages 0.32 V and the tails spend the largest part of each cycle below saturation.
+The tails carry 3.85 to 4.04 times the master over the control window at the three corners. The lowest ratio is at tt and 1.30 V, where the tail node averages 0.32 V and the tails spend the largest part of each cycle below saturation.
