@@ -58,7 +58,7 @@ Through `signoff sim` on a machine that other work shared (schematic):
 | the same with a 30 ps floor, not in the last eight bands | not committed | 396.0 s | 634.7 s | | | |
 | floor from the first look, restart at 1.5 and 1.3 times | e40f6cc | 257.7 s | 215.2 s | 242.1 s | 207.9 s | 186.0 s |
 
-With the 20 ps floor and no restart at ff_cold, every band there ran at the 15 ps of band 31. With the 30 ps floor ff_cold took 26 ms of CPU for each written time point against 9 to 16 ms in the other runs, which the step tests above put down to Newton failures. A run's CPU time also moves with the machine's load: the written time points of the last two rows at ss and -40 C were 31671 and 31540, so most of the 396.0 s against 257.7 s is load.
+With the 20 ps floor and no restart at ff_cold, every band there ran at the 15 ps of band 31. A run's CPU time also moves with the machine's load: the written time points of the last two rows at ss and -40 C were 31671 and 31540, so most of the 396.0 s against 257.7 s is load, and the 634.7 s at ff_cold was mostly load too. A plain ngspice run of the deck of commit e40f6cc with a 30 ps floor at ff_cold took 139371 Newton iterations against 141854 with the 20 ps floor (237.1 s against 249.1 s, side by side), so the longer floor saves 2 % there and reads the bands up to about 0.1 % lower, and it was not taken.
 
 Plain ngspice runs of the two decks side by side on two cores, on the netlists that `signoff sim` wrote and without its start-up file (schematic), count the work apart from the load:
 
