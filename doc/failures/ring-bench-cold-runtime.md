@@ -9,3 +9,5 @@ A later CI run took 1739 s at ff_cold, and its waveforms hold 6394 step cuts ove
 Newton failed there because of the phase buffers' L 0.15 um nfets. With every buffer nfet at L 0.18 um (failure note "Newton failures at ff_cold"), the bench still takes each point's step as its bound over 130 below 0 C, but caps it at 20 ps. Through `signoff sim` on 2026-12-21 (schematic), the 20 ps cap read every figure within 0.03 % of the 10 ps cap at ff_cold and took 735 s of CPU against 832 s, and the bound over 50 with a 20 ps cap took 632 s but read band 31 0.3 % low.
 
 At tt nothing changed: the bench keeps the bound over 50 without a cap, took 532 s in the same session and read all 96 frequencies as the CI run did. It has the same step error, though: band 31's three points read 0.22 to 0.32 % low against 5 ps steps (6668 against 17426 iterations), so the tt figures of the fast bands are about 0.3 % low. A shorter step at tt was not tried, because it would cost CPU there and tt is already at its budget.
+
+The bench now takes a hundredth of the period as its step below 0 C, but at least 20 ps or the first look's period over 40, as the note on the ring bench over its CPU target at ss and -40 C describes.
