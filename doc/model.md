@@ -334,7 +334,7 @@ It needs `make build` first, because the ring's impulse sensitivity is read by `
 
 The sources are taken at 800 MHz (N = 16), at the band and vctrl where the loop model locks at N = 16, which the model bench passes in with Kvco and `tail_gain_hz_per_a` there from its ring table (see the model bench below). At that vctrl the kick run's ring ran within 0.5 % of 800 MHz (803.2 MHz at tt, 803.2 MHz at ss_hot and 799.9 MHz at ff_cold), inside the bench's limit of 1 %, so the bench runs no operating point of its own.
 
-Run by hand, the bench has no band given. One transient of the bias, converter and ring with its bank, loaded by the eight phase buffers and their spines, runs the band at vmid, 0.1 V below and 0.15 V above, each over five periods in a window of 10 ns that opens 7 ns after the change before it. vctrl for 800 MHz is interpolated between the two levels that bracket it, and `tail_gain_hz_per_a` is the change of frequency over the change of the ring's supply current (the sum of its four tail currents) between them. The bench runs the band above at vmid first, starts from the preset band of the loop bench and moves by one band until the band is the highest that does not count fast at vmid (a count of floor(64 f / 800 MHz) above 64). The step is 25 ps, 20 ps below 0 C as in every ring deck.
+Run by hand, the bench has no band given. One transient of the bias, converter and ring with its bank, loaded by the eight phase buffers and their spines, runs the band at vmid, 0.1 V below and 0.15 V above, each over five periods in a window of 10 ns that opens 7 ns after the change before it. vctrl for 800 MHz is interpolated between the two levels that bracket it, and `tail_gain_hz_per_a` is the change of frequency over the change of the ring's supply current (the sum of its four tail currents) between them. The bench runs the band above at vmid first, starts from the preset band of the loop bench and moves by one band until the band is the highest that does not count fast at vmid (a count of floor(64 f / 800 MHz) above 64). The step is 25 ps, and 20 ps below 0 C as in the loop bench's transistor decks.
 
 ### Sources
 

@@ -31,3 +31,5 @@ On the CI run's 80 ns ff_cold fit deck at vmid (band 17), with the phase buffers
 The same deck at tt with no cap took 145 s (16089 iterations) with the L 0.15 buffers and 122 s with the L 0.18 buffers. Changing only the latch, restoring, driver, tap and dummy nfets and leaving the self-biased input inverters at L 0.15 did not help: those runs took over 17 minutes at 15 and 20 ps before they were stopped, so the input inverters' nfets are part of the failure. Moving the divider's and the ring's nfets to L 0.18 as well did not remove the failures with no cap either (876 rejected points), so a cap stays.
 
 Every nfet of the buffer is now L 0.18 with 1.2 times its width, and the cap below 0 C is 20 ps in `transient()`, `benches/ring.sp`, `benches/phases.sp` and the noise bench's operating-point deck. The ring is 1.3 % slower at the fit point for the buffers' larger gates. Through `signoff sim` on 2026-12-21 (schematic): the ring bench at ff_cold took 735 s against 832 s with a 10 ps cap on the same buffers, with every figure within 0.03 %; the loop bench at ff_cold took 1362 s of CPU (fit 354 s, settling run 417 s, model step 57 s, segment 535 s) against 2025 s in the CI run before, and the segment 8.9 minutes of wall time against 17; a phases sample at ff_cold took 24 to 36 s against up to 115 s.
+
+The ring bench has since taken its own cold step: a hundredth of the band's period, never below 20 ps (see the note on the ring bench over its CPU target at ss and -40 C). The loop bench's `transient()`, the phases bench and the noise bench's decks keep the 20 ps cap.
