@@ -28,7 +28,11 @@ sign-off, read 839.842 MHz over 10 periods from 10 ns (95 s of CPU to 26 ns) and
 periods from 12 ns (119 s to 38 ns). About 40 s of every run therefore goes to its set-up and
 operating point, which is why the fit no longer runs a fourth level, 0.35 V above vmid. The idle blocks
 held about half of the transistors of the runs away from vmid. A copy of the tt run at vmid + 0.2 V
-from commit 830c3e5 without them took 44 s of CPU against 88 s and read 857.63 against 857.48 MHz.
+from commit 830c3e5 without them took 44 s of CPU against 88 s and read 857.63 against 857.48 MHz,
+and a copy of the ff_cold run there read 836.873 MHz both ways in 49 s against 96 s. Through `signoff sim`
+at commit 4a69bdc the tt run at vmid - 0.2 V read 722.03 MHz against 719.91 MHz with the whole top,
+0.3 %, the size of the error that the step control itself leaves (a trtol of 10 read the tt run at
+vmid + 0.2 V 0.45 % higher than 20), and the fit's gain fell from 343.9 to 339.0 MHz/V.
 
 The fitted oscillator is an XSPICE d_osc driven by the parabola through the three fit points, and the
 fitted divider is a d_state machine that gives its first edge as many ring edges after its enable as
