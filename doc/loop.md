@@ -100,7 +100,12 @@ power the same to 0.001 mW. At ss_hot, through `signoff sim` at commit 5791ed7 a
 in lock, the spur read -55.09 and -54.89 dBc, and model_error_pct 7.74 and 7.10 %, because the step
 now comes one cycle earlier after the segment's start. The segment's spur follows its start: the CI
 run at commit 955bcef read -45.56 dBc at ss_hot over three cycles from a settled state whose
-mean offset differed by 0.3 ps. The settling run's spur
+mean offset differed by 0.3 ps, and at tt, through `signoff sim` at commit 4a69bdc, the spur read
+-47.45 dBc over two cycles against -56.27 dBc over three in the CI run at commit 955bcef, with the
+fit's gain 1.4 % lower and the settled vctrl 0.5 mV higher. The transistor ring runs 0.2 to 0.6 %
+off the fit's frequency at the settled vctrl (801.57 against 800.00 MHz at tt, 795.48 against
+800.00 MHz at ff_cold), so the loop is still pulling over the cycles in lock and the bend of that
+pull reaches the spur's bin. This stands in the open items. The settling run's spur
 is printed as `settle_spur_dbc`. It is read from the fitted oscillator's event node over 20 cycles
 and holds only the phase modulation that the ripple on vctrl causes.
 
