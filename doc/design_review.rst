@@ -263,13 +263,14 @@ drawn yet.
      - The spur was read from the fitted oscillator's event node, and the whole transistor deck had
        not run on the present design.
      - spur and lock rows not measured as they say
-     - The segment runs three reference cycles in lock before its 2 ns step, and ``spur_dbc`` and
+     - The segment runs two reference cycles in lock before its 2 ns step, and ``spur_dbc`` and
        ``power_mw`` come from those cycles, the spur from phase 0 at the spine load. The settling
        run's figure is printed as ``settle_spur_dbc``. ``make whole-loop`` ran once at tt.
      - Rows ``spur``, ``spur_stretch`` and ``power`` in the loop bench. Clean-clone CI run at commit
-       955bcef (schematic, one ideal source): spur -56.3, -45.6 and -47.8 dBc at tt, ss_hot and
-       ff_cold on the segment, against -62.2, -60.9 and -69.9 dBc from the fitted oscillator, and
-       power 17.43 mW at tt. The whole deck at tt on the present blocks settled with a lock error of
+       2451d5a (schematic, one ideal source): spur -47.4, -44.9 and -47.4 dBc at tt, ss_hot and
+       ff_cold on the segment, against -62.4, -60.4 and -69.9 dBc from the fitted oscillator, and
+       power 17.44 mW at tt. The segment's spur follows its start state by up to 10 dB
+       (``segment_spur_start`` in ``signoff/pending``). The whole deck at tt on the present blocks settled with a lock error of
        17.2 ps, a spur of -60.8 dBc and 17.43 mW (loop guide, Whole transistor deck).
    * - G6
      - The model bench fell back silently where its block measurements disagreed: band 0 when
@@ -287,15 +288,15 @@ drawn yet.
      - A clean-clone CI run took 287 CPU-minutes, which a 2-core machine cannot finish within CI's
        120 minutes.
      - blocks every landing there
-     - Each bench's points, windows and cycles were cut (ring windows from the measured period,
-       phases search from the preset band, short detector transients, three fit levels, a shorter
-       settling run, block runs that share the model bench's cuts), and ``.ci/run`` prints and keeps
-       its total CPU.
-     - The clean-clone CI run of 2026-12-21 at commit 955bcef took 176.1 CPU-minutes and
-       41.2 minutes on 8 cores, against the budget of 150, sharing the machine for its first
-       half hour with another CI run. The loop bench took 1587, 1328 and 2020 s of it. The benches over their targets and
-       the total stand in ``signoff/pending`` (``ci_cpu_budget``, ``loop_runtime``,
-       ``model_runtime``, ``ring_runtime``, ``phases_runtime``), and ``doc/results.md`` records the run.
+     - Each bench's points, windows and cycles were cut (ring windows from the measured period and
+       a cold step from it, phases search from the preset band and windows that hold 800 MHz, paced
+       detector steps, ring bands held only until they settle, three fit levels, the fit away from
+       vmid and the settling run without the blocks that stay idle there, two cycles in lock in the
+       segment), and ``.ci/run`` prints and keeps its total CPU.
+     - The clean-clone CI run of 2026-12-21 at commit 2451d5a took 95.7 CPU-minutes and
+       22.5 minutes on 8 cores, against the budget of 150. Every bench but the loop bench kept to
+       its target; the loop bench took 785, 696 and 1080 s against 600 (``loop_runtime`` in
+       ``signoff/pending``), and ``doc/results.md`` records the run.
 
 Items seen and not shown
 ------------------------

@@ -75,7 +75,7 @@ and the cosimulation library, and lints the logic. `JOBS=N` sets the number of c
 | `make unit` | Runs the unit tests: the C++ tests through ctest, the Icarus testbench and reset test of the logic, and the tests of the bench scripts and of the results page |
 | `make test` | Builds everything from source, runs the unit tests, runs `signoff run signoff/slarix.toml` whole and prints `signoff/pending`. `.ci/run` installs the system packages and then calls it |
 | `make results` | Writes `doc/results.md` from the last `signoff run` in `build/signoff/slarix/` and the CI run's times in `build/ci_times.txt`, which `.ci/run` writes and prints. `.ci/run` runs it after the sign-off |
-| `make loop` | Runs the loop bench's split run at tt through `signoff sim` (about 20 minutes of CPU), prints each stage as it runs, and plots the settling run's lock transient to `doc/plots/settling_run_tt.png` and the phase-step responses of the transistors and the model to `doc/plots/step_agreement_tt.png` |
+| `make loop` | Runs the loop bench's split run at tt through `signoff sim` (about 13 to 17 minutes of CPU), prints each stage as it runs, and plots the settling run's lock transient to `doc/plots/settling_run_tt.png` and the phase-step responses of the transistors and the model to `doc/plots/step_agreement_tt.png` |
 | `make whole-loop` | Runs the whole transistor deck at tt (about 60 minutes of CPU) and plots it to `doc/plots/transistor_lock_tt.png` |
 | `make behav` | Runs the behavioural loop from reset around the logic and plots `doc/plots/behavioural_lock.png` |
 | `make model-params` | Regenerates the logic testbench's corner parameter sets in `tests/cases/logic/` from the model bench |
@@ -95,14 +95,14 @@ off.
 
 ## Results
 
-The clean-clone CI run of `make test` on 2026-12-21 at commit 955bcef, on schematic netlists, ended
+The clean-clone CI run of `make test` on 2026-12-21 at commit 2451d5a, on schematic netlists, ended
 `SIGNOFF OPEN`. Every row met before is still met at tt, ss_hot and ff_cold. phase_spacing, the
 three rows of the logic's flow and six of the eight ring rows at the ring's own extremes (ss_hot
 moved to -40 C and ff_cold moved to 125 C) stand in `signoff/pending`, which also holds the
-project's own open items and which CI prints at the end of every run. That run took 176.1
-CPU-minutes and 41.2 minutes on 8 cores, against the 150 CPU-minutes that CI must keep to, so the
-CPU budget is open too. `make results` wrote `doc/results.md` from that run, with every row at each
-corner, its limit, status and source, the open items and each bench's CPU time, so the figures are
-not copied here. The whole transistor deck ran once at tt on the present blocks and settled (see
-the Loop bench guide), and the crossings, two of which break the design, are in the guide
-Crossings.
+project's own open items and which CI prints at the end of every run. That run took 95.7
+CPU-minutes and 22.5 minutes on 8 cores, within the 150 CPU-minutes that CI must keep to. The loop
+bench alone is over its own target of 10 minutes a corner. `make results` wrote `doc/results.md`
+from that run, with every row at each corner, its limit, status and source, the open items and
+each bench's CPU time, so the figures are not copied here. The whole transistor deck ran once at
+tt on the present blocks and settled (see the Loop bench guide), and the crossings, two of which
+break the design, are in the guide Crossings.
