@@ -349,7 +349,8 @@ def fit_top(site):
     """The top netlist for the fit runs away from vmid, without the blocks that stay idle there."""
     # With the reference and the pump off and vctrl driven, the buffers, detector, pump and filter
     # never switch, yet they held about half of the deck's transistors. Without them the tt run at
-    # vmid + 0.2 V took 44 s of CPU against 88 s, and read 857.63 against 857.48 MHz.
+    # vmid + 0.2 V took 44 s of CPU against 88 s, and the points moved by 0.02 to 0.3 %, about the
+    # error of the step control itself (doc/loop.md, Split run).
     text = (ROOT / "blocks/slarix.spice").read_text()
     idle = re.compile(r"(?i)^\s*(xrefbuf|xdivbuf|xlogic_clock|xmatch_clock|cw_refclk|cw_divclk_b|xpfd|xpump|xfilter|xdrv_pe)\s")
     lines = [line for line in text.splitlines() if not idle.match(line)]
@@ -398,7 +399,7 @@ def settle_top(site, fit):
     """The top netlist with the oscillator, its buffers and the divider replaced by fitted models."""
     text = (ROOT / "blocks/slarix.spice").read_text()
     # Drop the band, select and count-select drivers too, because their only loads were the
-    # replaced blocks, and 54 idle kit transistors cost a tenth of every iteration
+    # replaced blocks, and their 54 idle kit transistors took about an eighth of the run's analysis
     replaced = re.compile(r"(?i)^\s*x(v2i|ring|pb\d|div|drv_b\d|drv_s\d|drv_cs)\s")
     lines = [line for line in text.splitlines() if not replaced.match(line)]
     if len(lines) != len(text.splitlines()) - 20:
