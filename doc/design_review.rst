@@ -293,10 +293,11 @@ drawn yet.
        detector steps, ring bands held only until they settle, three fit levels, the fit away from
        vmid and the settling run without the blocks that stay idle there, two cycles in lock in the
        segment), and ``.ci/run`` prints and keeps its total CPU.
-     - The clean-clone CI run of 2026-12-21 at commit 2451d5a took 95.7 CPU-minutes and
-       22.5 minutes on 8 cores, against the budget of 150. Every bench but the loop bench kept to
-       its target; the loop bench took 785, 696 and 1080 s against 600 (``loop_runtime`` in
-       ``signoff/pending``), and ``doc/results.md`` records the run.
+     - The clean-clone CI runs of 2026-12-21 at commits 2451d5a and 9418d19 (the same benches)
+       took 95.7 and 70.0 CPU-minutes and 22.5 and 16.1 minutes on 8 cores, against the budget of
+       150. Every bench but the loop bench kept to its target; the loop bench took 785, 696 and
+       1080 s and then 651, 504 and 790 s against 600 (``loop_runtime`` in ``signoff/pending``),
+       and ``doc/results.md`` records the second run.
 
 Items seen and not shown
 ------------------------

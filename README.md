@@ -95,13 +95,14 @@ off.
 
 ## Results
 
-The clean-clone CI run of `make test` on 2026-12-21 at commit 2451d5a, on schematic netlists, ended
+The clean-clone CI run of `make test` on 2026-12-21 at commit 9418d19, on schematic netlists, ended
 `SIGNOFF OPEN`. Every row met before is still met at tt, ss_hot and ff_cold. phase_spacing, the
 three rows of the logic's flow and six of the eight ring rows at the ring's own extremes (ss_hot
 moved to -40 C and ff_cold moved to 125 C) stand in `signoff/pending`, which also holds the
-project's own open items and which CI prints at the end of every run. That run took 95.7
-CPU-minutes and 22.5 minutes on 8 cores, within the 150 CPU-minutes that CI must keep to. The loop
-bench alone is over its own target of 10 minutes a corner. `make results` wrote `doc/results.md`
+project's own open items and which CI prints at the end of every run. That run took 70.0
+CPU-minutes and 16.1 minutes on 8 cores, and the run before it at commit 2451d5a, with the same
+benches on a busier machine, 95.7 CPU-minutes and 22.5 minutes, both within the 150 CPU-minutes
+that CI must keep to. The loop bench alone is over its own target of 10 minutes a corner at ff_cold. `make results` wrote `doc/results.md`
 from that run, with every row at each corner, its limit, status and source, the open items and
 each bench's CPU time, so the figures are not copied here. The whole transistor deck ran once at
 tt on the present blocks and settled (see the Loop bench guide), and the crossings, two of which
