@@ -102,8 +102,9 @@ moved to -40 C and ff_cold moved to 125 C) stand in `signoff/pending`, which als
 project's own open items and which CI prints at the end of every run. That run took 70.0
 CPU-minutes and 16.1 minutes on 8 cores, and the run before it at commit 2451d5a, with the same
 benches on a busier machine, 95.7 CPU-minutes and 22.5 minutes, both within the 150 CPU-minutes
-that CI must keep to. The loop bench alone is over its own target of 10 minutes a corner at ff_cold. `make results` wrote `doc/results.md`
-from that run, with every row at each corner, its limit, status and source, the open items and
-each bench's CPU time, so the figures are not copied here. The whole transistor deck ran once at
+that CI must keep to. The loop bench alone is over its own target of 10 minutes a corner, at tt
+and ff_cold. `make results` wrote `doc/results.md` from that run, with every row at each corner,
+its limit, status and source, the open items and each bench's CPU time, so the figures are not
+copied here. The whole transistor deck ran once at
 tt on the present blocks and settled (see the Loop bench guide), and the crossings, two of which
 break the design, are in the guide Crossings.
