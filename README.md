@@ -105,6 +105,5 @@ benches on a busier machine, 95.7 CPU-minutes and 22.5 minutes, both within the 
 that CI must keep to. The loop bench alone is over its own target of 10 minutes a corner, at tt
 and ff_cold. `make results` wrote `doc/results.md` from that run, with every row at each corner,
 its limit, status and source, the open items and each bench's CPU time, so the figures are not
-copied here. The whole transistor deck ran once at
-tt on the present blocks and settled (see the Loop bench guide), and the crossings, two of which
-break the design, are in the guide Crossings.
+copied here. The whole transistor deck ran once at tt on the present blocks and settled (see the
+Loop bench guide), and the crossings, two of which break the design, are in the guide Crossings.
