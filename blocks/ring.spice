@@ -4,21 +4,21 @@
 .subckt ring_cell vdd vss inp inn outp outn bias
 
 * input pair, minimum L for speed
-Xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
-Xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+Xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
+Xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 
 * Make the tail wide and 1 um long, so it leaves saturation only near the bottom of
 * each swing and its drain voltage moves the current little.
-Xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad={128*0.29} as={128*0.29} pd={2*(128+0.29)} ps={2*(128+0.29)}
+Xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 ad={160*0.29} as={160*0.29} pd={2*(160+0.29)} ps={2*(160+0.29)}
 
 * diode loads, minimum L because 2L doubles the node load
-Xdiode_p outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad={28*0.29} as={28*0.29} pd={2*(28+0.29)} ps={2*(28+0.29)}
-Xdiode_n outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad={28*0.29} as={28*0.29} pd={2*(28+0.29)} ps={2*(28+0.29)}
+Xdiode_p outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
+Xdiode_n outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
 
 * Size the cross-coupled loads at three quarters of the diode. At half, the cells
 * stayed in a small-swing mode at ff_cold whose frequency hardly followed the tail.
-Xcross_p outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad={21*0.29} as={21*0.29} pd={2*(21+0.29)} ps={2*(21+0.29)}
-Xcross_n outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad={21*0.29} as={21*0.29} pd={2*(21+0.29)} ps={2*(21+0.29)}
+Xcross_p outp outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad={24*0.29} as={24*0.29} pd={2*(24+0.29)} ps={2*(24+0.29)}
+Xcross_n outn outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad={24*0.29} as={24*0.29} pd={2*(24+0.29)} ps={2*(24+0.29)}
 
 * floorplan wire load
 cw_tail tail vss 2.2f  $ 25 um met1 at 0.089 fF/um
@@ -28,20 +28,20 @@ cw_tail tail vss 2.2f  $ 25 um met1 at 0.089 fF/um
 .subckt ring_bank node vss off0 off1 off2 off3 off4
 
 * binary units of 2.45 um square, 13.5 fF each at tt
-Xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=1
-Xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=2
-Xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=4
-Xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=8
-Xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2.45 l=2.45 m=16
+Xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=1
+Xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=2
+Xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=4
+Xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=8
+Xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=16
 
 * Use minimum-width switches, 0.42 um a unit, so an open unit adds the least junction
 * to the node. Scaled from the 12 to 24 ps that 0.6 um switches gave with 7.6 fF
 * units, the on-state time constant is about 30 to 60 ps over the corners.
-Xswitch0 plate0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-Xswitch1 plate1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-Xswitch2 plate2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=4 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-Xswitch3 plate3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=8 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
-Xswitch4 plate4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=16 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
+Xswitch0 plate0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1 ad={0.55*0.29} as={0.55*0.29} pd={2*(0.55+0.29)} ps={2*(0.55+0.29)}
+Xswitch1 plate1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=2 ad={0.55*0.29} as={0.55*0.29} pd={2*(0.55+0.29)} ps={2*(0.55+0.29)}
+Xswitch2 plate2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=4 ad={0.55*0.29} as={0.55*0.29} pd={2*(0.55+0.29)} ps={2*(0.55+0.29)}
+Xswitch3 plate3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=8 ad={0.55*0.29} as={0.55*0.29} pd={2*(0.55+0.29)} ps={2*(0.55+0.29)}
+Xswitch4 plate4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=16 ad={0.55*0.29} as={0.55*0.29} pd={2*(0.55+0.29)} ps={2*(0.55+0.29)}
 
 * floorplan wire loads, met3 plates to their switches
 cw_plate0 plate0 vss 0.43f  $ 5 um met3 at 0.086 fF/um
@@ -58,7 +58,7 @@ cw_plate4 plate4 vss 3.4f  $ 40 um met3 at 0.086 fF/um
 * tails run at about the same drain voltage and the ratio stays near four over the
 * control window. The master is 31 um, not 32, because the tails spend part of each
 * cycle below saturation, and the narrower master brings the average back to four.
-Xmaster mdrain itail vss vss sky130_fd_pr__nfet_01v8 w=31 l=1 ad={31*0.29} as={31*0.29} pd={2*(31+0.29)} ps={2*(31+0.29)}
+Xmaster mdrain itail vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
 Xcascode itail vdd mdrain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
 * four cells, cell 0 takes the crossed pair

@@ -28,15 +28,15 @@ Xfixed isum gate_fixed vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=1 m=21 ad={6.5*0.
 
 * Keep the converter narrow, so its source stays below the tuned diode's drain at
 * vctrl = 1.3 V. The 7 kohm res_high_po sets the gain, the enable NFET drops under 10 mV.
-Xconv tune vctrl degen vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
-Xdegen degen degen_en vss sky130_fd_pr__res_high_po w=1 l=21
+Xconv tune vctrl degen vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
+Xdegen degen degen_en vss sky130_fd_pr__res_high_po w=0.35 l=5
 Xconv_en degen_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * Mirror the tuned part five to one at L 0.5u. Its gate lies in the loop's path, and
 * at L 1u it put a pole at 18 MHz at vmid and 8 MHz at vctrl = 0.7 V (tt), too close
 * to the loop's 2.5 MHz crossover. At L 0.5u the pole is at 44 and 25 MHz.
-Xtune_diode tune tune vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 m=4 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
-Xtune_out isum tune vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.5 m=20 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
+Xtune_diode tune tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 m=4 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
+Xtune_out isum tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 m=20 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
 
 * output enable, the series PFET drops under 0.25 V at the largest tail current
 Xout_en itail en_n isum vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad={20*0.29} as={20*0.29} pd={2*(20+0.29)} ps={2*(20+0.29)}
