@@ -75,20 +75,20 @@ let window_end = 10e-9
 * Find the band by the band search's rule at vmid: the highest band that does not
 * count fast, where fast means that 64 cycles of the divided clock at N = 16 count
 * more than 64 reference periods. The search starts one band above the loop bench's
-* preset band for the corner (17 below 0 C, 28 above 100 C, 26 between), moves up
+* preset band for the corner (18 below 0 C, 27 above 100 C, 23 between), moves up
 * or down by 1, 1, 2, 4 and 8 until a slow band lies just below a fast one, then
 * halves the bracket. With the frequency rising with the band this gives the band
 * that the logic's bisection from word 16 ends at, in two decisions when the
 * answer is the preset band or the one above it.
-let band = 27
-let first_gain = 3.8e8
+let band = 24
+let first_gain = 4.4e8
 if temperature < 0
-  let band = 18
-  let first_gain = 3.2e8
+  let band = 19
+  let first_gain = 5.0e8
 end
 if temperature > 100
-  let band = 29
-  let first_gain = 2.2e8
+  let band = 28
+  let first_gain = 3.5e8
 end
 let start_band = band
 let slow_band = -1

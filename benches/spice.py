@@ -23,7 +23,7 @@ VMID_RATIO = 0.47
 # The band that the search leaves at each corner (highest not counting fast at vmid),
 # from the ring bench's preset_band through signoff sim. The bench checks that the band
 # still sits within one step below the fast count, and searches at a corner that is not listed.
-PRESET_BANDS = {"tt": 26, "ss_hot": 28, "ff_cold": 17}
+PRESET_BANDS = {"tt": 23, "ss_hot": 27, "ff_cold": 18}
 
 
 class BenchError(Exception):

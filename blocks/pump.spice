@@ -27,13 +27,13 @@ Xpcdiode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad={1*0.29} as={
 Xncfeed ncas ibias vdd vdd sky130_fd_pr__pfet_01v8 W={wpunit} L={lpunit} nf=1 ad={wpunit*0.29} as={wpunit*0.29} pd={2*(wpunit+0.29)} ps={2*(wpunit+0.29)}
 Xncdiode ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 
-* up source and its steering pair, 15 units for 75 uA, set with the loop filter for the crossover
-Xupsource upsource ibias vdd vdd sky130_fd_pr__pfet_01v8 W={wpunit} L={lpunit} nf=1 m=15 mult=15 ad={wpunit*0.29} as={wpunit*0.29} pd={2*(wpunit+0.29)} ps={2*(wpunit+0.29)}
+* up source and its steering pair, 9 units for 45 uA, set with the loop filter for the crossover
+Xupsource upsource ibias vdd vdd sky130_fd_pr__pfet_01v8 W={wpunit} L={lpunit} nf=1 m=9 mult=9 ad={wpunit*0.29} as={wpunit*0.29} pd={2*(wpunit+0.29)} ps={2*(wpunit+0.29)}
 Xupout vctrl upout upsource vdd sky130_fd_pr__pfet_01v8 W={wswitchp} L={lswitch} nf=1 m=5 mult=5 ad={wswitchp*0.29} as={wswitchp*0.29} pd={2*(wswitchp+0.29)} ps={2*(wswitchp+0.29)}
 Xupsteer steer upsteer upsource vdd sky130_fd_pr__pfet_01v8 W={wswitchp} L={lswitch} nf=1 m=5 mult=5 ad={wswitchp*0.29} as={wswitchp*0.29} pd={2*(wswitchp+0.29)} ps={2*(wswitchp+0.29)}
 
-* down sink and its steering pair, 15 units
-Xdnsink dnsink ngate vss vss sky130_fd_pr__nfet_01v8 W={wnunit} L={lnunit} nf=1 m=15 mult=15 ad={wnunit*0.29} as={wnunit*0.29} pd={2*(wnunit+0.29)} ps={2*(wnunit+0.29)}
+* down sink and its steering pair, 9 units
+Xdnsink dnsink ngate vss vss sky130_fd_pr__nfet_01v8 W={wnunit} L={lnunit} nf=1 m=9 mult=9 ad={wnunit*0.29} as={wnunit*0.29} pd={2*(wnunit+0.29)} ps={2*(wnunit+0.29)}
 Xdnout vctrl dnout dnsink vss sky130_fd_pr__nfet_01v8 W={wswitchn} L={lswitch} nf=1 m=5 mult=5 ad={wswitchn*0.29} as={wswitchn*0.29} pd={2*(wswitchn+0.29)} ps={2*(wswitchn+0.29)}
 Xdnsteer steer dnsteer dnsink vss sky130_fd_pr__nfet_01v8 W={wswitchn} L={lswitch} nf=1 m=5 mult=5 ad={wswitchn*0.29} as={wswitchn*0.29} pd={2*(wswitchn+0.29)} ps={2*(wswitchn+0.29)}
 
@@ -67,10 +67,10 @@ Xdnsteerna dnsteer dn dnsteerstack vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 a
 Xdnsteernb dnsteerstack en vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
 * replica branch, a copy of the pump with its switches held on, full size for matching
-Xrepsource repsource ibias vdd vdd sky130_fd_pr__pfet_01v8 W={wpunit} L={lpunit} nf=1 m=15 mult=15 ad={wpunit*0.29} as={wpunit*0.29} pd={2*(wpunit+0.29)} ps={2*(wpunit+0.29)}
+Xrepsource repsource ibias vdd vdd sky130_fd_pr__pfet_01v8 W={wpunit} L={lpunit} nf=1 m=9 mult=9 ad={wpunit*0.29} as={wpunit*0.29} pd={2*(wpunit+0.29)} ps={2*(wpunit+0.29)}
 Xrepup replica vss repsource vdd sky130_fd_pr__pfet_01v8 W={wswitchp} L={lswitch} nf=1 m=5 mult=5 ad={wswitchp*0.29} as={wswitchp*0.29} pd={2*(wswitchp+0.29)} ps={2*(wswitchp+0.29)}
 Xrepdn replica vdd repsink vss sky130_fd_pr__nfet_01v8 W={wswitchn} L={lswitch} nf=1 m=5 mult=5 ad={wswitchn*0.29} as={wswitchn*0.29} pd={2*(wswitchn+0.29)} ps={2*(wswitchn+0.29)}
-Xrepsink repsink ngate vss vss sky130_fd_pr__nfet_01v8 W={wnunit} L={lnunit} nf=1 m=15 mult=15 ad={wnunit*0.29} as={wnunit*0.29} pd={2*(wnunit+0.29)} ps={2*(wnunit+0.29)}
+Xrepsink repsink ngate vss vss sky130_fd_pr__nfet_01v8 W={wnunit} L={lnunit} nf=1 m=9 mult=9 ad={wnunit*0.29} as={wnunit*0.29} pd={2*(wnunit+0.29)} ps={2*(wnunit+0.29)}
 
 * Set the sink gate so that the replica node sits at vctrl. The replica then carries equal
 * up and down currents at the pump's own drain voltages, which matches the pump over vctrl.

@@ -240,7 +240,7 @@ void check_design(const Reader& reader, const Parameters& params) {
   reader.within("ring_pole_hz", params.ring_pole_hz, 10e6, 1e9,
                 "the converter pole must sit well above the 2 to 3 MHz crossover (design 33 to 58 MHz)");
 
-  // Pump at vmid, 75 uA by design
+  // Pump at vmid, 45 uA by design
   const auto at_vmid = [&](const std::vector<double>& values) {
     std::size_t nearest = 0;
     for (std::size_t i = 1; i < params.pump_vctrl.size(); ++i) {
@@ -250,8 +250,8 @@ void check_design(const Reader& reader, const Parameters& params) {
   };
   const double up = at_vmid(params.pump_up);
   const double down = at_vmid(params.pump_dn);
-  reader.within("pump_up_a", up, 25e-6, 225e-6, "near vmid, within a factor of 3 of the 75 uA design current");
-  reader.within("pump_dn_a", down, 25e-6, 225e-6, "near vmid, within a factor of 3 of the 75 uA design current");
+  reader.within("pump_up_a", up, 15e-6, 135e-6, "near vmid, within a factor of 3 of the 45 uA design current");
+  reader.within("pump_dn_a", down, 15e-6, 135e-6, "near vmid, within a factor of 3 of the 45 uA design current");
   reader.within("pump_dn_a", down / up, 0.8, 1.25, "as a share of pump_up_a near vmid, because the replica amplifier matches them");
 
   // Detector: the window is the narrower side's edge plus the reset pulse
