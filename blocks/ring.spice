@@ -3,15 +3,18 @@
 * Differential delay cell
 .subckt ring_cell vdd vss inp inn outp outn bias
 
-* input pair, minimum L for speed
+* Input pair, minimum L for speed. The low threshold keeps the tail node above the
+* tail's saturation at ss, 1.71 V and -40 C, where the standard nfet left it in triode.
 Xpair_p outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 Xpair_n outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}
 
-* Make the tail wide and 1 um long, so it leaves saturation only near the bottom of
-* each swing and its drain voltage moves the current little.
+* Make the tail wide and 1 um long, so it stays saturated at the bottom of each swing
+* and its drain voltage moves the current little.
 Xtail tail bias vss vss sky130_fd_pr__nfet_01v8 w=160 l=1 ad={160*0.29} as={160*0.29} pd={2*(160+0.29)} ps={2*(160+0.29)}
 
-* diode loads, minimum L because 2L doubles the node load
+* Diode loads of low threshold at their minimum L, so the swing at ss and -40 C leaves
+* the pair and tail their headroom. The width keeps the overdrive, and with it the
+* swing's growth with the tail current, small enough for the top bands to tune.
 Xdiode_p outp outp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
 Xdiode_n outn outn vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad={32*0.29} as={32*0.29} pd={2*(32+0.29)} ps={2*(32+0.29)}
 
@@ -27,16 +30,17 @@ cw_tail tail vss 2.2f  $ 25 um met1 at 0.089 fF/um
 * Switched-capacitor bank of one ring node
 .subckt ring_bank node vss off0 off1 off2 off3 off4
 
-* binary units of 2.45 um square, 13.5 fF each at tt
+* binary units of 2.8 um square, 17.4 fF each at tt, for a bank ratio that spans the
+* frequency spread of the five corners and temperature points
 Xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=1
 Xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=2
 Xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=4
 Xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=8
 Xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 m=16
 
-* Use minimum-width switches, 0.42 um a unit, so an open unit adds the least junction
-* to the node. Scaled from the 12 to 24 ps that 0.6 um switches gave with 7.6 fF
-* units, the on-state time constant is about 30 to 60 ps over the corners.
+* Use narrow switches, 0.55 um a unit, so an open unit adds little junction to the
+* node. The on-state time constant stays near that of the 0.42 um switches with
+* 13.5 fF units, about 30 to 60 ps over the corners.
 Xswitch0 plate0 off0 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=1 ad={0.55*0.29} as={0.55*0.29} pd={2*(0.55+0.29)} ps={2*(0.55+0.29)}
 Xswitch1 plate1 off1 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=2 ad={0.55*0.29} as={0.55*0.29} pd={2*(0.55+0.29)} ps={2*(0.55+0.29)}
 Xswitch2 plate2 off2 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=4 ad={0.55*0.29} as={0.55*0.29} pd={2*(0.55+0.29)} ps={2*(0.55+0.29)}
@@ -44,11 +48,11 @@ Xswitch3 plate3 off3 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=8 ad={0.55*
 Xswitch4 plate4 off4 vss vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 m=16 ad={0.55*0.29} as={0.55*0.29} pd={2*(0.55+0.29)} ps={2*(0.55+0.29)}
 
 * floorplan wire loads, met3 plates to their switches
-cw_plate0 plate0 vss 0.43f  $ 5 um met3 at 0.086 fF/um
-cw_plate1 plate1 vss 0.86f  $ 10 um met3 at 0.086 fF/um
-cw_plate2 plate2 vss 1.7f  $ 20 um met3 at 0.086 fF/um
-cw_plate3 plate3 vss 2.6f  $ 30 um met3 at 0.086 fF/um
-cw_plate4 plate4 vss 3.4f  $ 40 um met3 at 0.086 fF/um
+cw_plate0 plate0 vss 0.47f  $ 5.5 um met3 at 0.086 fF/um
+cw_plate1 plate1 vss 0.95f  $ 11 um met3 at 0.086 fF/um
+cw_plate2 plate2 vss 1.9f  $ 22 um met3 at 0.086 fF/um
+cw_plate3 plate3 vss 2.8f  $ 33 um met3 at 0.086 fF/um
+cw_plate4 plate4 vss 3.8f  $ 44 um met3 at 0.086 fF/um
 .ends ring_bank
 
 .subckt ring vdd vss itail band0 band1 band2 band3 band4 p0 p1 p2 p3 p4 p5 p6 p7
@@ -56,8 +60,7 @@ cw_plate4 plate4 vss 3.4f  $ 40 um met3 at 0.086 fF/um
 * Tail master, a quarter of each tail at the same L. The master's drain is held near
 * the cells' tail-node level by a narrow NFET with its gate at vdd, so master and
 * tails run at about the same drain voltage and the ratio stays near four over the
-* control window. The master is 31 um, not 32, because the tails spend part of each
-* cycle below saturation, and the narrower master brings the average back to four.
+* control window.
 Xmaster mdrain itail vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad={40*0.29} as={40*0.29} pd={2*(40+0.29)} ps={2*(40+0.29)}
 Xcascode itail vdd mdrain vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
@@ -100,12 +103,12 @@ cw_off1 off1 vss 22f  $ 250 um met1 at 0.089 fF/um
 cw_off2 off2 vss 22f  $ 250 um met1 at 0.089 fF/um
 cw_off3 off3 vss 22f  $ 250 um met1 at 0.089 fF/um
 cw_off4 off4 vss 22f  $ 250 um met1 at 0.089 fF/um
-cw_p0 p0 vss 12.2f  $ 150 um met2 at 0.081 fF/um
-cw_p1 p1 vss 12.2f  $ 150 um met2 at 0.081 fF/um
-cw_p2 p2 vss 12.2f  $ 150 um met2 at 0.081 fF/um
-cw_p3 p3 vss 12.2f  $ 150 um met2 at 0.081 fF/um
-cw_p4 p4 vss 12.2f  $ 150 um met2 at 0.081 fF/um
-cw_p5 p5 vss 12.2f  $ 150 um met2 at 0.081 fF/um
-cw_p6 p6 vss 12.2f  $ 150 um met2 at 0.081 fF/um
-cw_p7 p7 vss 12.2f  $ 150 um met2 at 0.081 fF/um
+cw_p0 p0 vss 12.6f  $ 155 um met2 at 0.081 fF/um
+cw_p1 p1 vss 12.6f  $ 155 um met2 at 0.081 fF/um
+cw_p2 p2 vss 12.6f  $ 155 um met2 at 0.081 fF/um
+cw_p3 p3 vss 12.6f  $ 155 um met2 at 0.081 fF/um
+cw_p4 p4 vss 12.6f  $ 155 um met2 at 0.081 fF/um
+cw_p5 p5 vss 12.6f  $ 155 um met2 at 0.081 fF/um
+cw_p6 p6 vss 12.6f  $ 155 um met2 at 0.081 fF/um
+cw_p7 p7 vss 12.6f  $ 155 um met2 at 0.081 fF/um
 .ends ring

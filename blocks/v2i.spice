@@ -27,14 +27,17 @@ Xbypass_p ibias hold_n gate_fixed vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad={4*0
 Xfixed isum gate_fixed vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=1 m=21 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
 
 * Keep the converter narrow, so its source stays below the tuned diode's drain at
-* vctrl = 1.3 V. The 7 kohm res_high_po sets the gain, the enable NFET drops under 10 mV.
+* vctrl = 1.3 V. The low threshold keeps it on at vmid at ss and -40 C, and the bias
+* block takes off a copy of its current at vmid. The 6 kohm res_high_po sets the gain,
+* the enable NFET drops under 10 mV.
 Xconv tune vctrl degen vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)}
 Xdegen degen degen_en vss sky130_fd_pr__res_high_po w=0.35 l=5
 Xconv_en degen_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
-* Mirror the tuned part five to one at L 0.5u. Its gate lies in the loop's path, and
+* Mirror the tuned part five to one at L 0.5u, low-threshold so the converter's drain
+* keeps its headroom at 1.71 V and -40 C. Its gate lies in the loop's path, and
 * at L 1u it put a pole at 18 MHz at vmid and 8 MHz at vctrl = 0.7 V (tt), too close
-* to the loop's 2.5 MHz crossover. At L 0.5u the pole is at 44 and 25 MHz.
+* to the loop's 2.5 MHz crossover. At L 0.5u the first converter's pole was at 44 and 25 MHz.
 Xtune_diode tune tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 m=4 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
 Xtune_out isum tune vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.5 l=0.5 m=20 ad={6.5*0.29} as={6.5*0.29} pd={2*(6.5+0.29)} ps={2*(6.5+0.29)}
 

@@ -21,18 +21,20 @@ The oscillator is a ring of four differential cells with one crossed pair, so it
 
 | Device | Size | Note |
 |---|---|---|
-| input pair | 16 um, L = 0.15 um | |
-| tail | 128 um, L = 1 um | |
-| diode load | 28 um, L = 0.15 um | |
-| cross-coupled load | 21 um, L = 0.15 um | three quarters of the diode |
-| master | 31 um, L = 1 um | gate at `itail` |
+| input pair | nfet_01v8_lvt, 16 um, L = 0.15 um | |
+| tail | 160 um, L = 1 um | |
+| diode load | pfet_01v8_lvt, 32 um, L = 0.35 um | the lvt device's minimum L |
+| cross-coupled load | pfet_01v8_lvt, 24 um, L = 0.35 um | three quarters of the diode |
+| master | 40 um, L = 1 um | gate at `itail`, a quarter of a tail |
 | master cascode | 2 um, L = 0.15 um | gate at vdd, drain at `itail` |
 
-Each tail's drain (the cell's tail node) moves between about 0.15 and 0.55 V over a cycle, so a diode-connected master at about 0.9 V would not copy the tails' operating point. The master's drain is instead held near the tail-node level by the cascode, whose gate sits at vdd, and the tails and master share L = 1 um. Because the tails still dip below saturation at the bottom of each swing, the master is 31 um rather than an exact quarter of 128 um, which brings the average ratio back to about four. The bench prints the ratio and the average tail node at vmid and at 1.30 V.
+The swing of a cell is the source-gate voltage of its diode load at the whole tail current, because the cross-coupled device on the low side is off. With standard pfet loads that voltage reached about 1.1 V at ss, 1.71 V and -40 C, and the pair's gate-source voltage on top of it left the tails in triode there. The low-threshold loads and pair give the tails back about 0.25 V, so the tail node stays above 0.27 V over the control window at that point and above 0.39 V at vmid (the bench's tail_node figures). The wider loads keep the overdrive small, so the swing grows less with the tail current and the top bands still tune at ss and -40 C.
+
+Each tail's drain (the cell's tail node) moves over a cycle, so a diode-connected master at about 0.9 V would not copy the tails' operating point. The master's drain is instead held near the tail-node level by the cascode, whose gate sits at vdd, and the tails and master share L = 1 um. The tails now stay saturated, so the master is an exact quarter of a tail, and the bench's tail ratio is 3.97 to 4.08 at vmid at the five points.
 
 ## Band bank
 
-Every node carries MIM units of 2.45 um square (13.5 fF at tt) in groups of 1, 2, 4, 8 and 16, each group switched to ground by its own minimum-width NFET (0.42 um a unit). The ring inverts the band bits, so a set bit opens its switches and removes its units. Band 31 has every unit removed and runs fastest.
+Every node carries MIM units of 2.8 um square (17.4 fF at tt) in groups of 1, 2, 4, 8 and 16, each group switched to ground by its own narrow NFET (0.55 um a unit, which keeps the on-state time constant of the smaller units). The unit sets the bank ratio, band 31 over band 0 at vmid, which is 3.0 to 4.4 over the five points. The ring inverts the band bits, so a set bit opens its switches and removes its units. Band 31 has every unit removed and runs fastest.
 
 ## Floorplan and wire loads
 
@@ -46,15 +48,15 @@ The ring is placed as a folded square, so that every hop between cells has the s
                                      (crossed)
 ```
 
-Cell k drives nodes k and k + 4, and buffers k and k + 4 take exactly those two nodes, so each node's bank and both of its buffer inputs sit beside the cell that drives it. Each bank is a 4 by 8 array of unit sites at a 3.3 um pitch (31 units and one dummy), about 13 by 26 um. The route of every node is the same:
+Cell k drives nodes k and k + 4, and buffers k and k + 4 take exactly those two nodes, so each node's bank and both of its buffer inputs sit beside the cell that drives it. Each bank is a 4 by 8 array of unit sites at a 3.65 um pitch (31 units and one dummy), about 15 by 29 um. The route of every node is the same:
 
 | Segment | Length |
 |---|---|
 | drains of the driving cell and the cross-coupled gate in it | 20 um |
 | hop to the input pair of the next cell | 35 um |
-| feed to the bank and strap over its units | 45 um |
+| feed to the bank and strap over its units | 50 um |
 | on to the coupling capacitors of the two phase buffers | 50 um |
-| total, 0.3 um met2 | 150 um |
+| total, 0.3 um met2 | 155 um |
 
 The capacitance per um comes from the PDK's technology LEF (`libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`), as area capacitance times width plus two edges:
 
@@ -64,15 +66,27 @@ The capacitance per um comes from the PDK's technology LEF (`libs.ref/sky130_fd_
 | met2 | 0.0169 | 0.0378 | 0.081 |
 | met3 | 0.0124 | 0.0410 | 0.086 |
 
-Each ring node therefore carries 12.2 fF of wire. The tail nodes, the master's gate line, the band lines and the bank plates get their own lengths, written beside each load in `blocks/ring.spice`.
+Each ring node therefore carries 12.6 fF of wire. The tail nodes, the master's gate line, the band lines and the bank plates get their own lengths, written beside each load in `blocks/ring.spice`.
 
 These estimates leave out what extraction adds beyond them: coupling between neighbouring lines (which the complementary nodes double), via and contact capacitance, and the exact diffusion areas. The ring is sized so that band 31 at vmid keeps at least 15 % over the 812.5 MHz that the band search needs at ss_hot, that is at least 956 MHz with the floorplan loads (812.5 / 0.85). Once the ring is drawn, the analog configuration's row `ring_top_band` holds the extracted ring to 812.5 MHz.
 
-## Converter
+## Ring reference and converter
 
-The tail current has two parts. A fixed minimum mirrors the bias's 20 uA 10.5 to one (21 to 2 units at L = 1 um) through an RC-filtered gate (about 225 kohm of res_high_po and 9 pF of PMOS gate), so bias noise reaches the tails only below the filter's pole. While `hold` is high, a switch shorts the filter's resistor so that the gate can settle before the band search. The tuned part comes from an NMOS over a res_high_po degeneration resistor with vctrl on its gate, mirrored five to one. It starts near vctrl = 0.6 V and grows almost linearly up to 1.3 V, so the oscillator gain rises across the control window.
+A cell's delay goes as its node capacitance times its swing over its tail current. The fixed part of the tail current therefore comes from a reference that follows the swing: the bias block holds the source-gate voltage of a replica of the diode load (pfet_01v8_lvt, 1.2 um, L = 0.35 um, at about half the loads' current density) across a res_high_po resistor (about 29 kOhm), and sinks that voltage over the resistor, about 25 uA at tt, from the converter. A current of this kind makes the delay go as R times C, with the load's threshold and mobility cancelled. A small amplifier (an lvt pfet degenerated by 20 kOhm into an nfet mirror) holds the replica's drain current equal to the resistor's, with 0.8 pF of MIM on the replica's drain as the loop's dominant pole, and a start-up branch like the beta multiplier's kicks it out of the zero-current state. The beta multiplier stays for the pump and adds 5 uA to the converter's bias. Its current rises with temperature, so it offsets part of the resistor's positive temperature coefficient (0.05 %/K) and of the frequency's fall from -40 to 125 C.
 
-The tuned mirror stays at L = 0.5 um, against the 1 um of the other mirrors. Its gate lies in the loop's path, and an AC run of the converter into the ring's master at tt put the pole of the tuned path at 18.2 MHz at vmid and 7.9 MHz at vctrl = 0.70 V with L = 1 um, against 44.5 and 25.4 MHz with L = 0.5 um. At the loop's 2.5 MHz crossover that is about 8 and 18 degrees of lag against 3 and 6. Its mismatch only scales the converter's gain, which the loop absorbs.
+| Point | R of the reference against tt | Band 16 at vmid |
+|---|---|---|
+| tt | 1.00 | 563.0 MHz |
+| ss_hot | 1.21 | 445.0 MHz |
+| ff_cold | 0.84 | 743.1 MHz |
+| ss, -40 C | 1.10 | 442.7 MHz |
+| ff, 125 C | 0.91 | 689.2 MHz |
+
+The resistor column is the kit's sheet resistance at the corner times its temperature coefficient. Band 16 spreads by 1.68 times, against a bank ratio of 3.63 at tt over 1.65 (2.2). With the beta multiplier's bias it spread by 4.56 times (204.8 MHz at ss and -40 C to 934.2 MHz at ff and 125 C, study deck `benches/studies/ring_quick.sp` at commit e4c627d, schematic). What is left is mostly the resistor together with the MIM capacitors, which move the same way at every corner (1.44 times for R and about 1.26 for the MIM between ss_hot and ff_cold).
+
+The converter's gate filter, the fixed mirror of 10.5 to one and the hold bypass are unchanged. The tuned part comes from an lvt nfet (3 um, L = 1 um) over 6.0 kOhm of res_high_po with vctrl on its gate, mirrored five to one by lvt pfets. A copy of that input device and resistor with vmid on its gate sits in the bias block, and its current, scaled by 5 over 10.5, is taken off the converter's bias. At vctrl = vmid the tuned current and the copy cancel, so the tail current there is the reference's alone and does not follow the nfet threshold. The standard nfet did not conduct at vmid at ss and -40 C, and the low threshold keeps the converter on down to about 0.6 V there. The resistor was cut from 45 kOhm to 6.0 kOhm because the top bands at ss and -40 C tuned over only 1.04 of their steps with 14.9 kOhm (see the note on the top bands' tuning at ss and -40 C).
+
+The tuned mirror stays at L = 0.5 um, against the 1 um of the other mirrors. Its gate lies in the loop's path, and an AC run of the first converter into the ring's master at tt put the pole of the tuned path at 18.2 MHz at vmid and 7.9 MHz at vctrl = 0.70 V with L = 1 um, against 44.5 and 25.4 MHz with L = 0.5 um. The model bench reads the present converter's pole at 65.6 MHz at tt (`ring_pole_mhz`). Its mismatch only scales the converter's gain, which the loop absorbs.
 
 ## Ring bench
 

@@ -79,3 +79,7 @@ The ring bench through `signoff sim` on the copy with the lvt loads (2026-12-21,
 | three-point Kvco | 275 MHz/V | 120 MHz/V | 447 MHz/V |
 
 The three-point gain spreads from 120 MHz/V at ss_hot to 447 MHz/V at ff_cold, where the present loads give 233 and 207 MHz/V (CI run of 2026-12-21). With one pump current and filter that spread would move the crossover by far more than the 1.8 to 3.3 MHz that the three corners hold, so the candidate needs either a converter whose gain falls with the loads' speed or a pump current that follows it. The phases bench at tt with 16 mismatch samples gave a worst spacing error of 12.83 ps, 10 samples over 6 ps, against 10.69 ps with the present loads.
+
+## Fix
+
+The lvt loads went into the ring together with a tail current that follows the swing and a converter referenced at vmid (the ring guide, section Ring reference and converter, and the note on the ring's spread over its five points). With a reference current of the loads' own source-gate voltage over a resistor, the converter's gain no longer falls with the loads' speed: the model bench's Kvco at the lock point is 515, 410 and 578 MHz/V at tt, ss_hot and ff_cold, and one pump current of 45 uA puts the crossover at 2.68, 2.64 and 2.58 MHz (model bench through `signoff sim` at commit 982d565, schematic). At ss and -40 C band 31 at vmid now runs at 1083.5 MHz.
