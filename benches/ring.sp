@@ -20,13 +20,17 @@ set wr_vecnames
 op
 let supply_op = v(vdd)
 let temperature_op = v(temperature)
+let threshold_op = @m.xring.xmaster.msky130_fd_pr__nfet_01v8[vth]
 set supply_value = $&supply_op
 set temperature_value = $&temperature_op
+set threshold_value = $&threshold_op
 setplot const
 let supply = $supply_value
 let celsius = $temperature_value
 let vmid_level = 0.47*supply
+let threshold = $threshold_value
 echo "ring bench at vdd = $&supply V, $&celsius C, vmid = $&vmid_level V"
+echo "ring operating point: vdd $&supply celsius $&celsius threshold $&threshold"
 
 * keep only the vectors that the figures use
 save v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
@@ -79,6 +83,14 @@ let fourth = 0
 let top_period = 0
 let failed = 0
 let windows = 0
+let look_kept = 0
+
+* every band's settled period at each point, and the step it ran at
+let period_low = vector(32)*0
+let period_mid = vector(32)*0
+let period_high = vector(32)*0
+let step_low = vector(32)*0
+let step_high = vector(32)*0
 
 * take a first look at the period, band 31 at 1.30 V
 alter vcontrol dc = 1.30
@@ -113,6 +125,7 @@ let look_period = tenth_look - eighth_look
 set look_value = $&look_period
 destroy all
 let period = $look_value
+let look_kept = $look_value
 echo "ring bench: first look gives a period of $&period s"
 if celsius < 0
   let cold_floor = 20e-12
@@ -283,6 +296,17 @@ while point >= 0
         let window_to = 0.5*(fourth + data_end)
       end
       let windows = windows + 1
+      if point eq 0
+        let period_low[band] = period
+        let step_low[band] = chunk_step
+      end
+      if point eq 1
+        let period_mid[band] = period
+      end
+      if point eq 2
+        let period_high[band] = period
+        let step_high[band] = chunk_step
+      end
       if band = 31
         let top_period = period
       end
@@ -302,6 +326,311 @@ end
 wrdata $chunk_name v(p0) v(p4) i(vring) v(xring.xcell0.tail) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]
 destroy all
 echo "ring bench windows: $&windows, bands that did not settle: $&failed"
+shell sh $ROOT/benches/cpu_seconds.sh cpu_sweep_s
+setplot const
+
+* Pick the preset band as the search does, the highest whose count at vmid is not
+* above 64, and its vctrl at 800 MHz on the parabola through its three points.
+* slarix-ring picks both again from the waveforms and uses the runs below only
+* where it agrees.
+let preset = -1
+let preset_control = -1
+let band = 0
+while band < 32
+  if period_mid[band] > 0
+    if 64/(period_mid[band]*800e6) < 65
+      let preset = band
+    end
+  end
+  let band = band + 1
+end
+let frequency_low = 0
+let frequency_mid = 0
+let frequency_high = 0
+if preset < 0
+  echo "ring preset: none, every band counts fast at vmid"
+else
+  if period_low[preset]*period_mid[preset]*period_high[preset] > 0
+    let frequency_low = 1/period_low[preset]
+    let frequency_mid = 1/period_mid[preset]
+    let frequency_high = 1/period_high[preset]
+  end
+  if frequency_low > 800e6
+    echo "ring preset: none, band $&preset does not reach 800 MHz inside the control window"
+  else
+    if frequency_high < 800e6
+      echo "ring preset: none, band $&preset does not reach 800 MHz inside the control window"
+    else
+      let slope_low = (frequency_mid - frequency_low)/(vmid_level - 0.40)
+      let slope_high = (frequency_high - frequency_mid)/(1.30 - vmid_level)
+      let curve = (slope_high - slope_low)/(1.30 - 0.40)
+      let lower = 0.40
+      let upper = 1.30
+      let iteration = 0
+      while iteration < 40
+        let middle = 0.5*(lower + upper)
+        let fitted = frequency_low + slope_low*(middle - 0.40) + curve*(middle - 0.40)*(middle - vmid_level)
+        if fitted < 800e6
+          let lower = middle
+        else
+          let upper = middle
+        end
+        let iteration = iteration + 1
+      end
+      let preset_control = 0.5*(lower + upper)
+      echo "ring preset: band $&preset vctrl $&preset_control"
+    end
+  end
+end
+
+* Supply pushing and temperature reach, at the preset band, each run started from
+* its own operating point with the kick and measured with the sweep's settling rule.
+* Stage 1 runs the run's supply at the preset vctrl, stage 2 every supply 50 mV
+* higher, and stage 3 the band at 1.30 V and 0.40 V at points toward each end of the
+* temperature range that is not the run's own. A direction ends at its first point
+* where the band no longer reaches 800 MHz.
+let supply_step = 0.05
+let reach_fractions = vector(3)
+let reach_fractions[0] = 0.25
+let reach_fractions[1] = 0.5
+let reach_fractions[2] = 1
+let stage = 9
+if preset_control > 0
+  let stage = 1
+end
+let direction = 0
+let target_celsius = 0
+let fraction_index = 0
+let end_point = 2
+let low_period_last = 0
+let high_period_last = 0
+let run_band = preset
+let run_control = 0
+let run_supply = supply
+let run_celsius = celsius
+let run_period = 0
+let run_step = 0
+let run_floor = 20e-12
+if look_kept/steps_per_period > run_floor
+  let run_floor = look_kept/steps_per_period
+end
+let cold_step = 0
+let run_count = 0
+let run_settled = 0
+let run_threshold = 0
+let covered = 0
+let seek_direction = 0
+let next_stage = 0
+let extra_failed = 0
+let bit0 = preset - 2*floor(preset/2)
+let bit1 = floor(preset/2) - 2*floor(preset/4)
+let bit2 = floor(preset/4) - 2*floor(preset/8)
+let bit3 = floor(preset/8) - 2*floor(preset/16)
+let bit4 = floor(preset/16)
+
+while stage < 9
+  * operating conditions of this run
+  if stage < 3
+    let run_supply = supply + (stage - 1)*supply_step
+    let run_celsius = celsius
+    let run_control = preset_control
+    let run_period = 1/800e6
+    let run_step = run_period/steps_per_period
+  else
+    let run_supply = supply
+    let run_celsius = celsius + (target_celsius - celsius)*reach_fractions[fraction_index]
+    let run_control = 0.40
+    let run_period = low_period_last
+    let run_step = step_low[preset]
+    if end_point eq 2
+      let run_control = 1.30
+      let run_period = high_period_last
+      let run_step = step_high[preset]
+    end
+  end
+  if run_celsius < 0
+    let cold_step = run_period/steps_per_period
+    if cold_step > run_floor
+      let cold_step = run_period/cold_steps_per_period
+      if cold_step < run_floor
+        let cold_step = run_floor
+      end
+    end
+    if cold_step < run_step
+      let run_step = cold_step
+    end
+  end
+
+  * set the supplies, logic levels, band, vctrl and temperature
+  alter vsup dc = $&run_supply
+  alter vring dc = $&run_supply
+  alter vconv dc = $&run_supply
+  alter vbuf dc = $&run_supply
+  alter vosc_en dc = $&run_supply
+  alter vbuf_en dc = $&run_supply
+  alter vbias_en dc = $&run_supply
+  alter vhold dc = $&run_supply
+  let level0 = bit0*run_supply
+  let level1 = bit1*run_supply
+  let level2 = bit2*run_supply
+  let level3 = bit3*run_supply
+  let level4 = bit4*run_supply
+  alter vband0 dc = $&level0
+  alter vband1 dc = $&level1
+  alter vband2 dc = $&level2
+  alter vband3 dc = $&level3
+  alter vband4 dc = $&level4
+  alter vcontrol dc = $&run_control
+  set celsius_value = $&run_celsius
+  option temp = $celsius_value
+
+  * start the run from its operating point
+  let run_count = run_count + 1
+  set run_name = ring_extra_{$&run_count}.dat
+  set step_value = $&run_step
+  let change_time = 0
+  let estimate = run_period
+  let stop_time = 4*estimate
+  let most = most_crossings_start
+  set stop_value = $&stop_time
+  delete all
+  stop when time > $stop_value
+  save v(p0) v(p4) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[vth]
+  tran $step_value 2e-6 0 $step_value
+  let threshold_trace = @m.xring.xmaster.msky130_fd_pr__nfet_01v8[vth]
+  let run_threshold = threshold_trace[0]
+
+  * run on until the period has settled, as in the sweep
+  let found = 0
+  let settled = 0
+  while settled = 0
+    let fetching = 1
+    while fetching = 1
+      let wanted = found + 1
+      let crossing = -1
+      meas tran crossing when v(p0)=v(p4) cross=$&wanted td=$&change_time
+      if crossing > 0
+        let found = wanted
+        let first = second
+        let second = third
+        let third = fourth
+        let fourth = crossing
+      else
+        let fetching = 0
+      end
+    end
+    if found >= 3
+      if fourth - second > 0.5*estimate
+        let estimate = fourth - second
+      end
+    end
+    if found >= 5
+      let older = (third - first)
+      let newer = (fourth - second)
+      if abs(newer - older) < tolerance*newer
+        let settled = 1
+      end
+    end
+    if settled = 0
+      if found >= most
+        echo "ring extra run: band $&run_band at vctrl = $&run_control V, $&run_supply V, $&run_celsius C did not settle in $&found crossings"
+        let extra_failed = extra_failed + 1
+        let settled = -1
+      else
+        let next_stop = stop_time + 0.5*estimate
+        if found >= 1
+          let next_stop = fourth + 0.6*estimate
+          if next_stop < stop_time + 0.1*estimate
+            let next_stop = stop_time + 0.1*estimate
+          end
+        end
+        let stop_time = next_stop
+        set stop_value = $&stop_time
+        delete all
+        stop when time > $stop_value
+        resume
+      end
+    end
+  end
+
+  * name the window, and keep the period for the next point at this end
+  let run_settled = 0
+  if settled = 1
+    let run_settled = 1
+    let window_from = second - 0.25*(fourth - third)
+    let data_end = time[length(time) - 1]
+    let window_to = fourth + 0.25*(fourth - third)
+    if window_to > data_end
+      let window_to = 0.5*(fourth + data_end)
+    end
+    if stage < 3
+      echo "ring supply window: band $&run_band vctrl $&run_control vdd $&run_supply file $run_name from $&window_from to $&window_to"
+    else
+      echo "ring temperature window: band $&run_band vctrl $&run_control celsius $&run_celsius threshold $&run_threshold file $run_name from $&window_from to $&window_to"
+      if end_point eq 2
+        let high_period_last = fourth - second
+      else
+        let low_period_last = fourth - second
+      end
+    end
+  end
+  wrdata $run_name v(p0) v(p4)
+  destroy all
+
+  * choose the next run
+  let next_stage = stage + 1
+  let seek_direction = 0
+  if stage eq 2
+    let seek_direction = 1
+  end
+  if stage eq 3
+    let next_stage = 3
+    if run_settled = 0
+      let seek_direction = 1
+    else
+      if end_point eq 2
+        let end_point = 0
+      else
+        let covered = 1
+        if 1/high_period_last < 800e6
+          let covered = 0
+        end
+        if 1/low_period_last > 800e6
+          let covered = 0
+        end
+        let end_point = 2
+        let fraction_index = fraction_index + 1
+        if covered = 0
+          let seek_direction = 1
+        end
+        if fraction_index > 2
+          let seek_direction = 1
+        end
+      end
+    end
+  end
+  if seek_direction = 1
+    if stage eq 3
+      let direction = direction + 1
+    end
+    let next_stage = 9
+    while direction < 2
+      let target_celsius = -40 + 165*direction
+      if abs(target_celsius - celsius) > 0.5
+        let next_stage = 3
+        let fraction_index = 0
+        let end_point = 2
+        let low_period_last = period_low[preset]
+        let high_period_last = period_high[preset]
+        echo "ring temperature reach: band $&preset from $&celsius toward $&target_celsius"
+        break
+      end
+      let direction = direction + 1
+    end
+  end
+  let stage = next_stage
+end
+echo "ring extra runs: $&run_count, that did not settle: $&extra_failed"
 shell sh $ROOT/benches/cpu_seconds.sh cpu_s
 quit
 .endc

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <regex>
 #include <sstream>
@@ -239,5 +240,194 @@ double tail_ratio(double ring_supply_current, double master_current, std::size_t
   return -ring_supply_current / static_cast<double>(cells) / master_current;
 }
 
+namespace {
+
+double log_number(const std::string& field, const std::string& line) {
+  char* end = nullptr;
+  const double value = std::strtod(field.c_str(), &end);
+  if (field.empty() || *end != '\0' || !std::isfinite(value)) {
+    throw MeasureError("'" + field + "' in '" + line + "' is not a number");
+  }
+  return value;
+}
+
+// Every line that holds the label, each matched whole by the pattern
+std::vector<std::smatch> log_lines(const std::string& log_text, const std::string& label, const std::regex& pattern,
+                                   std::vector<std::string>& storage) {
+  std::istringstream lines(log_text);
+  std::string text;
+  while (std::getline(lines, text)) {
+    if (text.find(label) != std::string::npos) storage.push_back(text);
+  }
+  std::vector<std::smatch> matches;
+  for (const std::string& line : storage) {
+    std::smatch match;
+    if (!std::regex_match(line, match, pattern)) throw MeasureError("unreadable line '" + line + "'");
+    matches.push_back(match);
+  }
+  return matches;
+}
+
+void require_window(double from, double to, const std::string& line) {
+  if (!(from >= 0.0 && from < to)) throw MeasureError("window '" + line + "' does not run forwards");
+}
+
+}  // namespace
+
+PresetChoice preset_choice(const std::string& log_text) {
+  static const std::regex pattern(R"(^\s*ring preset: (?:band (\d+) vctrl (\S+)|none, (.+?))\s*$)");
+  std::vector<std::string> storage;
+  const std::vector<std::smatch> matches = log_lines(log_text, "ring preset:", pattern, storage);
+  if (matches.size() != 1) {
+    throw MeasureError("the log holds " + std::to_string(matches.size()) + " preset lines, not one");
+  }
+  const std::smatch& match = matches.front();
+  if (match[1].matched) {
+    return {true, std::stoul(match[1].str()), log_number(match[2].str(), storage.front()), ""};
+  }
+  return {false, 0, 0.0, match[3].str()};
+}
+
+OperatingPoint operating_point(const std::string& log_text) {
+  static const std::regex pattern(R"(^\s*ring operating point: vdd (\S+) celsius (\S+) threshold (\S+)\s*$)");
+  std::vector<std::string> storage;
+  const std::vector<std::smatch> matches = log_lines(log_text, "ring operating point:", pattern, storage);
+  if (matches.size() != 1) {
+    throw MeasureError("the log holds " + std::to_string(matches.size()) + " operating point lines, not one");
+  }
+  const std::smatch& match = matches.front();
+  const std::string& line = storage.front();
+  return {log_number(match[1].str(), line), log_number(match[2].str(), line), log_number(match[3].str(), line)};
+}
+
+std::vector<SupplyWindow> supply_windows(const std::string& log_text) {
+  static const std::regex pattern(
+      R"(^\s*ring supply window: band (\d+) vctrl (\S+) vdd (\S+) file (\S+) from (\S+) to (\S+)\s*$)");
+  std::vector<std::string> storage;
+  const std::vector<std::smatch> matches = log_lines(log_text, "ring supply window:", pattern, storage);
+  std::vector<SupplyWindow> windows;
+  for (std::size_t i = 0; i < matches.size(); ++i) {
+    const std::smatch& match = matches[i];
+    const std::string& line = storage[i];
+    SupplyWindow window{std::stoul(match[1].str()), log_number(match[2].str(), line), log_number(match[3].str(), line),
+                        match[4].str(), log_number(match[5].str(), line), log_number(match[6].str(), line)};
+    require_window(window.from, window.to, line);
+    windows.push_back(window);
+  }
+  return windows;
+}
+
+std::vector<TemperatureWindow> temperature_windows(const std::string& log_text) {
+  static const std::regex pattern(
+      R"(^\s*ring temperature window: band (\d+) vctrl (\S+) celsius (\S+) threshold (\S+) file (\S+) from (\S+) to (\S+)\s*$)");
+  std::vector<std::string> storage;
+  const std::vector<std::smatch> matches = log_lines(log_text, "ring temperature window:", pattern, storage);
+  std::vector<TemperatureWindow> windows;
+  for (std::size_t i = 0; i < matches.size(); ++i) {
+    const std::smatch& match = matches[i];
+    const std::string& line = storage[i];
+    TemperatureWindow window{std::stoul(match[1].str()),         log_number(match[2].str(), line),
+                             log_number(match[3].str(), line),   log_number(match[4].str(), line),
+                             match[5].str(),                     log_number(match[6].str(), line),
+                             log_number(match[7].str(), line)};
+    require_window(window.from, window.to, line);
+    windows.push_back(window);
+  }
+  return windows;
+}
+
+double supply_pushing(double base_mhz, double base_vdd, double raised_mhz, double raised_vdd) {
+  if (!(base_mhz > 0.0) || !(raised_mhz > 0.0) || !std::isfinite(base_mhz) || !std::isfinite(raised_mhz)) {
+    throw MeasureError("supply pushing needs two positive frequencies");
+  }
+  if (!(raised_vdd > base_vdd) || !std::isfinite(raised_vdd) || !(base_vdd > 0.0)) {
+    throw MeasureError("supply pushing needs a raised supply above the run's own");
+  }
+  return (raised_mhz - base_mhz) / (raised_vdd - base_vdd);
+}
+
+double spur_ripple_mv(double kvdd_mhz_per_v, double reference_mhz, double spur_dbc) {
+  if (!std::isfinite(kvdd_mhz_per_v) || kvdd_mhz_per_v == 0.0) {
+    throw MeasureError("the ripple for a spur needs a supply pushing other than zero");
+  }
+  if (!(reference_mhz > 0.0) || !(spur_dbc < 0.0)) {
+    throw MeasureError("the ripple for a spur needs a positive reference rate and a spur below the carrier");
+  }
+  const double beta = 2.0 * std::pow(10.0, spur_dbc / 20.0);
+  return beta * reference_mhz / std::abs(kvdd_mhz_per_v) * 1e3;
+}
+
+Reach temperature_reach(const ReachPoint& start, std::vector<ReachPoint> points, double end_celsius,
+                        double target_mhz) {
+  auto check_point = [](const ReachPoint& point) {
+    const bool finite = std::isfinite(point.celsius) && std::isfinite(point.low_mhz) && std::isfinite(point.high_mhz) &&
+                        std::isfinite(point.threshold);
+    if (!finite || !(point.low_mhz > 0.0) || !(point.high_mhz > 0.0)) {
+      throw MeasureError("a temperature point holds a non-positive or non-finite value");
+    }
+  };
+  check_point(start);
+  for (const ReachPoint& point : points) check_point(point);
+  if (!(target_mhz > 0.0)) throw MeasureError("the reach target must be positive");
+  if (!(start.low_mhz <= target_mhz && target_mhz <= start.high_mhz)) {
+    throw MeasureError("the band does not reach the target at the run's own temperature");
+  }
+  const double sign = end_celsius > start.celsius ? 1.0 : -1.0;
+  const double whole = std::abs(end_celsius - start.celsius);
+  if (!(whole > 0.0)) throw MeasureError("the reach needs an end of the range away from the run's temperature");
+
+  // Order the points by distance, all on the way toward the end
+  auto distance = [&](const ReachPoint& point) { return sign * (point.celsius - start.celsius); };
+  for (const ReachPoint& point : points) {
+    if (!(distance(point) > 0.0) || distance(point) > whole + 1e-6) {
+      throw MeasureError("a temperature point at " + std::to_string(point.celsius) +
+                         " C lies outside the way toward " + std::to_string(end_celsius) + " C");
+    }
+  }
+  std::sort(points.begin(), points.end(),
+            [&](const ReachPoint& a, const ReachPoint& b) { return distance(a) < distance(b); });
+  for (std::size_t i = 1; i < points.size(); ++i) {
+    if (!(distance(points[i]) > distance(points[i - 1]))) throw MeasureError("two temperature points coincide");
+  }
+  if (points.empty()) return {false, 0.0, "no temperature point was run toward " + std::to_string(end_celsius) + " C"};
+
+  // An nfet's threshold falls as it warms, so a threshold that does not shows models left at one temperature
+  const ReachPoint* previous = &start;
+  for (const ReachPoint& point : points) {
+    if (!((point.threshold - previous->threshold) * sign < 0.0)) {
+      return {false, 0.0, "the master's threshold did not move against the temperature, so the models did not follow it"};
+    }
+    previous = &point;
+  }
+
+  // Walk out to the first point whose ends no longer straddle the target
+  previous = &start;
+  for (const ReachPoint& point : points) {
+    const double low_margin = target_mhz - point.low_mhz;
+    const double high_margin = point.high_mhz - target_mhz;
+    if (low_margin >= 0.0 && high_margin >= 0.0) {
+      previous = &point;
+      continue;
+    }
+    const double near = distance(*previous);
+    const double span = distance(point) - near;
+    double reach = INFINITY;
+    if (low_margin < 0.0) {
+      const double before = target_mhz - previous->low_mhz;
+      reach = std::min(reach, near + span * before / (before - low_margin));
+    }
+    if (high_margin < 0.0) {
+      const double before = previous->high_mhz - target_mhz;
+      reach = std::min(reach, near + span * before / (before - high_margin));
+    }
+    return {true, reach, ""};
+  }
+  if (distance(points.back()) < whole - 1e-3) {
+    char text[160];
+    std::snprintf(text, sizeof text, "the points stop at %.2f C, short of %.0f C", points.back().celsius, end_celsius);
+    return {false, 0.0, text};
+  }
+  return {true, whole, ""};
+}
 
 }  // namespace slarix::measure

@@ -86,4 +86,76 @@ double average_between(const Trace& trace, double t0, double t1);
 // (negative while the supply sources it) and the master's drain current
 double tail_ratio(double ring_supply_current, double master_current, std::size_t cells);
 
+// The ring bench's own pick of the preset band and its vctrl at 800 MHz, from its one
+// "ring preset: band B vctrl V" or "ring preset: none, REASON" line
+struct PresetChoice {
+  bool chosen;
+  std::size_t band;
+  double vctrl;
+  std::string reason;
+};
+PresetChoice preset_choice(const std::string& log_text);
+
+// The run's own supply, temperature and master threshold, from its one
+// "ring operating point: vdd V celsius T threshold X" line
+struct OperatingPoint {
+  double vdd;
+  double celsius;
+  double threshold;
+};
+OperatingPoint operating_point(const std::string& log_text);
+
+// Windows of the runs at the preset band, from every
+// "ring supply window: band B vctrl V vdd S file F from T0 to T1" and
+// "ring temperature window: band B vctrl V celsius T threshold X file F from T0 to T1" line
+struct SupplyWindow {
+  std::size_t band;
+  double vctrl;
+  double vdd;
+  std::string file;
+  double from;
+  double to;
+};
+std::vector<SupplyWindow> supply_windows(const std::string& log_text);
+
+struct TemperatureWindow {
+  std::size_t band;
+  double vctrl;
+  double celsius;
+  double threshold;
+  std::string file;
+  double from;
+  double to;
+};
+std::vector<TemperatureWindow> temperature_windows(const std::string& log_text);
+
+// Supply pushing in MHz/V between two runs, frequencies in MHz
+double supply_pushing(double base_mhz, double base_vdd, double raised_mhz, double raised_vdd);
+
+// Sinusoidal supply ripple in mV at the reference rate that alone makes a sideband of
+// spur_dbc, from narrow-band FM: sideband = beta / 2 with beta = Kvdd A / f_ref
+double spur_ripple_mv(double kvdd_mhz_per_v, double reference_mhz, double spur_dbc);
+
+// The preset band at one temperature, in MHz at vctrl = 0.40 V and 1.30 V, with the
+// master's threshold there
+struct ReachPoint {
+  double celsius;
+  double low_mhz;
+  double high_mhz;
+  double threshold;
+};
+
+// Kelvin from start toward end_celsius over which the band keeps target between its
+// two ends, interpolated linearly in each end's margin between the last point that
+// keeps it and the first that does not. The whole distance when every point keeps
+// it and the last is at end_celsius. Otherwise found is false and reason says why,
+// as it does when the threshold does not move against the temperature (the models
+// did not follow it).
+struct Reach {
+  bool found;
+  double kelvin;
+  std::string reason;
+};
+Reach temperature_reach(const ReachPoint& start, std::vector<ReachPoint> points, double end_celsius, double target_mhz);
+
 }  // namespace slarix::measure

@@ -1,4 +1,5 @@
 // Ring sweep tool
+#include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <map>
@@ -29,6 +30,11 @@ constexpr double target_mhz = 800.0;
 constexpr double gap_from_mhz = 500.0;
 constexpr double gap_to_mhz = 800.0;
 constexpr double hysteresis = 0.1;
+constexpr double reference_mhz = 50.0;
+constexpr double spur_dbc = -30.0;
+constexpr double coldest_celsius = -40.0;
+constexpr double hottest_celsius = 125.0;
+constexpr double vctrl_agreement = 2e-3;
 
 constexpr const char* master_current = "@m.xring.xmaster.msky130_fd_pr__nfet_01v8[id]";
 constexpr const char* ring_current = "i(vring)";
@@ -91,8 +97,13 @@ int run(const Options& options) {
   const double vmid = vmid_share * *options.vdd;
 
   // Take one window for every band and point
+  const std::string log_text = read_text(options.log);
+  const OperatingPoint own = operating_point(log_text);
+  const PresetChoice deck = preset_choice(log_text);
+  const std::vector<SupplyWindow> supply = supply_windows(log_text);
+  const std::vector<TemperatureWindow> temperature = temperature_windows(log_text);
   std::vector<std::optional<RingWindow>> windows(band_count * point_count);
-  for (const RingWindow& window : ring_windows(read_text(options.log))) {
+  for (const RingWindow& window : ring_windows(log_text)) {
     if (window.band >= band_count || window.point >= point_count) {
       throw MeasureError("window for band " + std::to_string(window.band) + " point " +
                          std::to_string(window.point) + " is outside the sweep");
@@ -142,10 +153,11 @@ int run(const Options& options) {
   const std::size_t preset = search_band(bands, target_mhz);
   print("preset_band", static_cast<double>(preset));
   const BandTuning& chosen = bands[preset];
+  std::optional<GainPoint> gain;
   if (chosen.low <= target_mhz && target_mhz <= chosen.high) {
-    const GainPoint gain = gain_at(chosen, vctrl_low, vmid, vctrl_high, target_mhz);
-    print("preset_vctrl_v", gain.vctrl);
-    print("kvco_mhz_per_v", gain.mhz_per_v);
+    gain = gain_at(chosen, vctrl_low, vmid, vctrl_high, target_mhz);
+    print("preset_vctrl_v", gain->vctrl);
+    print("kvco_mhz_per_v", gain->mhz_per_v);
   } else {
     std::printf("slarix-ring: band %zu does not reach 800 MHz inside the control window, so preset_vctrl_v and "
                 "kvco_mhz_per_v are not printed\n", preset);
@@ -161,6 +173,117 @@ int run(const Options& options) {
     print(std::string("tail_ratio_") + labels[point - 1], tail_ratio(ring, master, cell_count));
     print(std::string("tail_node_") + labels[point - 1] + "_v", tail);
     print(std::string("master_current_") + labels[point - 1] + "_ua", master * 1e6);
+  }
+
+  // Check that the deck ran its supply and temperature runs at this preset
+  std::vector<std::string> reach_names;
+  if (own.celsius > coldest_celsius + 0.5) reach_names.push_back("reach_cooling_k");
+  if (own.celsius < hottest_celsius - 0.5) reach_names.push_back("reach_warming_k");
+  auto not_printed = [&](const std::string& names, const std::string& reason) {
+    std::printf("slarix-ring: %s not printed, because %s\n", names.c_str(), reason.c_str());
+  };
+  std::string all_names = "kvdd_mhz_per_v, ripple_30dbc_mv";
+  for (const std::string& name : reach_names) all_names += ", " + name;
+  char detail[240];
+  if (!gain) {
+    std::snprintf(detail, sizeof detail, "band %zu does not reach 800 MHz inside the control window", preset);
+    not_printed(all_names + " are", detail);
+    return 0;
+  }
+  if (!deck.chosen) {
+    not_printed(all_names + " are", "the deck chose no preset band (" + deck.reason + ")");
+    return 0;
+  }
+  if (deck.band != preset || std::abs(deck.vctrl - gain->vctrl) > vctrl_agreement) {
+    std::snprintf(detail, sizeof detail, "the deck ran band %zu at %.4f V where the waveforms give band %zu at %.4f V",
+                  deck.band, deck.vctrl, preset, gain->vctrl);
+    not_printed(all_names + " are", detail);
+    return 0;
+  }
+  auto frequency_of = [&](const std::string& name, double from, double to) {
+    const WaveformFile& file = waveforms.file(name);
+    return window_span(file.trace("v(p0)"), file.trace("v(p4)"), hysteresis, from, to).frequency / 1e6;
+  };
+
+  // Supply pushing from the run's supply and the raised one
+  std::optional<double> base_mhz;
+  std::optional<std::pair<double, double>> raised;
+  for (const SupplyWindow& window : supply) {
+    if (window.band != preset || std::abs(window.vctrl - deck.vctrl) > 1e-5) {
+      throw MeasureError("a supply window is not at the preset band and vctrl");
+    }
+    const bool own_supply = std::abs(window.vdd - *options.vdd) < 1e-6;
+    if ((own_supply && base_mhz) || (!own_supply && raised)) throw MeasureError("two supply windows at one supply");
+    const double mhz = frequency_of(window.file, window.from, window.to);
+    std::printf("slarix-ring: band %zu at %.4f V from a %.3f V supply: %.3f MHz\n", preset, window.vctrl, window.vdd,
+                mhz);
+    if (own_supply) {
+      base_mhz = mhz;
+    } else {
+      raised = std::make_pair(window.vdd, mhz);
+    }
+  }
+  if (base_mhz && raised) {
+    const double kvdd = supply_pushing(*base_mhz, *options.vdd, raised->second, raised->first);
+    print("kvdd_mhz_per_v", kvdd);
+    if (kvdd == 0.0) {
+      not_printed("ripple_30dbc_mv is", "the supply moved no frequency");
+    } else {
+      print("ripple_30dbc_mv", spur_ripple_mv(kvdd, reference_mhz, spur_dbc));
+    }
+  } else {
+    not_printed("kvdd_mhz_per_v, ripple_30dbc_mv are",
+                std::string("the log names no supply window ") + (base_mhz ? "above the run's supply" : "at the run's supply") +
+                    " (a run that did not settle)");
+  }
+
+  // Temperature reach toward each end that is not the run's own
+  for (const TemperatureWindow& window : temperature) {
+    if (window.band != preset) throw MeasureError("a temperature window is not at the preset band");
+    const bool at_end = std::abs(window.vctrl - vctrl_low) < 1e-6 || std::abs(window.vctrl - vctrl_high) < 1e-6;
+    if (!at_end) throw MeasureError("a temperature window is not at vctrl = 0.40 V or 1.30 V");
+  }
+  const ReachPoint start{own.celsius, chosen.low, chosen.high, own.threshold};
+  for (const std::string& name : reach_names) {
+    const double end = name == "reach_cooling_k" ? coldest_celsius : hottest_celsius;
+    const double sign = end > own.celsius ? 1.0 : -1.0;
+
+    // Pair the two ends at each temperature on this side
+    std::map<double, std::pair<std::optional<double>, std::optional<double>>> ends;
+    std::map<double, double> thresholds;
+    for (const TemperatureWindow& window : temperature) {
+      if (!((window.celsius - own.celsius) * sign > 0.0)) continue;
+      auto& slot = ends[window.celsius];
+      const bool low = std::abs(window.vctrl - vctrl_low) < 1e-6;
+      std::optional<double>& value = low ? slot.first : slot.second;
+      if (value) throw MeasureError("two temperature windows at one temperature and vctrl");
+      value = frequency_of(window.file, window.from, window.to);
+      thresholds[window.celsius] = window.threshold;
+    }
+    std::vector<ReachPoint> points;
+    std::string incomplete;
+    double incomplete_kelvin = INFINITY;
+    for (const auto& [celsius, pair] : ends) {
+      if (!pair.first || !pair.second) {
+        const double kelvin = std::abs(celsius - own.celsius);
+        if (kelvin < incomplete_kelvin) {
+          std::snprintf(detail, sizeof detail, "the run at %.2f C has no window at %s (a run that did not settle)",
+                        celsius, pair.first ? "1.30 V" : "0.40 V");
+          incomplete = detail;
+          incomplete_kelvin = kelvin;
+        }
+        continue;
+      }
+      std::printf("slarix-ring: band %zu at %.2f C, 0.40 V and 1.30 V: %.2f %.2f MHz\n", preset, celsius, *pair.first,
+                  *pair.second);
+      points.push_back({celsius, *pair.first, *pair.second, thresholds[celsius]});
+    }
+    const Reach reach = temperature_reach(start, points, end, target_mhz);
+    if (reach.found && reach.kelvin < incomplete_kelvin) {
+      print(name, reach.kelvin);
+    } else {
+      not_printed(name + " is", incomplete.empty() ? reach.reason : incomplete);
+    }
   }
   return 0;
 }

@@ -202,6 +202,125 @@ int main() {
       check.fails("master without current", [&] { measure::tail_ratio(-3.2e-3, 0.0, 4); });
     }
 
+    // Supply pushing and the ripple that makes -30 dBc
+    {
+      check.near("20 MHz over 50 mV, MHz/V", measure::supply_pushing(800.0, 1.8, 820.0, 1.85), 400.0, 1e-9);
+      check.near("a ring that slows with its supply, MHz/V", measure::supply_pushing(800.0, 1.8, 790.0, 1.85), -200.0,
+                 1e-9);
+      check.fails("raised supply below the run's", [&] { measure::supply_pushing(800.0, 1.85, 820.0, 1.8); });
+      check.fails("no frequency", [&] { measure::supply_pushing(0.0, 1.8, 820.0, 1.85); });
+
+      // beta = 2 x 10^(-1.5) = 0.0632, so 590 MHz/V needs 0.0632 x 50 / 590 V
+      check.near("590 MHz/V, mV", measure::spur_ripple_mv(590.0, 50.0, -30.0), 5.3594, 1e-3);
+      check.near("sign of the pushing ignored, mV", measure::spur_ripple_mv(-590.0, 50.0, -30.0), 5.3594, 1e-3);
+      check.near("-40 dBc, mV", measure::spur_ripple_mv(400.0, 50.0, -40.0),
+                 2.0 * 0.01 * 50.0 / 400.0 * 1e3, 1e-9);
+      check.fails("no pushing", [&] { measure::spur_ripple_mv(0.0, 50.0, -30.0); });
+      check.fails("spur above the carrier", [&] { measure::spur_ripple_mv(400.0, 50.0, 3.0); });
+    }
+
+    // Temperature reach of a band that speeds up as it warms
+    {
+      // 780 to 900 MHz at 27 C, both ends rising 2 MHz/K, threshold falling 1 mV/K
+      auto warm = [](double celsius) {
+        const double shift = 2.0 * (celsius - 27.0);
+        return measure::ReachPoint{celsius, 780.0 + shift, 900.0 + shift, 0.6 - 1e-3 * (celsius - 27.0)};
+      };
+      const measure::ReachPoint start = warm(27.0);
+
+      // Warming takes 0.40 V above 800 MHz after 10 K, cooling 1.30 V below it after 50 K
+      const measure::Reach warming = measure::temperature_reach(start, {warm(51.5), warm(76.0)}, 125.0, 800.0);
+      check.that("warming found", warming.found);
+      check.near("warming, K", warming.kelvin, 10.0, 1e-9);
+      const measure::Reach cooling = measure::temperature_reach(start, {warm(-6.5), warm(10.25), warm(-40.0)}, -40.0, 800.0);
+      check.that("cooling found", cooling.found);
+      check.near("cooling, points out of order, K", cooling.kelvin, 50.0, 1e-9);
+
+      // A band that slows as it warms fails at the other end
+      auto slowing = [](double celsius) {
+        const double shift = -1.0 * (celsius - 27.0);
+        return measure::ReachPoint{celsius, 700.0 + shift, 830.0 + shift, 0.6 - 1e-3 * (celsius - 27.0)};
+      };
+      const measure::Reach slow = measure::temperature_reach(slowing(27.0), {slowing(76.0), slowing(125.0)}, 125.0, 800.0);
+      check.that("slowing band, warming found", slow.found);
+      check.near("slowing band, warming, K", slow.kelvin, 30.0, 1e-9);
+
+      // The earlier of two failing ends decides, in both orders
+      const measure::ReachPoint centre{27.0, 790.0, 810.0, 0.6};
+      const measure::ReachPoint low_first{76.0, 830.0, 795.0, 0.55};
+      const measure::ReachPoint high_first{76.0, 810.0, 780.0, 0.55};
+      check.near("low end fails first, K", measure::temperature_reach(centre, {low_first}, 125.0, 800.0).kelvin,
+                 49.0 * 10.0 / 40.0, 1e-9);
+      check.near("high end fails first, K", measure::temperature_reach(centre, {high_first}, 125.0, 800.0).kelvin,
+                 49.0 * 10.0 / 30.0, 1e-9);
+
+      // The whole way, and points that stop short of it
+      auto wide = [](double celsius) {
+        return measure::ReachPoint{celsius, 600.0, 1000.0, 0.6 - 1e-3 * (celsius + 40.0)};
+      };
+      const measure::Reach whole = measure::temperature_reach(wide(-40.0), {wide(1.25), wide(42.5), wide(125.0)}, 125.0, 800.0);
+      check.that("whole way found", whole.found);
+      check.near("whole way, K", whole.kelvin, 165.0, 1e-9);
+      const measure::Reach short_points = measure::temperature_reach(wide(-40.0), {wide(1.25), wide(42.5)}, 125.0, 800.0);
+      check.that("points short of the end, not found", !short_points.found && !short_points.reason.empty());
+      check.that("no points, not found", !measure::temperature_reach(wide(-40.0), {}, 125.0, 800.0).found);
+
+      // A threshold that stays put shows models left at the run's temperature
+      measure::ReachPoint stuck = warm(51.5);
+      stuck.threshold = start.threshold;
+      const measure::Reach frozen = measure::temperature_reach(start, {stuck}, 125.0, 800.0);
+      check.that("threshold that does not follow, not found",
+                 !frozen.found && frozen.reason.find("threshold") != std::string::npos);
+      measure::ReachPoint backwards = warm(-6.5);
+      backwards.threshold = start.threshold - 0.01;
+      check.that("threshold falling as it cools, not found",
+                 !measure::temperature_reach(start, {backwards}, -40.0, 800.0).found);
+
+      check.fails("start off the target", [&] { measure::temperature_reach(warm(40.0), {warm(76.0)}, 125.0, 800.0); });
+      check.fails("point on the other side", [&] { measure::temperature_reach(start, {warm(10.0)}, 125.0, 800.0); });
+      check.fails("point past the end", [&] { measure::temperature_reach(start, {warm(130.0)}, 125.0, 800.0); });
+      check.fails("two points at one temperature",
+                  [&] { measure::temperature_reach(start, {warm(51.5), warm(51.5)}, 125.0, 800.0); });
+      check.fails("start at the end", [&] { measure::temperature_reach(start, {warm(51.5)}, 27.0, 800.0); });
+    }
+
+    // Preset, operating point and extra windows named by the log
+    {
+      const std::string log =
+          "ring operating point: vdd 1.8 celsius -40 threshold 0.647042\n"
+          "ring preset: band 26 vctrl 0.892189\n"
+          "ring supply window: band 26 vctrl 0.892189 vdd 1.85 file ring_extra_2.dat from 9.95689E-09 to 1.13518E-08\n"
+          "ring temperature window: band 26 vctrl 1.3 celsius 1.25 threshold 0.601937 file ring_extra_3.dat from "
+          "8.89477E-09 to 1.01929E-08\n";
+      const measure::PresetChoice preset = measure::preset_choice(log);
+      check.that("preset chosen, band 26", preset.chosen && preset.band == 26);
+      check.near("preset vctrl, V", preset.vctrl, 0.892189, 1e-12);
+      const measure::OperatingPoint own = measure::operating_point(log);
+      check.near("operating point celsius", own.celsius, -40.0, 1e-12);
+      check.near("operating point threshold, V", own.threshold, 0.647042, 1e-12);
+      const std::vector<measure::SupplyWindow> supply = measure::supply_windows(log);
+      check.that("one supply window at 1.85 V", supply.size() == 1 && supply[0].vdd == 1.85);
+      const std::vector<measure::TemperatureWindow> temperature = measure::temperature_windows(log);
+      check.that("one temperature window", temperature.size() == 1);
+      if (temperature.size() == 1) {
+        check.near("temperature window celsius", temperature[0].celsius, 1.25, 1e-12);
+        check.that("temperature window file", temperature[0].file == "ring_extra_3.dat");
+      }
+      const measure::PresetChoice none = measure::preset_choice("ring preset: none, every band counts fast at vmid\n");
+      check.that("no preset, with its reason", !none.chosen && none.reason == "every band counts fast at vmid");
+      check.fails("no preset line", [&] { measure::preset_choice("cpu_s = 3\n"); });
+      check.fails("two preset lines",
+                  [&] { measure::preset_choice("ring preset: band 2 vctrl 0.9\nring preset: band 3 vctrl 0.9\n"); });
+      check.fails("garbled preset vctrl", [&] { measure::preset_choice("ring preset: band 2 vctrl 0.9V\n"); });
+      check.fails("no operating point", [&] { measure::operating_point("ring preset: band 2 vctrl 0.9\n"); });
+      check.fails("supply window without its supply",
+                  [&] { measure::supply_windows("ring supply window: band 2 vctrl 0.9 file a.dat from 1e-9 to 2e-9\n"); });
+      check.fails("backwards temperature window", [&] {
+        measure::temperature_windows(
+            "ring temperature window: band 2 vctrl 0.4 celsius 3 threshold 0.6 file a.dat from 3e-9 to 2e-9\n");
+      });
+    }
+
     // CPU time from the ngspice log
     {
       const std::string log =

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "check.hpp"
+#include "measure/ring.hpp"
 #include "tool_run.hpp"
 #include "wrdata_writer.hpp"
 
@@ -68,6 +69,54 @@ void write_transient(const std::string& folder, int point, int first_band, int l
   }
 }
 
+// A run at one frequency, written as the deck writes its supply and temperature runs
+// (p0 and p4 only), and its window over the third period
+std::string steady_run(const std::string& folder, const std::string& name, double mhz) {
+  const double period = 1.0 / (mhz * 1e6);
+  const std::vector<double> time = test::time_grid(4.0 * period, period / 60.0, 77);
+  std::vector<double> plus, minus;
+  for (double t : time) {
+    const double swing = 0.5 * std::sin(2.0 * pi * (t / period) - 1.0);
+    plus.push_back(1.2 + swing);
+    minus.push_back(1.2 - swing);
+  }
+  test::write_wrdata(folder + "/" + name, time, {{"v(p0)", plus}, {"v(p4)", minus}}, measure::Layout::SingleScale, true);
+  const double opening = (2.0 + 1.0 / (2.0 * pi)) * period;
+  char text[120];
+  std::snprintf(text, sizeof text, "file %s from %.6E to %.6E\n", name.c_str(), opening - 0.125 * period,
+                opening + 1.125 * period);
+  return text;
+}
+
+// Band 29 of the sweep at 0.40 V and 1.30 V, moved 2 MHz for every kelvin above 27 C
+double band29_low(double celsius) { return point_mhz(29, 0, 1.0) + 2.0 * (celsius - 27.0); }
+double band29_high(double celsius) { return point_mhz(29, 2, 1.0) + 2.0 * (celsius - 27.0); }
+
+// Supply and temperature runs of band 29 at vctrl, toward both ends from 27 C, each
+// direction ending at its first point that misses 800 MHz
+std::string extra_runs(const std::string& folder, double vctrl, double threshold_slope = -1e-3) {
+  char text[200];
+  std::snprintf(text, sizeof text, "ring operating point: vdd 1.8 celsius 27 threshold 0.6\nring preset: band 29 vctrl %.6f\n",
+                vctrl);
+  std::string log = text;
+  const double supplies[2] = {1.8, 1.85};
+  const double supply_mhz[2] = {800.0, 820.0};
+  for (int k = 0; k < 2; ++k) {
+    std::snprintf(text, sizeof text, "ring supply window: band 29 vctrl %.6f vdd %g ", vctrl, supplies[k]);
+    log += text + steady_run(folder, "ring_extra_" + std::to_string(k + 1) + ".dat", supply_mhz[k]);
+  }
+  int count = 2;
+  for (double celsius : {10.25, -6.5, -40.0, 51.5}) {
+    for (double control : {1.3, 0.4}) {
+      const double mhz = control > 1.0 ? band29_high(celsius) : band29_low(celsius);
+      std::snprintf(text, sizeof text, "ring temperature window: band 29 vctrl %g celsius %g threshold %.6f ", control,
+                    celsius, 0.6 + threshold_slope * (celsius - 27.0));
+      log += text + steady_run(folder, "ring_extra_" + std::to_string(++count) + ".dat", mhz);
+    }
+  }
+  return log;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -81,6 +130,11 @@ int main(int argc, char** argv) {
       write_transient(folder, point, 31, 20, log);
       write_transient(folder, point, 19, 0, log);
     }
+    const double vmid = 0.47 * 1.8;
+    const measure::GainPoint preset = measure::gain_at({point_mhz(29, 0), point_mhz(29, 1), point_mhz(29, 2)}, 0.40, vmid,
+                                                       1.30, 800.0);
+    const std::string sweep_log = log;
+    log += extra_runs(folder, preset.vctrl);
     {
       std::ofstream file("run.log");
       file << log << "cpu_s = 300\n";
@@ -101,6 +155,70 @@ int main(int argc, char** argv) {
     check.that("kvco_mhz_per_v printed", result.figures.count("kvco_mhz_per_v") == 1);
     check.that("no cpu_s of its own", result.figures.count("cpu_s") == 0);
 
+    // Supply pushing of 20 MHz over 50 mV, and the band's reach from 27 C
+    check.near("kvdd_mhz_per_v", result.figures["kvdd_mhz_per_v"], 400.0, 0.5);
+    check.near("ripple_30dbc_mv", result.figures["ripple_30dbc_mv"], 2.0 * std::pow(10.0, -1.5) * 50.0 / 400.0 * 1e3,
+               0.01);
+    check.near("reach_warming_k", result.figures["reach_warming_k"], (800.0 - point_mhz(29, 0)) / 2.0, 0.05);
+    check.near("reach_cooling_k", result.figures["reach_cooling_k"], (point_mhz(29, 2) - 800.0) / 2.0, 0.05);
+    auto with_extra = [&](const std::string& name, const std::string& text) {
+      std::ofstream(name) << sweep_log << text;
+      return tool.run("--vdd 1.8 --log " + name + " " + folder);
+    };
+
+    // The deck's own pick of another band leaves the extra figures out, and says why
+    {
+      std::string other = extra_runs(folder, preset.vctrl);
+      other.replace(other.find("ring preset: band 29"), 20, "ring preset: band 28");
+      test::ToolRun moved = with_extra("moved.log", other);
+      check.that("deck at band 28, exit status 0", moved.status == 0);
+      check.that("deck at band 28, range still printed", moved.figures.count("f_low_mhz") == 1);
+      check.that("deck at band 28, no kvdd or reach",
+                 moved.figures.count("kvdd_mhz_per_v") == 0 && moved.figures.count("reach_cooling_k") == 0);
+      check.that("deck at band 28, says why", moved.out.find("the deck ran band 28") != std::string::npos);
+    }
+
+    // A threshold that stays put leaves the reach out
+    {
+      test::ToolRun frozen = with_extra("frozen.log", extra_runs(folder, preset.vctrl, 0.0));
+      check.that("frozen models, exit status 0", frozen.status == 0);
+      check.that("frozen models, kvdd still printed", frozen.figures.count("kvdd_mhz_per_v") == 1);
+      check.that("frozen models, no reach",
+                 frozen.figures.count("reach_cooling_k") == 0 && frozen.figures.count("reach_warming_k") == 0);
+      check.that("frozen models, says why", frozen.out.find("did not follow") != std::string::npos);
+    }
+
+    // A cooling run that did not settle leaves only that direction out
+    {
+      std::string unsettled = extra_runs(folder, preset.vctrl);
+      const std::size_t from = unsettled.find("vctrl 0.4 celsius -40 ");
+      const std::size_t line = unsettled.rfind('\n', from) + 1;
+      unsettled.erase(line, unsettled.find('\n', from) + 1 - line);
+      test::ToolRun cut = with_extra("unsettled.log", unsettled);
+      check.that("unsettled run, exit status 0", cut.status == 0);
+      check.that("unsettled run, no reach_cooling_k", cut.figures.count("reach_cooling_k") == 0);
+      check.that("unsettled run, reach_warming_k kept", cut.figures.count("reach_warming_k") == 1);
+      check.that("unsettled run, says why", cut.out.find("did not settle") != std::string::npos);
+    }
+
+    // A missing preset line, a supply window twice and a window file that is not there fail
+    {
+      std::string text = extra_runs(folder, preset.vctrl);
+      std::string without_preset = text;
+      const std::size_t at = without_preset.find("ring preset:");
+      without_preset.erase(at, without_preset.find('\n', at) + 1 - at);
+      test::ToolRun no_preset = with_extra("no_preset.log", without_preset);
+      check.that("no preset line fails", no_preset.status != 0 && no_preset.figures.count("f_low_mhz") == 0);
+      const std::size_t supply = text.find("ring supply window:");
+      const std::string supply_line = text.substr(supply, text.find('\n', supply) + 1 - supply);
+      test::ToolRun doubled_supply = with_extra("doubled_supply.log", text + supply_line);
+      check.that("doubled supply window fails", doubled_supply.status != 0);
+      std::string lost = text;
+      lost.replace(lost.find("ring_extra_3.dat"), 16, "ring_extra_99.dat");
+      test::ToolRun lost_file = with_extra("lost.log", lost);
+      check.that("missing temperature file fails", lost_file.status != 0);
+    }
+
     // A ring too slow for 800 MHz still gives its range, and says why it has no gain
     {
       const std::string slow_folder = "slow";
@@ -108,6 +226,8 @@ int main(int argc, char** argv) {
       std::filesystem::create_directory(slow_folder);
       std::string slow_log;
       for (int point = 2; point >= 0; --point) write_transient(slow_folder, point, 31, 0, slow_log, 0.5);
+      slow_log += "ring operating point: vdd 1.8 celsius 27 threshold 0.6\n"
+                  "ring preset: none, band 31 does not reach 800 MHz inside the control window\n";
       std::ofstream("slow.log") << slow_log;
       test::ToolRun slow = tool.run("--vdd 1.8 --log slow.log " + slow_folder);
       check.that("slow ring, exit status 0", slow.status == 0);
@@ -115,6 +235,11 @@ int main(int argc, char** argv) {
       check.near("slow ring, preset band 31", slow.figures["preset_band"], 31.0, 1e-9);
       check.that("slow ring, no kvco", slow.figures.count("kvco_mhz_per_v") == 0);
       check.that("slow ring, says why", slow.out.find("does not reach 800 MHz") != std::string::npos);
+      check.that("slow ring, no kvdd or reach",
+                 slow.figures.count("kvdd_mhz_per_v") == 0 && slow.figures.count("ripple_30dbc_mv") == 0 &&
+                     slow.figures.count("reach_cooling_k") == 0 && slow.figures.count("reach_warming_k") == 0);
+      check.that("slow ring, names the missing figures",
+                 slow.out.find("reach_warming_k are not printed") != std::string::npos);
     }
 
     // Refuse wrong options, a missing log, window or point, and a garbled point
