@@ -383,12 +383,12 @@ else
   end
 end
 
-* Supply pushing and temperature reach, at the preset band, each run started from
-* its own operating point with the kick and measured with the sweep's settling rule.
-* Stage 1 runs the run's supply at the preset vctrl, stage 2 every supply 50 mV
-* higher, and stage 3 the band at 1.30 V and 0.40 V at points toward each end of the
-* temperature range that is not the run's own. A direction ends at its first point
-* where the band no longer reaches 800 MHz.
+* Run the preset band for its supply pushing and temperature reach. The control
+* language has no subroutines, so one loop makes every run: stage 1 at the run's
+* supply and the preset vctrl, stage 2 with every supply 50 mV higher, and stage 3
+* at 1.30 V and 0.40 V at points toward each end of the temperature range that is
+* not the run's own. A direction ends at its first point where the band no longer
+* reaches 800 MHz, and stage 9 ends the loop.
 let supply_step = 0.05
 let reach_fractions = vector(3)
 let reach_fractions[0] = 0.25
@@ -497,6 +497,8 @@ while stage < 9
   stop when time > $stop_value
   save v(p0) v(p4) @m.xring.xmaster.msky130_fd_pr__nfet_01v8[vth]
   tran $step_value 2e-6 0 $step_value
+
+  * master threshold at the operating point, to show that the models follow the temperature
   let threshold_trace = @m.xring.xmaster.msky130_fd_pr__nfet_01v8[vth]
   let run_threshold = threshold_trace[0]
 
@@ -581,6 +583,7 @@ while stage < 9
   let next_stage = stage + 1
   let seek_direction = 0
   if stage eq 2
+    shell sh $ROOT/benches/cpu_seconds.sh cpu_supply_s
     let seek_direction = 1
   end
   if stage eq 3
