@@ -84,6 +84,16 @@ A transient's time step is the period of its first band over 40, which keeps the
 
 Each transient goes to `ring_POINT_BAND.dat` (point 0 at 0.40 V, 1 at vmid, 2 at 1.30 V, BAND the first band in it) with p0, p4, the ring's supply current, cell 0's tail node and the master's drain current. For every band and point the log holds one line such as `ring window: band 31 point 2 file ring_2_31.dat from 9.02E-09 to 1.00E-08`. `slarix-ring` (built by `make build` into `build/model/`) reads those lines and files and prints the figures. It takes each frequency from the crossings of p0 - p4 in both directions inside the window, which must be an odd number of at least three, and it fails when a window is missing or doubled, a file is missing or garbled, or a window holds no whole period. The deck gives `save` again before every transient, because the master's current was otherwise written as one value (see the note on the ring bench writing the master's current as one value). It prints its own CPU time, user and system, through `benches/cpu_seconds.sh`.
 
+After the sweep the deck picks the preset band by the search's rule and finds its vctrl at 800 MHz on the same parabola as the tool, logs both (for example `ring preset: band 26 vctrl 0.892215`), and then runs that band for its supply pushing and its temperature reach. Each of these runs is a new transient from its own operating point with the kick, and its window follows the sweep's settling rule, so it is sized from the ring's own period. The runs go to `ring_extra_N.dat` with p0 and p4, and their windows are named by `ring supply window:` and `ring temperature window:` lines in the log.
+
+Two runs at the preset vctrl give the supply pushing Kvdd, one at the run's supply and one with every supply of the set-up 50 mV higher (vsup, vring, vconv and vbuf, with the band word, the enables and hold at the same level). From Kvdd the tool gives the amplitude of a sinusoidal ripple at the reference rate (50 MHz) on the supply that alone makes a -30 dBc reference spur. In narrow-band FM each sideband is beta / 2 with beta = Kvdd A / 50 MHz, so A = 2 x 10^(-30/20) x 50 MHz / Kvdd.
+
+The temperature reach is how far the temperature can move after calibration while the preset band still holds 800 MHz inside vctrl = 0.40 to 1.30 V. The deck moves the temperature between analyses with `option temp` and runs the band at 1.30 V and 0.40 V a quarter, half and all of the way from the run's temperature to each end of -40 to 125 C that is not its own. A hot run therefore goes toward -40 C, a cold run toward 125 C, and a run at 27 C both ways. At the first point where 800 MHz lies outside the band's two ends, the deck interpolates each end's margin to 800 MHz linearly from the point before, runs one more point at the nearer crossing (unless it lies within 1 K of either point), and ends the direction. The tool starts from the sweep's own figures of the band at the run's temperature, finds the first point in order of distance where either margin changes sign, and interpolates that end's margin linearly from the point before it. The reach is therefore found whether the band speeds up or slows down as it warms. The extra point is needed because the drift can bend strongly: at ff_cold band 17 at 0.40 V ran at 719.6, 713.8, 727.0 and 844.3 MHz at -40, 1.25, 42.5 and 125 C (schematic, `signoff sim` at ff_cold at commit cbadb9e, before the extra point was added). A band that holds 800 MHz at every point gives the whole distance, which is 165 K from an end of the range and 67 K (cooling) or 98 K (warming) from 27 C.
+
+The temperature points take the step that the sweep's transient used for the band at that end, so that the step error (up to 0.29 %) moves every point alike. Below 0 C the step is cut by the sweep's cold rule, which a hot run's points there need as well. Each point also logs the master's threshold from its operating point. The threshold of an nfet falls as it warms, and the tool gives no reach where it does not, because the models would then have stayed at the run's temperature. In a plain ngspice run of the schematic at tt (the set-up of commit e4c627d), the operating point after `option temp = -40` gave the same master threshold (0.64704 V), master current and supply currents to ten digits as a deck started at -40 C.
+
+The tool uses these runs only where its own pick from the waveforms gives the same band and a vctrl within 2 mV of the deck's. Otherwise, and where the preset band does not reach 800 MHz, it prints none of kvdd_mhz_per_v, ripple_30dbc_mv and the reach figures, and it says why in a line of its output, as it does for preset_vctrl_v. A run that does not settle leaves out its own figures in the same way. None of these figures gates a row yet.
+
 | Figure | Meaning |
 |---|---|
 | f_low_mhz, f_high_mhz | lowest and highest frequency any band reaches in the window |
@@ -97,7 +107,11 @@ Each transient goes to `ring_POINT_BAND.dat` (point 0 at 0.40 V, 1 at vmid, 2 at
 | tail_ratio_vmid, tail_ratio_1v30 | one cell's tail current (ring supply current over four) against the master's, band 31, over the window's period |
 | tail_node_vmid_v, tail_node_1v30_v | cell 0's tail node, averaged over the window's period, band 31 |
 | master_current_vmid_ua, master_current_1v30_ua | the master's drain current |
-| cpu_s | user and system CPU seconds of the ngspice run |
+| kvdd_mhz_per_v | supply pushing of the preset band at preset_vctrl_v, from the run's supply and every supply 50 mV above it |
+| ripple_30dbc_mv | amplitude of a 50 MHz sinusoidal ripple on the supply that alone makes a -30 dBc reference spur, 2 x 10^(-1.5) x 50 MHz / abs(Kvdd) |
+| reach_cooling_k, reach_warming_k | kelvin of cooling toward -40 C and of warming toward 125 C over which the preset band still holds 800 MHz inside vctrl = 0.40 to 1.30 V. A run at -40 C prints no reach_cooling_k and a run at 125 C no reach_warming_k |
+| cpu_sweep_s, cpu_supply_s | CPU seconds when the sweep has ended and when the two supply runs have ended |
+| cpu_s | user and system CPU seconds of the whole ngspice run |
 
 You run it through sign-off with `signoff sim signoff/slarix.toml ring`, which runs the three corners and the two extremes, ss_hot moved to -40 C and ff_cold moved to 125 C. One extreme alone is `signoff sim signoff/slarix.toml ring --corner ss_hot --at temp=-40`. Note that `--corner tt` alone also runs tt moved to -40 C and to 125 C, because the rows at the extremes take the corner that is named. The rows range_low, range_high, range_gaps and band_tuning of the specification, their copies at the extremes, and the project's rows ring_band0_vmid and ring_band31_vmid are taken from it.
 
