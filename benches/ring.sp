@@ -388,7 +388,7 @@ end
 * supply and the preset vctrl, stage 2 with every supply 50 mV higher, and stage 3
 * at 1.30 V and 0.40 V at points toward each end of the temperature range that is
 * not the run's own. A direction ends at its first point where the band no longer
-* reaches 800 MHz, or one point after it, and stage 9 ends the loop.
+* reaches 800 MHz, or up to two points after it, and stage 9 ends the loop.
 let supply_step = 0.05
 let reach_fractions = vector(3)
 let reach_fractions[0] = 0.25
@@ -404,7 +404,12 @@ let fraction_index = 0
 let run_fraction = 0
 let previous_fraction = 0
 let refining = 0
+let refinements = 0
+let refine_most = 2
 let refine_kelvin = 1
+let failing_fraction = 0
+let failing_low_period = 0
+let failing_high_period = 0
 let crossing_fraction = 0
 let candidate = 0
 let margin_before = 0
@@ -613,45 +618,50 @@ while stage < 9
           let covered = 0
         end
         let end_point = 2
-        if refining = 1
-          let seek_direction = 1
+        if covered = 1
+          let previous_low_period = low_period_last
+          let previous_high_period = high_period_last
+          let previous_fraction = run_fraction
         else
-          if covered = 1
-            let previous_low_period = low_period_last
-            let previous_high_period = high_period_last
-            let previous_fraction = run_fraction
-            let fraction_index = fraction_index + 1
-            if fraction_index > 2
-              let seek_direction = 1
-            else
-              let run_fraction = reach_fractions[fraction_index]
-            end
+          let failing_low_period = low_period_last
+          let failing_high_period = high_period_last
+          let failing_fraction = run_fraction
+          let refining = 1
+        end
+        if refining = 0
+          let fraction_index = fraction_index + 1
+          if fraction_index > 2
+            let seek_direction = 1
           else
-            * One more point at the crossing that the margins give, because the
-            * band's drift can bend strongly over the last half of the way.
-            let crossing_fraction = run_fraction
-            if 1/low_period_last > 800e6
+            let run_fraction = reach_fractions[fraction_index]
+          end
+        else
+          * Add up to two points at the crossing that the margins on either side
+          * give, because the band's drift can bend strongly between the points.
+          let seek_direction = 1
+          if refinements < refine_most
+            let crossing_fraction = failing_fraction
+            if 1/failing_low_period > 800e6
               let margin_before = 800e6 - 1/previous_low_period
-              let margin_after = 800e6 - 1/low_period_last
-              let candidate = previous_fraction + (run_fraction - previous_fraction)*margin_before/(margin_before - margin_after)
+              let margin_after = 800e6 - 1/failing_low_period
+              let candidate = previous_fraction + (failing_fraction - previous_fraction)*margin_before/(margin_before - margin_after)
               if candidate < crossing_fraction
                 let crossing_fraction = candidate
               end
             end
-            if 1/high_period_last < 800e6
+            if 1/failing_high_period < 800e6
               let margin_before = 1/previous_high_period - 800e6
-              let margin_after = 1/high_period_last - 800e6
-              let candidate = previous_fraction + (run_fraction - previous_fraction)*margin_before/(margin_before - margin_after)
+              let margin_after = 1/failing_high_period - 800e6
+              let candidate = previous_fraction + (failing_fraction - previous_fraction)*margin_before/(margin_before - margin_after)
               if candidate < crossing_fraction
                 let crossing_fraction = candidate
               end
             end
             let whole_kelvin = abs(target_celsius - celsius)
-            let seek_direction = 1
             if (crossing_fraction - previous_fraction)*whole_kelvin > refine_kelvin
-              if (run_fraction - crossing_fraction)*whole_kelvin > refine_kelvin
-                let refining = 1
+              if (failing_fraction - crossing_fraction)*whole_kelvin > refine_kelvin
                 let run_fraction = crossing_fraction
+                let refinements = refinements + 1
                 let seek_direction = 0
               end
             end
@@ -673,6 +683,7 @@ while stage < 9
         let run_fraction = reach_fractions[0]
         let previous_fraction = 0
         let refining = 0
+        let refinements = 0
         let end_point = 2
         let low_period_last = period_low[preset]
         let high_period_last = period_high[preset]

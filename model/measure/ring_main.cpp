@@ -96,12 +96,14 @@ void print(const std::string& name, double value) { std::printf("%s = %.6g\n", n
 int run(const Options& options) {
   const double vmid = vmid_share * *options.vdd;
 
-  // Take one window for every band and point
+  // Read the log's lines before any figure is printed
   const std::string log_text = read_text(options.log);
   const OperatingPoint own = operating_point(log_text);
   const PresetChoice deck = preset_choice(log_text);
   const std::vector<SupplyWindow> supply = supply_windows(log_text);
   const std::vector<TemperatureWindow> temperature = temperature_windows(log_text);
+
+  // Take one window for every band and point
   std::vector<std::optional<RingWindow>> windows(band_count * point_count);
   for (const RingWindow& window : ring_windows(log_text)) {
     if (window.band >= band_count || window.point >= point_count) {
@@ -175,7 +177,7 @@ int run(const Options& options) {
     print(std::string("master_current_") + labels[point - 1] + "_ua", master * 1e6);
   }
 
-  // Check that the deck ran its supply and temperature runs at this preset
+  // Use the deck's supply and temperature runs only at the tool's own preset
   std::vector<std::string> reach_names;
   if (own.celsius > coldest_celsius + 0.5) reach_names.push_back("reach_cooling_k");
   if (own.celsius < hottest_celsius - 0.5) reach_names.push_back("reach_warming_k");
