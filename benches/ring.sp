@@ -388,7 +388,7 @@ end
 * supply and the preset vctrl, stage 2 with every supply 50 mV higher, and stage 3
 * at 1.30 V and 0.40 V at points toward each end of the temperature range that is
 * not the run's own. A direction ends at its first point where the band no longer
-* reaches 800 MHz, or up to two points after it, and stage 9 ends the loop.
+* reaches 800 MHz, or up to three points after it, and stage 9 ends the loop.
 let supply_step = 0.05
 let reach_fractions = vector(3)
 let reach_fractions[0] = 0.25
@@ -405,7 +405,10 @@ let run_fraction = 0
 let previous_fraction = 0
 let refining = 0
 let refinements = 0
-let refine_most = 2
+let refine_most = 3
+let last_covered = -1
+let previous_weight = 1
+let failing_weight = 1
 let refine_kelvin = 1
 let failing_fraction = 0
 let failing_low_period = 0
@@ -618,14 +621,30 @@ while stage < 9
           let covered = 0
         end
         let end_point = 2
+
+        * An end kept twice in a row has its margins halved (the Illinois rule), so
+        * that the next crossing does not creep toward the bracket's bent side.
         if covered = 1
           let previous_low_period = low_period_last
           let previous_high_period = high_period_last
           let previous_fraction = run_fraction
+          let previous_weight = 1
+          if last_covered = 1
+            let failing_weight = 0.5*failing_weight
+          end
         else
           let failing_low_period = low_period_last
           let failing_high_period = high_period_last
           let failing_fraction = run_fraction
+          let failing_weight = 1
+          if last_covered = 0
+            let previous_weight = 0.5*previous_weight
+          end
+        end
+        if refining = 1
+          let last_covered = covered
+        end
+        if covered = 0
           let refining = 1
         end
         if refining = 0
@@ -636,22 +655,22 @@ while stage < 9
             let run_fraction = reach_fractions[fraction_index]
           end
         else
-          * Add up to two points at the crossing that the margins on either side
+          * Add up to three points at the crossing that the margins on either side
           * give, because the band's drift can bend strongly between the points.
           let seek_direction = 1
           if refinements < refine_most
             let crossing_fraction = failing_fraction
             if 1/failing_low_period > 800e6
-              let margin_before = 800e6 - 1/previous_low_period
-              let margin_after = 800e6 - 1/failing_low_period
+              let margin_before = previous_weight*(800e6 - 1/previous_low_period)
+              let margin_after = failing_weight*(800e6 - 1/failing_low_period)
               let candidate = previous_fraction + (failing_fraction - previous_fraction)*margin_before/(margin_before - margin_after)
               if candidate < crossing_fraction
                 let crossing_fraction = candidate
               end
             end
             if 1/failing_high_period < 800e6
-              let margin_before = 1/previous_high_period - 800e6
-              let margin_after = 1/failing_high_period - 800e6
+              let margin_before = previous_weight*(1/previous_high_period - 800e6)
+              let margin_after = failing_weight*(1/failing_high_period - 800e6)
               let candidate = previous_fraction + (failing_fraction - previous_fraction)*margin_before/(margin_before - margin_after)
               if candidate < crossing_fraction
                 let crossing_fraction = candidate
@@ -684,6 +703,9 @@ while stage < 9
         let previous_fraction = 0
         let refining = 0
         let refinements = 0
+        let last_covered = -1
+        let previous_weight = 1
+        let failing_weight = 1
         let end_point = 2
         let low_period_last = period_low[preset]
         let high_period_last = period_high[preset]

@@ -88,7 +88,7 @@ After the sweep the deck picks the preset band by the search's rule and finds it
 
 Two runs at the preset vctrl give the supply pushing Kvdd, one at the run's supply and one with every supply of the set-up 50 mV higher (vsup, vring, vconv and vbuf, with the band word, the enables and hold at the same level). From Kvdd the tool gives the amplitude of a sinusoidal ripple at the reference rate (50 MHz) on the supply that alone makes a -30 dBc reference spur. In narrow-band FM each sideband is beta / 2 with beta = Kvdd A / 50 MHz, so A = 2 x 10^(-30/20) x 50 MHz / Kvdd.
 
-The temperature reach is how far the temperature can move after calibration while the preset band still holds 800 MHz inside vctrl = 0.40 to 1.30 V. The deck moves the temperature between analyses with `option temp` and runs the band at 1.30 V and 0.40 V a quarter, half and all of the way from the run's temperature to each end of -40 to 125 C that is not its own. A hot run therefore goes toward -40 C, a cold run toward 125 C, and a run at 27 C both ways. At the first point where 800 MHz lies outside the band's two ends, the deck interpolates each end's margin to 800 MHz linearly from the last point that holds it and runs one more point at the nearer crossing. It repeats that once between the two points that then bracket the crossing, skips a point that would lie within 1 K of either, and ends the direction. The tool starts from the sweep's own figures of the band at the run's temperature, finds the first point in order of distance where either margin changes sign, and interpolates that end's margin linearly from the point before it. The reach is therefore found whether the band speeds up or slows down as it warms. The extra points are needed because the drift can bend strongly: at ff_cold band 17 at 0.40 V ran at 719.6, 713.8, 727.0 and 844.3 MHz at -40, 1.25, 42.5 and 125 C (schematic, `signoff sim` at ff_cold at commit cbadb9e, before the extra points were added). A band that holds 800 MHz at every point gives the whole distance, which is 165 K from an end of the range and 67 K (cooling) or 98 K (warming) from 27 C.
+The temperature reach is how far the temperature can move after calibration while the preset band still holds 800 MHz inside vctrl = 0.40 to 1.30 V. The deck moves the temperature between analyses with `option temp` and runs the band at 1.30 V and 0.40 V a quarter, half and all of the way from the run's temperature to each end of -40 to 125 C that is not its own. A hot run therefore goes toward -40 C, a cold run toward 125 C, and a run at 27 C both ways. At the first point where 800 MHz lies outside the band's two ends, the deck interpolates each end's margin to 800 MHz linearly from the last point that holds it and runs one more point at the nearer crossing. It repeats that up to three times between the two points that bracket the crossing, halving the margins of a bracket end that has been kept twice in a row (the Illinois rule of regula falsi), stops when the next point would lie within 1 K of either end, and ends the direction. The tool starts from the sweep's own figures of the band at the run's temperature, finds the first point in order of distance where either margin changes sign, and interpolates that end's margin linearly from the point before it. The reach is therefore found whether the band speeds up or slows down as it warms. The extra points are needed because the drift can bend strongly: at ff_cold band 17 at 0.40 V ran at 719.6, 713.8, 727.0 and 844.3 MHz at -40, 1.25, 42.5 and 125 C (schematic, `signoff sim` at ff_cold at commit cbadb9e, before the extra points were added). A band that holds 800 MHz at every point gives the whole distance, which is 165 K from an end of the range and 67 K (cooling) or 98 K (warming) from 27 C.
 
 The temperature points take the step that the sweep's transient used for the band at that end, so that the step error (up to 0.29 %) moves every point by about the same amount. Below 0 C the step is cut by the sweep's cold rule, which a hot run's points there need as well. Each point also logs the master's threshold from its operating point. The threshold of an nfet falls as it warms, and the tool gives no reach where it does not, because the models would then have stayed at the run's temperature. In a plain ngspice run of the schematic at tt (the set-up of commit e4c627d), the operating point after `option temp = -40` gave the same master threshold (0.64704 V), master current and supply currents to ten digits as a deck started at -40 C.
 
