@@ -88,7 +88,7 @@ After the sweep the deck picks the preset band by the search's rule and finds it
 
 Two runs at the preset vctrl give the supply pushing Kvdd, one at the run's supply and one with every supply of the set-up 50 mV higher (vsup, vring, vconv and vbuf, with the band word, the enables and hold at the same level). From Kvdd the tool gives the amplitude of a sinusoidal ripple at the reference rate (50 MHz) on the supply that alone makes a -30 dBc reference spur. In narrow-band FM each sideband is beta / 2 with beta = Kvdd A / 50 MHz, so A = 2 x 10^(-30/20) x 50 MHz / Kvdd.
 
-The temperature reach is how far the temperature can move after calibration while the preset band still holds 800 MHz inside vctrl = 0.40 to 1.30 V. The deck moves the temperature between analyses with `option temp` and runs the band at 1.30 V and 0.40 V a quarter, half and all of the way from the run's temperature to each end of -40 to 125 C that is not its own. A hot run therefore goes toward -40 C, a cold run toward 125 C, and a run at 27 C both ways. At the first point where 800 MHz lies outside the band's two ends, the deck interpolates each end's margin to 800 MHz linearly from the last point that holds it and runs one more point at the nearer crossing. It repeats that up to three times between the two points that bracket the crossing, halving the margins of a bracket end that has been kept twice in a row (the Illinois rule of regula falsi), stops when the next point would lie within 1 K of either end, and ends the direction. The tool starts from the sweep's own figures of the band at the run's temperature, finds the first point in order of distance where either margin changes sign, and interpolates that end's margin linearly from the point before it. The reach is therefore found whether the band speeds up or slows down as it warms. The extra points are needed because the drift can bend strongly: at ff_cold band 17 at 0.40 V ran at 719.6, 713.8, 727.0 and 844.3 MHz at -40, 1.25, 42.5 and 125 C (schematic, `signoff sim` at ff_cold at commit cbadb9e, before the extra points were added). A band that holds 800 MHz at every point gives the whole distance, which is 165 K from an end of the range and 67 K (cooling) or 98 K (warming) from 27 C.
+The temperature reach is how far the temperature can move after calibration while the preset band still holds 800 MHz inside vctrl = 0.40 to 1.30 V. The deck moves the temperature between analyses with `option temp` and runs the band at 1.30 V and 0.40 V a quarter, half and all of the way from the run's temperature to each end of -40 to 125 C that is not its own. A hot run therefore goes toward -40 C, a cold run toward 125 C, and a run at 27 C both ways. At the first point where 800 MHz lies outside the band's two ends, the deck interpolates each end's margin to 800 MHz linearly from the last point that holds it and runs a point at the nearer crossing. It does that up to three times in all, each time between the two points that then bracket the crossing, and halves the margins of a bracket end that has been kept twice in a row (the Illinois rule of regula falsi). It ends the direction after the third such point, or when the next one would lie within 1 K of a bracket end. The tool starts from the sweep's own figures of the band at the run's temperature, finds the first point in order of distance where either margin changes sign, and interpolates that end's margin linearly from the point before it. The reach is therefore found whether the band speeds up or slows down as it warms. The extra points are needed because the drift can bend strongly: at ff_cold band 17 at 0.40 V ran at 719.6, 713.8, 727.0 and 844.3 MHz at -40, 1.25, 42.5 and 125 C (schematic, `signoff sim` at ff_cold at commit cbadb9e, before the extra points were added). A band that holds 800 MHz at every point gives the whole distance, which is 165 K from an end of the range and 67 K (cooling) or 98 K (warming) from 27 C.
 
 The temperature points take the step that the sweep's transient used for the band at that end, so that the step error (up to 0.29 %) moves every point by about the same amount. Below 0 C the step is cut by the sweep's cold rule, which a hot run's points there need as well. Each point also logs the master's threshold from its operating point. The threshold of an nfet falls as it warms, and the tool gives no reach where it does not, because the models would then have stayed at the run's temperature. In a plain ngspice run of the schematic at tt (the set-up of commit e4c627d), the operating point after `option temp = -40` gave the same master threshold (0.64704 V), master current and supply currents to ten digits as a deck started at -40 C.
 
@@ -170,3 +170,22 @@ These local gains were run at the preset bands of commit cb73b33. At ss_hot the 
 The ring's supply current at vmid is four times the tail, about 4.15 mA at tt (7.5 mW), from tail_ratio_vmid and master_current_vmid_ua.
 
 The tails carry 3.85 to 4.04 times the master over the control window at the three corners. The lowest ratio is at tt and 1.30 V, where the tail node averages 0.32 V and the tails spend the largest part of each cycle below saturation.
+
+The supply pushing and the temperature reach of the preset band come from `signoff sim signoff/slarix.toml ring` at commit 493d30e on 2026-12-21, one run at a time with `--samples 0` and the temperature named by `--at`, on the schematic with the floorplan wire loads. They show the bench at work on the present ring, and the ring's re-design will change them. The CPU times are user and system seconds of each ngspice run, on a machine that other work shared.
+
+| Figure | tt | ss_hot | ff_cold | ss, -40 C | ff, 125 C |
+|---|---|---|---|---|---|
+| preset_band, preset_vctrl_v | 26, 0.892 | 28, 0.741 | 17, 0.946 | 31, none | 12, 0.860 |
+| kvdd_mhz_per_v | 769.9 | 722.2 | 525.0 | none | 204.4 |
+| kvco_mhz_per_v, three-point fit | 271.7 | 186.0 | 215.9 | none | 247.8 |
+| ripple_30dbc_mv | 4.11 | 4.38 | 6.02 | none | 15.47 |
+| reach_cooling_k | 67 (the whole way) | 67.77 | none, run at -40 C | none | 130.86 |
+| reach_warming_k | 44.64 | none, run at 125 C | 136.81 | none | none, run at 125 C |
+| temperature points (C), in the order run | 10.25, -6.5, -40 and 51.5, 76, 71.67 | 83.75, 42.5, 56.71 | 1.25, 42.5, 125, 93.87, 96.75 | none | 83.75, 42.5, -40, 11.24, 1.98, -7.23 |
+| supply and temperature runs | 14 | 8 | 12 | 0 | 14 |
+| cpu_sweep_s | 100.3 | 98.1 | 171.0 | 158.0 | 93.5 |
+| CPU of the supply runs (s) | 4.6 | 5.6 | 5.4 | 0 | 4.8 |
+| CPU of the temperature runs (s) | 36.1 | 24.2 | 31.2 | 0 | 36.9 |
+| cpu_s (target 300) | 141.0 | 127.9 | 207.6 | 158.0 | 135.2 |
+
+The supply and temperature runs added 30 to 42 s of CPU a run, and every run stayed within the 300 s target of the architecture's Corners and CI table. At ss and -40 C no band reaches 800 MHz, so the deck makes no supply or temperature run there and the tool prints why. At the three corners Kvdd is 2.4 to 3.9 times the three-point kvco_mhz_per_v of the same runs, and 4.1 to 6.0 mV of ripple at 50 MHz on the supply makes a -30 dBc spur by itself. At tt the preset band still holds 800 MHz at -40 C, but by only 0.6 MHz (800.64 MHz at 1.30 V).
