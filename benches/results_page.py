@@ -83,10 +83,15 @@ def read_sources(path):
     design = data.get("design")
     if not design or not all(design.get(key) for key in ("title", "text", "figure")):
         raise InputError(f"{path}: no [design] table with a title, a text and [[design.figure]] entries")
-    for figure in design["figure"]:
-        if not all(figure.get(key) for key in ("bench", "name", "about")):
-            raise InputError(f"{path}: a [[design.figure]] needs bench, name and about")
-    return benches, design
+    tables = [design, *data.get("table", [])]
+    for table in tables[1:]:
+        if not all(table.get(key) for key in ("title", "text", "figure")):
+            raise InputError(f"{path}: a [[table]] needs a title, a text and [[table.figure]] entries")
+    for table in tables:
+        for figure in table["figure"]:
+            if not all(figure.get(key) for key in ("bench", "name", "about")):
+                raise InputError(f"{path}: a figure of '{table['title']}' needs bench, name and about")
+    return benches, tables
 
 
 # CI run times, written by .ci/run
@@ -376,7 +381,7 @@ def page(options):
     table = read_table(options.run / "spec/table.md")
     values = read_values(options.run / "spec/values.csv")
     rows, corners = read_config(options.config)
-    sources, design = read_sources(options.sources)
+    sources, tables = read_sources(options.sources)
     times = read_times(options.times)
     pending = read_pending(options.pending)
     found = printed_figures(options.run, corners)
@@ -409,10 +414,11 @@ def page(options):
         "are the project's own open items.", "",
         "| Key | Reason |", "|---|---|",
         *[f"| {key} | {reason} |" for key, reason in pending], "",
-        f"## {design['title']}", "",
-        design["text"].strip(), "",
-        f"| Figure | {heading} |", f"|---|{rule}|",
-        *table_of_figures(found, design_figures(found, design), corners, samples=False), "",
+        *[line for table in tables for line in (
+            f"## {table['title']}", "",
+            table["text"].strip(), "",
+            f"| Figure | {heading} |", f"|---|{rule}|",
+            *table_of_figures(found, design_figures(found, table), corners, samples=False), "")],
         "## Bench CPU time", "",
         "Every figure that a bench prints under a name ending in `_cpu_s`, in seconds of CPU (user and system) "
         "of that bench's run. A cell with a range covers the runs of the mismatch samples, and the reruns "

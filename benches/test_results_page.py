@@ -47,7 +47,21 @@ BROKEN = {
     "bench with no source": lambda case: edit(case / "sources.toml", "[bench.reset]", "[bench.reset_gone]"),
     "table.md and configuration differ": lambda case: edit(case / "slarix.toml", 'name = "precharge_cold"',
                                                            'name = "precharge_frozen"'),
+    "extra table without its text": lambda case: (case / "sources.toml").write_text(
+        (case / "sources.toml").read_text() + EXTRA_TABLE.replace('text = "Block figures."\n', "")),
 }
+
+EXTRA_TABLE = """
+[[table]]
+title = "Bias figures"
+text = "Block figures."
+
+[[table.figure]]
+bench = "bias_hold"
+name = "vmid_v"
+about = "vmid again"
+unit = "V"
+"""
 
 
 def main():
@@ -74,6 +88,18 @@ def main():
             print("test_results_page: ok   design figure missing from a run, printed as such", flush=True)
         else:
             print(f"test_results_page: FAIL design figure missing from a run (status {done.returncode})", flush=True)
+            failures += 1
+
+        # A second table of figures follows the design table, with its moved runs
+        case = scratch / "extra"
+        shutil.copytree(CASE, case)
+        (case / "sources.toml").write_text((case / "sources.toml").read_text() + EXTRA_TABLE)
+        done = run(case, scratch / "extra.md")
+        text = (scratch / "extra.md").read_text() if done.returncode == 0 else ""
+        if "## Bias figures\n\nBlock figures.\n" in text and "| vmid again | 0.8444 V | 0.7965 V; 0.798 V at temp=-40 |" in text:
+            print("test_results_page: ok   extra table of figures", flush=True)
+        else:
+            print(f"test_results_page: FAIL extra table of figures (status {done.returncode})", flush=True)
             failures += 1
 
         # Broken inputs fail and leave the earlier page alone

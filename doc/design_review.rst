@@ -214,10 +214,12 @@ drawn yet.
        phase margins of 45.7, 46.3 and 50.2 degrees at tt, ss_hot and ff_cold (sampling delay
        included). With the re-sized ring the first figures rose to 3.89 MHz and 41.3 degrees at tt.
      - degrades stability
-     - Icp is 75 uA (15 pump units), C1 30 pF and C2 0.8 pF, with R kept at 12 kOhm, from a sweep of
-       the model's linear analysis over the model bench's parameter files. The crossover sits near
-       3.2 MHz at tt, above the 2.5 MHz design point, because ff_cold carries about 0.62 of tt's
-       loop gain.
+     - C1 30 pF and C2 0.8 pF, with R kept at 12 kOhm, from a sweep of the model's linear analysis
+       over the model bench's parameter files. On the first ring Icp was 75 uA and the crossover
+       sat near 3.2 MHz at tt, because ff_cold carried about 0.62 of tt's loop gain. The ring's
+       re-bias for its extremes (G2) made the gain at the lock point 515, 410 and 578 MHz/V at tt,
+       ss_hot and ff_cold, and Icp is now 45 uA (9 pump units): crossover 2.68, 2.64 and
+       2.58 MHz, margin 59.5, 57.9 and 59.6 degrees (model bench at commit 982d565, schematic).
      - The model bench prints ``crossover_mhz`` and ``phase_margin_deg`` at every corner in CI,
        and ``make crossings`` at the crossings. The README gives the CI figures.
    * - F5
@@ -246,6 +248,42 @@ drawn yet.
        CI run of 2026-12-21 at commit 955bcef, with the segment on one supply and seven stepped
        cycles, the gap was 5.5, 7.3 and 4.5 % at tt, ss_hot and ff_cold. Tests
        ``measure_agreement`` and ``measure_cli``.
+   * - G1
+     - Each phase buffer's input inverter compares one AC-coupled ring node with its own trip
+       point, and the resistive self-bias cancels only about half of the trip point's spread, so
+       the 16 fixed-seed samples missed the 6 ps phase-spacing row at every corner (9.62, 8.74 and
+       11.76 ps in the CI run at commit c544459).
+     - breaks phase spacing
+     - PHASEBUF_FIX
+     - PHASEBUF_COVER
+   * - G2
+     - With the beta multiplier's bias and standard loads, band 31 at vmid at ss, 1.71 V and
+       -40 C (579.0 MHz) ran slower than band 0 at vmid at ff, 1.89 V and 125 C (583.4 MHz), so
+       the search could not bracket the range at both.
+     - breaks calibration at the extremes
+     - The ring's fixed tail current is the source-gate voltage of a replica of its diode load
+       over res_high_po, so the delay goes as R times C. The loads and the input pair are lvt
+       devices, which keep the tails saturated at ss, 1.71 V and -40 C. The converter's tuned
+       current is cancelled at vmid by a copy of its input stage in the bias block, and 5 uA of
+       the beta multiplier offsets part of the resistor's temperature coefficient (ring guide,
+       section Ring reference and converter; note on the ring's spread over its five points).
+     - The ring bench at the three corners and the two extremes, with the eight locked rows at
+       the extremes. Through ``signoff sim`` at commit f661109 (schematic) every ring row was met
+       at the five points: band 31 at vmid 981.2 MHz at ss_hot and 1083.5 MHz at ss and -40 C,
+       band 0 at vmid 462.6 MHz at ff_cold and 442.3 MHz at ff and 125 C, band 16 at vmid
+       spreading by 1.68 times. The model bench re-fitted the loop from the new gain (45 uA pump):
+       crossover 2.68, 2.64 and 2.58 MHz and margin 59.5, 57.9 and 59.6 degrees at tt, ss_hot
+       and ff_cold (commit 982d565).
+   * - G3
+     - At ss the first ring's band 31 moved about one band step every 15 K, so a loop calibrated
+       cold lost lock after about 11 K of warming.
+     - loses lock with temperature
+     - The re-bias of G2 cut the drift of band 31 at vmid at ss from +63 % to -9.4 % over
+       -40 to 125 C. The ring bench prints the reach of the band that the search picks for
+       800 MHz, in kelvin toward the other end of -40 to 125 C. Band tracking in lock is the
+       first mode to add once the specification is built (H5).
+     - Figures ``reach_cooling_k`` and ``reach_warming_k`` of the ring bench at every run, which
+       gate nothing. Five-point figures in the ring guide, section Results.
    * - G4
      - The ring follows its supply 1.6 to 3 times as strongly as its control, and every bench fed
        each block group from its own ideal supply, so no figure could show ripple from the supply.
@@ -253,12 +291,14 @@ drawn yet.
      - The transistor segment runs every block from one source on one on-chip node, with a
        zero-volt source reading each block's current. Through 0.02 ohm (ten vdd and ten ground bond
        wires of about 0.1 ohm each) its operating point at ss_hot did not converge in 30 minutes, so
-       the source is ideal for now. Kvdd and the ripple that alone makes -30 dBc are printed by the
-       ring bench once the ring is re-designed for its extremes.
+       the source is ideal for now. The ring bench prints Kvdd at the preset band and vctrl, from
+       the run's supply and 50 mV above it, and the reference-rate ripple that alone makes
+       -30 dBc, from narrow-band FM.
      - Loop bench. In the clean-clone CI run of 2026-12-21 at commit c544459 (schematic, 0.02 ohm)
        the on-chip supply moved by 0.206 and 0.165 mV peak to peak in lock at tt and ff_cold, and the
-       ss_hot run was stopped by its time-out in the operating point. The source impedance and Kvdd
-       stand in ``signoff/pending`` as ``segment_source_impedance`` and ``ring_supply_pushing``.
+       ss_hot run was stopped by its time-out in the operating point. The source impedance stands
+       in ``signoff/pending`` as ``segment_source_impedance``. Figures ``kvdd_mhz_per_v`` and
+       ``ripple_30dbc_mv`` of the ring bench at every run (ring guide, section Results).
    * - G5
      - The spur was read from the fitted oscillator's event node, and the whole transistor deck had
        not run on the present design.
@@ -298,6 +338,38 @@ drawn yet.
        150. Every bench but the loop bench kept to its target; the loop bench took 785, 696 and
        1080 s and then 651, 504 and 790 s against 600 (``loop_runtime`` in ``signoff/pending``),
        and ``doc/results.md`` records the second run.
+
+Review of the plan's changes for the corners
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 60
+
+   * - #
+     - Finding
+     - Covered by
+   * - H1
+     - The search would run while the filtered tail minimum still rises.
+     - The converter's gate-filter resistor is bypassed while hold is asserted, and row
+       ``tail_start_error`` of the ``tail_startup`` bench holds the tail current at the first
+       count window at every corner.
+   * - H2
+     - A differential pre-amplifier cannot have both 1.7 mV of offset and a small load on the
+       ring nodes.
+     - PHASEBUF_H2
+   * - H3
+     - The ring is fastest at high supply, so the fast point at 1.71 V is not the worst.
+     - The rows at the fast extreme run the ring bench at ff_cold moved to 125 C, which keeps
+       1.89 V. ``make crossings`` runs ff, 1.71 V and 125 C.
+   * - H4
+     - The plan's CPU table summed to more than the 150 CPU-minutes of the whole CI run.
+     - ``.ci/run`` prints the run's total CPU, and the results page records it with the 8-core
+       wall time.
+   * - H5
+     - After the search only about 0.2 of a band step of tuning is sure to be left for drift.
+     - The ring bench prints the temperature reach of the band picked for 800 MHz (G3). Band
+       tracking in lock is not built.
 
 Items seen and not shown
 ------------------------

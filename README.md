@@ -14,7 +14,7 @@ ref_in -> refbuf -> pfd -> pump -> filter --vctrl--> v2i -> ring (4 differential
    control logic (SystemVerilog): sequencer, band search, lock and loss of lock, monitor, registers
 ```
 
-Every block is a hand-written SPICE subcircuit in `blocks/` on the PDK's nfet_01v8, pfet_01v8,
+Every block is a hand-written SPICE subcircuit in `blocks/` on the PDK's nfet_01v8, pfet_01v8 and their lvt kinds,
 res_high_po and cap_mim_m3_1 and its standard cells, and `blocks/slarix.spice` wires them. The logic
 is in `rtl/`. No block is drawn yet, so every figure comes from schematic netlists or from the loop
 model fitted to them.

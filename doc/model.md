@@ -97,7 +97,7 @@ The reader also refuses a value that no Slarix block can give, so that two figur
 | `vmid_v` | 0.40 to 0.55 of `vdd_v`, and inside the control window | the bias holds vctrl at 0.47 vdd for the search |
 | `ring_band_B_hz` | 100 MHz to 3 GHz, rising with vctrl from the first voltage to the last, and above every lower band at every voltage | the ring covers about 200 MHz to 1.7 GHz, and a set band bit removes its bank units |
 | `ring_pole_hz` | 10 MHz to 1 GHz | the converter pole (33 to 58 MHz) must sit well above the 2 to 3 MHz crossover |
-| `pump_up_a`, `pump_dn_a` near vmid | 25 to 225 uA, and down within 0.8 to 1.25 of up | 75 uA by design, matched by the replica amplifier |
+| `pump_up_a`, `pump_dn_a` near vmid | 15 to 135 uA, and down within 0.8 to 1.25 of up | 45 uA by design, matched by the replica amplifier |
 | `pfd_reset_s` | 0.3 to 2.4 ns | 0.5 to 1.2 ns over the corners |
 | `pfd_window_s` | 0.5 to 5 ns, and longer than `pfd_reset_s` | the window is the reset pulse plus the phase error that inwin still accepts |
 | `divider_delay_s` | 0.1 to 1.5 ns | the divider and the detector's buffer take 0.3 to 0.6 ns |

@@ -1,6 +1,6 @@
 # Charge pump
 
-The pump is a current-steering design. A PMOS source of 20 units and an NMOS sink of 20 units, each unit carrying 5 uA, run all the time, and minimum-length switch pairs steer each current either into vctrl or into a steering node. The steering node is held at vctrl by three rail-to-rail folded-cascode amplifiers in parallel, with a 30 x 30 um cap_mim_m3_1 on it, so a source that is switched away keeps its drain voltage and delivers the same current when it is switched back. A replica branch, a copy of the pump with its switches held on, sets the sink gate through a fourth amplifier so that the replica node sits at vctrl. The replica then carries equal up and down currents at the pump's own drain voltages, which matches the two currents over the control window.
+The pump is a current-steering design. A PMOS source of 9 units and an NMOS sink of 9 units, each unit carrying 5 uA (45 uA, set with the loop filter from the ring's gain at the lock point), run all the time, and minimum-length switch pairs steer each current either into vctrl or into a steering node. The steering node is held at vctrl by three rail-to-rail folded-cascode amplifiers in parallel, with a 30 x 30 um cap_mim_m3_1 on it, so a source that is switched away keeps its drain voltage and delivers the same current when it is switched back. A replica branch, a copy of the pump with its switches held on, sets the sink gate through a fourth amplifier so that the replica node sits at vctrl. The replica then carries equal up and down currents at the pump's own drain voltages, which matches the two currents over the control window.
 
 Each switch pair is driven from the detector output that leads, so both pairs break before they make only at the end of a pulse and their switching errors cancel when up and dn overlap in lock. While en is low both pairs steer into the steering node, and the bias and all four amplifiers stay settled.
 
@@ -21,7 +21,7 @@ The figures come from `benches/studies/pump.sp` on the schematic (no layout exis
 
 The static currents come from DC sweeps of vctrl from 0.40 to 1.30 V with up or dn held. The charges are integrated over the tenth 20 ns cycle of a transient, so that the steering node has reached its periodic state. The overlap cases put up and dn on together for the detector's own reset pulse, which the bench first measures on a copy of the detector at the same corner (each output loaded by one inv_2). The lead cases add 1 ns of up ahead of that overlap, so their ideal charge is 1 ns of the up current.
 
-Only ss_hot was run with this version of the bench, because it takes about 10 minutes of CPU a corner.
+Only ss_hot was run with this version of the bench, because it takes about 10 minutes of CPU a corner. The figures come from the pump of the first loop, with 20 units (about 99 uA). The bench has not been run on the 15-unit or the present 9-unit pump, whose currents the model bench reads at every corner (`icp_up_vmid_ua`, 74.7 uA at tt with 15 units).
 
 | Figure | ss_hot |
 |---|---|

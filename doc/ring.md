@@ -131,75 +131,34 @@ You run it through sign-off with `signoff sim signoff/slarix.toml ring`, which r
 
 ## Results
 
-These figures come from the schematic with the floorplan wire loads (no layout exists yet), from `signoff sim signoff/slarix.toml ring` at commit e40f6cc on 2026-12-21, one run at a time with `--samples 0` and the corner's own temperature named by `--at` (for example `--corner tt --at temp=27`), on a machine that other work shared. The first three columns are the CI corners and the last two the ring's extremes, ss_hot moved to -40 C and ff_cold moved to 125 C.
+These figures come from the schematic with the floorplan wire loads (no layout exists yet), from `signoff sim signoff/slarix.toml ring` at commit 352d7b6 on 2026-12-21, one run at a time with `--samples 0` and the corner's own temperature named by `--at` (for example `--corner tt --at temp=27`), on a machine that other work shared. The first three columns are the CI corners and the last two the ring's extremes, ss_hot moved to -40 C and ff_cold moved to 125 C.
 
 | Figure | tt | ss_hot | ff_cold | ss, -40 C | ff, 125 C |
 |---|---|---|---|---|---|
-| f_low_mhz (at most 500) | 251.9 | 222.2 | 416.7 | 97.9 | 509.4, unmet |
-| f_high_mhz (at least 800) | 1247.6 | 1133.4 | 1632.2 | 779.3, unmet | 1913.7 |
-| gap_mhz (0) | 0 | 0 | 0 | 20.7, unmet | 9.4, unmet |
-| tuning_steps (at least 2.5), band | 5.16, 30 | 4.22, 25 | 4.71, 15 | 4.59, 30 | 5.34, 30 |
-| reach_above_steps (at least 1.2) | 3.37 | 3.06 | 2.86 | 3.70 | 2.82 |
-| reach_below_steps (at least 0.7) | 1.89 | 1.23 | 1.93 | 0.99 | 2.59 |
-| band0_vmid_mhz (at most 492) | 284.5 | 242.6 | 457.2 | 110.4 | 583.4, unmet |
-| band31_vmid_mhz (at least 812.5) | 1039.5 | 961.4 | 1358.6 | 579.0, unmet | 1702.8 |
-| preset_band | 26 | 28 | 17 | 31, slow | 12 |
-| preset_vctrl_v | 0.892 | 0.741 | 0.946 | none | 0.860 |
-| kvco_mhz_per_v, three-point fit | 272 | 186 | 216 | none | 248 |
-| tail_ratio_vmid, tail_ratio_1v30 | 4.007, 3.852 | 3.988, 3.981 | 4.036, 3.967 | 3.858, 3.620 | 4.107, 4.092 |
-| tail_node_vmid_v, tail_node_1v30_v | 0.406, 0.319 | 0.359, 0.244 | 0.445, 0.389 | 0.316, 0.228 | 0.481, 0.378 |
-| master_current_vmid_ua, master_current_1v30_ua | 258.7, 403.7 | 259.2, 386.4 | 276.7, 442.2 | 170.2, 311.2 | 398.0, 537.2 |
-| cpu_s (target 300) | 242.1 | 207.9 | 215.2 | 257.7 | 186.0 |
+| f_low_mhz (at most 500) | 257.8 | 201.8 | 331.4 | 220.1 | 279.2 |
+| f_high_mhz (at least 800) | 1477.9 | 1173.6 | 1853.5 | 1235.0 | 1536.1 |
+| gap_mhz (0) | 0 | 0 | 0 | 0 | 0 |
+| tuning_steps (at least 2.5), band | 7.04, 30 | 7.03, 28 | 8.17, 30 | 3.32, 29 | 11.12, 30 |
+| reach_above_steps, reach_below_steps | 3.84, 3.29 | 3.87, 3.22 | 4.22, 4.11 | 2.11, 1.26 | 4.96, 6.25 |
+| band0_vmid_mhz (at most 492) | 336.5 | 255.5 | 462.3 | 247.1 | 442.0 |
+| band31_vmid_mhz (at least 812.5) | 1215.4 | 975.7 | 1499.7 | 1076.8 | 1253.7 |
+| preset_band, preset_vctrl_v | 23, 0.906 | 27, 0.831 | 18, 0.890 | 26, 0.903 | 20, 0.908 |
+| kvco_mhz_per_v, three-point fit | 438.6 | 352.7 | 504.5 | 203.7 | 514.3 |
+| kvdd_mhz_per_v | -186.5 | -167.6 | -205.5 | 464.8 | -150.9 |
+| ripple_30dbc_mv | 17.0 | 18.9 | 15.4 | 6.8 | 21.0 |
+| reach_cooling_k | 67 (the whole way) | 165 (the whole way) | run at -40 C | run at -40 C | 165 (the whole way) |
+| reach_warming_k | 98 (the whole way) | run at 125 C | 165 (the whole way) | 165 (the whole way) | run at 125 C |
+| tail_ratio_vmid, tail_ratio_1v30 | 4.04, 4.08 | 4.07, 4.52 | 4.04, 4.05 | 3.97, 3.91 | 4.08, 4.14 |
+| tail_node_vmid_v, tail_node_1v30_v | 0.549, 0.398 | 0.456, 0.239 | 0.673, 0.534 | 0.386, 0.273 | 0.772, 0.596 |
+| master_current_vmid_ua, master_current_1v30_ua | 317.6, 501.6 | 271.8, 438.8 | 360.1, 566.6 | 311.2, 479.5 | 303.6, 484.5 |
+| cpu_s (target 300) | 140.8 | 116.6 | 154.7 | 168.4 | 102.9 |
 
-The ring is not yet designed for its extremes, so the rows there stay unmet until its re-design: at ss and -40 C band 31 at vmid is 579.0 MHz against 812.5 MHz, and at ff and 125 C band 0 at vmid is 583.4 MHz against 492 MHz. At ss and -40 C no band reaches 800 MHz, so the search would end at band 31 counting slow, and the bench prints no preset_vctrl_v or kvco_mhz_per_v there and says why.
+Every ring row of the specification is met at the five points. Band 31 at vmid at ss_hot, the slowest point for it, is 975.7 MHz, 20 % above 812.5 MHz, and band 0 at vmid at ff_cold, the fastest point for it, is 462.3 MHz, 6 % below 492 MHz. The band that the search picks for 800 MHz keeps 800 MHz inside 0.40 to 1.30 V from the run's temperature to the other end of -40 to 125 C at every point, because its tuning spans three to eleven steps while the ring's frequency at a fixed current moves by about two steps over the 165 K.
 
-Against runs of the previous deck (commit 830c3e5, the deck of the CI run of commit 955bcef) made in the same session at the same corners, the figures moved as below. Every band moved by at most 0.18 %, inside the step error of 0.29 %. The moves follow the changed steps. At the warm corners the slow bands now run more steps a period, because no transient starts in the last eight bands, and below 0 C the fast bands run at the longer floor and the slow ones at a hundredth of their period. tuning_steps and the reach figures move more than the bands, because they divide by the step between neighbouring bands at vmid. At ss_hot band 28 at vmid moved from 812.51 to 812.41 MHz, across the 812.5 MHz boundary of a count of 64, so the preset band there is 28 where the previous deck gave 27, with its own vctrl and gain. The master's current and the tail ratios moved by up to 2.2 %, because the previous deck wrote the master's current as one value (see the note on the ring bench writing the master's current as one value).
+The supply now slows the ring at four points (Kvdd of -151 to -206 MHz/V), because the tail current follows the load's source-gate voltage and not the supply, and 15 to 21 mV of 50 MHz ripple makes a -30 dBc spur by itself. At ss and -40 C the tails are closest to triode, and the supply speeds the ring (465 MHz/V, 6.8 mV). On the previous ring the same bench gave 525 to 770 MHz/V and 4.1 to 6.0 mV at the CI corners (commit 493d30e).
 
-| Figure, previous and new | tt | ss_hot | ff_cold | ss, -40 C | ff, 125 C |
-|---|---|---|---|---|---|
-| f_low_mhz | 251.4, 251.9 | 222.2, 222.2 | 416.6, 416.7 | 97.8, 97.9 | 508.8, 509.4 |
-| f_high_mhz | 1246.7, 1247.6 | 1132.8, 1133.4 | 1632.2, 1632.2 | 779.3, 779.3 | 1913.6, 1913.7 |
-| gap_mhz | 0, 0 | 0, 0 | 0, 0 | 20.7, 20.7 | 8.8, 9.4 |
-| tuning_steps | 5.12, 5.16 | 4.22, 4.22 | 4.72, 4.71 | 4.55, 4.59 | 5.34, 5.34 |
-| band0_vmid_mhz | 284.6, 284.5 | 242.5, 242.6 | 457.3, 457.2 | 110.3, 110.4 | 582.7, 583.4 |
-| band31_vmid_mhz | 1039.5, 1039.5 | 961.4, 961.4 | 1358.6, 1358.6 | 579.6, 579.0 | 1702.8, 1702.8 |
-| preset_band | 26, 26 | 27, 28 | 17, 17 | 31, 31 | 12, 12 |
-| largest move of a band | +0.18 % (band 0, 0.40 V) | +0.07 % (band 30, 0.40 V) | -0.15 % (band 22, 0.40 V) | -0.10 % (band 31, vmid) | +0.13 % (band 0, vmid) |
-| cpu_s | 344.2, 242.1 | 346.6, 207.9 | 384.8, 215.2 | 620.5, 257.7 | 225.1, 186.0 |
+The ring draws four times the tail current plus the master's, about 5.2 mA at tt (9.4 mW) at vmid, above the 8 mW of the architecture's ring row. The loop bench's power row (at most 24 mW) holds the whole PLL.
 
-The CPU times above come from runs on a machine that other work shared, and they move with its load: the previous deck took 384.8 s at ff_cold through `signoff sim` and 246.5 s in a plain ngspice run later in the same session. Counted in Newton iterations, in plain ngspice runs of both decks side by side, the deck does 38 % less work than the previous one at ss and -40 C, 8 % less at ff_cold, 5 % less at tt, 6 % less at ss_hot and 8 % less at ff and 125 C (see the note on the ring bench over its CPU target at ss and -40 C). At the rate of the CI run of commit 955bcef, about 3.1 ms an iteration, the runs at ss and -40 C, at ff_cold, at tt, at ss_hot and at ff and 125 C would take about 500, 440, 310, 290 and 250 s, so the 300 s target of the architecture's Corners and CI table is not sure to be met in CI at the first three.
+The tails carry 3.91 to 4.08 times the master over the control window, except at ss_hot and 1.30 V, where the ratio is 4.52. The master's drain voltage there was not read.
 
-Band 31 at vmid at ss_hot is 961.4 MHz, 18.3 % above 812.5 MHz, so extraction can slow the top band by that much beyond the floorplan loads before the band search loses its margin.
-
-The gain from the three-point fit is low by 9 to 26 % near the lock point, because the tuning curve bends near 0.6 V where the converter's tuned part starts. For the loop, use the local gain at the preset band. Two transients 0.05 V either side of the lock point, with the same ring, converter, bias and spine-loaded buffers in plain ngspice outside sign-off (schematic), gave:
-
-| Corner | Preset band | vctrl at 800 MHz | Kvco |
-|---|---|---|---|
-| tt | 26 | 0.88 V | 374 MHz/V |
-| ss_hot | 27 | 0.91 V | 264 MHz/V |
-| ff_cold | 17 | 0.93 V | 253 MHz/V |
-
-These local gains were run at the preset bands of commit cb73b33. At ss_hot the bench now gives band 28, at which no local gain has been run.
-
-The ring's supply current at vmid is four times the tail, about 4.15 mA at tt (7.5 mW), from tail_ratio_vmid and master_current_vmid_ua.
-
-The tails carry 3.85 to 4.04 times the master over the control window at the three corners. The lowest ratio is at tt and 1.30 V, where the tail node averages 0.32 V and the tails spend the largest part of each cycle below saturation.
-
-The supply pushing and the temperature reach of the preset band come from `signoff sim signoff/slarix.toml ring` at commit 493d30e on 2026-12-21, one run at a time with `--samples 0` and the temperature named by `--at`, on the schematic with the floorplan wire loads. They show the bench at work on the present ring, and the ring's re-design will change them. The CPU times are user and system seconds of each ngspice run, on a machine that other work shared.
-
-| Figure | tt | ss_hot | ff_cold | ss, -40 C | ff, 125 C |
-|---|---|---|---|---|---|
-| preset_band, preset_vctrl_v | 26, 0.892 | 28, 0.741 | 17, 0.946 | 31, none | 12, 0.860 |
-| kvdd_mhz_per_v | 769.9 | 722.2 | 525.0 | none | 204.4 |
-| kvco_mhz_per_v, three-point fit | 271.7 | 186.0 | 215.9 | none | 247.8 |
-| ripple_30dbc_mv | 4.11 | 4.38 | 6.02 | none | 15.47 |
-| reach_cooling_k | 67 (the whole way) | 67.77 | none, run at -40 C | none | 130.86 |
-| reach_warming_k | 44.64 | none, run at 125 C | 136.81 | none | none, run at 125 C |
-| temperature points (C), in the order run | 10.25, -6.5, -40 and 51.5, 76, 71.67 | 83.75, 42.5, 56.71 | 1.25, 42.5, 125, 93.87, 96.75 | none | 83.75, 42.5, -40, 11.24, 1.98, -7.23 |
-| supply and temperature runs | 14 | 8 | 12 | 0 | 14 |
-| cpu_sweep_s | 100.3 | 98.1 | 171.0 | 158.0 | 93.5 |
-| CPU of the supply runs (s) | 4.6 | 5.6 | 5.4 | 0 | 4.8 |
-| CPU of the temperature runs (s) | 36.1 | 24.2 | 31.2 | 0 | 36.9 |
-| cpu_s (target 300) | 141.0 | 127.9 | 207.6 | 158.0 | 135.2 |
-
-The supply and temperature runs added 30 to 42 s of CPU a run, and every run stayed within the 300 s target of the architecture's Corners and CI table. At ss and -40 C no band reaches 800 MHz, so the deck makes no supply or temperature run there and the tool prints why. At the three corners Kvdd is 2.4 to 3.9 times the three-point kvco_mhz_per_v of the same runs, and 4.1 to 6.0 mV of ripple at 50 MHz on the supply makes a -30 dBc spur by itself. At tt the preset band still holds 800 MHz at -40 C, but by only 0.6 MHz (800.64 MHz at 1.30 V).
+The supply and temperature runs of the bench on the previous ring, which proved the deck, took 30 to 42 s of CPU a run (commit 493d30e, see the ring bench section).
