@@ -32,10 +32,10 @@ xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad={0.42*0.29} 
 xen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
 
 * Open the feedback and drive ga low and gb high while en is low. Both input
-* inverters then sit at a rail with no current, and ca high with cb low is the
-* state that the latch holds and that puts out and tap low. The feedback switches
-* are transmission gates, because a lone NFET would pass the high half of the
-* swing less than the low half and shift the bias off the trip point.
+* inverters then sit at a rail with no current, ca is high and out and tap are
+* low. The feedback switches are transmission gates, because a lone NFET would
+* pass the high half of the swing less than the low half and shift the bias off
+* the trip point.
 xopen_an ca en fa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
 xopen_ap ca en_n fa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xopen_bn cb en fb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
@@ -43,16 +43,11 @@ xopen_bp cb en_n fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29
 xpark_a ga en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xpark_b gb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
-* cross-coupled pair
-* A third of the input inverters, so the two sides switch nearly together and their
-* offsets partly average. Twice this strength made the spread worse.
-xlatch_an cb ca vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}
-xlatch_ap cb ca vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xlatch_bn ca cb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}
-xlatch_bp ca cb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-
 * restoring inverters
-* twice the first size for matching (Wp was 2 Wn at L 0.15, as in the delay table)
+* twice the first size for matching (Wp was 2 Wn at L 0.15, as in the delay table).
+* The two sides are not cross-coupled, because a cross-coupled pair between ca and
+* cb cost more phase spacing through its own mismatch than its averaging saved. The
+* b side is there as the load of ring node k + 4.
 xrestore_an c ca vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.18 nf=1 ad={4.8*0.29} as={4.8*0.29} pd={2*(4.8+0.29)} ps={2*(4.8+0.29)}
 xrestore_ap c ca vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 xrestore_bn cd cb vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.18 nf=1 ad={4.8*0.29} as={4.8*0.29} pd={2*(4.8+0.29)} ps={2*(4.8+0.29)}

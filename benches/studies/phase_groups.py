@@ -22,12 +22,11 @@ GROUPS = {
     "ring_loads": {"ring": [r"xdiode_\w+", r"xcross_\w+"]},
     "ring_tails": {"ring": [r"xtail", r"xmaster"]},
     "ring_bank": {"ring": [r"xcap\d", r"xswitch\d", r"xinv_\w+"]},
-    "buffer_input": {"phasebuf": [r"xcoupl\w+", r"xfirst_\w+", r"xfeedback_\w+", r"xlatch_\w+",
+    "buffer_input": {"phasebuf": [r"xcoupl\w+", r"xfirst_\w+", r"xfeedback_\w+",
                                   r"xopen_\w+", r"xpark_\w+", r"xen_\w+"]},
     "buffer_drivers": {"phasebuf": [r"xrestore_\w+", r"xdrive\w+", r"xtap\w+", r"xdummy\w+"]},
     # parts of buffer_input
     "buffer_inverters": {"phasebuf": [r"xfirst_\w+"]},
-    "buffer_latch": {"phasebuf": [r"xlatch_\w+"]},
     "buffer_enable": {"phasebuf": [r"xopen_\w+", r"xpark_\w+", r"xen_\w+"]},
     "buffer_passives": {"phasebuf": [r"xcoupl\w+", r"xfeedback_\w+"]},
 }
@@ -61,12 +60,20 @@ def kit_section(path, name):
 def masked_block(name, kept, path=None):
     """The block with every kit device outside the kept patterns stripped of mismatch."""
     lines = []
+    matched = set()
     for line in (path or ROOT / f"blocks/{name}.spice").read_text().split("\n"):
         words = line.split()
         if words and words[0].lower().startswith("x") and any(KIT_DEVICE.fullmatch(word) for word in words):
-            if not any(re.fullmatch(pattern, words[0].lower()) for pattern in kept):
+            hits = [pattern for pattern in kept if re.fullmatch(pattern, words[0].lower())]
+            matched.update(hits)
+            if not hits:
                 line += " mult=1e12"
         lines.append(line)
+
+    # refuse a group pattern that names no device, which would give a spread of zero
+    for pattern in kept:
+        if pattern not in matched:
+            raise BenchFailure(f"pattern {pattern} matches no device of {name}")
     return "\n".join(lines)
 
 
