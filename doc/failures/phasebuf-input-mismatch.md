@@ -32,3 +32,5 @@ The wider sizes are in `blocks/phasebuf.spice`, with every nfet since moved to L
 The coupling capacitors are 6 um by 6 um (72 fF). The table of changes above was run on the L 0.15 um nfets and was not repeated on these.
 
 Wider input inverters load the ring so much that it runs 8 to 16 % slower at the same band. Halving the input stage's share needs about four times the input inverters' area, and so about four times their load on every ring node, which the ring's 4.6 % of headroom at band 31 at ss_hot cannot absorb. The row stays open.
+
+The cross-coupled pair was later removed (failure note "Phase spacing widened by the buffer's cross-coupled pair"), and a duty-cycle trim of the input stage was tried and not built (failure note "Trip-point trim loop did not settle within the phases bench").
