@@ -43,15 +43,18 @@ xopen_bp cb en_n fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29
 xpark_a ga en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xpark_b gb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
-* restoring inverters
-* twice the first size for matching (Wp was 2 Wn at L 0.15, as in the delay table).
-* The two sides are not cross-coupled, because a cross-coupled pair between ca and
-* cb cost more phase spacing through its own mismatch than its averaging saved. The
-* b side is there as the load of ring node k + 4.
-xrestore_an c ca vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.18 nf=1 ad={4.8*0.29} as={4.8*0.29} pd={2*(4.8+0.29)} ps={2*(4.8+0.29)}
-xrestore_ap c ca vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-xrestore_bn cd cb vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.18 nf=1 ad={4.8*0.29} as={4.8*0.29} pd={2*(4.8+0.29)} ps={2*(4.8+0.29)}
-xrestore_bp cd cb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+* restoring inverters and join
+* Node c is driven half from ca and half from cd through the join, so its edges
+* fall between those of the two sides and each side's offset is averaged with the
+* other's. The b side takes one inverter more to reach the polarity of c. A
+* cross-coupled pair between ca and cb in place of the join cost more phase
+* spacing through its own mismatch than its averaging saved.
+xrestore_an c ca vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 nf=1 ad={2.4*0.29} as={2.4*0.29} pd={2*(2.4+0.29)} ps={2*(2.4+0.29)}
+xrestore_ap c ca vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrestore_bn cd cb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 nf=1 ad={2.4*0.29} as={2.4*0.29} pd={2*(2.4+0.29)} ps={2*(2.4+0.29)}
+xrestore_bp cd cb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xjoin_n c cd vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 nf=1 ad={2.4*0.29} as={2.4*0.29} pd={2*(2.4+0.29)} ps={2*(2.4+0.29)}
+xjoin_p c cd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * spine driver
 * first stage widened for matching, second sized for 60 fF behind 200 ohm
@@ -67,13 +70,6 @@ xtap1_p e c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.
 xtap2_n tap e vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}
 xtap2_p tap e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
-* dummy load
-* copies of the gates on c, so that ca and cb switch into equal loads
-xdummy1_n dd cd vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.18 nf=1 ad={7.2*0.29} as={7.2*0.29} pd={2*(7.2+0.29)} ps={2*(7.2+0.29)}
-xdummy1_p dd cd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
-xdummy2_n de cd vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 nf=1 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}
-xdummy2_p de cd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-
 * estimated wire loads
 cw_ga ga vss 1f
 cw_gb gb vss 1f
@@ -83,8 +79,6 @@ cw_c c vss 2f
 cw_cd cd vss 2f
 cw_d d vss 2f
 cw_e e vss 1f
-cw_dd dd vss 1f
-cw_de de vss 1f
 cw_en_n en_n vss 1f
 cw_fa fa vss 1f
 cw_fb fb vss 1f

@@ -24,7 +24,7 @@ GROUPS = {
     "ring_bank": {"ring": [r"xcap\d", r"xswitch\d", r"xinv_\w+"]},
     "buffer_input": {"phasebuf": [r"xcoupl\w+", r"xfirst_\w+", r"xfeedback_\w+",
                                   r"xopen_\w+", r"xpark_\w+", r"xen_\w+"]},
-    "buffer_drivers": {"phasebuf": [r"xrestore_\w+", r"xdrive\w+", r"xtap\w+", r"xdummy\w+"]},
+    "buffer_drivers": {"phasebuf": [r"xrestore_\w+", r"xjoin_\w+", r"xdrive\w+", r"xtap\w+"]},
     # parts of buffer_input
     "buffer_inverters": {"phasebuf": [r"xfirst_\w+"]},
     "buffer_enable": {"phasebuf": [r"xopen_\w+", r"xpark_\w+", r"xen_\w+"]},
