@@ -4,11 +4,13 @@ Each of the eight phase buffers turns one differential pair of ring nodes into a
 
 ## Design
 
-The ring nodes are coupled through 72 fF MIM capacitors (cap_mim_m3_1, 6 um by 6 um) onto the gates of two input inverters (nfet 3.6/0.18 um, pfet 6/0.15 um). A feedback resistor of about 66 kohm (res_xhigh_po, 0.35 um by 9 um) from each inverter's output to its input biases it at its own trip point, so the buffer does not depend on the ring's common mode or swing. The true side (ga, ca) drives a restoring inverter (nfet 4.8 um, pfet 8 um), whose output (node c) feeds the two-stage spine driver (7.2 um and 12 um, then 9.6 um and 16 um) and the tap. The other side (gb, cb) drives a copy of the restoring inverter and a dummy load equal to the gates on c. It carries no signal to the output and is there so that ring node k + 4 sees the same load as node k.
+The ring nodes are coupled through 72 fF MIM capacitors (cap_mim_m3_1, 6 um by 6 um) onto the gates of two input inverters (nfet 3.6/0.18 um, pfet 6/0.15 um). A feedback resistor of about 66 kohm (res_xhigh_po, 0.35 um by 9 um) from each inverter's output to its input biases it at its own trip point, so the buffer does not depend on the ring's common mode or swing.
 
-The two sides are not cross-coupled. Up to commit e4c627d a cross-coupled pair (nfet 1.2 um, pfet 2 um) between ca and cb made them switch together, but its own mismatch cost more phase spacing than its averaging of the two sides saved (failure note "Phase spacing widened by the buffer's cross-coupled pair").
+Node c, which feeds the two-stage spine driver (7.2 um and 12 um, then 9.6 um and 16 um) and the tap, is driven by two inverters of nfet 2.4 um and pfet 4 um. One takes ca, the output of the true side's input inverter. The other, the join, takes cd, which the b side makes from cb through an inverter of the same size, so that it has the polarity of ca. The edges of c fall between those of the two sides, and each side's offset is averaged with the other's. The b side takes one inverter more than the a side, the same in every buffer.
 
-Each ring node sees a 72 fF MIM capacitor in series with one input inverter's gate (about 12 to 15 fF from the node) and the feedback resistor, twice, plus about 1 fF of wire on each gate. These are the same devices as before. Without the cross-coupled pair the ring runs about 1 % slower at the same band and vctrl: the phases bench's nominal tt point moved from 0.880 V to 0.903 V on band 26 (see Results).
+Up to commit e4c627d a cross-coupled pair (nfet 1.2 um, pfet 2 um) between ca and cb made the two sides switch together in place of the join, and the b side drove only a dummy load. The pair's own mismatch cost more phase spacing than its averaging saved (failure note "Phase spacing widened by the buffer's cross-coupled pair").
+
+Each ring node sees a 72 fF MIM capacitor in series with one input inverter's gate (about 12 to 15 fF from the node) and the feedback resistor, twice, plus about 1 fF of wire on each gate. These are the same devices as before, but the ring now runs about 1.7 % slower at the same band and vctrl, because the input inverters' outputs move differently without the pair. The phases bench's nominal tt point moved from 0.880 V to 0.915 V on band 26 (see Results), and the ring's range rows were not run with this buffer.
 
 The tap is two inverters on node c. Buffer 0's tap drives the divider's clock input. The other seven taps are unloaded and are there so that every buffer, and so every ring node, is loaded alike.
 
@@ -29,17 +31,17 @@ Every NFET has L 0.18 um, with 1.2 times the width it was sized for at L 0.15 um
 
 ## Enable
 
-The top level drives en of all eight buffers from osc_en_d, the same signal that enables the ring's converter. While en is low, a transmission gate in series with each feedback resistor opens, ga is pulled to vss and gb to vdd. Both input inverters then sit at a rail and draw no current, ca is high and cb low, and out and tap are low. When en rises, the gates return to their trip points through the feedback resistors within about five of their 6 ns time constants, well inside the four reference cycles that the band search waits before its first count.
+The top level drives en of all eight buffers from osc_en_d, the same signal that enables the ring's converter. While en is low, a transmission gate in series with each feedback resistor opens, ga is pulled to vss and gb to vdd. Both input inverters then sit at a rail and draw no current, ca is high and cd is high, so both inverters on c pull it low, and out and tap are low. When en rises, the gates return to their trip points through the feedback resistors within about five of their 6 ns time constants, well inside the four reference cycles that the band search waits before its first count.
 
-The phases bench measures the eight buffers' supply current and highest output levels at the operating point, with the ring's converter disabled, and their average current over the measuring window at 800 MHz (mismatch off, `signoff sim signoff/slarix.toml phases --samples 0` at commit 039b5cf, schematic):
+The phases bench measures the eight buffers' supply current and highest output levels at the operating point, with the ring's converter disabled, and their average current over the measuring window at 800 MHz (mismatch off, `signoff sim signoff/slarix.toml phases --samples 0` at commit aa1f487, schematic):
 
 | Corner | Buffers disabled: current, highest out, highest tap | Buffers enabled, ring stopped: current, highest out | Running at 800 MHz: current, power |
 |---|---|---|---|
-| tt | 0.042 uA, 0.15 uV, 0.33 uV | 5475 uA, 1.0 mV | 3644 uA, 6.56 mW |
-| ss_hot | 0.68 uA, 3.7 uV, 9.0 uV | 5797 uA, 6.7 mV | 3589 uA, 6.14 mW |
-| ff_cold | 0.010 uA, 0.03 uV, 0.05 uV | 11436 uA, 123 mV | 4040 uA, 7.64 mW |
+| tt | 0.029 uA, 0.15 uV, 0.33 uV | 2820 uA, 0.2 uV | 3177 uA, 5.72 mW |
+| ss_hot | 0.50 uA, 3.7 uV, 9.0 uV | 2600 uA, 3.7 uV | 3092 uA, 5.29 mW |
+| ff_cold | 0.007 uA, 0.03 uV, 0.05 uV | 4496 uA, 1.89 V | 3553 uA, 6.72 mW |
 
-At tt the eight buffers take 6.56 mW against the 6.4 mW that the architecture budgets for them. With the cross-coupled pair (commit e4c627d, same bench) they drew 4415 uA at tt, 4157 uA at ss_hot and 4944 uA at ff_cold while running, and 0.045, 0.74 and 0.011 uA while disabled.
+At tt the eight buffers take 5.72 mW, within the 6.4 mW that the architecture budgets for them. With the cross-coupled pair (commit e4c627d, same bench) they drew 4415 uA at tt (7.95 mW), 4157 uA at ss_hot and 4944 uA at ff_cold while running, and 0.045, 0.74 and 0.011 uA while disabled.
 
 The bench prints these as stopped_current_ua, stopped_out_max_v, stopped_tap_max_v, idle_current_ua and running_current_ua. Without the enable a stopped ring would leave every buffer drawing its idle current, more than it draws while running.
 
@@ -77,70 +79,77 @@ The deck also prints band_word, vctrl_v and cpu_s.
 
 ## Results
 
-With mismatch off (`signoff sim signoff/slarix.toml phases --samples 0`, schematic). The run at commit 039b5cf took 27.3 s of user and 0.8 s of system time for the three corners, and the one at commit e4c627d, with the cross-coupled pair, 30.2 s and 0.9 s.
+With mismatch off (`signoff sim signoff/slarix.toml phases --samples 0`, schematic). The run at commit aa1f487 took 29.5 s of user and 0.8 s of system time for the three corners, the one at commit 039b5cf (without the cross-coupled pair or the join) 27.3 s and 0.8 s, and the one at commit e4c627d (with the cross-coupled pair) 30.2 s and 0.9 s.
 
 | Corner | Commit | Band, vctrl | Frequency | Spacing error | At the ring nodes | CPU (bench) |
 |---|---|---|---|---|---|---|
+| tt | aa1f487 | 26, 0.915 V | 799.2 MHz | 0.23 ps | 0.24 ps | 9.5 s |
 | tt | 039b5cf | 26, 0.903 V | 799.6 MHz | 0.49 ps | 0.21 ps | 8.2 s |
 | tt | e4c627d | 26, 0.880 V | 799.7 MHz | 0.55 ps | 0.24 ps | 8.9 s |
+| ss_hot | aa1f487 | 28, 0.793 V | 800.3 MHz | 0.61 ps | 0.32 ps | 8.4 s |
 | ss_hot | 039b5cf | 28, 0.774 V | 800.2 MHz | 1.35 ps | 0.31 ps | 8.2 s |
 | ss_hot | e4c627d | 27, 0.936 V | 799.7 MHz | 0.53 ps | 0.30 ps | 9.5 s |
+| ff_cold | aa1f487 | 18, 0.886 V | 798.9 MHz | 0.13 ps | 0.08 ps | 11.0 s |
 | ff_cold | 039b5cf | 18, 0.867 V | 799.4 MHz | 0.20 ps | 0.08 ps | 10.4 s |
 | ff_cold | e4c627d | 17, 0.927 V | 797.5 MHz | 0.23 ps | 0.07 ps | 11.4 s |
 
-At ss_hot the slower ring moves the search from band 27 to band 28, where spacing 7 (into phase 0, the buffer whose tap drives the divider) is 1.35 ps long.
+At ss_hot the slower ring moves the search from band 27 to band 28.
 
-With the row's 16 fixed-seed samples at each corner (`signoff sim signoff/slarix.toml phases --samples 16` at commit 039b5cf, schematic), against the CI run at commit 9418d19 with the cross-coupled pair. The 48 runs took 449 s of user and 12 s of system time on 3 cores (9.6 s a run). The CPU a sample is the bench's own figure.
+With the row's 16 fixed-seed samples at each corner (`signoff sim signoff/slarix.toml phases --samples 16`, schematic), at commit aa1f487, at commit 039b5cf and in the CI run at commit 9418d19 with the cross-coupled pair. The 48 runs at aa1f487 took 416 s of user and 12 s of system time on 3 cores (8.9 s a run), and those at 039b5cf 449 s and 12 s. The CPU a sample is the bench's own figure.
 
-| Corner | Worst spacing error, CI and new | Median, new | Samples above 6 ps, new | At the ring nodes, new | Bands, vctrl, new | CPU a sample, new |
+| Corner | Worst spacing error: CI, 039b5cf, aa1f487 | Median: 039b5cf, aa1f487 | Samples above 6 ps: 039b5cf, aa1f487 | At the ring nodes, aa1f487 | Bands, vctrl, aa1f487 | CPU a sample, aa1f487 |
 |---|---|---|---|---|---|---|
-| tt | 9.62, 6.12 ps | 4.42 ps | 1 of 16 | 0.62 to 3.62 ps | 26 and 27, 0.822 to 0.923 V | 8.0 to 8.8 s, 8.4 s on average |
-| ss_hot | 8.74, 6.15 ps | 4.43 ps | 1 of 16 | 0.96 to 3.56 ps | 27 and 28, 0.744 to 0.940 V | 7.7 to 11.5 s, 9.2 s on average |
-| ff_cold | 11.76, 8.47 ps | 6.08 ps | 8 of 16 | 1.35 to 5.88 ps | 17 to 19, 0.851 to 0.924 V | 10.1 to 11.7 s, 10.9 s on average |
+| tt | 9.62, 6.12, 6.42 ps | 4.42, 2.94 ps | 1, 1 of 16 | 0.68 to 3.52 ps | 26 and 27, 0.820 to 0.920 V | 7.7 to 8.8 s, 8.2 s on average |
+| ss_hot | 8.74, 6.15, 6.42 ps | 4.43, 2.68 ps | 1, 1 of 16 | 0.86 to 3.55 ps | 27 and 28, 0.754 to 0.904 V | 7.2 to 8.5 s, 7.7 s on average |
+| ff_cold | 11.76, 8.47, 6.48 ps | 6.08, 3.73 ps | 8, 1 of 16 | 1.22 to 5.75 ps | 17 to 19, 0.846 to 0.946 V | 9.2 to 15.2 s, 10.6 s on average |
 
-The specification's phase-spacing row (at most 6 ps in every sample) is still not met. At tt and ss_hot the worst is sample 12 on spacing 1, about 2 % over the limit. At ff_cold the ring's own spacing reaches 5.88 ps (sample 4), so the row there also needs a ring whose nodes are better matched. Every sample found a band and a vctrl inside 0.40 to 1.30 V, and every output toggled.
+The specification's phase-spacing row (at most 6 ps in every sample) is still not met, at any corner. With the join the median falls by about a third at every corner, and 15 of the 16 samples meet the row at each corner. The one miss is sample 8 at all three corners (6.42, 6.42 and 6.48 ps), where phase 2 comes about 5 ps early (spacing 1 short, spacing 2 long), so the figure is set by one buffer's draw. Every sample found a band and a vctrl inside 0.40 to 1.30 V, and every output toggled.
 
-The run at tt was repeated with a wider feedback resistor (res_xhigh_po, 0.69 um by 20 um, about the same 66 kohm) and gave 6.07 ps, which is within the run-to-run spread of the worst sample and was not kept. Feedback switches of 2 um in place of 0.5 um and 0.42 um made the ring 15 to 18 % slower in the first decision at band 27 (tt samples 1 to 3) and left phase 0 without a rising edge in 9 of 16 tt samples, so they were not kept either (failure note "Wider feedback switches stopped the phase buffer").
+The worst sample depends on which draw each device gets, and that follows the order of the devices in the netlist. The same devices as at aa1f487, with the restoring inverters and the join listed after the wire loads, gave 6.08, 6.03 and 6.51 ps on the same seeds (medians 2.91, 3.13 and 3.64 ps; run before the commit, not kept), also with sample 8 the worst. The row's figure therefore moves by about 0.4 ps with a change that is not a design change.
+
+Other changes were tried on the buffer without the cross-coupled pair and not kept. Restoring and join inverters of nfet 4.8 um and pfet 8 um (with the join, tt, same 16 seeds) gave 6.13 ps, and a b-side inverter of that size alone 6.13 ps. A wider feedback resistor (res_xhigh_po, 0.69 um by 20 um, about the same 66 kohm) gave 6.07 ps at tt against 6.12 ps. Feedback switches of 2 um in place of 0.5 um and 0.42 um made the ring 15 to 18 % slower in the first decision at band 27 (tt samples 1 to 3) and left phase 0 without a rising edge in 9 of 16 tt samples (failure note "Wider feedback switches stopped the phase buffer").
 
 ## Mismatch
 
 The kit draws each device's threshold (and each MIM capacitor's and resistor's value) from AGAUSS divided by the square root of l w mult, and mult appears nowhere else in its models. `benches/studies/phase_groups.py` therefore gives every device outside one group mult = 1e12, which keeps its random draw but removes its mismatch, and runs the final window of the phases bench at a fixed band and vctrl. It stops with an error when a group's pattern names no device of the block. The bias and converter feed every cell alike and keep no mismatch. Each group's spread is taken about the run without mismatch, and its share is its variance over the sum of the groups' variances. You run it as
 
 ```
-python3 benches/studies/phase_groups.py --band 26 --vctrl 0.90271 --seeds 8
+python3 benches/studies/phase_groups.py --band 26 --vctrl 0.91496 --seeds 8
 ```
 
-These figures come from commit 039b5cf at tt, band 26 and vctrl 0.903 V (the bench's nominal point), seeds 1 to 8, schematic. The groups were run as three processes, each with the group none, which took 5 min 9 s, 6 min 37 s and 5 min 9 s of user time. The shares are computed over the six main groups. The seeds draw other samples than the sign-off run's, because the netlist's order differs.
+These figures come from commit aa1f487 at tt, band 26 and vctrl 0.915 V (the bench's nominal point), seeds 1 to 8, schematic. The groups were run as three processes, each with the group none, which took 4 min 16 s, 5 min 39 s and 4 min 14 s of user time. The shares are computed over the six main groups. The seeds draw other samples than the sign-off run's, because the netlist's order differs.
 
 | Group | Devices | Spread per spacing | Worst sample | Share |
 |---|---|---|---|---|
-| ring pair | input pairs of the four cells | 0.34 ps rms | 0.85 ps | 1.3 % |
-| ring loads | diode and cross-coupled PMOS loads | 0.74 ps rms | 1.91 ps | 6.3 % |
-| ring tails | cell tails and their master | 0.33 ps rms | 0.99 ps | 1.2 % |
-| ring bank | bank capacitors, switches and band inverters | 0.39 ps rms | 0.96 ps | 1.8 % |
-| buffer input | coupling capacitors, input inverters, feedback resistors, enable switches | 2.71 ps rms | 5.45 ps | 84.3 % |
-| buffer drivers | restoring inverters, spine driver, tap, dummy load | 0.67 ps rms | 2.04 ps | 5.1 % |
-| all of these | | 2.94 ps rms | 8.21 ps | |
+| ring pair | input pairs of the four cells | 0.40 ps rms | 1.30 ps | 3.7 % |
+| ring loads | diode and cross-coupled PMOS loads | 0.53 ps rms | 1.39 ps | 6.4 % |
+| ring tails | cell tails and their master | 0.25 ps rms | 0.77 ps | 1.4 % |
+| ring bank | bank capacitors, switches and band inverters | 0.38 ps rms | 0.82 ps | 3.2 % |
+| buffer input | coupling capacitors, input inverters, feedback resistors, enable switches | 1.73 ps rms | 4.53 ps | 68.6 % |
+| buffer drivers | restoring and join inverters, spine driver, tap | 0.85 ps rms | 1.77 ps | 16.7 % |
+| all of these | | 2.03 ps rms | 4.49 ps | |
 
-Within the input stage, the input inverters alone gave 2.57 ps rms (worst 5.26 ps), the enable switches alone 0.56 ps rms and the coupling capacitors and feedback resistors 0.32 ps rms. The input inverters' threshold spread sets the row.
+Within the input stage, the input inverters alone gave 1.50 ps rms (worst 3.87 ps), the enable switches alone 0.46 ps rms and the coupling capacitors and feedback resistors 0.50 ps rms. The input inverters' threshold spread still sets the row, now at about 1.5 ps a spacing against the 1.3 ps that the architecture gives the input stage. The drivers' spread rose from 0.67 to 0.85 ps rms, with restoring inverters of half the former area and the join added.
+
+At commit 039b5cf (no cross-coupled pair, no join) the same study at band 26 and vctrl 0.903 V gave 2.71 ps rms for the input stage (84.3 %), of which 2.57 ps rms from the input inverters, 0.67 ps rms for the drivers and 2.94 ps rms for all groups (worst 8.21 ps). It took 5 min 9 s, 6 min 37 s and 5 min 9 s of user time.
 
 With the cross-coupled pair and the first buffer sizes (cross-coupled pair 0.42 um and 0.84 um, restoring inverters 2 um and 4 um, first driver 3 um and 6 um) at band 28 and vctrl 0.867 V, the same study gave 3.00 ps rms for the input stage (82.1 %), 1.18 ps rms for the drivers and 3.20 ps rms for all groups (worst 9.48 ps). The changes tried on that input stage are in the failure note "Phase spacing set by the buffers' input stage".
 
 ## Trip-point trim loop
 
-The architecture asks for an input stage whose trip point is cancelled exactly: a slow loop on each side that compares a low-pass of the first stage's output with a matched reference and trims the input's bias through the feedback resistor, leaving only the loop amplifier's own offset. Three versions were simulated and none was kept. Their figures come from two decks that are not part of the project: one buffer driven by two ideal 800 MHz sine sources (1.09 V plus and minus 0.53 V, the ring node's swing at tt) with a 0.4 V step on both inputs at 1 ns and the spine load, and the phases bench's circuit at band 26 and vctrl 0.880 V with a fixed transient in place of the search. Both ran at tt on the schematic. The edge spread is the standard deviation, over the kit's mismatch seeds, of the delay from the inputs' crossing to the rising output edge. The present buffer with the cross-coupled pair gave 1.86 ps on the single-buffer deck (16 seeds) and 1.66 ps without it (12 seeds).
+The architecture asks for an input stage whose trip point is cancelled exactly: a slow loop on each side that compares a low-pass of the first stage's output with a matched reference and trims the input's bias through the feedback resistor, leaving only the loop amplifier's own offset. Three versions were simulated and none was kept. Their figures come from two decks that are not part of the project: one buffer driven by two ideal 800 MHz sine sources (1.09 V plus and minus 0.53 V, the ring node's swing at tt) with a 0.4 V step on both inputs at 1 ns and the spine load, and the phases bench's circuit at band 26 and vctrl 0.880 V with a fixed transient in place of the search. Both ran at tt on the schematic. The edge spread is the standard deviation, over the kit's mismatch seeds, of the delay from the inputs' crossing to the rising output edge. The buffer of commit e4c627d gave 1.86 ps on the single-buffer deck (16 seeds), and 1.66 ps without its cross-coupled pair (12 seeds).
 
 The loops sensed duty without a resistor divider. A divider to vdd/2 matched to 0.5 mV would need about 700 um2 of res_high_po per resistor at the kit's slope of 2.06 % um, so each loop compared a low-pass of ca with a low-pass of a later node of opposite polarity (c or out), a reference of vdd/2 that no resistor ratio sets. In attempts 2 and 3 the amplifier was a five-transistor stage with an nfet pair of 8/1 um and a pfet mirror of 2/2 um. From the kit's threshold slopes (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8 above the short bins) its offset is about 1.7 mV from the pair and 1.7 mV from the mirror referred through the ratio of their transconductances, about 2.4 mV in all. Referred to ga through the detector's gain of about 2.4 (ga swings 0.47 V at tt), that is about 1 mV, or 0.4 ps at the edge.
 
 | Attempt | Version | What was seen |
 |---|---|---|
-| 1 | Amplifier output drives ga through the feedback resistor, no self-bias. Low-pass 75 kohm into the pair's gates, 200 fF on the amplifier's output | With the feedback resistor fed from a quiet node the ring ran at 762 to 767 MHz where the present buffer gives 800 MHz, so the input loads the ring more. The loop rang with a period of about 40 ns. With 800 fF it was stable but not settled after 100 ns, and a 50 fF and 66 kohm path from ca restored the ring's speed (805 MHz) |
-| 2 | Self-bias kept. Each side's amplifier integrates on 128 fF and sets the gate of a long nfet (0.42/10 um) that sinks current from ga against a fixed pfet source. Cross-coupled pair kept | Once settled, 2.1 ps of edge spread (12 seeds), worse than the 1.86 ps of the present buffer. With mismatch in one group at a time: input inverters 1.16 ps, cross-coupled pair 1.06 ps, trim loop 0.57 ps, passives 0.35 ps, drivers 0.29 ps |
-| 3 | As 2 without the cross-coupled pair. Then the trim devices behind 200 kohm, so that their capacitance stays off ga, and a 60 kohm zero in series with the integrating capacitor | Without the pair, 1.30 ps of edge spread (12 seeds; input inverters 0.82 ps, passives 0.41 ps, drivers 0.42 ps, trim loop 0.34 ps). Directly on ga the trim devices made the ring 1.6 % slower, and behind 200 kohm 0.2 %. On the ring deck (mismatch off) the spacing error was 20.2 ps at 12 to 23 ns and 3.5, 1.55 and 0.42 ps at 42, 52 and 62 ns, because the ring's start steps the mean of every ring node by up to 0.5 V and the integrator winds up while the self-bias recovers. That run took 44.1 s of CPU for 80 ns, where the present buffer with the pair took 16.8 s for 60 ns on the same deck. The single-buffer deck's operating point failed (ga at 219 V) for some of these versions and seeds |
+| 1 | Amplifier output drives ga through the feedback resistor, no self-bias. Low-pass 75 kohm into the pair's gates, 200 fF on the amplifier's output | With the feedback resistor fed from a quiet node the ring ran at 762 to 767 MHz where the buffer of commit e4c627d gave 800 MHz, so the input loads the ring more. The loop rang with a period of about 40 ns. With 800 fF it was stable but not settled after 100 ns, and a 50 fF and 66 kohm path from ca restored the ring's speed (805 MHz) |
+| 2 | Self-bias kept. Each side's amplifier integrates on 128 fF and sets the gate of a long nfet (0.42/10 um) that sinks current from ga against a fixed pfet source. Cross-coupled pair kept | Once settled, 2.1 ps of edge spread (12 seeds), worse than the 1.86 ps of the buffer of commit e4c627d. With mismatch in one group at a time: input inverters 1.16 ps, cross-coupled pair 1.06 ps, trim loop 0.57 ps, passives 0.35 ps, drivers 0.29 ps |
+| 3 | As 2 without the cross-coupled pair. Then the trim devices behind 200 kohm, so that their capacitance stays off ga, and a 60 kohm zero in series with the integrating capacitor | Without the pair, 1.30 ps of edge spread (12 seeds; input inverters 0.82 ps, passives 0.41 ps, drivers 0.42 ps, trim loop 0.34 ps). Directly on ga the trim devices made the ring 1.6 % slower, and behind 200 kohm 0.2 %. On the ring deck (mismatch off) the spacing error was 20.2 ps at 12 to 23 ns and 3.5, 1.55 and 0.42 ps at 42, 52 and 62 ns, because the ring's start steps the mean of every ring node by up to 0.5 V and the integrator winds up while the self-bias recovers. That run took 44.1 s of CPU for 80 ns, where the buffer of commit e4c627d took 16.8 s for 60 ns on the same deck. The single-buffer deck's operating point failed (ga at 219 V) for some of these versions and seeds |
 
-The loop removes an offset of the input inverter's trip point, but not the change of its delay that the same threshold offset causes. Only the part of a delay error that differs between the rising and falling edges shows in the duty cycle, so half of it stays. In attempt 3 with the loop settled, the input inverter's nfet alone still gave 0.83 ps and its pfet 0.56 ps. The trip-point model of the design review (4.4 mV of trip spread, half cancelled by the self-bias) leaves this delay term out, so the loop's gain is much less than the step from 2.2 ps to 0.4 ps a spacing that the review expected.
+The loop removes an offset of the input inverter's trip point, but not the change of its delay that the same threshold offset causes. Only the part of a delay error that differs between the rising and falling edges shows in the duty cycle, so half of it stays. In attempt 3 with the loop settled, the input inverter's nfet alone still gave 0.83 ps and its pfet 0.56 ps. The trip-point model of the design review (4.4 mV of trip spread, half cancelled by the self-bias) leaves this delay term out, so the loop gives much less than the step from 2.2 ps to 0.4 ps a spacing that the review expected.
 
-Attempt 3 needed about 60 ns to settle after the ring's start and about 1.8 times the CPU a nanosecond of the present buffer, so the phases bench would have needed its measuring window near 70 ns, about 40 s a sample by estimate against its 30 s target. On the single-buffer deck it cut the edge spread by about a fifth against the buffer without the pair (1.30 against 1.66 ps). That deck understates what the pair costs in the phases bench (1.86 against 1.66 ps there, against 9.62 and 6.12 ps worst at tt in the bench), so what the loop would give in the row is not known. The buffer without the cross-coupled pair was kept, and the loop is not built.
+Attempt 3 needed about 60 ns to settle after the ring's start and about 1.8 times the CPU a nanosecond of the buffer of commit e4c627d, so the phases bench would have needed its measuring window near 70 ns, about 40 s a sample by estimate against its 30 s target. On the single-buffer deck it cut the edge spread by about a fifth against the buffer without the pair (1.30 against 1.66 ps). That deck understates what the pair costs in the phases bench (1.86 against 1.66 ps there, against 9.62 and 6.12 ps worst at tt in the bench), so what the loop would give in the row is not known. The loop is not built. The buffer averages its two sides through the join instead, which needs no settling beyond the self-bias and no extra CPU.
 
 ## Earlier runs
 
