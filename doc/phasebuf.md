@@ -107,7 +107,7 @@ The specification's phase-spacing row (at most 6 ps in every sample) is still no
 
 The worst sample depends on which draw each device gets, and that follows the order of the devices in the netlist. The same devices as at aa1f487, with the restoring inverters and the join listed after the wire loads, gave 6.08, 6.03 and 6.51 ps on the same seeds (medians 2.91, 3.13 and 3.64 ps; run before the commit, not kept), also with sample 8 the worst. The row's figure therefore moves by about 0.4 ps with a change that is not a design change.
 
-Other changes were tried on the buffer without the cross-coupled pair and not kept. Restoring and join inverters of nfet 4.8 um and pfet 8 um (with the join, tt, same 16 seeds) gave 6.13 ps, and a b-side inverter of that size alone 6.13 ps. A wider feedback resistor (res_xhigh_po, 0.69 um by 20 um, about the same 66 kohm) gave 6.07 ps at tt against 6.12 ps. Feedback switches of 2 um in place of 0.5 um and 0.42 um made the ring 15 to 18 % slower in the first decision at band 27 (tt samples 1 to 3) and left phase 0 without a rising edge in 9 of 16 tt samples (failure note "Wider feedback switches stopped the phase buffer").
+Other changes were tried on the buffer without the cross-coupled pair and not kept. Restoring and join inverters of nfet 4.8 um and pfet 8 um, in the order of commit aa1f487, gave 6.96, 6.76 and 7.13 ps (sample 8 again, medians 2.77, 2.53 and 4.16 ps), with 3856 uA (6.94 mW) at tt and the tt point at 0.903 V on band 26. In the other order, the b side's restoring inverter alone at that size gave 6.13 ps at tt. A wider feedback resistor (res_xhigh_po, 0.69 um by 20 um, about the same 66 kohm) gave 6.07 ps at tt against 6.12 ps. Feedback switches of 2 um in place of 0.5 um and 0.42 um made the ring 15 to 18 % slower in the first decision at band 27 (tt samples 1 to 3) and left phase 0 without a rising edge in 9 of 16 tt samples (failure note "Wider feedback switches stopped the phase buffer").
 
 ## Mismatch
 
