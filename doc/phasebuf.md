@@ -10,7 +10,19 @@ Node c, which feeds the two-stage spine driver (7.2 um and 12 um, then 9.6 um an
 
 Up to commit e4c627d a cross-coupled pair (nfet 1.2 um, pfet 2 um) between ca and cb made the two sides switch together in place of the join, and the b side drove only a dummy load. The pair's own mismatch cost more phase spacing than its averaging saved (failure note "Phase spacing widened by the buffer's cross-coupled pair").
 
-Each ring node sees a 72 fF MIM capacitor in series with one input inverter's gate (about 12 to 15 fF from the node) and the feedback resistor, twice, plus about 1 fF of wire on each gate. These are the same devices as before, but the ring now runs about 1.7 % slower at the same band and vctrl, because the input inverters' outputs move differently without the pair. The phases bench's nominal tt point moved from 0.880 V to 0.915 V on band 26 (see Results), and the ring's range rows were not run with this buffer.
+Each ring node sees a 72 fF MIM capacitor in series with one input inverter's gate (about 12 to 15 fF from the node) and the feedback resistor, twice, plus about 1 fF of wire on each gate. These are the same devices as before, but the ring now runs about 1.7 % slower at the same band and vctrl, which was measured and not traced to a cause. The phases bench's nominal tt point moved from 0.880 V to 0.915 V on band 26 (see Results).
+
+The ring bench with this buffer (`signoff sim signoff/slarix.toml ring --corner CORNER` at commit aa1f487, schematic, 85.1 s of CPU at ss_hot and 86.9 s at tt by the bench's count) against the CI run at commit 9418d19:
+
+| Figure | tt, CI and aa1f487 | ss_hot, CI and aa1f487 | ss_hot moved to -40 C, CI and aa1f487 |
+|---|---|---|---|
+| highest output in the control window | 1247.6, 1234.5 MHz | 1133.4, 1123.3 MHz | 779.3, 769.3 MHz |
+| lowest output in the control window | 251.9, 243.6 MHz | 222.2, 217.7 MHz | |
+| band 31 at vmid | 1039.5, 1026.1 MHz | 961.4, 951.1 MHz | 579.0, 568.5 MHz |
+| least tuning of a band, in steps | 5.16, 5.13 | 4.22, 4.27 | 4.59, 4.61 |
+| widest gap in 500 to 800 MHz | 0, 0 MHz | 0, 0 MHz | 20.7, 30.7 MHz |
+
+Every ring row at tt and ss_hot is still met. At ss_hot moved to -40 C the three rows that were already missed and pending (highest output, band 31 at vmid and the gap) are about 1.3 to 1.8 % further off. The ring was not run at ff_cold or at ff_cold moved to 125 C with this buffer.
 
 The tap is two inverters on node c. Buffer 0's tap drives the divider's clock input. The other seven taps are unloaded and are there so that every buffer, and so every ring node, is loaded alike.
 
