@@ -12,17 +12,18 @@ Up to commit e4c627d a cross-coupled pair (nfet 1.2 um, pfet 2 um) between ca an
 
 Each ring node sees a 72 fF MIM capacitor in series with one input inverter's gate (about 12 to 15 fF from the node) and the feedback resistor, twice, plus about 1 fF of wire on each gate. These are the same devices as before, but the ring now runs about 1.7 % slower at the same band and vctrl, which was measured and not traced to a cause. The phases bench's nominal tt point moved from 0.880 V to 0.915 V on band 26 (see Results).
 
-The ring bench with this buffer (`signoff sim signoff/slarix.toml ring --corner CORNER` at commit aa1f487, schematic, 85.1 s of CPU at ss_hot and 86.9 s at tt by the bench's count) against the CI run at commit 9418d19:
+The ring bench with this buffer (`signoff sim signoff/slarix.toml ring --corner CORNER` at commit aa1f487, schematic, 86.9, 85.1, 139.5, 123.2 and 72.4 s of CPU by the bench's count in the order of the columns) against the CI run at commit 9418d19:
 
-| Figure | tt, CI and aa1f487 | ss_hot, CI and aa1f487 | ss_hot moved to -40 C, CI and aa1f487 |
-|---|---|---|---|
-| highest output in the control window | 1247.6, 1234.5 MHz | 1133.4, 1123.3 MHz | 779.3, 769.3 MHz |
-| lowest output in the control window | 251.9, 243.6 MHz | 222.2, 217.7 MHz | |
-| band 31 at vmid | 1039.5, 1026.1 MHz | 961.4, 951.1 MHz | 579.0, 568.5 MHz |
-| least tuning of a band, in steps | 5.16, 5.13 | 4.22, 4.27 | 4.59, 4.61 |
-| widest gap in 500 to 800 MHz | 0, 0 MHz | 0, 0 MHz | 20.7, 30.7 MHz |
+| Figure, CI and aa1f487 | tt | ss_hot | ss_hot moved to -40 C | ff_cold | ff_cold moved to 125 C |
+|---|---|---|---|---|---|
+| highest output in the control window | 1247.6, 1234.5 MHz | 1133.4, 1123.3 MHz | 779.3, 769.3 MHz | 1632.2, 1615.3 MHz | |
+| lowest output in the control window | 251.9, 243.6 MHz | 222.2, 217.7 MHz | | 416.7, 391.3 MHz | 509.4, 498.6 MHz |
+| band 31 at vmid | 1039.5, 1026.1 MHz | 961.4, 951.1 MHz | 579.0, 568.5 MHz | 1358.6, 1345.1 MHz | |
+| band 0 at vmid | 284.5, 277.8 MHz | 242.6, 238.6 MHz | | 457.2, 440.4 MHz | 583.4, 573.9 MHz |
+| least tuning of a band, in steps | 5.16, 5.13 | 4.22, 4.27 | 4.59, 4.61 | 4.71, 4.94 | 5.34, 3.52 |
+| widest gap in 500 to 800 MHz | 0, 0 MHz | 0, 0 MHz | 20.7, 30.7 MHz | 0, 0 MHz | 9.4, 0 MHz |
 
-Every ring row at tt and ss_hot is still met. At ss_hot moved to -40 C the three rows that were already missed and pending (highest output, band 31 at vmid and the gap) are about 1.3 to 1.8 % further off. The ring was not run at ff_cold or at ff_cold moved to 125 C with this buffer.
+Every ring row at the three CI corners is still met. At ss_hot moved to -40 C the three rows that were already missed and pending are further off: the highest output and band 31 at vmid are 1.3 and 1.8 % lower, and the gap grew from 20.7 to 30.7 MHz. At ff_cold moved to 125 C the slower ring now meets the lowest-output and gap rows (498.6 MHz and no gap), band 0 at vmid still misses 492 MHz, and the least tuning of a band fell from 5.34 to 3.52 steps, which was not looked into.
 
 The tap is two inverters on node c. Buffer 0's tap drives the divider's clock input. The other seven taps are unloaded and are there so that every buffer, and so every ring node, is loaded alike.
 
