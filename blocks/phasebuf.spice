@@ -32,10 +32,10 @@ xen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad={0.42*0.29} 
 xen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad={0.84*0.29} as={0.84*0.29} pd={2*(0.84+0.29)} ps={2*(0.84+0.29)}
 
 * Open the feedback and drive ga low and gb high while en is low. Both input
-* inverters then sit at a rail with no current, and ca high with cb low is the
-* state that the latch holds and that puts out and tap low. The feedback switches
-* are transmission gates, because a lone NFET would pass the high half of the
-* swing less than the low half and shift the bias off the trip point.
+* inverters then sit at a rail with no current, ca is high and out and tap are
+* low. The feedback switches are transmission gates, because a lone NFET would
+* pass the high half of the swing less than the low half and shift the bias off
+* the trip point.
 xopen_an ca en fa vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
 xopen_ap ca en_n fa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xopen_bn cb en fb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.18 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}
@@ -43,20 +43,18 @@ xopen_bp cb en_n fb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29
 xpark_a ga en_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 xpark_b gb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad={0.42*0.29} as={0.42*0.29} pd={2*(0.42+0.29)} ps={2*(0.42+0.29)}
 
-* cross-coupled pair
-* A third of the input inverters, so the two sides switch nearly together and their
-* offsets partly average. Twice this strength made the spread worse.
-xlatch_an cb ca vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}
-xlatch_ap cb ca vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-xlatch_bn ca cb vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}
-xlatch_bp ca cb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-
-* restoring inverters
-* twice the first size for matching (Wp was 2 Wn at L 0.15, as in the delay table)
-xrestore_an c ca vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.18 nf=1 ad={4.8*0.29} as={4.8*0.29} pd={2*(4.8+0.29)} ps={2*(4.8+0.29)}
-xrestore_ap c ca vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-xrestore_bn cd cb vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.18 nf=1 ad={4.8*0.29} as={4.8*0.29} pd={2*(4.8+0.29)} ps={2*(4.8+0.29)}
-xrestore_bp cd cb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+* restoring inverters and join
+* Node c is driven half from ca and half from cd through the join, so its edges
+* fall between those of the two sides and each side's offset is averaged with the
+* other's. The b side takes one inverter more to reach the polarity of c. A
+* cross-coupled pair between ca and cb in place of the join cost more phase
+* spacing through its own mismatch than its averaging saved.
+xrestore_an c ca vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 nf=1 ad={2.4*0.29} as={2.4*0.29} pd={2*(2.4+0.29)} ps={2*(2.4+0.29)}
+xrestore_ap c ca vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xrestore_bn cd cb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 nf=1 ad={2.4*0.29} as={2.4*0.29} pd={2*(2.4+0.29)} ps={2*(2.4+0.29)}
+xrestore_bp cd cb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+xjoin_n c cd vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.18 nf=1 ad={2.4*0.29} as={2.4*0.29} pd={2*(2.4+0.29)} ps={2*(2.4+0.29)}
+xjoin_p c cd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
 
 * spine driver
 * first stage widened for matching, second sized for 60 fF behind 200 ohm
@@ -72,13 +70,6 @@ xtap1_p e c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.
 xtap2_n tap e vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.18 nf=1 ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)}
 xtap2_p tap e vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
 
-* dummy load
-* copies of the gates on c, so that ca and cb switch into equal loads
-xdummy1_n dd cd vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=0.18 nf=1 ad={7.2*0.29} as={7.2*0.29} pd={2*(7.2+0.29)} ps={2*(7.2+0.29)}
-xdummy1_p dd cd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad={12*0.29} as={12*0.29} pd={2*(12+0.29)} ps={2*(12+0.29)}
-xdummy2_n de cd vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 nf=1 ad={0.6*0.29} as={0.6*0.29} pd={2*(0.6+0.29)} ps={2*(0.6+0.29)}
-xdummy2_p de cd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-
 * estimated wire loads
 cw_ga ga vss 1f
 cw_gb gb vss 1f
@@ -88,8 +79,6 @@ cw_c c vss 2f
 cw_cd cd vss 2f
 cw_d d vss 2f
 cw_e e vss 1f
-cw_dd dd vss 1f
-cw_de de vss 1f
 cw_en_n en_n vss 1f
 cw_fa fa vss 1f
 cw_fb fb vss 1f
