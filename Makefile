@@ -93,7 +93,7 @@ CROSSING_BENCHES = pfd closure bias_hold tail_startup ring phases model
 CROSSING_CORNERS = ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 
 crossings: build
-	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 --out $(BUILD)/crossings
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) --out $(BUILD)/crossings
 	$(PYTHON) benches/crossings_table.py $(BUILD)/crossings doc/crossings_results.md
 
 plot-deps:

@@ -162,6 +162,11 @@ def control_sources(band, **levels):
 TOP = ("xtop vdd_logic vdd_bias vdd_pfd vdd_pump vdd_osc vdd_buf vdd_div 0 ref_in band0 band1 band2 band3 band4 sel0 sel1 sel2\n"
        "+ cnt_sel hold pump_en bias_en osc_en div_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 refclk cntclk inwin vctrl slarix\n")
 
+# Start the phase buffers' input gates at mid-rail. Each gate's only DC path is the
+# 66 kohm feedback, and without a guess an operating point at ff and 125 C put one at
+# 258 V, held there by the gate's own leakage, with the buffer stuck.
+BUFFER_NODESETS = ".nodeset " + " ".join(f"v(xtop.xpb{k}.ga)={{vdd/2}} v(xtop.xpb{k}.gb)={{vdd/2}}" for k in range(8))
+
 
 def band_frequency(site, extra, band):
     """Output frequency at one band with the control voltage held at vmid."""
@@ -172,6 +177,7 @@ def band_frequency(site, extra, band):
         sources,
         "vref ref_in 0 0",
         TOP,
+        BUFFER_NODESETS,
         # Start the ring from an unbalanced state, because ngspice's devices are silent
         ".ic v(xtop.p0)={vdd} v(xtop.p4)={vdd*0.5}",
         ".control",
@@ -285,6 +291,7 @@ def loop_deck(site, extra, band, stop):
         preamble(site, extra),
         closed_loop_sources(site, band, stop),
         TOP,
+        BUFFER_NODESETS,
         # Kick the ring when it is enabled, because ngspice's devices are silent and a
         # balanced ring would never start. It stands in for device noise only.
         f"ikick xtop.p4 xtop.p0 pwl(0 0 {kick:.6e} 0 {kick + 5e-11:.6e} 20u {kick + 1.5e-10:.6e} 20u {kick + 2e-10:.6e} 0)",
@@ -334,6 +341,7 @@ def fit_deck(site, extra, band, index, reduced):
         "vref ref_in 0 0",
         f"bfit vctrl 0 v = v(xtop.vmid) + {offset}",
         TOP if index == 0 else TOP.replace(" slarix\n", " slarix_fit\n"),
+        BUFFER_NODESETS,
         ".ic v(xtop.p0)={vdd} v(xtop.p4)={vdd*0.5}",
         ".control",
         "set num_threads=1",
@@ -592,6 +600,7 @@ def transistor_segment(site, extra, band, fit, settled, response):
         "bref_source ref_source 0 v = v(vdd_chip)*v(ref_level)",
         "rref_source ref_source ref_in 50",
         TOP,
+        BUFFER_NODESETS,
         f".ic v(xtop.p0)={{vdd}} v(xtop.p4)={{vdd*0.5}} v(vctrl)={settled['end_vctrl']:.6f} "
         f"v(xtop.xfilter.zero)={settled['end_zero']:.6f}",
         ".control",

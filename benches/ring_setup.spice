@@ -60,6 +60,14 @@ xpb5 vdd_buf 0 p5 p1 out5 tap5 buf_en phasebuf
 xpb6 vdd_buf 0 p6 p2 out6 tap6 buf_en phasebuf
 xpb7 vdd_buf 0 p7 p3 out7 tap7 buf_en phasebuf
 
+* Start the buffers' input gates at mid-rail. Each gate's only DC path is the 66 kohm
+* feedback, and without a guess an operating point at ff and 125 C put one at 258 V,
+* held there by the gate's own leakage, with the buffer stuck and the ring 9 % slow.
+.nodeset v(xpb0.ga)={vdd/2} v(xpb0.gb)={vdd/2} v(xpb1.ga)={vdd/2} v(xpb1.gb)={vdd/2}
+.nodeset v(xpb2.ga)={vdd/2} v(xpb2.gb)={vdd/2} v(xpb3.ga)={vdd/2} v(xpb3.gb)={vdd/2}
+.nodeset v(xpb4.ga)={vdd/2} v(xpb4.gb)={vdd/2} v(xpb5.ga)={vdd/2} v(xpb5.gb)={vdd/2}
+.nodeset v(xpb6.ga)={vdd/2} v(xpb6.gb)={vdd/2} v(xpb7.ga)={vdd/2} v(xpb7.gb)={vdd/2}
+
 * spine loads
 xspine0 out0 spine
 xspine1 out1 spine

@@ -30,7 +30,7 @@ xout_pump ib_pump nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.
 * The ring's swing is the source-gate voltage of its diode loads, so a current of that
 * voltage over res_high_po makes a cell's delay go as R times C, with no threshold or
 * mobility in it. The amplifier holds the replica's drain current equal to the sink's.
-xring_r vdd ra vss sky130_fd_pr__res_high_po w=1 l=87  $ about 29 kOhm, 25 uA at tt
+xring_r vdd ra vss sky130_fd_pr__res_high_po w=1 l=85  $ about 28 kOhm, 26 uA at tt
 xring_replica rb ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ the ring's diode load at half its current density
 xring_sink rb rg vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 20 uA
 xring_amp rg rb rdeg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt keeps rb above the sink's saturation at ss and -40 C
