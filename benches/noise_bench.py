@@ -532,8 +532,20 @@ def buffer_noise(site, folder, node_mean):
         "xclkp clkb tap vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}",
         # Start the solution at mid supply, so both sides settle at their trip points
         ".nodeset " + " ".join(f"v(xpb0.{node})={{vdd/2}}" for node in ("ga", "gb", "ca", "cb", "c", "cd", "d")) + " v(out)={vdd/2}",
+        # Node c is driven from both sides, and the two inverters' small difference of trip
+        # point leaves it near a rail at dc. A noiseless current into gate ga moves that
+        # side's bias through the feedback until c sits at half the supply.
+        "itrim 0 xpb0.ga dc 0",
         ".control",
         "set num_threads=1",
+        "dc itrim -2u 2u 0.05u",
+        f"meas dc coarse when v(xpb0.c)={site['vdd'] / 2:.4f} cross=1",
+        "let fine_low = coarse - 0.05u",
+        "let fine_high = coarse + 0.05u",
+        "dc itrim $&fine_low $&fine_high 0.001u",
+        f"meas dc trim when v(xpb0.c)={site['vdd'] / 2:.4f} cross=1",
+        "print trim",
+        "alter itrim dc = $&trim",
         "op",
         "let front_v = v(xpb0.c)",
         "print front_v",

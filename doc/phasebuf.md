@@ -23,7 +23,7 @@ The ring bench with this buffer (`signoff sim signoff/slarix.toml ring --corner 
 | least tuning of a band, in steps | 5.16, 5.13 | 4.22, 4.27 | 4.59, 4.61 | 4.71, 4.94 | 5.34, 3.52 |
 | widest gap in 500 to 800 MHz | 0, 0 MHz | 0, 0 MHz | 20.7, 30.7 MHz | 0, 0 MHz | 9.4, 0 MHz |
 
-Every ring row at the three CI corners is still met. At ss_hot moved to -40 C the three rows that were already missed and pending are further off: the highest output and band 31 at vmid are 1.3 and 1.8 % lower, and the gap grew from 20.7 to 30.7 MHz. At ff_cold moved to 125 C the slower ring now meets the lowest-output and gap rows (498.6 MHz and no gap), band 0 at vmid still misses 492 MHz, and the least tuning of a band fell from 5.34 to 3.52 steps, which was not looked into.
+Every ring row at the three CI corners is still met. At ss_hot moved to -40 C the three rows that were already missed and pending are further off: the highest output and band 31 at vmid are 1.3 and 1.8 % lower, and the gap grew from 20.7 to 30.7 MHz. At ff_cold moved to 125 C the slower ring now meets the lowest-output and gap rows (498.6 MHz and no gap), and band 0 at vmid still misses 492 MHz. The least tuning of a band there fell from 5.34 to 3.52 steps, because restarted transients of the sweep began from an operating point with one buffer stuck (failure note "Phase buffer stuck by an operating point with its gate at 258 V"). These figures come from the ring before its re-bias, whose own figures are in the ring guide.
 
 The tap is two inverters on node c. Buffer 0's tap drives the divider's clock input. The other seven taps are unloaded and are there so that every buffer, and so every ring node, is loaded alike.
 
@@ -70,9 +70,9 @@ signoff sim signoff/slarix.toml phases
 
 The first command runs one corner with mismatch off, the second the first three of the row's fixed-seed samples, and the third the row's 16 samples at tt, ss_hot and ff_cold.
 
-The bench picks the band by the logic's rule at vmid, which it reads from the bias: the highest band that does not count fast. Fast means that 64 divided cycles at N = 16 count more than 64 reference periods, so the ring runs at 812.5 MHz or more. The search starts one band above the loop bench's preset band for the corner (the preset is 26 at tt, 28 at ss_hot and 17 at ff_cold, chosen by the temperature), moves up or down by 1, 1, 2, 4 and 8 bands until a slow band lies just below a fast one, and halves the bracket in between. As long as the frequency rises with the band, this ends at the band that the logic's bisection from word 16 ends at. It takes two decisions when the answer is the preset band or the one above it. It stops with no figures when band 0 counts fast.
+The bench picks the band by the logic's rule at vmid, which it reads from the bias: the highest band that does not count fast. Fast means that 64 divided cycles at N = 16 count more than 64 reference periods, so the ring runs at 812.5 MHz or more. The search starts one band above the loop bench's preset band for the corner (the preset is 23 at tt, 27 at ss_hot and 18 at ff_cold, chosen by the temperature), moves up or down by 1, 1, 2, 4 and 8 bands until a slow band lies just below a fast one, and halves the bracket in between. As long as the frequency rises with the band, this ends at the band that the logic's bisection from word 16 ends at. It takes two decisions when the answer is the preset band or the one above it. It stops with no figures when band 0 counts fast.
 
-The bench then tunes vctrl from vmid by secant steps. The first slope is a guess near the chord gain from vmid to 800 MHz at the corner (380 MHz/V at tt, 220 MHz/V at ss_hot and 320 MHz/V at ff_cold, chosen by the temperature). The first step waits 8 ns, because the converter's pole sits near 33 MHz at ss_hot, and each later step waits 5 ns. When the search ends below the preset band (band 27 at ss_hot), the first step takes 1.1 times the guess, because that band needs a step of about 0.13 V, over which the slope is 246 to 262 MHz/V at ss_hot. Every step is read over the 10.5 ns measuring window (seven whole cycles of phase 0), which is kept once it lies within 0.45 % of 800 MHz. The measurement allows 0.5 %. A window that misses is followed by a step from the frequency of its last three periods, because after a large step the ring still rises through the window and the window's mean lags. A slope that a step measures replaces the guess only when it lies between half and twice the guess, because two windows that still follow the step before them can give a slope near zero. The bench stops with no figures when vctrl would leave 0.40 to 1.30 V or eight steps do not give such a window.
+The bench then tunes vctrl from vmid by secant steps. The first slope is a guess near the ring's gain at the corner (440 MHz/V at tt, 350 MHz/V at ss_hot and 500 MHz/V at ff_cold, chosen by the temperature, from the ring bench's three-point fits). The first step waits 8 ns, because the converter's pole sits near 33 MHz at ss_hot, and each later step waits 5 ns. When the search ends below the preset band (band 27 at ss_hot), the first step takes 1.1 times the guess, because that band needs a step of about 0.13 V, over which the slope is 246 to 262 MHz/V at ss_hot. Every step is read over the 10.5 ns measuring window (seven whole cycles of phase 0), which is kept once it lies within 0.45 % of 800 MHz. The measurement allows 0.5 %. A window that misses is followed by a step from the frequency of its last three periods, because after a large step the ring still rises through the window and the window's mean lags. A slope that a step measures replaces the guess only when it lies between half and twice the guess, because two windows that still follow the step before them can give a slope near zero. The bench stops with no figures when vctrl would leave 0.40 to 1.30 V or eight steps do not give such a window.
 
 The whole search is one transient, paused after each window so that the band or vctrl can change, because the buffers' input coupling would otherwise settle again in every trial. The bench keeps the 10.5 ns of the eight outputs and the eight differential ring nodes in `phases.dat`, prints measure_from, the start of that window, and prints its own CPU time, user and system, through `benches/cpu_seconds.sh`. Only the vectors that the bench reads are saved. The time step is capped at 20 ps at every corner.
 
@@ -91,6 +91,16 @@ The figure still depends on the timeline. The output spacings are still settling
 The deck also prints band_word, vctrl_v and cpu_s.
 
 ## Results
+
+On the re-biased ring (ring guide, section Ring reference and converter), with the row's 16 fixed-seed samples at each corner (`signoff sim signoff/slarix.toml phases --samples 16 -j 3` at commit cc3a510, schematic; 453 s of user and 12 s of system time for the 48 runs on 3 cores):
+
+| Corner | Worst spacing error | Median | Samples above 6 ps | Bands | CPU a sample |
+|---|---|---|---|---|---|
+| tt | 5.51 ps | 3.48 ps | 0 of 16 | 22 to 24 | 8.1 to 12.3 s |
+| ss_hot | 6.64 ps | 3.60 ps | 1 of 16 (sample 16) | 26 to 28 | 7.4 to 11.0 s |
+| ff_cold | 4.31 ps | 3.09 ps | 0 of 16 | 15 to 20 | 9.4 to 13.3 s |
+
+47 of the 48 samples meet the specification's 6 ps, and the row misses only at ss_hot sample 16. The run at commit 686964a, before the buffers' input gates got their mid-rail start in the operating point and before the ring's reference moved 2 % up, gave 5.50, 6.65 and 4.35 ps with the same sample as the only miss. The runs below were made on the ring before its re-bias.
 
 With mismatch off (`signoff sim signoff/slarix.toml phases --samples 0`, schematic). The run at commit aa1f487 took 29.5 s of user and 0.8 s of system time for the three corners, the one at commit 039b5cf (without the cross-coupled pair or the join) 27.3 s and 0.8 s, and the one at commit e4c627d (with the cross-coupled pair) 30.2 s and 0.9 s.
 
