@@ -132,10 +132,11 @@ def preamble(site, extra, top=ROOT / "blocks/slarix.spice", spines=True, shared_
         f".include {ROOT / 'benches/spine.spice'}",
         # A trtol of 20 cut a band deck from 63 to 26 steps a nanosecond and moved its
         # frequency by 0.4 %. ngspice replaces it with 1 in a deck with XSPICE devices
-        # unless the control section sets xtrtol. The segment on one supply keeps the
-        # default sparse solver, because with KLU its operating point failed at ss_hot
-        # and ff_cold after gmin stepping, source stepping and a transient op.
-        ".option method=trap trtol=20" if shared_supply else ".option method=trap klu trtol=20",
+        # unless the control section sets xtrtol. The 10 Gohm shunt on every node lets the
+        # operating point converge with the phase buffers' AC-coupled gates, which have no
+        # other DC path than their feedback resistors: without it gmin stepping, source
+        # stepping and the transient op failed at ss_hot and ff_cold.
+        ".option method=trap klu trtol=20 rshunt=1e10",
     ]
     if shared_supply:
         lines += [

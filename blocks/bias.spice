@@ -32,13 +32,13 @@ xout_pump ib_pump nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.
 * mobility in it. The amplifier holds the replica's drain current equal to the sink's.
 xring_r vdd ra vss sky130_fd_pr__res_high_po w=1 l=85  $ about 28 kOhm, 26 uA at tt
 xring_replica rb ra vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.2 l=0.35 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98  $ the ring's diode load at half its current density
-xring_sink rb rg vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 20 uA
+xring_sink rb rg vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 26 uA, the resistor's current
 xring_amp rg rb rdeg vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ lvt keeps rb above the sink's saturation at ss and -40 C
 xring_degen vdd rdeg vss sky130_fd_pr__res_high_po w=0.35 l=20  $ about 20 kOhm, lowers the loop gain
-xring_diode rg rg vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 10 uA
+xring_diode rg rg vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 13 uA
 xring_pull ra rg vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ carries the resistor's current
 xout_v2i ib_v2i nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 5 uA, rises with temperature against the resistor's drift
-xring_out ib_v2i rg vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 20 uA to the converter
+xring_out ib_v2i rg vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 26 uA to the converter
 xring_comp vdd rb sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF, the loop's dominant pole
 
 * Hold the ring reference off while disabled

@@ -254,8 +254,17 @@ drawn yet.
        the 16 fixed-seed samples missed the 6 ps phase-spacing row at every corner (9.62, 8.74 and
        11.76 ps in the CI run at commit c544459).
      - breaks phase spacing
-     - PHASEBUF_FIX
-     - PHASEBUF_COVER
+     - The buffer's output node c is driven from both sides, the a side through one inverter and
+       the b side through two, so each side's input offset is averaged with the other's, and the
+       cross-coupled pair between the sides is gone. A duty-cycle trim loop on the input gates was
+       tried three times and not kept, because it cancels the trip point but not the change of
+       delay that the same threshold offset causes, and it did not settle within the bench's
+       timeline (phase buffer guide, section Trip-point trim loop).
+     - The phases bench's 16 fixed-seed samples at three corners: 5.51, 6.64 and 4.31 ps at tt,
+       ss_hot and ff_cold, 47 of 48 within 6 ps (commit cc3a510, schematic). ``phase_spacing``
+       stays in ``signoff/pending`` with that figure. The per-group run gives the input stage
+       68.6 % of the spread (``benches/studies/phase_groups.py`` at commit aa1f487, on the ring
+       before its re-bias).
    * - G2
      - With the beta multiplier's bias and standard loads, band 31 at vmid at ss, 1.71 V and
        -40 C (579.0 MHz) ran slower than band 0 at vmid at ff, 1.89 V and 125 C (583.4 MHz), so
@@ -357,7 +366,9 @@ Review of the plan's changes for the corners
    * - H2
      - A differential pre-amplifier cannot have both 1.7 mV of offset and a small load on the
        ring nodes.
-     - PHASEBUF_H2
+     - No pre-amplifier was built. The trim loop, the first choice, was tried three times and not
+       kept (G1). The buffer that drives c from both sides keeps each ring node's load as it was,
+       a 72 fF MIM in series with one input gate for each of its two buffers.
    * - H3
      - The ring is fastest at high supply, so the fast point at 1.71 V is not the worst.
      - The rows at the fast extreme run the ring bench at ff_cold moved to 125 C, which keeps
@@ -412,4 +423,4 @@ shows it, or stands in ``signoff/pending`` with what was found.
      - Fixed: the bench measures the PFD's reset pulse at the corner and uses it as the overlap.
        Run at ss_hot only (1.048 ns), because the bench takes about 10 CPU-minutes a corner.
    * - The ring's drift with temperature after calibration has no figure.
-     - No figure yet. Pending as ``ring_temperature_drift``.
+     - The ring bench prints the temperature reach of the band picked for 800 MHz at every run (G3).

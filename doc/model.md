@@ -345,7 +345,7 @@ Run by hand, the bench has no band given. One transient of the bias, converter a
 | `tail` in `noise_unfiltered_gate.txt` | `tail_current` | The same with the converter's gate filter shorted by its own hold switch, whose on-resistance stays in place with the gate capacitance. The bench writes it into a second noise file, equal to the first in every other line, so that you can run the model on both and see what the filter gives |
 | `pump` | `pump_current` | `.noise` of the pump's output current into vctrl held at the operating level, with both switches on, weighted by the detector's pulse width over the reference period (the longer of up and dn in the model bench's detector run, or a run of its own when the bench is run by hand), plus both switches off for the rest |
 | `resistor` | `filter_voltage` | `.noise` of the filter's zero resistor as the block instantiates it (4kTR at the corner) |
-| `buffer` | `output_time` | `.noise` of phase buffer 0 at its switching bias on node c, over the slew of c in the kick run, plus the spine driver's two inverters at their trip point over their slew into the spine |
+| `buffer` | `output_time` | `.noise` of phase buffer 0 at its switching bias on node c, over the slew of c in the kick run, plus the spine driver's two inverters at their trip point over their slew into the spine. Node c is driven from both sides of the buffer, so a noiseless current into gate ga, found by two DC sweeps, first puts c at half the supply |
 | `edges` | `input_time` | `.noise` at the trip point, over the output slew, of the divider's clock buffer (its TSPC clock gates stood in by fifteen inverters of equal gate area), the divider's output inverters, and both detector input buffers |
 
 Edge noise is turned into time by dividing the noise voltage at the switching bias by the slew of a real edge. Noise above half the edge rate (the carrier for the buffer, the reference for the rest) folds into the band below it, so its integral is spread evenly over that band. Because a chain at its trip point has a higher small-signal gain than an edge sees, these figures are upper bounds. At tt the chains' small-signal gains at dc were 137 to 329 while their output slews were only 0.5 to 2.7 times the 18 V/ns of their input edge. Referred to the input through the small-signal gain and divided by the input slew instead, the same noise is 1e-5 to 3e-4 times lower in power, which bounds the edge sources from below (about 0.03 ps of jitter at tt for the edges, weighting each chain by its share, against 4.6 ps from the upper bound).
