@@ -74,9 +74,10 @@ def main():
             cells = []
             for corner in CORNERS:
                 folder = options.run / "spec" / bench / corner
-                value = printed(folder / "command.log", name)
-                if value is None:
-                    value = printed(folder / "run.log", name)
+                value = None
+                for log in ("command.log", "run.log", "post.log"):
+                    if value is None:
+                        value = printed(folder / log, name)
                 cells.append("" if value is None else f"{value:.4g}")
             lines.append(f"| {bench}.{name} | " + " | ".join(cells) + " |")
 

@@ -55,11 +55,17 @@ xring_start_off rst enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.1
 * A copy of the converter's input device and degeneration with vmid on its gate. Its
 * current, scaled by the converter's tuned ratio over its fixed ratio, is taken off the
 * converter's bias, so the tail current at vctrl = vmid is the reference's alone.
-xconv_replica cr vmid cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as the converter's input
+xconv_replica cr vrep cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as the converter's input
 xconv_degen cs cs_en vss sky130_fd_pr__res_high_po w=0.35 l=5  $ as the converter's degeneration
 xconv_en cs_en en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ as the converter's enable
 xconv_diode cr cr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.238 l=0.5 m=21 ad=0.359 as=0.359 pd=3.05 ps=3.05  $ the tuned diode's width and density
 xconv_out ib_v2i cr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.238 l=0.5 m=10 ad=0.359 as=0.359 pd=3.05 ps=3.05  $ 10/21, the tuned ratio 5 over the fixed 10.5
+
+* The copy's gate takes its own divider at vmid's ratio, five times the resistance,
+* because vmid charges the loop filter through the hold switches and took over a
+* microsecond to settle, which the converter's bias followed.
+xrep_top dtop vrep vss sky130_fd_pr__res_high_po w=1 l=208.9  $ five times xdiv_top with its head
+xrep_bottom vrep vss vss sky130_fd_pr__res_high_po w=1 l=187.3  $ five times xdiv_bottom with its head
 
 * Mid-rail divider
 * A bare divider drives vmid because its 6.5 kOhm source resistance already charges the filter
@@ -82,5 +88,6 @@ cw_rdeg rdeg vss 1f  $ estimated wire load
 cw_rst rst vss 1f  $ estimated wire load
 cw_cr cr vss 3f  $ estimated wire load
 cw_cs cs vss 2f  $ estimated wire load
+cw_vrep vrep vss 2f  $ estimated wire load
 
 .ends bias
