@@ -8,4 +8,4 @@ The copy's gate sat on vmid, which charges the loop filter's 30 pF through the h
 
 ## Fix
 
-The copy's gate takes its own divider from the same switched top node, five times the resistance of the vmid divider, with no load but the gate. At the three corners it sits 0.05 to 0.17 mV below vmid (`benches/studies/vrep_check.sp`), and the converter's bias now settles by 0.6 us: 21.05, 18.52 and 21.68 uA at 1.29 us against the same final values at tt, ss_hot and ff_cold (model bench's start-up deck, `-D model_stage=params`, commit after 22bd240).
+The copy's gate takes its own divider from the same switched top node, five times the resistance of the vmid divider, with no load but the gate. At the three corners it sits 0.05 to 0.17 mV below vmid (`benches/studies/vrep_check.sp`), and the converter's bias now settles by 0.6 us: 21.05, 18.52 and 21.68 uA at 1.29 us against the same final values at tt, ss_hot and ff_cold (model bench's start-up deck, `-D model_stage=params`, schematic, on the blocks of the commit that made this change).
