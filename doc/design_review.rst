@@ -217,9 +217,9 @@ drawn yet.
      - C1 30 pF and C2 0.8 pF, with R kept at 12 kOhm, from a sweep of the model's linear analysis
        over the model bench's parameter files. On the first ring Icp was 75 uA and the crossover
        sat near 3.2 MHz at tt, because ff_cold carried about 0.62 of tt's loop gain. The ring's
-       re-bias for its extremes (G2) made the gain at the lock point 515, 410 and 578 MHz/V at tt,
-       ss_hot and ff_cold, and Icp is now 45 uA (9 pump units): crossover 2.68, 2.64 and
-       2.58 MHz, margin 59.5, 57.9 and 59.6 degrees (model bench at commit 982d565, schematic).
+       re-bias for its extremes (G2) made the gain at the lock point 518, 397 and 604 MHz/V at tt,
+       ss_hot and ff_cold, and Icp is now 45 uA (9 pump units): crossover 2.70, 2.57 and
+       2.69 MHz, margin 59.4, 58.4 and 59.4 degrees (model bench at commit 8d5343e, schematic).
      - The model bench prints ``crossover_mhz`` and ``phase_margin_deg`` at every corner in CI,
        and ``make crossings`` at the crossings. The README gives the CI figures.
    * - F5
@@ -277,12 +277,12 @@ drawn yet.
        the beta multiplier offsets part of the resistor's temperature coefficient (ring guide,
        section Ring reference and converter; note on the ring's spread over its five points).
      - The ring bench at the three corners and the two extremes, with the eight locked rows at
-       the extremes. Through ``signoff sim`` at commit f661109 (schematic) every ring row was met
-       at the five points: band 31 at vmid 981.2 MHz at ss_hot and 1083.5 MHz at ss and -40 C,
-       band 0 at vmid 462.6 MHz at ff_cold and 442.3 MHz at ff and 125 C, band 16 at vmid
+       the extremes. Through ``signoff sim`` at commit cc3a510 (schematic) every ring row was met
+       at the five points: band 31 at vmid 979.5 MHz at ss_hot and 1084.3 MHz at ss and -40 C,
+       band 0 at vmid 462.6 MHz at ff_cold and 438.5 MHz at ff and 125 C, band 16 at vmid
        spreading by 1.68 times. The model bench re-fitted the loop from the new gain (45 uA pump):
-       crossover 2.68, 2.64 and 2.58 MHz and margin 59.5, 57.9 and 59.6 degrees at tt, ss_hot
-       and ff_cold (commit 982d565).
+       crossover 2.70, 2.57 and 2.69 MHz and margin 59.4, 58.4 and 59.4 degrees at tt, ss_hot
+       and ff_cold (commit 8d5343e). ``make crossings`` met every ring row at the four crossings.
    * - G3
      - At ss the first ring's band 31 moved about one band step every 15 K, so a loop calibrated
        cold lost lock after about 11 K of warming.

@@ -152,6 +152,19 @@ run's speed).
 
 ## Results
 
+On the re-biased ring, with the 45 uA pump and the buffers that drive their output node from both sides, `signoff sim signoff/slarix.toml loop --corner CORNER` at commit 22bd240 (schematic, 2026-12-22, one corner a run with other runs on the machine) gave:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| preset band, fit at vmid | 23, 774.4 MHz | 27, 787.6 MHz | 18, 802.4 MHz |
+| lock error, static phase error | 12.18, 10.35 ps | 8.57, 3.47 ps | 17.26, 16.95 ps |
+| spur (segment, two cycles in lock) | -49.40 dBc | -46.91 dBc | -68.20 dBc |
+| power | 17.71 mW | 15.10 mW | 20.09 mW |
+| model agreement | 5.57 % | 5.89 % | 6.07 % |
+| CPU: fit, settling run with the model step, segment, split run | 54.9, 195.8, 150.7, 401.4 s | 44.8, 179.9, 122.1, 346.7 s | 87.3, 223.9, 229.2, 540.4 s |
+
+Every deck of the bench now sets `rshunt = 1e10` (failure note "Loop decks' operating point fails at ss_hot and ff_cold"), and every split run kept to its 600 s target in these runs. The figures below come from the ring before its re-bias.
+
 All figures are from schematic netlists, run on 2026-12-21 on a machine whose eight cores carried
 other work as well, so CPU times of the same deck varied by about a fifth between runs. The CPU time
 is the user and system time of the simulators and measurement tools. The runs are:
