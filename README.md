@@ -14,10 +14,10 @@ ref_in -> refbuf -> pfd -> pump -> filter --vctrl--> v2i -> ring (4 differential
    control logic (SystemVerilog): sequencer, band search, lock and loss of lock, monitor, registers
 ```
 
-Every block is a hand-written SPICE subcircuit in `blocks/` on the PDK's nfet_01v8, pfet_01v8 and their lvt kinds,
-res_high_po and cap_mim_m3_1 and its standard cells, and `blocks/slarix.spice` wires them. The logic
-is in `rtl/`. No block is drawn yet, so every figure comes from schematic netlists or from the loop
-model fitted to them.
+Every block is a hand-written SPICE subcircuit in `blocks/` on the PDK's nfet_01v8 and pfet_01v8,
+their lvt kinds, res_high_po and cap_mim_m3_1 and its standard cells, and `blocks/slarix.spice`
+wires them. The logic is in `rtl/`. No block is drawn yet, so every figure comes from schematic
+netlists or from the loop model fitted to them.
 
 Each block, bench and model has its user guide, listed below, and each design failure met so far
 has a short note with its cause and fix in `doc/failures/`.
@@ -95,15 +95,17 @@ off.
 
 ## Results
 
-The clean-clone CI run of `make test` on 2026-12-21 at commit 9418d19, on schematic netlists, ended
-`SIGNOFF OPEN`. Every row met before is still met at tt, ss_hot and ff_cold. phase_spacing, the
-three rows of the logic's flow and six of the eight ring rows at the ring's own extremes (ss_hot
-moved to -40 C and ff_cold moved to 125 C) stand in `signoff/pending`, which also holds the
-project's own open items and which CI prints at the end of every run. That run took 70.0
-CPU-minutes and 16.1 minutes on 8 cores, and the run before it at commit 2451d5a, with the same
-benches on a busier machine, 95.7 CPU-minutes and 22.5 minutes, both within the 150 CPU-minutes
-that CI must keep to. The loop bench alone is over its own target of 10 minutes a corner, at tt
-and ff_cold. `make results` wrote `doc/results.md` from that run, with every row at each corner,
-its limit, status and source, the open items and each bench's CPU time, so the figures are not
-copied here. The whole transistor deck ran once at tt on the present blocks and settled (see the
-Loop bench guide), and the crossings, two of which break the design, are in the guide Crossings.
+The clean-clone CI run of `make test` on 2026-12-22 at commit 3c0307e, on schematic netlists,
+ended `SIGNOFF OPEN`. Every row met before is still met at tt, ss_hot and ff_cold, and the eight
+ring rows at the ring's own extremes (ss_hot moved to -40 C and ff_cold moved to 125 C) are now met
+too, on the ring re-biased from a replica of its load (see the ring guide). phase_spacing (one
+sample of 16 at each corner above 6 ps) and the three rows of the logic's flow stand in
+`signoff/pending`, which also holds the project's own open items and which CI prints at the end of
+every run. That run took 60.1 CPU-minutes and 16.2 minutes on 8 cores, within the 150
+CPU-minutes that CI must keep to. The loop bench alone is over its own target of 10 minutes a
+corner, at ff_cold (761 s). `make results` wrote `doc/results.md` from that run, with every
+row at each corner, its limit, status and source, the ring's figures at its five points (supply
+pushing and temperature reach among them), the open items and each bench's CPU time, so the
+figures are not copied here. `make crossings` met every row at the four crossings on the same
+blocks (see the guide Crossings). The whole transistor deck last ran at tt on the ring before its
+re-bias (see the Loop bench guide).
