@@ -21,6 +21,7 @@ Add `--schematic` where you read inner devices by name (`pump_op`). The runs lan
 | `refbuf.sp` | Delay of the reference and divided-clock buffers into the detector with the logic's clock load on both, against the buffers before that load was copied | `signoff sim` bench `refbuf` |
 | `devices.sp` | Gate-source voltages of the standard and low-threshold nfet and pfet at 10 uA a micron, diode-connected | `signoff sim` bench `devices` |
 | `ring_quick.sp` | The ring with its converter, bias and loaded phase buffers at bands 0, 16, 30 and 31 and vctrl 0.40 V, vmid and 1.30 V, one short transient a point, for sizing runs (its frequencies read about 1 % above the ring bench's) | `signoff sim` bench `ring_quick` |
+| `bias_kick.sp` | The bias block's ring reference pulled 2 uA off its resistor node for 20 ns: the dip, overshoot and recovery of the converter's bias current | `signoff sim` bench `bias_kick`, with `--at temp=-40` at ss_hot and `--at temp=125` at ff_cold for the extremes |
 | `vrep_check.sp` | The bias block's operating point with vmid and the converter copy's own gate divider side by side, and their difference in mV | `signoff sim` bench `vrep_check` |
 | `phase_groups.py` | Share of each device group of the ring and phase buffers in the phase-spacing spread, from mismatch in one group at a time | `python3 benches/studies/phase_groups.py --band 23 --vctrl 0.8998 --seeds 8` after `make build` (see the phase buffer's user guide) |
 | `swaps/` | The behavioural loop from reset with the filter, bias, pump, reference buffers and PFD swapped in as transistors, written by `swaps/make_decks.py` | ngspice from a folder two levels below the repository (see Loop with transistor blocks) |
