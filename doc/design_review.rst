@@ -260,9 +260,11 @@ drawn yet.
        tried three times and not kept, because it cancels the trip point but not the change of
        delay that the same threshold offset causes, and it did not settle within the bench's
        timeline (phase buffer guide, section Trip-point trim loop).
-     - The phases bench's 16 fixed-seed samples at three corners: 5.51, 6.64 and 4.31 ps at tt,
-       ss_hot and ff_cold, 47 of 48 within 6 ps (commit cc3a510, schematic). ``phase_spacing``
-       stays in ``signoff/pending`` with that figure. The per-group run gives the input stage
+     - The phases bench's 16 fixed-seed samples at three corners: 7.25, 6.72 and 6.01 ps at tt,
+       ss_hot and ff_cold, 45 of 48 within 6 ps, every miss sample 8, in the clean-clone CI run at
+       commit 3c0307e (schematic), and 5.51, 6.64 and 4.31 ps at commit cc3a510, before two
+       resistors in the bias block moved the order of the kit's mismatch draws. ``phase_spacing``
+       stays in ``signoff/pending`` with those figures. The per-group run gives the input stage
        68.6 % of the spread (``benches/studies/phase_groups.py`` at commit aa1f487, on the ring
        before its re-bias).
    * - G2

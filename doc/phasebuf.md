@@ -100,7 +100,7 @@ On the re-biased ring (ring guide, section Ring reference and converter), with t
 | ss_hot | 6.64 ps | 3.60 ps | 1 of 16 (sample 16) | 26 to 28 | 7.4 to 11.0 s |
 | ff_cold | 4.31 ps | 3.09 ps | 0 of 16 | 15 to 20 | 9.4 to 13.3 s |
 
-47 of the 48 samples meet the specification's 6 ps, and the row misses only at ss_hot sample 16. The run at commit 686964a, before the buffers' input gates got their mid-rail start in the operating point and before the ring's reference moved 2 % up, gave 5.50, 6.65 and 4.35 ps with the same sample as the only miss. The runs below were made on the ring before its re-bias.
+47 of the 48 samples meet the specification's 6 ps, and the row misses only at ss_hot sample 16. In the clean-clone CI run at commit 3c0307e, whose bias block holds two more resistors and so hands the kit's mismatch draws out in another order, the worst samples were 7.25, 6.72 and 6.01 ps, all three sample 8, with 45 of 48 within 6 ps and medians of 2.84, 3.08 and 3.03 ps. The run at commit 686964a, before the buffers' input gates got their mid-rail start in the operating point and before the ring's reference moved 2 % up, gave 5.50, 6.65 and 4.35 ps with the same sample as the only miss. The runs below were made on the ring before its re-bias.
 
 With mismatch off (`signoff sim signoff/slarix.toml phases --samples 0`, schematic). The run at commit aa1f487 took 29.5 s of user and 0.8 s of system time for the three corners, the one at commit 039b5cf (without the cross-coupled pair or the join) 27.3 s and 0.8 s, and the one at commit e4c627d (with the cross-coupled pair) 30.2 s and 0.9 s.
 
