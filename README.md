@@ -101,9 +101,11 @@ ring rows at the ring's own extremes (ss_hot moved to -40 C and ff_cold moved to
 too, on the ring re-biased from a replica of its load (see the ring guide). phase_spacing (one
 sample of 16 at each corner above 6 ps) and the three rows of the logic's flow stand in
 `signoff/pending`, which also holds the project's own open items and which CI prints at the end of
-every run. That run took 60.1 CPU-minutes and 16.2 minutes on 8 cores, within the 150
-CPU-minutes that CI must keep to. The loop bench alone is over its own target of 10 minutes a
-corner, at ff_cold (761 s). `make results` wrote `doc/results.md` from that run, with every
+every run. That run took 60.1 CPU-minutes and 16.2 minutes on 8 cores, and the run at commit
+5b84284, from a fresh clone with only documents changed, 69.5 CPU-minutes and 16.2 minutes with
+the same figures, both within the 150 CPU-minutes that CI must keep to. The loop bench alone is over
+its own target of 10 minutes a corner, at ff_cold (761 and 733 s). `make results` wrote
+`doc/results.md` from the run at commit 5b84284, with every
 row at each corner, its limit, status and source, the ring's figures at its five points (supply
 pushing and temperature reach among them), the open items and each bench's CPU time, so the
 figures are not copied here. `make crossings` met every row at the four crossings on the same
