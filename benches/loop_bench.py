@@ -12,7 +12,7 @@ import sys
 import threading
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spice import (BenchError, COSIM, MEASURE, PRESET_BANDS, RATIO, REF_FREQUENCY, REF_PERIOD, ROOT, corner,
+from spice import (BenchError, COSIM, buffer_nodesets, MEASURE, PRESET_BANDS, RATIO, REF_FREQUENCY, REF_PERIOD, ROOT, corner,
                    cpu_seconds, figure, kit_cells, main, read_wrdata, run_spice, say, transient)  # noqa: E402
 from model_bench import (measure_static, measure_pole, measure_detector, measure_startup,  # noqa: E402
                          number_pairs, parameter_text, run_fit, run_model)
@@ -163,10 +163,7 @@ def control_sources(band, **levels):
 TOP = ("xtop vdd_logic vdd_bias vdd_pfd vdd_pump vdd_osc vdd_buf vdd_div 0 ref_in band0 band1 band2 band3 band4 sel0 sel1 sel2\n"
        "+ cnt_sel hold pump_en bias_en osc_en div_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 refclk cntclk inwin vctrl slarix\n")
 
-# Start the phase buffers' input gates at mid-rail. Each gate's only DC path is the
-# 66 kohm feedback, and without a guess an operating point at ff and 125 C put one at
-# 258 V, held there by the gate's own leakage, with the buffer stuck.
-BUFFER_NODESETS = ".nodeset " + " ".join(f"v(xtop.xpb{k}.ga)={{vdd/2}} v(xtop.xpb{k}.gb)={{vdd/2}}" for k in range(8))
+BUFFER_NODESETS = buffer_nodesets("xtop.")
 
 
 def band_frequency(site, extra, band):

@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spice import (BenchError, RATIO, REF_FREQUENCY, REF_PERIOD, ROOT, VCTRL_MAX, VCTRL_MIN, VMID_RATIO,
+from spice import (BenchError, buffer_nodesets, RATIO, REF_FREQUENCY, REF_PERIOD, ROOT, VCTRL_MAX, VCTRL_MIN, VMID_RATIO,
                    bench_cpu_seconds, block_preamble, control_start, corner, crossings, drivers, figure, kit_cells,
                    main, pwl_text, read_wrdata, run_spice, say, transient)  # noqa: E402
 import noise_bench  # noqa: E402
@@ -239,8 +239,7 @@ def ring_staircases(site, extra, name, bands, volts, guesses):
         "vsense_ring vdd_osc ring_supply 0",
         "xring ring_supply 0 itail band0 band1 band2 band3 band4 p0 p1 p2 p3 p4 p5 p6 p7 ring",
         *(f"xpb{k} vdd_buf 0 p{k} p{(k + 4) % 8} ph{k} tap{k} osc_en phasebuf" for k in range(8)),
-        # Start the buffers' input gates at mid-rail, as in the ring bench's set-up
-        ".nodeset " + " ".join(f"v(xpb{k}.ga)={{vdd/2}} v(xpb{k}.gb)={{vdd/2}}" for k in range(8)),
+        buffer_nodesets(),
         *(f"xspine{k} ph{k} spine" for k in range(8)),
         "* divider input on the tap of buffer 0",
         "xtap_load tap0 0 0 vdd_buf vdd_buf tap_load sky130_fd_sc_hd__inv_1",

@@ -9,7 +9,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from spice import (BenchError, ROOT, KIT_CELLS, PRESET_BANDS, RATIO, REF_FREQUENCY, cpu_seconds,  # noqa: E402
+from spice import (BenchError, buffer_nodesets, ROOT, KIT_CELLS, PRESET_BANDS, RATIO, REF_FREQUENCY, cpu_seconds,  # noqa: E402
                    figure, kit_cells, run_spice, say)
 
 ISF = ROOT / "build/model/slarix-isf"
@@ -82,8 +82,7 @@ def ring_deck(site, title, band_of_time, control, body):
         "xconverter vdd 0 vctrl ibias hold en itail v2i",
         "xring vdd_ring 0 itail band0 band1 band2 band3 band4 p0 p1 p2 p3 p4 p5 p6 p7 ring",
         *(f"xpb{k} vdd 0 p{k} p{(k + 4) % 8} out{k} tap{k} en phasebuf" for k in range(8)),
-        # Start the buffers' input gates at mid-rail, as in the ring bench's set-up
-        ".nodeset " + " ".join(f"v(xpb{k}.ga)={{vdd/2}} v(xpb{k}.gb)={{vdd/2}}" for k in range(8)),
+        buffer_nodesets(),
         *(f"xspine{k} out{k} spine" for k in range(8)),
         "xclkn clkb tap0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}",
         "xclkp clkb tap0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}",

@@ -83,6 +83,15 @@ def run_spice(deck, folder, name, cosim=False, may_fail=()):
     return text
 
 
+def buffer_nodesets(prefix=""):
+    """Start the eight phase buffers' input gates at mid-rail in the operating point.
+
+    Each gate's only DC path is its 66 kohm feedback, and without a guess an operating point
+    at ff and 125 C put one at 258 V, held there by the gate's own leakage, with the buffer stuck.
+    """
+    return ".nodeset " + " ".join(f"v({prefix}xpb{k}.ga)={{vdd/2}} v({prefix}xpb{k}.gb)={{vdd/2}}" for k in range(8))
+
+
 def figure(text, name):
     match = re.search(rf"(?im)^{name}\s*=\s*([-+0-9.eE]+)", text)
     if not match:
