@@ -104,7 +104,9 @@ sample of 16 at each corner above 6 ps) and the three rows of the logic's flow s
 every run. That run took 60.1 CPU-minutes and 16.2 minutes on 8 cores, and the run at commit
 5b84284, from a fresh clone with only documents changed, 69.5 CPU-minutes and 16.2 minutes with
 the same figures, both within the 150 CPU-minutes that CI must keep to. The loop bench alone is over
-its own target of 10 minutes a corner, at ff_cold (761 and 733 s). `make results` wrote
+its own target of 10 minutes a corner, at ff_cold (761 and 733 s). A last run at commit 82c1c47,
+after the buffers' nodesets moved into one helper, gave the same figures in 98.1 CPU-minutes and
+29.9 minutes on a machine that other work shared, with the loop bench at 664, 588 and 937 s. `make results` wrote
 `doc/results.md` from the run at commit 5b84284, with every
 row at each corner, its limit, status and source, the ring's figures at its five points (supply
 pushing and temperature reach among them), the open items and each bench's CPU time, so the
